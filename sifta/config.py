@@ -1,0 +1,67 @@
+"""Run configurations: one TOML file each under configs/."""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import Kit, KitError
+
+KEYS = {"name", "kit", "corner", "model_section", "temperature", "ngspice", "cells"}
+NGSPICE_KEYS = {"options"}
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass
+class Config:
+    path: Path
+    name: str
+    kit: str
+    corner: str          # shipped hd Liberty corner, e.g. tt_025C_1v80
+    model_section: str   # section of sky130.lib.spice, e.g. tt
+    temperature: float
+    options: str
+    cells: list = field(default_factory=list)
+
+    @property
+    def library(self) -> str:
+        return f"sifta_{self.corner}"
+
+
+def load_config(path) -> Config:
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"configuration {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise ConfigError(f"configuration {path}: {exc}") from None
+    unknown = sorted(set(data) - KEYS)
+    if unknown:
+        raise ConfigError(f"configuration {path}: unknown key(s) {', '.join(unknown)}")
+    ng = data.get("ngspice", {})
+    unknown = sorted(set(ng) - NGSPICE_KEYS)
+    if unknown:
+        raise ConfigError(f"configuration {path}: unknown key(s) ngspice.{', ngspice.'.join(unknown)}")
+    for key in ("name", "kit", "corner", "model_section", "temperature"):
+        if key not in data:
+            raise ConfigError(f"configuration {path}: key {key} missing")
+    return Config(path=path, name=data["name"], kit=data["kit"], corner=data["corner"],
+                  model_section=data["model_section"], temperature=float(data["temperature"]),
+                  options=ng.get("options", ""), cells=list(data.get("cells", [])))
+
+
+def check_config(cfg: Config, kit: Kit | None = None):
+    """Refuse a configuration whose kit, corner header or model section is missing, or
+    whose temperature differs from the shipped header's, before any run."""
+    kit = kit or Kit(cfg.kit)
+    header = kit.header(cfg.corner)
+    if abs(header.temperature - cfg.temperature) > 1e-9:
+        raise ConfigError(f"configuration {cfg.path}: temperature {cfg.temperature} differs "
+                          f"from the {cfg.corner} header's nom_temperature {header.temperature}")
+    from .kit import model_section_lines
+    model_section_lines(kit.combined / "sky130.lib.spice", cfg.model_section)
+    return kit, header

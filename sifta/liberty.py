@@ -1,0 +1,238 @@
+"""Liberty writer (NLDM) on liberty-parser's data model, and a reader.
+
+The header comes from the kit reader (units, thresholds, derate, operating conditions,
+nom_*, voltage_map); cells from the characterisation results (build/char/CONFIG/*.json).
+Values are written with 7 significant digits; the file is written to a temporary name
+and renamed.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from liberty.types import Attribute, EscapedString, Group
+
+from .kit import Header, _atomic_write
+
+DIGITS = 7
+HEADER_ATTRS = ("delay_model", "time_unit", "voltage_unit", "current_unit",
+                "leakage_power_unit", "pulling_resistance_unit", "default_max_transition",
+                "default_operating_conditions",
+                "input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature")
+PG_PINS = {"VGND": ("primary_ground", "VNB"), "VNB": ("pwell", None),
+           "VPB": ("nwell", None), "VPWR": ("primary_power", "VPB")}
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+class Num(float):
+    """A float printed with DIGITS significant digits."""
+
+    def __str__(self):
+        return fmt(self)
+
+
+def fmt(x: float) -> str:
+    return f"{float(x):.{DIGITS}g}"
+
+
+def _q(text: str) -> EscapedString:
+    return EscapedString(text)
+
+
+def _row(values) -> EscapedString:
+    return EscapedString(", ".join(fmt(v) for v in values))
+
+
+def _attr_value(header: Header, name: str):
+    value = header.attrs[name]
+    if name in header.quoted:
+        return _q(str(value))
+    if isinstance(value, float):
+        return Num(value)
+    return value
+
+
+def header_group(header: Header, name: str, comment_lines=()) -> Group:
+    lib = Group("library", [name])
+    attrs = [Attribute("technology", ["cmos"])]
+    for a in HEADER_ATTRS:
+        if a not in header.attrs:
+            raise LibertyError(f"kit header lacks {a}")
+        attrs.append(Attribute(a, _attr_value(header, a)))
+    scale, unit = header.capacitive_load_unit
+    attrs.append(Attribute("capacitive_load_unit", [Num(scale), unit]))
+    for vname, volts in header.voltage_map.items():
+        attrs.append(Attribute("voltage_map", [vname, Num(volts)]))
+    lib.attributes = attrs
+    for ocname, oc in header.operating_conditions.items():
+        g = Group("operating_conditions", [_q(ocname)])
+        for k in ("voltage", "process", "temperature"):
+            g.attributes.append(Attribute(k, Num(oc[k])))
+        if "tree_type" in oc:
+            g.attributes.append(Attribute("tree_type", _q(oc["tree_type"])))
+        lib.groups.append(g)
+    return lib
+
+
+def _template_name(n1: int, n2: int) -> str:
+    return f"sifta_delay_{n1}x{n2}"
+
+
+def _table(kind: str, index_1, index_2, values) -> Group:
+    g = Group(kind, [_template_name(len(index_1), len(index_2))])
+    g.attributes = [Attribute("index_1", [_row(index_1)]),
+                    Attribute("index_2", [_row(index_2)]),
+                    Attribute("values", [_row(r) for r in values])]
+    return g
+
+
+def cell_group(data: dict, area: float, info) -> Group:
+    cell = Group("cell", [_q(data["cell"])])
+    cell.attributes = [Attribute("area", Num(area))]
+    for pg in ("VGND", "VNB", "VPB", "VPWR"):
+        if pg not in info.supplies:
+            continue
+        kind, bias = PG_PINS[pg]
+        g = Group("pg_pin", [_q(pg)])
+        g.attributes = [Attribute("pg_type", _q(kind)), Attribute("voltage_name", _q(pg))]
+        if bias:
+            g.attributes.append(Attribute("related_bias_pin", _q(bias)))
+        cell.groups.append(g)
+    max_slew = {}
+    max_load = {}
+    for arc in data["arcs"]:
+        max_slew[arc["related_pin"]] = max(max_slew.get(arc["related_pin"], 0), max(arc["index_1"]))
+        max_load[arc["pin"]] = max(max_load.get(arc["pin"], 0), max(arc["index_2"]))
+    for pin in info.inputs:
+        caps = data["pins"][pin]
+        g = Group("pin", [_q(pin)])
+        g.attributes = [Attribute("direction", "input"),
+                        Attribute("capacitance", Num(caps["capacitance"])),
+                        Attribute("rise_capacitance", Num(caps["rise_capacitance"])),
+                        Attribute("fall_capacitance", Num(caps["fall_capacitance"])),
+                        Attribute("max_transition", Num(max_slew[pin])),
+                        Attribute("related_power_pin", _q("VPWR")),
+                        Attribute("related_ground_pin", _q("VGND"))]
+        cell.groups.append(g)
+    for pin in info.outputs:
+        g = Group("pin", [_q(pin)])
+        g.attributes = [Attribute("direction", "output"),
+                        Attribute("function", _q(info.function[pin])),
+                        Attribute("max_capacitance", Num(max_load[pin])),
+                        Attribute("related_power_pin", _q("VPWR")),
+                        Attribute("related_ground_pin", _q("VGND"))]
+        for arc in data["arcs"]:
+            if arc["pin"] != pin:
+                continue
+            t = Group("timing", [])
+            t.attributes = [Attribute("related_pin", _q(arc["related_pin"])),
+                            Attribute("timing_sense", arc["timing_sense"]),
+                            Attribute("timing_type", arc["timing_type"])]
+            if arc.get("when"):
+                t.attributes.append(Attribute("when", _q(arc["when"])))
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if kind in arc["tables"]:
+                    t.groups.append(_table(kind, arc["index_1"], arc["index_2"],
+                                           arc["tables"][kind]))
+            g.groups.append(t)
+        cell.groups.append(g)
+    return cell
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def check_result(data: dict, name: str, header: Header, infos: dict) -> None:
+    """Refuse a result that would make a wrong or unreadable library."""
+    import math
+    try:
+        cell = data["cell"]
+        if data["library"] != name:
+            raise LibertyError(f"{cell} was characterised for {data['library']}, not {name}")
+        if header.corner and data["corner"] != header.corner:
+            raise LibertyError(f"{cell} was characterised at {data['corner']}, "
+                               f"not at the header's {header.corner}")
+        if cell not in infos:
+            raise LibertyError(f"{cell} is not in cells/cells.toml")
+        for pin in infos[cell].inputs:
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if not math.isfinite(data["pins"][pin][k]):
+                    raise LibertyError(f"{cell} pin {pin}: {k} is not finite")
+        for arc in data["arcs"]:
+            where = f"{cell} {arc['related_pin']}->{arc['pin']}"
+            i1, i2 = arc["index_1"], arc["index_2"]
+            for nm, idx in (("index_1", i1), ("index_2", i2)):
+                if len(idx) < 2 or any(not b > a for a, b in zip(idx, idx[1:])):
+                    raise LibertyError(f"{where}: {nm} does not increase")
+            for kind in TABLES:
+                if kind not in arc["tables"]:
+                    raise LibertyError(f"{where}: table {kind} missing")
+                rows = arc["tables"][kind]
+                if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+                    raise LibertyError(f"{where}: {kind} is not {len(i1)}x{len(i2)}")
+                if not all(math.isfinite(v) for r in rows for v in r):
+                    raise LibertyError(f"{where}: {kind} holds a value that is not finite")
+    except KeyError as exc:
+        raise LibertyError(f"result for {data.get('cell', '?')} lacks {exc}") from None
+
+
+def templates(cells: list) -> list:
+    sizes = set()
+    for data in cells:
+        for arc in data["arcs"]:
+            sizes.add((len(arc["index_1"]), len(arc["index_2"])))
+    out = []
+    for n1, n2 in sorted(sizes):
+        g = Group("lu_table_template", [_template_name(n1, n2)])
+        g.attributes = [Attribute("variable_1", "input_net_transition"),
+                        Attribute("variable_2", "total_output_net_capacitance"),
+                        Attribute("index_1", [_row(range(1, n1 + 1))]),
+                        Attribute("index_2", [_row(range(1, n2 + 1))])]
+        out.append(g)
+    return out
+
+
+def write_library(path: Path, header: Header, name: str, results: list, infos: dict,
+                  kit, run_note: str) -> Path:
+    """results: the per-cell dicts of one configuration; infos: {cell: CellInfo}."""
+    seen = set()
+    for data in results:
+        check_result(data, name, header, infos)
+        if data["cell"] in seen:
+            raise LibertyError(f"two results for cell {data['cell']}")
+        seen.add(data["cell"])
+    lib = header_group(header, name)
+    lib.groups.extend(templates(results))
+    for data in sorted(results, key=lambda d: d["cell"]):
+        lib.groups.append(cell_group(data, kit.area(data["cell"]), infos[data["cell"]]))
+    text = f"/* {run_note} */\n" + str(lib) + "\n"
+    _atomic_write(Path(path), text)
+    return Path(path)
+
+
+def read_results(folder: Path) -> list:
+    out = []
+    for p in sorted(Path(folder).glob("*.json")):
+        try:
+            out.append(json.loads(p.read_text()))
+        except json.JSONDecodeError as exc:
+            raise LibertyError(f"{p}: garbled result file: {exc}") from None
+    return out
+
+
+def read_library(path: Path):
+    import liberty.parser as lp
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} is missing")
+    try:
+        return lp.parse_liberty(path.read_text())
+    except Exception as exc:
+        raise LibertyError(f"{path}: cannot be parsed: {str(exc).splitlines()[0] if str(exc) else exc}") from None

@@ -1,0 +1,65 @@
+"""The pool: N worker processes given by count, one run folder each.
+
+Work comes in chunks; a chunk belongs to one deck. A worker keeps its loaded deck and
+loads another only when a chunk of another deck arrives. Each point is a pure function
+of (deck, point), so the results do not depend on N or on order.
+"""
+from __future__ import annotations
+
+import multiprocessing as mp
+import os
+from pathlib import Path
+
+_state = {"key": None, "session": None, "folder": None, "loads": 0}
+
+
+def _init(root: str):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    ident = mp.current_process()._identity
+    folder = Path(root) / f"w{ident[0] if ident else 0}"
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    _state["folder"] = folder
+
+
+def _run_chunk(args):
+    from .session import Session
+    fn, key, deck_text, payload = args
+    loads = 0
+    if _state["key"] != key:
+        if _state["session"] is not None:
+            _state["session"].close()
+            _state["session"] = None
+            _state["key"] = None
+        _state["session"] = Session(deck_text, name=key)
+        _state["key"] = key
+        loads = 1
+    session = _state["session"]
+    before = session.runs
+    result = fn(session, payload)
+    return result, session.runs - before, loads
+
+
+def default_jobs() -> int:
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def run_chunks(fn, chunks, jobs: int, run_root: Path):
+    """chunks: list of (deck_key, deck_text, payload); fn(session, payload) -> result.
+    Returns (results in chunk order, runs, loads)."""
+    if jobs < 1:
+        raise ValueError(f"--jobs must be at least 1, not {jobs}")
+    run_root = Path(run_root)
+    run_root.mkdir(parents=True, exist_ok=True)
+    ctx = mp.get_context("spawn")
+    work = [(fn, key, text, payload) for key, text, payload in chunks]
+    results, runs, loads = [], 0, 0
+    with ctx.Pool(processes=jobs, initializer=_init, initargs=(str(run_root.resolve()),)) as pool:
+        for res, n, l in pool.imap(_run_chunk, work, chunksize=1):
+            results.append(res)
+            runs += n
+            loads += l
+    return results, runs, loads

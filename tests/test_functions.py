@@ -1,0 +1,151 @@
+"""sifta.functions: slowest(), Liberty function parsing, arcs and side states."""
+import itertools
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sifta.functions import Function, FunctionError, derive_arcs, slowest
+
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "arcs_expected.toml").read_text())
+CELLS = {c["name"]: c for c in CASES["cell"]}
+
+
+# -- slowest -----------------------------------------------------------------------------
+def test_slowest_larger_first():
+    assert slowest([0.31, 0.29]) == 0
+
+
+def test_slowest_larger_second():
+    assert slowest([0.29, 0.31]) == 1
+
+
+def test_slowest_tie_goes_to_lowest_index():
+    assert slowest([0.3, 0.3]) == 0
+    assert slowest([0.1, 0.3, 0.2, 0.3]) == 1
+
+
+def test_slowest_single_and_negative():
+    assert slowest([-1.0]) == 0
+    assert slowest([-2.0, -1.0]) == 1
+
+
+def test_slowest_empty_raises():
+    with pytest.raises(ValueError):
+        slowest([])
+
+
+@pytest.mark.parametrize("values", [[float("nan"), 1.0], [1.0, float("nan"), 2.0]])
+def test_slowest_nan_raises(values):
+    with pytest.raises(ValueError):
+        slowest(values)
+
+
+# -- derive_arcs against tests/cases/arcs_expected.toml ------------------------------------
+def _as_plain(arcs):
+    out = []
+    for a in arcs:
+        out.append({
+            "cell": a.cell, "related_pin": a.related_pin, "pin": a.pin,
+            "timing_sense": a.timing_sense, "when": a.when or "",
+            "states": [{"side": dict(s.values), "order": [p for p, _ in s.values],
+                        "when": s.when, "sense": s.sense} for s in a.states],
+        })
+    return out
+
+
+def _expected(case):
+    out = []
+    for a in case["arc"]:
+        out.append({
+            "cell": case["name"], "related_pin": a["related_pin"], "pin": a["pin"],
+            "timing_sense": a["timing_sense"], "when": a["when"],
+            "states": [{"side": dict(s["side"]), "order": list(s["side"]),
+                        "when": s["when"], "sense": s["sense"]} for s in a["states"]],
+        })
+    return out
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_arcs_as_expected(name):
+    case = CELLS[name]
+    arcs = derive_arcs(name, case["inputs"], case["function"])
+    assert _as_plain(arcs) == _expected(case)
+
+
+def test_a22oi_three_states_per_pin():
+    case = CELLS["sky130_fd_sc_hd__a22oi_1"]
+    arcs = derive_arcs(case["name"], case["inputs"], case["function"])
+    assert [a.related_pin for a in arcs] == ["A1", "A2", "B1", "B2"]
+    assert all(len(a.states) == 3 and a.when is None for a in arcs)
+    a1 = arcs[0]
+    assert [s.as_dict() for s in a1.states] == [
+        {"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1}, {"A2": 1, "B1": 1, "B2": 0}]
+
+
+def test_xor_two_when_groups_of_opposite_sense():
+    case = CELLS["sky130_fd_sc_hd__xor2_1"]
+    arcs = derive_arcs(case["name"], case["inputs"], case["function"])
+    for pin in ("A", "B"):
+        groups = [a for a in arcs if a.related_pin == pin]
+        assert len(groups) == 2
+        assert {a.timing_sense for a in groups} == {"positive_unate", "negative_unate"}
+        assert all(a.when and len(a.states) == 1 for a in groups)
+        # a rising input gives a rising output in the positive group, falling in the other
+        edges = {a.timing_sense: a.out_edge("rise", a.states[0]) for a in groups}
+        assert edges == {"positive_unate": "rise", "negative_unate": "fall"}
+    assert [a.key for a in arcs] == ["A->X[!B]", "A->X[B]", "B->X[!A]", "B->X[A]"]
+
+
+A22OI_FORMS = [
+    "(!A2&!B2) | (!A1&!B2) | (!A2&!B1) | (!A1&!B1)",   # terms in another order
+    "(!B1&!A1) | (!B2&!A1) | (!B1&!A2) | (!B2&!A2)",   # literals in another order
+    "(!A1|!A2)&(!B1|!B2)",                             # factored
+    "!((A1&A2)|(B1&B2))",
+    "(A1*A2+B1*B2)'",                                  # * + and postfix '
+    "!(A1 A2 | B1 B2)",                                # juxtaposition for and
+]
+
+
+@pytest.mark.parametrize("text", A22OI_FORMS)
+def test_a22oi_other_forms_same_arcs(text):
+    case = CELLS["sky130_fd_sc_hd__a22oi_1"]
+    ref = derive_arcs(case["name"], case["inputs"], case["function"])
+    assert derive_arcs(case["name"], case["inputs"], {"Y": text}) == ref
+
+
+def test_function_truth_table_matches_a22oi():
+    f = Function(CELLS["sky130_fd_sc_hd__a22oi_1"]["function"]["Y"], ["A1", "A2", "B1", "B2"])
+    for a1, a2, b1, b2 in itertools.product((0, 1), repeat=4):
+        want = not ((a1 and a2) or (b1 and b2))
+        assert f({"A1": a1, "A2": a2, "B1": b1, "B2": b2}) == want
+
+
+def test_xor_binds_before_and():
+    f = Function("A&B^C", ["A", "B", "C"])
+    # Liberty: A & (B ^ C). With A=0, B=0, C=1: 0 & (0 ^ 1) = 0, while (0 & 0) ^ 1 = 1.
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        assert f({"A": a, "B": b, "C": c}) == bool(a and (b != c)), (a, b, c)
+
+
+def test_or_binds_after_and():
+    f = Function("A|B&C", ["A", "B", "C"])
+    # A | (B & C) with A=1, B=0, C=0 gives 1, while (A | B) & C would give 0
+    assert f({"A": 1, "B": 0, "C": 0}) is True
+    # A=0, B=1, C=1 gives 1 either way; A=0, B=1, C=0 gives 0
+    assert f({"A": 0, "B": 1, "C": 1}) is True
+    assert f({"A": 0, "B": 1, "C": 0}) is False
+
+
+# -- errors ------------------------------------------------------------------------------
+@pytest.mark.parametrize("text", ["(!C)", "(!a)", "(A&B)"])
+def test_unknown_pin_raises(text):
+    with pytest.raises(FunctionError, match="unknown pin"):
+        derive_arcs("sky130_fd_sc_hd__inv_1", ["A"], {"Y": text})
+
+
+@pytest.mark.parametrize("text", ["(!A", "!A)", "A &", "A $ B", "", "   ", "A | | B", "()",
+                                  "A 2", "!"])
+def test_garbled_function_raises(text):
+    with pytest.raises(FunctionError):
+        derive_arcs("sky130_fd_sc_hd__nand2_1", ["A", "B"], {"Y": text})

@@ -1,0 +1,345 @@
+"""sifta.measure on synthetic piecewise-linear waveforms (no ngspice).
+
+Every expected number is a hand calculation written next to it. The waveforms are
+sampled on a grid that does not fall on the crossings, so the crossings come from the
+linear interpolation between samples (exact on a straight ramp).
+"""
+import numpy as np
+import pytest
+
+from sifta.measure import (MeasureError, MissingCrossing, Thresholds, charge, crossing,
+                           delay, settled, slew)
+
+VDD = 1.8
+NS = 1e-9
+
+
+class FakeHeader:
+    """Stand-in for sifta.kit.Header: pct(name) and derate only."""
+
+    def __init__(self, derate=1.0, **pct):
+        self.attrs = {
+            "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+            "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+            "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+            "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+            "slew_derate_from_library": derate,
+        }
+        self.attrs.update(pct)
+
+    def pct(self, name):
+        return float(self.attrs[name]) / 100.0
+
+    @property
+    def derate(self):
+        return float(self.attrs["slew_derate_from_library"])
+
+
+# Thresholds that differ for each edge, so that a rise/fall mix-up changes the result.
+ASYM = dict(input_threshold_pct_rise=40.0, input_threshold_pct_fall=60.0,
+            output_threshold_pct_rise=30.0, output_threshold_pct_fall=70.0,
+            slew_lower_threshold_pct_rise=10.0, slew_upper_threshold_pct_rise=90.0,
+            slew_lower_threshold_pct_fall=25.0, slew_upper_threshold_pct_fall=75.0)
+
+
+def grid(*breaks):
+    """47 samples over 0..6 ns (step 6/46 ns, off every crossing) plus the breakpoints."""
+    return np.union1d(np.linspace(0.0, 6 * NS, 47), np.array(breaks, dtype=float))
+
+
+def pwl(t, *points):
+    ts, vs = zip(*points)
+    return np.interp(t, np.array(ts), np.array(vs))
+
+
+# Input rising 0 -> 1.8 V from 1.0 ns to 2.0 ns.
+IN_RISE = ((0.0, 0.0), (1.0 * NS, 0.0), (2.0 * NS, VDD), (6 * NS, VDD))
+# Output falling 1.8 -> 0 V from 2.0 ns to 4.0 ns (inverter, rising input).
+OUT_FALL = ((0.0, VDD), (2.0 * NS, VDD), (4.0 * NS, 0.0), (6 * NS, 0.0))
+# Output rising 0 -> 1.8 V from 2.2 ns to 3.2 ns (buffer, rising input).
+OUT_RISE = ((0.0, 0.0), (2.2 * NS, 0.0), (3.2 * NS, VDD), (6 * NS, VDD))
+# Input falling 1.8 -> 0 V from 1.0 ns to 1.4 ns; output rising from 1.5 ns to 3.0 ns.
+IN_FALL = ((0.0, VDD), (1.0 * NS, VDD), (1.4 * NS, 0.0), (6 * NS, 0.0))
+OUT_RISE_LATE = ((0.0, 0.0), (1.5 * NS, 0.0), (3.0 * NS, VDD), (6 * NS, VDD))
+
+
+def waves(inp, out):
+    t = grid(*[p[0] for p in inp + out])
+    return t, pwl(t, *inp), pwl(t, *out)
+
+
+# -- delay and slew at 50/20/80, derate 1 -------------------------------------------------
+def test_falling_output_delay_and_slew():
+    th = Thresholds(FakeHeader(), VDD)
+    t, vin, vout = waves(IN_RISE, OUT_FALL)
+    # input 50 % = 0.9 V at 1.0 + 0.5 * 1.0 = 1.5 ns
+    # output 50 % = 0.9 V at 2.0 + 0.5 * 2.0 = 3.0 ns  -> delay 3.0 - 1.5 = 1.5 ns
+    assert delay(t, vin, vout, th, "rise", "fall") == pytest.approx(1.5 * NS, rel=1e-9)
+    # 80 % = 1.44 V at 2.0 + 0.2 * 2.0 = 2.4 ns; 20 % = 0.36 V at 2.0 + 0.8 * 2.0 = 3.6 ns
+    # slew = (3.6 - 2.4) / 1.0 = 1.2 ns
+    assert slew(t, vout, th, "fall") == pytest.approx(1.2 * NS, rel=1e-9)
+
+
+def test_rising_output_delay_and_slew():
+    th = Thresholds(FakeHeader(), VDD)
+    t, vin, vout = waves(IN_RISE, OUT_RISE)
+    # input 50 % at 1.5 ns; output 50 % at 2.2 + 0.5 * 1.0 = 2.7 ns -> delay 1.2 ns
+    assert delay(t, vin, vout, th, "rise", "rise") == pytest.approx(1.2 * NS, rel=1e-9)
+    # 20 % at 2.2 + 0.2 = 2.4 ns; 80 % at 2.2 + 0.8 = 3.0 ns -> slew 0.6 ns
+    assert slew(t, vout, th, "rise") == pytest.approx(0.6 * NS, rel=1e-9)
+
+
+def test_falling_input_rising_output():
+    th = Thresholds(FakeHeader(), VDD)
+    t, vin, vout = waves(IN_FALL, OUT_RISE_LATE)
+    # input 50 % at 1.0 + 0.5 * 0.4 = 1.2 ns; output 50 % at 1.5 + 0.5 * 1.5 = 2.25 ns
+    # delay = 2.25 - 1.2 = 1.05 ns
+    assert delay(t, vin, vout, th, "fall", "rise") == pytest.approx(1.05 * NS, rel=1e-9)
+    # 20 % at 1.5 + 0.2 * 1.5 = 1.8 ns; 80 % at 1.5 + 0.8 * 1.5 = 2.7 ns -> 0.9 ns
+    assert slew(t, vout, th, "rise") == pytest.approx(0.9 * NS, rel=1e-9)
+
+
+def test_each_edge_uses_its_own_thresholds():
+    th = Thresholds(FakeHeader(**ASYM), VDD)
+    t, vin, vout = waves(IN_RISE, OUT_FALL)
+    # input rise 40 % = 0.72 V at 1.0 + 0.4 * 1.0 = 1.4 ns
+    # output fall 70 % = 1.26 V: 30 % of the swing gone at 2.0 + 0.3 * 2.0 = 2.6 ns
+    # delay = 2.6 - 1.4 = 1.2 ns
+    assert delay(t, vin, vout, th, "rise", "fall") == pytest.approx(1.2 * NS, rel=1e-9)
+    # fall slew 75 % -> 25 %: 2.0 + 0.25 * 2.0 = 2.5 ns to 2.0 + 0.75 * 2.0 = 3.5 ns = 1.0 ns
+    assert slew(t, vout, th, "fall") == pytest.approx(1.0 * NS, rel=1e-9)
+
+    t, vin, vout = waves(IN_FALL, OUT_RISE_LATE)
+    # input fall 60 % = 1.08 V: 40 % gone at 1.0 + 0.4 * 0.4 = 1.16 ns
+    # output rise 30 % = 0.54 V at 1.5 + 0.3 * 1.5 = 1.95 ns -> delay 0.79 ns
+    assert delay(t, vin, vout, th, "fall", "rise") == pytest.approx(0.79 * NS, rel=1e-9)
+    # rise slew 10 % -> 90 %: 1.5 + 0.15 = 1.65 ns to 1.5 + 1.35 = 2.85 ns = 1.2 ns
+    assert slew(t, vout, th, "rise") == pytest.approx(1.2 * NS, rel=1e-9)
+
+
+# -- slew derate (design review finding L6) -------------------------------------------------
+def test_derate_half_doubles_slew_not_delay():
+    th = Thresholds(FakeHeader(derate=0.5), VDD)
+    t, vin, vout = waves(IN_RISE, OUT_FALL)
+    # threshold-to-threshold 1.2 ns / 0.5 = 2.4 ns; delay unchanged 1.5 ns
+    assert slew(t, vout, th, "fall") == pytest.approx(2.4 * NS, rel=1e-9)
+    assert delay(t, vin, vout, th, "rise", "fall") == pytest.approx(1.5 * NS, rel=1e-9)
+    t, vin, vout = waves(IN_RISE, OUT_RISE)
+    # 0.6 ns / 0.5 = 1.2 ns
+    assert slew(t, vout, th, "rise") == pytest.approx(1.2 * NS, rel=1e-9)
+
+
+@pytest.mark.parametrize("derate, pct, edge, expected_ns", [
+    # 0.3 * 0.5 * 1.8 / (1.44 - 0.36) = 0.27 / 1.08 = 0.25 ns
+    (0.5, {}, "rise", 0.25),
+    (0.5, {}, "fall", 0.25),
+    # 0.3 * 1.0 * 1.8 / (1.62 - 0.18) = 0.54 / 1.44 = 0.375 ns (10/90 rise)
+    (1.0, ASYM, "rise", 0.375),
+    # 0.3 * 0.6 * 1.8 / (1.35 - 0.45) = 0.324 / 0.9 = 0.36 ns (25/75 fall)
+    (0.6, ASYM, "fall", 0.36),
+])
+def test_full_ramp_measures_back(derate, pct, edge, expected_ns):
+    th = Thresholds(FakeHeader(derate=derate, **pct), VDD)
+    s = 0.3 * NS
+    ramp = th.full_ramp(s, edge)
+    assert ramp == pytest.approx(expected_ns * NS, rel=1e-12)
+    start = 1.0 * NS
+    if edge == "rise":
+        pts = ((0.0, 0.0), (start, 0.0), (start + ramp, VDD), (6 * NS, VDD))
+    else:
+        pts = ((0.0, VDD), (start, VDD), (start + ramp, 0.0), (6 * NS, 0.0))
+    t = grid(start, start + ramp)
+    assert slew(t, pwl(t, *pts), th, edge) == pytest.approx(s, rel=1e-9)
+
+
+@pytest.mark.parametrize("derate", [0.0, -0.5, float("nan")])
+def test_derate_not_positive_raises(derate):
+    with pytest.raises(MeasureError, match="slew_derate_from_library"):
+        Thresholds(FakeHeader(derate=derate), VDD)
+
+
+def test_derate_just_positive_is_taken():
+    assert Thresholds(FakeHeader(derate=1e-9), VDD).derate == 1e-9
+
+
+@pytest.mark.parametrize("lower, upper", [(80.0, 80.0), (80.0, 20.0)])
+def test_slew_levels_out_of_order_raise(lower, upper):
+    hdr = FakeHeader(slew_lower_threshold_pct_rise=lower, slew_upper_threshold_pct_rise=upper)
+    with pytest.raises(MeasureError):
+        th = Thresholds(hdr, VDD)
+        th.full_ramp(0.3 * NS, "rise")
+
+
+# -- missing crossings and window limits ------------------------------------------------------
+def test_output_that_never_crosses():
+    th = Thresholds(FakeHeader(), VDD)
+    t, vin, _ = waves(IN_RISE, OUT_FALL)
+    flat = np.full_like(t, VDD)
+    with pytest.raises(MissingCrossing, match="out"):
+        delay(t, vin, flat, th, "rise", "fall")
+    with pytest.raises(MissingCrossing):
+        slew(t, flat, th, "fall")
+
+
+def test_partial_swing_has_no_lower_slew_crossing():
+    # falls from 1.8 V to 0.5 V only: 80 % (1.44 V) is crossed, 20 % (0.36 V) is not
+    th = Thresholds(FakeHeader(), VDD)
+    t = grid(2 * NS, 4 * NS)
+    v = pwl(t, (0.0, VDD), (2 * NS, VDD), (4 * NS, 0.5), (6 * NS, 0.5))
+    with pytest.raises(MissingCrossing, match="0.36"):
+        slew(t, v, th, "fall")
+
+
+def test_wrong_direction_is_missing():
+    t, vin, _ = waves(IN_RISE, OUT_FALL)
+    with pytest.raises(MissingCrossing):
+        crossing(t, vin, 0.9, "fall")
+    with pytest.raises(ValueError):
+        crossing(t, vin, 0.9, "up")
+
+
+def test_crossing_window_limits():
+    t, vin, _ = waves(IN_RISE, OUT_FALL)
+    tc = 1.5 * NS  # 0.9 V on the 1.0 .. 2.0 ns ramp
+    eps = 1e-13
+    assert crossing(t, vin, 0.9, "rise", after=tc - eps) == pytest.approx(tc, rel=1e-9)
+    with pytest.raises(MissingCrossing):
+        crossing(t, vin, 0.9, "rise", after=tc + eps)
+    assert crossing(t, vin, 0.9, "rise", before=tc + eps) == pytest.approx(tc, rel=1e-9)
+    with pytest.raises(MissingCrossing):
+        crossing(t, vin, 0.9, "rise", before=tc - eps)
+
+
+def test_second_edge_found_after_first():
+    # pulse: rises at 1.0..2.0 ns, falls at 3.0..3.5 ns, rises again at 4.0..4.4 ns
+    t = grid(1 * NS, 2 * NS, 3 * NS, 3.5 * NS, 4 * NS, 4.4 * NS)
+    v = pwl(t, (0, 0), (1 * NS, 0), (2 * NS, VDD), (3 * NS, VDD), (3.5 * NS, 0),
+            (4 * NS, 0), (4.4 * NS, VDD), (6 * NS, VDD))
+    # first rise through 0.9 V at 1.5 ns; after 2 ns the next rise is at 4.0 + 0.2 = 4.2 ns
+    assert crossing(t, v, 0.9, "rise") == pytest.approx(1.5 * NS, rel=1e-9)
+    assert crossing(t, v, 0.9, "rise", after=2 * NS) == pytest.approx(4.2 * NS, rel=1e-9)
+    # fall through 0.9 V at 3.0 + 0.25 = 3.25 ns
+    assert crossing(t, v, 0.9, "fall") == pytest.approx(3.25 * NS, rel=1e-9)
+
+
+# -- garbled waveforms ----------------------------------------------------------------------
+GARBLED = {
+    "length": (np.linspace(0, 1e-9, 10), np.linspace(0, VDD, 9)),
+    "one sample": (np.array([0.0]), np.array([0.0])),
+    "time backwards": (np.array([0.0, 2e-9, 1e-9]), np.array([0.0, 1.0, VDD])),
+    "empty": (np.array([]), np.array([])),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_waveform_raises(case):
+    t, v = GARBLED[case]
+    th = Thresholds(FakeHeader(), VDD)
+    with pytest.raises(MeasureError):
+        crossing(t, v, 0.9, "rise")
+    with pytest.raises(MeasureError):
+        slew(t, v, th, "rise")
+    with pytest.raises(MeasureError):
+        settled(t, v, VDD, 0.5e-9, 0.05)
+    with pytest.raises(MeasureError):
+        charge(t, v, 0.0, 0.5e-9)
+
+
+@pytest.mark.parametrize("which", ["t", "v"])
+def test_missing_waveform_raises_measure_error(which):
+    t, v = np.linspace(0, 1e-9, 5), np.linspace(0, VDD, 5)
+    t, v = (None, v) if which == "t" else (t, None)
+    for call in (lambda: crossing(t, v, 0.9, "rise"),
+                 lambda: settled(t, v, VDD, 0.5e-9, 0.05),
+                 lambda: charge(t, v, 0.0, 0.5e-9)):
+        with pytest.raises(MeasureError, match="missing"):
+            call()
+
+
+def test_truncated_input_fails_delay():
+    th = Thresholds(FakeHeader(), VDD)
+    t, vin, vout = waves(IN_RISE, OUT_FALL)
+    with pytest.raises(MeasureError, match="truncated"):
+        delay(t, vin[:-1], vout, th, "rise", "fall")
+    with pytest.raises(MeasureError, match="truncated"):
+        delay(t, vin, vout[:-3], th, "rise", "fall")
+
+
+# -- settled ---------------------------------------------------------------------------------
+@pytest.mark.parametrize("value, ok", [
+    (VDD - 0.0499, True), (VDD - 0.0501, False),   # below the level
+    (VDD + 0.0499, True), (VDD + 0.0501, False),   # above the level
+])
+def test_settled_tolerance(value, ok):
+    t = np.linspace(0, 5 * NS, 11)
+    v = np.full_like(t, value)
+    if ok:
+        settled(t, v, VDD, 4.9 * NS, 0.05)
+    else:
+        with pytest.raises(MeasureError, match="unsettled"):
+            settled(t, v, VDD, 4.9 * NS, 0.05)
+
+
+def test_settled_time_limits():
+    t = np.linspace(0, 5 * NS, 11)
+    v = np.full_like(t, VDD)
+    settled(t, v, VDD, 5 * NS, 0.05)   # last sample
+    settled(t, v, VDD, 0.0, 0.05)      # first sample
+    with pytest.raises(MeasureError, match="no sample"):
+        settled(t, v, VDD, 5 * NS * (1 + 1e-9), 0.05)
+    with pytest.raises(MeasureError, match="no sample"):
+        settled(t, v, VDD, -1e-18, 0.05)
+
+
+def test_settled_between_samples_interpolates():
+    # 0 V at 0 ns, 1.8 V at 1 ns: at 0.97 ns the line gives 1.746 V (0.054 V off 1.8 V)
+    t = np.array([0.0, 1 * NS, 2 * NS])
+    v = np.array([0.0, VDD, VDD])
+    with pytest.raises(MeasureError, match="unsettled"):
+        settled(t, v, VDD, 0.97 * NS, 0.05)
+    # at 0.98 ns: 1.764 V, 0.036 V off
+    settled(t, v, VDD, 0.98 * NS, 0.05)
+
+
+def test_settled_nan_raises():
+    t = np.linspace(0, 5 * NS, 11)
+    v = np.full_like(t, np.nan)
+    with pytest.raises(MeasureError):
+        settled(t, v, VDD, 4.9 * NS, 0.05)
+
+
+# -- charge ----------------------------------------------------------------------------------
+def test_charge_constant_current():
+    t = grid()
+    i = np.full_like(t, 1.5e-4)
+    # 1.5e-4 A * (3.0 - 1.0) ns = 1.5e-4 * 2e-9 = 3.0e-13 C
+    assert charge(t, i, 1.0 * NS, 3.0 * NS) == pytest.approx(3.0e-13, rel=1e-12)
+
+
+def test_charge_linear_current_window_off_samples():
+    t = grid()
+    k = 2e5  # A/s: i = k t, 1 mA at 5 ns
+    i = k * t
+    # integral k t dt from 1.1 to 3.7 ns = k/2 (3.7^2 - 1.1^2) e-18
+    #   = 1e5 * (13.69 - 1.21) e-18 = 1e5 * 12.48e-18 = 1.248e-12 C
+    assert charge(t, i, 1.1 * NS, 3.7 * NS) == pytest.approx(1.248e-12, rel=1e-9)
+
+
+def test_charge_window_limits():
+    t = grid()
+    i = np.full_like(t, 1e-4)
+    end = t[-1]
+    # whole waveform: 1e-4 A * 6 ns = 6e-13 C
+    assert charge(t, i, 0.0, end) == pytest.approx(6e-13, rel=1e-12)
+    for start, stop in ((-1e-15, end), (0.0, end + 1e-15), (1 * NS, 1 * NS),
+                        (2 * NS, 1 * NS), (7 * NS, 8 * NS)):
+        with pytest.raises(MeasureError, match="outside the waveform"):
+            charge(t, i, start, stop)
+
+
+def test_charge_nan_raises():
+    t = grid()
+    i = np.full_like(t, 1e-4)
+    i[10] = np.nan
+    with pytest.raises(MeasureError):
+        charge(t, i, 0.0, t[-1])

@@ -1,0 +1,52 @@
+"""The CI rule on signoff/pending (sifta.checks.pending)."""
+import pytest
+
+from sifta.checks.pending import PendingError, main, problems, read_rows
+
+SPECS = {"affine_unseen": "affine", "header_match": "header", "path_mean": "path"}
+
+
+def test_not_built_accuracy_row_passes():
+    assert problems([("sifta:spec:affine_unseen", "not built yet: playback")], SPECS, set()) == []
+
+
+def test_accuracy_row_with_other_reason_fails():
+    out = problems([("sifta:spec:affine_unseen", "tool: the bench crashes")], SPECS, set())
+    assert len(out) == 1 and "accuracy" in out[0]
+    out = problems([("sifta:arcs:sky130_fd_sc_hd__inv_1/*", "12% over")], SPECS, set())
+    assert len(out) == 1
+
+
+def test_not_built_row_of_defined_bench_fails():
+    rows = [("sifta:spec:header_match", "not built yet: header bench")]
+    assert problems(rows, SPECS, set()) == []
+    assert len(problems(rows, SPECS, {"header"})) == 1
+
+
+def test_other_rows_pass():
+    rows = [("part:store", "not built yet: the store"), ("release:sg13g2", "next release"),
+            ("sifta:liberty:sky130_fd_sc_hd__xor2_1/*/present", "not built yet: XOR2")]
+    assert problems(rows, SPECS, {"header"}) == []
+
+
+def test_garbled_and_missing(tmp_path):
+    p = tmp_path / "pending"
+    p.write_text("# comment\npart:store\n")
+    with pytest.raises(PendingError, match="no reason"):
+        read_rows(p)
+    with pytest.raises(PendingError, match="missing"):
+        read_rows(tmp_path / "nothing")
+
+
+def test_main_on_files(tmp_path, capsys):
+    (tmp_path / "limits.toml").write_text(
+        '[[spec]]\nname = "header_match"\nfigure = "header.mismatches"\nmax = 0\n')
+    cfg = tmp_path / "c.toml"
+    cfg.write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    p = tmp_path / "pending"
+    p.write_text("sifta:spec:header_match   not built yet: header\n")
+    assert main([str(p), str(cfg)]) == 0
+    cfg.write_text(f'include = "{tmp_path / "limits.toml"}"\n[[bench]]\nname = "header"\n')
+    assert main([str(p), str(cfg)]) == 1
+    (tmp_path / "limits.toml").write_text("[[spec]\n")
+    assert main([str(p), str(cfg)]) == 1
