@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
-JOBS   ?= $(shell nproc)
+JOBS   ?= $(shell env -u OMP_NUM_THREADS nproc)
 CONFIGS := configs/sky130_tt.toml configs/sky130_ss.toml
 
 .PHONY: setup lib test cells-check grid check signoff pending clean
@@ -36,7 +36,7 @@ pending: setup
 	$(PY) -m sifta.checks.pending signoff/pending signoff/sifta.toml
 
 # What CI runs.
-check: test cells-check lib signoff pending
+check: test cells-check lib pending signoff
 
 clean:
 	rm -rf build

@@ -15,7 +15,6 @@ ones generated and checked by `main_cells`.
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
 import tomllib
@@ -25,7 +24,7 @@ from pathlib import Path
 import networkx as nx
 from networkx.algorithms import isomorphism as iso
 
-from sifta.kit import Kit, KitError
+from sifta.kit import Kit, KitError, atomic_write
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"}
@@ -356,12 +355,6 @@ def cell_info(name: str, path: Path | str | None = None) -> CellInfo:
 
 
 # -- regenerate / check -----------------------------------------------------------------
-def _atomic_write(path: Path, text: str) -> None:
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    tmp.write_text(text)
-    os.replace(tmp, path)
-
-
 def main_cells(check: bool, root: Path = ROOT, kit: Kit | None = None) -> int:
     """Regenerate cells/CELL.spice for every cell in cells/cells.toml.
 
@@ -378,7 +371,7 @@ def main_cells(check: bool, root: Path = ROOT, kit: Kit | None = None) -> int:
         return 2
     if not check:
         for name, text in texts.items():
-            _atomic_write(folder / f"{name}.spice", text)
+            atomic_write(folder / f"{name}.spice", text)
         return 0
     status = 0
     for name, text in texts.items():

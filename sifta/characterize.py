@@ -20,7 +20,7 @@ import numpy as np
 from . import measure
 from .config import Config, check_config
 from .functions import Arc, derive_arcs, slowest
-from .kit import Kit, _atomic_write
+from .kit import Kit, atomic_write
 from .ngspice import SimulationError
 from .workers import run_chunks
 
@@ -277,7 +277,7 @@ def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
     corner; a midpoint whose direct run misses linear interpolation by more than half
     the arc bound, at any corner, adds that midpoint (at most 4 an axis)."""
     corners = [r.cfg.corner for r in runners]
-    base, work = {}, {}
+    base = {}
     for info in cells.values():
         for arc in derive_arcs(info.name, info.inputs, info.function):
             s_lo, s_hi, l_lo, l_hi = shipped_ranges(kit, corners, info.name, arc.related_pin)
@@ -350,7 +350,7 @@ def write_grid(grid: dict, path: Path, command: str, configs) -> None:
             for k, v in g.items():
                 lines.append(f"{k} = [{', '.join(repr(x) for x in v)}]")
             lines.append("")
-    _atomic_write(path, "\n".join(lines))
+    atomic_write(path, "\n".join(lines))
 
 
 def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=print) -> dict:
@@ -381,7 +381,7 @@ def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=pri
             failed[info.name] = str(exc)
             log(f"  {info.name}: left out: {exc}")
             continue
-        _atomic_write(out_dir / f"{info.name}.json", json.dumps(data, indent=1))
+        atomic_write(out_dir / f"{info.name}.json", json.dumps(data, indent=1))
     return failed
 
 

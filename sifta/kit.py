@@ -368,14 +368,14 @@ def write_model_include(combined: Path, section: str, work: Path) -> Path:
                 if left:
                     raise KitError(f"{src}: a statistical tail in a form the reader does not "
                                    f"strip: {left[0].strip()!r}")
-                _atomic_write(dst, text)
+                atomic_write(dst, text)
                 out.append(f".include {dst}")
             else:
                 out.append(f".include {src}")
     if not any("models_fet" in ln for ln in out):
         raise KitError(f"model section {section!r} of {lib_file} includes no models_fet.spice")
     dst = work / f"models_{section}.spice"
-    _atomic_write(dst, "\n".join(out) + "\n")
+    atomic_write(dst, "\n".join(out) + "\n")
     return dst
 
 
@@ -384,7 +384,7 @@ def _strip_tail(line: str) -> str:
     return (m.group(1) + "\n") if m else line
 
 
-def _atomic_write(path: Path, text: str) -> None:
+def atomic_write(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + f".tmp{os.getpid()}")
     tmp.write_text(text)

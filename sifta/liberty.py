@@ -12,7 +12,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from .kit import Header, _atomic_write
+from .kit import Header, atomic_write
 
 DIGITS = 7
 HEADER_ATTRS = ("delay_model", "time_unit", "voltage_unit", "current_unit",
@@ -213,7 +213,7 @@ def write_library(path: Path, header: Header, name: str, results: list, infos: d
     for data in sorted(results, key=lambda d: d["cell"]):
         lib.groups.append(cell_group(data, kit.area(data["cell"]), infos[data["cell"]]))
     text = f"/* {run_note} */\n" + str(lib) + "\n"
-    _atomic_write(Path(path), text)
+    atomic_write(Path(path), text)
     return Path(path)
 
 
