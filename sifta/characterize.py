@@ -19,7 +19,7 @@ import numpy as np
 
 from . import measure
 from .config import Config, check_config
-from .functions import Arc, derive_arcs, slowest
+from .functions import Arc, derive_arcs, out_edge, slowest
 from .kit import Kit, atomic_write
 from .ngspice import SimulationError
 from .workers import run_chunks
@@ -89,9 +89,7 @@ class Point:
 
     @property
     def out_edge(self) -> str:
-        if self.sense == "positive_unate":
-            return self.in_edge
-        return "fall" if self.in_edge == "rise" else "rise"
+        return out_edge(self.sense, self.in_edge)
 
 
 def simulate_point(session, th: measure.Thresholds, inputs, p: Point) -> dict:
@@ -236,10 +234,7 @@ def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
     that state's slew. Raises CharacterizeError naming the first failed point."""
     tables, chosen = {}, {}
     for in_edge in ("rise", "fall"):
-        # the output edge of a state follows its sense; a timing group's states share one
-        st0 = arc.states[0]
-        out_edge = Point(arc.related_pin, arc.pin, st0.values, st0.sense, 0, 0, in_edge).out_edge
-        dname, sname = EDGE_TABLES[out_edge]
+        dname, sname = EDGE_TABLES[arc.out_edge(in_edge)]
         D = np.zeros((len(slews), len(loads)))
         S = np.zeros_like(D)
         pick = np.zeros(D.shape, dtype=int)
@@ -282,31 +277,30 @@ def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
         for arc in derive_arcs(info.name, info.inputs, info.function):
             s_lo, s_hi, l_lo, l_hi = shipped_ranges(kit, corners, info.name, arc.related_pin)
             slews, loads = logspace(s_lo, s_hi), logspace(l_lo, l_hi)
-            base[(info.name, arc.key)] = (arc, slews, loads)
+            ms = [_mid(a, b) for a, b in zip(slews, slews[1:])]
+            ml = [_mid(a, b) for a, b in zip(loads, loads[1:])]
+            base[(info.name, arc.key)] = (arc, slews, loads, ms, ml)
     out = {}
     measured = {}
     for r in runners:
         tu, cu = r.header.time_unit_s, r.header.cap_unit_f
         work = {}
-        for (cell, key), (arc, slews, loads) in base.items():
-            ms = [_mid(a, b) for a, b in zip(slews, slews[1:])]
-            ml = [_mid(a, b) for a, b in zip(loads, loads[1:])]
+        for (cell, key), (arc, slews, loads, ms, ml) in base.items():
             pts = set()
             for S, L in ((slews, loads), (ms, loads), (slews, ml)):
                 pts.update(arc_points(arc, [s * tu for s in S], [c * cu for c in L]))
             work.setdefault(cell, (cells[cell], []))[1].extend(sorted(pts, key=_point_key))
         t0 = time.time()
         res = r.run(work)
-        log(f"grid {r.cfg.name}: {len(res)} runs, {r.loads} loads, {time.time() - t0:.1f} s wall")
+        log(f"grid {r.cfg.name}: {r.runs} runs, {r.loads} loads, {time.time() - t0:.1f} s wall, "
+            f"jobs {r.jobs}")
         measured[r.cfg.name] = (res, tu, cu)
-    for (cell, key), (arc, slews, loads) in base.items():
+    for (cell, key), (arc, slews, loads, ms, ml) in base.items():
         add_s, add_l, worst = set(), set(), {}
         for name, (res, tu, cu) in measured.items():
             def table(S, L):
                 return build_tables(arc, [s * tu for s in S], [c * cu for c in L], res, cell)["tables"]
             grid_t = table(slews, loads)
-            ms = [_mid(a, b) for a, b in zip(slews, slews[1:])]
-            ml = [_mid(a, b) for a, b in zip(loads, loads[1:])]
             mid_s, mid_l = table(ms, loads), table(slews, ml)
             for tname, G in grid_t.items():
                 for k in range(len(slews) - 1):

@@ -164,10 +164,16 @@ class Arc:
     def key(self) -> str:
         return f"{self.related_pin}->{self.pin}" + (f"[{self.when}]" if self.when else "")
 
-    def out_edge(self, in_edge: str, state: SideState) -> str:
-        if state.sense == "positive_unate":
-            return in_edge
-        return "fall" if in_edge == "rise" else "rise"
+    def out_edge(self, in_edge: str) -> str:
+        """The output edge for an input edge (a timing group's states share one sense)."""
+        return out_edge(self.states[0].sense, in_edge)
+
+
+def out_edge(sense: str, in_edge: str) -> str:
+    """The output edge that an input edge gives under a side state's sense."""
+    if sense == "positive_unate":
+        return in_edge
+    return "fall" if in_edge == "rise" else "rise"
 
 
 def side_states(func: Function, inputs, pin: str) -> list:

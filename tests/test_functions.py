@@ -92,7 +92,7 @@ def test_xor_two_when_groups_of_opposite_sense():
         assert {a.timing_sense for a in groups} == {"positive_unate", "negative_unate"}
         assert all(a.when and len(a.states) == 1 for a in groups)
         # a rising input gives a rising output in the positive group, falling in the other
-        edges = {a.timing_sense: a.out_edge("rise", a.states[0]) for a in groups}
+        edges = {a.timing_sense: a.out_edge("rise") for a in groups}
         assert edges == {"positive_unate": "rise", "negative_unate": "fall"}
     assert [a.key for a in arcs] == ["A->X[!B]", "A->X[B]", "B->X[!A]", "B->X[A]"]
 
