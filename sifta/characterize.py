@@ -7,6 +7,7 @@ slowest side state's delay and that state's slew (sifta.functions.slowest).
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import os
@@ -22,7 +23,7 @@ from .config import Config, check_config
 from .functions import Arc, derive_arcs, out_edge, slowest
 from .kit import Kit, atomic_write
 from .ngspice import SimulationError
-from .workers import run_chunks
+from .workers import Progress, run_chunks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -147,17 +148,21 @@ class Runner:
         self.runs = 0
         self.loads = 0
 
-    def run(self, work: dict, chunk: int = 40) -> dict:
-        """work: {cell: (CellInfo, [Point, ...])} -> {(cell, Point): result}."""
+    def run(self, work: dict, stage: str = "runs", chunk: int = 40) -> dict:
+        """work: {cell: (CellInfo, [Point, ...])} -> {(cell, Point): result}. Each point
+        runs once, in a fixed order; progress goes to standard error under `stage`."""
         chunks, index = [], []
         for info, points in work.values():
+            points = sorted(set(points), key=_point_key)
             deck = arc_deck(info, self.cfg, self.models, self.vdd)
             key = f"{info.name}@{self.cfg.name}"
             for k in range(0, len(points), chunk):
                 part = points[k:k + chunk]
                 chunks.append((key, deck, {"th": self.th, "inputs": info.inputs, "points": part}))
                 index.append((info.name, part))
-        results, runs, loads = run_chunks(_points_job, chunks, self.jobs, self.run_root)
+        total = sum(len(part) for _, part in index)
+        results, runs, loads = run_chunks(_points_job, chunks, self.jobs, self.run_root,
+                                          progress=Progress(stage, total))
         self.runs += runs
         self.loads += loads
         out = {}
@@ -211,6 +216,8 @@ def arc_grid(grid: dict, cell: str, arc: Arc, header) -> tuple:
     except KeyError:
         raise CharacterizeError(f"{cell} {arc.key} has no grid in configs/grid.toml "
                                 f"(run python -m sifta grid)") from None
+    if "left_out" in g:
+        raise CharacterizeError(f"{cell} {arc.key} is left out by the grid rule: {g['left_out']}")
     return ([s * header.time_unit_s for s in g["slews"]],
             [c * header.cap_unit_f for c in g["loads"]])
 
@@ -220,13 +227,29 @@ EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "
 
 
 def arc_points(arc: Arc, slews, loads) -> list:
-    pts = []
+    """Every point of an arc's table: each side state, slew, load and input edge."""
+    return pair_points(arc, [(s, c) for s in slews for c in loads])
+
+
+def pair_points(arc: Arc, pairs) -> list:
+    """The points of an arc at the given (slew, load) pairs: each side state and edge."""
+    return [Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, e)
+            for st in arc.states for s, c in pairs for e in ("rise", "fall")]
+
+
+def entry(arc: Arc, slew: float, load: float, in_edge: str, results: dict, cell: str) -> tuple:
+    """(delay, slew, state index) of one table entry: the slowest side state's delay and
+    that state's slew. Raises CharacterizeError naming a failed point."""
+    vals = []
     for st in arc.states:
-        for s in slews:
-            for c in loads:
-                for e in ("rise", "fall"):
-                    pts.append(Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, e))
-    return pts
+        p = Point(arc.related_pin, arc.pin, st.values, st.sense, slew, load, in_edge)
+        r = results[(cell, p)]
+        if "error" in r:
+            raise CharacterizeError(f"{cell} {arc.key} {in_edge} slew {slew:.4g} s "
+                                    f"load {load:.4g} F state {st.when}: {r['error']}")
+        vals.append(r)
+    k = slowest([v["delay"] for v in vals])
+    return vals[k]["delay"], vals[k]["slew"], k
 
 
 def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
@@ -240,19 +263,14 @@ def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
         pick = np.zeros(D.shape, dtype=int)
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
-                vals = []
-                for st in arc.states:
-                    p = Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, in_edge)
-                    r = results[(cell, p)]
-                    if "error" in r:
-                        raise CharacterizeError(f"{cell} {arc.key} {in_edge} slew {s:.4g} s "
-                                                f"load {c:.4g} F state {st.when}: {r['error']}")
-                    vals.append(r)
-                k = slowest([v["delay"] for v in vals])
-                D[i, j], S[i, j], pick[i, j] = vals[k]["delay"], vals[k]["slew"], k
+                D[i, j], S[i, j], pick[i, j] = entry(arc, s, c, in_edge, results, cell)
         tables[dname], tables[sname] = D, S
         chosen[dname] = pick
     return {"tables": tables, "chosen": chosen}
+
+
+# -- the grid rule (docs/method.md, "Tables and the grid") ---------------------------------------
+MAX_ADDED = 4    # added points an axis (SIFTA architecture, section 5)
 
 
 def interp_miss(direct: float, left: float, right: float, frac: float) -> float:
@@ -266,128 +284,322 @@ def _mid(a: float, b: float) -> float:
     return _sig(0.5 * (a + b))
 
 
+def _pairs(axis) -> list:
+    return list(zip(axis, axis[1:]))
+
+
+def split_points(a: float, b: float, miss: float) -> list:
+    """The points that cut a missing interval [a, b] into n = max(2, ceil(sqrt(miss)))
+    parts of equal ratio. Linear interpolation's miss falls with the square of the
+    interval, so n parts are predicted to miss about miss / n^2 <= 1; parts of equal
+    ratio because the axes are log-spaced (the base grid is, and the tables bend most at
+    their small ends)."""
+    n = max(2, math.ceil(math.sqrt(miss)))
+    return [_sig(a * (b / a) ** (i / n)) for i in range(1, n)]
+
+
+class GridRefiner:
+    """The grid rule for one arc, on values measured outside it.
+
+    Each pass needs every point of the current grid, and the arithmetic midpoint of
+    each interval of each axis at every point of the other axis. An interval whose
+    midpoint misses linear interpolation between its ends by more than half the arc
+    bound, in any table, is cut by `split_points`; the new parts are checked the same
+    way in the next pass. Passes go on while misses remain. An axis that would hold
+    more than `max_added` added points leaves the arc out, with its measured miss.
+    Values: {(slew, load): {table: value}}, every table of every corner.
+    """
+
+    def __init__(self, slews, loads, max_added: int = MAX_ADDED):
+        self.base = (sorted(slews), sorted(loads))
+        self.axes = [list(self.base[0]), list(self.base[1])]
+        self.max_added = max_added
+        self.values: dict = {}
+        self.passes = 0
+        self.first_miss = None   # worst miss of each base interval, first pass
+        self.miss = None         # worst miss of each interval of the current axes
+        self.left_out = None     # why the arc is left out, or None
+        self.done = False
+        self.where = [[], []]    # table and other-axis value of each interval's worst miss
+
+    def added(self, axis: int) -> list:
+        return sorted(set(self.axes[axis]) - set(self.base[axis]))
+
+    def needed(self) -> list:
+        """(slew, load) pairs that the next pass needs and that are not measured yet."""
+        S, L = self.axes
+        pts = [(s, c) for s in S for c in L]
+        pts += [(_mid(a, b), c) for a, b in _pairs(S) for c in L]
+        pts += [(s, _mid(a, b)) for s in S for a, b in _pairs(L)]
+        return [p for p in dict.fromkeys(pts) if p not in self.values]
+
+    def add(self, values: dict) -> None:
+        for p, tabs in values.items():
+            if not tabs or not all(math.isfinite(v) for v in tabs.values()):
+                raise CharacterizeError(f"grid point {p}: no finite values {tabs}")
+            self.values[p] = dict(tabs)
+
+    def _at(self, p) -> dict:
+        try:
+            return self.values[p]
+        except KeyError:
+            raise CharacterizeError(f"grid point slew {p[0]:.6g} load {p[1]:.6g} "
+                                    f"was not measured") from None
+
+    def misses(self) -> list:
+        """[slew intervals, load intervals]: each interval's worst miss over half the
+        arc bound, over every point of the other axis and every table."""
+        out = []
+        for k in (0, 1):
+            axis, other = self.axes[k], self.axes[1 - k]
+            row, where = [], []
+            for a, b in _pairs(axis):
+                m = _mid(a, b)
+                f = (m - a) / (b - a)
+                worst, at = 0.0, ""
+                for y in other:
+                    va, vb, vm = (self._at((x, y) if k == 0 else (y, x)) for x in (a, b, m))
+                    if not set(va) == set(vb) == set(vm):
+                        raise CharacterizeError("grid points of one arc hold different tables")
+                    for t in sorted(vm):
+                        miss = interp_miss(vm[t], va[t], vb[t], f)
+                        if miss > worst:
+                            worst, at = miss, f"{t} at {('load', 'slew')[k]} {y:.6g}"
+                row.append(worst)
+                where.append(at)
+            out.append(row)
+            self.where[k] = where
+        return out
+
+    def step(self) -> bool:
+        """Judge the pass just measured; True when another pass is needed."""
+        if self.done:
+            return False
+        self.miss = self.misses()
+        self.passes += 1
+        if self.first_miss is None:
+            self.first_miss = self.miss
+        add = [[x for (a, b), m in zip(_pairs(ax), ms) if m > 1 for x in split_points(a, b, m)]
+               for ax, ms in zip(self.axes, self.miss)]
+        if not add[0] and not add[1]:
+            self.done = True
+            return False
+        for k, name in enumerate(("slew", "load")):
+            if len(self.added(k)) + len(add[k]) > self.max_added:
+                missing = sum(m > 1 for m in self.miss[k])
+                self.left_out = (f"its {name} axis would need more than {self.max_added} added "
+                                 f"points: after pass {self.passes}, {missing} interval(s) "
+                                 f"still miss, worst {max(self.miss[k]):.3g} times half the "
+                                 f"arc bound, and would take {len(add[k])} more points to "
+                                 f"the {len(self.added(k))} added")
+                self.done = True
+                return False
+        for k in (0, 1):
+            self.axes[k] = sorted(set(self.axes[k]) | set(add[k]))
+        return True
+
+    def record(self) -> dict:
+        """What configs/grid.toml keeps of the arc."""
+        rnd = lambda xs: [round(float(x), 3) for x in xs]  # noqa: E731
+        out = {"slews": self.axes[0], "loads": self.axes[1],
+               "added_slews": self.added(0), "added_loads": self.added(1),
+               "passes": self.passes,
+               "worst_slew_interval_miss": rnd(self.miss[0]),
+               "worst_load_interval_miss": rnd(self.miss[1]),
+               "first_pass_slew_interval_miss": rnd(self.first_miss[0]),
+               "first_pass_load_interval_miss": rnd(self.first_miss[1]),
+               "worst_slew_interval_at": self.where[0],
+               "worst_load_interval_at": self.where[1]}
+        if self.left_out:
+            out["left_out"] = self.left_out
+        return out
+
+
 def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
     """The grid of every arc, decided once for all corners (design review, finding L4):
     5 x 5 log-spaced inside the intersection of the shipped index ranges at every
-    corner; a midpoint whose direct run misses linear interpolation by more than half
-    the arc bound, at any corner, adds that midpoint (at most 4 an axis)."""
+    corner, refined by GridRefiner on every table of every corner. Arcs run their passes
+    together, one batch a pass and corner. An arc whose point fails, or that would
+    need more than MAX_ADDED points an axis, is recorded with `left_out`."""
     corners = [r.cfg.corner for r in runners]
-    base = {}
+    arcs = {}
     for info in cells.values():
         for arc in derive_arcs(info.name, info.inputs, info.function):
             s_lo, s_hi, l_lo, l_hi = shipped_ranges(kit, corners, info.name, arc.related_pin)
-            slews, loads = logspace(s_lo, s_hi), logspace(l_lo, l_hi)
-            ms = [_mid(a, b) for a, b in zip(slews, slews[1:])]
-            ml = [_mid(a, b) for a, b in zip(loads, loads[1:])]
-            base[(info.name, arc.key)] = (arc, slews, loads, ms, ml)
+            arcs[(info.name, arc.key)] = (info, arc,
+                                          GridRefiner(logspace(s_lo, s_hi), logspace(l_lo, l_hi)))
+    active = dict(arcs)
+    level = 0
+    while active:
+        level += 1
+        need = {key: ref.needed() for key, (_, _, ref) in active.items()}
+        values = {key: {p: {} for p in pairs} for key, pairs in need.items()}
+        for r in runners:
+            tu, cu = r.header.time_unit_s, r.header.cap_unit_f
+            work = {}
+            for key, (info, arc, _) in active.items():
+                pts = pair_points(arc, [(s * tu, c * cu) for s, c in need[key]])
+                work.setdefault(info.name, (info, []))[1].extend(pts)
+            t0, runs0 = time.time(), r.runs
+            res = r.run(work, stage=f"grid pass {level} {r.cfg.name}")
+            log(f"grid pass {level} {r.cfg.name}: {r.runs - runs0} runs, {r.loads} loads, "
+                f"{time.time() - t0:.1f} s wall, jobs {r.jobs}, {len(active)} arcs")
+            for key, (info, arc, ref) in active.items():
+                if ref.left_out:
+                    continue
+                try:
+                    for s, c in need[key]:
+                        for in_edge in ("rise", "fall"):
+                            d, sl, _ = entry(arc, s * tu, c * cu, in_edge, res, info.name)
+                            dname, sname = EDGE_TABLES[arc.out_edge(in_edge)]
+                            values[key][(s, c)][f"{r.cfg.name}/{dname}"] = d
+                            values[key][(s, c)][f"{r.cfg.name}/{sname}"] = sl
+                except CharacterizeError as exc:
+                    ref.left_out, ref.done = f"a point failed: {exc}", True
+        for key, (info, arc, ref) in list(active.items()):
+            if not ref.left_out:
+                try:
+                    ref.add(values[key])
+                    ref.step()
+                except CharacterizeError as exc:
+                    ref.left_out, ref.done = str(exc), True
+            if ref.done:
+                del active[key]
     out = {}
-    measured = {}
-    for r in runners:
-        tu, cu = r.header.time_unit_s, r.header.cap_unit_f
-        work = {}
-        for (cell, key), (arc, slews, loads, ms, ml) in base.items():
-            pts = set()
-            for S, L in ((slews, loads), (ms, loads), (slews, ml)):
-                pts.update(arc_points(arc, [s * tu for s in S], [c * cu for c in L]))
-            work.setdefault(cell, (cells[cell], []))[1].extend(sorted(pts, key=_point_key))
-        t0 = time.time()
-        res = r.run(work)
-        log(f"grid {r.cfg.name}: {r.runs} runs, {r.loads} loads, {time.time() - t0:.1f} s wall, "
-            f"jobs {r.jobs}")
-        measured[r.cfg.name] = (res, tu, cu)
-    for (cell, key), (arc, slews, loads, ms, ml) in base.items():
-        add_s, add_l, worst = set(), set(), {}
-        for name, (res, tu, cu) in measured.items():
-            def table(S, L):
-                return build_tables(arc, [s * tu for s in S], [c * cu for c in L], res, cell)["tables"]
-            grid_t = table(slews, loads)
-            mid_s, mid_l = table(ms, loads), table(slews, ml)
-            for tname, G in grid_t.items():
-                for k in range(len(slews) - 1):
-                    f = (ms[k] - slews[k]) / (slews[k + 1] - slews[k])
-                    for j in range(len(loads)):
-                        m = interp_miss(mid_s[tname][k, j], G[k, j], G[k + 1, j], f)
-                        worst[("slew", k)] = max(worst.get(("slew", k), 0), m)
-                        if m > 1:
-                            add_s.add(ms[k])
-                for k in range(len(loads) - 1):
-                    f = (ml[k] - loads[k]) / (loads[k + 1] - loads[k])
-                    for i in range(len(slews)):
-                        m = interp_miss(mid_l[tname][i, k], G[i, k], G[i, k + 1], f)
-                        worst[("load", k)] = max(worst.get(("load", k), 0), m)
-                        if m > 1:
-                            add_l.add(ml[k])
-        out.setdefault(cell, {})[key] = {
-            "slews": sorted(set(slews) | add_s), "loads": sorted(set(loads) | add_l),
-            "added_slews": sorted(add_s), "added_loads": sorted(add_l),
-            "worst_slew_interval_miss": [round(float(worst[("slew", k)]), 3) for k in range(len(slews) - 1)],
-            "worst_load_interval_miss": [round(float(worst[("load", k)]), 3) for k in range(len(loads) - 1)],
-        }
+    for (cell, key), (_, _, ref) in arcs.items():
+        if ref.miss is None:     # failed before its first pass was judged
+            ref.miss = ref.first_miss = [[], []]
+        out.setdefault(cell, {})[key] = ref.record()
     return out
+
+
+def grid_left_out(grid: dict) -> list:
+    """[(cell, arc key, reason)] of every arc that the grid rule left out."""
+    return [(cell, key, g["left_out"]) for cell in sorted(grid)
+            for key, g in sorted(grid[cell].items()) if "left_out" in g]
 
 
 def _point_key(p: Point):
     return (p.pin, p.state, p.in_edge, p.slew, p.load)
 
 
+def _toml_value(v) -> str:
+    if isinstance(v, str):
+        return json.dumps(v)
+    if isinstance(v, (list, tuple)):
+        return f"[{', '.join(repr(x) for x in v)}]"
+    return repr(v)
+
+
 def write_grid(grid: dict, path: Path, command: str, configs) -> None:
     lines = [f"# generated by {command} -- do not edit",
              f"# configurations: {', '.join(configs)}",
              "# Per cell and arc: the table indices in library units (slews in the time unit,",
-             "# loads in the capacitive load unit), the midpoints added because a direct run",
-             "# missed linear interpolation by more than half the arc bound, and the worst",
-             "# miss of each interval over half the bound (over 1 adds its midpoint).", ""]
+             "# loads in the capacitive load unit); the points added because a direct run at",
+             "# an interval's midpoint missed linear interpolation by more than half the arc",
+             "# bound; the passes of the rule; each interval's worst miss over half the bound",
+             "# on the final grid (all at most 1 unless the arc is left out) and on the base",
+             "# grid's first pass; and where each final worst miss lies (configuration/table",
+             "# and the other axis's value). left_out names an arc that the rule leaves out,",
+             "# with its measured miss (docs/method.md, \"Tables and the grid\").", ""]
     for cell in sorted(grid):
         for key in sorted(grid[cell]):
             g = grid[cell][key]
             lines.append(f'[{cell}."{key}"]')
             for k, v in g.items():
-                lines.append(f"{k} = [{', '.join(repr(x) for x in v)}]")
+                lines.append(f"{k} = {_toml_value(v)}")
             lines.append("")
     atomic_write(path, "\n".join(lines))
 
 
-def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=print) -> dict:
-    """Nominal tables and pin capacitances of the cells at one configuration. Writes
-    out_dir/CELL.json for each cell that succeeds; returns {cell: error} for those that
-    do not (they are left out of the library)."""
+# Files whose text a result's runs depend on, beside the configuration, the cell and its
+# grid: a result whose fingerprint differs from today's is never written to a library.
+PKG = Path(__file__).resolve().parent
+RUN_CODE = ("characterize.py", "functions.py", "measure.py", "ngspice.py", "session.py",
+            "decks/arc.sp")
+
+
+def fingerprint(cfg: Config, info, grid: dict) -> str:
+    """What a cell's nominal result depends on: configuration, cell description and
+    netlist, the cell's grid, and the simulation and measurement code."""
+    h = hashlib.sha256()
+    facts = {"config": [cfg.name, cfg.kit, cfg.corner, cfg.model_section, cfg.temperature,
+                        cfg.options],
+             "cell": [info.name, info.ports, info.inputs, info.outputs, info.function,
+                      info.supplies, info.three_state],
+             "grid": grid.get(info.name)}
+    h.update(json.dumps(facts, sort_keys=True).encode())
+    netlist = ROOT / "cells" / f"{info.name}.spice"
+    h.update(netlist.read_bytes() if netlist.is_file() else b"no netlist")
+    for name in RUN_CODE:
+        h.update((PKG / name).read_bytes())
+    return h.hexdigest()[:20]
+
+
+def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=print) -> tuple:
+    """Nominal tables and pin capacitances of the cells at one configuration.
+
+    Each cell's earlier result file is removed before any run, so a cell whose runs fail
+    is never written from an earlier run. A cell with any arc left out (by the grid
+    rule or by a failed point) is left out whole. Writes out_dir/CELL.json for each cell
+    that succeeds. Returns ({cell: result}, {cell: [reason of each arc left out]})."""
     out_dir.mkdir(parents=True, exist_ok=True)
-    header = runner.header
-    work, plan = {}, {}
     for info in cells.values():
-        arcs = derive_arcs(info.name, info.inputs, info.function)
+        (out_dir / f"{info.name}.json").unlink(missing_ok=True)
+    header = runner.header
+    work, plan, left = {}, {}, {}
+    for info in cells.values():
         pts = []
-        for arc in arcs:
-            slews, loads = arc_grid(grid, info.name, arc, header)
+        for arc in derive_arcs(info.name, info.inputs, info.function):
+            try:
+                slews, loads = arc_grid(grid, info.name, arc, header)
+            except CharacterizeError as exc:
+                left.setdefault(info.name, []).append(str(exc))
+                continue
             plan[(info.name, arc.key)] = (arc, slews, loads)
             pts.extend(arc_points(arc, slews, loads))
-        work[info.name] = (info, sorted(set(pts), key=_point_key))
+        if info.name not in left:       # no runs for a cell that is left out already
+            work[info.name] = (info, pts)
     t0 = time.time()
     runs_before = runner.runs
-    res = runner.run(work)
+    res = runner.run(work, stage=f"nominal {runner.cfg.name}")
     log(f"nominal {runner.cfg.name}: {runner.runs - runs_before} runs, {runner.loads} loads, "
         f"{time.time() - t0:.1f} s wall, jobs {runner.jobs}")
-    failed = {}
-    for info in cells.values():
-        try:
-            data = cell_result(info, plan, res, runner)
-        except CharacterizeError as exc:
-            failed[info.name] = str(exc)
-            log(f"  {info.name}: left out: {exc}")
+    done = {}
+    for name, (info, _) in work.items():
+        data, why = cell_result(info, plan, res, runner)
+        if why:
+            left[name] = why
             continue
-        atomic_write(out_dir / f"{info.name}.json", json.dumps(data, indent=1))
-    return failed
+        data["fingerprint"] = fingerprint(runner.cfg, info, grid)
+        atomic_write(out_dir / f"{name}.json", json.dumps(data, indent=1))
+        done[name] = data
+    for name, why in left.items():
+        for line in why:
+            log(f"  left out: {line}")
+    return done, left
 
 
-def cell_result(info, plan: dict, res: dict, runner: Runner) -> dict:
+def _failed_points(arc: Arc, slews, loads, res: dict, cell: str) -> int:
+    return sum("error" in res[(cell, p)] for p in arc_points(arc, slews, loads))
+
+
+def cell_result(info, plan: dict, res: dict, runner: Runner) -> tuple:
+    """(result, []) of a cell whose every arc and pin succeeded, else (None, [reason of
+    each arc or pin that failed])."""
     header = runner.header
     tu, cu = header.time_unit_s, header.cap_unit_f
-    arcs_out = []
-    caps = {}
+    arcs_out, caps, why = [], {}, []
     for (cell, key), (arc, slews, loads) in plan.items():
         if cell != info.name:
             continue
-        t = build_tables(arc, slews, loads, res, cell)
+        try:
+            t = build_tables(arc, slews, loads, res, cell)
+        except CharacterizeError as exc:
+            n = len(arc_points(arc, slews, loads))
+            why.append(f"{cell} {arc.key}: {_failed_points(arc, slews, loads, res, cell)} of "
+                       f"{n} points failed; first: {exc}")
+            continue
         arcs_out.append({
             "related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
             "timing_type": arc.timing_type, "when": arc.when,
@@ -403,14 +615,13 @@ def cell_result(info, plan: dict, res: dict, runner: Runner) -> dict:
             q = {}
             for e in ("rise", "fall"):
                 p = Point(arc.related_pin, arc.pin, st.values, st.sense, slews[1], loads[0], e)
-                r = res[(cell, p)]
-                if "error" in r:
-                    raise CharacterizeError(f"{cell} pin {arc.related_pin} capacitance: {r['error']}")
-                q[e] = r["charge"] / runner.vdd / cu
+                q[e] = res[(cell, p)]["charge"] / runner.vdd / cu
             caps[arc.related_pin] = {"rise_capacitance": q["rise"], "fall_capacitance": q["fall"],
                                      "capacitance": 0.5 * (q["rise"] + q["fall"])}
     for pin in info.inputs:
-        if pin not in caps:
-            raise CharacterizeError(f"{info.name}: input {pin} has no arc, so no capacitance")
+        if pin not in caps and not why:
+            why.append(f"{info.name}: input {pin} has no arc, so no capacitance")
+    if why:
+        return None, why
     return {"cell": info.name, "config": runner.cfg.name, "corner": runner.cfg.corner,
-            "library": runner.cfg.library, "arcs": arcs_out, "pins": caps}
+            "library": runner.cfg.library, "arcs": arcs_out, "pins": caps}, []

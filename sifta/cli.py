@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .cells import CellError, load_cells, main_cells
 from .characterize import (ROOT, CharacterizeError, Runner, characterize, decide_grid,
-                           load_grid, write_grid)
+                           fingerprint, grid_left_out, load_grid, write_grid)
 from .config import ConfigError, load_config
 from .functions import FunctionError
 from .kit import Kit, KitError
@@ -60,7 +60,10 @@ def cmd_grid(args) -> int:
     write_grid(grid, path, "python -m sifta grid " + " ".join(args.configs),
                [c.name for c in cfgs])
     print(f"wrote {path.relative_to(ROOT)}")
-    return 0
+    left = grid_left_out(grid)
+    for cell, key, why in left:
+        print(f"left out by the grid rule: {cell} {key}: {why}")
+    return 1 if left else 0
 
 
 def cmd_characterize(args) -> int:
@@ -70,35 +73,68 @@ def cmd_characterize(args) -> int:
     runner = Runner(cfg, args.jobs, None, args.work)
     for name in cells:          # every kit fact the writer needs, before any run
         runner.kit.area(name)
+    # The library holds only cells characterised by this command: the earlier one goes
+    # before any run, so a failed run never leaves it standing.
+    _lib_path(cfg).unlink(missing_ok=True)
     t0 = time.time()
-    failed = characterize(runner, cells, grid, _char_dir(cfg))
-    for cell, why in failed.items():
-        print(f"left out of {cfg.library}: {cell}: {why}")
+    results, left = characterize(runner, cells, grid, _char_dir(cfg))
     print(f"characterize {cfg.name}: {runner.runs} runs, {runner.loads} loads, "
           f"{time.time() - t0:.1f} s wall")
-    return write_lib(cfg, runner.kit, runner.header, cells)
+    unnamed = sorted(set(load_cells()) - set(cells))
+    if unnamed:
+        print(f"{cfg.library}: not asked of this run ({'--cells' if args.cells else cfg.path}): "
+              f"{', '.join(unnamed)}")
+    if results:
+        write_lib(cfg, runner.kit, runner.header, cells, list(results.values()))
+    return _report_left_out(cfg, left)
 
 
-def write_lib(cfg, kit, header, cells) -> int:
-    results = [r for r in read_results(_char_dir(cfg)) if r["cell"] in cells]
-    if not results:
-        raise LibertyError(f"no characterised cells for {cfg.name} in {_char_dir(cfg)}")
+def _report_left_out(cfg, left: dict) -> int:
+    """Name each cell left out and each of its arcs with the reason; 1 when any."""
+    for cell, why in sorted(left.items()):
+        for line in why:
+            print(f"left out of {cfg.library}: {cell}: {line}", file=sys.stderr)
+    if left:
+        print(f"{cfg.library}: {len(left)} cell(s) left out: {', '.join(sorted(left))}",
+              file=sys.stderr)
+    return 1 if left else 0
+
+
+def write_lib(cfg, kit, header, cells, results: list) -> Path:
     note = (f"{cfg.library}: written by python -m sifta from configuration "
             f"{Path(cfg.path).name}; tables from SIFTA's own ngspice runs")
     path = write_library(_lib_path(cfg), header, cfg.library, results, cells, kit, note)
     print(f"wrote {path.relative_to(ROOT)} ({len(results)} cells)")
-    return 0
+    return path
 
 
 def cmd_liberty(args) -> int:
+    """Rewrite the library from the result files, refusing any whose fingerprint is not
+    today's (another netlist, grid, configuration or simulation code)."""
     cfg = load_config(args.config)
     kit = Kit(cfg.kit)
     header = kit.header(cfg.corner)
-    return write_lib(cfg, kit, header, load_cells())
+    cells = load_cells()
+    grid = load_grid()
+    _lib_path(cfg).unlink(missing_ok=True)
+    results, left = [], {}
+    found = {r["cell"]: r for r in read_results(_char_dir(cfg))}
+    for name, info in cells.items():
+        r = found.get(name)
+        if r is None:
+            left[name] = [f"no result in {_char_dir(cfg).relative_to(ROOT)}"]
+        elif r.get("fingerprint") != fingerprint(cfg, info, grid):
+            left[name] = ["its result is from another netlist, grid, configuration or "
+                          "code (fingerprint differs); characterise it again"]
+        else:
+            results.append(r)
+    if results:
+        write_lib(cfg, kit, header, cells, results)
+    return _report_left_out(cfg, left)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m sifta")
+    ap = argparse.ArgumentParser(prog="sifta")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("cells", help="write cells/CELL.spice from the kit's widths")
     p.add_argument("--check", action="store_true", help="regenerate and fail on any difference")

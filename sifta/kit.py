@@ -19,7 +19,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 HD = "sky130_fd_sc_hd"
-SHIPPED_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+# A corner's name as the kit's file names write it: process, temperature, voltage
+# (tt_025C_1v80, ss_n40C_1v28, ...). Files with other tails (ccsnoise) are not corners.
+_CORNER = re.compile(r"(tt|ss|ff|sf|fs)_n?\d+C_\d+v\d+")
 
 # Header attributes that must be present and are written back unchanged.
 UNIT_ATTRS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
@@ -131,12 +133,20 @@ class Kit:
         self.lef = self.ref / "lef" / f"{HD}.lef"
 
     # -- Liberty -------------------------------------------------------------------
+    def corners(self) -> list:
+        """The corners whose hd Liberty the kit ships (the file names' tails)."""
+        folder = self.ref / "lib"
+        prefix = f"{HD}__"
+        return sorted(p.name[len(prefix):-len(".lib")] for p in folder.glob(f"{prefix}*.lib")
+                      if _CORNER.fullmatch(p.name[len(prefix):-len(".lib")]))
+
     def lib_path(self, corner: str) -> Path:
-        path = self.ref / "lib" / f"{HD}__{corner}.lib"
-        if corner not in SHIPPED_CORNERS or not path.is_file():
-            raise KitError(f"corner {corner!r} has no shipped {HD} Liberty header "
-                           f"(known: {', '.join(SHIPPED_CORNERS)})")
-        return path
+        """The shipped hd Liberty of a corner: any corner the kit ships is one."""
+        shipped = self.corners()
+        if corner not in shipped:
+            raise KitError(f"corner {corner!r} has no shipped {HD} Liberty header (the kit "
+                           f"ships: {', '.join(shipped) or 'none'})")
+        return self.ref / "lib" / f"{HD}__{corner}.lib"
 
     def header(self, corner: str) -> Header:
         return read_header(self.lib_path(corner), corner)

@@ -221,9 +221,12 @@ def read_results(folder: Path) -> list:
     out = []
     for p in sorted(Path(folder).glob("*.json")):
         try:
-            out.append(json.loads(p.read_text()))
+            data = json.loads(p.read_text())
         except json.JSONDecodeError as exc:
             raise LibertyError(f"{p}: garbled result file: {exc}") from None
+        if not isinstance(data, dict) or not isinstance(data.get("cell"), str):
+            raise LibertyError(f"{p}: garbled result file: no cell name")
+        out.append(data)
     return out
 
 

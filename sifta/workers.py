@@ -8,6 +8,8 @@ from __future__ import annotations
 
 import multiprocessing as mp
 import os
+import sys
+import time
 from pathlib import Path
 
 _state = {"key": None, "session": None, "folder": None, "loads": 0}
@@ -47,9 +49,32 @@ def default_jobs() -> int:
         return max(1, os.cpu_count() or 1)
 
 
-def run_chunks(fn, chunks, jobs: int, run_root: Path):
-    """chunks: list of (deck_key, deck_text, payload); fn(session, payload) -> result.
-    Returns (results in chunk order, runs, loads)."""
+class Progress:
+    """A stage's progress by count: points done of the stage's total and the elapsed
+    time, on standard error, at most once every tenth of the stage."""
+
+    def __init__(self, stage: str, total: int, stream=None, clock=time.monotonic):
+        self.stage, self.total = stage, total
+        self.stream = stream
+        self.clock = clock
+        self.t0 = clock()
+        self.done = 0
+        self.next_tenth = 1
+
+    def add(self, n: int) -> None:
+        self.done += n
+        if self.total <= 0:
+            return
+        tenth = min(10, self.done * 10 // self.total)
+        if tenth >= self.next_tenth:
+            self.next_tenth = tenth + 1
+            print(f"{self.stage}: {self.done}/{self.total} runs, "
+                  f"{self.clock() - self.t0:.0f} s", file=self.stream or sys.stderr, flush=True)
+
+
+def run_chunks(fn, chunks, jobs: int, run_root: Path, progress: Progress | None = None):
+    """chunks: list of (deck_key, deck_text, payload); fn(session, payload) -> result (a
+    list, one item a point). Returns (results in chunk order, runs, loads)."""
     if jobs < 1:
         raise ValueError(f"--jobs must be at least 1, not {jobs}")
     run_root = Path(run_root)
@@ -60,6 +85,8 @@ def run_chunks(fn, chunks, jobs: int, run_root: Path):
     with ctx.Pool(processes=jobs, initializer=_init, initargs=(str(run_root.resolve()),)) as pool:
         for res, n, l in pool.imap(_run_chunk, work, chunksize=1):
             results.append(res)
+            if progress is not None:
+                progress.add(len(res))
             runs += n
             loads += l
     return results, runs, loads

@@ -1,10 +1,17 @@
 """The committed grid (configs/grid.toml): one grid for every corner, inside the
-intersection of the shipped index ranges (finding L4), at most 4 added points an axis;
-and the refinement rule just inside and just past half the arc bound."""
+intersection of the shipped index ranges (finding L4), at most 4 added points an axis,
+every final interval within half the arc bound, arcs left out standing in
+signoff/pending; and the grid rule on synthetic responses (no ngspice): just inside and
+just past half the bound, two levels of split, more than 4 points, the worst over
+tables in both orders, and bad values."""
 import pytest
 
+from conftest import ROOT
 from sifta.cells import load_cells
-from sifta.characterize import BOUND_ABS, interp_miss, load_grid, logspace, shipped_ranges
+from sifta.config import load_config
+from sifta.characterize import (BOUND_ABS, CharacterizeError, GridRefiner, arc_grid,
+                                grid_left_out, interp_miss, load_grid, logspace,
+                                shipped_ranges, split_points)
 from sifta.functions import derive_arcs
 from sifta.kit import Kit
 
@@ -18,17 +25,38 @@ def test_grid_covers_every_arc_inside_both_corners():
         for arc in derive_arcs(name, info.inputs, info.function):
             g = grid[name][arc.key]
             s_lo, s_hi, l_lo, l_hi = shipped_ranges(kit, CORNERS, name, arc.related_pin)
+            base_s, base_l = logspace(s_lo, s_hi), logspace(l_lo, l_hi)
             assert s_lo <= min(g["slews"]) and max(g["slews"]) <= s_hi * (1 + 1e-6)
             assert l_lo <= min(g["loads"]) and max(g["loads"]) <= l_hi * (1 + 1e-6)
-            assert set(logspace(s_lo, s_hi)) <= set(g["slews"])
-            assert set(logspace(l_lo, l_hi)) <= set(g["loads"])
+            assert set(base_s) <= set(g["slews"]) and set(base_l) <= set(g["loads"])
+            assert g["added_slews"] == sorted(set(g["slews"]) - set(base_s))
+            assert g["added_loads"] == sorted(set(g["loads"]) - set(base_l))
             assert len(g["added_slews"]) <= 4 and len(g["added_loads"]) <= 4
             assert g["slews"] == sorted(g["slews"]) and g["loads"] == sorted(g["loads"])
-            # an interval whose recorded miss is over 1 has its midpoint added
-            for k, m in enumerate(g["worst_slew_interval_miss"]):
-                lo = sorted(set(logspace(s_lo, s_hi)))
-                inside = [s for s in g["added_slews"] if lo[k] < s < lo[k + 1]]
-                assert (m > 1) == bool(inside)
+            if "left_out" in g:
+                continue
+            # every interval of the final grid was checked, and none misses
+            assert len(g["worst_slew_interval_miss"]) == len(g["slews"]) - 1
+            assert len(g["worst_load_interval_miss"]) == len(g["loads"]) - 1
+            assert max(g["worst_slew_interval_miss"] + g["worst_load_interval_miss"]) <= 1
+            # a base interval that missed in the first pass gained points
+            for axis, base, added in (("slew", base_s, g["added_slews"]),
+                                      ("load", base_l, g["added_loads"])):
+                for k, m in enumerate(g[f"first_pass_{axis}_interval_miss"]):
+                    if m > 1:
+                        assert any(base[k] < x < base[k + 1] for x in added), (name, axis, k)
+
+
+def test_left_out_arcs_stand_in_pending_and_no_configuration_names_their_cell():
+    grid = load_grid()
+    pending = (ROOT / "signoff" / "pending").read_text()
+    keys = {line.split()[0] for line in pending.splitlines()
+            if line.strip() and not line.startswith("#")}
+    for cell, key, why in grid_left_out(grid):
+        assert f"arc:{cell}/{key}" in keys
+        assert f"sifta:liberty:{cell}/*/present" in keys
+        for cfg in (ROOT / "configs").glob("sky130_*.toml"):
+            assert cell not in load_config(cfg).cells, cfg
 
 
 def test_interp_miss_limits():
@@ -40,3 +68,148 @@ def test_interp_miss_limits():
     assert interp_miss(100e-12, 97.6e-12, 97.6e-12, 0.5) < 1
     assert interp_miss(100e-12, 97.4e-12, 97.4e-12, 0.5) > 1
     assert BOUND_ABS == pytest.approx(2e-12)
+
+
+# -- the rule on synthetic responses (no ngspice) ---------------------------------------------
+PS = 1e-12
+BASE = [1.0, 2.0, 3.0, 4.0, 5.0]
+
+
+def _refine(f, slews=BASE, loads=BASE, tables=("x",)):
+    """Drive GridRefiner with f(slew, load) in seconds (one value a table) until done."""
+    ref = GridRefiner(slews, loads)
+    measured = []
+    while True:
+        need = ref.needed()
+        measured.append(len(need))
+        ref.add({p: {t: f(*p) * (k + 1) for k, t in enumerate(tables)} for p in need})
+        if not ref.step():
+            return ref, measured
+
+
+def _kink(a_ps, at):
+    """a |s - at| ps: a kink's midpoint miss falls only as the interval, not its square."""
+    return lambda s, c: a_ps * PS * abs(s - at)
+
+
+def _bend(a_ps, lo, hi):
+    """a (s - lo)(hi - s) ps inside [lo, hi], zero elsewhere: on [lo, hi] the midpoint
+    misses linear interpolation by a (hi - lo)^2 / 4 ps."""
+    return lambda s, c: a_ps * PS * (s - lo) * (hi - s) if lo < s < hi else 0.0
+
+
+def test_split_points_cut_into_equal_ratios():
+    assert split_points(1.0, 4.0, 1.01) == [2.0]                   # n = 2
+    assert split_points(1.0, 9.0, 4.0) == [3.0]                    # n = 2 at miss 4
+    assert split_points(1.0, 8.0, 4.01) == [2.0, 4.0]              # n = 3 just past 4
+    assert split_points(1.0, 16.0, 9.01) == [2.0, 4.0, 8.0]        # n = 4 just past 9
+
+
+def test_two_levels_of_split():
+    # a kink at 3.7: [3, 4] misses 1.5, is cut at 3.4641; [3.4641, 4] still misses
+    # (the kink's miss halves, not quarters) and is cut again; then nothing misses
+    ref, measured = _refine(_kink(5, 3.7))
+    assert ref.left_out is None and ref.passes == 3 and len(measured) == 3
+    assert ref.added(0) == [3.4641, 3.72242] and ref.added(1) == []
+    assert ref.first_miss[0][2] == pytest.approx(1.5, rel=1e-6)
+    assert max(ref.miss[0]) <= 1 and max(ref.miss[1]) <= 1
+    rec = ref.record()
+    assert rec["passes"] == 3 and rec["slews"] == [1.0, 2.0, 3.0, 3.4641, 3.72242, 4.0, 5.0]
+    assert len(rec["worst_slew_interval_miss"]) == 6 and "left_out" not in rec
+    assert rec["worst_slew_interval_at"][3] == "x at load 1"
+
+
+def test_a_big_miss_is_cut_into_more_parts_at_once():
+    # [3, 4] misses 10: four parts (10 / 16 < 1) in one pass
+    ref, _ = _refine(_bend(40, 3, 4))
+    assert ref.left_out is None and ref.passes == 2
+    assert ref.added(0) == [3.22371, 3.4641, 3.72242]
+
+
+def test_more_than_four_points_leaves_the_arc_out():
+    # the same bend on [1, 2] and [3, 4]: 3 + 3 points would be needed in one pass
+    ref, _ = _refine(lambda s, c: _bend(40, 1, 2)(s, c) + _bend(40, 3, 4)(s, c))
+    assert ref.left_out and "slew axis" in ref.left_out and "worst 10 " in ref.left_out
+    assert ref.passes == 1 and ref.added(0) == []
+    assert ref.record()["left_out"] == ref.left_out
+    # a second pass that would pass 4: 3 points, then 2 of their parts still miss
+    ref, _ = _refine(_bend(64, 3, 4))
+    assert ref.left_out and "after pass 2, 2 interval(s) still miss, worst 1.23" in ref.left_out
+    assert len(ref.added(0)) == 3
+
+
+def test_exactly_four_points_is_allowed():
+    # an 8 ps bend in every interval (zero at the base points): 2 each, one point each
+    def f(s, c):
+        k = min(int(s), 4)
+        return 8 * PS * (s - k) * (k + 1 - s)
+    ref, _ = _refine(f)
+    assert ref.left_out is None and len(ref.added(0)) == 4 and ref.passes == 2
+
+
+def test_added_rows_are_checked_too():
+    # a bend in slew that exists only between base loads 2 and 3 (a tent peaking at
+    # 2.5): the load axis gains points first, and the slew bend is found on a new row
+    def f(s, c):
+        tent = max(0.0, 1 - abs(c - 2.5) / 0.5)
+        return tent * (_bend(20, 3, 4)(s, c) + 3 * PS)
+    ref, _ = _refine(f)
+    assert ref.first_miss[0] == [0, 0, 0, 0]       # no slew miss on the base rows
+    assert ref.added(1) and ref.added(0)
+    assert all(2 < c < 3 for c in ref.added(1)) and all(3 < s < 4 for s in ref.added(0))
+    assert max(ref.miss[0]) <= 1 and max(ref.miss[1]) <= 1
+
+
+@pytest.mark.parametrize("order", [("x", "y"), ("y", "x")])
+def test_worst_over_tables_in_both_orders(order):
+    # table y is twice x: the worst miss is y's, whichever table comes first
+    ref = GridRefiner(BASE, BASE)
+    f = _bend(2, 3, 4)     # x misses 0.5 on [3, 4]; y, 2.02 times x, misses 1.01
+    vals = {p: {order[0]: f(*p) * (1 if order[0] == "x" else 2.02),
+                order[1]: f(*p) * (1 if order[1] == "x" else 2.02)} for p in ref.needed()}
+    ref.add(vals)
+    assert ref.step() is True                   # y's 1.01 is past the limit
+    assert ref.first_miss[0][2] == pytest.approx(1.01, rel=1e-6)
+    assert ref.added(0) == [3.4641]
+
+
+def test_just_inside_the_limit_adds_nothing():
+    ref, measured = _refine(_bend(3.96, 3, 4))   # 0.99 times half the bound
+    assert ref.passes == 1 and ref.added(0) == [] and len(measured) == 1
+    assert ref.miss[0][2] == pytest.approx(0.99, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_a_value_that_is_not_finite_is_refused(bad):
+    ref = GridRefiner(BASE, BASE)
+    vals = {p: {"x": 1e-12} for p in ref.needed()}
+    vals[(3.0, 3.0)] = {"x": bad}
+    with pytest.raises(CharacterizeError, match="finite"):
+        ref.add(vals)
+
+
+def test_a_missing_point_is_refused():
+    ref = GridRefiner(BASE, BASE)
+    need = ref.needed()
+    ref.add({p: {"x": 1e-12} for p in need[1:]})
+    with pytest.raises(CharacterizeError, match="not measured"):
+        ref.step()
+
+
+def test_points_with_different_tables_are_refused():
+    ref = GridRefiner(BASE, BASE)
+    need = ref.needed()
+    vals = {p: {"x": 1e-12} for p in need}
+    vals[need[0]] = {"y": 1e-12}
+    ref.add(vals)
+    with pytest.raises(CharacterizeError, match="different tables"):
+        ref.step()
+
+
+def test_left_out_arc_is_refused_by_characterize():
+    from sifta.functions import Arc
+    arc = Arc("c", "A", "Y", "negative_unate", ())
+    grid = {"c": {"A->Y": {"slews": [1, 2], "loads": [1, 2], "left_out": "its slew axis ..."}}}
+    with pytest.raises(CharacterizeError, match="left out by the grid rule"):
+        arc_grid(grid, "c", arc, None)
+    assert grid_left_out(grid) == [("c", "A->Y", "its slew axis ...")]

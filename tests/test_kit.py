@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from sifta.kit import (NOM_ATTRS, OTHER_ATTRS, SHIPPED_CORNERS, THRESHOLD_ATTRS, UNIT_ATTRS,
+from sifta.kit import (NOM_ATTRS, OTHER_ATTRS, THRESHOLD_ATTRS, UNIT_ATTRS,
                        Kit, KitError, read_header, read_subckt, write_model_include)
 
 CASES = Path(__file__).parent / "cases"
@@ -55,25 +55,54 @@ def test_kit_root_elsewhere_raises(tmp_path):
         Kit("sky130A", pdk_root=str(tmp_path))
 
 
-@pytest.mark.parametrize("corner", ["tt_100C_1v80", "ff_100C_1v65", "nocorner"])
-def test_corner_not_shipped_raises(kit, corner):
-    assert corner not in SHIPPED_CORNERS
-    with pytest.raises(KitError, match=corner):
-        kit.header(corner)
+def test_made_up_corner_is_refused_with_the_kits_list(kit):
+    with pytest.raises(KitError, match="nocorner") as err:
+        kit.header("nocorner")
+    for shipped in ("tt_025C_1v80", "ss_100C_1v60", "ss_100C_1v40", "ff_n40C_1v95"):
+        assert shipped in str(err.value)
 
 
-@pytest.mark.parametrize("corner", SHIPPED_CORNERS)
-def test_shipped_corner_headers_agree_with_their_names(kit, corner):
-    h = kit.header(corner)
-    # e.g. ss_100C_1v60: 1.60 V, 100 C
-    m = re.fullmatch(r"\w\w_(n?)(\d+)C_(\d)v(\d+)", corner)
-    volts = float(f"{m.group(3)}.{m.group(4)}")
-    temp = float(m.group(2)) * (-1 if m.group(1) else 1)
-    assert h.vdd == pytest.approx(volts)
-    assert h.temperature == pytest.approx(temp)
-    assert h.attrs["default_operating_conditions"] == corner
-    oc = h.operating_conditions[corner]
-    assert (oc["voltage"], oc["temperature"]) == (pytest.approx(volts), pytest.approx(temp))
+def test_corners_are_the_kits_files(kit):
+    corners = kit.corners()
+    files = {p.name for p in (kit.ref / "lib").glob("*.lib")}
+    assert {"tt_025C_1v80", "ss_100C_1v60", "ss_100C_1v40", "ff_n40C_1v95"} <= set(corners)
+    assert all(f"sky130_fd_sc_hd__{c}.lib" in files for c in corners)
+    # the ccsnoise files repeat a corner with noise data; they are not corners of their own
+    assert not any("ccsnoise" in c for c in corners)
+    assert len(corners) == len([f for f in files if "ccsnoise" not in f])
+
+
+def test_corners_come_from_the_kit_not_a_list(tmp_path):
+    lib = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    lib.mkdir(parents=True)
+    (lib / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("library (x) {}\n")
+    fake = Kit("sky130A", pdk_root=str(tmp_path))
+    assert fake.corners() == ["tt_025C_1v80"]
+    with pytest.raises(KitError, match=r"ss_100C_1v60.*ships: tt_025C_1v80\)$"):
+        fake.lib_path("ss_100C_1v60")
+
+
+def test_corner_no_configuration_names_reads_its_header(kit):
+    root = Path(__file__).resolve().parent.parent
+    configs = " ".join(p.read_text() for p in (root / "configs").glob("*.toml"))
+    assert "ss_100C_1v40" not in configs
+    h = kit.header("ss_100C_1v40")
+    assert h.vdd == pytest.approx(1.40) and h.temperature == pytest.approx(100.0)
+    assert h.attrs["default_operating_conditions"] == "ss_100C_1v40"
+
+
+def test_shipped_corner_headers_agree_with_their_names(kit):
+    for corner in kit.corners():
+        h = kit.header(corner)
+        # e.g. ss_100C_1v60: 1.60 V, 100 C
+        m = re.fullmatch(r"\w\w_(n?)(\d+)C_(\d)v(\d+)", corner)
+        volts = float(f"{m.group(3)}.{m.group(4)}")
+        temp = float(m.group(2)) * (-1 if m.group(1) else 1)
+        assert h.vdd == pytest.approx(volts), corner
+        assert h.temperature == pytest.approx(temp), corner
+        assert h.attrs["default_operating_conditions"] == corner
+        oc = h.operating_conditions[corner]
+        assert (oc["voltage"], oc["temperature"]) == (pytest.approx(volts), pytest.approx(temp))
 
 
 # -- tt header facts -------------------------------------------------------------------------

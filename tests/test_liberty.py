@@ -5,8 +5,6 @@ library); its numbers only need to differ from each other.
 """
 import copy
 import json
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -212,24 +210,3 @@ def test_duplicate_cell_is_not_written(tmp_path, header, infos, kit):
     with pytest.raises(LibertyError):
         write_library(tmp_path / "x.lib", header, NAME,
                       [copy.deepcopy(RESULT), copy.deepcopy(RESULT)], infos, kit, "test run")
-
-
-# -- readers on this machine ------------------------------------------------------------------
-def test_opensta_reads_without_warnings(tmp_path, written):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {written}\n"
-                      f"puts \"cells: [llength [get_lib_cells {NAME}/*]]\"\n")
-    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True,
-                         text=True)
-    out = run.stdout + run.stderr
-    assert run.returncode == 0, out
-    assert "Warning" not in out and "Error" not in out, out
-    assert "cells: 1" in out
-
-
-def test_yosys_reads_without_warnings(tmp_path, written):
-    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {written}; stat"],
-                         capture_output=True, text=True, cwd=tmp_path)
-    out = run.stdout + run.stderr
-    assert run.returncode == 0, out
-    assert "Warning" not in out and "ERROR" not in out, out

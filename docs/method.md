@@ -8,8 +8,13 @@ section N).
 
 - Thresholds, slew derate, units, nom_* values, operating conditions and voltage_map
   are read from the header of the shipped sky130_fd_sc_hd Liberty of the run's corner
-  (liberty-parser on the text before the first cell group). A corner with no shipped
-  file, a missing attribute or a header that does not parse is refused with its name.
+  (liberty-parser on the text before the first cell group). A missing attribute or a
+  header that does not parse is refused with its name.
+- A corner is any whose hd Liberty the kit ships: the files
+  sky130_fd_sc_hd__CORNER.lib, 16 corners on this machine (the two *_ccsnoise files
+  repeat a corner with noise data and are not corners of their own). Any other name is
+  refused with the list found. The project's configurations are tt_025C_1v80 and
+  ss_100C_1v60; tests/test_kit.py reads ss_100C_1v40, which no configuration names.
 - Device W and L come from the kit's hd SPICE netlist by a labelled graph match of our
   own topology (sifta/cells.py): device nodes labelled by model, net nodes by port name
   (or "internal"), edges by terminal role with drain and source as one role. Truly
@@ -70,7 +75,8 @@ runs eight points with 1 and with 3 workers: every number equal.
   Miller share of the switching output, as the pin sees it. tests/test_session.py
   checks the integration and its sign on an ideal 2 fF capacitor deck (2 fF to 0.1%);
   signoff's arcs check re-simulates each pin's capacitance (in the signoff run of
-  2026-12-20: inv_1 A at tt 2.056 fF written, 2.053-2.057 fF in its ngspice).
+  2026-12-20 on the refined grid: buf_4 A at tt 2.056 fF written, 2.055-2.056 fF in its
+  ngspice; a22oi_1 B1 at tt 2.056 fF written, 1.288-2.056 fF over its side states).
 
 ## Transient settings
 
@@ -100,16 +106,40 @@ options are the configuration's (`reltol=1e-3`, default integration method).
   file (build/char/CONFIG/CELL.json).
 - Grid (finding L4): 5 slews × 5 loads, log-spaced between the ends of the intersection
   of the shipped cell's index ranges at tt_025C_1v80 and ss_100C_1v60, rounded to 6
-  significant digits. Refinement: at every corner, the arithmetic midpoint of each
-  interval of each axis is run at every point of the other axis, and compared with
-  linear interpolation between its neighbours in all four tables (cell and transition,
-  both edges); a miss over half the arc bound (0.5 × max(5%, 2 ps)) adds the midpoint.
-  One pass over the base intervals, so at most 4 points an axis. The decision is made
-  once by `python -m sifta grid configs/sky130_tt.toml configs/sky130_ss.toml` and
-  committed as configs/grid.toml with the worst miss of each interval; every
-  configuration uses it. The largest misses were in the top slew interval and at
-  small loads with slow input (inv_1 fall delay at 1.5 ns: −62.9, −23.5, 7.4 ps at
-  0.5, 1.34, 2.18 fF, a miss of 4.2 ps against linear interpolation).
+  significant digits. The grid rule (sifta/characterize.py, `GridRefiner`), in passes:
+  at every corner, the arithmetic midpoint of each interval of each axis is run at every
+  point of the other axis (added points included), and compared with linear
+  interpolation between the interval's ends in all four tables (cell and transition,
+  both edges). An interval whose miss m (over half the arc bound,
+  0.5 × max(5%, 2 ps)) is over 1 is cut into n = max(2, ⌈√m⌉) parts of equal ratio:
+  linear interpolation's miss falls as the square of the interval, so n parts are
+  predicted to miss about m / n² ≤ 1, and equal ratios because the axes are log-spaced
+  and the tables bend most at their small ends. The next pass checks the new parts the
+  same way, and passes go on while any interval misses. An axis that would hold more
+  than 4 added points (SIFTA architecture, section 5) leaves the arc out, with its cell,
+  with the measured miss; `grid` then exits 1 naming it, and `characterize` refuses the
+  cell before any run. configs/grid.toml keeps, for each arc, the final indices, the
+  added points, the passes, each final interval's worst miss with the table and
+  other-axis value where it lies, and the first pass's misses on the base intervals.
+  The decision is made once by `python -m sifta grid configs/sky130_tt.toml
+  configs/sky130_ss.toml` and committed; every configuration uses it.
+- How the rule was chosen (runs of 2026-12-20, the three spine cells, both corners,
+  7 jobs). Cutting each missing interval once at its arithmetic midpoint (the earlier
+  rule) left intervals missing by up to 6.7 unchecked. Carried on in passes, arithmetic
+  halves left inv_1 and a22oi_1 (A1, B1, B2) needing more than 4 points an axis: the
+  lower half of a log-spaced interval kept most of the bend (inv_1's load interval
+  0.00218-0.00952 pF missed 5.31, its lower half 3.52 and its upper half 0.61). Halves of equal ratio left only
+  the top slew interval of inv_1, B1 and B2 over (1.26 and 2.0 on 0.43-0.80 and
+  0.80-1.5 ns for inv_1), since a base interval that misses 6.7 needs three parts, not
+  two then four. The rule above brings a22oi_1 and buf_4 inside half the bound with at
+  most 4 points an axis; the largest final miss is 0.995 (a22oi_1 B2->Y, 0.988-1.5 ns,
+  tt cell_fall at 0.955 fF).
+- inv_1 A->Y is left out by the rule: its load axis missed 4.23, 5.31, 3.35 and 2.68 on
+  the four base intervals in the first pass, all in tt cell_fall at 1.5 ns, where the
+  slow input lets the output fall before the input's threshold (−62.9, −23.5 and 7.4 ps
+  at 0.5, 1.34 and 2.18 fF in the earlier grid's run): 6 points by the prediction, 4
+  allowed. It stands in signoff/pending with that miss, and the configurations do not
+  name it, so `make lib` does not try it.
 - max_transition of an input is its arcs' largest slew; max_capacitance of an output
   is its arcs' largest load.
 
@@ -123,10 +153,47 @@ lu_table_template a table size. Area from the kit's LEF.
 
 ## Reference against the kit
 
-The signoff run of 2026-12-20 (inv_1, buf_4, a22oi_1): median error against the kit's
-tables 7.9% at tt and 23.2% at ss (limit 25%, plain netlists). At ss our cells are
-faster than the shipped tables (mean of the compared entries 549 ps against 644 ps);
-the kit's own ss characterisation is not on this machine to say why.
+The signoff run of 2026-12-20 on the grid of the rule above (buf_4 and a22oi_1, 1,408
+compared entries a corner): median error against the kit's tables 7.4% at tt and 24.4%
+at ss (limit 25%, plain netlists); by cell, from signoff's models/reference.CORNER.csv,
+a22oi_1 7.4% and 25.5%, buf_4 7.4% and 21.6%. The earlier run with inv_1 and the
+one-pass grid gave 7.9% and 23.2%. At ss our cells are faster than the shipped tables
+(mean of the compared entries 539 ps against 650 ps); the kit's own ss
+characterisation is not on this machine to say why.
+
+## Three-state disable: the driver current before the edge (second review of the plan, case 5)
+
+Run: `build/venv/bin/python -m pytest -s tests/test_disable_current.py`, 2026-12-20
+(1 passed, 1.05-1.21 s in pytest).
+
+Deck (inline template in the test): sky130_fd_sc_hd__einvp_1 from its template in
+sifta/cells.py (`generate`, written to pytest's tmp_path), model section tt through
+`Kit().model_include`, VDD = 1.8 V and `.temp 25` from the tt_025C_1v80 header
+(nom_voltage, nom_temperature), `.options reltol=1e-3`. A held at 0 V or VDD; TE a PWL
+holding VDD for 50 ps, then a straight 100 ps ramp to 0 V; Z held by an ideal voltage
+source V_Z. One transient a case from the DC operating point, max step 1 ps, stop 1 ns,
+one libngspice session moved by `alter` (one thread). The current is i(v_z) as ngspice
+reports it (positive: the cell pushes current into Z). TE's threshold is
+input_threshold_pct_fall of the header (50%, 0.90 V), crossed at 100.00 ps.
+
+| edge | Z held at | i(v_z) before TE's edge | TE threshold to 10% of that current |
+|---|---|---|---|
+| Z driven high (A = 0) | rail, 1.80 V | −1.92 pA (leakage) | — |
+| Z driven high (A = 0) | VDD/2, 0.90 V | +55.23 µA | 91.30 ps |
+| Z driven low (A = 1) | rail, 0 V | +3.31 pA (leakage) | — |
+| Z driven low (A = 1) | VDD/2, 0.90 V | −159.22 µA | 8.52 ps |
+
+At the rail the driver has no voltage across it: the current before the edge is
+3.5e-8 (high) and 2.1e-8 (low) of the VDD/2 current, so a disable timed on it times
+nothing. At VDD/2 the current stays below 10% of its value before the edge from the
+crossing to the end of the run (at 1 ns: 2.64 nA, high; 15.97 nA, low). The test
+asserts: rail current below 1e-3 of the VDD/2 current; VDD/2 current above 10 µA with
+the sign of the driven edge; the 10% crossing exists (a MissingCrossing fails the test)
+and is not crossed back.
+
+Rule: for three_state_disable, Z is held at VDD/2 by an ideal source on both edges, and
+the delay is the time from TE's input threshold to the source current falling to 10% of
+its value before the edge.
 
 ## Not built yet
 
