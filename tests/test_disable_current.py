@@ -33,17 +33,26 @@ V_Z out_z 0 {vdd}
 X1 in_a in_te vgnd vgnd vpwr vpwr out_z {cell}
 .options reltol=1e-3
 .temp {temp}
-.save v(in_te) i(v_z)
+.save v(in_te) i(v_z) i(vpwr) i(vgnd)
 .end
 """
 
 
-def _run(session, a, z):
-    """One transient with A and Z's hold at the given levels; (t, v(in_te), i(v_z))."""
+def _run(session, a, z, step=STEP):
+    """One transient with A and Z's hold at the given levels: the saved vectors."""
     session.alter("v_a", a)
     session.alter("v_z", z)
-    w = session.tran(STEP, STOP, ["v(in_te)", "i(v_z)"])
-    return w["time"], w["v(in_te)"], w["i(v_z)"]
+    return session.tran(step, STOP, ["v(in_te)", "i(v_z)", "i(vpwr)", "i(vgnd)"])
+
+
+def _ten_percent(w, te_level):
+    """(TE's threshold time, the time i(v_z) falls to 10% of its value before the
+    edge); a MissingCrossing is not caught, so it fails the test."""
+    t, i = w["time"], w["i(v_z)"]
+    i0 = float(np.interp(LEAD, t, i))
+    t_te = measure.crossing(t, w["v(in_te)"], te_level, "fall", net="v(in_te)")
+    t10 = measure.crossing(t, i / i0, 0.1, "fall", after=t_te, net="i(v_z)/i0")
+    return t_te, t10
 
 
 def test_disable_current(tmp_path):
@@ -66,18 +75,16 @@ def test_disable_current(tmp_path):
                                     ("Z driven low", vdd, 0.0, -1.0)):
             before = {}
             for hold in (rail, vdd / 2):
-                t, v_te, i = _run(s, a, hold)
+                w = _run(s, a, hold)
+                t, i = w["time"], w["i(v_z)"]
                 i0 = float(np.interp(LEAD, t, i))
                 # the current before the edge is the DC operating point: flat up to LEAD
                 assert np.isclose(i[0], i0, rtol=1e-2, atol=0.0), (edge, hold, i[0], i0)
                 before[hold] = i0
-                t_te = measure.crossing(t, v_te, te_level, "fall", net="v(in_te)")
                 line = (f"{edge}, Z held at {hold:.2f} V: i(v_z) before TE's edge "
                         f"{i0:.4e} A")
                 if hold == vdd / 2:
-                    # a MissingCrossing here fails the test: it is not caught
-                    t10 = measure.crossing(t, i / i0, 0.1, "fall", after=t_te,
-                                           net="i(v_z)/i0")
+                    t_te, t10 = _ten_percent(w, te_level)
                     after = np.abs(i[t > t10] / i0)
                     line += (f"; TE {te_level:.2f} V at {t_te * 1e12:.2f} ps, 10% at "
                              f"{t10 * 1e12:.2f} ps: {(t10 - t_te) * 1e12:.2f} ps; "
@@ -85,6 +92,19 @@ def test_disable_current(tmp_path):
                     assert t10 > t_te
                     # falls and stays below 10% to the end of the run
                     assert after.max() < 0.1, (edge, after.max())
+                    # a second route to the same current: the supply that drives Z
+                    # (VPWR when Z is driven high, VGND when low) carries it, with the
+                    # opposite sign; within 1% (catches a factor 2 or a swapped rail)
+                    supply = "i(vpwr)" if rail == vdd else "i(vgnd)"
+                    i_supply = -float(np.interp(LEAD, t, w[supply]))
+                    assert abs(i_supply - i0) <= 0.01 * abs(i0), (edge, i_supply, i0)
+                    # a second simulation of the delay: a step four times finer moves
+                    # it by at most 0.2 ps (docs/method.md, "Transient settings")
+                    t_te4, t10_4 = _ten_percent(_run(s, a, hold, STEP / 4), te_level)
+                    d, d4 = t10 - t_te, t10_4 - t_te4
+                    assert abs(d - d4) <= 0.2e-12, (edge, d, d4)
+                    line += (f"; {supply} {-i_supply:.4e} A; at a 4x finer step "
+                             f"{d4 * 1e12:.2f} ps")
                 print(line)
             i_half, i_rail = before[vdd / 2], before[rail]
             # at VDD/2 a real driver current of the expected sign

@@ -164,7 +164,7 @@ characterisation is not on this machine to say why.
 ## Three-state disable: the driver current before the edge (second review of the plan, case 5)
 
 Run: `build/venv/bin/python -m pytest -s tests/test_disable_current.py`, 2026-12-20
-(1 passed, 1.05-1.21 s in pytest).
+(1 passed, 1.4 s in pytest).
 
 Deck (inline template in the test): sky130_fd_sc_hd__einvp_1 from its template in
 sifta/cells.py (`generate`, written to pytest's tmp_path), model section tt through
@@ -186,10 +186,13 @@ input_threshold_pct_fall of the header (50%, 0.90 V), crossed at 100.00 ps.
 At the rail the driver has no voltage across it: the current before the edge is
 3.5e-8 (high) and 2.1e-8 (low) of the VDD/2 current, so a disable timed on it times
 nothing. At VDD/2 the current stays below 10% of its value before the edge from the
-crossing to the end of the run (at 1 ns: 2.64 nA, high; 15.97 nA, low). The test
-asserts: rail current below 1e-3 of the VDD/2 current; VDD/2 current above 10 µA with
-the sign of the driven edge; the 10% crossing exists (a MissingCrossing fails the test)
-and is not crossed back.
+crossing to the end of the run (at 1 ns: 2.64 nA, high; 15.97 nA, low). A second route to
+the VDD/2 current, the supply that drives Z (VPWR for Z driven high, VGND for low),
+gave the same 55.227 µA and 159.22 µA; the same runs at a max step four times finer
+gave both delays equal to 0.01 ps. The test asserts: rail current below 1e-3 of the
+VDD/2 current; VDD/2 current above 10 µA with the sign of the driven edge; the supply
+route within 1% of it; the delay at the finer step within 0.2 ps; the 10% crossing
+exists (a MissingCrossing fails the test) and is not crossed back.
 
 Rule: for three_state_disable, Z is held at VDD/2 by an ideal source on both edges, and
 the delay is the time from TE's input threshold to the source current falling to 10% of
