@@ -542,7 +542,8 @@ def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=pri
     Each cell's earlier result file is removed before any run, so a cell whose runs fail
     is never written from an earlier run. A cell with any arc left out (by the grid
     rule or by a failed point) is left out whole. Writes out_dir/CELL.json for each cell
-    that succeeds. Returns ({cell: result}, {cell: [reason of each arc left out]})."""
+    that succeeds. Returns ({cell: result}, {cell: [reason of each arc left out]}); the
+    caller reports what is left out."""
     out_dir.mkdir(parents=True, exist_ok=True)
     for info in cells.values():
         (out_dir / f"{info.name}.json").unlink(missing_ok=True)
@@ -574,9 +575,6 @@ def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=pri
         data["fingerprint"] = fingerprint(runner.cfg, info, grid)
         atomic_write(out_dir / f"{name}.json", json.dumps(data, indent=1))
         done[name] = data
-    for name, why in left.items():
-        for line in why:
-            log(f"  left out: {line}")
     return done, left
 
 

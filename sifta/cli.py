@@ -92,8 +92,8 @@ def cmd_characterize(args) -> int:
 def _report_left_out(cfg, left: dict) -> int:
     """Name each cell left out and each of its arcs with the reason; 1 when any."""
     for cell, why in sorted(left.items()):
-        for line in why:
-            print(f"left out of {cfg.library}: {cell}: {line}", file=sys.stderr)
+        for line in why:        # each reason names its cell
+            print(f"left out of {cfg.library}: {line}", file=sys.stderr)
     if left:
         print(f"{cfg.library}: {len(left)} cell(s) left out: {', '.join(sorted(left))}",
               file=sys.stderr)
@@ -122,9 +122,9 @@ def cmd_liberty(args) -> int:
     for name, info in cells.items():
         r = found.get(name)
         if r is None:
-            left[name] = [f"no result in {_char_dir(cfg).relative_to(ROOT)}"]
+            left[name] = [f"{name}: no result in {_char_dir(cfg).relative_to(ROOT)}"]
         elif r.get("fingerprint") != fingerprint(cfg, info, grid):
-            left[name] = ["its result is from another netlist, grid, configuration or "
+            left[name] = [f"{name}: its result is from another netlist, grid, configuration or "
                           "code (fingerprint differs); characterise it again"]
         else:
             results.append(r)

@@ -84,7 +84,7 @@ def test_failed_cell_is_not_written_from_an_earlier_run(copy):
     _break(copy, INV, "Xn")                 # the pull-down's drain off Y
     second = _characterize(copy, INV)
     assert second.returncode == 1, second.stdout + second.stderr
-    assert f"{INV}: {INV} A->Y: 8 of 8 points failed" in second.stderr
+    assert f"left out of sifta_tt_025C_1v80: {INV} A->Y: 8 of 8 points failed" in second.stderr
     assert not lib.exists() or INV not in lib.read_text()
     assert not (copy / "build" / "char" / "sky130_tt" / f"{INV}.json").exists()
 
@@ -94,7 +94,7 @@ def test_liberty_refuses_a_result_of_another_netlist(copy):
     _break(copy, INV, "Xn")
     r = _run(copy, "liberty", "configs/sky130_tt.toml")
     assert r.returncode == 1
-    assert f"{INV}: its result is from another netlist" in r.stderr
+    assert f"left out of sifta_tt_025C_1v80: {INV}: its result is from another netlist" in r.stderr
     lib = copy / LIB
     assert not lib.exists() or INV not in lib.read_text()
 
