@@ -7,7 +7,7 @@ CONFIGS := configs/sky130_tt.toml configs/sky130_ss.toml
 # The versions that CI installs, passed to every pip call (regenerate: make constraints).
 CONSTRAINTS ?= constraints.txt
 
-.PHONY: setup lib test cells-check grid check signoff pending constraints clean
+.PHONY: setup lib sample params test cells-check grid check signoff pending constraints clean
 
 setup: $(VENV)/.installed
 
@@ -17,11 +17,30 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 	$(PY) -m pip install -q -c $(CONSTRAINTS) -e '.[test]'
 	touch $@
 
-# The main job: characterise every configuration and write build/lib/*.lib. Every
-# configuration runs; any cell or arc left out (named by the command) fails the target.
+# The main job: characterise every configuration (build/lib/*.lib), then sensitivities
+# of every arc of SENS_CELLS into build/store/CONFIG.sqlite. Every configuration runs;
+# any cell or arc left out or flagged (named by the command) fails the target.
+# inv_1 is in the store though the library leaves it out: its sensitivities live on the
+# base grid, which the grid rule's verdict on its refined grid does not touch.
+SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1
+SAMPLE  := configs/ci_sample.toml
+
 lib: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
-	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out (named above)" >&2; fi; exit $$rc
+	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --cells $(SENS_CELLS) --jobs $(JOBS) || rc=1; done; \
+	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
+
+# What CI builds: nominal tables of every cell, sensitivities of the sample's whole
+# timing groups (configs/ci_sample.toml) at every configuration. An arc whose flagged
+# sensitivities stand in signoff/pending by name, with their D values, does not fail
+# it; `make lib` names it and fails.
+sample: setup
+	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
+	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --sample $(SAMPLE) --listed signoff/pending --jobs $(JOBS) || rc=1; done; \
+	if [ $$rc != 0 ]; then echo "make sample: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
+
+params: setup
+	for c in $(CONFIGS); do $(PY) -m sifta params $$c || exit 1; done
 
 # Decide the grid of every arc once for all corners (writes configs/grid.toml; committed).
 grid: setup
@@ -46,7 +65,7 @@ constraints: setup
 	  $(PY) -m pip freeze --exclude-editable; } > $(CONSTRAINTS).tmp && mv $(CONSTRAINTS).tmp $(CONSTRAINTS)
 
 # What CI runs.
-check: test cells-check lib pending signoff
+check: test cells-check params sample pending signoff
 
 clean:
 	rm -rf build

@@ -1,28 +1,28 @@
 """Nominal tables: decks, points, side states, grid and its refinement, pin capacitance.
 
-A point is one transient of one deck: one input edge of one arc pin, one side state,
-one slew and one load. Its delay, output slew and the charge the driver delivered are
-measured from the saved vectors (sifta.measure). Tables take, at each entry, the
-slowest side state's delay and that state's slew (sifta.functions.slowest).
+A point is one transient of one deck (sifta.point): one input edge of one arc pin, one
+side state, one slew and one load, with its delay, output slew and driver charge.
+Tables take, at each entry, the slowest side state's delay and that state's slew
+(sifta.functions.slowest).
 """
 from __future__ import annotations
 
 import hashlib
 import json
 import math
-import os
 import time
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from .config import Config, check_config
-from .functions import Arc, derive_arcs, out_edge, slowest
-from .kit import Kit, atomic_write
+from .functions import Arc, derive_arcs, slowest
+from .kit import THRESHOLD_ATTRS, Kit, atomic_write
 from .ngspice import SimulationError
+from .point import (LEAD, SETTLE_BASE, SETTLE_R, STEP_DIV, STEP_MAX, STEP_MIN,  # noqa: F401
+                    STEP_RAMP, Point, simulate_point, tran_settings)
 from .workers import Progress, run_chunks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,22 +32,6 @@ BOUND_REL, BOUND_ABS = 0.05, 2e-12   # the specification's arc bound: 5% or 2 ps
 
 class CharacterizeError(RuntimeError):
     pass
-
-
-# -- transient settings (docs/method.md, "Transient settings") ---------------------------
-LEAD = 20e-12           # input holds its level this long before the edge starts
-SETTLE_BASE = 0.5e-9    # the run goes on this long after the input ramp ends ...
-SETTLE_R = 120e3        # ... plus this resistance times the load
-STEP_DIV = 25           # max step = the fastest expected edge / STEP_DIV ...
-STEP_MIN, STEP_MAX = 0.1e-12, 20e-12
-
-
-def tran_settings(full_ramp: float, load: float) -> tuple[float, float]:
-    """(max step, stop time) of a point's transient, from its slew and load only."""
-    out_est = 5e-12 + 0.5e-12 * (load / 1e-15) + 0.05 * full_ramp
-    step = min(max(min(full_ramp, out_est) / STEP_DIV, STEP_MIN), STEP_MAX)
-    stop = LEAD + full_ramp + SETTLE_BASE + SETTLE_R * load
-    return step, stop
 
 
 # -- decks ---------------------------------------------------------------------------------
@@ -77,52 +61,19 @@ def arc_deck(info, cfg: Config, models: Path, vdd: float) -> str:
         temp=cfg.temperature, saves=saves)
 
 
-# -- one point -----------------------------------------------------------------------------
-@dataclass(frozen=True)
-class Point:
-    pin: str
-    out: str
-    state: tuple        # ((pin, 0/1), ...)
-    sense: str          # of this state
-    slew: float         # s (Liberty slew)
-    load: float         # F
-    in_edge: str        # rise or fall
-
-    @property
-    def out_edge(self) -> str:
-        return out_edge(self.sense, self.in_edge)
-
-
-def simulate_point(session, th: measure.Thresholds, inputs, p: Point) -> dict:
-    vdd = th.vdd
-    full = th.full_ramp(p.slew, p.in_edge)
-    step, stop = tran_settings(full, p.load)
-    state = dict(p.state)
-    for q in inputs:
-        if q == p.pin:
-            continue
-        level = vdd if state[q] else 0.0
-        session.pwl(f"v_{q.lower()}", [(0, level), (1, level)])
-    v0, v1 = (0.0, vdd) if p.in_edge == "rise" else (vdd, 0.0)
-    session.pwl(f"v_{p.pin.lower()}", [(0, v0), (LEAD, v0), (LEAD + full, v1), (1, v1)])
-    session.alter(f"c_{p.out.lower()}", p.load)
-    inn, out, cur = f"v(in_{p.pin.lower()})", f"v(out_{p.out.lower()})", f"i(v_{p.pin.lower()})"
-    w = session.tran(step, stop, [inn, out, cur])
-    t = w["time"]
-    start_level = 0.0 if p.out_edge == "rise" else vdd
-    measure.settled(t, w[out], start_level, LEAD, 0.02 * vdd, net=out)
-    d = measure.delay(t, w[inn], w[out], th, p.in_edge, p.out_edge, after=0.0,
-                      nets=(inn, out))
-    s = measure.slew(t, w[out], th, p.out_edge, after=0.0, net=out)
-    q = measure.charge(t, w[cur], t[0], t[-1], net=cur)
-    # ngspice's source current flows from + through the source: delivering charge to the
-    # pin on a rising edge is a negative current.
-    q = -q if p.in_edge == "rise" else q
-    return {"delay": d, "slew": s, "charge": q, "step": step, "stop": stop}
-
-
 def _points_job(session, payload) -> list:
+    """Run a chunk's points in one deck. A chunk with a λ state first moves the deck to
+    it (alterparam of each changed parameter, one reset); a state that cannot be set
+    fails every point of the chunk with its reason."""
     th = payload["th"]
+    state = payload.get("state")
+    if state is not None:
+        try:
+            session.set_params(state)
+        except SimulationError as exc:
+            first = str(exc).splitlines()[0] if str(exc) else type(exc).__name__
+            return [{"error": f"λ state not set: {first}", "detail": str(exc)}
+                    for _ in payload["points"]]
     out = []
     for p in payload["points"]:
         try:
@@ -133,11 +84,45 @@ def _points_job(session, payload) -> list:
     return out
 
 
+def _sha(*parts) -> str:
+    h = hashlib.sha256()
+    for part in parts:
+        h.update(part if isinstance(part, bytes) else str(part).encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def model_text_hash(include: Path) -> str:
+    """Hash of the model include and of every file it includes (their text, not paths),
+    so that a run-time copy in another work folder keys the same runs."""
+    parts = []
+    for line in Path(include).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            parts.append(Path(words[1].strip("'\"")).read_bytes())
+        else:
+            parts.append(line)
+    return _sha(*parts)
+
+
+# The code a measured point depends on: ngspice binding, session, measurement, the deck
+# template and the point's simulation (sifta/point.py: simulate_point and the transient
+# settings). The rest of the code is not in the run cache's key (design review,
+# finding B5).
+POINT_CODE = ("ngspice.py", "session.py", "measure.py", "decks/arc.sp", "point.py")
+
+
 class Runner:
-    """Runs points of several cells at one configuration through the pool."""
+    """Runs points of several cells at one configuration through the pool.
+
+    `run` runs points in the deck as loaded (the kit's nominal, no λ state set): the
+    nominal tables. `run_states` runs points in λ states: every chunk sets the full
+    state (each λ parameter, nominal or moved) and one reset, so a point's numbers do
+    not depend on which state its worker held before; with a run cache, a point whose
+    key is held is not run again, and each successful point is kept."""
 
     def __init__(self, cfg: Config, jobs: int, kit: Kit | None = None, work: Path | None = None,
-                 run_root: Path | None = None):
+                 run_root: Path | None = None, params: list | None = None, cache=None):
         self.cfg = cfg
         self.kit, self.header = check_config(cfg, kit)
         self.vdd = self.header.vdd
@@ -145,8 +130,14 @@ class Runner:
         self.models = self.kit.model_include(cfg.model_section, work)
         self.jobs = jobs
         self.run_root = Path(run_root or ROOT / "build" / "run" / cfg.name)
+        self.params = list(params or [])
+        self.nominal = {p.name: p.nominal for p in self.params}
+        self.cache = cache
         self.runs = 0
         self.loads = 0
+        self.cpu = 0.0
+        self.hits = 0
+        self._key_base = None
 
     def run(self, work: dict, stage: str = "runs", chunk: int = 40) -> dict:
         """work: {cell: (CellInfo, [Point, ...])} -> {(cell, Point): result}. Each point
@@ -160,16 +151,91 @@ class Runner:
                 part = points[k:k + chunk]
                 chunks.append((key, deck, {"th": self.th, "inputs": info.inputs, "points": part}))
                 index.append((info.name, part))
-        total = sum(len(part) for _, part in index)
-        results, runs, loads = run_chunks(_points_job, chunks, self.jobs, self.run_root,
-                                          progress=Progress(stage, total))
-        self.runs += runs
-        self.loads += loads
+        results = self._pool(chunks, sum(len(part) for _, part in index), stage)
         out = {}
         for (cell, part), res in zip(index, results):
             for p, r in zip(part, res):
                 out[(cell, p)] = r
         return out
+
+    def state(self, lam: tuple) -> dict:
+        """The full λ state of a move: every parameter at nominal but those in lam,
+        ((name, value), ...)."""
+        unknown = [n for n, _ in lam if n not in self.nominal]
+        if unknown:
+            raise CharacterizeError(f"λ parameter(s) {', '.join(unknown)} not read for "
+                                    f"{self.cfg.name}")
+        return {**self.nominal, **dict(lam)}
+
+    def run_states(self, work: dict, stage: str = "runs") -> dict:
+        """work: {(cell, lam): (CellInfo, [Point, ...])}, lam = ((name, value), ...) the
+        moved parameters (() is nominal) -> {(cell, lam, Point): result}. One chunk a
+        cell and state: one reset, then every point of it by alter."""
+        if not self.params:
+            raise CharacterizeError("run_states needs the λ parameters (sifta params)")
+        chunks, index, out = [], [], {}
+        decks = {}
+        for (cell, lam), (info, points) in sorted(work.items(), key=lambda kv: (kv[0][0], kv[0][1])):
+            state = self.state(lam)
+            points = sorted(set(points), key=_point_key)
+            keys = {}
+            if self.cache is not None:
+                keys = {p: self.cache_key(info, state, p) for p in points}
+                held = self.cache.get_many(list(keys.values()))
+                for p in points:
+                    if keys[p] in held:
+                        out[(cell, lam, p)] = held[keys[p]]
+                        self.hits += 1
+                points = [p for p in points if keys[p] not in held]
+            if not points:
+                continue
+            if cell not in decks:
+                decks[cell] = arc_deck(info, self.cfg, self.models, self.vdd)
+            chunks.append((f"{cell}@{self.cfg.name}", decks[cell],
+                           {"th": self.th, "inputs": info.inputs, "points": points,
+                            "state": state}))
+            index.append((cell, lam, points, keys))
+        results = self._pool(chunks, sum(len(x[2]) for x in index), stage) if chunks else []
+        fresh = {}
+        for (cell, lam, points, keys), res in zip(index, results):
+            for p, r in zip(points, res):
+                out[(cell, lam, p)] = r
+                if self.cache is not None and "error" not in r:
+                    fresh[keys[p]] = r
+        if fresh:
+            self.cache.put_many(fresh)
+        return out
+
+    def cache_key(self, info, state: dict, p: Point) -> str:
+        """The run cache's key of a point: what its run depends on (SIFTA architecture,
+        section 3; second review of the plan, case 3)."""
+        from .cache import cache_key
+        if self._key_base is None:
+            self._key_base = {
+                "models": model_text_hash(self.models),
+                "options": self.cfg.options, "corner": self.cfg.corner,
+                "model_section": self.cfg.model_section, "temperature": self.cfg.temperature,
+                "thresholds": {a: float(self.header.attrs[a]) for a in THRESHOLD_ATTRS},
+                "vdd": self.vdd,
+                "code": _sha(*((PKG / name).read_bytes() for name in POINT_CODE)),
+            }
+        netlist = ROOT / "cells" / f"{info.name}.spice"
+        full = self.th.full_ramp(p.slew, p.in_edge)
+        step, stop = tran_settings(full, p.load)
+        return cache_key({**self._key_base,
+                          "cell": [info.name, info.ports, info.inputs, info.outputs],
+                          "netlist": _sha(netlist.read_bytes()),
+                          "point": [p.pin, p.out, [list(x) for x in p.state], p.sense,
+                                    p.slew, p.load, p.in_edge],
+                          "lam": state, "step": step, "stop": stop})
+
+    def _pool(self, chunks, total: int, stage: str) -> list:
+        results, runs, loads, cpu = run_chunks(_points_job, chunks, self.jobs, self.run_root,
+                                               progress=Progress(stage, total))
+        self.runs += runs
+        self.loads += loads
+        self.cpu += cpu
+        return results
 
 
 # -- grid ------------------------------------------------------------------------------------
@@ -220,6 +286,19 @@ def arc_grid(grid: dict, cell: str, arc: Arc, header) -> tuple:
         raise CharacterizeError(f"{cell} {arc.key} is left out by the grid rule: {g['left_out']}")
     return ([s * header.time_unit_s for s in g["slews"]],
             [c * header.cap_unit_f for c in g["loads"]])
+
+
+def base_grid(grid: dict, cell: str, arc: Arc, header) -> tuple:
+    """(slews in s, loads in F) of an arc's 5 x 5 base grid, the specification's grid
+    on which sensitivities live (points added by refinement keep nominal values only).
+    Read from configs/grid.toml; an arc that the grid rule left out still has its base."""
+    try:
+        g = grid[cell][arc.key]
+        slews, loads = g["base_slews"], g["base_loads"]
+    except KeyError:
+        raise CharacterizeError(f"{cell} {arc.key} has no base grid in configs/grid.toml "
+                                f"(run python -m sifta grid)") from None
+    return ([s * header.time_unit_s for s in slews], [c * header.cap_unit_f for c in loads])
 
 
 # -- tables ----------------------------------------------------------------------------------
@@ -402,6 +481,7 @@ class GridRefiner:
         """What configs/grid.toml keeps of the arc."""
         rnd = lambda xs: [round(float(x), 3) for x in xs]  # noqa: E731
         out = {"slews": self.axes[0], "loads": self.axes[1],
+               "base_slews": list(self.base[0]), "base_loads": list(self.base[1]),
                "added_slews": self.added(0), "added_loads": self.added(1),
                "passes": self.passes,
                "worst_slew_interval_miss": rnd(self.miss[0]),
@@ -515,8 +595,8 @@ def write_grid(grid: dict, path: Path, command: str, configs) -> None:
 # Files whose text a result's runs depend on, beside the configuration, the cell and its
 # grid: a result whose fingerprint differs from today's is never written to a library.
 PKG = Path(__file__).resolve().parent
-RUN_CODE = ("characterize.py", "functions.py", "measure.py", "ngspice.py", "session.py",
-            "decks/arc.sp")
+RUN_CODE = ("characterize.py", "functions.py", "measure.py", "ngspice.py", "point.py",
+            "session.py", "decks/arc.sp")
 
 
 def fingerprint(cfg: Config, info, grid: dict) -> str:

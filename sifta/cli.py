@@ -1,4 +1,4 @@
-"""python -m sifta SUBCOMMAND: cells, grid, characterize, liberty."""
+"""python -m sifta SUBCOMMAND: cells, grid, characterize, liberty, params, sensitivities."""
 from __future__ import annotations
 
 import argparse
@@ -19,6 +19,15 @@ from .workers import default_jobs
 
 ERRORS = (KitError, ConfigError, CellError, CharacterizeError, LibertyError,
           SimulationError, FunctionError, MeasureError)
+
+
+def _late_errors() -> tuple:
+    """Errors of the modules that the later subcommands import."""
+    from .cache import CacheError
+    from .params import ParamsError
+    from .sensitivity import SensitivityError
+    from .store import StoreError
+    return (CacheError, ParamsError, SensitivityError, StoreError)
 
 
 def _select(cells: dict, names) -> dict:
@@ -133,6 +142,116 @@ def cmd_liberty(args) -> int:
     return _report_left_out(cfg, left)
 
 
+def _cell_files(cells: dict) -> list:
+    return [ROOT / "cells" / f"{name}.spice" for name in sorted(cells)]
+
+
+def cmd_params(args) -> int:
+    from .params import main_params
+    return main_params(args.config)
+
+
+def _store_path(cfg) -> Path:
+    return ROOT / "build" / "store" / f"{cfg.name}.sqlite"
+
+
+def cmd_sensitivities(args) -> int:
+    """x0 and s of every entry of the cells' arcs (or of the sample's whole timing
+    groups), into build/store/CONFIG.sqlite, with a short report."""
+    from .cache import RunCache
+    from .params import read_params
+    from .sensitivity import read_sample, sensitivities
+    cfg = load_config(args.config)
+    every = load_cells()
+    groups = read_sample(args.sample) if args.sample else None
+    names = args.cells or ([c for c, _ in groups] if groups else cfg.cells)
+    cells = _select(every, list(dict.fromkeys(names)))
+    grid = load_grid()
+    kit = Kit(cfg.kit)
+    params = read_params(kit, cfg.model_section, _cell_files(every))
+    store = _store_path(cfg)
+    store.unlink(missing_ok=True)       # a failed command never leaves an earlier store
+    cache = RunCache(ROOT / "build" / "cache" / f"{cfg.name}.sqlite")
+    runner = Runner(cfg, args.jobs, kit, args.work, params=params, cache=cache)
+    t0 = time.time()
+    result = sensitivities(runner, cells, grid, groups)
+    what = (f"sample {args.sample}" if groups else "cells " + ", ".join(sorted(cells)))
+    print(f"sensitivities {cfg.name}: {result.runs} runs, {result.hits} from the run cache, "
+          f"{runner.loads} loads, {time.time() - t0:.1f} s wall, {result.cpu:.0f} CPU-s, "
+          f"{len(result.entries)} entries ({what})")
+    listed = listed_flags(Path(args.listed)) if args.listed else None
+    return finish_sensitivities(cfg, runner, cells, result, what, store,
+                                ROOT / "build" / "report" / cfg.name / "sensitivities.md",
+                                listed=listed)
+
+
+def listed_flags(pending: Path) -> dict:
+    """{(cell, arc key): reason} of the rows of signoff/pending that list an arc's
+    flagged sensitivities: key 'arc:CELL/ARC', reason holding 'sensitivities flagged at
+    CONFIG'."""
+    from .checks.pending import read_rows
+    out = {}
+    for key, reason in read_rows(pending):
+        if key.startswith("arc:") and "sensitivities flagged at " in reason:
+            cell, _, arc = key[len("arc:"):].partition("/")
+            out[(cell, arc)] = reason
+    return out
+
+
+def finish_sensitivities(cfg, runner, cells: dict, result, what: str, store: Path,
+                         report_path: Path, err=None, listed: dict | None = None) -> int:
+    """Write the store and the report of a sensitivities run; 1 when a cell was left
+    out (a failed run) or an entry flagged, each named on standard error (a flagged one
+    with its D values). With `listed` (listed_flags of signoff/pending), a flagged entry
+    of an arc whose row names this configuration is reported as listed and does not
+    fail; such a row under which nothing is flagged any more fails, as no longer true."""
+    from .sensitivity import report, store_config, store_rows
+    from .store import write_store
+    err = err or sys.stderr
+    done = {c: i for c, i in cells.items() if c not in result.failed}
+    entries, sens = store_rows(result, runner.params)
+    if entries:
+        write_store(store, store_config(runner, done), entries, sens)
+        print(f"wrote {_show(store)} ({len(entries)} table entries)")
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(report(result, runner, what))
+    print(f"wrote {_show(report_path)}")
+    rc = 0
+    for cell, why in sorted(result.failed.items()):
+        for line in why:
+            print(f"sensitivities {cfg.name}: left out: {line}", file=err)
+        rc = 1
+    listed = {k: r for k, r in (listed or {}).items() if f"flagged at {cfg.name}" in r}
+    flagged_arcs = set()
+    for e, pname, q in result.flagged():
+        D = e.D[(pname, q)]
+        known = (e.cell, e.arc.key) in listed
+        flagged_arcs.add((e.cell, e.arc.key))
+        print(f"sensitivities {cfg.name}: flagged{' (listed in signoff/pending)' if known else ''}: "
+              f"{e.label()} {e.tables()[q]} {pname}: σ·D "
+              + ", ".join(f"{h:g}σ: {d * 1e12:.4g} ps" for h, d in sorted(D.items())),
+              file=err)
+        if not known:
+            rc = 1
+    ran = {(e.cell, e.arc.key) for e in result.entries}
+    for arc in sorted(set(listed) & ran - flagged_arcs):
+        print(f"sensitivities {cfg.name}: signoff/pending lists flagged sensitivities of "
+              f"{arc[0]} {arc[1]} at {cfg.name}, and none is flagged: the row is no longer "
+              f"true", file=err)
+        rc = 1
+    if not entries:
+        print(f"sensitivities {cfg.name}: no entry to store", file=err)
+        rc = 1
+    return rc
+
+
+def _show(path: Path) -> str:
+    try:
+        return str(Path(path).relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="sifta")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -152,9 +271,22 @@ def main(argv=None) -> int:
     p = sub.add_parser("liberty", help="rewrite the library from the results")
     p.add_argument("config")
     p.set_defaults(fn=cmd_liberty)
+    p = sub.add_parser("params", help="print λ as the kit states it")
+    p.add_argument("config")
+    p.set_defaults(fn=cmd_params)
+    p = sub.add_parser("sensitivities", help="x0 and s on the base grid, into the store")
+    p.add_argument("config")
+    p.add_argument("--jobs", type=int, default=default_jobs())
+    p.add_argument("--cells", nargs="*", default=None)
+    p.add_argument("--sample", default=None, help="whole timing groups (configs/ci_sample.toml)")
+    p.add_argument("--listed", default=None,
+                   help="signoff/pending: flagged arcs listed there at this configuration "
+                        "do not fail the command")
+    p.add_argument("--work", default=None, help="work folder outside the repository")
+    p.set_defaults(fn=cmd_sensitivities)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)
-    except ERRORS as exc:
+    except ERRORS + _late_errors() as exc:
         print(f"sifta: error: {str(exc).splitlines()[0]}", file=sys.stderr)
         return 2

@@ -3,6 +3,7 @@
 Every crossing used must exist; none is defaulted. Thresholds and the slew derate come
 from the kit's Liberty header (sifta.kit.Header):
 
+- crossings by a parabola through three samples around each (sifta.measure.crossing);
 - delay = t_out(output threshold) - t_in(input threshold);
 - slew  = (t_upper - t_lower) / slew_derate_from_library;
 - the driver ramp for a table slew s lasts s * derate / (upper - lower) over the full
@@ -44,13 +45,39 @@ def _check(t: np.ndarray, v: np.ndarray, net: str) -> None:
         raise MeasureError(f"{net}: time is not increasing")
 
 
+INTERP = ("cubic", "quadratic", "linear")
+
+
 def crossing(t, v, level: float, direction: str, after: float = 0.0,
-             before: float | None = None, net: str = "v") -> float:
+             before: float | None = None, net: str = "v", interp: str = "cubic") -> float:
     """First time after `after` (and before `before`) that v crosses level in direction
-    'rise' or 'fall', by linear interpolation between samples."""
+    'rise' or 'fall'.
+
+    The crossing lies between the two samples i, i+1 that straddle the level. With
+    interp="cubic" (the default) it is the root, inside [t[i], t[i+1]], of the cubic v(t)
+    through samples i-1, i, i+1 and i+2 (two on each side of the bracket), the root
+    nearest the linear estimate where the cubic has more than one there. The cubic
+    passes through both samples of the bracket, so a root exists wherever the linear
+    crossing does; and the crossing moves continuously with the samples: when it passes
+    a sample, the cubics of the two brackets both give that sample's time. (The
+    parabola of interp="quadratic" takes the neighbour nearer in time, so its crossing
+    jumps where that neighbour changes, mid-bracket: seen as a 0.07 ps step in a slew
+    as a parameter moved by 0.06 σ.) At the waveform's ends, with no sample on one side,
+    the cubic gives way to the parabola.
+
+    With interp="quadratic" it is the root, inside [t[i], t[i+1]], of the
+    parabola v(t) through three samples: i, i+1 and the neighbour (i-1 or i+2) nearer in
+    time to the linear estimate, or the other neighbour when that triple is not
+    monotonic. A parabola through a triple that straddles the level has exactly one root
+    in the bracket, so the crossing always exists where the linear one does. Where
+    neither triple is strictly monotonic (a glitch or ringing at the crossing), or at
+    the waveform's ends with no monotonic neighbour, the crossing is the linear one
+    between samples i and i+1. interp="linear" gives the linear one everywhere."""
     t, v = _arrays(t, v, net)
     if direction not in ("rise", "fall"):
         raise ValueError(f"direction {direction!r}")
+    if interp not in INTERP:
+        raise ValueError(f"interp {interp!r}")
     s = v - level
     a, b = s[:-1], s[1:]
     if direction == "rise":
@@ -63,10 +90,76 @@ def crossing(t, v, level: float, direction: str, after: float = 0.0,
     idx = np.flatnonzero(hit)
     for i in idx:
         tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        if interp == "cubic":
+            tc = _cubic(t, v, int(i), level, tc)
+        elif interp == "quadratic":
+            tc = _quadratic(t, v, int(i), level, tc)
         if tc >= after and (before is None or tc <= before):
             return float(tc)
     window = f"[{after:.4g}, {before if before is None else f'{before:.4g}'}]"
     raise MissingCrossing(f"{net} never crosses {level:.4g} V ({direction}) in {window} s")
+
+
+def _cubic(t, v, i: int, level: float, t_lin: float) -> float:
+    """Root in [t[i], t[i+1]] of the cubic through samples i-1..i+2 (see crossing);
+    the parabola's at the waveform's ends."""
+    n = len(t)
+    h = t[i + 1] - t[i]
+    if i - 1 < 0 or i + 2 >= n or not h > 0:
+        return _quadratic(t, v, i, level, t_lin)
+    y = (t[i - 1:i + 3] - t[i]) / h            # 4 times, the bracket at 0 and 1
+    if not np.all(np.diff(y) > 0):
+        return _quadratic(t, v, i, level, t_lin)
+    s = v[i - 1:i + 3] - level
+    coef = np.linalg.solve(np.vander(y, 4), s)
+    roots = np.roots(coef) if np.any(coef[:3] != 0) else np.array([])
+    tol = 1e-9
+    inside = [float(r.real) for r in roots
+              if abs(r.imag) <= tol and -tol <= r.real <= 1.0 + tol]
+    if not inside:
+        return t_lin
+    x = min(inside, key=lambda r: abs(r - (t_lin - t[i]) / h))
+    return float(t[i] + min(max(x, 0.0), 1.0) * h)
+
+
+def _monotonic(v, j) -> bool:
+    d1, d2 = v[j + 1] - v[j], v[j + 2] - v[j + 1]
+    return (d1 > 0 and d2 > 0) or (d1 < 0 and d2 < 0)
+
+
+def _quadratic(t, v, i: int, level: float, t_lin: float) -> float:
+    """Root in [t[i], t[i+1]] of the parabola through a monotonic triple around the
+    bracket (see crossing); t_lin, the linear crossing, where there is none."""
+    n = len(t)
+    firsts = [j for j in (i - 1, i) if 0 <= j and j + 2 < n]
+    # the neighbour nearer in time to the linear estimate first
+    firsts.sort(key=lambda j: abs((t[j] if j == i - 1 else t[j + 2]) - t_lin))
+    h = t[i + 1] - t[i]
+    if not h > 0:
+        return t_lin
+    for j in firsts:
+        if not _monotonic(v, j) or not (t[j + 1] > t[j] and t[j + 2] > t[j + 1]):
+            continue
+        # Newton form about the bracket: p(x) = c + bl x + a x (x - h), x = time - t[i],
+        # bl the bracket's slope, a the second divided difference of the triple.
+        t0, t1, t2 = t[j], t[j + 1], t[j + 2]
+        f01 = (v[j + 1] - v[j]) / (t1 - t0)
+        f12 = (v[j + 2] - v[j + 1]) / (t2 - t1)
+        a = (f12 - f01) / (t2 - t0)
+        bl = (v[i + 1] - v[i]) / h
+        c = v[i] - level
+        B = bl - a * h
+        disc = B * B - 4.0 * a * c
+        if disc < 0:
+            continue
+        q = -0.5 * (B + np.copysign(np.sqrt(disc), B))
+        roots = [c / q] if q != 0 else []
+        if a != 0 and q != 0:
+            roots.append(q / a)
+        inside = [x for x in roots if 0.0 <= x <= h]
+        if inside:
+            return t[i] + min(inside, key=lambda x: abs(x - (t_lin - t[i])))
+    return t_lin
 
 
 class Thresholds:
@@ -105,21 +198,23 @@ class Thresholds:
 
 
 def delay(t, vin, vout, th: Thresholds, in_edge: str, out_edge: str,
-          after: float = 0.0, before: float | None = None, nets=("in", "out")) -> float:
-    t_in = crossing(t, vin, th.input_level(in_edge), in_edge, after, before, nets[0])
-    t_out = crossing(t, vout, th.output_level(out_edge), out_edge, after, before, nets[1])
+          after: float = 0.0, before: float | None = None, nets=("in", "out"),
+          interp: str = "cubic") -> float:
+    t_in = crossing(t, vin, th.input_level(in_edge), in_edge, after, before, nets[0], interp)
+    t_out = crossing(t, vout, th.output_level(out_edge), out_edge, after, before, nets[1],
+                     interp)
     return t_out - t_in
 
 
 def slew(t, v, th: Thresholds, edge: str, after: float = 0.0,
-         before: float | None = None, net: str = "out") -> float:
+         before: float | None = None, net: str = "out", interp: str = "cubic") -> float:
     lo, hi = th.slew_levels(edge)
     if edge == "rise":
-        t1 = crossing(t, v, lo, "rise", after, before, net)
-        t2 = crossing(t, v, hi, "rise", t1, before, net)
+        t1 = crossing(t, v, lo, "rise", after, before, net, interp)
+        t2 = crossing(t, v, hi, "rise", t1, before, net, interp)
     else:
-        t1 = crossing(t, v, hi, "fall", after, before, net)
-        t2 = crossing(t, v, lo, "fall", t1, before, net)
+        t1 = crossing(t, v, hi, "fall", after, before, net, interp)
+        t2 = crossing(t, v, lo, "fall", t1, before, net, interp)
     return (t2 - t1) / th.derate
 
 

@@ -38,8 +38,9 @@ def _run_chunk(args):
         loads = 1
     session = _state["session"]
     before = session.runs
+    cpu0 = time.process_time()
     result = fn(session, payload)
-    return result, session.runs - before, loads
+    return result, session.runs - before, loads, time.process_time() - cpu0
 
 
 def default_jobs() -> int:
@@ -74,19 +75,21 @@ class Progress:
 
 def run_chunks(fn, chunks, jobs: int, run_root: Path, progress: Progress | None = None):
     """chunks: list of (deck_key, deck_text, payload); fn(session, payload) -> result (a
-    list, one item a point). Returns (results in chunk order, runs, loads)."""
+    list, one item a point). Returns (results in chunk order, runs, loads, CPU seconds
+    spent in the workers on the chunks)."""
     if jobs < 1:
         raise ValueError(f"--jobs must be at least 1, not {jobs}")
     run_root = Path(run_root)
     run_root.mkdir(parents=True, exist_ok=True)
     ctx = mp.get_context("spawn")
     work = [(fn, key, text, payload) for key, text, payload in chunks]
-    results, runs, loads = [], 0, 0
+    results, runs, loads, cpu = [], 0, 0, 0.0
     with ctx.Pool(processes=jobs, initializer=_init, initargs=(str(run_root.resolve()),)) as pool:
-        for res, n, l in pool.imap(_run_chunk, work, chunksize=1):
+        for res, n, l, c in pool.imap(_run_chunk, work, chunksize=1):
             results.append(res)
             if progress is not None:
                 progress.add(len(res))
             runs += n
             loads += l
-    return results, runs, loads
+            cpu += c
+    return results, runs, loads, cpu

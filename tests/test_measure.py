@@ -149,7 +149,9 @@ def test_full_ramp_measures_back(derate, pct, edge, expected_ns):
     else:
         pts = ((0.0, VDD), (start, VDD), (start + ramp, 0.0), (6 * NS, 0.0))
     t = grid(start, start + ramp)
-    assert slew(t, pwl(t, *pts), th, edge) == pytest.approx(s, rel=1e-9)
+    # a straight ramp sampled coarsely (two samples in it): linear interpolation is
+    # exact on it, and the derate is what this test holds
+    assert slew(t, pwl(t, *pts), th, edge, interp="linear") == pytest.approx(s, rel=1e-9)
 
 
 @pytest.mark.parametrize("derate", [0.0, -0.5, float("nan")])
@@ -343,3 +345,84 @@ def test_charge_nan_raises():
     i[10] = np.nan
     with pytest.raises(MeasureError):
         charge(t, i, 0.0, t[-1])
+
+
+# -- quadratic crossing ------------------------------------------------------------------------
+def test_quadratic_crossing_exact_on_a_parabola():
+    # v = 1.8 V (t / 1 ns)^2 sampled every 0.2 ns: 0.9 V is crossed at sqrt(0.5) ns
+    # = 0.70710678 ns. The samples around it: 0.648 V at 0.6 ns, 1.152 V at 0.8 ns; the
+    # line between them gives 0.6 + 0.2 * (0.9 - 0.648) / (1.152 - 0.648) = 0.7 ns, 7.1 ps
+    # early; the parabola through three samples is the waveform itself.
+    t = np.linspace(0.0, 1.0 * NS, 6)
+    v = VDD * (t / NS) ** 2
+    assert crossing(t, v, 0.9, "rise") == pytest.approx(np.sqrt(0.5) * NS, rel=1e-12)
+    assert crossing(t, v, 0.9, "rise", interp="linear") == pytest.approx(0.7 * NS, rel=1e-12)
+    # a falling parabola the same way: v = 1.8 V (1 - (t / 1 ns)^2), 0.9 V at sqrt(0.5) ns
+    assert crossing(t, VDD - v, 0.9, "fall") == pytest.approx(np.sqrt(0.5) * NS, rel=1e-12)
+
+
+def test_quadratic_crossing_takes_the_monotonic_triple():
+    # samples at 0, 1, 2, 3 ns; the rise through 0.9 V lies between 1 and 2 ns. The triple
+    # (0, 1, 2) ns is not monotonic (1.0, 0.0, 1.8 V); (1, 2, 3) ns lies on
+    # p = 0.45 x^2 + 1.35 x, x = t - 1 ns (0, 1.8, 4.5 V). p = 0.9: x^2 + 3x - 2 = 0,
+    # x = (sqrt(17) - 3) / 2 = 0.5615528 ns. The line gives 1.5 ns.
+    t = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    v = np.array([1.0, 0.0, 1.8, 4.5])
+    assert crossing(t, v, 0.9, "rise", interp="quadratic") == pytest.approx(
+        (1 + (17 ** 0.5 - 3) / 2) * NS, rel=1e-12)
+
+
+def test_non_monotonic_triples_fall_back_to_linear():
+    # both triples around the 1..2 ns bracket turn (1.0, 0.0, 1.8 and 0.0, 1.8, 1.0 V):
+    # the crossing is the line's, 1 + 0.9 / 1.8 = 1.5 ns
+    t = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    v = np.array([1.0, 0.0, 1.8, 1.0])
+    assert crossing(t, v, 0.9, "rise", interp="quadratic") == pytest.approx(1.5 * NS, rel=1e-12)
+    # two samples only: no triple, the line's crossing
+    assert crossing(t[1:3], v[1:3], 0.9, "rise") == pytest.approx(1.5 * NS, rel=1e-12)
+
+
+def test_quadratic_crossing_stays_in_its_bracket():
+    # v = 1.8 - 0.9 (x - 2)^2 V, x = t / 1 ns, sampled at 0, 1, 2 ns (-1.8, 0.9, 1.8 V):
+    # it crosses 0.0 V rising at x = 2 - sqrt(2) = 0.5857864, inside the bracket [0, 1];
+    # the parabola's other root, 2 + sqrt(2) = 3.414, is not taken
+    t = np.array([0.0, 1.0, 2.0]) * NS
+    v = 1.8 - 0.9 * (t / NS - 2) ** 2
+    assert crossing(t, v, 0.0, "rise") == pytest.approx((2 - 2 ** 0.5) * NS, rel=1e-12)
+
+
+def test_unknown_interpolation_raises():
+    t, vin, _ = waves(IN_RISE, OUT_FALL)
+    with pytest.raises(ValueError):
+        crossing(t, vin, 0.9, "rise", interp="spline")
+
+
+def test_cubic_crossing_exact_on_a_cubic():
+    # v = 1.8 V (x^3 + x) / 2, x = t / 1 ns, sampled every 0.25 ns from -1 to 1 ns:
+    # 0.45 V is crossed where x^3 + x = 0.5, x = 0.4238537990 (root of the cubic)
+    t = np.linspace(-1.0, 1.0, 9) * NS
+    x = t / NS
+    v = VDD * (x ** 3 + x) / 2
+    root = np.roots([1, 0, 1, -0.5])
+    x0 = float(root[np.abs(root.imag) < 1e-12].real[0])
+    assert crossing(t, v, 0.45, "rise") == pytest.approx(x0 * NS, rel=1e-12)
+    assert abs(crossing(t, v, 0.45, "rise", interp="quadratic") - x0 * NS) > 1e-4 * NS
+
+
+def test_cubic_crossing_moves_continuously_where_the_parabola_jumps():
+    """A smooth edge shifted in time in small steps across a sample interval: the cubic
+    crossing follows the shift with an error that changes smoothly; the parabola's
+    error jumps mid-interval, where its third sample changes side."""
+    t = np.arange(0.0, 200.0, 10.0) * 1e-12           # 10 ps samples
+    tau = 8e-12
+    errs = {"cubic": [], "quadratic": []}
+    for shift in np.linspace(0.0, 10e-12, 41):
+        t0 = 100e-12 + shift
+        v = VDD / (1.0 + np.exp(-(t - t0) / tau))
+        for k in errs:
+            errs[k].append(crossing(t, v, 0.6 * VDD, "rise", interp=k) - (t0 + tau * np.log(1.5)))
+    jump = {k: np.max(np.abs(np.diff(e))) for k, e in errs.items()}
+    # per 0.25 ps of shift: the cubic's error drifts by at most 0.016 ps (seen), the
+    # parabola's jumps by 0.64 ps
+    assert jump["cubic"] < 0.03e-12
+    assert jump["quadratic"] > 10 * jump["cubic"]

@@ -1,6 +1,9 @@
 """The transient settings' measured effect on delay and slew (docs/method.md, section
-"Transient settings"): the max step at STEP_DIV = 25 against a step four times finer,
-at the four corners of inv_1's grid at tt. Run with -s to print the figures."""
+"Transient settings"): the max step at STEP_DIV against a step four times finer, at tt,
+on the four corners of inv_1's base grid and at the spine's worst point of
+scripts/transient_cost.py (a22oi_1 A2->Y, 1.5 ns, 0.5 fF, rising input, every side
+state); and a tail too short for its point raises, never measures. Run with -s to print
+the figures."""
 import pytest
 
 import sifta.characterize as ch
@@ -13,35 +16,70 @@ from sifta.session import Session
 from conftest import ROOT
 
 INV = "sky130_fd_sc_hd__inv_1"
+A22OI = "sky130_fd_sc_hd__a22oi_1"
 
 
-def test_step_effect(tmp_path, monkeypatch):
+@pytest.fixture(scope="module")
+def tt(tmp_path_factory):
     cfg = load_config(ROOT / "configs" / "sky130_tt.toml")
     kit, header = check_config(cfg)
-    models = kit.model_include(cfg.model_section, tmp_path)
-    info = load_cells()[INV]
-    th = measure.Thresholds(header, header.vdd)
-    st = derive_arcs(INV, info.inputs, info.function)[0].states[0]
-    s = Session(ch.arc_deck(info, cfg, models, header.vdd), "inv")
+    models = kit.model_include(cfg.model_section, tmp_path_factory.mktemp("models"))
+    return cfg, header, models, measure.Thresholds(header, header.vdd)
+
+
+def _points(cell, key, pairs, edges=("rise", "fall")):
+    info = load_cells()[cell]
+    arc = {a.key: a for a in derive_arcs(cell, info.inputs, info.function)}[key]
+    return info, [ch.Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, e)
+                  for st in arc.states for s, c in pairs for e in edges]
+
+
+def test_step_effect(tt):
+    cfg, header, models, th = tt
+    cases = [_points(INV, "A->Y", [(s, c) for s in (0.01e-9, 1.5e-9)
+                                   for c in (0.5e-15, 181.284e-15)]),
+             _points(A22OI, "A2->Y", [(1.5e-9, 0.5e-15)], ("rise",))]
     worst = {"delay": 0.0, "slew": 0.0}
-    try:
-        for slew in (0.01e-9, 1.5e-9):
-            for load in (0.5e-15, 181.284e-15):
-                for edge in ("rise", "fall"):
-                    p = ch.Point("A", "Y", st.values, st.sense, slew, load, edge)
-                    monkeypatch.setattr(ch, "STEP_DIV", 25)
-                    a = ch.simulate_point(s, th, info.inputs, p)
-                    monkeypatch.setattr(ch, "STEP_DIV", 100)
-                    b = ch.simulate_point(s, th, info.inputs, p)
-                    for k in worst:
-                        d = abs(a[k] - b[k])
-                        worst[k] = max(worst[k], d)
-                        print(f"slew {slew*1e12:7.1f} ps load {load*1e15:7.2f} fF {edge:4s} "
-                              f"{k:5s} {a[k]*1e12:9.4f} ps, finer step {b[k]*1e12:9.4f} ps, "
-                              f"diff {d*1e12:.4f} ps")
-    finally:
-        s.close()
+    for info, points in cases:
+        s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+        try:
+            for p in points:
+                a = ch.simulate_point(s, th, info.inputs, p)
+                b = ch.simulate_point(s, th, info.inputs, p,
+                                      settings={"step_div": 4 * ch.STEP_DIV})
+                assert b["step"] < a["step"] or a["step"] == ch.STEP_MIN
+                for k in worst:
+                    d = abs(a[k] - b[k])
+                    worst[k] = max(worst[k], d)
+                    print(f"{info.name[16:]} {p.pin} {dict(p.state)} slew {p.slew*1e12:7.1f} ps "
+                          f"load {p.load*1e15:7.2f} fF {p.in_edge:4s} {k:5s} "
+                          f"{a[k]*1e12:9.4f} ps, finer step {b[k]*1e12:9.4f} ps, "
+                          f"diff {d*1e12:.4f} ps")
+        finally:
+            s.close()
     print(f"worst difference: delay {worst['delay']*1e12:.4f} ps, slew {worst['slew']*1e12:.4f} ps")
     # a tenth of the 2 ps floor of the arc bound
     assert worst["delay"] < 0.2e-12
     assert worst["slew"] < 0.2e-12
+
+
+def test_short_tail_raises(tt):
+    # a22oi_1 A2->Y, input falling (output rising through the two series pull-ups), 0.01 ns,
+    # 88.8 fF at tt: the output settles 4.37 ns after the input ramp ends
+    # (scripts/transient_cost.py --tails). The settings' tail (0.35 ns + 90 kOhm x 88.8 fF
+    # = 8.34 ns) measures it. A tail of delay + slew after the ramp holds every crossing
+    # the measurement needs, with the output still short of 98% of VDD at the stop: the
+    # run raises, it is not measured.
+    cfg, header, models, th = tt
+    info, points = _points(A22OI, "A2->Y", [(0.01e-9, 88.8161e-15)], ("fall",))
+    p = points[0]
+    s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+    try:
+        ok = ch.simulate_point(s, th, info.inputs, p)
+        assert ok["delay"] > 0
+        with pytest.raises(measure.MeasureError, match="unsettled"):
+            ch.simulate_point(s, th, info.inputs, p,
+                              settings={"settle_base": ok["delay"] + ok["slew"],
+                                        "settle_r": 0.0})
+    finally:
+        s.close()

@@ -1,0 +1,123 @@
+"""The step rule of sifta.sensitivity on synthetic D values (no ngspice): agreement just
+inside and just past the floor and the relative bound, each in both orders of the two
+steps; below floor marked, not flagged; the first agreeing pair wins; a parameter that
+never agrees is flagged."""
+import math
+
+import pytest
+
+from sifta.sensitivity import (PAIRS, SensitivityError, Verdict, agree, central, judge,
+                               read_sample)
+
+from conftest import ROOT
+
+F = 0.05e-12     # a floor of 0.05 ps a σ
+REL = 0.05
+
+
+def test_pairs_are_the_architecture_sweep():
+    assert PAIRS == ((1.0, 0.5), (0.5, 0.25), (2.0, 1.0))
+
+
+@pytest.mark.parametrize("order", ["small first", "large first"])
+def test_floor_just_inside_and_just_past(order):
+    d_small = 0.2e-12                    # rel * |D| = 0.01 ps, under the floor
+    inside, past = d_small + 0.99 * F, d_small + 1.01 * F
+    for other, expect in ((inside, True), (past, False)):
+        args = (d_small, 0.5, other, 1.0) if order == "small first" else (other, 1.0, d_small, 0.5)
+        assert agree(*args, F, REL) is expect
+
+
+@pytest.mark.parametrize("order", ["small first", "large first"])
+def test_rel_just_inside_and_just_past(order):
+    d_small = 10e-12                     # rel * |D| = 0.5 ps, over the floor
+    for other, expect in ((d_small * (1 + 0.99 * REL), True), (d_small * (1 + 1.01 * REL), False)):
+        args = (d_small, 0.5, other, 1.0) if order == "small first" else (other, 1.0, d_small, 0.5)
+        assert agree(*args, F, REL) is expect
+
+
+def test_rel_is_taken_at_the_smaller_step_in_both_orders():
+    # |D| at the smaller step is 10 ps; at the larger 12 ps. rel of the smaller: 0.5 ps,
+    # so a difference of 0.55 ps disagrees whichever order the steps come in.
+    a, b = 10e-12, 10.55e-12
+    assert not agree(a, 0.25, b, 0.5, F, REL)
+    assert not agree(b, 0.5, a, 0.25, F, REL)
+
+
+def test_first_pair_agrees_and_its_smaller_step_wins():
+    v = judge({1.0: 10.2e-12, 0.5: 10.0e-12}, F, REL)
+    assert v == Verdict("agreed", 10.0e-12, 0.5)
+
+
+def test_first_pair_disagrees_second_agrees_picks_the_second():
+    D = {1.0: 12.0e-12, 0.5: 10.0e-12}
+    v = judge(D, F, REL)
+    assert v.status == "need" and v.need == (0.25,)
+    D[0.25] = 10.1e-12
+    v = judge(D, F, REL)
+    assert v == Verdict("agreed", 10.1e-12, 0.25)
+
+
+def test_third_pair():
+    D = {1.0: 12.0e-12, 0.5: 10.0e-12, 0.25: 8.0e-12}
+    v = judge(D, F, REL)
+    assert v.status == "need" and v.need == (2.0,)
+    D[2.0] = 12.3e-12
+    assert judge(D, F, REL) == Verdict("agreed", 12.0e-12, 1.0)
+
+
+def test_never_agrees_is_flagged_without_a_value():
+    D = {1.0: 12.0e-12, 0.5: 10.0e-12, 0.25: 8.0e-12, 2.0: 16.0e-12}
+    v = judge(D, F, REL)
+    assert v.status == "flagged" and v.value is None and v.step is None
+
+
+def test_under_the_floor_at_every_step_is_marked_not_flagged():
+    # noise-sized values of opposite sign: no pair agrees (differences of 1.5 floors)
+    D = {1.0: 0.8 * F, 0.5: -0.7 * F, 0.25: 0.8 * F, 2.0: -0.7 * F}
+    v = judge(D, F, REL)
+    assert v == Verdict("below_floor", 0.8 * F, 1.0)
+    # one step just over the floor: flagged
+    D[2.0] = -1.01 * F
+    assert judge(D, F, REL).status == "flagged"
+
+
+def test_agreeing_pair_under_the_floor_is_marked_below_floor():
+    assert judge({1.0: 0.3 * F, 0.5: 0.2 * F}, F, REL) == Verdict("below_floor", 0.2 * F, 0.5)
+    # just over the floor at one of the two steps: agreed
+    assert judge({1.0: 1.01 * F, 0.5: 0.99 * F}, F, REL).status == "agreed"
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None])
+def test_garbled_d_raises(bad):
+    with pytest.raises(SensitivityError):
+        judge({1.0: 1e-12, 0.5: bad}, F, REL)
+
+
+def test_step_outside_the_sweep_raises():
+    with pytest.raises(SensitivityError):
+        judge({1.0: 1e-12, 0.3: 1e-12}, F, REL)
+
+
+def test_central_difference_by_hand():
+    # x = 3 + 2u + 5u^2 (u in σ): central difference is 2 at every step
+    x = lambda u: 3 + 2 * u + 5 * u * u  # noqa: E731
+    for h in (0.25, 0.5, 1.0, 2.0):
+        assert central(x(h), x(-h), h) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_sample_file_of_the_repository_reads():
+    groups = read_sample(ROOT / "configs" / "ci_sample.toml")
+    assert ("sky130_fd_sc_hd__buf_4", "A->X") in groups
+
+
+def test_sample_file_missing_or_garbled_raises(tmp_path):
+    with pytest.raises(SensitivityError, match="missing"):
+        read_sample(tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[group]]\ncell = \"x\"\n")
+    with pytest.raises(SensitivityError, match="needs exactly"):
+        read_sample(bad)
+    bad.write_text("[[group]\n")
+    with pytest.raises(SensitivityError):
+        read_sample(bad)

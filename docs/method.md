@@ -61,9 +61,19 @@ runs eight points with 1 and with 3 workers: every number equal.
   s × derate × VDD / (upper − lower level) (finding L6). The input holds its start level
   for 20 ps, then ramps; each run has one input edge and starts from the DC operating
   point.
-- Crossings by linear interpolation between samples; the first crossing after the
-  window start. A crossing that does not exist raises MissingCrossing; none is
-  defaulted.
+- Crossings: the first crossing after the window start, at the root, inside the two
+  samples that straddle the level, of the cubic v(t) through the two samples on each
+  side of it (the parabola at a waveform's ends). The cubic's crossing moves
+  continuously as the samples move: when it passes a sample, the cubics of both
+  brackets give that sample's time. A parabola through three samples (the nearer
+  neighbour as third) jumps where that neighbour changes mid-bracket: seen as a
+  0.072 ps step in buf_4's fall transition (falling input, 428.6 ps, 0.5 fF) as the
+  nfet threshold moved by 0.06σ, which failed the step agreement of five parameters at
+  that entry; the cubic moved by 0.003-0.006 ps a step there. A crossing that does not
+  exist raises MissingCrossing; none is defaulted. tests/test_measure.py holds a cubic
+  that the crossing hits exactly, and a smooth edge shifted across a sample interval in
+  0.25 ps steps: the cubic's error drifts by at most 0.016 ps a step, the parabola's
+  jumps by 0.64 ps.
 - delay = t_out(output threshold) − t_in(input threshold); slew = (t_upper − t_lower) /
   slew_derate_from_library; the thresholds from the header, rise and fall separately.
 - Before the edge, the output must sit within 2% of VDD of its start rail, else the run
@@ -81,19 +91,47 @@ runs eight points with 1 and with 3 workers: every number equal.
 ## Transient settings
 
 From slew and load only, so each point is a pure function of its inputs
-(sifta/characterize.py, `tran_settings`):
+(sifta/point.py, `tran_settings`):
 
 - expected fastest edge: out_est = 5 ps + 0.5 ps/fF × load + 0.05 × full input ramp;
-- max step = min(full input ramp, out_est) / 25, held within [0.1 ps, 20 ps];
-- stop = 20 ps + full input ramp + 0.5 ns + 120 kΩ × load (past the 80% point of the
-  slowest pull-up here, a22oi_1 at ss; a run that ends before its crossing raises
-  MissingCrossing, never a default).
+- max step = min(full input ramp, out_est) / 15, held within [0.1 ps, 20 ps];
+- stop = 20 ps + full input ramp + 0.35 ns + 90 kΩ × load;
+- the output must sit within 2% of VDD of its end rail at the stop time, else the run
+  raises MeasureError: a tail too short for its point is a failure, never a number
+  (tests/test_transient.py shows one).
 
-Measured effect (run: `pytest -s tests/test_transient.py`, 2026-12-20, inv_1 at tt,
-the four corners of its grid, both edges): against a step four times finer, the worst
-change was 0.023 ps in delay and 0.053 ps in slew (at 1.5 ns slew, 0.5 fF). The test
-holds both under 0.2 ps, a tenth of the 2 ps floor of the arc bound. ngspice's
-options are the configuration's (`reltol=1e-3`, default integration method).
+Cost per run before and after (runs: `python scripts/transient_cost.py`, 2026-12-20:
+3,360 runs for the first five rows, and `--divs 12 15 18 --variant set` with cubic
+crossings, 672 runs, for the last three; each time inv_1 A->Y and a22oi_1 A1->Y and
+A2->Y in every side state, the four corners of each arc's base grid, both edges, tt
+and ss; CPU time of the worker around the transient and its measurement; "Δ" is the
+worst change against the same settings at a step four times finer):
+
+| settings | CPU a run | Δ delay | Δ slew |
+|---|---|---|---|
+| before: step /25, tail 0.5 ns + 120 kΩ × load, linear crossings | 232 ms | 0.122 ps | 0.061 ps |
+| step /12, same tail, linear crossings | 115 ms | 0.436 ps | 0.289 ps |
+| step /12, same tail, parabola crossings | 115 ms | 0.163 ps | 0.136 ps |
+| step /12, tail 0.35 ns + 90 kΩ × load, parabola crossings | 89 ms | 0.163 ps | 0.136 ps |
+| step /10, parabola crossings | 97 ms | 0.585 ps | 0.221 ps |
+| step /12, short tail, cubic crossings | 91 ms | 0.257 ps | 0.113 ps |
+| after: step /15, short tail, cubic crossings | 112 ms | 0.174 ps | 0.073 ps |
+| step /18, short tail, cubic crossings | 133 ms | 0.111 ps | 0.059 ps |
+
+The cubic replaced the parabola for its continuity (above), not its accuracy: at /12
+the transient's own error shows through it (0.257 ps at a22oi_1 A1, 1.5 ns, 0.5 fF),
+so the step went to /15. Per run: 232 ms before, 112 ms after, 2.1 times less.
+
+The worst point is always the slowest slew at the smallest load (a22oi_1 A1/A2,
+1.5 ns, 0.5 fF). The shorter tail moves no delay or slew (0.0000 ps). Its margin
+(`python scripts/transient_cost.py --tails --variant set`, at /15 with cubic
+crossings: every corner of the base grids of buf_4, inv_1 and all four arcs of
+a22oi_1 at tt and ss, 224 runs, none unsettled): at most 74%
+of the tail is used before the output settles (a22oi_1 A2 fall at ss, 0.01 ns, 88.8 fF).
+tests/test_transient.py holds the 0.2 ps criterion (a tenth of the 2 ps floor of the
+arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
+0.067 ps slew in its run of 2026-12-20 at /15 with cubic crossings. ngspice's options are the configuration's
+(`reltol=1e-3`, default integration method).
 
 ## Tables and the grid
 
@@ -198,8 +236,130 @@ Rule: for three_state_disable, Z is held at VDD/2 by an ideal source on both edg
 the delay is the time from TE's input threshold to the source current falling to 10% of
 its value before the edge.
 
+## λ: the process parameters (`sifta params CONFIG`)
+
+sifta/params.py reads the kit's process variation where the kit states it: the
+commented `vary` lines of the `process` block of
+libs.tech/combined/continuous/models_global.spice (its `mismatch` block is local
+mismatch and not part of λ), and the AGAUSS/GAUSS tails of the parameter files that the
+configuration's model section includes (AGAUSS: an absolute σ; GAUSS: a σ relative to
+the corner's braced nominal). Section values (process_mc_factor, corner_factor) come
+from the section of sky130.lib.spice; expressions are evaluated by a small evaluator of
+its own. Only parameters that the model cards of our devices reference are kept: the
+device models are those of the X devices of cells/*.spice, their subcircuits and
+`.model` cards in models_fet.spice are scanned (comment lines are not references), and
+names are followed through `.param` definitions. A referenced parameter that is
+lognormal or otherwise unsupported, named in a tail but never defined, stated twice
+with different σ, or of a kind whose unit is not known is refused with its name.
+The kit states no units; each follows from what the parameter does in the card
+(threshold shift: V; oxide thickness, poly and active CD: m; junction cj: F/m²).
+
+Read on 2026-12-20 (`sifta params configs/sky130_tt.toml` and `..._ss.toml`), P = 7:
+
+| parameter | stated in | σ | nominal tt | nominal ss | unit |
+|---|---|---|---|---|---|
+| sw_vth0_sky130_fd_pr__nfet_01v8_mc | models_global.spice, vary | 0.006 | 0 | 0 | V |
+| sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | models_global.spice, vary | 0.009 | 0 | 0 | V |
+| sw_tox_lv_mc | models_global.spice, vary | 3.75e-11 | 0 | 0 | m |
+| sw_polycd | parameters_fet_CORNER.spice, AGAUSS | 1.5e-9 | 0 | 5.5e-9 | m |
+| sw_activecd | parameters_fet_CORNER.spice, AGAUSS | 5e-9 | 0 | 2.25e-8 | m |
+| sw_nsd_pw_cj | parameters_fet_CORNER.spice, GAUSS 2.5% | 3.375e-5 (tt), 3.875e-5 (ss) | 0.00135 | 0.00155 | F/m² |
+| sw_psd_nw_cj | parameters_fet_CORNER.spice, GAUSS 2.5% | 1.852e-5 (tt), 1.96775e-5 (ss) | 0.0007408 | 0.0007871 | F/m² |
+
+The four tailed parameters are also in the vary block with the same σ (percent=yes for
+the two cj). One fact of the kit: ngspice's gauss(nom, rvar, sig) is relative to its
+first argument, and the kit writes 0 there, so the kit's own Monte Carlo moves the two
+cj by nothing (a probe deck printed 0 for {gauss(0,0.025,1)}). SIFTA takes their σ as
+the vary block and the plan state it, 2.5% of the corner's nominal. Σ is diagonal: the
+kit draws each independently. Local mismatch is not in λ.
+
+Reach (design review, finding L1): the model include restates the tailed lines at
+their braced nominal, so `alterparam` reaches them. Before any sensitivity, each
+parameter is moved by +2σ at the middle entry of each cell's first arc (both edges,
+the side state chosen at nominal); a parameter whose largest delay change is not
+beyond the run-to-run noise bound of the entry (below) refuses the run, naming the
+parameter and the change (`ReachError`). At the middle entries on 2026-12-20 the
+weakest parameters moved inv_1's delay by 0.043 ps (nsd_pw_cj) and 0.059 ps
+(psd_nw_cj) at tt, against a noise bound there of about 0.004 ps.
+
+## Noise floor
+
+Run: `python scripts/noise_floor.py --config tt ss --jobs 6`, 2026-12-20, at the
+transient settings above (step /15, cubic crossings). Each parameter moves by
+k × 0.05σ, k = −5..5 (11 runs, the others at nominal), at three entries of buf_4 A->X
+and of a22oi_1 A1->Y (smallest slew and load, middle, largest), both edges, delay and
+slew: 336 sweeps, 1,848 runs. A line fitted to a sweep leaves up to 0.278 ps, but that
+is curvature (a parabola leaves 0.001 ps at the same sweep), so the noise is the
+largest residual of a parabola:
+
+- absolute: n = 0.0649 ps (tt, sw_polycd, buf_4 delay, rising input, 1.5 ns, 561 fF,
+  x0 1266.8 ps);
+- relative: the residual grows with the entry's value, at most 9.52e-5 of |x0|
+  (tt, sw_polycd, buf_4 slew, falling input, 0.01 ns, 0.5 fF: 0.00162 ps of 16.98 ps);
+  at the settings before (parabola crossings, step /12) 1.022e-4 of |x0|.
+
+It is not the transient's step or tolerance: on that worst sweep the residual was
+0.0649-0.0650 ps at a max step of 20, 10, 5 and 2 ps, and unchanged at reltol=1e-4
+(the same script with `--options reltol=1e-4`); its pattern is a smooth wiggle of the
+model's response to sw_polycd, not scatter. The bound used (sifta/sensitivity.py):
+noise at an entry = min(0.065 ps, 1.03e-4 × |x0|). The agreement floor is six times
+that: with each run off by at most n, σ|D(h1) − D(h2)| is off by at most
+n(σ/h1 + σ/h2), 6n for the pair (0.5σ, 0.25σ), the worst of the three pairs, so noise
+alone never fails a pair: floor_ps = min(0.39 ps, 6.18e-4 × |x0|).
+
+Against the effects it judges (the same 336 sweeps, slope × σ): median |s·σ| 0.339 ps
+(0.245 ps at tt, 0.480 ps at ss); median noise bound 0.0147 ps, 0.043 of that median;
+median agreement floor 0.088 ps, 0.26 of it. The issue's second criterion for the
+transient settings (the noise floor at most a tenth of the median |s·σ|) holds for the
+run-to-run noise and not for the six-fold agreement floor; no step or reltol moves
+either (above). 74 of the 336 effects (the cj and tox ones at large entries) lie at or
+under their entry's floor and are marked "below floor", kept as measured.
+
+## Sensitivities
+
+sifta/sensitivity.py, on the 5 × 5 base grid of each arc (configs/grid.toml keeps the
+base axes beside the refined ones; points added by refinement keep nominal values
+only), for each input edge, slew and load, and each parameter: D(h) = (x(+h) − x(−h)) /
+2h with h in σ, pairs (1σ, 0.5σ), then (0.5σ, 0.25σ), then (2σ, 1σ). A pair agrees when
+|D(h1) − D(h2)| ≤ max(rel × |D at the smaller step|, floor at the entry), rel = 0.1;
+the first agreeing pair wins and its smaller step's D / σ is s. rel = 0.1: two steps
+whose derivatives agree to 10% put s within a few percent of its h → 0 limit; for the
+strongest parameters (|s·σ| up to about 4% of x0) that is a few tenths of a percent of
+x0 at 2σ, well inside the playback bound of 5%. An agreeing pair with both D under the
+floor is marked "below floor"; when no pair agrees and every D is under the floor, the
+effect is noise-sized at every step and is kept as measured at 1σ, marked "below floor".
+Otherwise the entry's parameter is flagged with its D values and given no value: the
+store says so, `sifta sensitivities` exits 1 naming each, and no LVF table that holds
+it is written (second review of the plan, case 2). Delay and transition are judged
+apart on the same runs; the side state is the slowest at the entry at nominal.
+
+Runs: every point of a cell in one λ state is one chunk (one `alterparam` set and one
+`reset`, then `alter` only); every chunk sets the full state, nominal values included,
+so a point's numbers do not depend on which state its worker held before
+(tests/test_sens_runs.py: 1 and 3 workers give identical numbers). Cost: 4 runs a
+parameter an entry when the first pair agrees, 8 at most.
+
+Run cache (finding B5; second review of the plan, case 3): build/cache/CONFIG.sqlite,
+one record a successful point, keyed on the model include's text and the text of the
+files it includes, the options, corner, section and temperature, the header thresholds
+and VDD, the cell (name, ports) and its netlist text, the point (pins, side state,
+slew, load, edge), the full λ state, the transient step and stop time, and a hash of
+sifta/ngspice.py, session.py, measure.py, point.py and the deck template. Fitting and
+writing code is not in the key, so a fault patched there re-uses the runs.
+tests/test_sens_runs.py: a second run of the same job makes no runs and gives identical
+numbers; a step four times finer, a threshold moved by 1e-4 % and an edited measure.py
+each give another key.
+
+Store: build/store/CONFIG.sqlite (sifta/store.py), written in one transaction into a
+temporary file and renamed: a config row (fingerprint of models, options, corner,
+temperature, netlists, code version, λ with σ, the floor and rel), one entry row a
+table entry (cell, arc, when, table, edge, base-grid indices, slew, load, x0, side
+state) and one sensitivity row a table entry and parameter (s, σ, chosen step, status,
+D values). A row checksum and a completion marker are written last; a truncated,
+garbled, foreign or incomplete file is refused on reading. `sifta sensitivities`
+removes the earlier store before its runs.
+
 ## Not built yet
 
-λ and the reach probe, sensitivities and their step rule, LVF, the store and run
-cache, Monte Carlo, the path check, drift, the tri-state and mapping benches: each
-stands in signoff/pending.
+LVF, Monte Carlo, the path check, drift, the tri-state and mapping benches: each stands
+in signoff/pending.
