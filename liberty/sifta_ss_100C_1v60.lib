@@ -1,4 +1,4 @@
-/* Sample committed from build/lib/sifta_ss_100C_1v60.lib as written by 'make lib' (python -m sifta characterize configs/sky130_ss.toml) on 2026-12-20; signoff's rebuilt check compares it with each CI build. */
+/* Sample committed from build/lib/sifta_ss_100C_1v60.lib as written by 'make check' and 'make lib' (python -m sifta characterize configs/sky130_ss.toml) on 2026-12-20; signoff's rebuilt check compares it with each CI build. */
 /* sifta_ss_100C_1v60: written by python -m sifta from configuration sky130_ss.toml; tables from SIFTA's own ngspice runs */
 library (sifta_ss_100C_1v60) {
   technology (cmos);
@@ -89,36 +89,36 @@ library (sifta_ss_100C_1v60) {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.001979778;
-      rise_capacitance : 0.001970507;
-      fall_capacitance : 0.001989049;
+      capacitance : 0.001979034;
+      rise_capacitance : 0.001969115;
+      fall_capacitance : 0.001988953;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.001932653;
-      rise_capacitance : 0.001940279;
-      fall_capacitance : 0.001925028;
+      capacitance : 0.001930862;
+      rise_capacitance : 0.001939028;
+      fall_capacitance : 0.001922697;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.002005064;
-      rise_capacitance : 0.002005073;
-      fall_capacitance : 0.002005054;
+      capacitance : 0.002005093;
+      rise_capacitance : 0.002005105;
+      fall_capacitance : 0.002005082;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B2") {
       direction : input;
-      capacitance : 0.001957918;
-      rise_capacitance : 0.001974536;
-      fall_capacitance : 0.0019413;
+      capacitance : 0.001956953;
+      rise_capacitance : 0.001974542;
+      fall_capacitance : 0.001939365;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -141,15 +141,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.1108387, 0.1417633, 0.2503856, 0.3846693, 0.6401824, 1.127594, 2.05835", \
-            "0.1204284, 0.1518509, 0.2617021, 0.3966201, 0.6526257, 1.14036, 2.071297", \
-            "0.1336438, 0.165029, 0.2753759, 0.4107948, 0.6672516, 1.15532, 2.086476", \
-            "0.1584389, 0.1895058, 0.2997649, 0.4355774, 0.6925969, 1.18116, 2.112665", \
-            "0.2027703, 0.2335871, 0.3431993, 0.4789803, 0.7364059, 1.225567, 2.157588", \
-            "0.2723375, 0.3093868, 0.4231753, 0.5586178, 0.8160122, 1.305626, 2.238288", \
-            "0.3762709, 0.4245475, 0.5640385, 0.7074925, 0.9648716, 1.454632, 2.387867", \
-            "0.4441317, 0.5015671, 0.6611003, 0.8200698, 1.082623, 1.572563, 2.506027", \
-            "0.5238853, 0.5936114, 0.7805793, 0.9596651, 1.243186, 1.73399, 2.667776" \
+            "0.1108377, 0.141748, 0.2503675, 0.3846637, 0.6401756, 1.127587, 2.058341", \
+            "0.1204278, 0.1518503, 0.2616842, 0.3966062, 0.6526229, 1.140354, 2.071281", \
+            "0.1336437, 0.1650289, 0.275365, 0.4107779, 0.6672443, 1.155319, 2.086466", \
+            "0.1584395, 0.1895059, 0.2997649, 0.4355661, 0.6925807, 1.181155, 2.112664", \
+            "0.2027728, 0.2335875, 0.3431993, 0.4789803, 0.7363945, 1.22555, 2.157583", \
+            "0.2723421, 0.3093885, 0.4231754, 0.5586176, 0.8160117, 1.305614, 2.23827", \
+            "0.376276, 0.4245485, 0.5640403, 0.7074926, 0.9648709, 1.454631, 2.387855", \
+            "0.4441358, 0.5015697, 0.6611026, 0.8200711, 1.082622, 1.572561, 2.506025", \
+            "0.5238751, 0.5936235, 0.7805815, 0.959667, 1.243187, 1.733988, 2.667774" \
           );
         }
         cell_fall (sifta_delay_9x7) {
@@ -160,15 +160,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.05141444, 0.06470487, 0.1100004, 0.1649971, 0.2688199, 0.4660385, 0.8418724", \
-            "0.06033047, 0.07373129, 0.1192166, 0.1742903, 0.2781673, 0.4754175, 0.8512649", \
-            "0.07171771, 0.08519962, 0.1308491, 0.1860321, 0.2899834, 0.4872828, 0.8631627", \
-            "0.09382351, 0.1073056, 0.15292, 0.2081969, 0.3122595, 0.5096371, 0.8855654", \
-            "0.1257022, 0.1440039, 0.194912, 0.2500617, 0.3541635, 0.551602, 0.9275905", \
-            "0.1663549, 0.1916362, 0.2618373, 0.3281401, 0.4331287, 0.6304441, 1.006381", \
-            "0.2147937, 0.2501823, 0.3483878, 0.4404758, 0.5758782, 0.7788421, 1.154306", \
-            "0.2404367, 0.2824711, 0.3991221, 0.5082142, 0.6678631, 0.8965804, 1.271603", \
-            "0.2652047, 0.315235, 0.4541399, 0.5837348, 0.772662, 1.041441, 1.432588" \
+            "0.0513991, 0.06468686, 0.1099798, 0.1649758, 0.2688069, 0.4660324, 0.8418685", \
+            "0.0603302, 0.07373098, 0.1191991, 0.1742713, 0.2781474, 0.4753943, 0.8512291", \
+            "0.07171785, 0.08519932, 0.1308485, 0.1860152, 0.289965, 0.4872626, 0.8631357", \
+            "0.09382445, 0.1073057, 0.1529192, 0.2081962, 0.3122466, 0.5096189, 0.8855431", \
+            "0.1257044, 0.1440053, 0.1949116, 0.250061, 0.3541621, 0.5515965, 0.9275717", \
+            "0.1663532, 0.1916359, 0.2618378, 0.3281409, 0.4331277, 0.630442, 1.006377", \
+            "0.2148039, 0.2501862, 0.3483909, 0.440474, 0.5758782, 0.77884, 1.154303", \
+            "0.2404431, 0.2824752, 0.3991272, 0.5082177, 0.6678636, 0.89658, 1.2716", \
+            "0.2652469, 0.3152593, 0.454137, 0.5837391, 0.7726624, 1.041442, 1.432584" \
           );
         }
         rise_transition (sifta_delay_9x7) {
@@ -179,15 +179,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.07332858, 0.1132052, 0.2574966, 0.4377553, 0.7816535, 1.438204, 2.692151", \
-            "0.07334323, 0.1132012, 0.2574998, 0.4377567, 0.7816541, 1.438203, 2.692151", \
-            "0.07335411, 0.113207, 0.2575021, 0.4377589, 0.7816543, 1.438204, 2.692151", \
-            "0.07345411, 0.1132303, 0.2574967, 0.4377614, 0.7816568, 1.438204, 2.692152", \
-            "0.0781531, 0.1155018, 0.257515, 0.4377556, 0.7816595, 1.438206, 2.692153", \
-            "0.09788618, 0.1337602, 0.2641994, 0.4381833, 0.7816532, 1.438208, 2.692154", \
-            "0.1346921, 0.1750518, 0.3017, 0.4599926, 0.7854337, 1.438201, 2.692156", \
-            "0.1643786, 0.207598, 0.3402084, 0.4906089, 0.8011185, 1.438317, 2.692148", \
-            "0.2044567, 0.2518196, 0.3915983, 0.5444433, 0.8357114, 1.448904, 2.692148" \
+            "0.07333367, 0.1132024, 0.2574933, 0.437761, 0.781657, 1.438203, 2.69215", \
+            "0.07334313, 0.1132043, 0.2574964, 0.4377547, 0.7816591, 1.438207, 2.692154", \
+            "0.07335399, 0.1132069, 0.2574976, 0.4377537, 0.7816582, 1.438208, 2.692155", \
+            "0.0734531, 0.1132302, 0.2574979, 0.4377561, 0.7816516, 1.438208, 2.692155", \
+            "0.07815135, 0.115501, 0.2575149, 0.4377565, 0.7816526, 1.4382, 2.692156", \
+            "0.09788689, 0.1337609, 0.2641999, 0.4381829, 0.7816533, 1.438201, 2.692147", \
+            "0.1347004, 0.1750546, 0.3016994, 0.4599915, 0.7854358, 1.438202, 2.692148", \
+            "0.1643768, 0.2076054, 0.3402085, 0.4906088, 0.8011204, 1.438317, 2.692149", \
+            "0.2044658, 0.2518151, 0.3916083, 0.5444456, 0.8357131, 1.448905, 2.69215" \
           );
         }
         fall_transition (sifta_delay_9x7) {
@@ -198,15 +198,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.03766945, 0.0539761, 0.1121095, 0.1845056, 0.3225567, 0.5859972, 1.088912", \
-            "0.03765744, 0.05396546, 0.1121064, 0.1845045, 0.3225558, 0.5859953, 1.08891", \
-            "0.03743563, 0.05383152, 0.1120984, 0.1845024, 0.3225548, 0.5859951, 1.088909", \
-            "0.04312816, 0.05731557, 0.1122011, 0.1844956, 0.3225534, 0.5859942, 1.088909", \
-            "0.05839899, 0.07463545, 0.1225268, 0.1875913, 0.3225477, 0.585991, 1.088909", \
-            "0.0833705, 0.1044164, 0.1601025, 0.2158787, 0.3336114, 0.5859935, 1.088905", \
-            "0.1234018, 0.1521342, 0.2248594, 0.2914986, 0.3957681, 0.6129762, 1.089177", \
-            "0.1512795, 0.1853646, 0.2700743, 0.3457638, 0.4594481, 0.6578752, 1.102701", \
-            "0.1860227, 0.2267888, 0.3265124, 0.4136015, 0.5414251, 0.7378537, 1.145225" \
+            "0.0376678, 0.05397063, 0.1121006, 0.184497, 0.3225524, 0.5859952, 1.088911", \
+            "0.0376574, 0.05396769, 0.1121007, 0.1844971, 0.3225484, 0.5859884, 1.088903", \
+            "0.03743607, 0.05383181, 0.1120989, 0.1844973, 0.3225485, 0.5859885, 1.088903", \
+            "0.04312745, 0.05731518, 0.1122002, 0.1844954, 0.3225488, 0.5859887, 1.088904", \
+            "0.05840306, 0.07463674, 0.122528, 0.1875916, 0.3225488, 0.5859892, 1.088904", \
+            "0.08337203, 0.1044235, 0.1601076, 0.2158807, 0.3336096, 0.5859928, 1.088905", \
+            "0.1233995, 0.1521357, 0.2248632, 0.2914995, 0.3957672, 0.6129776, 1.089175", \
+            "0.151279, 0.1853718, 0.2700771, 0.3457649, 0.4594519, 0.6578743, 1.1027", \
+            "0.1860303, 0.2267926, 0.3265292, 0.4136205, 0.5414389, 0.7378572, 1.145224" \
           );
         }
       }
@@ -222,15 +222,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.1334319, 0.1637999, 0.2719876, 0.4062429, 0.6618174, 1.149319, 2.080159", \
-            "0.1443195, 0.1749628, 0.2836368, 0.4181335, 0.6738917, 1.161515, 2.092417", \
-            "0.1584808, 0.1891945, 0.2981984, 0.4329015, 0.6888439, 1.176602, 2.107594", \
-            "0.1839852, 0.2146697, 0.323768, 0.4587073, 0.7148897, 1.20285, 2.133986", \
-            "0.2287962, 0.2593915, 0.3683806, 0.5033661, 0.7597881, 1.248009, 2.179359", \
-            "0.3044849, 0.3387212, 0.4492129, 0.5841909, 0.840695, 1.329191, 2.260832", \
-            "0.4191997, 0.4623826, 0.5939807, 0.733944, 0.9907592, 1.479524, 2.411546", \
-            "0.4957845, 0.5460254, 0.6949071, 0.8488603, 1.108993, 1.598101, 2.530363", \
-            "0.5871921, 0.6471892, 0.8194189, 0.9919744, 1.270176, 1.760099, 2.692796" \
+            "0.1333917, 0.1637645, 0.2719836, 0.4062433, 0.6618117, 1.149314, 2.080151", \
+            "0.1442946, 0.1749241, 0.2836036, 0.4181266, 0.6738915, 1.161509, 2.092398", \
+            "0.1584807, 0.1891943, 0.2981628, 0.4328686, 0.688839, 1.176602, 2.107583", \
+            "0.183985, 0.2146698, 0.323768, 0.4586745, 0.7148574, 1.202846, 2.133985", \
+            "0.2287994, 0.2593917, 0.3683807, 0.5033659, 0.7597594, 1.247979, 2.179352", \
+            "0.3044915, 0.3387253, 0.4492133, 0.5841906, 0.8406945, 1.329165, 2.260801", \
+            "0.419215, 0.4623847, 0.5939836, 0.7339444, 0.9907585, 1.479523, 2.411523", \
+            "0.495793, 0.546039, 0.6949092, 0.8488624, 1.108992, 1.598099, 2.530361", \
+            "0.5871999, 0.647201, 0.819426, 0.9919779, 1.270178, 1.760098, 2.692794" \
           );
         }
         cell_fall (sifta_delay_9x7) {
@@ -241,15 +241,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.0562655, 0.06954382, 0.1148213, 0.1698117, 0.2736304, 0.4708461, 0.8466783", \
-            "0.06568928, 0.07903729, 0.1244401, 0.1794785, 0.2833297, 0.4805625, 0.856413", \
-            "0.07598276, 0.08940247, 0.1349334, 0.1900564, 0.2939651, 0.4912368, 0.8671013", \
-            "0.09476017, 0.1084797, 0.1541291, 0.2093757, 0.3134018, 0.5107555, 0.8866722", \
-            "0.1237613, 0.1400421, 0.18977, 0.2452947, 0.3495576, 0.547087, 0.9231217", \
-            "0.1650437, 0.1860685, 0.2471681, 0.310317, 0.4168579, 0.6148368, 0.9911536", \
-            "0.2178796, 0.2473556, 0.3298667, 0.4095886, 0.5353139, 0.7408693, 1.118039", \
-            "0.2473344, 0.2827732, 0.3811603, 0.4740767, 0.6155141, 0.8382234, 1.21792", \
-            "0.2771808, 0.3200474, 0.4384571, 0.5487214, 0.7118166, 0.9586985, 1.35398" \
+            "0.05624843, 0.06952457, 0.1148014, 0.1697919, 0.2736233, 0.4708434, 0.8466797", \
+            "0.06568968, 0.07903756, 0.1244236, 0.1794608, 0.2833135, 0.4805519, 0.8564022", \
+            "0.07598377, 0.089403, 0.1349335, 0.1900424, 0.2939494, 0.4912221, 0.8670895", \
+            "0.09476088, 0.1084811, 0.1541296, 0.2093759, 0.3133954, 0.5107453, 0.8866597", \
+            "0.1237634, 0.1400439, 0.1897709, 0.2452948, 0.3495576, 0.547084, 0.9231108", \
+            "0.1650457, 0.1860709, 0.24717, 0.3103174, 0.4168578, 0.6148363, 0.9911523", \
+            "0.217882, 0.2473574, 0.3298702, 0.4095889, 0.5353148, 0.7408691, 1.118038", \
+            "0.2473301, 0.2827676, 0.3811604, 0.4740772, 0.6155154, 0.8382244, 1.217918", \
+            "0.2771993, 0.3200577, 0.438453, 0.5487231, 0.7118191, 0.958699, 1.353979" \
           );
         }
         rise_transition (sifta_delay_9x7) {
@@ -260,15 +260,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.0910063, 0.1313293, 0.2763742, 0.457081, 0.801452, 1.458483, 2.712907", \
-            "0.09101553, 0.1313325, 0.2763778, 0.4570824, 0.8014532, 1.458485, 2.712912", \
-            "0.09100244, 0.1313154, 0.2763804, 0.4570853, 0.8014544, 1.458486, 2.712913", \
-            "0.09102694, 0.1313287, 0.2763636, 0.4570887, 0.8014569, 1.458487, 2.712913", \
-            "0.0933771, 0.1321387, 0.2763728, 0.4570723, 0.8014602, 1.45849, 2.712915", \
-            "0.1109719, 0.1466664, 0.2810965, 0.4571981, 0.801444, 1.458491, 2.712916", \
-            "0.1473009, 0.1871391, 0.3144335, 0.4761464, 0.8043316, 1.458475, 2.712917", \
-            "0.176555, 0.2190106, 0.3516518, 0.504619, 0.8186677, 1.458511, 2.7129", \
-            "0.2164215, 0.2624993, 0.4022021, 0.5558067, 0.8514541, 1.467991, 2.712903" \
+            "0.09099811, 0.1313143, 0.276381, 0.457088, 0.801457, 1.458484, 2.712908", \
+            "0.09100011, 0.1313213, 0.2763634, 0.4570886, 0.8014598, 1.458491, 2.712916", \
+            "0.09100228, 0.131322, 0.2763663, 0.4570709, 0.8014597, 1.458491, 2.712916", \
+            "0.09102681, 0.1313285, 0.2763674, 0.4570733, 0.801442, 1.458491, 2.712917", \
+            "0.0933758, 0.1321376, 0.2763728, 0.4570737, 0.8014431, 1.458474, 2.712917", \
+            "0.1109712, 0.1466691, 0.2810981, 0.4571963, 0.8014438, 1.458474, 2.712899", \
+            "0.1473123, 0.1871426, 0.3144321, 0.4761458, 0.8043322, 1.458475, 2.7129", \
+            "0.1765651, 0.2190111, 0.3516559, 0.5046184, 0.81867, 1.458511, 2.712901", \
+            "0.2164391, 0.2625099, 0.402208, 0.5558217, 0.851454, 1.467991, 2.712903" \
           );
         }
         fall_transition (sifta_delay_9x7) {
@@ -279,15 +279,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00182537, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.03766762, 0.05397504, 0.1121091, 0.1845057, 0.3225566, 0.5859974, 1.088912", \
-            "0.03765719, 0.05396522, 0.1121065, 0.1845046, 0.3225555, 0.5859928, 1.088908", \
-            "0.03753175, 0.05389474, 0.1120987, 0.1845022, 0.322555, 0.5859949, 1.088907", \
-            "0.04074979, 0.05599599, 0.1123075, 0.1844947, 0.3225522, 0.5859922, 1.088908", \
-            "0.05073644, 0.06632293, 0.1186105, 0.18692, 0.3225522, 0.5859913, 1.088908", \
-            "0.06970113, 0.08736543, 0.141883, 0.204215, 0.3305044, 0.5863395, 1.088905", \
-            "0.1031237, 0.125126, 0.1877044, 0.2535115, 0.3696162, 0.6050541, 1.090142", \
-            "0.1275749, 0.152895, 0.2223947, 0.2921395, 0.4111687, 0.6334036, 1.100856", \
-            "0.1590157, 0.1886242, 0.2674468, 0.3431801, 0.46733, 0.6853552, 1.128618" \
+            "0.03766585, 0.05396977, 0.1121005, 0.184497, 0.3225525, 0.5859941, 1.088911", \
+            "0.03765767, 0.05396741, 0.1121006, 0.1844971, 0.3225484, 0.5859884, 1.088903", \
+            "0.03753171, 0.05389458, 0.1120991, 0.1844973, 0.3225485, 0.5859885, 1.088903", \
+            "0.04074903, 0.055996, 0.1123082, 0.184495, 0.3225488, 0.5859887, 1.088904", \
+            "0.05073552, 0.06632304, 0.1186099, 0.1869216, 0.3225519, 0.5859892, 1.088904", \
+            "0.06971003, 0.08736825, 0.1418844, 0.2042169, 0.3305052, 0.5863384, 1.088905", \
+            "0.1031273, 0.1251338, 0.1877104, 0.2535163, 0.3696196, 0.6050561, 1.09014", \
+            "0.1275776, 0.1529109, 0.2224, 0.2921437, 0.4111713, 0.6334063, 1.100854", \
+            "0.1590305, 0.1886345, 0.2674566, 0.3431815, 0.4673437, 0.6853545, 1.128621" \
           );
         }
       }
@@ -303,15 +303,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.08510639, 0.09601814, 0.1163418, 0.1542111, 0.2252615, 0.359637, 0.6152049, 1.102646, 2.033418", \
-            "0.0919243, 0.1030177, 0.1237288, 0.1622695, 0.2341515, 0.3692911, 0.6254366, 1.113257, 2.044243", \
-            "0.1030076, 0.1140269, 0.1347108, 0.1733861, 0.2456816, 0.3814113, 0.6380952, 1.126303, 2.057539", \
-            "0.1266559, 0.1374609, 0.157872, 0.1963178, 0.2686394, 0.4048038, 0.6621358, 1.15092, 2.082559", \
-            "0.1731237, 0.1846168, 0.2044331, 0.2422701, 0.3140722, 0.4500898, 0.7078253, 1.197269, 2.129491", \
-            "0.2423133, 0.2583411, 0.2857476, 0.3304381, 0.402469, 0.5375997, 0.7949576, 1.284717, 2.217564", \
-            "0.3038237, 0.3239982, 0.3584572, 0.4144069, 0.500839, 0.6369928, 0.8935249, 1.382954, 2.316006", \
-            "0.3813505, 0.4067706, 0.4502056, 0.5206489, 0.6289592, 0.7886969, 1.04487, 1.53334, 2.466101", \
-            "0.4796314, 0.5115045, 0.5660623, 0.6547928, 0.7911422, 0.9911083, 1.27671, 1.763478, 2.695163" \
+            "0.0851057, 0.09601192, 0.1163272, 0.154192, 0.2252427, 0.3596318, 0.6152, 1.102641, 2.033411", \
+            "0.09192407, 0.1030174, 0.1237284, 0.1622596, 0.2341336, 0.369276, 0.6254342, 1.113251, 2.044221", \
+            "0.1030075, 0.1140267, 0.1347105, 0.1733854, 0.2456704, 0.3813932, 0.6380864, 1.126299, 2.057527", \
+            "0.1266559, 0.1374605, 0.1578715, 0.1963174, 0.2686386, 0.4047915, 0.6621175, 1.150912, 2.082551", \
+            "0.1731255, 0.1846182, 0.2044322, 0.2422696, 0.3140715, 0.4500887, 0.7078124, 1.19725, 2.129481", \
+            "0.242317, 0.2583404, 0.2857498, 0.3304392, 0.4024683, 0.5375984, 0.7949558, 1.284703, 2.217543", \
+            "0.303826, 0.3240018, 0.3584612, 0.4144082, 0.50084, 0.6369915, 0.8935228, 1.382951, 2.315987", \
+            "0.3813637, 0.4067784, 0.4502114, 0.5206522, 0.6289579, 0.7886979, 1.044868, 1.533337, 2.466096", \
+            "0.479657, 0.5114983, 0.5660727, 0.6547904, 0.7911441, 0.9911102, 1.276707, 1.763474, 2.695157" \
           );
         }
         cell_fall (sifta_delay_9x9) {
@@ -322,15 +322,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.02878216, 0.03323332, 0.041382, 0.05649223, 0.08492827, 0.138911, 0.2418275, 0.4383346, 0.8137155", \
-            "0.03719235, 0.04182913, 0.0503196, 0.06583841, 0.09461506, 0.1488504, 0.2519278, 0.4485247, 0.8239484", \
-            "0.04770213, 0.05295226, 0.06155005, 0.07723326, 0.1062551, 0.1606905, 0.2639148, 0.460605, 0.8360849", \
-            "0.06136866, 0.0686729, 0.08055519, 0.09888315, 0.1281565, 0.1828102, 0.2862172, 0.4830394, 0.858602", \
-            "0.07790568, 0.08814594, 0.1048064, 0.1304468, 0.1681668, 0.2244931, 0.3280296, 0.5249834, 0.9006465", \
-            "0.09606202, 0.1105594, 0.1340914, 0.1702226, 0.2231281, 0.2982756, 0.4068052, 0.6036997, 0.9793861", \
-            "0.1071776, 0.1255504, 0.1553291, 0.2009423, 0.2675277, 0.3616215, 0.4927931, 0.6917662, 1.067266", \
-            "0.1147571, 0.1380739, 0.1758491, 0.2336187, 0.317713, 0.4360421, 0.5997447, 0.8262241, 1.201116", \
-            "0.1147248, 0.1442452, 0.1921189, 0.265382, 0.371893, 0.5212524, 0.7267099, 1.008104, 1.405244" \
+            "0.0287813, 0.03323258, 0.04138094, 0.05649084, 0.08492572, 0.1389066, 0.2418181, 0.4383255, 0.8137068", \
+            "0.03719209, 0.04182876, 0.05031911, 0.06583779, 0.09461427, 0.148849, 0.2519248, 0.4485171, 0.8239265", \
+            "0.04770206, 0.05295223, 0.06154975, 0.07723299, 0.1062544, 0.1606895, 0.2639129, 0.4606004, 0.8360727", \
+            "0.06136874, 0.06867296, 0.08055521, 0.09888318, 0.1281559, 0.1828095, 0.2862157, 0.4830363, 0.8585944", \
+            "0.07790566, 0.08814586, 0.1048066, 0.130447, 0.1681668, 0.2244926, 0.3280285, 0.5249812, 0.9006412", \
+            "0.09606355, 0.1105596, 0.1340917, 0.1702229, 0.2231282, 0.2982758, 0.4068044, 0.6036977, 0.979382", \
+            "0.1071782, 0.1255528, 0.1553314, 0.2009428, 0.267528, 0.3616212, 0.4927928, 0.6917642, 1.067262", \
+            "0.114761, 0.1380777, 0.1758508, 0.2336208, 0.317714, 0.4360428, 0.5997442, 0.8262232, 1.201112", \
+            "0.1147285, 0.1442525, 0.1921309, 0.2653897, 0.3718956, 0.5212534, 0.7267097, 1.008104, 1.40524" \
           );
         }
         rise_transition (sifta_delay_9x9) {
@@ -341,15 +341,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.07328664, 0.08703813, 0.1131883, 0.1628988, 0.2574912, 0.4377526, 0.7816513, 1.438204, 2.692152", \
-            "0.0732405, 0.08701079, 0.1131709, 0.1628988, 0.2574952, 0.4377531, 0.7816518, 1.438201, 2.692149", \
-            "0.07306743, 0.08691138, 0.1131412, 0.162886, 0.2574978, 0.4377536, 0.7816524, 1.438202, 2.692149", \
-            "0.07343698, 0.0866244, 0.1126754, 0.1628182, 0.2574884, 0.4377589, 0.7816531, 1.438202, 2.69215", \
-            "0.0874376, 0.09833788, 0.1202797, 0.1651078, 0.2572552, 0.4377523, 0.7816573, 1.438203, 2.69215", \
-            "0.1190143, 0.1324668, 0.1554408, 0.1920792, 0.270349, 0.4384548, 0.7816524, 1.438207, 2.692151", \
-            "0.149475, 0.16528, 0.1918464, 0.2349201, 0.304416, 0.4546917, 0.7815912, 1.438201, 2.692154", \
-            "0.1906008, 0.2099089, 0.241929, 0.2927138, 0.3712921, 0.503065, 0.7985815, 1.438201, 2.692148", \
-            "0.2438812, 0.2682388, 0.3081791, 0.3703505, 0.4638211, 0.6039964, 0.8616131, 1.449324, 2.692148" \
+            "0.07329413, 0.08704531, 0.1131901, 0.1628938, 0.2574887, 0.4377584, 0.781653, 1.4382, 2.692151", \
+            "0.07324036, 0.08701432, 0.113182, 0.1628983, 0.2574912, 0.4377522, 0.7816565, 1.438204, 2.692151", \
+            "0.0730674, 0.08691139, 0.1131438, 0.1628956, 0.257494, 0.4377515, 0.7816562, 1.438206, 2.692151", \
+            "0.0734368, 0.08662366, 0.1126757, 0.1628198, 0.2574949, 0.4377554, 0.7816496, 1.438206, 2.692152", \
+            "0.08743548, 0.09833921, 0.1202799, 0.1651068, 0.2572561, 0.437756, 0.7816526, 1.438199, 2.692154", \
+            "0.1190105, 0.1324643, 0.1554396, 0.1920793, 0.2703476, 0.438454, 0.7816533, 1.438201, 2.692147", \
+            "0.1494773, 0.1652738, 0.1918432, 0.2349254, 0.3044141, 0.4546895, 0.7815919, 1.438201, 2.692147", \
+            "0.190597, 0.2099136, 0.2419322, 0.2927149, 0.3712955, 0.5030617, 0.7985793, 1.438203, 2.692148", \
+            "0.2439011, 0.2682375, 0.3081798, 0.3703635, 0.4638179, 0.604001, 0.8616124, 1.449323, 2.69215" \
           );
         }
         fall_transition (sifta_delay_9x9) {
@@ -360,15 +360,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.03258548, 0.03807298, 0.04849525, 0.06827634, 0.1059337, 0.1778777, 0.3154117, 0.5782639, 1.08055", \
-            "0.03265836, 0.03804549, 0.04848983, 0.06827612, 0.1059348, 0.1778785, 0.3154133, 0.5782677, 1.080554", \
-            "0.03702302, 0.04121804, 0.05003521, 0.06845294, 0.1059372, 0.1778796, 0.3154138, 0.5782687, 1.080554", \
-            "0.04977656, 0.05377297, 0.06037873, 0.07521759, 0.1080184, 0.1778808, 0.3154154, 0.5782696, 1.080555", \
-            "0.07044451, 0.074927, 0.08324207, 0.0981807, 0.1247389, 0.184552, 0.3154286, 0.5782706, 1.080555", \
-            "0.1045548, 0.1100492, 0.1201609, 0.1380375, 0.1684676, 0.2197625, 0.3310672, 0.578539, 1.080558", \
-            "0.1376487, 0.1442148, 0.1562382, 0.1772437, 0.2123487, 0.2695133, 0.3684632, 0.5923743, 1.080558", \
-            "0.1820128, 0.1900551, 0.2047394, 0.2301328, 0.2718166, 0.3380382, 0.4428529, 0.6392106, 1.08909", \
-            "0.2412025, 0.2512688, 0.2695657, 0.3009851, 0.3517412, 0.4305436, 0.5516668, 0.7424962, 1.142229" \
+            "0.03258663, 0.03807312, 0.04849548, 0.06827695, 0.1059368, 0.1778806, 0.3154149, 0.5782668, 1.080549", \
+            "0.03265898, 0.03804708, 0.0484904, 0.06827585, 0.105937, 0.1778817, 0.315416, 0.5782707, 1.080556", \
+            "0.03702297, 0.04121861, 0.05003449, 0.06845248, 0.1059375, 0.1778818, 0.3154162, 0.5782707, 1.080556", \
+            "0.04978181, 0.05377361, 0.06038107, 0.07521673, 0.1080184, 0.1778811, 0.3154165, 0.5782709, 1.080556", \
+            "0.07044674, 0.07492282, 0.08324154, 0.09817849, 0.1247379, 0.1845517, 0.315427, 0.5782712, 1.080556", \
+            "0.1045567, 0.1100447, 0.1201594, 0.1380418, 0.1684712, 0.2197639, 0.3310679, 0.5785391, 1.080557", \
+            "0.1376461, 0.1442175, 0.1562409, 0.1772467, 0.212349, 0.2695149, 0.3684649, 0.5923748, 1.080558", \
+            "0.1820143, 0.190059, 0.2047424, 0.2301453, 0.2718214, 0.3380455, 0.4428548, 0.6392078, 1.089087", \
+            "0.241238, 0.251273, 0.269566, 0.3009829, 0.3517575, 0.4305509, 0.5516698, 0.7425003, 1.142227" \
           );
         }
       }
@@ -384,15 +384,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.1082005, 0.1187608, 0.1386637, 0.1761555, 0.2469668, 0.3812643, 0.6368669, 1.124384, 2.055234", \
-            "0.1163801, 0.1270844, 0.1472226, 0.1850461, 0.2562343, 0.3908778, 0.6467413, 1.134431, 2.065373", \
-            "0.1282886, 0.1390216, 0.1592303, 0.1972243, 0.2686713, 0.4036064, 0.6597298, 1.147607, 2.07867", \
-            "0.1523887, 0.1630824, 0.1832538, 0.2212361, 0.2927985, 0.4280302, 0.6844787, 1.172636, 2.103894", \
-            "0.1996076, 0.2101435, 0.2301427, 0.2679225, 0.339328, 0.474552, 0.7312628, 1.219743, 2.151279", \
-            "0.2802862, 0.2937928, 0.3175352, 0.3575734, 0.4283648, 0.5631497, 0.8196657, 1.308313, 2.240132", \
-            "0.3523094, 0.3692333, 0.3989221, 0.4487941, 0.5286129, 0.6629965, 0.9190048, 1.407407, 2.339295", \
-            "0.4432205, 0.4644797, 0.5018115, 0.564415, 0.6641181, 0.8157791, 1.070915, 1.558635, 2.49022", \
-            "0.5580494, 0.5847958, 0.6317256, 0.7105068, 0.8358352, 1.025321, 1.303076, 1.789454, 2.720161" \
+            "0.1081635, 0.1187245, 0.1386284, 0.1761386, 0.2469642, 0.3812657, 0.636864, 1.124382, 2.055229", \
+            "0.1163584, 0.1270593, 0.1471923, 0.1850119, 0.2562025, 0.3908724, 0.6467423, 1.134427, 2.065349", \
+            "0.1282885, 0.1390214, 0.1592299, 0.1972033, 0.2686396, 0.4035756, 0.6597256, 1.147606, 2.07866", \
+            "0.1523885, 0.1630825, 0.1832538, 0.2212356, 0.2927978, 0.4279996, 0.6844475, 1.172629, 2.103888", \
+            "0.1996094, 0.2101449, 0.2301433, 0.2679217, 0.3393273, 0.4745509, 0.7312328, 1.21971, 2.151267", \
+            "0.2802937, 0.2937985, 0.3175383, 0.3575725, 0.428364, 0.5631485, 0.8196638, 1.308285, 2.240097", \
+            "0.3523225, 0.3692373, 0.3989264, 0.448795, 0.528615, 0.6629955, 0.9190028, 1.407404, 2.339261", \
+            "0.4432168, 0.4644855, 0.5018123, 0.5644127, 0.6641214, 0.8157795, 1.070913, 1.558631, 2.490215", \
+            "0.5580905, 0.5847962, 0.6317329, 0.7105195, 0.8358417, 1.025324, 1.303074, 1.78945, 2.720156" \
           );
         }
         cell_fall (sifta_delay_9x9) {
@@ -403,15 +403,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.03412358, 0.0384427, 0.04645375, 0.06146377, 0.08982723, 0.1437662, 0.2466587, 0.4431527, 0.8185266", \
-            "0.04311125, 0.0476611, 0.05599632, 0.07133017, 0.09996423, 0.1541048, 0.2571246, 0.4536906, 0.8291033", \
-            "0.05271531, 0.05757317, 0.06606628, 0.08161643, 0.1104771, 0.1647918, 0.2679365, 0.4645797, 0.8400353", \
-            "0.06665765, 0.07258538, 0.08281676, 0.1000917, 0.1294363, 0.1840456, 0.2874013, 0.484184, 0.859723", \
-            "0.08590454, 0.09383312, 0.1070864, 0.1285249, 0.1630013, 0.219639, 0.3234182, 0.5204806, 0.8961914", \
-            "0.1092034, 0.1206409, 0.1394361, 0.1687925, 0.2131949, 0.2812387, 0.3903329, 0.5880482, 0.9641552", \
-            "0.1251588, 0.1400752, 0.1643987, 0.2019156, 0.2572884, 0.3381283, 0.4611658, 0.6629327, 1.039619", \
-            "0.1385755, 0.1582295, 0.1900918, 0.2387456, 0.3094705, 0.4095953, 0.553741, 0.7751622, 1.153822", \
-            "0.1450418, 0.1710432, 0.2130033, 0.276653, 0.3681707, 0.4954482, 0.6716311, 0.9267386, 1.326346" \
+            "0.03412274, 0.03844188, 0.04645285, 0.06146245, 0.0898253, 0.1437631, 0.2466546, 0.443149, 0.8185231", \
+            "0.04311132, 0.04766112, 0.0559963, 0.07133018, 0.09996435, 0.1541047, 0.2571239, 0.4536914, 0.8291079", \
+            "0.052716, 0.05757351, 0.06606641, 0.08161664, 0.1104772, 0.1647917, 0.267936, 0.4645784, 0.8400361", \
+            "0.06665782, 0.07258596, 0.08281705, 0.1000919, 0.1294362, 0.1840453, 0.2874008, 0.4841835, 0.8597217", \
+            "0.08590438, 0.09383277, 0.1070863, 0.128525, 0.1630015, 0.2196392, 0.323418, 0.5204798, 0.8961902", \
+            "0.1092032, 0.1206396, 0.1394354, 0.168792, 0.2131949, 0.2812388, 0.3903328, 0.5880475, 0.9641539", \
+            "0.1251621, 0.1400736, 0.1643975, 0.2019146, 0.2572879, 0.3381285, 0.4611663, 0.6629326, 1.039618", \
+            "0.1385813, 0.1582351, 0.1900887, 0.2387439, 0.3094696, 0.409595, 0.5537412, 0.7751629, 1.153821", \
+            "0.1450386, 0.1710463, 0.2130085, 0.2766508, 0.3681695, 0.4954473, 0.671631, 0.926739, 1.326344" \
           );
         }
         rise_transition (sifta_delay_9x9) {
@@ -422,15 +422,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.09099222, 0.1049188, 0.1313257, 0.1813767, 0.2763742, 0.4570811, 0.801452, 1.458483, 2.712907", \
-            "0.09098432, 0.1049114, 0.1313244, 0.1813788, 0.2763777, 0.4570826, 0.8014533, 1.458485, 2.712912", \
-            "0.09092501, 0.104873, 0.1312967, 0.1813778, 0.2763803, 0.4570852, 0.8014543, 1.458486, 2.712913", \
-            "0.09041518, 0.1045716, 0.1311795, 0.1813419, 0.2763626, 0.4570888, 0.801457, 1.458487, 2.712914", \
-            "0.09823411, 0.1104917, 0.1344399, 0.1818165, 0.2762959, 0.4570724, 0.8014601, 1.45849, 2.712915", \
-            "0.1293466, 0.1420574, 0.1628336, 0.2026321, 0.2851556, 0.4571509, 0.801444, 1.458491, 2.712916", \
-            "0.1605661, 0.175358, 0.2007377, 0.2425294, 0.3147802, 0.4702726, 0.8013606, 1.458475, 2.712918", \
-            "0.2035907, 0.2214429, 0.2517084, 0.3008743, 0.3783978, 0.5143982, 0.8155539, 1.458476, 2.7129", \
-            "0.260436, 0.2826474, 0.3199359, 0.3796147, 0.4712747, 0.6104318, 0.8747047, 1.467948, 2.712902" \
+            "0.09098391, 0.1049073, 0.1313105, 0.181378, 0.2763809, 0.457088, 0.801457, 1.458484, 2.712908", \
+            "0.09096931, 0.1049014, 0.1313137, 0.1813645, 0.2763632, 0.4570886, 0.8014595, 1.458491, 2.712916", \
+            "0.09092502, 0.1048742, 0.131303, 0.1813658, 0.2763662, 0.4570709, 0.8014598, 1.458491, 2.712916", \
+            "0.09041562, 0.1045723, 0.1311795, 0.1813439, 0.2763664, 0.4570733, 0.801442, 1.458491, 2.712917", \
+            "0.09823251, 0.110491, 0.1344389, 0.181816, 0.2762961, 0.4570735, 0.8014431, 1.458474, 2.712917", \
+            "0.1293427, 0.142058, 0.1628338, 0.2026308, 0.2851552, 0.4571502, 0.8014438, 1.458474, 2.712899", \
+            "0.1605606, 0.175354, 0.2007374, 0.242529, 0.3147786, 0.4702745, 0.801361, 1.458475, 2.7129", \
+            "0.2036144, 0.2214514, 0.2517119, 0.3008752, 0.3784174, 0.5143951, 0.8155536, 1.458476, 2.712901", \
+            "0.2604316, 0.2826387, 0.3199575, 0.3796109, 0.4712895, 0.6104322, 0.8747089, 1.467947, 2.712902" \
           );
         }
         fall_transition (sifta_delay_9x9) {
@@ -441,15 +441,15 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.000955345, 0.00182537, 0.00348772, 0.00666394, 0.0127327, 0.0243283, 0.0464838, 0.0888161" \
           );
           values ( \
-            "0.03258311, 0.03807026, 0.04849353, 0.06827546, 0.1059332, 0.1778775, 0.3154113, 0.5782637, 1.08055", \
-            "0.03261825, 0.03808324, 0.04849599, 0.06827562, 0.1059346, 0.1778783, 0.3154129, 0.5782675, 1.080553", \
-            "0.03450746, 0.03946853, 0.04921344, 0.06835475, 0.1059373, 0.1778794, 0.3154138, 0.5782684, 1.080554", \
-            "0.04202204, 0.04643985, 0.05473052, 0.07206764, 0.1073048, 0.1778863, 0.3154151, 0.5782692, 1.080554", \
-            "0.0563797, 0.06095876, 0.06960158, 0.08590158, 0.1170031, 0.1823391, 0.3156214, 0.5782713, 1.080556", \
-            "0.08210225, 0.08713978, 0.09654783, 0.1137815, 0.1453212, 0.2039245, 0.3260478, 0.5790608, 1.080556", \
-            "0.1090401, 0.1145722, 0.1248689, 0.1435135, 0.1767087, 0.2365549, 0.3493347, 0.5889438, 1.080559", \
-            "0.1474179, 0.1535737, 0.1650908, 0.18589, 0.2221502, 0.2850646, 0.3979772, 0.6185564, 1.08871", \
-            "0.2015768, 0.2084828, 0.2216171, 0.2454417, 0.2864297, 0.3551916, 0.473112, 0.6859379, 1.123518" \
+            "0.03258372, 0.03807164, 0.04849317, 0.0682762, 0.1059365, 0.1778804, 0.3154147, 0.5782667, 1.080549", \
+            "0.03261925, 0.03808396, 0.04849671, 0.06827647, 0.1059366, 0.1778814, 0.3154158, 0.5782705, 1.080556", \
+            "0.03450971, 0.03946958, 0.04921345, 0.06835558, 0.1059373, 0.1778817, 0.3154159, 0.5782706, 1.080556", \
+            "0.04202621, 0.04644127, 0.05473194, 0.07206849, 0.1073048, 0.1778861, 0.3154161, 0.5782708, 1.080556", \
+            "0.05638669, 0.06095677, 0.06960499, 0.08590612, 0.1170026, 0.1823391, 0.3156212, 0.5782711, 1.080556", \
+            "0.08211067, 0.08714928, 0.09654823, 0.1137872, 0.1453232, 0.2039292, 0.3260488, 0.5790606, 1.080557", \
+            "0.1090488, 0.114578, 0.1248706, 0.1435172, 0.1767132, 0.2365552, 0.3493356, 0.5889441, 1.080558", \
+            "0.147414, 0.1535654, 0.1651089, 0.1859045, 0.2221541, 0.2850713, 0.397986, 0.6185578, 1.088709", \
+            "0.2015686, 0.2084737, 0.2216346, 0.2454606, 0.2864362, 0.3551982, 0.473123, 0.6859497, 1.123518" \
           );
         }
       }
@@ -477,9 +477,9 @@ library (sifta_ss_100C_1v60) {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002005024;
-      rise_capacitance : 0.002005111;
-      fall_capacitance : 0.002004938;
+      capacitance : 0.00200454;
+      rise_capacitance : 0.00200504;
+      fall_capacitance : 0.002004041;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -502,14 +502,14 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00289409, 0.00696278, 0.0167515, 0.0403019, 0.096961, 0.233275, 0.561228" \
           );
           values ( \
-            "0.08317806, 0.09358523, 0.1075901, 0.1359935, 0.1981473, 0.3434928, 0.6910212, 1.526112", \
-            "0.09357892, 0.1039843, 0.1179815, 0.1463616, 0.2085316, 0.3539046, 0.7014358, 1.536518", \
-            "0.1306826, 0.1409906, 0.1548452, 0.1830048, 0.2450905, 0.3906755, 0.7384236, 1.573604", \
-            "0.1713412, 0.1822299, 0.1964832, 0.2247873, 0.2868132, 0.4324682, 0.780419, 1.615768", \
-            "0.1969738, 0.2085871, 0.223436, 0.2523705, 0.314573, 0.4601547, 0.8081563, 1.643592", \
-            "0.2263395, 0.2389758, 0.2546407, 0.2843254, 0.3469525, 0.4925114, 0.8404833, 1.675964", \
-            "0.2964628, 0.3123349, 0.3307729, 0.3630405, 0.4268351, 0.5725592, 0.9204618, 1.755859", \
-            "0.3793642, 0.4000952, 0.4236326, 0.4614205, 0.52837, 0.6741033, 1.021883, 1.857122" \
+            "0.08317809, 0.09358498, 0.1075913, 0.1359891, 0.1981393, 0.3434849, 0.6910134, 1.526104", \
+            "0.0935801, 0.1039862, 0.1179835, 0.1463601, 0.2085261, 0.3538812, 0.7014088, 1.536492", \
+            "0.130686, 0.1409955, 0.1548494, 0.1830062, 0.2450899, 0.3906734, 0.7384105, 1.573552", \
+            "0.1713465, 0.182233, 0.1964859, 0.2247896, 0.2868154, 0.432473, 0.7804324, 1.615846", \
+            "0.196978, 0.2085911, 0.22344, 0.252374, 0.3145763, 0.4601622, 0.8081776, 1.643674", \
+            "0.2263454, 0.2389797, 0.2546458, 0.2843311, 0.3469573, 0.4925191, 0.8405048, 1.676032", \
+            "0.2964701, 0.3123371, 0.3307799, 0.3630525, 0.4268463, 0.5725705, 0.9204883, 1.755901", \
+            "0.3793906, 0.4001128, 0.4236304, 0.4614415, 0.5283946, 0.674129, 1.021918, 1.857139" \
           );
         }
         cell_fall (sifta_delay_8x8) {
@@ -520,14 +520,14 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00289409, 0.00696278, 0.0167515, 0.0403019, 0.096961, 0.233275, 0.561228" \
           );
           values ( \
-            "0.1314273, 0.1415544, 0.1538991, 0.1752974, 0.2132466, 0.2880595, 0.4560051, 0.8566599", \
-            "0.142921, 0.1530415, 0.1653826, 0.1867895, 0.2247555, 0.2995642, 0.4675084, 0.8681616", \
-            "0.1853706, 0.1954779, 0.2077783, 0.2291216, 0.2670814, 0.3419373, 0.5098924, 0.9105232", \
-            "0.2384889, 0.2485616, 0.2608078, 0.2820935, 0.320065, 0.3949906, 0.5630242, 0.9637153", \
-            "0.2804791, 0.2905344, 0.3027652, 0.3240543, 0.3620687, 0.4370655, 0.6051445, 1.005863", \
-            "0.3342695, 0.3451265, 0.3579873, 0.3797579, 0.4180514, 0.4931937, 0.661312, 1.062054", \
-            "0.4771787, 0.490875, 0.5067366, 0.5324245, 0.5745097, 0.6522971, 0.8208199, 1.221312", \
-            "0.6826033, 0.7002227, 0.7205638, 0.7528395, 0.8022665, 0.8855766, 1.056411, 1.456985" \
+            "0.131417, 0.1415517, 0.1538907, 0.1752875, 0.2132355, 0.2880482, 0.4559939, 0.8566485", \
+            "0.1429151, 0.153036, 0.1653763, 0.1867866, 0.2247484, 0.2995323, 0.467473, 0.8681259", \
+            "0.1853732, 0.1954741, 0.207775, 0.2291214, 0.2670795, 0.3419289, 0.5098479, 0.9104116", \
+            "0.2384946, 0.2485643, 0.2608105, 0.2820938, 0.3200604, 0.3949904, 0.5630173, 0.9637337", \
+            "0.2804822, 0.2905367, 0.3027705, 0.3240585, 0.3620693, 0.4370611, 0.6051394, 1.005804", \
+            "0.3342791, 0.3451402, 0.3579903, 0.3797625, 0.4180564, 0.4931904, 0.6613057, 1.061992", \
+            "0.4772061, 0.4908763, 0.5067456, 0.5324284, 0.5745159, 0.6523037, 0.820834, 1.221342", \
+            "0.6826759, 0.7002457, 0.7205683, 0.7528321, 0.802258, 0.885591, 1.05643, 1.457001" \
           );
         }
         rise_transition (sifta_delay_8x8) {
@@ -538,14 +538,14 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00289409, 0.00696278, 0.0167515, 0.0403019, 0.096961, 0.233275, 0.561228" \
           );
           values ( \
-            "0.01917804, 0.02784803, 0.04164875, 0.07487025, 0.1575028, 0.3599151, 0.8480849, 2.02255", \
-            "0.01917779, 0.02785104, 0.04165303, 0.0748766, 0.1575046, 0.3599165, 0.8480849, 2.02255", \
-            "0.01925323, 0.02795561, 0.04177441, 0.07496927, 0.1575274, 0.359917, 0.8480872, 2.022551", \
-            "0.02186235, 0.0301782, 0.04340435, 0.07575502, 0.1576878, 0.3599257, 0.8480933, 2.022558", \
-            "0.02441051, 0.03258922, 0.04561909, 0.07736996, 0.1582763, 0.3599517, 0.8480937, 2.022556", \
-            "0.02784815, 0.03584875, 0.0485163, 0.0795335, 0.1594316, 0.3602507, 0.848095, 2.022558", \
-            "0.03772549, 0.0461178, 0.05793614, 0.08661466, 0.163144, 0.3617763, 0.8485978, 2.022559", \
-            "0.05268527, 0.06279257, 0.07506265, 0.1009221, 0.1711088, 0.3645413, 0.8500319, 2.023155" \
+            "0.01917776, 0.02785054, 0.04165021, 0.07487048, 0.1575025, 0.3599147, 0.8480847, 2.02255", \
+            "0.0191779, 0.02785126, 0.04165321, 0.07487571, 0.1575034, 0.3599167, 0.8480826, 2.022549", \
+            "0.01925044, 0.02795432, 0.04177401, 0.07496822, 0.1575263, 0.3599178, 0.8480903, 2.02255", \
+            "0.02185657, 0.03018007, 0.04340876, 0.07575393, 0.1576845, 0.3599242, 0.8480911, 2.022559", \
+            "0.02441332, 0.03258223, 0.04561563, 0.07736913, 0.1582728, 0.3599498, 0.8480918, 2.022561", \
+            "0.02783606, 0.03585654, 0.04851918, 0.07953195, 0.1594256, 0.3602516, 0.8480929, 2.022562", \
+            "0.03771737, 0.04611484, 0.05794887, 0.08662049, 0.1631412, 0.3617839, 0.8486032, 2.022562", \
+            "0.05266985, 0.06283166, 0.07508704, 0.1009387, 0.1711153, 0.3645226, 0.850037, 2.023137" \
           );
         }
         fall_transition (sifta_delay_8x8) {
@@ -556,14 +556,14 @@ library (sifta_ss_100C_1v60) {
             "0.0005, 0.00289409, 0.00696278, 0.0167515, 0.0403019, 0.096961, 0.233275, 0.561228" \
           );
           values ( \
-            "0.02332244, 0.02906792, 0.03680359, 0.05287317, 0.08863034, 0.1749393, 0.3919965, 0.9247862", \
-            "0.0233208, 0.02907046, 0.03680551, 0.05287408, 0.08863055, 0.1749438, 0.3919985, 0.9247869", \
-            "0.02332109, 0.02907731, 0.03683304, 0.05293115, 0.08867364, 0.1749563, 0.3920086, 0.9248026", \
-            "0.02334729, 0.02914118, 0.0369462, 0.05307567, 0.08876796, 0.1749867, 0.3920082, 0.9248123", \
-            "0.02378412, 0.02952248, 0.03727772, 0.05333608, 0.08891257, 0.175039, 0.392026, 0.9248227", \
-            "0.02732732, 0.03276652, 0.03994088, 0.05508214, 0.08979705, 0.1753564, 0.3920768, 0.9248188", \
-            "0.03842816, 0.04467721, 0.05226982, 0.06676889, 0.09920606, 0.1808191, 0.3934713, 0.9248498", \
-            "0.05553966, 0.06309049, 0.0719751, 0.08736252, 0.117545, 0.1934853, 0.3996791, 0.9265261" \
+            "0.02331798, 0.02906999, 0.03680576, 0.05287569, 0.0886317, 0.1749395, 0.3919964, 0.9247863", \
+            "0.02331853, 0.02907078, 0.03680718, 0.05287586, 0.08863221, 0.1749447, 0.391998, 0.9247865", \
+            "0.02332055, 0.02907775, 0.03683499, 0.05293472, 0.08867309, 0.1749553, 0.3920056, 0.9248014", \
+            "0.02334334, 0.02914058, 0.03694767, 0.05307668, 0.08876613, 0.1749815, 0.3920085, 0.9248191", \
+            "0.02378291, 0.02952199, 0.03728304, 0.05333557, 0.08891509, 0.1750321, 0.392016, 0.9248192", \
+            "0.02731653, 0.0327621, 0.03994552, 0.05509347, 0.08980453, 0.1753513, 0.3920678, 0.9248202", \
+            "0.03839407, 0.04466671, 0.0522831, 0.06678883, 0.09922654, 0.1808133, 0.3934631, 0.9248482", \
+            "0.05546954, 0.06304277, 0.071996, 0.08737479, 0.1175998, 0.1935527, 0.3996638, 0.9264817" \
           );
         }
       }
