@@ -138,6 +138,7 @@ class Runner:
         self.cpu = 0.0
         self.hits = 0
         self._key_base = None
+        self._netlist_hash = {}
 
     def run(self, work: dict, stage: str = "runs", chunk: int = 40) -> dict:
         """work: {cell: (CellInfo, [Point, ...])} -> {(cell, Point): result}. Each point
@@ -175,7 +176,7 @@ class Runner:
             raise CharacterizeError("run_states needs the λ parameters (sifta params)")
         chunks, index, out = [], [], {}
         decks = {}
-        for (cell, lam), (info, points) in sorted(work.items(), key=lambda kv: (kv[0][0], kv[0][1])):
+        for (cell, lam), (info, points) in sorted(work.items(), key=lambda kv: kv[0]):
             state = self.state(lam)
             points = sorted(set(points), key=_point_key)
             keys = {}
@@ -219,12 +220,14 @@ class Runner:
                 "vdd": self.vdd,
                 "code": _sha(*((PKG / name).read_bytes() for name in POINT_CODE)),
             }
-        netlist = ROOT / "cells" / f"{info.name}.spice"
+        if info.name not in self._netlist_hash:
+            netlist = ROOT / "cells" / f"{info.name}.spice"
+            self._netlist_hash[info.name] = _sha(netlist.read_bytes())
         full = self.th.full_ramp(p.slew, p.in_edge)
         step, stop = tran_settings(full, p.load)
         return cache_key({**self._key_base,
                           "cell": [info.name, info.ports, info.inputs, info.outputs],
-                          "netlist": _sha(netlist.read_bytes()),
+                          "netlist": self._netlist_hash[info.name],
                           "point": [p.pin, p.out, [list(x) for x in p.state], p.sense,
                                     p.slew, p.load, p.in_edge],
                           "lam": state, "step": step, "stop": stop})

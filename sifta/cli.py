@@ -227,7 +227,8 @@ def finish_sensitivities(cfg, runner, cells: dict, result, what: str, store: Pat
         D = e.D[(pname, q)]
         known = (e.cell, e.arc.key) in listed
         flagged_arcs.add((e.cell, e.arc.key))
-        print(f"sensitivities {cfg.name}: flagged{' (listed in signoff/pending)' if known else ''}: "
+        note = " (listed in signoff/pending)" if known else ""
+        print(f"sensitivities {cfg.name}: flagged{note}: "
               f"{e.label()} {e.tables()[q]} {pname}: σ·D "
               + ", ".join(f"{h:g}σ: {d * 1e12:.4g} ps" for h, d in sorted(D.items())),
               file=err)

@@ -31,14 +31,22 @@ class Config:
         return f"sifta_{self.corner}"
 
 
-def load_config(path) -> Config:
+def read_toml(path, what: str, error=None) -> dict:
+    """A TOML file's data; `error` (ConfigError by default) naming `what` and the path
+    when the file is missing or does not parse."""
+    error = error or ConfigError
     path = Path(path)
     if not path.is_file():
-        raise ConfigError(f"configuration {path} not found")
+        raise error(f"{what} {path} not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as exc:
-        raise ConfigError(f"configuration {path}: {exc}") from None
+        raise error(f"{what} {path}: {exc}") from None
+
+
+def load_config(path) -> Config:
+    path = Path(path)
+    data = read_toml(path, "configuration")
     unknown = sorted(set(data) - KEYS)
     if unknown:
         raise ConfigError(f"configuration {path}: unknown key(s) {', '.join(unknown)}")

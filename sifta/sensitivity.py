@@ -26,12 +26,12 @@ import hashlib
 import json
 import math
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .characterize import (EDGE_TABLES, ROOT, CharacterizeError, Point, Runner, _sha,
                            arc_points, base_grid, model_text_hash)
+from .config import read_toml
 from .functions import Arc, derive_arcs, slowest
 
 # Pairs of steps in σ units, in the order tried (SIFTA architecture, section 6).
@@ -152,12 +152,7 @@ class Entry:
 def read_sample(path: Path) -> list:
     """[(cell, arc key)] of the CI sample's whole timing groups (configs/ci_sample.toml)."""
     path = Path(path)
-    if not path.is_file():
-        raise SensitivityError(f"sample file {path} missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise SensitivityError(f"sample file {path}: {exc}") from None
+    data = read_toml(path, "sample file", SensitivityError)
     groups = data.get("group")
     if not groups:
         raise SensitivityError(f"sample file {path} lists no [[group]]")
@@ -273,7 +268,8 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
     for e in entries:
         n_s, n_l = top[(e.cell, e.arc.key)]
         # the middle entry: index 2 of 5
-        if e.arc.key == first_arc[e.cell] and (e.i_slew, e.i_load) == ((n_s + 1) // 2, (n_l + 1) // 2):
+        middle = ((n_s + 1) // 2, (n_l + 1) // 2)
+        if e.arc.key == first_arc[e.cell] and (e.i_slew, e.i_load) == middle:
             probe_entries.setdefault(e.cell, []).append(e)
     work = {}
     for cell, es in probe_entries.items():
@@ -461,7 +457,8 @@ def report(result: Result, runner: Runner, title: str, floor: float = FLOOR_S,
         lines.append(f"| {p.name} | {p.sigma:.4g} | {p.unit} | {pct('p0')} | {pct('p1')} | "
                      f"{pct('p2')} | {pct('below')} | {pct('flagged')} |")
     lines += ["", "## Largest |s·σ| by arc and table", "",
-              "| cell | arc | table | parameter | largest |s·σ| (ps) | at slew, load | x0 there (ps) |",
+              "| cell | arc | table | parameter | largest |s·σ| (ps) | at slew, load "
+              "| x0 there (ps) |",
               "|---|---|---|---|---|---|---|"]
     best = {}
     for e in result.entries:

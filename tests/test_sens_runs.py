@@ -185,7 +185,8 @@ def test_reach_probe_refuses_a_parameter_that_moves_nothing(setup, tmp_path):
                 dist="gauss", sigma=0.006, nominal=0.0, unit="V", spread="test")
     r = ch.Runner(cfg, 2, kit, tmp / "work", run_root=tmp_path / "run",
                   params=[*params, lvt], cache=None)
-    with pytest.raises(S.ReachError, match="sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc moves .* by 0 ps"):
+    with pytest.raises(S.ReachError,
+                       match="sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc moves .* by 0 ps"):
         S.sensitivities(r, {INV: cells[INV]}, GRID, log=lambda *a: None)
 
 

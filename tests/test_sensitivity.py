@@ -112,7 +112,7 @@ def test_sample_file_of_the_repository_reads():
 
 
 def test_sample_file_missing_or_garbled_raises(tmp_path):
-    with pytest.raises(SensitivityError, match="missing"):
+    with pytest.raises(SensitivityError, match="not found"):
         read_sample(tmp_path / "none.toml")
     bad = tmp_path / "bad.toml"
     bad.write_text("[[group]]\ncell = \"x\"\n")

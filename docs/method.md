@@ -339,6 +339,43 @@ so a point's numbers do not depend on which state its worker held before
 (tests/test_sens_runs.py: 1 and 3 workers give identical numbers). Cost: 4 runs a
 parameter an entry when the first pair agrees, 8 at most.
 
+The kink at tt (the flagged entries below). The kit's nfet drain current is not
+smooth in sw_polycd near tt's nominal (`python scripts/polycd_kink.py`, 2026-12-20: one
+sky130_fd_pr__nfet_01v8, W 0.65 µm, L 0.15 µm, gate and drain at the same voltage,
+sw_polycd in steps of 0.0625σ): at 0.9 V the current's change a step turns from
+−11.1 nA to +11.5 nA within one step between −0.125σ and 0 (elsewhere it changes by
+0.05 nA from step to step); at 1.8 V the change a step drops by 52 nA between −0.31σ and
+−0.19σ (elsewhere 1.0 nA). The same sweep at ss, whose nominal sw_polycd is 5.5 nm
+(3.7σ away), is smooth (largest change 0.085 and 0.205 nA, against medians of 0.082
+and 0.160 nA). A delay at an nfet-driven entry then follows a tent, not a line:
+a22oi_1 A1->Y, rising input, 1.5 ns, 0.5 fF, first side state, in steps of 0.0625σ
+from −0.5σ: 99.72, 99.83, 99.95, 100.07, 100.18, 100.26, 100.22, 100.11, 99.98 ... ps,
+the same to 0.004 ps at a step four times finer. Central differences across it do not
+agree at any pair, so those entries are flagged, as the rule says they must be.
+
+Summary of the runs of 2026-12-20 (`python -m sifta sensitivities
+configs/sky130_CORNER.toml --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4
+sky130_fd_sc_hd__a22oi_1 --jobs 6`, the six arcs of the three cells, 300 entries a
+corner; reports in build/report/CONFIG/sensitivities.md):
+
+| | tt | ss |
+|---|---|---|
+| runs (of them from the run cache, made by the CI sample's run before) | 9,272 (3,078) | 9,152 (3,034) |
+| runs an entry | 30.9 | 30.5 |
+| CPU a run in the workers | 56 ms | 58 ms |
+| entries a CPU-second, without the cache | 0.58 | 0.57 |
+| flagged entry-parameters | 21, all sw_polycd, all cell_fall (rising input): inv_1 A (4), a22oi_1 A1 (7), B1 (8), B2 (2) | none |
+
+Verdicts by parameter (delay and transition together, 600 a parameter a corner; tt then
+ss): the first pair agreed for 82-100% of the vth, activecd and polycd values and
+39-54% of the cj and tox ones; below floor: 61% / 53% (nsd_pw_cj), 50% / 46%
+(psd_nw_cj), 51% / 53% (tox), 11-18% (vth), under 4% (activecd, polycd); pair 2 or 3
+needed for 3.0% of polycd at tt, under 0.5% otherwise. Largest |s·σ| of the delay
+tables: the pfet threshold on the rising output (81-87 ps on a22oi_1's cell_rise at
+1.5 ns, 88.8 fF, x0 about 2,000 ps, at tt; 128-136 ps at ss) and the nfet threshold on
+a22oi_1's and inv_1's falling output (28-33 ps at tt, 41-48 ps at ss); buf_4's
+largest is 64 ps (rise_transition, 35 ps, 561 fF, tt).
+
 Run cache (finding B5; second review of the plan, case 3): build/cache/CONFIG.sqlite,
 one record a successful point, keyed on the model include's text and the text of the
 files it includes, the options, corner, section and temperature, the header thresholds
