@@ -200,7 +200,7 @@ class Result:
     hits: int = 0
     cpu: float = 0.0
     wall: float = 0.0
-    rounds: list = field(default_factory=list)   # (name, runs) a stage
+    rounds: list = field(default_factory=list)   # (name, runs, cache hits) a stage
 
     def flagged(self) -> list:
         return [(e, p, q) for e in self.entries for (p, q), v in e.verdicts.items()
@@ -233,7 +233,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
         t = time.time()
         res = runner.run_states(work, stage=stage)
         n = sum(len(pts) for _, pts in work.values())
-        stages.append((stage, runner.runs - runs0))
+        stages.append((stage, runner.runs - runs0, runner.hits - hits0))
         log(f"{stage}: {n} points, {runner.runs - runs0} runs, {runner.hits - hits0} from "
             f"the run cache, {len(work)} states, {runner.loads} loads, "
             f"{time.time() - t:.1f} s wall, jobs {runner.jobs}")
@@ -423,14 +423,18 @@ def report(result: Result, runner: Runner, title: str, floor: float = FLOOR_S,
              f"{', '.join(f'({a:g}σ, {b:g}σ)' for a, b in PAIRS)}.", ""]
     n_entries = len(result.entries)
     total = result.runs + result.hits
-    per_run = result.cpu / max(result.runs, 1)
+    if result.runs:
+        per_run = result.cpu / result.runs
+        cost = (f"{per_run * 1e3:.0f} ms CPU a run in the workers, so "
+                f"{n_entries / (per_run * total):.3f} entries a CPU-second without the cache")
+    else:
+        cost = "no run made by this command, so no CPU cost measured"
     lines += [f"Entries: {n_entries} (an entry: one arc, input edge, slew and load; its delay "
               f"and transition share the runs). Runs: {total}, {total / max(n_entries, 1):.1f} "
               f"an entry; {result.runs} run by this command, {result.hits} taken from the run "
-              f"cache; {per_run * 1e3:.0f} ms CPU a run in the workers, so "
-              f"{1.0 / max(per_run * total / max(n_entries, 1), 1e-12):.3f} entries a "
-              f"CPU-second without the cache; wall {result.wall:.0f} s.", ""]
-    lines += ["Stages: " + "; ".join(f"{name}: {n} runs" for name, n in result.rounds), ""]
+              f"cache; {cost}; wall {result.wall:.0f} s.", ""]
+    lines += ["Stages: " + "; ".join(f"{name}: {n} runs, {h} from the run cache"
+                                     for name, n, h in result.rounds), ""]
     lines += ["## Reach probe (+2σ at the middle entry of each cell's first arc)", "",
               "| cell | parameter | largest delay change (ps) | noise bound there (ps) |",
               "|---|---|---|---|"]

@@ -95,6 +95,8 @@ def test_cache_hit_returns_identical_numbers(setup):
     again = S.sensitivities(r, {INV: cells[INV]}, GRID, log=lambda *a: None)
     assert r.runs == 0 and r.hits > 0
     assert _numbers(again) == _numbers(out[1][1])
+    text = S.report(again, r, "again")
+    assert "no run made by this command" in text and f"{r.hits} taken from the run cache" in text
 
 
 def test_cache_key_misses_on_step_threshold_and_measure_code(setup, monkeypatch, tmp_path):
