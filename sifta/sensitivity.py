@@ -58,6 +58,22 @@ def noise_at(x0: float, noise: float = NOISE_S, noise_rel: float = NOISE_REL) ->
     return min(noise, noise_rel * abs(x0))
 
 
+def probe_verdict(pairs, noise: float = NOISE_S, noise_rel: float = NOISE_REL) -> tuple:
+    """The reach probe at one entry: pairs [(delay at +2σ, nominal delay)], one an edge.
+    Returns (reached, change, bound) for the edge whose change is the most noise bounds:
+    reached when that change is beyond its edge's run-to-run noise bound."""
+    if not pairs:
+        raise SensitivityError("reach probe: no edge measured")
+    best = None
+    for moved, x0 in pairs:
+        if not (math.isfinite(moved) and math.isfinite(x0)):
+            raise SensitivityError(f"reach probe: a delay is not finite ({moved}, {x0})")
+        change, bound = abs(moved - x0), noise_at(x0, noise, noise_rel)
+        if best is None or change / bound > best[1] / best[2]:
+            best = (change / bound > 1.0, change, bound)
+    return best
+
+
 def floor_at(x0: float, floor: float = FLOOR_S, floor_rel: float = FLOOR_REL) -> float:
     """The agreement floor at an entry whose nominal value is x0 (seconds)."""
     return min(floor, floor_rel * abs(x0))
@@ -285,13 +301,11 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
             if err:
                 failed.setdefault(cell, []).append(f"{cell}: reach probe of {p.name} failed: {err}")
                 continue
-            # the largest change over the edges, in units of that edge's noise bound
-            ratio, change, bound = max(
-                (abs(v["delay"] - e.x0["delay"]) / n, abs(v["delay"] - e.x0["delay"]), n)
-                for v, e in zip(vals, es)
-                for n in [noise_at(e.x0["delay"], floor / FLOOR_FACTOR, floor_rel / FLOOR_FACTOR)])
+            reached, change, bound = probe_verdict(
+                [(v["delay"], e.x0["delay"]) for v, e in zip(vals, es)],
+                floor / FLOOR_FACTOR, floor_rel / FLOOR_FACTOR)
             probe[cell][p.name] = (change, bound)
-            if not ratio > 1.0:
+            if not reached:
                 unreachable.append(f"{p.name} moves {cell}'s probe delay by "
                                    f"{change * 1e12:.4g} ps at +2σ, not beyond the "
                                    f"run-to-run noise {bound * 1e12:.4g} ps")
@@ -491,13 +505,3 @@ def report(result: Result, runner: Runner, title: str, floor: float = FLOOR_S,
 
 def _dtext(D: dict) -> str:
     return "σ·D " + ", ".join(f"{h:g}σ: {d * 1e12:.4g} ps" for h, d in sorted(D.items()))
-
-
-def median_abs_effect(result: Result) -> float:
-    """Median |s·σ| (s) over every agreed or below-floor value of every entry."""
-    vals = sorted(abs(v.value) for e in result.entries for v in e.verdicts.values()
-                  if v.value is not None)
-    if not vals:
-        raise SensitivityError("no sensitivity values")
-    n = len(vals)
-    return vals[n // 2] if n % 2 else 0.5 * (vals[n // 2 - 1] + vals[n // 2])

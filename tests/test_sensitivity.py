@@ -121,3 +121,46 @@ def test_sample_file_missing_or_garbled_raises(tmp_path):
     bad.write_text("[[group]\n")
     with pytest.raises(SensitivityError):
         read_sample(bad)
+
+
+def test_noise_and_floor_take_the_smaller_bound_in_both_orders():
+    from sifta.sensitivity import floor_at, noise_at
+    # 0.065 ps against 1.03e-4 |x0|: a 100 ps entry takes the relative one, a 1000 ps
+    # entry the absolute one
+    assert noise_at(100e-12) == pytest.approx(1.03e-4 * 100e-12)
+    assert noise_at(1000e-12) == pytest.approx(0.065e-12)
+    assert noise_at(-100e-12) == noise_at(100e-12)
+    assert floor_at(100e-12) == pytest.approx(6 * noise_at(100e-12))
+    assert floor_at(1000e-12) == pytest.approx(0.39e-12)
+
+
+def test_reach_probe_just_inside_and_just_past_its_bound():
+    from sifta.sensitivity import noise_at, probe_verdict
+    x0 = 50e-12
+    n = noise_at(x0)
+    assert probe_verdict([(x0 + 1.01 * n, x0)])[0] is True
+    assert probe_verdict([(x0 - 1.01 * n, x0)])[0] is True      # a delay that falls
+    assert probe_verdict([(x0 + 0.99 * n, x0)])[0] is False
+    assert probe_verdict([(x0, x0)])[0] is False
+
+
+def test_reach_probe_takes_the_edge_with_the_most_noise_bounds_in_both_orders():
+    from sifta.sensitivity import noise_at, probe_verdict
+    # edge a: 0.05 ps at x0 = 40 ps (bound 0.0041 ps, 12 bounds); edge b: 0.06 ps at
+    # x0 = 2000 ps (bound 0.065 ps, 0.9 bounds): reached through edge a, either order
+    a, b = (40e-12 + 0.05e-12, 40e-12), (2000e-12 + 0.06e-12, 2000e-12)
+    for pairs in ([a, b], [b, a]):
+        reached, change, bound = probe_verdict(pairs)
+        assert reached and change == pytest.approx(0.05e-12) and bound == noise_at(40e-12)
+    # both under their bounds: refused, reporting the nearer one
+    a = (40e-12 + 0.003e-12, 40e-12)
+    for pairs in ([a, b], [b, a]):
+        reached, change, bound = probe_verdict(pairs)
+        assert not reached and change == pytest.approx(0.06e-12)
+
+
+@pytest.mark.parametrize("pairs", [[], [(math.nan, 1e-12)], [(1e-12, math.inf)]])
+def test_reach_probe_garbled_input_raises(pairs):
+    from sifta.sensitivity import probe_verdict
+    with pytest.raises(SensitivityError):
+        probe_verdict(pairs)

@@ -8,7 +8,7 @@ that will cover it, which stands in signoff/pending.
 
 | finding | what | covered by | state |
 |---|---|---|---|
-| L1 | four λ parameters unreachable by alterparam (statistical tails) | tests/test_session.py: `test_stripped_include_equals_kit_lines` (our include against the kit's `.lib` section, 1e-6), `test_alterparam_reaches_stripped_parameter` (sw_polycd moves inv_1's delay); the +2σ reach probe before every sensitivity run (sifta/sensitivity.py), with tests/test_sens_runs.py `test_reach_probe_refuses_a_parameter_that_moves_nothing` (a parameter our devices do not reference is refused, naming it); tests/test_params.py (λ as read, refusals) | covered |
+| L1 | four λ parameters unreachable by alterparam (statistical tails) | tests/test_session.py: `test_stripped_include_equals_kit_lines` (our include against the kit's `.lib` section, 1e-6), `test_alterparam_reaches_stripped_parameter` (sw_polycd moves inv_1's delay); the +2σ reach probe before every sensitivity run (sifta/sensitivity.py `probe_verdict`), with tests/test_sens_runs.py `test_reach_probe_refuses_a_parameter_that_moves_nothing` (a parameter our devices do not reference is refused, naming it) and tests/test_sensitivity.py (just inside and just past the noise bound, the edge with the most noise bounds in both orders, garbled input); tests/test_params.py (λ as read, refusals) | covered |
 | L2 | a three-state output's own capacitance counted twice | tristate bench, `load_over_bound` | open (einvp_1 and sifta:spec:tristate_load) |
 | L3 | the distinct chain's falling edge is a min | path check on both edges | open (sifta:spec:path_mean) |
 | L4 | drift pairs entries at different loads | one grid for all corners: tests/test_grid.py (inside both corners' shipped ranges, base points present, at most 4 added an axis, every interval of the final grid within half the arc bound, an arc left out standing in signoff/pending; the grid rule on synthetic responses: two levels of split, more than 4 points); drift pairing by values | grid covered; drift open (part:drift) |
