@@ -279,8 +279,11 @@ parameter is moved by +2σ at the middle entry of each cell's first arc (both ed
 the side state chosen at nominal); a parameter whose largest delay change is not
 beyond the run-to-run noise bound of the entry (below) refuses the run, naming the
 parameter and the change (`ReachError`). At the middle entries on 2026-12-20 the
-weakest parameters moved inv_1's delay by 0.043 ps (nsd_pw_cj) and 0.059 ps
-(psd_nw_cj) at tt, against a noise bound there of about 0.004 ps.
+weakest parameters moved inv_1's delay by 0.039 ps (tox), 0.042 ps (psd_nw_cj) and
+0.043 ps (nsd_pw_cj) at tt, 3 to 5 times the noise bound there (0.008-0.014 ps), in
+the reach-probe table of the sensitivities run summarised under "Sensitivities" below.
+A parameter our devices
+do not reference moves it by 0 ps and is refused (tests/test_sens_runs.py).
 
 ## Noise floor
 
