@@ -347,7 +347,7 @@ smooth in sw_polycd near tt's nominal (`python scripts/polycd_kink.py`, 2026-12-
 sky130_fd_pr__nfet_01v8, W 0.65 µm, L 0.15 µm, gate and drain at the same voltage,
 sw_polycd in steps of 0.0625σ): at 0.9 V the current falls by 10.9 nA a step up to
 −0.1875σ and rises by 11.5 nA a step from −0.0625σ, with a kink between (elsewhere the
-change a step varies by at most 0.2 nA from one step to the next, median 0.05 nA); at
+change a step varies by at most 0.21 nA from one step to the next, median 0.05 nA); at
 1.8 V the change a step shifts by 52 nA between −0.31σ and −0.19σ (median 1.0 nA). The same sweep at ss, whose nominal sw_polycd is 5.5 nm
 (3.7σ away), is smooth (largest change 0.085 and 0.205 nA, against medians of 0.082
 and 0.160 nA). A delay at an nfet-driven entry then follows a tent, not a line:
