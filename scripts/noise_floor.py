@@ -75,14 +75,12 @@ def job(session, payload) -> list:
     return out
 
 
-def base_entries(grid, cell, key, header) -> list:
-    g = grid[cell][key]
-    slews = [s for s in g["slews"] if s not in g.get("added_slews", [])]
-    loads = [c for c in g["loads"] if c not in g.get("added_loads", [])]
+def base_entries(grid, cell, arc, header) -> list:
+    """(slew, load) of the first, middle and last entries of the arc's 5 x 5 base grid."""
+    slews, loads = ch.base_grid(grid, cell, arc, header)
     if len(slews) != 5 or len(loads) != 5:
-        raise SystemExit(f"{cell} {key}: base grid is {len(slews)}x{len(loads)}, not 5x5")
-    ts, cu = header.time_unit_s, header.cap_unit_f
-    return [(slews[i] * ts, loads[i] * cu) for i in (0, 2, 4)]
+        raise SystemExit(f"{cell} {arc.key}: base grid is {len(slews)}x{len(loads)}, not 5x5")
+    return [(slews[i], loads[i]) for i in (0, 2, 4)]
 
 
 def run_config(name: str, settings, jobs: int, options: str | None = None) -> list:
@@ -100,7 +98,7 @@ def run_config(name: str, settings, jobs: int, options: str | None = None) -> li
         info = infos[cell]
         arc = {a.key: a for a in derive_arcs(cell, info.inputs, info.function)}[key]
         decks[cell] = (info, ch.arc_deck(info, cfg, models, header.vdd))
-        points[cell] = ch.pair_points(arc, base_entries(grid, cell, key, header))
+        points[cell] = ch.pair_points(arc, base_entries(grid, cell, arc, header))
     root = ROOT / "build" / "run" / "noise_floor"
     # 1. nominal, every side state: the slowest state an entry and edge
     chunks = [(f"{c}@{name}", decks[c][1], {"th": th, "inputs": decks[c][0].inputs,

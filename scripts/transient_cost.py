@@ -57,13 +57,10 @@ VARIANTS = {
 JOBS = 3
 
 
-def base_corners(grid: dict, cell: str, key: str, header) -> tuple:
+def base_corners(grid: dict, cell: str, arc, header) -> tuple:
     """(slews s, loads F): the smallest and largest of the arc's base grid."""
-    g = grid[cell][key]
-    slews = [s for s in g["slews"] if s not in g.get("added_slews", [])]
-    loads = [c for c in g["loads"] if c not in g.get("added_loads", [])]
-    return ([min(slews) * header.time_unit_s, max(slews) * header.time_unit_s],
-            [min(loads) * header.cap_unit_f, max(loads) * header.cap_unit_f])
+    slews, loads = ch.base_grid(grid, cell, arc, header)
+    return [min(slews), max(slews)], [min(loads), max(loads)]
 
 
 def settle_time(t, v, level: float, tol: float) -> float:
@@ -124,7 +121,7 @@ def plan(cells_arcs: dict, specs, chunk: int = 4) -> tuple:
             deck = ch.arc_deck(info, cfg, models, header.vdd)
             points = []
             for key in (keys or list(arcs)):
-                slews, loads = base_corners(grid, cell, key, header)
+                slews, loads = base_corners(grid, cell, arcs[key], header)
                 points += ch.pair_points(arcs[key], [(s, c) for s in slews for c in loads])
             for k in range(0, len(points), chunk):
                 part = points[k:k + chunk]

@@ -321,10 +321,14 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
             if e.cell in failed:
                 continue
             for p in params:
+                if e.cell in failed:        # a failed run leaves its cell out whole
+                    break
                 for q in QUANTITIES:
-                    D = _measured(res, e, p, q)
-                    if D is None:       # a failed run
-                        continue
+                    D, err = _measured(res, e, p, q)
+                    if err:
+                        failed.setdefault(e.cell, []).append(
+                            f"{e.label()}: run at {p.name} failed: {err}")
+                        break
                     v = judge(D, floor_at(e.x0[q], floor, floor_rel), rel)
                     e.D[(p.name, q)] = D
                     e.verdicts[(p.name, q)] = v
@@ -333,10 +337,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
                             lam = move(p, sign, h)
                             if (e.cell, lam, e.point) not in res:
                                 need.setdefault((e.cell, lam), (e.info, set()))[1].add(e.point)
-            bad = [(p.name, err) for p in params for err in [_run_error(res, e, p)] if err]
-            if bad:
-                failed.setdefault(e.cell, []).append(f"{e.label()}: run at {bad[0][0]} "
-                                                     f"failed: {bad[0][1]}")
+        need = {k: v for k, v in need.items() if k[0] not in failed}
         if not need:
             break
         level += 1
@@ -351,27 +352,19 @@ def _pkey(p: Point):
     return (p.pin, p.state, p.in_edge, p.slew, p.load)
 
 
-def _run_error(res: dict, e: Entry, p) -> str | None:
-    for h in STEPS:
-        for sign in (+1, -1):
-            r = res.get((e.cell, move(p, sign, h), e.point))
-            if r is not None and "error" in r:
-                return r["error"]
-    return None
-
-
-def _measured(res: dict, e: Entry, p, q: str) -> dict | None:
-    """{h: D} at every step whose two runs are in; None when a run failed."""
+def _measured(res: dict, e: Entry, p, q: str) -> tuple:
+    """({h: D} at every step whose two runs are in, None), or (None, the error of a
+    failed run among them)."""
     D = {}
     for h in STEPS:
         rp = res.get((e.cell, move(p, +1, h), e.point))
         rm = res.get((e.cell, move(p, -1, h), e.point))
-        if rp is None or rm is None:
-            continue
-        if "error" in rp or "error" in rm:
-            return None
-        D[h] = central(rp[q], rm[q], h)
-    return D
+        for r in (rp, rm):
+            if r is not None and "error" in r:
+                return None, r["error"]
+        if rp is not None and rm is not None:
+            D[h] = central(rp[q], rm[q], h)
+    return D, None
 
 
 # -- the store ----------------------------------------------------------------------------------

@@ -164,3 +164,68 @@ def test_reach_probe_garbled_input_raises(pairs):
     from sifta.sensitivity import probe_verdict
     with pytest.raises(SensitivityError):
         probe_verdict(pairs)
+
+
+class _FakeRunner:
+    """A Runner stand-in: x = x0 + s·Δλ per parameter (no ngspice), and one λ move
+    whose runs fail, to hold sensitivities()'s bookkeeping."""
+
+    def __init__(self, params, fail=None):
+        from types import SimpleNamespace
+        self.params = params
+        self.cfg = SimpleNamespace(name="fake", corner="tt")
+        self.header = SimpleNamespace(time_unit_s=1e-9, cap_unit_f=1e-12)
+        self.runs = self.hits = self.loads = 0
+        self.cpu = 0.0
+        self.jobs = 1
+        self.fail = fail
+        self.moves = []
+
+    def run_states(self, work, stage=""):
+        out = {}
+        for (cell, lam), (info, points) in work.items():
+            self.moves.append(lam)
+            for p in points:
+                self.runs += 1
+                if lam and lam[0][0] == self.fail:
+                    out[(cell, lam, p)] = {"error": f"injected failure at {lam[0][0]}"}
+                    continue
+                base = 50e-12 + 1e-12 * (p.state[0][1] if p.state else 0)
+                d = sum((v - 0.0) * 1e-9 for _, v in lam)      # s = 1e-9 s a unit
+                out[(cell, lam, p)] = {"delay": base + d, "slew": 20e-12 + 0.5 * d,
+                                       "charge": 0.0}
+        return out
+
+
+def _fake_setup(fail=None):
+    from sifta.cells import load_cells
+    from sifta.params import Param
+    params = [Param(name=n, source="t", line=1, dist="gauss", sigma=0.01, nominal=0.0,
+                    unit="V", spread="t") for n in ("pa", "pb")]
+    info = load_cells()["sky130_fd_sc_hd__inv_1"]
+    grid = {info.name: {"A->Y": {"base_slews": [0.01, 0.1], "base_loads": [0.001, 0.01]}}}
+    return _FakeRunner(params, fail), {info.name: info}, grid
+
+
+def test_sensitivities_bookkeeping_on_an_affine_response():
+    import sifta.sensitivity as S
+    r, cells, grid = _fake_setup()
+    res = S.sensitivities(r, cells, grid, log=lambda *a: None)
+    assert not res.failed and len(res.entries) == 8
+    for e in res.entries:
+        for name in ("pa", "pb"):
+            v = e.verdicts[(name, "delay")]
+            assert v.status == "agreed" and v.step == 0.5
+            assert v.value / 0.01 == pytest.approx(1e-9, rel=1e-9)
+            assert e.verdicts[(name, "slew")].value / 0.01 == pytest.approx(0.5e-9, rel=1e-9)
+    # nominal, the +2σ probe of each parameter, then ±1σ and ±0.5σ of each
+    assert len(set(r.moves)) == 1 + 2 + 2 * 4
+
+
+def test_sensitivities_failed_run_leaves_the_cell_out_naming_it():
+    import sifta.sensitivity as S
+    r, cells, grid = _fake_setup(fail="pb")
+    res = S.sensitivities(r, cells, grid, log=lambda *a: None)
+    assert res.entries == []
+    why = res.failed["sky130_fd_sc_hd__inv_1"]
+    assert why and "injected failure at pb" in why[0]
