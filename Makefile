@@ -7,7 +7,7 @@ CONFIGS := configs/sky130_tt.toml configs/sky130_ss.toml
 # The versions that CI installs, passed to every pip call (regenerate: make constraints).
 CONSTRAINTS ?= constraints.txt
 
-.PHONY: setup lib sample params test cells-check grid check signoff pending constraints clean
+.PHONY: setup lib sample samples refit params test cells-check grid check signoff pending constraints clean
 
 setup: $(VENV)/.installed
 
@@ -17,8 +17,9 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 	$(PY) -m pip install -q -c $(CONSTRAINTS) -e '.[test]'
 	touch $@
 
-# The main job: characterise every configuration (build/lib/*.lib), then sensitivities
-# of every arc of SENS_CELLS into build/store/CONFIG.sqlite. Every configuration runs;
+# The main job: characterise every configuration (nominal tables), then sensitivities
+# of every arc of SENS_CELLS into build/store/CONFIG.sqlite, then the library again with
+# LVF sigma tables on every timing group (build/lib/*.lib). Every configuration runs;
 # any cell or arc left out or flagged (named by the command) fails the target.
 # inv_1 is in the store though the library leaves it out: its sensitivities live on the
 # base grid, which the grid rule's verdict on its refined grid does not touch.
@@ -28,16 +29,33 @@ SAMPLE  := configs/ci_sample.toml
 lib: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --cells $(SENS_CELLS) --jobs $(JOBS) || rc=1; done; \
+	for c in $(CONFIGS); do $(PY) -m sifta liberty $$c --store || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # What CI builds: nominal tables of every cell, sensitivities of the sample's whole
-# timing groups (configs/ci_sample.toml) at every configuration. An arc whose flagged
-# sensitivities stand in signoff/pending by name, with their D values, does not fail
-# it; `make lib` names it and fails.
+# timing groups (configs/ci_sample.toml) at every configuration, and the library with
+# LVF on the sample's groups (a comment on every other group). An arc whose flagged
+# sensitivities stand in signoff/pending by name, with their D values, and a cell left
+# out for them and listed there, do not fail it; `make lib` names them and fails.
 sample: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --sample $(SAMPLE) --listed signoff/pending --jobs $(JOBS) || rc=1; done; \
+	for c in $(CONFIGS); do $(PY) -m sifta liberty $$c --store --sample $(SAMPLE) --listed signoff/pending || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make sample: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
+
+# The sample's store and library again from the run cache only (a point not held there
+# is an error): the build of signoff's sign_flip fault. No setup: it runs in signoff's
+# copy of the project with the venv as built.
+refit:
+	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --sample $(SAMPLE) --listed signoff/pending --cached --jobs $(JOBS) || exit 1; done; \
+	for c in $(CONFIGS); do $(PY) -m sifta liberty $$c --store --sample $(SAMPLE) --listed signoff/pending || exit 1; done
+
+# Copy what CI's build has just written (make sample) into liberty/, signoff's rebuilt
+# samples; commit them after a change that moves the library.
+samples:
+	for f in build/lib/*.lib; do \
+	  { echo "/* Sample committed from $$f as written by 'make sample' (CI's build: LVF on the groups of configs/ci_sample.toml), copied by 'make samples'; signoff's rebuilt check compares it with each CI build. */"; \
+	    cat "$$f"; } > liberty/$$(basename "$$f").tmp && mv liberty/$$(basename "$$f").tmp liberty/$$(basename "$$f"); done
 
 params: setup
 	for c in $(CONFIGS); do $(PY) -m sifta params $$c || exit 1; done

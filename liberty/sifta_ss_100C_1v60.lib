@@ -1,5 +1,5 @@
-/* Sample committed from build/lib/sifta_ss_100C_1v60.lib as written by 'make check' and 'make lib' (python -m sifta characterize configs/sky130_ss.toml) on 2026-12-20; signoff's rebuilt check compares it with each CI build. */
-/* sifta_ss_100C_1v60: written by python -m sifta from configuration sky130_ss.toml; tables from SIFTA's own ngspice runs */
+/* Sample committed from build/lib/sifta_ss_100C_1v60.lib as written by 'make sample' (CI's build: LVF on the groups of configs/ci_sample.toml), copied by 'make samples'; signoff's rebuilt check compares it with each CI build. */
+/* sifta_ss_100C_1v60: written by python -m sifta from configuration sky130_ss.toml; tables from SIFTA's own ngspice runs; LVF sigma = sqrt(s' Sigma s) from the store of its sensitivities */
 library (sifta_ss_100C_1v60) {
   technology (cmos);
   delay_model : "table_lookup";
@@ -65,6 +65,16 @@ library (sifta_ss_100C_1v60) {
     );
     index_2 ( \
       "1, 2, 3, 4, 5, 6, 7, 8, 9" \
+    );
+  }
+  lu_table_template (sifta_sigma_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "1, 2, 3, 4, 5" \
+    );
+    index_2 ( \
+      "1, 2, 3, 4, 5" \
     );
   }
   cell ("sky130_fd_sc_hd__a22oi_1") {
@@ -209,8 +219,73 @@ library (sifta_ss_100C_1v60) {
             "0.1860303, 0.2267926, 0.3265292, 0.4136205, 0.5414389, 0.7378572, 1.145224" \
           );
         }
+        ocv_sigma_cell_rise (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
+          );
+          values ( \
+            "0.006441242, 0.008354359, 0.01516875, 0.03975585, 0.1293754", \
+            "0.006459566, 0.008410538, 0.0153032, 0.03997272, 0.1296188", \
+            "0.007465864, 0.009400145, 0.01633532, 0.04113424, 0.1308787", \
+            "0.0142298, 0.01531525, 0.02025384, 0.04498705, 0.1348503", \
+            "0.04240665, 0.04280817, 0.04525902, 0.05902535, 0.1474629" \
+          );
+        }
+        ocv_sigma_cell_fall (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
+          );
+          values ( \
+            "0.002399835, 0.002885738, 0.004680617, 0.01126761, 0.03530472", \
+            "0.002519932, 0.003017717, 0.004828189, 0.01142058, 0.03546157", \
+            "0.003260668, 0.003499824, 0.005423351, 0.01204229, 0.03609171", \
+            "0.009364745, 0.009521507, 0.01010807, 0.0142709, 0.03833265", \
+            "0.02914066, 0.02948761, 0.03063735, 0.03351697, 0.04626803" \
+          );
+        }
+        ocv_sigma_rise_transition (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
+          );
+          values ( \
+            "0.003665205, 0.005931366, 0.01414761, 0.04396951, 0.1526854", \
+            "0.003664551, 0.005931149, 0.01414191, 0.04397017, 0.1526861", \
+            "0.003616791, 0.00591901, 0.01414127, 0.04396954, 0.1526859", \
+            "0.001346044, 0.002500254, 0.01201356, 0.04396877, 0.152685", \
+            "0.003012214, 0.001786545, 0.004866609, 0.03355847, 0.1526849" \
+          );
+        }
+        ocv_sigma_fall_transition (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
+          );
+          values ( \
+            "0.001616267, 0.002223212, 0.00448577, 0.01284428, 0.04338692", \
+            "0.001622352, 0.002224989, 0.004485814, 0.01284348, 0.04338646", \
+            "0.0009678198, 0.001594649, 0.004304514, 0.01284347, 0.04338645", \
+            "0.001685054, 0.001658703, 0.002205506, 0.01060972, 0.04338641", \
+            "0.002929342, 0.002838713, 0.00343381, 0.006414522, 0.03439848" \
+          );
+        }
       }
       timing () {
+        /* no LVF: this timing group is not in CI's sample (configs/ci_sample.toml); make lib writes it */
         related_pin : "A2";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -292,6 +367,7 @@ library (sifta_ss_100C_1v60) {
         }
       }
       timing () {
+        /* no LVF: this timing group is not in CI's sample (configs/ci_sample.toml); make lib writes it */
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -373,6 +449,7 @@ library (sifta_ss_100C_1v60) {
         }
       }
       timing () {
+        /* no LVF: this timing group is not in CI's sample (configs/ci_sample.toml); make lib writes it */
         related_pin : "B2";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -564,6 +641,70 @@ library (sifta_ss_100C_1v60) {
             "0.02731653, 0.0327621, 0.03994552, 0.05509347, 0.08980453, 0.1753513, 0.3920678, 0.9248202", \
             "0.03839407, 0.04466671, 0.0522831, 0.06678883, 0.09922654, 0.1808133, 0.3934631, 0.9248482", \
             "0.05546954, 0.06304277, 0.071996, 0.08737479, 0.1175998, 0.1935527, 0.3996638, 0.9264817" \
+          );
+        }
+        ocv_sigma_cell_rise (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+          );
+          values ( \
+            "0.002746786, 0.00310911, 0.004889304, 0.01656282, 0.08658677", \
+            "0.00288747, 0.003242193, 0.004991131, 0.0166098, 0.08661219", \
+            "0.003421312, 0.003750862, 0.005351295, 0.01672317, 0.08665439", \
+            "0.008708689, 0.008827255, 0.009619855, 0.01854826, 0.08711883", \
+            "0.02751276, 0.0277069, 0.02809139, 0.03180411, 0.08980277" \
+          );
+        }
+        ocv_sigma_cell_fall (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+          );
+          values ( \
+            "0.005982074, 0.006291005, 0.007126392, 0.009802968, 0.02829259", \
+            "0.006164385, 0.006469885, 0.007307044, 0.009968196, 0.02839379", \
+            "0.006854612, 0.007162143, 0.007989237, 0.01055273, 0.02864975", \
+            "0.011441, 0.01150126, 0.01173609, 0.01372383, 0.03015782", \
+            "0.03690304, 0.03716257, 0.03742254, 0.03806104, 0.04724561" \
+          );
+        }
+        ocv_sigma_rise_transition (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+          );
+          values ( \
+            "0.0005444914, 0.000932047, 0.003542432, 0.01916263, 0.1085687", \
+            "0.0005449935, 0.0009318885, 0.003541986, 0.01916271, 0.1085688", \
+            "0.0005264003, 0.000916866, 0.003534052, 0.0191625, 0.1085675", \
+            "0.0002832916, 0.0004557957, 0.003197745, 0.01910349, 0.1085685", \
+            "0.0007673122, 0.0006664173, 0.001908736, 0.01884674, 0.1085098" \
+          );
+        }
+        ocv_sigma_fall_transition (sifta_sigma_5x5) {
+          sigma_type : "early_and_late";
+          index_1 ( \
+            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+          );
+          index_2 ( \
+            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+          );
+          values ( \
+            "0.000896137, 0.0009538461, 0.001474808, 0.005819714, 0.0333291", \
+            "0.000896023, 0.0009538931, 0.001474067, 0.005819339, 0.03332905", \
+            "0.0008965421, 0.0009528219, 0.001469867, 0.005818142, 0.03332873", \
+            "0.0002608065, 0.0002731967, 0.0009285064, 0.005748816, 0.03332789", \
+            "0.0006433455, 0.0005593802, 0.0006911646, 0.00494576, 0.03322149" \
           );
         }
       }

@@ -137,6 +137,7 @@ class Runner:
         self.loads = 0
         self.cpu = 0.0
         self.hits = 0
+        self.cache_only = False      # True: a point not in the run cache is an error
         self._key_base = None
         self._netlist_hash = {}
 
@@ -196,6 +197,10 @@ class Runner:
                            {"th": self.th, "inputs": info.inputs, "points": points,
                             "state": state}))
             index.append((cell, lam, points, keys))
+        if chunks and self.cache_only:
+            n = sum(len(x[2]) for x in index)
+            raise CharacterizeError(f"{stage}: {n} points are not in the run cache, and this "
+                                    "run may only read it")
         results = self._pool(chunks, sum(len(x[2]) for x in index), stage) if chunks else []
         fresh = {}
         for (cell, lam, points, keys), res in zip(index, results):

@@ -24,10 +24,11 @@ ERRORS = (KitError, ConfigError, CellError, CharacterizeError, LibertyError,
 def _late_errors() -> tuple:
     """Errors of the modules that the later subcommands import."""
     from .cache import CacheError
+    from .lvf import LvfError
     from .params import ParamsError
     from .sensitivity import SensitivityError
     from .store import StoreError
-    return (CacheError, ParamsError, SensitivityError, StoreError)
+    return (CacheError, LvfError, ParamsError, SensitivityError, StoreError)
 
 
 def _select(cells: dict, names) -> dict:
@@ -109,21 +110,26 @@ def _report_left_out(cfg, left: dict) -> int:
     return 1 if left else 0
 
 
-def write_lib(cfg, kit, header, cells, results: list) -> Path:
+def write_lib(cfg, kit, header, cells, results: list, lvf: dict | None = None) -> Path:
     note = (f"{cfg.library}: written by python -m sifta from configuration "
             f"{Path(cfg.path).name}; tables from SIFTA's own ngspice runs")
-    path = write_library(_lib_path(cfg), header, cfg.library, results, cells, kit, note)
+    if lvf is not None:
+        note += "; LVF sigma = sqrt(s' Sigma s) from the store of its sensitivities"
+    path = write_library(_lib_path(cfg), header, cfg.library, results, cells, kit, note, lvf)
     print(f"wrote {path.relative_to(ROOT)} ({len(results)} cells)")
     return path
 
 
 def cmd_liberty(args) -> int:
     """Rewrite the library from the result files, refusing any whose fingerprint is not
-    today's (another netlist, grid, configuration or simulation code)."""
+    today's (another netlist, grid, configuration or simulation code). With --store,
+    the timing groups carry LVF sigma tables from the store (every group, or the
+    sample's groups with a comment on each other one); a group the store cannot serve
+    or that is flagged leaves its cell out."""
     cfg = load_config(args.config)
     kit = Kit(cfg.kit)
     header = kit.header(cfg.corner)
-    cells = load_cells()
+    cells = _select(load_cells(), args.cells or cfg.cells)
     grid = load_grid()
     _lib_path(cfg).unlink(missing_ok=True)
     results, left = [], {}
@@ -131,15 +137,69 @@ def cmd_liberty(args) -> int:
     for name, info in cells.items():
         r = found.get(name)
         if r is None:
-            left[name] = [f"{name}: no result in {_char_dir(cfg).relative_to(ROOT)}"]
+            left[name] = [f"{name}: no result in {_show(_char_dir(cfg))}"]
         elif r.get("fingerprint") != fingerprint(cfg, info, grid):
             left[name] = [f"{name}: its result is from another netlist, grid, configuration or "
                           "code (fingerprint differs); characterise it again"]
         else:
             results.append(r)
+    lvf = None
+    if args.store:
+        lvf, out = store_lvf(cfg, kit, header, results,
+                             read_sample_groups(args.sample) if args.sample else None)
+        for cell, why in out.items():
+            left.setdefault(cell, []).extend(why)
+        results = [r for r in results if r["cell"] not in left]
     if results:
-        write_lib(cfg, kit, header, cells, results)
-    return _report_left_out(cfg, left)
+        write_lib(cfg, kit, header, cells, results, lvf)
+    rc = _report_left_out(cfg, left)
+    if rc and args.listed:
+        excused = excused_cells(left, listed_cells(Path(args.listed), cfg))
+        unlisted = sorted(set(left) - excused)
+        for cell in sorted(excused):
+            print(f"{cfg.library}: {cell} left out, listed in {args.listed}", file=sys.stderr)
+        rc = 1 if unlisted else 0
+    return rc
+
+
+def excused_cells(left: dict, rows: set) -> set:
+    """Cells left out that do not fail --listed: listed in rows, and left out only for
+    flagged sensitivities (any other reason still fails)."""
+    return {c for c in set(left) & rows
+            if left[c] and all("sensitivities flagged at" in w for w in left[c])}
+
+
+def read_sample_groups(path) -> set:
+    from .sensitivity import read_sample
+    return set(read_sample(Path(path)))
+
+
+def store_lvf(cfg, kit, header, results: list, wanted) -> tuple[dict, dict]:
+    """LVF of the results' timing groups from build/store/CONFIG.sqlite, refusing a store
+    of another configuration, netlist, parameter set or code (its fingerprint)."""
+    from .lvf import group_sigmas, library_lvf
+    from .sensitivity import noise_at, today_store
+    store = today_store(cfg, _store_path(cfg), kit)
+    return library_lvf(results, group_sigmas(store), header.time_unit_s, header.cap_unit_f,
+                       noise_at, wanted)
+
+
+def listed_cells(pending: Path, cfg) -> set:
+    """Cells whose absence from this configuration's library signoff/pending lists with a
+    measured reason: key sifta:liberty:CELL/CORNER/present (CORNER the configuration's
+    process, tt or ss, or *), reason not 'not built yet'."""
+    from .checks.pending import read_rows
+    corner = cfg.corner.split("_")[0]
+    out = set()
+    for key, reason in read_rows(pending):
+        parts = key.split(":")
+        if len(parts) != 3 or parts[:2] != ["sifta", "liberty"] or \
+                reason.startswith("not built yet"):
+            continue
+        cell, _, rest = parts[2].partition("/")
+        if rest in (f"{corner}/present", "*/present"):
+            out.add(cell)
+    return out
 
 
 def _cell_files(cells: dict) -> list:
@@ -173,6 +233,7 @@ def cmd_sensitivities(args) -> int:
     store.unlink(missing_ok=True)       # a failed command never leaves an earlier store
     cache = RunCache(ROOT / "build" / "cache" / f"{cfg.name}.sqlite")
     runner = Runner(cfg, args.jobs, kit, args.work, params=params, cache=cache)
+    runner.cache_only = args.cached
     t0 = time.time()
     result = sensitivities(runner, cells, grid, groups)
     what = (f"sample {args.sample}" if groups else "cells " + ", ".join(sorted(cells)))
@@ -271,6 +332,15 @@ def main(argv=None) -> int:
         p.set_defaults(fn=fn)
     p = sub.add_parser("liberty", help="rewrite the library from the results")
     p.add_argument("config")
+    p.add_argument("--cells", nargs="*", default=None,
+                   help="the cells to write (default: the configuration's)")
+    p.add_argument("--store", action="store_true",
+                   help="LVF sigma tables from build/store/CONFIG.sqlite")
+    p.add_argument("--sample", default=None,
+                   help="only the sample's groups need sigma (configs/ci_sample.toml)")
+    p.add_argument("--listed", default=None,
+                   help="signoff/pending: cells left out and listed there with a measured "
+                        "reason do not fail the command")
     p.set_defaults(fn=cmd_liberty)
     p = sub.add_parser("params", help="print λ as the kit states it")
     p.add_argument("config")
@@ -283,6 +353,8 @@ def main(argv=None) -> int:
     p.add_argument("--listed", default=None,
                    help="signoff/pending: flagged arcs listed there at this configuration "
                         "do not fail the command")
+    p.add_argument("--cached", action="store_true",
+                   help="re-fit from the run cache only: a point not held there is an error")
     p.add_argument("--work", default=None, help="work folder outside the repository")
     p.set_defaults(fn=cmd_sensitivities)
     args = ap.parse_args(argv)

@@ -13,6 +13,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from .kit import Header, atomic_write
+from .lvf import arc_key
 
 DIGITS = 7
 HEADER_ATTRS = ("delay_model", "time_unit", "voltage_unit", "current_unit",
@@ -81,19 +82,39 @@ def header_group(header: Header, name: str, comment_lines=()) -> Group:
     return lib
 
 
-def _template_name(n1: int, n2: int) -> str:
-    return f"sifta_delay_{n1}x{n2}"
+def _template_name(n1: int, n2: int, kind: str = "delay") -> str:
+    return f"sifta_{kind}_{n1}x{n2}"
 
 
-def _table(kind: str, index_1, index_2, values) -> Group:
-    g = Group(kind, [_template_name(len(index_1), len(index_2))])
+class Commented(Group):
+    """A group whose first line inside is a /* comment */."""
+
+    def __init__(self, *args, comment: str = "", **kw):
+        super().__init__(*args, **kw)
+        self.comment = comment
+
+    def _format(self, indent: str = " " * 2) -> list:
+        lines = super()._format(indent)
+        text = self.comment.replace("*/", "* /")
+        return lines[:1] + [f"{indent}/* {text} */"] + lines[1:]
+
+
+def _table(kind: str, index_1, index_2, values, template: str = "delay") -> Group:
+    g = Group(kind, [_template_name(len(index_1), len(index_2), template)])
     g.attributes = [Attribute("index_1", [_row(index_1)]),
                     Attribute("index_2", [_row(index_2)]),
                     Attribute("values", [_row(r) for r in values])]
     return g
 
 
-def cell_group(data: dict, area: float, info) -> Group:
+def _sigma_table(kind: str, index_1, index_2, values) -> Group:
+    """An LVF table: sigma_type early_and_late on the sigma template."""
+    g = _table(kind, index_1, index_2, values, "sigma")
+    g.attributes.insert(0, Attribute("sigma_type", _q("early_and_late")))
+    return g
+
+
+def cell_group(data: dict, area: float, info, lvf: dict | None = None) -> Group:
     cell = Group("cell", [_q(data["cell"])])
     cell.attributes = [Attribute("area", Num(area))]
     for pg in ("VGND", "VNB", "VPB", "VPWR"):
@@ -131,7 +152,14 @@ def cell_group(data: dict, area: float, info) -> Group:
         for arc in data["arcs"]:
             if arc["pin"] != pin:
                 continue
-            t = Group("timing", [])
+            sig = None if lvf is None else lvf.get((data["cell"], arc_key(arc)))
+            if lvf is not None and sig is None:
+                raise LibertyError(f"{data['cell']} {arc_key(arc)}: no LVF tables and no "
+                                   "reason for their absence")
+            if sig is not None and sig[0] == "comment":
+                t = Commented("timing", [], comment=sig[1])
+            else:
+                t = Group("timing", [])
             t.attributes = [Attribute("related_pin", _q(arc["related_pin"])),
                             Attribute("timing_sense", arc["timing_sense"]),
                             Attribute("timing_type", arc["timing_type"])]
@@ -141,6 +169,10 @@ def cell_group(data: dict, area: float, info) -> Group:
                 if kind in arc["tables"]:
                     t.groups.append(_table(kind, arc["index_1"], arc["index_2"],
                                            arc["tables"][kind]))
+            if sig is not None and sig[0] == "tables":
+                for kind in ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall",
+                             "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"):
+                    t.groups.append(_sigma_table(kind, *sig[1][kind]))
             g.groups.append(t)
         cell.groups.append(g)
     return cell
@@ -183,14 +215,18 @@ def check_result(data: dict, name: str, header: Header, infos: dict) -> None:
         raise LibertyError(f"result for {data.get('cell', '?')} lacks {exc}") from None
 
 
-def templates(cells: list) -> list:
+def templates(cells: list, lvf: dict | None = None) -> list:
     sizes = set()
     for data in cells:
         for arc in data["arcs"]:
-            sizes.add((len(arc["index_1"]), len(arc["index_2"])))
+            sizes.add(("delay", len(arc["index_1"]), len(arc["index_2"])))
+    for kind, tables in (lvf or {}).values():
+        if kind == "tables":
+            for i1, i2, _ in tables.values():
+                sizes.add(("sigma", len(i1), len(i2)))
     out = []
-    for n1, n2 in sorted(sizes):
-        g = Group("lu_table_template", [_template_name(n1, n2)])
+    for kind, n1, n2 in sorted(sizes):
+        g = Group("lu_table_template", [_template_name(n1, n2, kind)])
         g.attributes = [Attribute("variable_1", "input_net_transition"),
                         Attribute("variable_2", "total_output_net_capacitance"),
                         Attribute("index_1", [_row(range(1, n1 + 1))]),
@@ -200,8 +236,10 @@ def templates(cells: list) -> list:
 
 
 def write_library(path: Path, header: Header, name: str, results: list, infos: dict,
-                  kit, run_note: str) -> Path:
-    """results: the per-cell dicts of one configuration; infos: {cell: CellInfo}."""
+                  kit, run_note: str, lvf: dict | None = None) -> Path:
+    """results: the per-cell dicts of one configuration; infos: {cell: CellInfo};
+    lvf: None (nominal tables only) or, for every timing group of the results, its
+    entry of sifta.lvf.library_lvf (sigma tables, or the comment saying why none)."""
     seen = set()
     for data in results:
         check_result(data, name, header, infos)
@@ -209,9 +247,9 @@ def write_library(path: Path, header: Header, name: str, results: list, infos: d
             raise LibertyError(f"two results for cell {data['cell']}")
         seen.add(data["cell"])
     lib = header_group(header, name)
-    lib.groups.extend(templates(results))
+    lib.groups.extend(templates(results, lvf))
     for data in sorted(results, key=lambda d: d["cell"]):
-        lib.groups.append(cell_group(data, kit.area(data["cell"]), infos[data["cell"]]))
+        lib.groups.append(cell_group(data, kit.area(data["cell"]), infos[data["cell"]], lvf))
     text = f"/* {run_note} */\n" + str(lib) + "\n"
     atomic_write(Path(path), text)
     return Path(path)

@@ -29,7 +29,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import (EDGE_TABLES, ROOT, CharacterizeError, Point, Runner, _sha,
+from .characterize import (EDGE_TABLES, ROOT, RUN_CODE, CharacterizeError, Point, Runner, _sha,
                            arc_points, base_grid, model_text_hash)
 from .config import read_toml
 from .functions import Arc, derive_arcs, slowest
@@ -371,11 +371,17 @@ def _measured(res: dict, e: Entry, p, q: str) -> tuple:
 PKG = Path(__file__).resolve().parent
 
 
+# The code a store's numbers depend on (the nominal runs, the λ state, the step sweep
+# and its verdicts): the store's code_version. The writer and the checks that read a
+# store are not in it, so changing them does not turn a store away.
+STORE_CODE = RUN_CODE + ("params.py", "sensitivity.py", "store.py", "kit.py", "cells.py",
+                         "workers.py", "config.py")
+
+
 def code_version() -> str:
-    """Hash of the package's code and deck templates."""
-    files = sorted(PKG.rglob("*.py")) + sorted((PKG / "decks").glob("*.sp"))
-    return _sha(*(f.relative_to(PKG).as_posix().encode() + b"\0" + f.read_bytes()
-                  for f in files))[:20]
+    """Hash of the code that a store's numbers depend on (STORE_CODE)."""
+    return _sha(*(name.encode() + b"\0" + (PKG / name).read_bytes()
+                  for name in STORE_CODE))[:20]
 
 
 def store_config(runner: Runner, cells: dict, floor: float = FLOOR_S,
@@ -498,3 +504,29 @@ def report(result: Result, runner: Runner, title: str, floor: float = FLOOR_S,
 
 def _dtext(D: dict) -> str:
     return "σ·D " + ", ".join(f"{h:g}σ: {d * 1e12:.4g} ps" for h, d in sorted(D.items()))
+
+
+def today_store(cfg, path: Path, kit=None, params=None):
+    """The store at `path` (sifta.store.Store), refused (StoreError) when it is missing,
+    truncated, garbled or of another configuration, netlist, parameter set or code than
+    today's: its fingerprint is computed afresh and compared."""
+    from .cells import load_cells
+    from .kit import Kit
+    from .params import read_params
+    from .store import StoreError, read_store
+    store = read_store(path, expect_name=cfg.name)
+    every = load_cells()
+    unknown = sorted(set(store.config["netlists"]) - set(every))
+    if unknown:
+        raise StoreError(f"{path}: store refused: cells {unknown} are not in cells/cells.toml")
+    kit = kit or Kit(cfg.kit)
+    if params is None:
+        params = read_params(kit, cfg.model_section,
+                             [ROOT / "cells" / f"{n}.spice" for n in sorted(every)])
+    runner = Runner(cfg, 1, kit, None, params=params)
+    want = store_config(runner, {n: every[n] for n in store.config["netlists"]})["fingerprint"]
+    if store.config["fingerprint"] != want:
+        raise StoreError(f"{path}: store refused: another configuration, netlist, parameter "
+                         f"set or code (fingerprint {store.config['fingerprint']}, today's "
+                         f"{want}); run sifta sensitivities again")
+    return store

@@ -86,3 +86,47 @@ def test_missing_model_file(tmp_path):
     r = _run(["characterize", str(cfg), "--jobs", "1"], env={"PDK_ROOT": root})
     _one_line(r, "sky130.lib.spice")
     _untouched("cli_nomodels", before)
+
+
+# -- liberty --store and --listed -------------------------------------------------------------
+def test_liberty_store_missing_fails(tmp_path, monkeypatch, capsys):
+    from sifta import cli
+    monkeypatch.setattr(cli, "_store_path", lambda cfg: tmp_path / "none.sqlite")
+    monkeypatch.setattr(cli, "_lib_path", lambda cfg: tmp_path / "lib.lib")
+    monkeypatch.setattr(cli, "_char_dir", lambda cfg: tmp_path / "char")
+    (tmp_path / "char").mkdir()
+    rc = cli.main(["liberty", str(ROOT / "configs" / "sky130_tt.toml"), "--store"])
+    err = capsys.readouterr().err
+    assert rc == 2 and "store refused: missing" in err
+    assert not (tmp_path / "lib.lib").exists()
+
+
+def test_listed_cells(tmp_path):
+    from sifta.cli import listed_cells
+    from sifta.config import load_config
+    cfg = load_config(ROOT / "configs" / "sky130_tt.toml")
+    p = tmp_path / "pending"
+    p.write_text("# comment\n"
+                 "sifta:liberty:cell_a/tt/present   left out at tt: measured\n"
+                 "sifta:liberty:cell_b/ss/present   left out at ss: measured\n"
+                 "sifta:liberty:cell_c/*/present    left out: measured\n"
+                 "sifta:liberty:cell_d/*/present    not built yet: later\n"
+                 "arc:cell_e/A->Y                   flagged\n")
+    assert listed_cells(p, cfg) == {"cell_a", "cell_c"}
+    p.write_text("sifta:liberty:cell_a/tt/present\n")
+    import pytest
+    from sifta.checks.pending import PendingError
+    with pytest.raises(PendingError):
+        listed_cells(p, cfg)
+
+
+def test_excused_only_listed_and_only_for_flags():
+    from sifta.cli import excused_cells
+    left = {"a": ["a A->Y: sensitivities flagged at 3 table entries, ..."],
+            "b": ["b A->Y: sensitivities flagged at 1 table entries, ...",
+                  "b B->Y: no sensitivities in the store"],
+            "c": ["c A->Y: sensitivities flagged at 2 table entries, ..."]}
+    assert excused_cells(left, {"a", "b"}) == {"a"}
+    assert excused_cells(left, {"b", "a"}) == {"a"}
+    assert excused_cells(left, set()) == set()
+    assert excused_cells({"d": []}, {"d"}) == set()

@@ -92,7 +92,7 @@ def test_failed_cell_is_not_written_from_an_earlier_run(copy):
 def test_liberty_refuses_a_result_of_another_netlist(copy):
     assert _characterize(copy, INV).returncode == 0
     _break(copy, INV, "Xn")
-    r = _run(copy, "liberty", "configs/sky130_tt.toml")
+    r = _run(copy, "liberty", "configs/sky130_tt.toml", "--cells", INV)
     assert r.returncode == 1
     assert f"left out of sifta_tt_025C_1v80: {INV}: its result is from another netlist" in r.stderr
     lib = copy / LIB

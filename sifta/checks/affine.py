@@ -1,0 +1,348 @@
+"""Playback bench `affine`: the affine model against direct ngspice runs at Δλ points
+that the fit never saw (specification, invariants; SIFTA architecture, sections 9 and 12).
+
+For one configuration (a signoff corner: SIGNOFF_CORNER tt or ss, or --corner), it reads
+the store of that configuration (refused when missing, truncated, garbled or not of
+today's configuration, netlists, parameters and code) and the CI sample's timing groups
+(configs/ci_sample.toml). Checked entries: every entry of the 5x5 base grid of every
+sample group, both input edges (so the slowest slew at the lightest load and the entries
+whose output edge the nfet drives are among them). A table entry with a flagged
+parameter has no s: it is not played back and is named.
+
+Δλ points: N_POINTS rows of a scrambled Sobol sequence (scipy.stats.qmc, seed SEED) over
+the P parameters, mapped to u in (-BOX, +BOX) σ; a row with fewer than two coordinates of
+magnitude OFF_AXIS σ or more lies on a fit axis and is refused. Every point is one full λ
+state (every parameter set by alterparam, one reset; sifta.characterize.Runner.run_states)
+in which each checked entry's stored side state runs directly.
+
+Error at a table entry and point: direct - (x0 + Σ s_i Δλ_i), over the bound
+max(5% |direct|, 2 ps). Printed figures (name = number):
+  worst_over_bound          the worst ratio over every checked table entry and point
+  worst_over_bound_CLASS    the same over one arc class of the sample
+  sign_flip_margin_max      from the store: the largest expected margin of the sign_flip
+                            fault, 2 |s_i σ_i| max|u_i| / max(5% |x0|, 2 ps), i the nfet
+                            threshold parameter, over the checked table entries
+  entries, points, runs     table entries checked, Δλ points, ngspice runs made
+Exits 2 when it cannot run (no store or sample, a failed run, a corner it does not know).
+A miss (worst_over_bound above 1) exits 0 with its figures, for signoff's spec row
+affine_unseen judges the figure and reads a non-zero exit as a run that gave no value
+(which no fault could turn from pass to fail); --strict exits 1 on a miss, for use by
+hand or in make.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+SEED = 20261220
+N_POINTS = 8
+BOX = 2.0              # σ
+OFF_AXIS = 0.05        # σ: a point needs two coordinates at least this far from 0
+REL_BOUND = 0.05
+ABS_BOUND = 2e-12      # s
+NFET_VTH = "sw_vth0_sky130_fd_pr__nfet_01v8_mc"
+QUANTITY = {"cell_rise": "delay", "cell_fall": "delay",
+            "rise_transition": "slew", "fall_transition": "slew"}
+
+
+class AffineError(RuntimeError):
+    """The bench cannot run: it names why."""
+
+
+def bound(x: float) -> float:
+    return max(REL_BOUND * abs(x), ABS_BOUND)
+
+
+def ratio(direct: float, predicted: float) -> float:
+    """|direct - predicted| over the bound at the direct value."""
+    return abs(direct - predicted) / bound(direct)
+
+
+def verdict(figs: dict) -> int:
+    """1 when worst_over_bound is above 1 (a miss), else 0."""
+    return 1 if figs["worst_over_bound"] > 1.0 else 0
+
+
+def on_axis(u, tol: float = OFF_AXIS) -> bool:
+    """A Δλ point (σ units) that lies on a fit axis: fewer than two coordinates at least
+    tol from zero."""
+    return sum(1 for v in u if abs(v) >= tol) < 2
+
+
+def sobol_points(p: int, n: int = N_POINTS, seed: int = SEED, box: float = BOX) -> np.ndarray:
+    """n x p Δλ points in σ units, inside (-box, box), none on an axis."""
+    from scipy.stats import qmc
+    if p < 2:
+        raise AffineError(f"{p} parameter(s): every point would lie on a fit axis")
+    raw = qmc.Sobol(d=p, scramble=True, seed=seed).random(n)
+    u = (2.0 * raw - 1.0) * box
+    for k, row in enumerate(u):
+        if on_axis(row):
+            raise AffineError(f"Sobol point {k} lies on a fit axis: {row.tolist()}")
+    return u
+
+
+def predict(x0: float, s: dict, dlam: dict) -> float:
+    """x0 + sᵀΔλ, s and Δλ keyed by parameter name (the same names)."""
+    if set(s) != set(dlam):
+        raise AffineError(f"s of {sorted(s)} against Δλ of {sorted(dlam)}")
+    return x0 + sum(s[n] * dlam[n] for n in s)
+
+
+def worst(items):
+    """The item (ratio, ...) with the largest ratio; the first of equals. A NaN ratio or
+    no items raises."""
+    best = None
+    for it in items:
+        if it[0] != it[0]:
+            raise AffineError(f"a ratio is NaN: {it}")
+        if best is None or it[0] > best[0]:
+            best = it
+    if best is None:
+        raise AffineError("no ratio to take the worst of")
+    return best
+
+
+@dataclass
+class Check:
+    """One checked table entry of the store."""
+    index: int               # in store.entries
+    cell: str
+    arc: str
+    cls: str                 # arc class of the sample
+    tbl: str
+    in_edge: str
+    i_slew: int
+    i_load: int
+    slew: float
+    load: float
+    side_state: str | None
+    x0: float
+    s: dict                  # parameter -> s (per unit)
+
+    def label(self) -> str:
+        return (f"{self.cell} {self.arc} {self.tbl} ({self.in_edge} input) "
+                f"slew[{self.i_slew}]={self.slew * 1e12:.4g} ps "
+                f"load[{self.i_load}]={self.load * 1e15:.4g} fF")
+
+
+def read_classes(path: Path) -> dict:
+    """{(cell, arc): class} of the sample file."""
+    from ..config import read_toml
+    data = read_toml(Path(path), "sample file", AffineError)
+    groups = data.get("group")
+    if not groups:
+        raise AffineError(f"sample file {path} lists no [[group]]")
+    out = {}
+    for g in groups:
+        if set(g) != {"cell", "arc", "class"}:
+            raise AffineError(f"sample file {path}: a group needs exactly cell, arc, class: {g}")
+        out[(g["cell"], g["arc"])] = g["class"]
+    return out
+
+
+def checks_of(store, classes: dict) -> tuple[list, list]:
+    """(checks, unplayed): every table entry of the sample's groups with all its s, and
+    the labels of those with a flagged parameter. A sample group absent from the store,
+    or not whole (100 table entries), cannot be checked."""
+    params = [p["name"] for p in store.config["params"]]
+    rows: dict[int, dict] = {}
+    for r in store.sensitivities:
+        rows.setdefault(r["entry"], {})[r["parameter"]] = r
+    checks, unplayed, count = [], [], {}
+    for i, e in enumerate(store.entries):
+        cls = classes.get((e["cell"], e["arc"]))
+        if cls is None:
+            continue
+        count[(e["cell"], e["arc"])] = count.get((e["cell"], e["arc"]), 0) + 1
+        r = rows.get(i, {})
+        if set(r) != set(params):
+            raise AffineError(f"{store.path}: entry {i} has sensitivities of {sorted(r)}, "
+                              f"not of {params}")
+        c = Check(i, e["cell"], e["arc"], cls, e["tbl"], e["in_edge"], e["i_slew"],
+                  e["i_load"], e["slew"], e["load"], e["side_state"], e["x0"],
+                  {n: r[n]["s"] for n in params})
+        if any(r[n]["status"] == "flagged" for n in params):
+            unplayed.append(c.label() + ": flagged "
+                            + ", ".join(n for n in params if r[n]["status"] == "flagged"))
+        else:
+            checks.append(c)
+    for g in classes:
+        n = count.get(g, 0)
+        if n != 4 * 25:
+            raise AffineError(f"{store.path}: sample group {g[0]} {g[1]} has {n} table "
+                              f"entries in the store, not 100")
+    return checks, unplayed
+
+
+def margins(checks: list, u: np.ndarray, sigma: dict, param: str = NFET_VTH) -> list:
+    """[(margin, check)]: the sign_flip fault's expected margin at each checked entry,
+    2 |s_i σ_i| max_k |u_ki| / max(5% |x0|, 2 ps), from the store alone."""
+    names = list(sigma)
+    if param not in names:
+        raise AffineError(f"no parameter {param} in the store")
+    umax = float(np.max(np.abs(u[:, names.index(param)])))
+    return [(2.0 * abs(c.s[param] * sigma[param]) * umax / bound(c.x0), c) for c in checks]
+
+
+def point_of(check: Check, infos: dict):
+    """The Point that runs a check's entry in its stored side state."""
+    from ..characterize import Point
+    from ..functions import derive_arcs
+    info = infos.get(check.cell)
+    if info is None:
+        raise AffineError(f"{check.cell} is not in cells/cells.toml")
+    for arc in derive_arcs(info.name, info.inputs, info.function):
+        if arc.key != check.arc:
+            continue
+        for st in arc.states:
+            if st.when == check.side_state:
+                return info, Point(arc.related_pin, arc.pin, st.values, st.sense,
+                                   check.slew, check.load, check.in_edge)
+        raise AffineError(f"{check.label()}: no side state {check.side_state!r}")
+    raise AffineError(f"{check.cell} has no arc {check.arc}")
+
+
+def playback(runner, checks: list, u: np.ndarray, params: list) -> list:
+    """[(ratio, check, k, direct, predicted)] for every check and point k."""
+    infos = {}
+    from ..cells import load_cells
+    every = load_cells()
+    points = {}
+    for c in checks:
+        info, p = point_of(c, every)
+        infos[c.cell] = info
+        points[c.index] = p
+    states = []
+    for k, row in enumerate(u):
+        lam = tuple((p.name, p.nominal + float(row[j]) * p.sigma) for j, p in enumerate(params))
+        states.append(lam)
+    work = {}
+    for lam in states:
+        for c in checks:
+            work.setdefault((c.cell, lam), (infos[c.cell], []))[1].append(points[c.index])
+    res = runner.run_states(work, stage=f"affine playback {runner.cfg.name}")
+    out = []
+    for k, lam in enumerate(states):
+        dlam = {p.name: float(u[k, j]) * p.sigma for j, p in enumerate(params)}
+        for c in checks:
+            r = res[(c.cell, lam, points[c.index])]
+            if "error" in r:
+                raise AffineError(f"{c.label()} at point {k}: the run failed: {r['error']}")
+            direct = r[QUANTITY[c.tbl]]
+            pred = predict(c.x0, c.s, dlam)
+            out.append((ratio(direct, pred), c, k, direct, pred))
+    return out
+
+
+def slug(text: str) -> str:
+    return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_")
+
+
+def figures(results: list, margin: list) -> dict:
+    """{figure name: value} of the bench's results."""
+    w = worst(results)
+    out = {"worst_over_bound": w[0]}
+    for cls in sorted({r[1].cls for r in results}):
+        out[f"worst_over_bound_{slug(cls)}"] = worst([r for r in results if r[1].cls == cls])[0]
+    out["sign_flip_margin_max"] = worst(margin)[0]
+    return out
+
+
+def corner_config(corner: str) -> Path:
+    path = ROOT / "configs" / f"sky130_{corner}.toml"
+    if not re.fullmatch(r"[a-z]+", corner or "") or not path.is_file():
+        raise AffineError(f"no configuration for corner {corner!r} (configs/sky130_CORNER.toml)")
+    return path
+
+
+def main(argv=None, out=sys.stdout) -> int:
+    from ..cache import RunCache
+    from ..characterize import Runner
+    from ..config import load_config
+    from ..kit import Kit
+    from ..params import read_params
+    from ..sensitivity import today_store
+    from ..workers import default_jobs
+    ap = argparse.ArgumentParser(prog="python -m sifta.checks.affine")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    ap.add_argument("--store", default=None, help="default build/store/CONFIG.sqlite")
+    ap.add_argument("--sample", default=str(ROOT / "configs" / "ci_sample.toml"))
+    ap.add_argument("--jobs", type=int, default=default_jobs())
+    ap.add_argument("--strict", action="store_true", help="exit 1 on a miss")
+    args = ap.parse_args(argv)
+    try:
+        cfg = load_config(corner_config(args.corner))
+        kit = Kit(cfg.kit)
+        header = kit.header(cfg.corner)
+        for var, have in (("SIGNOFF_VDD", header.vdd), ("SIGNOFF_TEMP", cfg.temperature)):
+            want = os.environ.get(var)
+            if want is not None and abs(float(want) - have) > 1e-9:
+                raise AffineError(f"{var} = {want}, configuration {cfg.name} has {have}")
+        from ..cells import load_cells
+        params = read_params(kit, cfg.model_section,
+                             [ROOT / "cells" / f"{n}.spice" for n in sorted(load_cells())])
+        store_path = Path(args.store) if args.store else ROOT / "build" / "store" / f"{cfg.name}.sqlite"
+        store = today_store(cfg, store_path, kit, params)
+        names = [p["name"] for p in store.config["params"]]
+        if names != [p.name for p in params]:
+            raise AffineError(f"the store's parameters {names} are not today's")
+        checks, unplayed = checks_of(store, read_classes(args.sample))
+        if not checks:
+            raise AffineError("no table entry to check")
+        u = sobol_points(len(params))
+        sigma = {p.name: p.sigma for p in params}
+        margin = margins(checks, u, sigma)
+        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
+        runner = Runner(cfg, args.jobs, kit, work / "affine" / cfg.name,
+                        run_root=work / "affine" / cfg.name, params=params,
+                        cache=RunCache(ROOT / "build" / "cache" / f"{cfg.name}.sqlite"))
+        results = playback(runner, checks, u, params)
+        figs = figures(results, margin)
+    except Exception as exc:       # noqa: BLE001 -- a bench that cannot run says why, exits 2
+        from ..store import StoreError
+        known = (AffineError, StoreError, OSError, ValueError, KeyError, RuntimeError)
+        if not isinstance(exc, known):
+            raise
+        print(f"affine: cannot run: {exc}", file=sys.stderr)
+        return 2
+    p = lambda *a: print(*a, file=out)   # noqa: E731
+    p(f"affine playback at {cfg.name}: store {store_path.name}, {len(checks)} table entries "
+      f"of {len({(c.cell, c.arc) for c in checks})} groups, {len(u)} Δλ points "
+      f"(Sobol, seed {SEED}, ±{BOX:g}σ), {runner.runs} runs, {runner.hits} from the run cache")
+    for line in unplayed:
+        p(f"not played back (no s): {line}")
+    w = worst(results)
+    c = w[1]
+    p(f"worst: {c.label()} point {w[2]}: direct {w[3] * 1e12:.4f} ps, x0 + s'dλ "
+      f"{w[4] * 1e12:.4f} ps, error {(w[3] - w[4]) * 1e12:+.4f} ps, bound "
+      f"{bound(w[3]) * 1e12:.4f} ps")
+    # one entry spelled out, for a hand sum: the first check at point 0
+    c0 = checks[0]
+    d0 = {n: float(u[0, j]) * sigma[n] for j, n in enumerate(sigma)}
+    r0 = next(r for r in results if r[1] is c0 and r[2] == 0)
+    p(f"hand check: {c0.label()} point 0: x0 {c0.x0 * 1e12:.6f} ps; "
+      + "; ".join(f"{n} s {c0.s[n]:.6e} dλ {d0[n]:.6e}" for n in sigma)
+      + f"; x0 + s'dλ {r0[4] * 1e12:.6f} ps; direct {r0[3] * 1e12:.6f} ps")
+    for m, ch in sorted(margin, key=lambda t: -t[0]):
+        p(f"sign_flip margin {m:.3f} at {ch.label()}")
+    for name, value in figs.items():
+        p(f"{name} = {value:.4f}")
+    p(f"entries = {len(checks)}")
+    p(f"points = {len(u)}")
+    p(f"runs = {runner.runs}")
+    if verdict(figs):
+        p(f"affine: miss: worst_over_bound {figs['worst_over_bound']:.4f} is above 1")
+    return verdict(figs) if args.strict else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""OpenSTA reads our LVF (sta/lvf_path.tcl, sta_pocv_mode normal) on the committed ss
+sample: each stage's sigma equals a bilinear interpolation by hand of the written
+ocv_sigma table at the stage's input slew and load, the path's sigma is the root sum
+of squares of the stages' and its mean the sum of their delays. The rise and fall
+tables differ at each point by far more than the tolerance, so a swapped edge fails.
+A chain with a cell the library lacks fails at link. The issue's chain sta/lvf_chain.v
+(inv_1 -> a22oi_1 -> buf_4) cannot be timed while inv_1 is left out at both corners and
+a22oi_1 at tt: that test is an expected failure, listed as miss:lvf_chain."""
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from sifta.liberty import read_library
+
+from conftest import ROOT
+
+LIB = ROOT / "liberty" / "sifta_ss_100C_1v60.lib"
+TOL = 3e-6          # ns: the script prints 6 decimals
+
+
+def _sta(verilog, top):
+    if shutil.which("sta") is None:
+        pytest.fail("sta (OpenSTA) is not on PATH")
+    env = dict(os.environ, LIB=str(LIB), VERILOG=str(verilog), TOP=top)
+    return subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / "lvf_path.tcl")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+
+def _stages(text):
+    """[(edge, pin, cell, cap, slew, delay, sigma)] from report_checks' variation field."""
+    out, sigma, edge = [], None, None
+    for line in text.splitlines():
+        m = re.match(r"\s+(-?[0-9.]+)\s+sigma$", line)
+        if m:
+            sigma = float(m.group(1))
+            continue
+        m = re.match(r"\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([v^])\s+(\S+)\s+\((\S+)\)$",
+                     line)
+        if m and m.group(7) != "in":
+            cap, slew, delay, _ = (float(m.group(k)) for k in range(1, 5))
+            out.append(("rise" if m.group(5) == "^" else "fall", m.group(6), m.group(7),
+                        cap, slew, delay, sigma))
+            sigma = None
+    return out
+
+
+def _table(lib, cell, related, kind):
+    c = [g for g in lib.get_groups("cell") if str(g.args[0]).strip('"') == cell][0]
+    for pin in c.get_groups("pin"):
+        for t in pin.get_groups("timing"):
+            if str(t["related_pin"]).strip('"') == related and t.get_groups(kind):
+                g = t.get_groups(kind)[0]
+                return (list(g.get_array("index_1")[0]), list(g.get_array("index_2")[0]),
+                        g.get_array("values"))
+    raise AssertionError(f"no {kind} of {cell} {related}")
+
+
+def _bilinear(i1, i2, v, x, y):
+    def seg(axis, q):
+        k = max(0, min(len(axis) - 2, sum(1 for a in axis if a <= q) - 1))
+        return k, (q - axis[k]) / (axis[k + 1] - axis[k])
+    i, fx = seg(i1, x)
+    j, fy = seg(i2, y)
+    return ((1 - fx) * (1 - fy) * v[i][j] + fx * (1 - fy) * v[i + 1][j]
+            + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
+
+
+def test_stage_and_path_sigma_by_hand():
+    r = _sta(ROOT / "tests" / "cases" / "lvf_chain2.v", "lvf_chain2")
+    assert r.returncode == 0, r.stderr
+    lib = read_library(LIB)
+    stages = _stages(r.stdout)
+    assert len(stages) == 4, r.stdout          # two stages, two output edges
+    related = {"sky130_fd_sc_hd__a22oi_1": "A1", "sky130_fd_sc_hd__buf_4": "A"}
+    in_slew = {"rise": 0.1, "fall": 0.1}
+    paths = {}
+    for k in range(0, 4, 2):
+        first, second = stages[k], stages[k + 1]
+        prev_slew = 0.1
+        sig2 = 0.0
+        for edge, pin, cell, cap, slew, delay, sigma in (first, second):
+            kind = f"ocv_sigma_cell_{edge}"
+            other = f"ocv_sigma_cell_{'fall' if edge == 'rise' else 'rise'}"
+            hand = _bilinear(*_table(lib, cell, related[cell], kind), prev_slew, cap)
+            swapped = _bilinear(*_table(lib, cell, related[cell], other), prev_slew, cap)
+            assert sigma == pytest.approx(hand, abs=TOL), (cell, edge)
+            assert abs(swapped - hand) > 20 * TOL, (cell, edge)
+            sig2 += sigma ** 2
+            prev_slew = slew
+        paths[second[0]] = (first[5] + second[5], math.sqrt(sig2))
+    for edge in ("rise", "fall"):
+        m = re.search(rf"path {edge} mean_ns = ([0-9.]+) sigma_ns = ([0-9.]+)", r.stdout)
+        assert m, r.stdout
+        assert float(m.group(1)) == pytest.approx(paths[edge][0], abs=2 * TOL)
+        assert float(m.group(2)) == pytest.approx(paths[edge][1], abs=2 * TOL)
+
+
+def test_a_cell_the_library_lacks_fails_at_link():
+    r = _sta(ROOT / "tests" / "cases" / "lvf_unknown_cell.v", "lvf_unknown_cell")
+    assert r.returncode != 0
+    assert "does not link" in r.stdout + r.stderr
+    assert "path rise" not in r.stdout
+
+
+@pytest.mark.xfail(strict=True, reason="miss:lvf_chain (signoff/pending): inv_1 is left out "
+                   "at both corners, a22oi_1 at tt")
+@pytest.mark.parametrize("lib", ["sifta_tt_025C_1v80.lib", "sifta_ss_100C_1v60.lib"])
+def test_issue_chain_times_with_mean_and_sigma(lib):
+    env = dict(os.environ, LIB=str(ROOT / "liberty" / lib))
+    r = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / "lvf_path.tcl")],
+                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    for edge in ("rise", "fall"):
+        assert re.search(rf"path {edge} mean_ns = [0-9.]+ sigma_ns = [0-9.]+", r.stdout)

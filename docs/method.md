@@ -189,6 +189,29 @@ derate, nom_*, default_operating_conditions, default_max_transition, delay_model
 capacitive_load_unit, operating_conditions and voltage_map, as read. One
 lu_table_template a table size. Area from the kit's LEF.
 
+LVF (`sifta liberty CONFIG --store`, sifta/lvf.py): each timing group whose 100 table
+entries (4 tables on the 5 × 5 base grid) are all in the store with every parameter
+agreed or below the floor gets ocv_sigma_cell_rise, ocv_sigma_cell_fall,
+ocv_sigma_rise_transition and ocv_sigma_fall_transition, each with sigma_type
+"early_and_late", on their own lu_table_template (sifta_sigma_5x5; the nominal tables
+keep the refined grid). At each entry sigma = sqrt(Σ (s_i σ_i)²): Σ is diagonal, σ_i the
+spread that `sifta params` reads, s_i the store's; the values are the store's, in the
+library's time unit. The store is refused unless its fingerprint (configuration,
+netlists, λ with σ, and the hash of the code its numbers depend on: sifta/sensitivity.py
+`STORE_CODE`) is today's, and unless its x0 at every base point equals the nominal
+table written from this configuration's result within the run-to-run noise bound
+(min(0.065 ps, 1.03e-4 |x0|)); at both corners they agree to 4e-13 ps. A group with a
+flagged entry gets no sigma table: its arc is left out with its cell, named with the D
+values, and the command exits 1 (second review of the plan, cases 2 and 4). With
+`--sample configs/ci_sample.toml` (CI's build) only the sample's groups need sigma, and
+every other group carries the comment "no LVF: this timing group is not in CI's
+sample"; with `--listed signoff/pending`, a cell left out only for flagged
+sensitivities, and listed there as sifta:liberty:CELL/CORNER/present with a measured
+reason, does not fail the command. The run of 2026-12-20 (`make sample`): at tt,
+a22oi_1 is left out (A1->Y: 7 flagged entries, the kink below) and the library holds
+buf_4 alone; at ss, buf_4 and a22oi_1 with LVF on A->X and A1->Y. `make lib` (every
+group of the three cells) leaves a22oi_1 out at tt for A1, B1 and B2.
+
 ## Reference against the kit
 
 The signoff run of 2026-12-20 on the grid of the rule above (buf_4 and a22oi_1, 1,408
@@ -397,9 +420,79 @@ table entry (cell, arc, when, table, edge, base-grid indices, slew, load, x0, si
 state) and one sensitivity row a table entry and parameter (s, σ, chosen step, status,
 D values). A row checksum and a completion marker are written last; a truncated,
 garbled, foreign or incomplete file is refused on reading. `sifta sensitivities`
-removes the earlier store before its runs.
+removes the earlier store before its runs. The code version is the hash of the files
+its numbers depend on (sifta/sensitivity.py `STORE_CODE`: the run code, params,
+sensitivity, store, kit, cells, workers and config), so a change in the writer or a
+check does not turn a store away, and the sign_flip fault's patch (in sensitivity.py)
+does.
+
+## Playback: the affine model at unseen points (bench `affine`)
+
+sifta/checks/affine.py, run by signoff as the [[bench]] `affine`, once a corner
+(SIGNOFF_CORNER tt or ss picks configs/sky130_CORNER.toml; SIGNOFF_VDD and
+SIGNOFF_TEMP must match it). It reads the store (refused as above when missing,
+truncated, garbled or not today's) and the CI sample's groups; every table entry of
+each group is checked (both input edges, all 25 base points: so the slowest slew at the
+lightest load of each edge, and every entry whose output edge the nfet drives, are
+among them). A table entry with a flagged parameter has no s and is not played back;
+the bench names each. Δλ points: 8 rows of a scrambled Sobol sequence (scipy's
+qmc.Sobol, seed 20261220) over the 7 parameters, mapped to ±2σ; a row with fewer than
+two coordinates 0.05σ or more from zero lies on a fit axis and is refused (none does).
+Each point is one full λ state (every parameter by `alterparam`, one `reset`), in which
+every checked entry's stored side state runs directly; the runs go through the run
+cache, so signoff's fault copy re-uses them. Error: direct − (x0 + Σ s_i Δλ_i), over
+max(5% |direct|, 2 ps). Figures: worst_over_bound, the same for each arc class, and,
+from the store before any run, sign_flip_margin_max: the largest over the checked
+table entries of 2 |s_i σ_i| max_k |u_ki| / max(5% |x0|, 2 ps) for the nfet threshold,
+each entry's margin printed too.
+
+Exit status: 2 when it cannot run (no store, a foreign one, a failed run). A miss exits
+0 with its figure, since signoff judges spec row affine_unseen on the figure and reads
+a non-zero exit as a run that gave no value, which no fault can turn from pass to fail
+(the first signoff run with the fault, 2026-12-20, said so). The architecture's section
+9 asks a check to exit non-zero on a miss; `--strict` does that, for use by hand.
+
+Runs of 2026-12-20 (`python -m sifta.checks.affine --corner CORNER --jobs 6`; then
+`signoff run signoff/sifta.toml`, which gave the same figures from the run cache):
+
+| | tt | ss |
+|---|---|---|
+| table entries checked (of 200) | 193: a22oi_1 A1->Y's 7 flagged cell_fall entries not played back | 200 |
+| runs | 800 | 800 |
+| worst_over_bound | 0.3783: buf_4 A->X cell_rise, 1.5 ns, 0.5 fF, point 2: direct 203.595 ps, x0 + s'Δλ 207.446 ps | 0.2792: a22oi_1 A1->Y rise_transition, 122.5 ps, 0.5 fF, point 5: 65.948 against 65.028 ps |
+| plain drive (buf_4 A->X) | 0.3783 | 0.2382 |
+| slowest of several side states (a22oi_1 A1->Y) | 0.2445 | 0.2792 |
+| sign_flip_margin_max (from the store) | 8.10, buf_4 cell_rise at 1.5 ns, 0.5 fF | 7.33, a22oi_1 A1 cell_fall at 1.5 ns, 0.5 fF |
+| signoff's sign_flip fault: affine_unseen with the patch | 9.97 | 9.05 |
+
+One playback point by hand (the bench's "hand check" line at tt: buf_4 A->X cell_rise,
+rising input, 10 ps, 0.5 fF, point 0): x0 = 55.188886 ps; the seven terms s_i Δλ_i are
++1.19041 (activecd), −0.07710 (nsd_pw_cj), −0.29900 (polycd), −0.04546 (psd_nw_cj),
++0.20348 (tox), −1.62136 (nfet vth), +0.83470 (pfet vth) ps, sum +0.18567 ps, so
+x0 + s'Δλ = 55.37456 ps, as the bench printed (55.374544 ps); the direct run gave
+55.437321 ps (error 0.063 ps against a 2.77 ps bound). tests/test_affine.py holds that
+sum, and runs one inv_1 point whose direct value equals a fresh session's run at the
+same λ set by hand (1e-6) and differs from nominal.
+
+## OpenSTA with our LVF (sta/lvf_path.tcl)
+
+`LIB=... sta -no_splash -exit sta/lvf_path.tcl` reads a written library with
+`sta_pocv_mode normal` and `sta_pocv_quantile 0`, times a chain from its input port
+to its output port on each output edge (report_checks with the variation field), and
+prints the path's mean and sigma from `report_arrival -report_variance`. OpenSTA's
+normal mode adds stage variances as independent, so its path sigma is the root sum of
+squares of the stages'. The chain the issue names, sta/lvf_chain.v (inv_1 → a22oi_1
+→ buf_4), does not link against either written library: inv_1 is left out at both
+corners and a22oi_1 at tt (miss:lvf_chain in signoff/pending). On the ss sample, a22oi_1
+(A1, A2 high, B low) → buf_4 (tests/cases/lvf_chain2.v), 0.1 ns input, 10 fF load, the
+run of 2026-12-20 printed: rising output, stage sigmas 0.009403 and 0.004552 ns, path
+mean 0.345898 ns and sigma 0.010447 ns = sqrt(0.009403² + 0.004552²); falling output,
+0.003446 and 0.007080 ns, mean 0.283448 ns, sigma 0.007874 ns. tests/test_lvf_sta.py
+holds each stage's sigma to a bilinear interpolation by hand of our written table at
+the stage's slew and load (3e-6 ns), and the path's mean and sigma to the sum and the
+root sum of squares.
 
 ## Not built yet
 
-LVF, Monte Carlo, the path check, drift, the tri-state and mapping benches: each stands
-in signoff/pending.
+Monte Carlo, the path check, drift, the header, tri-state and mapping benches: each
+stands in signoff/pending.

@@ -15,20 +15,22 @@ that will cover it, which stands in signoff/pending.
 | L5 | the disable bench cannot settle | tristate bench, `disable_over_bound` | open (einvp_1 and sifta:spec:tristate_disable) |
 | L6 | slew_derate_from_library applied inverted | tests/test_measure.py, derate 0.5 on a synthetic ramp, and the driver built by `full_ramp` measured back | covered |
 | O2 | the close chain cannot exercise the two-moment max | close chain, assert on \|a0 − b0\| < θ, unit tests of the max | open (sifta:spec:path_mean) |
-| O3 | the CI budget does not add up | each stage prints its run count, model loads and wall time (`characterize`, `grid`, `sensitivities`: nominal, reach probe, each round), and its progress by count on standard error (tests/test_progress.py); CI runs sensitivities on the whole groups of configs/ci_sample.toml only; per-run cost cut from 232 to 89 ms (docs/method.md, "Transient settings") | covered for the parts built; Monte Carlo and playback counts open (part:monte-carlo, sifta:spec:affine_unseen) |
+| O3 | the CI budget does not add up | each stage prints its run count, model loads and wall time (`characterize`, `grid`, `sensitivities`: nominal, reach probe, each round), and its progress by count on standard error (tests/test_progress.py); CI runs sensitivities on the whole groups of configs/ci_sample.toml only; per-run cost cut from 232 to 89 ms (docs/method.md, "Transient settings"); the affine bench prints its runs (800 a corner) and cache hits | covered for the parts built; Monte Carlo counts open (part:monte-carlo) |
 | O4 | the step-agreement floor mixes units | D in time per σ; the floor from the measured noise (docs/method.md, "Noise floor"); tests/test_sensitivity.py: just inside and just past the floor and the relative bound in both orders of the steps, below floor marked not flagged, the first agreeing pair wins, never agreeing flagged | covered |
 | B1 | a reset at every grid point doubles every run | tests/test_session.py `test_alter_and_reset_routes_agree` (1e-6); the session re-applies its alters after `reset`, which re-loads the circuit | covered |
 | B2 | the models load in about 9 s through `.lib` | the deck includes the files; docs/method.md, "Kit facts": 0.09-0.13 s against 4.9-14.2 s (2026-12-20) | covered |
 | B3 | Monte Carlo by deck switching or merged benches | tests/test_session.py `test_workers_1_and_3_identical` (the pool); a sample's values with 1 and 3 workers | pool covered; Monte Carlo open (part:monte-carlo) |
-| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states); `make check` builds it, `make lib` every group; LVF and playback on it are open | sensitivities covered; LVF and playback open (part:lvf, sifta:spec:affine_unseen) |
-| B5 | fault re-checks re-simulate and time out | run cache keyed on the runs' inputs (sifta/characterize.py `Runner.cache_key`, sifta/cache.py); tests/test_sens_runs.py: a second run makes no runs and gives identical numbers; tests/test_cache.py | cache covered; the faults that re-fit from it are open (fault:sign_flip, fault:sigma_variance) |
+| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states); `make check` builds it, `make lib` every group; CI's library carries LVF on the sample's groups (`sifta liberty --store --sample`) and the affine bench plays back every entry of them (docs/method.md, "Playback") | covered for sensitivities, LVF and playback; Monte Carlo open (part:monte-carlo) |
+| B5 | fault re-checks re-simulate and time out | run cache keyed on the runs' inputs (sifta/characterize.py `Runner.cache_key`, sifta/cache.py); tests/test_sens_runs.py: a second run makes no runs and gives identical numbers; tests/test_cache.py; the sign_flip fault's build (`make refit`) re-fits with `sensitivities --cached`, which refuses any point not in the cache, and the affine bench's runs go through the cache (signoff's fault took 27 s, 2026-12-20) | covered for sign_flip; fault:sigma_variance open |
 | second review, case 1 | path sigma leaves out the next stage's delay moving with the varying slew (three stages: 15 ps predicted, about 18 ps true) | rule written into the path part's row: carry each stage's output slew as an affine form and add (∂D/∂slew)·s_slew to the next delay, with slopes from the x0 tables | not built yet: listed under sifta:spec:path_sigma in signoff/pending; the case held for the plan |
-| second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); the LVF half of the rule is written into the part:lvf row | store and command covered; the LVF writer not built yet (part:lvf) |
+| second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); `sifta liberty --store` writes no sigma table for a group with a flagged entry and leaves its arc out with its cell, naming the D values (tests/test_lvf.py `test_flagged_group_leaves_its_cell_out`); the run of 2026-12-20 leaves a22oi_1 out at tt (signoff/pending) | covered |
 | second review, case 3 | the run cache returns old results after the transient settings or the measurement code change | the key holds the transient step and stop time, the header thresholds and VDD, and a hash of sifta/ngspice.py, session.py, measure.py, point.py and the deck template, beside the model text, options, corner, temperature, cell netlist, point and λ state; tests/test_sens_runs.py `test_cache_key_misses_on_step_threshold_and_measure_code` | covered |
 | second review, case 4 | one arc left out, its cell kept; a cell written from an earlier run's result | sifta/characterize.py removes each cell's earlier result before its runs and leaves a cell with any failed arc out whole; `characterize` removes the earlier library before its runs and exits 1 naming each cell and arc with its reason; `liberty` refuses a result whose fingerprint is not today's. tests/test_left_out.py, in a copy in a temporary folder: inv_1 characterised, its pull-down drain moved off Y, characterised again (exit 1, library and result without inv_1); `liberty` after the netlist changed (exit 1); a22oi_1 with only its A arcs failing (left out whole, inv_1 written); an arc left out by the grid rule (its cell left out before any run) | covered |
 | second review, case 5 | three-state disable timed on a driver current that is zero (Z held at the driven rail) | tests/test_disable_current.py: einvp_1 from its template at tt, A=0 and A=1, TE falling, Z held at the rail and at VDD/2; docs/method.md, "Three-state disable: the driver current before the edge" (pA at the rail, 55 and 159 µA at VDD/2); rule written into the sifta:spec:tristate_disable row | case shown by simulation; the disable tables and the tristate bench are not built yet (sifta:spec:tristate_disable) |
 | R1 | the CI budget cannot hold with sensitivities on the refined grid | x0 and s on the 5x5 base grid (configs/grid.toml keeps the base axes); the CI sample as whole groups; each stage prints its run count and its progress on standard error | covered for sensitivities; the CI time is in the closing note of the issue that built them |
-| R2 | signoff's rebuilt check fails when CI writes LVF on a sample only | liberty/ commits the library that CI writes | covered for the nominal library (signoff's rebuilt check); LVF open (part:lvf) |
-| R3 | the sign-flip fault may be caught nowhere | playback's checked entries include an nfet-driven one and the slowest slew at the lightest load per edge; the bench prints the expected margin | open (fault:sign_flip, sifta:spec:affine_unseen) |
+| R2 | signoff's rebuilt check fails when CI writes LVF on a sample only | liberty/ commits the library that CI writes (`make samples` after `make sample`), LVF on the sample's groups and a comment on each other group; signoff's rebuilt check passes (2026-12-20) | covered |
+| R3 | the sign-flip fault may be caught nowhere | playback checks every entry of the sample's groups, so the nfet-driven ones and the slowest slew at the lightest load per edge are among them; the bench prints each entry's expected margin from the store (largest 8.10 at tt, 7.33 at ss); signoff's fault sign_flip is caught by affine_unseen at 9.97 and 9.05 (2026-12-20); tests/test_affine.py `test_sign_flip_margin_by_hand` | covered |
 | R4 | the disable check against a weak pull cannot pass, and its flatness cannot fail | the tristate bench's second route: Z held at 0.25 and 0.75 VDD, current read at the supply pin | open (sifta:spec:tristate_disable) |
 | R5 | the three-state load convention may disagree with signoff's arcs check | one einvp_1 table each way, measured with signoff's arcs and the tristate_load bench | open (einvp_1, sifta:spec:tristate_load) |
+| not reached, side state | which side state playback uses under Δλ | the one chosen at nominal and stored with the entry (the state whose x0 and s the store holds); sifta/checks/affine.py `point_of` | covered |
+| not reached, flagged entries | how the writer fills flagged entries | it does not: the group gets no sigma table and its cell is left out (case 2 above) | covered |
