@@ -3,7 +3,8 @@ PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
 JOBS   ?= $(shell env -u OMP_NUM_THREADS nproc)
-CONFIGS := configs/sky130_tt.toml configs/sky130_ss.toml
+CORNERS := tt ss
+CONFIGS := $(foreach k,$(CORNERS),configs/sky130_$(k).toml)
 # The versions that CI installs, passed to every pip call (regenerate: make constraints).
 CONSTRAINTS ?= constraints.txt
 
@@ -18,9 +19,11 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 	touch $@
 
 # The main job: characterise every configuration (nominal tables), then sensitivities
-# of every arc of SENS_CELLS into build/store/CONFIG.sqlite, then the library again with
-# LVF sigma tables on every timing group (build/lib/*.lib). Every configuration runs;
-# any cell or arc left out or flagged (named by the command) fails the target.
+# of every arc of SENS_CELLS into build/store/CONFIG.sqlite, the affine playback of every
+# timing group in the store (build/report/CONFIG/affine.json), then the library again
+# with LVF sigma tables on every timing group (build/lib/*.lib); a group whose playback
+# missed leaves its cell out. Every configuration runs; any cell or arc left out or
+# flagged (named by the command) fails the target.
 # inv_1 is in the store though the library leaves it out: its sensitivities live on the
 # base grid, which the grid rule's verdict on its refined grid does not touch.
 SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1
@@ -29,7 +32,10 @@ SAMPLE  := configs/ci_sample.toml
 lib: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --cells $(SENS_CELLS) --jobs $(JOBS) || rc=1; done; \
-	for c in $(CONFIGS); do $(PY) -m sifta liberty $$c --store || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta.checks.affine --corner $$k --groups all --jobs $(JOBS) \
+	    --out build/report/sky130_$$k/affine.json || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml --store \
+	    --playback build/report/sky130_$$k/affine.json || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # What CI builds: nominal tables of every cell, sensitivities of the sample's whole

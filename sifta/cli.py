@@ -24,11 +24,12 @@ ERRORS = (KitError, ConfigError, CellError, CharacterizeError, LibertyError,
 def _late_errors() -> tuple:
     """Errors of the modules that the later subcommands import."""
     from .cache import CacheError
+    from .checks.affine import AffineError
     from .lvf import LvfError
     from .params import ParamsError
     from .sensitivity import SensitivityError
     from .store import StoreError
-    return (CacheError, LvfError, ParamsError, SensitivityError, StoreError)
+    return (AffineError, CacheError, LvfError, ParamsError, SensitivityError, StoreError)
 
 
 def _select(cells: dict, names) -> dict:
@@ -146,7 +147,8 @@ def cmd_liberty(args) -> int:
     lvf = None
     if args.store:
         lvf, out = store_lvf(cfg, kit, header, results,
-                             read_sample_groups(args.sample) if args.sample else None)
+                             read_sample_groups(args.sample) if args.sample else None,
+                             args.playback)
         for cell, why in out.items():
             left.setdefault(cell, []).extend(why)
         results = [r for r in results if r["cell"] not in left]
@@ -174,14 +176,18 @@ def read_sample_groups(path) -> set:
     return set(read_sample(Path(path)))
 
 
-def store_lvf(cfg, kit, header, results: list, wanted) -> tuple[dict, dict]:
+def store_lvf(cfg, kit, header, results: list, wanted, playback=None) -> tuple[dict, dict]:
     """LVF of the results' timing groups from build/store/CONFIG.sqlite, refusing a store
-    of another configuration, netlist, parameter set or code (its fingerprint)."""
+    of another configuration, netlist, parameter set or code (its fingerprint); with a
+    playback file (python -m sifta.checks.affine --out) of that store, a group whose
+    playback missed leaves its cell out."""
+    from .checks.affine import read_playback
     from .lvf import group_sigmas, library_lvf
     from .sensitivity import noise_at, today_store
     store = today_store(cfg, _store_path(cfg), kit)
+    played = read_playback(Path(playback), store) if playback else None
     return library_lvf(results, group_sigmas(store), header.time_unit_s, header.cap_unit_f,
-                       noise_at, wanted)
+                       noise_at, wanted, played)
 
 
 def listed_cells(pending: Path, cfg) -> set:
@@ -202,10 +208,6 @@ def listed_cells(pending: Path, cfg) -> set:
     return out
 
 
-def _cell_files(cells: dict) -> list:
-    return [ROOT / "cells" / f"{name}.spice" for name in sorted(cells)]
-
-
 def cmd_params(args) -> int:
     from .params import main_params
     return main_params(args.config)
@@ -219,7 +221,7 @@ def cmd_sensitivities(args) -> int:
     """x0 and s of every entry of the cells' arcs (or of the sample's whole timing
     groups), into build/store/CONFIG.sqlite, with a short report."""
     from .cache import RunCache
-    from .params import read_params
+    from .params import listed_cell_files, read_params
     from .sensitivity import read_sample, sensitivities
     cfg = load_config(args.config)
     every = load_cells()
@@ -228,7 +230,7 @@ def cmd_sensitivities(args) -> int:
     cells = _select(every, list(dict.fromkeys(names)))
     grid = load_grid()
     kit = Kit(cfg.kit)
-    params = read_params(kit, cfg.model_section, _cell_files(every))
+    params = read_params(kit, cfg.model_section, listed_cell_files())
     store = _store_path(cfg)
     store.unlink(missing_ok=True)       # a failed command never leaves an earlier store
     cache = RunCache(ROOT / "build" / "cache" / f"{cfg.name}.sqlite")
@@ -341,6 +343,9 @@ def main(argv=None) -> int:
     p.add_argument("--listed", default=None,
                    help="signoff/pending: cells left out and listed there with a measured "
                         "reason do not fail the command")
+    p.add_argument("--playback", default=None,
+                   help="the affine bench's per-group verdict (--out) for this store: a "
+                        "group whose playback missed leaves its cell out")
     p.set_defaults(fn=cmd_liberty)
     p = sub.add_parser("params", help="print λ as the kit states it")
     p.add_argument("config")

@@ -160,12 +160,14 @@ def x0_mismatch(g: GroupSigma, arc: dict, time_s: float, cap_f: float,
 
 
 def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
-                wanted=None) -> tuple[dict, dict]:
+                wanted=None, playback: dict | None = None) -> tuple[dict, dict]:
     """(lvf, left): lvf maps (cell, arc key) to ('tables', {LVF kind: (index_1, index_2,
     values)}) in library units, or to ('comment', text) for a group that need not carry
     sigma; left maps each cell left out to its reasons. wanted: the (cell, arc key)
-    pairs that must carry sigma (None: every group). A cell with any wanted group that
-    the store cannot serve, or that is flagged, is left out whole."""
+    pairs that must carry sigma (None: every group). playback: {(cell, arc key): worst
+    ratio} of the affine bench (sifta.checks.affine --out), or None. A cell with any
+    wanted group that the store cannot serve, that is flagged, that playback did not
+    reach or whose playback missed (worst ratio above 1) is left out whole."""
     lvf, left = {}, {}
     for data in results:
         cell = data["cell"]
@@ -184,6 +186,11 @@ def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
                        f"LVF table may be written: " + " | ".join(g.flagged))
             elif g.missing:
                 why = f"the store cannot give its sigma: {g.missing}"
+            elif playback is not None and (cell, key) not in playback:
+                why = "not played back (the playback file lacks it)"
+            elif playback is not None and playback[(cell, key)] > 1.0:
+                why = (f"playback missed: worst_over_bound {playback[(cell, key)]:.4f} "
+                       f"(above 1) at unseen Δλ points")
             else:
                 why = x0_mismatch(g, arc, time_s, cap_f, tol)
                 if why:

@@ -606,6 +606,14 @@ def nominal_state(params) -> dict:
     return {p.name: p.nominal for p in params}
 
 
+def listed_cell_files() -> list:
+    """cells/CELL.spice of every cell in cells/cells.toml: the netlists whose devices
+    decide λ for `sensitivities`, the store's readers and the playback bench alike."""
+    from .cells import load_cells
+    root = Path(__file__).resolve().parents[1]
+    return [root / "cells" / f"{n}.spice" for n in sorted(load_cells())]
+
+
 def cell_netlists(root: Path | None = None) -> list:
     root = Path(root) if root else Path(__file__).resolve().parents[1]
     return sorted((root / "cells").glob("*.spice"))

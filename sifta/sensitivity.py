@@ -512,7 +512,7 @@ def today_store(cfg, path: Path, kit=None, params=None):
     today's: its fingerprint is computed afresh and compared."""
     from .cells import load_cells
     from .kit import Kit
-    from .params import read_params
+    from .params import listed_cell_files, read_params
     from .store import StoreError, read_store
     store = read_store(path, expect_name=cfg.name)
     every = load_cells()
@@ -521,8 +521,7 @@ def today_store(cfg, path: Path, kit=None, params=None):
         raise StoreError(f"{path}: store refused: cells {unknown} are not in cells/cells.toml")
     kit = kit or Kit(cfg.kit)
     if params is None:
-        params = read_params(kit, cfg.model_section,
-                             [ROOT / "cells" / f"{n}.spice" for n in sorted(every)])
+        params = read_params(kit, cfg.model_section, listed_cell_files())
     runner = Runner(cfg, 1, kit, None, params=params)
     want = store_config(runner, {n: every[n] for n in store.config["netlists"]})["fingerprint"]
     if store.config["fingerprint"] != want:

@@ -1,5 +1,5 @@
 """The playback bench `affine` (sifta.checks.affine): its bound and worst, the Sobol
-points, the store it refuses, the checked entries, the sign_flip margin by hand, and one
+points, the store it refuses, the checked entries, the sign_flip margin against its formula, and one
 playback point against a hand sum and a second simulation in a fresh session.
 
 The stores here are made up in this file (tests/test_store.py's sample, and a whole
@@ -67,14 +67,14 @@ def test_figures_per_class_both_orders():
         assert f["sign_flip_margin_max"] == 1.3
 
 
-def test_predict_by_hand():
+def test_predict_term_by_term():
     # the bench's own hand-check line at tt (docs/method.md, "Playback"): buf_4 A->X
     # cell_rise, slew 10 ps, load 0.5 fF, point 0
     s = {"a": 1.545778e-04, "b": 1.467392e-09, "c": 4.798044e-04, "d": 4.099900e-09,
          "e": -3.750625e-03, "f": 1.560207e-10, "g": -6.978969e-11}
     d = {"a": 7.701031e-09, "b": -5.254120e-05, "c": -6.231742e-10, "d": -1.108816e-05,
          "e": -5.425117e-11, "f": -1.039198e-02, "g": -1.196020e-02}
-    # by hand, in ps: 1.19041 - 0.07710 - 0.29900 - 0.04546 + 0.20347 - 1.62136 + 0.83470
+    # the terms, in ps: 1.19041 - 0.07710 - 0.29900 - 0.04546 + 0.20347 - 1.62136 + 0.83470
     assert A.predict(55.188886e-12, s, d) == pytest.approx(55.374544e-12, abs=2e-17)
     with pytest.raises(A.AffineError):
         A.predict(1e-10, {"a": 1.0}, {"b": 1.0})
@@ -141,7 +141,7 @@ def test_sample_group_absent_or_partial_fails():
         A.checks_of(st, {("c", "A->Y"): "x"})
 
 
-def test_sign_flip_margin_by_hand():
+def test_sign_flip_margin_written_out():
     st = whole_store()
     checks, _ = A.checks_of(st, {("c", "A->Y"): "x"})
     u = np.array([[0.5, -1.5], [-1.9, 0.2]])
@@ -205,10 +205,10 @@ def test_corner_facts_must_match(capsys, monkeypatch, tmp_path):
 
 
 # -- one playback point against a hand sum and a second simulation --------------------------------
-def test_one_point_by_hand_and_second_simulation(tmp_path):
+def test_one_point_summed_and_second_simulation(tmp_path):
     """inv_1 A->Y cell_fall (rising input), slew 122.5 ps, load 2.18 fF, at the first
     Sobol point: the bench's direct run equals a fresh session's run with every λ
-    parameter set by hand to nominal + u σ (to 1e-6), differs from nominal by more than
+    parameter set directly to nominal + u σ (to 1e-6), differs from nominal by more than
     the run-to-run noise (so Δλ was applied), and its prediction equals the hand sum."""
     cfg = load_config(ROOT / "configs" / "sky130_tt.toml")
     kit = Kit(cfg.kit)
@@ -236,3 +236,36 @@ def test_one_point_by_hand_and_second_simulation(tmp_path):
         sess.close()
     assert direct == pytest.approx(again, rel=1e-6)
     assert abs(direct - nominal) > 10 * 0.065e-12
+
+
+# -- the per-group playback file that `sifta liberty --playback` reads ----------------------------
+def _result(cell, arc, r):
+    c = A.Check(0, cell, arc, "x", "cell_rise", "rise", 0, 0, 1e-11, 1e-15, "1", 1e-10, {})
+    return (r, c, 0, 0.0, 0.0)
+
+
+def test_group_worst_both_orders():
+    rs = [_result("c", "A->Y", 0.2), _result("c", "A->Y", 0.8), _result("d", "A->X", 0.5)]
+    assert A.group_worst(rs) == {("c", "A->Y"): 0.8, ("d", "A->X"): 0.5}
+    assert A.group_worst(list(reversed(rs))) == {("c", "A->Y"): 0.8, ("d", "A->X"): 0.5}
+
+
+def test_playback_file_round_trip_and_refusals(tmp_path):
+    st = whole_store()
+    st.config.update(name="sky130_tt", fingerprint="f1")
+    path = tmp_path / "affine.json"
+    A.write_playback(path, st, [_result("c", "A->Y", 0.3), _result("c", "A->Y", 1.2)], [])
+    assert A.read_playback(path, st) == {("c", "A->Y"): 1.2}
+    other = whole_store()
+    other.config.update(name="sky130_tt", fingerprint="f2")
+    with pytest.raises(A.AffineError, match="another store"):
+        A.read_playback(path, other)
+    with pytest.raises(A.AffineError, match="missing"):
+        A.read_playback(tmp_path / "none.json", st)
+    path.write_text(path.read_text()[:40])
+    with pytest.raises(A.AffineError, match="garbled"):
+        A.read_playback(path, st)
+    path.write_text('{"kind": "sifta-playback", "config": "sky130_tt", "fingerprint": "f1", '
+                    '"groups": {"c A->Y": "0.3"}}')
+    with pytest.raises(A.AffineError, match="garbled"):
+        A.read_playback(path, st)

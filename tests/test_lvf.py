@@ -1,4 +1,4 @@
-"""LVF sigma tables: sigma = sqrt(s'Σs) by hand, the store's groups, the library's rule
+"""LVF sigma tables: sigma = sqrt(s'Σs) against a sum written out, the store's groups, the library's rule
 for flagged and incomplete groups, and the written tables read back with liberty-parser.
 
 The store and the results here are made up in this file (not from ngspice, not from a
@@ -90,8 +90,8 @@ def result():
                            "capacitance": 0.00225}}}
 
 
-# -- sigma by hand ----------------------------------------------------------------------------
-def test_sigma_two_parameters_by_hand():
+# -- sigma written out --------------------------------------------------------------------------
+def test_sigma_two_parameters_written_out():
     # s_a σ_a = 2e-10 s/V x 0.006 V = 1.2 ps; s_b σ_b = 3e-4 s/m x 1.5e-9 m = 0.45 ps
     # sigma = sqrt(1.44 + 0.2025) ps = sqrt(1.6425) ps = 1.281601 ps
     got = sigma({"a": 2e-10, "b": 3e-4}, {"a": 0.006, "b": 1.5e-9})
@@ -218,3 +218,17 @@ def test_comment_written_on_group_without_lvf(tmp_path, kit):
     assert "/* no LVF: this timing group is not in CI's sample" in text
     assert "ocv_sigma" not in text
     read_library(path)          # the comment does not break the reader
+
+
+def test_playback_miss_leaves_its_cell_out():
+    groups = group_sigmas(make_store())
+    for worst, out in ((1.0001, True), (1.0, False)):
+        lvf, left = library_lvf([result()], groups, 1e-9, 1e-12, noise_at,
+                                playback={(CELL, "A->Y"): worst})
+        assert bool(left) == out, worst
+        if out:
+            assert "playback missed: worst_over_bound 1.0001" in left[CELL][0]
+            assert not [k for k in lvf if k[0] == CELL]
+    lvf, left = library_lvf([result()], groups, 1e-9, 1e-12, noise_at,
+                            playback={(CELL, "B->Y"): 0.1})
+    assert "not played back" in left[CELL][0]

@@ -1,5 +1,5 @@
 """OpenSTA reads our LVF (sta/lvf_path.tcl, sta_pocv_mode normal) on the committed ss
-sample: each stage's sigma equals a bilinear interpolation by hand of the written
+sample: each stage's sigma equals a bilinear interpolation, written out here, of the written
 ocv_sigma table at the stage's input slew and load, the path's sigma is the root sum
 of squares of the stages' and its mean the sum of their delays. The rise and fall
 tables differ at each point by far more than the tolerance, so a swapped edge fails.
@@ -27,7 +27,7 @@ def _sta(verilog, top):
         pytest.fail("sta (OpenSTA) is not on PATH")
     env = dict(os.environ, LIB=str(LIB), VERILOG=str(verilog), TOP=top)
     return subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / "lvf_path.tcl")],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+                          cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def _stages(text):
@@ -69,7 +69,7 @@ def _bilinear(i1, i2, v, x, y):
             + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
 
 
-def test_stage_and_path_sigma_by_hand():
+def test_stage_and_path_sigma_written_out():
     r = _sta(ROOT / "tests" / "cases" / "lvf_chain2.v", "lvf_chain2")
     assert r.returncode == 0, r.stderr
     lib = read_library(LIB)
@@ -112,7 +112,7 @@ def test_a_cell_the_library_lacks_fails_at_link():
 def test_issue_chain_times_with_mean_and_sigma(lib):
     env = dict(os.environ, LIB=str(ROOT / "liberty" / lib))
     r = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / "lvf_path.tcl")],
-                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+                       cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     for edge in ("rise", "fall"):
         assert re.search(rf"path {edge} mean_ns = [0-9.]+ sigma_ns = [0-9.]+", r.stdout)

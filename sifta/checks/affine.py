@@ -149,6 +149,63 @@ def read_classes(path: Path) -> dict:
     return out
 
 
+def all_groups(store, classes: dict) -> dict:
+    """{(cell, arc): class} of every timing group in the store: the sample's class where
+    the sample names it, else 'other'."""
+    return {(e["cell"], e["arc"]): classes.get((e["cell"], e["arc"]), "other")
+            for e in store.entries}
+
+
+def group_worst(results: list) -> dict:
+    """{(cell, arc): worst ratio} over each group's checked entries and points."""
+    out = {}
+    for r in results:
+        k = (r[1].cell, r[1].arc)
+        out[k] = max(out.get(k, r[0]), r[0])
+    return out
+
+
+def write_playback(path: Path, store, results: list, unplayed: list) -> None:
+    """The per-group verdict that `sifta liberty --playback` reads: the store's name and
+    fingerprint, and each group's worst ratio."""
+    import json
+    from ..kit import atomic_write
+    data = {"kind": "sifta-playback", "config": store.config["name"],
+            "fingerprint": store.config["fingerprint"],
+            "groups": {f"{c} {a}": w for (c, a), w in sorted(group_worst(results).items())},
+            "unplayed": len(unplayed)}
+    atomic_write(Path(path), json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def read_playback(path: Path, store) -> dict:
+    """{(cell, arc): worst ratio} of a playback file written for this very store; a
+    missing or garbled file, or one of another store, is refused."""
+    import json
+    path = Path(path)
+    if not path.is_file():
+        raise AffineError(f"{path}: playback file missing")
+    try:
+        data = json.loads(path.read_text())
+        if data.get("kind") != "sifta-playback":
+            raise ValueError("not a playback file")
+        if (data["config"], data["fingerprint"]) != (store.config["name"],
+                                                     store.config["fingerprint"]):
+            raise AffineError(f"{path}: playback of another store ({data['config']} "
+                              f"{data['fingerprint']}, the store is {store.config['name']} "
+                              f"{store.config['fingerprint']})")
+        out = {}
+        for key, w in data["groups"].items():
+            cell, arc = key.split(" ")
+            if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w):
+                raise ValueError(f"worst ratio {w!r} of {key}")
+            out[(cell, arc)] = float(w)
+        return out
+    except AffineError:
+        raise
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise AffineError(f"{path}: garbled playback file: {exc}") from None
+
+
 def checks_of(store, classes: dict) -> tuple[list, list]:
     """(checks, unplayed): every table entry of the sample's groups with all its s, and
     the labels of those with a flagged parameter. A sample group absent from the store,
@@ -213,10 +270,9 @@ def point_of(check: Check, infos: dict):
 
 def playback(runner, checks: list, u: np.ndarray, params: list) -> list:
     """[(ratio, check, k, direct, predicted)] for every check and point k."""
-    infos = {}
     from ..cells import load_cells
     every = load_cells()
-    points = {}
+    infos, points = {}, {}
     for c in checks:
         info, p = point_of(c, every)
         infos[c.cell] = info
@@ -269,8 +325,9 @@ def main(argv=None, out=sys.stdout) -> int:
     from ..characterize import Runner
     from ..config import load_config
     from ..kit import Kit
-    from ..params import read_params
+    from ..params import listed_cell_files, read_params
     from ..sensitivity import today_store
+    from ..store import StoreError
     from ..workers import default_jobs
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.affine")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
@@ -278,6 +335,10 @@ def main(argv=None, out=sys.stdout) -> int:
     ap.add_argument("--sample", default=str(ROOT / "configs" / "ci_sample.toml"))
     ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--strict", action="store_true", help="exit 1 on a miss")
+    ap.add_argument("--groups", choices=("sample", "all"), default="sample",
+                    help="the sample's groups (signoff's run) or every group in the store")
+    ap.add_argument("--out", default=None,
+                    help="write each group's worst ratio here (sifta liberty --playback)")
     args = ap.parse_args(argv)
     try:
         cfg = load_config(corner_config(args.corner))
@@ -287,15 +348,16 @@ def main(argv=None, out=sys.stdout) -> int:
             want = os.environ.get(var)
             if want is not None and abs(float(want) - have) > 1e-9:
                 raise AffineError(f"{var} = {want}, configuration {cfg.name} has {have}")
-        from ..cells import load_cells
-        params = read_params(kit, cfg.model_section,
-                             [ROOT / "cells" / f"{n}.spice" for n in sorted(load_cells())])
+        params = read_params(kit, cfg.model_section, listed_cell_files())
         store_path = Path(args.store) if args.store else ROOT / "build" / "store" / f"{cfg.name}.sqlite"
         store = today_store(cfg, store_path, kit, params)
         names = [p["name"] for p in store.config["params"]]
         if names != [p.name for p in params]:
             raise AffineError(f"the store's parameters {names} are not today's")
-        checks, unplayed = checks_of(store, read_classes(args.sample))
+        classes = read_classes(args.sample)
+        if args.groups == "all":
+            classes = all_groups(store, classes)
+        checks, unplayed = checks_of(store, classes)
         if not checks:
             raise AffineError("no table entry to check")
         u = sobol_points(len(params))
@@ -307,11 +369,10 @@ def main(argv=None, out=sys.stdout) -> int:
                         cache=RunCache(ROOT / "build" / "cache" / f"{cfg.name}.sqlite"))
         results = playback(runner, checks, u, params)
         figs = figures(results, margin)
-    except Exception as exc:       # noqa: BLE001 -- a bench that cannot run says why, exits 2
-        from ..store import StoreError
-        known = (AffineError, StoreError, OSError, ValueError, KeyError, RuntimeError)
-        if not isinstance(exc, known):
-            raise
+        if args.out:
+            write_playback(Path(args.out), store, results, unplayed)
+    except (AffineError, StoreError, OSError, ValueError, KeyError, RuntimeError) as exc:
+        # RuntimeError holds the kit's, the configuration's and the runner's errors
         print(f"affine: cannot run: {exc}", file=sys.stderr)
         return 2
     p = lambda *a: print(*a, file=out)   # noqa: E731
@@ -339,6 +400,8 @@ def main(argv=None, out=sys.stdout) -> int:
     p(f"entries = {len(checks)}")
     p(f"points = {len(u)}")
     p(f"runs = {runner.runs}")
+    for (cell, arc), w in sorted(group_worst(results).items()):
+        p(f"group {cell} {arc}: worst {w:.4f}" + ("  MISS" if w > 1.0 else ""))
     if verdict(figs):
         p(f"affine: miss: worst_over_bound {figs['worst_over_bound']:.4f} is above 1")
     return verdict(figs) if args.strict else 0

@@ -24,7 +24,8 @@ left out, stands in `signoff/pending`, a row each with its reason.
 
     make lib      # every configuration: nominal tables, sensitivities of every arc of
                   # inv_1, buf_4, a22oi_1 into build/store/CONFIG.sqlite (report:
-                  # build/report/CONFIG/), then build/lib/*.lib with LVF on every group
+                  # build/report/CONFIG/), the affine playback of every group, then
+                  # build/lib/*.lib with LVF on every group whose playback passed
     make check    # what CI runs: tests, cell check, λ listing, nominal tables of every
                   # cell, sensitivities and LVF of the CI sample
                   # (configs/ci_sample.toml), pending list, signoff
@@ -80,8 +81,9 @@ fingerprint must be today's), `sifta params CONFIG`
 `sifta sensitivities CONFIG [--cells ...] [--sample configs/ci_sample.toml] [--cached] [--jobs N]`
 (x0 and s into build/store/CONFIG.sqlite; runs kept in the run cache
 build/cache/CONFIG.sqlite, keyed on what each run depends on; --cached refuses any run
-the cache does not hold), `python -m sifta.checks.affine --corner tt|ss [--strict]`
-(the playback bench as signoff runs it), `LIB=build/lib/X.lib sta -no_splash -exit
+the cache does not hold), `python -m sifta.checks.affine --corner tt|ss [--groups sample|all] [--out FILE] [--strict]`
+(the playback bench as signoff runs it; `make lib` plays back every group and passes
+its verdict to `sifta liberty --playback FILE`), `LIB=build/lib/X.lib sta -no_splash -exit
 sta/lvf_path.tcl` (OpenSTA in statistical mode: a chain's mean and sigma). Each stage prints
 its run count, model loads and wall time, and its progress (runs done of its total) on
 standard error at most every tenth of the stage. A configuration's corner is any whose

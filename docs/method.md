@@ -450,7 +450,7 @@ Exit status: 2 when it cannot run (no store, a foreign one, a failed run). A mis
 0 with its figure, since signoff judges spec row affine_unseen on the figure and reads
 a non-zero exit as a run that gave no value, which no fault can turn from pass to fail
 (the first signoff run with the fault, 2026-12-20, said so). The architecture's section
-9 asks a check to exit non-zero on a miss; `--strict` does that, for use by hand.
+9 asks a check to exit non-zero on a miss; `--strict` does that, for use from a shell.
 
 Runs of 2026-12-20 (`python -m sifta.checks.affine --corner CORNER --jobs 6`; then
 `signoff run signoff/sifta.toml`, which gave the same figures from the run cache):
@@ -465,14 +465,40 @@ Runs of 2026-12-20 (`python -m sifta.checks.affine --corner CORNER --jobs 6`; th
 | sign_flip_margin_max (from the store) | 8.10, buf_4 cell_rise at 1.5 ns, 0.5 fF | 7.33, a22oi_1 A1 cell_fall at 1.5 ns, 0.5 fF |
 | signoff's sign_flip fault: affine_unseen with the patch | 9.97 | 9.05 |
 
-One playback point by hand (the bench's "hand check" line at tt: buf_4 A->X cell_rise,
+`make lib` plays back every group in the store (`--groups all --out
+build/report/CONFIG/affine.json`) and `sifta liberty --store --playback` leaves out the
+cell of any group whose worst ratio is above 1, as the specification's rule asks. The
+run of 2026-12-20 (`make lib JOBS=6`; 2,400 points a corner, 800 of them from the run
+cache), worst ratio by group:
+
+| group | tt | ss |
+|---|---|---|
+| buf_4 A->X | 0.378 | 0.238 |
+| a22oi_1 A1->Y | 0.245 (7 flagged entries not played) | 0.279 |
+| a22oi_1 A2->Y | 0.321 | 0.298 |
+| a22oi_1 B1->Y | 1.089, a miss: cell_fall, 1.5 ns, 0.5 fF, direct 3.363 ps, x0 + s'Δλ 5.542 ps | 0.421 |
+| a22oi_1 B2->Y | 0.854 | 0.476 |
+| inv_1 A->Y | 1.027, a miss | 1.188, a miss: cell_fall, 1.5 ns, 0.5 fF, direct 38.457 ps, x0 + s'Δλ 36.081 ps |
+
+Both misses lie at the slowest slew and the lightest load of the falling output, where
+the output falls while the input ramp is still rising: x0 is −62.8 ps (inv_1) and
+−12.8 ps (a22oi_1 B1) at tt, 46.2 and 114.7 ps at ss, so the bound is at or near its
+2 ps floor, while the store's s·σ of the nfet threshold there is 19.2-24.6 ps (of the
+pfet threshold 5.6-8.4 ps). At the worst points the direct value moved by +16.1 ps
+(a22oi_1 B1, tt: −12.75 to 3.36 ps) and −7.77 ps (inv_1, ss: 46.23 to 38.46 ps) where
+the affine model moved by +18.3 and −10.1 ps: the part that is not linear, 2.2-2.4 ps,
+exceeds the 2 ps floor. Neither cell is in a library
+for other reasons (inv_1: the grid rule; a22oi_1 at tt: flagged entries), and both
+misses stand in their arc rows of signoff/pending. a22oi_1 at ss passes on every group.
+
+One playback point summed term by term (the bench's "hand check" line at tt: buf_4 A->X cell_rise,
 rising input, 10 ps, 0.5 fF, point 0): x0 = 55.188886 ps; the seven terms s_i Δλ_i are
 +1.19041 (activecd), −0.07710 (nsd_pw_cj), −0.29900 (polycd), −0.04546 (psd_nw_cj),
 +0.20348 (tox), −1.62136 (nfet vth), +0.83470 (pfet vth) ps, sum +0.18567 ps, so
 x0 + s'Δλ = 55.37456 ps, as the bench printed (55.374544 ps); the direct run gave
 55.437321 ps (error 0.063 ps against a 2.77 ps bound). tests/test_affine.py holds that
 sum, and runs one inv_1 point whose direct value equals a fresh session's run at the
-same λ set by hand (1e-6) and differs from nominal.
+same λ set directly (1e-6) and differs from nominal.
 
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
@@ -488,7 +514,7 @@ corners and a22oi_1 at tt (miss:lvf_chain in signoff/pending). On the ss sample,
 run of 2026-12-20 printed: rising output, stage sigmas 0.009403 and 0.004552 ns, path
 mean 0.345898 ns and sigma 0.010447 ns = sqrt(0.009403² + 0.004552²); falling output,
 0.003446 and 0.007080 ns, mean 0.283448 ns, sigma 0.007874 ns. tests/test_lvf_sta.py
-holds each stage's sigma to a bilinear interpolation by hand of our written table at
+holds each stage's sigma to a bilinear interpolation, written out in the test, of our written table at
 the stage's slew and load (3e-6 ns), and the path's mean and sigma to the sum and the
 root sum of squares.
 

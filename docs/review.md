@@ -29,7 +29,7 @@ that will cover it, which stands in signoff/pending.
 | second review, case 5 | three-state disable timed on a driver current that is zero (Z held at the driven rail) | tests/test_disable_current.py: einvp_1 from its template at tt, A=0 and A=1, TE falling, Z held at the rail and at VDD/2; docs/method.md, "Three-state disable: the driver current before the edge" (pA at the rail, 55 and 159 µA at VDD/2); rule written into the sifta:spec:tristate_disable row | case shown by simulation; the disable tables and the tristate bench are not built yet (sifta:spec:tristate_disable) |
 | R1 | the CI budget cannot hold with sensitivities on the refined grid | x0 and s on the 5x5 base grid (configs/grid.toml keeps the base axes); the CI sample as whole groups; each stage prints its run count and its progress on standard error | covered for sensitivities; the CI time is in the closing note of the issue that built them |
 | R2 | signoff's rebuilt check fails when CI writes LVF on a sample only | liberty/ commits the library that CI writes (`make samples` after `make sample`), LVF on the sample's groups and a comment on each other group; signoff's rebuilt check passes (2026-12-20) | covered |
-| R3 | the sign-flip fault may be caught nowhere | playback checks every entry of the sample's groups, so the nfet-driven ones and the slowest slew at the lightest load per edge are among them; the bench prints each entry's expected margin from the store (largest 8.10 at tt, 7.33 at ss); signoff's fault sign_flip is caught by affine_unseen at 9.97 and 9.05 (2026-12-20); tests/test_affine.py `test_sign_flip_margin_by_hand` | covered |
+| R3 | the sign-flip fault may be caught nowhere | playback checks every entry of the sample's groups, so the nfet-driven ones and the slowest slew at the lightest load per edge are among them; the bench prints each entry's expected margin from the store (largest 8.10 at tt, 7.33 at ss); signoff's fault sign_flip is caught by affine_unseen at 9.97 and 9.05 (2026-12-20); tests/test_affine.py `test_sign_flip_margin_written_out` | covered |
 | R4 | the disable check against a weak pull cannot pass, and its flatness cannot fail | the tristate bench's second route: Z held at 0.25 and 0.75 VDD, current read at the supply pin | open (sifta:spec:tristate_disable) |
 | R5 | the three-state load convention may disagree with signoff's arcs check | one einvp_1 table each way, measured with signoff's arcs and the tristate_load bench | open (einvp_1, sifta:spec:tristate_load) |
 | not reached, side state | which side state playback uses under Δλ | the one chosen at nominal and stored with the entry (the state whose x0 and s the store holds); sifta/checks/affine.py `point_of` | covered |
