@@ -13,7 +13,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from .kit import Header, atomic_write
-from .lvf import arc_key
+from .lvf import LVF_TABLES, arc_key
 
 DIGITS = 7
 HEADER_ATTRS = ("delay_model", "time_unit", "voltage_unit", "current_unit",
@@ -170,8 +170,7 @@ def cell_group(data: dict, area: float, info, lvf: dict | None = None) -> Group:
                     t.groups.append(_table(kind, arc["index_1"], arc["index_2"],
                                            arc["tables"][kind]))
             if sig is not None and sig[0] == "tables":
-                for kind in ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall",
-                             "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"):
+                for kind in LVF_TABLES.values():
                     t.groups.append(_sigma_table(kind, *sig[1][kind]))
             g.groups.append(t)
         cell.groups.append(g)

@@ -58,10 +58,6 @@ class GroupSigma:
         return not self.flagged and self.missing is None
 
 
-def group_key(cell: str, arc: str) -> tuple:
-    return (cell, arc)
-
-
 def _label(e: dict) -> str:
     return (f"{e['tbl']} ({e['in_edge']} input) slew[{e['i_slew']}]="
             f"{e['slew'] * 1e12:.4g} ps load[{e['i_load']}]={e['load'] * 1e15:.4g} fF")
@@ -76,7 +72,7 @@ def group_sigmas(store) -> dict:
     groups: dict[tuple, GroupSigma] = {}
     seen: dict[tuple, dict] = {}
     for i, e in enumerate(store.entries):
-        key = group_key(e["cell"], e["arc"])
+        key = (e["cell"], e["arc"])
         g = groups.setdefault(key, GroupSigma(e["cell"], e["arc"]))
         rows = by_entry.get(i, {})
         if set(rows) != set(spread):

@@ -4,8 +4,6 @@ playback point against a hand sum and a second simulation in a fresh session.
 
 The stores here are made up in this file (tests/test_store.py's sample, and a whole
 synthetic group); the one ngspice test runs inv_1 at tt."""
-import math
-import os
 
 import numpy as np
 import pytest
