@@ -18,40 +18,42 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 	$(PY) -m pip install -q -c $(CONSTRAINTS) -e '.[test]'
 	touch $@
 
-# The main job: characterise every configuration (nominal tables), then sensitivities
-# of every arc of SENS_CELLS into build/store/CONFIG.sqlite, the affine playback of every
-# timing group in the store (build/report/CONFIG/affine.json), then the library again
-# with LVF sigma tables on every timing group (build/lib/*.lib); a group whose playback
-# missed leaves its cell out. Every configuration runs; any cell or arc left out or
-# flagged (named by the command) fails the target.
-# inv_1 is in the store though the library leaves it out: its sensitivities live on the
-# base grid, which the grid rule's verdict on its refined grid does not touch.
+# The main job: nominal tables of every configuration, sensitivities of every arc of
+# SENS_CELLS into build/store/CONFIG.sqlite, the affine playback of every timing group in
+# the store, then both libraries a corner: build/lib/sifta_CORNER.lib (nominal) and
+# build/lib/sifta_CORNER_lvf.lib (LVF on every group; a group flagged or missing its
+# playback leaves its cell out of it). Every configuration runs; any cell left out of
+# either library, or flagged, is named and fails the target.
 SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1
 SAMPLE  := configs/ci_sample.toml
 
 lib: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --cells $(SENS_CELLS) --jobs $(JOBS) || rc=1; done; \
-	for k in $(CORNERS); do $(PY) -m sifta.checks.affine --corner $$k --groups all --jobs $(JOBS) \
-	    --out build/report/sky130_$$k/affine.json || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta.checks.affine --corner $$k --groups all --no-library \
+	    --jobs $(JOBS) --out build/report/sky130_$$k/affine.json || rc=1; done; \
 	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml --store \
 	    --playback build/report/sky130_$$k/affine.json || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
-# What CI builds: nominal tables of every cell, sensitivities of the sample's whole
-# timing groups (configs/ci_sample.toml) at every configuration, and the library with
-# LVF on the sample's groups (a comment on every other group). An arc whose flagged
-# sensitivities stand in signoff/pending by name, with their D values, and a cell left
-# out for them and listed there, do not fail it; `make lib` names them and fails.
+# What CI builds: nominal tables of every cell, sensitivities and playback of the
+# sample's whole timing groups (configs/ci_sample.toml), the nominal library and the LVF
+# library with sigma on the sample's groups (a comment on every other group). A flagged
+# arc, or a cell left out of the LVF library for a measured miss, that stands in
+# signoff/pending with its figures does not fail it; `make lib` names them and fails.
 sample: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --sample $(SAMPLE) --listed signoff/pending --jobs $(JOBS) || rc=1; done; \
-	for c in $(CONFIGS); do $(PY) -m sifta liberty $$c --store --sample $(SAMPLE) --listed signoff/pending || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta.checks.affine --corner $$k --groups sample --no-library \
+	    --jobs $(JOBS) --out build/report/sky130_$$k/affine_sample.json || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml --store --sample $(SAMPLE) \
+	    --playback build/report/sky130_$$k/affine_sample.json --listed signoff/pending || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make sample: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
-# The sample's store and library again from the run cache only (a point not held there
-# is an error): the build of signoff's sign_flip fault. No setup: it runs in signoff's
-# copy of the project with the venv as built.
+# The sample's store and libraries again from the run cache only (a point not held there
+# is an error): the build of signoff's sign_flip fault. It writes the LVF library without
+# the playback gate, because playback is what the fault is judged by. No setup: it runs
+# in signoff's copy of the project with the venv as built.
 refit:
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --sample $(SAMPLE) --listed signoff/pending --cached --jobs $(JOBS) || exit 1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta liberty $$c --store --sample $(SAMPLE) --listed signoff/pending || exit 1; done
@@ -60,7 +62,7 @@ refit:
 # samples; commit them after a change that moves the library.
 samples:
 	for f in build/lib/*.lib; do \
-	  { echo "/* Sample committed from $$f as written by 'make sample' (CI's build: LVF on the groups of configs/ci_sample.toml), copied by 'make samples'; signoff's rebuilt check compares it with each CI build. */"; \
+	  { echo "/* Sample committed from $$f as written by 'make sample' (CI's build: the LVF library has sigma on the groups of configs/ci_sample.toml), copied by 'make samples'; signoff's rebuilt check compares it with each CI build. */"; \
 	    cat "$$f"; } > liberty/$$(basename "$$f").tmp && mv liberty/$$(basename "$$f").tmp liberty/$$(basename "$$f"); done
 
 params: setup
@@ -76,11 +78,12 @@ test: setup
 cells-check: setup
 	$(PY) -m sifta cells --check
 
+# Both configurations run whole; either failing fails the target.
 signoff:
-	signoff run signoff/sifta.toml
+	rc=0; signoff run signoff/sifta.toml || rc=1; signoff run signoff/sifta_lvf.toml || rc=1; exit $$rc
 
 pending: setup
-	$(PY) -m sifta.checks.pending signoff/pending signoff/sifta.toml
+	$(PY) -m sifta.checks.pending signoff/pending signoff/sifta.toml signoff/sifta_lvf.toml
 
 # Pin what the venv holds today (run after a deliberate upgrade, then commit).
 constraints: setup

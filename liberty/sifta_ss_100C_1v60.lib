@@ -1,5 +1,5 @@
-/* Sample committed from build/lib/sifta_ss_100C_1v60.lib as written by 'make sample' (CI's build: LVF on the groups of configs/ci_sample.toml), copied by 'make samples'; signoff's rebuilt check compares it with each CI build. */
-/* sifta_ss_100C_1v60: written by python -m sifta from configuration sky130_ss.toml; tables from SIFTA's own ngspice runs; LVF sigma = sqrt(s' Sigma s) from the store of its sensitivities */
+/* Sample committed from build/lib/sifta_ss_100C_1v60.lib as written by 'make sample' (CI's build: the LVF library has sigma on the groups of configs/ci_sample.toml), copied by 'make samples'; signoff's rebuilt check compares it with each CI build. */
+/* sifta_ss_100C_1v60: written by python -m sifta from configuration sky130_ss.toml; tables from SIFTA's own ngspice runs */
 library (sifta_ss_100C_1v60) {
   technology (cmos);
   delay_model : "table_lookup";
@@ -67,14 +67,14 @@ library (sifta_ss_100C_1v60) {
       "1, 2, 3, 4, 5, 6, 7, 8, 9" \
     );
   }
-  lu_table_template (sifta_sigma_5x5) {
+  lu_table_template (sifta_delay_10x13) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
-      "1, 2, 3, 4, 5" \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10" \
     );
     index_2 ( \
-      "1, 2, 3, 4, 5" \
+      "1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13" \
     );
   }
   cell ("sky130_fd_sc_hd__a22oi_1") {
@@ -219,73 +219,8 @@ library (sifta_ss_100C_1v60) {
             "0.1860303, 0.2267926, 0.3265292, 0.4136205, 0.5414389, 0.7378572, 1.145224" \
           );
         }
-        ocv_sigma_cell_rise (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
-          index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
-          );
-          index_2 ( \
-            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
-          );
-          values ( \
-            "0.006441242, 0.008354359, 0.01516875, 0.03975585, 0.1293754", \
-            "0.006459566, 0.008410538, 0.0153032, 0.03997272, 0.1296188", \
-            "0.007465864, 0.009400145, 0.01633532, 0.04113424, 0.1308787", \
-            "0.0142298, 0.01531525, 0.02025384, 0.04498705, 0.1348503", \
-            "0.04240665, 0.04280817, 0.04525902, 0.05902535, 0.1474629" \
-          );
-        }
-        ocv_sigma_cell_fall (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
-          index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
-          );
-          index_2 ( \
-            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
-          );
-          values ( \
-            "0.002399835, 0.002885738, 0.004680617, 0.01126761, 0.03530472", \
-            "0.002519932, 0.003017717, 0.004828189, 0.01142058, 0.03546157", \
-            "0.003260668, 0.003499824, 0.005423351, 0.01204229, 0.03609171", \
-            "0.009364745, 0.009521507, 0.01010807, 0.0142709, 0.03833265", \
-            "0.02914066, 0.02948761, 0.03063735, 0.03351697, 0.04626803" \
-          );
-        }
-        ocv_sigma_rise_transition (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
-          index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
-          );
-          index_2 ( \
-            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
-          );
-          values ( \
-            "0.003665205, 0.005931366, 0.01414761, 0.04396951, 0.1526854", \
-            "0.003664551, 0.005931149, 0.01414191, 0.04397017, 0.1526861", \
-            "0.003616791, 0.00591901, 0.01414127, 0.04396954, 0.1526859", \
-            "0.001346044, 0.002500254, 0.01201356, 0.04396877, 0.152685", \
-            "0.003012214, 0.001786545, 0.004866609, 0.03355847, 0.1526849" \
-          );
-        }
-        ocv_sigma_fall_transition (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
-          index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
-          );
-          index_2 ( \
-            "0.0005, 0.00182537, 0.00666394, 0.0243283, 0.0888161" \
-          );
-          values ( \
-            "0.001616267, 0.002223212, 0.00448577, 0.01284428, 0.04338692", \
-            "0.001622352, 0.002224989, 0.004485814, 0.01284348, 0.04338646", \
-            "0.0009678198, 0.001594649, 0.004304514, 0.01284347, 0.04338645", \
-            "0.001685054, 0.001658703, 0.002205506, 0.01060972, 0.04338641", \
-            "0.002929342, 0.002838713, 0.00343381, 0.006414522, 0.03439848" \
-          );
-        }
       }
       timing () {
-        /* no LVF: this timing group is not in CI's sample (configs/ci_sample.toml); make lib writes it */
         related_pin : "A2";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -367,7 +302,6 @@ library (sifta_ss_100C_1v60) {
         }
       }
       timing () {
-        /* no LVF: this timing group is not in CI's sample (configs/ci_sample.toml); make lib writes it */
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -449,7 +383,6 @@ library (sifta_ss_100C_1v60) {
         }
       }
       timing () {
-        /* no LVF: this timing group is not in CI's sample (configs/ci_sample.toml); make lib writes it */
         related_pin : "B2";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -643,68 +576,126 @@ library (sifta_ss_100C_1v60) {
             "0.05546954, 0.06304277, 0.071996, 0.08737479, 0.1175998, 0.1935527, 0.3996638, 0.9264817" \
           );
         }
-        ocv_sigma_cell_rise (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
+      }
+    }
+  }
+  cell ("sky130_fd_sc_hd__inv_1") {
+    area : 3.7536;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pin ("A") {
+      direction : input;
+      capacitance : 0.002005047;
+      rise_capacitance : 0.002005057;
+      fall_capacitance : 0.002005037;
+      max_transition : 1.5;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Y") {
+      direction : output;
+      function : "(!A)";
+      max_capacitance : 0.181284;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (sifta_delay_10x13) {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.650743, 0.987985, 1.21736, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+            "0.0005, 0.000817057, 0.00133516, 0.00218181, 0.00278906, 0.00356533, 0.00582616, 0.00952061, 0.0137603, 0.0198879, 0.0415444, 0.0867833, 0.181284" \
           );
           values ( \
-            "0.002746786, 0.00310911, 0.004889304, 0.01656282, 0.08658677", \
-            "0.00288747, 0.003242193, 0.004991131, 0.0166098, 0.08661219", \
-            "0.003421312, 0.003750862, 0.005351295, 0.01672317, 0.08665439", \
-            "0.008708689, 0.008827255, 0.009619855, 0.01854826, 0.08711883", \
-            "0.02751276, 0.0277069, 0.02809139, 0.03180411, 0.08980277" \
+            "0.02340913, 0.02724387, 0.0332061, 0.04250099, 0.04898758, 0.05716276, 0.08061907, 0.1185415, 0.1618699, 0.2243755, 0.4450369, 0.905764, 1.868078", \
+            "0.03488565, 0.03845758, 0.04420832, 0.05343869, 0.05996681, 0.06823031, 0.09196245, 0.1302051, 0.1737532, 0.2364437, 0.4573468, 0.9181751, 1.880544", \
+            "0.04905424, 0.05335697, 0.05908146, 0.06811248, 0.07455587, 0.08275553, 0.1064494, 0.1447772, 0.1884413, 0.2512613, 0.4723902, 0.9333748, 1.895762", \
+            "0.06925216, 0.07558692, 0.0842698, 0.09582336, 0.1028308, 0.1109105, 0.1344026, 0.1726375, 0.216324, 0.2792297, 0.5006061, 0.9618059, 1.924353", \
+            "0.09821504, 0.1076746, 0.1205898, 0.1376563, 0.147982, 0.1596489, 0.1875605, 0.2257089, 0.2692625, 0.3321157, 0.5536128, 1.015052, 1.977806", \
+            "0.1393888, 0.1535011, 0.1727866, 0.1982352, 0.2135863, 0.2308733, 0.2719151, 0.322996, 0.3693774, 0.4320258, 0.6533184, 1.114868, 2.077843", \
+            "0.1762823, 0.1945136, 0.2195472, 0.2526941, 0.2727118, 0.2952504, 0.3486622, 0.4147878, 0.4742596, 0.5438591, 0.7648311, 1.226261, 2.189314", \
+            "0.2238541, 0.2470529, 0.2791618, 0.3219984, 0.3479811, 0.3772945, 0.4468453, 0.5328183, 0.6098075, 0.6993555, 0.9346683, 1.395745, 2.358726", \
+            "0.2529027, 0.2789071, 0.3150659, 0.3635452, 0.3930493, 0.4263979, 0.505676, 0.6037519, 0.691497, 0.7933479, 1.050364, 1.511202, 2.47405", \
+            "0.2863648, 0.3153951, 0.3559523, 0.4106237, 0.4440283, 0.4818768, 0.5721078, 0.6839525, 0.784012, 0.9000031, 1.190602, 1.653621, 2.616247" \
           );
         }
-        ocv_sigma_cell_fall (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
+        cell_fall (sifta_delay_10x13) {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.650743, 0.987985, 1.21736, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+            "0.0005, 0.000817057, 0.00133516, 0.00218181, 0.00278906, 0.00356533, 0.00582616, 0.00952061, 0.0137603, 0.0198879, 0.0415444, 0.0867833, 0.181284" \
           );
           values ( \
-            "0.005982074, 0.006291005, 0.007126392, 0.009802968, 0.02829259", \
-            "0.006164385, 0.006469885, 0.007307044, 0.009968196, 0.02839379", \
-            "0.006854612, 0.007162143, 0.007989237, 0.01055273, 0.02864975", \
-            "0.011441, 0.01150126, 0.01173609, 0.01372383, 0.03015782", \
-            "0.03690304, 0.03716257, 0.03742254, 0.03806104, 0.04724561" \
+            "0.01430199, 0.01612761, 0.0189524, 0.02335129, 0.02642672, 0.03031083, 0.04149123, 0.05962185, 0.08036795, 0.1103168, 0.2161003, 0.437015, 0.8984586", \
+            "0.02321611, 0.02562071, 0.02894518, 0.033446, 0.03658768, 0.04054624, 0.05187452, 0.07012719, 0.09094301, 0.1209455, 0.2267866, 0.4477074, 0.9091556", \
+            "0.03028598, 0.03372845, 0.03850068, 0.04490311, 0.04882049, 0.05328414, 0.06471091, 0.08302361, 0.1038863, 0.1339296, 0.2398299, 0.4607925, 0.9222124", \
+            "0.03908995, 0.04404201, 0.05090089, 0.06010575, 0.06573655, 0.0721425, 0.08760914, 0.1073798, 0.1282481, 0.1583131, 0.2642647, 0.4852682, 0.9467317", \
+            "0.04908176, 0.05629484, 0.06624604, 0.07955097, 0.08767141, 0.09689696, 0.1191071, 0.1472384, 0.1730763, 0.2042254, 0.3101066, 0.5311052, 0.9925857", \
+            "0.05809176, 0.06872445, 0.08333831, 0.1027829, 0.1146027, 0.1279924, 0.1600905, 0.2005153, 0.2374142, 0.2810792, 0.3962925, 0.6170522, 1.07844", \
+            "0.06111456, 0.07491634, 0.09386615, 0.119031, 0.1342955, 0.1515563, 0.1928007, 0.2445104, 0.2915239, 0.3469495, 0.4896346, 0.7130422, 1.174168", \
+            "0.05862053, 0.07646762, 0.1010013, 0.1335917, 0.1533483, 0.175667, 0.2288721, 0.2952983, 0.3554403, 0.4260803, 0.6067847, 0.8593177, 1.319783", \
+            "0.05401519, 0.07424903, 0.1021068, 0.1391588, 0.161631, 0.1870177, 0.2475038, 0.3229023, 0.391035, 0.4709096, 0.6746148, 0.9571291, 1.419008", \
+            "0.04622452, 0.06910479, 0.1006727, 0.1427407, 0.1682826, 0.1971487, 0.2659259, 0.3515737, 0.4288387, 0.5192545, 0.7491445, 1.066588, 1.541474" \
           );
         }
-        ocv_sigma_rise_transition (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
+        rise_transition (sifta_delay_10x13) {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.650743, 0.987985, 1.21736, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+            "0.0005, 0.000817057, 0.00133516, 0.00218181, 0.00278906, 0.00356533, 0.00582616, 0.00952061, 0.0137603, 0.0198879, 0.0415444, 0.0867833, 0.181284" \
           );
           values ( \
-            "0.0005444914, 0.000932047, 0.003542432, 0.01916263, 0.1085687", \
-            "0.0005449935, 0.0009318885, 0.003541986, 0.01916271, 0.1085688", \
-            "0.0005264003, 0.000916866, 0.003534052, 0.0191625, 0.1085675", \
-            "0.0002832916, 0.0004557957, 0.003197745, 0.01910349, 0.1085685", \
-            "0.0007673122, 0.0006664173, 0.001908736, 0.01884674, 0.1085098" \
+            "0.01579564, 0.02034342, 0.02777254, 0.03990831, 0.04861062, 0.05973377, 0.09212491, 0.1450505, 0.2057845, 0.2935615, 0.6037824, 1.251811, 2.605492", \
+            "0.01605589, 0.02034371, 0.02777272, 0.03990849, 0.04861078, 0.05973391, 0.09212502, 0.1450506, 0.2057846, 0.2935615, 0.6037837, 1.251812, 2.605493", \
+            "0.02121818, 0.02426821, 0.03003404, 0.04062649, 0.04876062, 0.05973419, 0.09212518, 0.1450507, 0.2057847, 0.2935616, 0.6037838, 1.251813, 2.605495", \
+            "0.03189492, 0.03584107, 0.04122495, 0.04896816, 0.05541635, 0.06436588, 0.09320829, 0.145051, 0.205785, 0.2935618, 0.6037839, 1.251813, 2.605495", \
+            "0.04819817, 0.05358996, 0.06102674, 0.07111627, 0.07741642, 0.08441473, 0.1067528, 0.1506499, 0.2068331, 0.2935623, 0.6037843, 1.251813, 2.605496", \
+            "0.07366295, 0.08156993, 0.09221741, 0.1062242, 0.1147503, 0.1244866, 0.1484232, 0.1823553, 0.2279996, 0.302932, 0.603785, 1.251814, 2.605496", \
+            "0.09725134, 0.1077319, 0.1217297, 0.1398468, 0.1506971, 0.1629309, 0.1923873, 0.2305454, 0.2687081, 0.3324755, 0.6072657, 1.251814, 2.605497", \
+            "0.1274705, 0.1413957, 0.1600368, 0.1840172, 0.198222, 0.2140661, 0.2514579, 0.298505, 0.3423772, 0.3973548, 0.6363089, 1.251816, 2.605498", \
+            "0.1456105, 0.1615821, 0.1830707, 0.2107697, 0.2271443, 0.2453449, 0.2879398, 0.3407847, 0.3894096, 0.4484412, 0.6673963, 1.254559, 2.605498", \
+            "0.1662058, 0.1844202, 0.2091003, 0.2410761, 0.2599954, 0.2809885, 0.3298126, 0.3896172, 0.4439212, 0.5090576, 0.7144118, 1.268672, 2.6055" \
           );
         }
-        ocv_sigma_fall_transition (sifta_sigma_5x5) {
-          sigma_type : "early_and_late";
+        fall_transition (sifta_delay_10x13) {
           index_1 ( \
-            "0.01, 0.0349964, 0.122474, 0.428616, 1.5" \
+            "0.01, 0.0349964, 0.0654687, 0.122474, 0.229116, 0.428616, 0.650743, 0.987985, 1.21736, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.00289409, 0.0167515, 0.096961, 0.561228" \
+            "0.0005, 0.000817057, 0.00133516, 0.00218181, 0.00278906, 0.00356533, 0.00582616, 0.00952061, 0.0137603, 0.0198879, 0.0415444, 0.0867833, 0.181284" \
           );
           values ( \
-            "0.000896137, 0.0009538461, 0.001474808, 0.005819714, 0.0333291", \
-            "0.000896023, 0.0009538931, 0.001474067, 0.005819339, 0.03332905", \
-            "0.0008965421, 0.0009528219, 0.001469867, 0.005818142, 0.03332873", \
-            "0.0002608065, 0.0002731967, 0.0009285064, 0.005748816, 0.03332789", \
-            "0.0006433455, 0.0005593802, 0.0006911646, 0.00494576, 0.03322149" \
+            "0.007003554, 0.009065832, 0.01243802, 0.01795043, 0.02190444, 0.02695915, 0.04168085, 0.06573785, 0.09334526, 0.1332461, 0.274265, 0.5688435, 1.184197", \
+            "0.01015693, 0.01156986, 0.01405062, 0.01869319, 0.02227814, 0.02705231, 0.04168119, 0.06573812, 0.09334548, 0.1332462, 0.2742657, 0.5688453, 1.184198", \
+            "0.01497509, 0.01708568, 0.0200826, 0.02418938, 0.02690791, 0.03073174, 0.04321388, 0.0658389, 0.09334577, 0.1332465, 0.2742659, 0.5688455, 1.1842", \
+            "0.02285077, 0.02573851, 0.02976451, 0.03528237, 0.03874646, 0.04278055, 0.05300728, 0.07159108, 0.09574969, 0.1335023, 0.2742663, 0.5688458, 1.184201", \
+            "0.03553951, 0.0396112, 0.04519308, 0.05269877, 0.05734091, 0.06269078, 0.07596185, 0.09363981, 0.1125778, 0.1441406, 0.2744951, 0.5688465, 1.184201", \
+            "0.05595198, 0.06184052, 0.06978291, 0.08026404, 0.08665556, 0.09395211, 0.1117943, 0.1351278, 0.1573408, 0.1847469, 0.2923748, 0.5688601, 1.184203", \
+            "0.07599376, 0.08362461, 0.09383232, 0.1071408, 0.115174, 0.1242786, 0.1463185, 0.1747997, 0.2016501, 0.2345202, 0.3316201, 0.5801427, 1.184204", \
+            "0.103248, 0.1132247, 0.1265108, 0.1436676, 0.1539188, 0.1654488, 0.193027, 0.2281704, 0.2609664, 0.3007912, 0.4091354, 0.6234939, 1.186064", \
+            "0.1202961, 0.1317249, 0.1469401, 0.1665285, 0.1781834, 0.1912429, 0.2222742, 0.2614969, 0.297884, 0.3418831, 0.4608387, 0.6643555, 1.197724", \
+            "0.1400984, 0.1531983, 0.1706487, 0.1930828, 0.206388, 0.2212441, 0.2563193, 0.3002596, 0.3407496, 0.3894817, 0.5204211, 0.7233303, 1.223457" \
           );
         }
       }

@@ -1,28 +1,6 @@
-"""Run-to-run noise of the transient settings (design review, finding O4; issue 9, item 4).
+"""Run-to-run noise of the transient settings: each parameter swept in 0.05σ steps.
 
-For each process parameter λ_i of the model section (sifta.params.read_params) and each
-entry, the parameter moves by u = k x 0.05 σ_i, k = -5..5 (11 runs; every other λ at its
-nominal), and a line x(u) = a + b u is fitted to delay and to slew. The residuals of the
-fit are the noise: the transient's step and the crossings' interpolation change with u
-in steps, not smoothly. Reported per parameter and entry: b σ_i (ps per σ), the max and
-RMS residual n (ps), and for comparison the residual of a parabola fit (if the line's
-residual were curvature, the parabola's would be much smaller).
-
-Entries: buf_4 A->X and a22oi_1 A1->Y at (smallest slew, smallest load), (middle,
-middle) and (largest, largest) of the arc's base grid (configs/grid.toml without the
-added points), both input edges, in the side state that is slowest at nominal.
-
-The floor of the step-agreement test (docs/method.md; architecture section 6):
-σ|D(h1) - D(h2)| <= max(rel σ|D|, floor_ps), D(h) = (x(+h) - x(-h)) / 2h. With each x
-off by at most n, σ D(h) is off by at most 2n σ / 2h = n σ / h, so the pair (h1, h2)
-is off by at most n (σ/h1 + σ/h2): 3n for (1σ, 0.5σ), 6n for (0.5σ, 0.25σ), 1.5n for
-(2σ, 1σ). floor_ps = 6 n_max (the worst pair), so noise alone never fails a pair.
-
-    python scripts/noise_floor.py [--config tt ss] [--today]
-
---today runs at the settings before issue 9 (step_div 25, tail 0.5 ns + 120 kOhm x
-load, linear crossings) in place of those in sifta/characterize.py. Prints only.
-"""
+Prints only; exits non-zero with a message when a run fails."""
 from __future__ import annotations
 
 import argparse
@@ -100,7 +78,7 @@ def run_config(name: str, settings, jobs: int, options: str | None = None) -> li
         decks[cell] = (info, ch.arc_deck(info, cfg, models, header.vdd))
         points[cell] = ch.pair_points(arc, base_entries(grid, cell, arc, header))
     root = ROOT / "build" / "run" / "noise_floor"
-    # 1. nominal, every side state: the slowest state an entry and edge
+    # nominal, every side state
     chunks = [(f"{c}@{name}", decks[c][1], {"th": th, "inputs": decks[c][0].inputs,
                                             "settings": settings, "points": points[c],
                                             "states": [(nominal, "nominal")]})
@@ -115,7 +93,7 @@ def run_config(name: str, settings, jobs: int, options: str | None = None) -> li
         for _, p, d, s in rows:
             groups.setdefault((p.slew, p.load, p.in_edge), []).append((p, d))
         chosen[cell] = [g[slowest([d for _, d in g])][0] for g in groups.values()]
-    # 2. the sweeps: a chunk a cell and parameter, each λ state set once
+    # sweeps, a chunk a cell and parameter
     chunks, index = [], []
     for cell in ENTRIES:
         for prm in params:
@@ -191,7 +169,7 @@ def summary(rows, label: str) -> None:
               f"floor_ps = {f:g} n = {f * n:.4f} ps; median |s·σ| = {med:.3f} ps; "
               f"floor / median = {f * n / med:.3f}, n / median = {n / med:.4f}")
     med = np.median([abs(r["slope"]) for r in rows])
-    # the noise scales with the entry's value: relative to x0, the parabola's residual
+    # relative noise, the parabola's residual over x0
     w = max(rows, key=lambda r: r["max2"] / abs(r["x0"]))
     n_rel = w["max2"] / abs(w["x0"])
     floors = [f * n_rel * abs(r["x0"]) for r in rows]

@@ -1,27 +1,6 @@
-"""Per-run cost of a transient and the step's effect on delay and slew (issue 9, item 3).
+"""Per-run CPU cost of a transient, and the max step's effect on delay and slew.
 
-Points (the spine): inv_1 A->Y and a22oi_1 A1->Y, A2->Y (every side state) at the four
-corners of each arc's base grid (configs/grid.toml without the added points), both
-input edges, at configs/sky130_tt.toml and configs/sky130_ss.toml.
-
-For each candidate max-step divisor d (sifta.characterize.tran_settings, step_div) and
-settle tail, every point runs at d and at 4d. A row gives the mean CPU ms a run
-(time.process_time around simulate_point: the transient, the crossings and
-the charge, in the worker process, one thread) and the worst |delta delay| and
-|delta slew| against 4d, with the crossings by the line and by sifta.measure.crossing's default
-(the cubic) measured on the same vectors.
-
-    python scripts/transient_cost.py                 # the table (3 workers)
-    python scripts/transient_cost.py --tails         # the tail check (below)
-
---tails: every base-grid corner of buf_4, inv_1 and a22oi_1 (all arcs, every side
-state, both edges) at both configurations, at the settings in sifta/characterize.py;
-per cell and configuration the runs, the failures (simulate_point raises when the output
-is not within 2% of VDD of its end rail at the stop time) and the largest share of the
-tail (stop minus the input ramp's end) used before the output settled.
-
-Prints only; writes no file.
-"""
+Prints only; exits 1 when any run fails."""
 from __future__ import annotations
 
 import argparse
@@ -46,13 +25,12 @@ SPINE = {"sky130_fd_sc_hd__inv_1": ("A->Y",),
          "sky130_fd_sc_hd__a22oi_1": ("A1->Y", "A2->Y")}
 TAIL_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a22oi_1")
 DIVS = (25, 20, 15, 12, 10, 8, 6, 5)
-# variants of the other settings (keywords of tran_settings); "today" is the one before
-# this work: tail 0.5 ns + 120 kOhm x load, step bounded by the input ramp too
+# tail variants as tran_settings keywords ("today" is the earlier setting)
 VARIANTS = {
     "today": {"settle_base": 0.5e-9, "settle_r": 120e3, "ramp_bound": True},
     "short": {"settle_base": 0.3e-9, "settle_r": 100e3, "ramp_bound": True},
     "short-out": {"settle_base": 0.3e-9, "settle_r": 100e3, "ramp_bound": False},
-    "set": {},   # the settings in sifta/characterize.py
+    "set": {},   # the settings of sifta/point.py
 }
 JOBS = 3
 
@@ -178,7 +156,7 @@ def cost_table(rows, divs, tails) -> None:
             print(f"{tail:6s} {d:4d} {cpu:7.1f} {n:8.0f} | {w['delay_lin'][0] * 1e12:9.3f} "
                   f"{w['slew_lin'][0] * 1e12:9.3f} | {w['delay'][0] * 1e12:10.3f} "
                   f"{w['slew'][0] * 1e12:10.3f} | {where}")
-    # the issue's reference: against a hundredth, today's tail
+    # against d = 100, today's tail
     if all((100, "today") in r for *_, r in rows):
         print("\nagainst d = 100 (today's tail), worst |delta| in ps, linear / cubic:")
         for d in divs:
@@ -189,7 +167,7 @@ def cost_table(rows, divs, tails) -> None:
             f = lambda k: max(abs(x[k] - y[k]) for x, y in a) * 1e12  # noqa: E731
             print(f"  d {d:3d}: delay {f('delay_lin'):.3f} / {f('delay'):.3f}, "
                   f"slew {f('slew_lin'):.3f} / {f('slew'):.3f}")
-    # a tail moves no crossing: the same step with each tail
+    # same step, each tail
     same = [t for t in ("today", "short") if t in tails]
     if len(same) > 1:
         worst = 0.0

@@ -1,18 +1,5 @@
-"""Run cache: one record a measured point, in SQLite (standard library only).
-
-A record's key is cache_key(facts): the SHA-256 of the facts the run depends on, written
-as JSON with sorted keys and floats by repr, so one ulp or one character of difference
-gives another key. Which facts go in is the caller's choice; this module does not know
-their names. A record's value is the measurement, a flat dict of floats, ints, bools and
-strings, kept as JSON text (floats round-trip exactly) with a digest of key and text
-checked on every read. Only successful measurements are cached: a value holding "error"
-is refused.
-
-Only the parent process writes. put_many is one transaction (default rollback journal),
-so a crash in the middle of it leaves the earlier records whole and readable. A file that
-is not a SIFTA run cache (another schema, garbled, truncated, another kind or schema
-version) is refused with CacheError naming the path; it is never overwritten.
-"""
+"""Run cache: one record a measured point, in SQLite, keyed on a hash of the facts the
+run depends on."""
 from __future__ import annotations
 
 import hashlib
@@ -190,7 +177,8 @@ class RunCache:
         return out
 
     def put_many(self, items: dict[str, dict]) -> None:
-        """Adds (or replaces) the records, all in one transaction."""
+        """Adds (or replaces) the records, all in one transaction. Only the parent process
+        writes."""
         rows = []
         for k, v in items.items():
             _check_value(k, v)

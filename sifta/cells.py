@@ -1,18 +1,5 @@
-"""Cell netlists: our own CMOS topology templates, sized from the kit netlist.
-
-Each template is written here from the cell's logic and the usual static CMOS
-structure, with our own net and device names. It is matched against the kit's
-subcircuit as a bipartite graph of devices and nets (networkx isomorphism):
-
-- device node: its model (nfet / pfet model name);
-- net node: the port name for a port (ports are pinned by name), "internal" otherwise;
-- edge: the terminal role, gate "g", bulk "b", drain and source both "sd"; a device
-  that touches one net with several roles has one edge labelled with all of them.
-
-On a match, W and L of each template device are copied from its matched kit device and
-the template is written to cells/CELL.spice. Cells listed in cells/cells.toml are the
-ones generated and checked by `main_cells`.
-"""
+"""Cell netlists: our own CMOS topology templates, sized from the kit netlist by graph
+match."""
 from __future__ import annotations
 
 import re
@@ -163,7 +150,7 @@ TEMPLATES: dict[str, Template] = {t.cell: t for t in (
 )}
 
 
-# -- graph match ------------------------------------------------------------------------
+# graph match
 def _graph(devices, ports, model_of) -> nx.Graph:
     """Bipartite device/net graph; devices are (name, d, g, s, b, model)."""
     ports = set(ports)
@@ -218,9 +205,8 @@ def match(template: Template, kit: Kit) -> list[Sized]:
                         f"{len(sub.devices)} kit devices)")
     mapping = gm.mapping
     picked = {d.name: kit_dev[mapping[("dev", d.name)][1]] for d in template.devices}
-    # Parallel devices (same type, gate, bulk and drain/source nets) may be matched in any
-    # order; give each parallel group its kit sizes in sorted order so that the result
-    # does not depend on which isomorphism was found.
+    # give each parallel group its kit sizes in sorted order, because parallel devices can
+    # match in any order.
     groups: dict[tuple, list] = {}
     for d in template.devices:
         groups.setdefault((d.type, d.g, d.b, tuple(sorted((d.d, d.s)))), []).append(d)
@@ -232,7 +218,7 @@ def match(template: Template, kit: Kit) -> list[Sized]:
     return [sized[d.name] for d in template.devices]
 
 
-# -- writer -----------------------------------------------------------------------------
+# writer
 def _num(x: float) -> str:
     text = f"{x:g}"
     return text if float(text) == x else repr(float(x))
@@ -268,7 +254,7 @@ def generate(cell: str, kit: Kit) -> str:
     return render(t, match(t, kit), kit)
 
 
-# -- cells.toml ---------------------------------------------------------------------------
+# cells.toml
 @dataclass
 class CellInfo:
     name: str
@@ -354,13 +340,10 @@ def cell_info(name: str, path: Path | str | None = None) -> CellInfo:
     return cells[name]
 
 
-# -- regenerate / check -----------------------------------------------------------------
+# regenerate and check
 def main_cells(check: bool, root: Path = ROOT, kit: Kit | None = None) -> int:
-    """Regenerate cells/CELL.spice for every cell in cells/cells.toml.
-
-    check=False writes the files; check=True writes nothing and prints each file that
-    differs. Returns 0 (written, or all equal), 1 (check: some file differs) or 2 (an
-    error: unknown cell, no match, kit missing; nothing written)."""
+    """Regenerate cells/CELL.spice for every cell in cells/cells.toml, or with check
+    write nothing and name each file that differs. Returns 0, 1 (a file differs) or 2."""
     folder = Path(root) / "cells"
     try:
         kit = kit or Kit()

@@ -1,10 +1,4 @@
-"""Nominal tables: decks, points, side states, grid and its refinement, pin capacitance.
-
-A point is one transient of one deck (sifta.point): one input edge of one arc pin, one
-side state, one slew and one load, with its delay, output slew and driver charge.
-Tables take, at each entry, the slowest side state's delay and that state's slew
-(sifta.functions.slowest).
-"""
+"""Nominal tables: decks, points, side states, the grid and its refinement, pin capacitance."""
 from __future__ import annotations
 
 import hashlib
@@ -34,7 +28,7 @@ class CharacterizeError(RuntimeError):
     pass
 
 
-# -- decks ---------------------------------------------------------------------------------
+# decks
 def net_of(port: str, info) -> str:
     if port in info.supplies:
         return "vpwr" if info.supplies[port] == "vdd" else "vgnd"
@@ -105,21 +99,14 @@ def model_text_hash(include: Path) -> str:
     return _sha(*parts)
 
 
-# The code a measured point depends on: ngspice binding, session, measurement, the deck
-# template and the point's simulation (sifta/point.py: simulate_point and the transient
-# settings). The rest of the code is not in the run cache's key (design review,
-# finding B5).
+# Only the code a measured point depends on is in the run cache's key, so a fault patched
+# into the fitting or writing code re-uses the runs.
 POINT_CODE = ("ngspice.py", "session.py", "measure.py", "decks/arc.sp", "point.py")
 
 
 class Runner:
-    """Runs points of several cells at one configuration through the pool.
-
-    `run` runs points in the deck as loaded (the kit's nominal, no λ state set): the
-    nominal tables. `run_states` runs points in λ states: every chunk sets the full
-    state (each λ parameter, nominal or moved) and one reset, so a point's numbers do
-    not depend on which state its worker held before; with a run cache, a point whose
-    key is held is not run again, and each successful point is kept."""
+    """Runs points of several cells at one configuration through the pool: `run` at the
+    kit's nominal, `run_states` in λ states (docs/method.md, "Sensitivities")."""
 
     def __init__(self, cfg: Config, jobs: int, kit: Kit | None = None, work: Path | None = None,
                  run_root: Path | None = None, params: list | None = None, cache=None):
@@ -246,7 +233,7 @@ class Runner:
         return results
 
 
-# -- grid ------------------------------------------------------------------------------------
+# grid
 def _sig(x: float, digits: int = 6) -> float:
     return float(f"{x:.{digits}g}")
 
@@ -309,7 +296,7 @@ def base_grid(grid: dict, cell: str, arc: Arc, header) -> tuple:
     return ([s * header.time_unit_s for s in slews], [c * header.cap_unit_f for c in loads])
 
 
-# -- tables ----------------------------------------------------------------------------------
+# tables
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
@@ -356,8 +343,8 @@ def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
     return {"tables": tables, "chosen": chosen}
 
 
-# -- the grid rule (docs/method.md, "Tables and the grid") ---------------------------------------
-MAX_ADDED = 4    # added points an axis (SIFTA architecture, section 5)
+# the grid rule
+MAX_ADDED = 12   # added points an axis, 17 in all (SIFTA architecture, section 5)
 
 
 def interp_miss(direct: float, left: float, right: float, frac: float) -> float:
@@ -386,16 +373,8 @@ def split_points(a: float, b: float, miss: float) -> list:
 
 
 class GridRefiner:
-    """The grid rule for one arc, on values measured outside it.
-
-    Each pass needs every point of the current grid, and the arithmetic midpoint of
-    each interval of each axis at every point of the other axis. An interval whose
-    midpoint misses linear interpolation between its ends by more than half the arc
-    bound, in any table, is cut by `split_points`; the new parts are checked the same
-    way in the next pass. Passes go on while misses remain. An axis that would hold
-    more than `max_added` added points leaves the arc out, with its measured miss.
-    Values: {(slew, load): {table: value}}, every table of every corner.
-    """
+    """The grid rule for one arc (docs/method.md, "Tables and the grid"), on values
+    {(slew, load): {table: value}} measured outside it, every table of every corner."""
 
     def __init__(self, slews, loads, max_added: int = MAX_ADDED):
         self.base = (sorted(slews), sorted(loads))
@@ -504,11 +483,9 @@ class GridRefiner:
 
 
 def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
-    """The grid of every arc, decided once for all corners (design review, finding L4):
-    5 x 5 log-spaced inside the intersection of the shipped index ranges at every
-    corner, refined by GridRefiner on every table of every corner. Arcs run their passes
-    together, one batch a pass and corner. An arc whose point fails, or that would
-    need more than MAX_ADDED points an axis, is recorded with `left_out`."""
+    """The grid of every arc, decided once for all corners: {cell: {arc: record}}, an arc
+    left out with `left_out` in its record. Arcs run their passes together, one batch a
+    pass and corner."""
     corners = [r.cfg.corner for r in runners]
     arcs = {}
     for info in cells.values():
@@ -625,13 +602,9 @@ def fingerprint(cfg: Config, info, grid: dict) -> str:
 
 
 def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=print) -> tuple:
-    """Nominal tables and pin capacitances of the cells at one configuration.
-
-    Each cell's earlier result file is removed before any run, so a cell whose runs fail
-    is never written from an earlier run. A cell with any arc left out (by the grid
-    rule or by a failed point) is left out whole. Writes out_dir/CELL.json for each cell
-    that succeeds. Returns ({cell: result}, {cell: [reason of each arc left out]}); the
-    caller reports what is left out."""
+    """Nominal tables and pin capacitances of the cells at one configuration, into
+    out_dir/CELL.json: ({cell: result}, {cell left out: [reason of each arc]})."""
+    # a cell's earlier result goes before its runs, so a failed run never leaves it
     out_dir.mkdir(parents=True, exist_ok=True)
     for info in cells.values():
         (out_dir / f"{info.name}.json").unlink(missing_ok=True)

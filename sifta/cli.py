@@ -12,7 +12,7 @@ from .characterize import (ROOT, CharacterizeError, Runner, characterize, decide
 from .config import ConfigError, load_config
 from .functions import FunctionError
 from .kit import Kit, KitError
-from .liberty import LibertyError, read_results, write_library
+from .liberty import LibertyError, read_results, same_cell_groups, write_library
 from .measure import MeasureError
 from .ngspice import SimulationError
 from .workers import default_jobs
@@ -49,8 +49,19 @@ def _char_dir(cfg) -> Path:
     return ROOT / "build" / "char" / cfg.name
 
 
-def _lib_path(cfg) -> Path:
-    return ROOT / "build" / "lib" / f"{cfg.library}.lib"
+def _lib_name(cfg, lvf: bool = False) -> str:
+    return cfg.library + ("_lvf" if lvf else "")
+
+
+def _lib_path(cfg, lvf: bool = False) -> Path:
+    return ROOT / "build" / "lib" / f"{_lib_name(cfg, lvf)}.lib"
+
+
+def _remove_libs(cfg) -> None:
+    """Both libraries of the configuration go before any run, so a failed run never
+    leaves an earlier one standing."""
+    for lvf in (False, True):
+        _lib_path(cfg, lvf).unlink(missing_ok=True)
 
 
 def cmd_cells(args) -> int:
@@ -84,9 +95,7 @@ def cmd_characterize(args) -> int:
     runner = Runner(cfg, args.jobs, None, args.work)
     for name in cells:          # every kit fact the writer needs, before any run
         runner.kit.area(name)
-    # The library holds only cells characterised by this command: the earlier one goes
-    # before any run, so a failed run never leaves it standing.
-    _lib_path(cfg).unlink(missing_ok=True)
+    _remove_libs(cfg)
     t0 = time.time()
     results, left = characterize(runner, cells, grid, _char_dir(cfg))
     print(f"characterize {cfg.name}: {runner.runs} runs, {runner.loads} loads, "
@@ -97,42 +106,42 @@ def cmd_characterize(args) -> int:
               f"{', '.join(unnamed)}")
     if results:
         write_lib(cfg, runner.kit, runner.header, cells, list(results.values()))
-    return _report_left_out(cfg, left)
+    return _report_left_out(cfg.library, left)
 
 
-def _report_left_out(cfg, left: dict) -> int:
+def _report_left_out(library: str, left: dict) -> int:
     """Name each cell left out and each of its arcs with the reason; 1 when any."""
     for cell, why in sorted(left.items()):
         for line in why:        # each reason names its cell
-            print(f"left out of {cfg.library}: {line}", file=sys.stderr)
+            print(f"left out of {library}: {line}", file=sys.stderr)
     if left:
-        print(f"{cfg.library}: {len(left)} cell(s) left out: {', '.join(sorted(left))}",
+        print(f"{library}: {len(left)} cell(s) left out: {', '.join(sorted(left))}",
               file=sys.stderr)
     return 1 if left else 0
 
 
 def write_lib(cfg, kit, header, cells, results: list, lvf: dict | None = None) -> Path:
-    note = (f"{cfg.library}: written by python -m sifta from configuration "
+    """The nominal library, or with lvf the LVF library, of the configuration."""
+    name = _lib_name(cfg, lvf is not None)
+    note = (f"{name}: written by python -m sifta from configuration "
             f"{Path(cfg.path).name}; tables from SIFTA's own ngspice runs")
     if lvf is not None:
         note += "; LVF sigma = sqrt(s' Sigma s) from the store of its sensitivities"
-    path = write_library(_lib_path(cfg), header, cfg.library, results, cells, kit, note, lvf)
-    print(f"wrote {path.relative_to(ROOT)} ({len(results)} cells)")
+    path = write_library(_lib_path(cfg, lvf is not None), header, cfg.library, results, cells,
+                         kit, note, lvf, title=name)
+    print(f"wrote {_show(path)} ({len(results)} cells)")
     return path
 
 
 def cmd_liberty(args) -> int:
-    """Rewrite the library from the result files, refusing any whose fingerprint is not
-    today's (another netlist, grid, configuration or simulation code). With --store,
-    the timing groups carry LVF sigma tables from the store (every group, or the
-    sample's groups with a comment on each other one); a group the store cannot serve
-    or that is flagged leaves its cell out."""
+    """The nominal library from the result files, refusing any result whose fingerprint
+    is not today's; with --store, the LVF library too."""
     cfg = load_config(args.config)
     kit = Kit(cfg.kit)
     header = kit.header(cfg.corner)
     cells = _select(load_cells(), args.cells or cfg.cells)
     grid = load_grid()
-    _lib_path(cfg).unlink(missing_ok=True)
+    _remove_libs(cfg)
     results, left = [], {}
     found = {r["cell"]: r for r in read_results(_char_dir(cfg))}
     for name, info in cells.items():
@@ -144,31 +153,40 @@ def cmd_liberty(args) -> int:
                           "code (fingerprint differs); characterise it again"]
         else:
             results.append(r)
-    lvf = None
-    if args.store:
-        lvf, out = store_lvf(cfg, kit, header, results,
-                             read_sample_groups(args.sample) if args.sample else None,
-                             args.playback)
-        for cell, why in out.items():
-            left.setdefault(cell, []).extend(why)
-        results = [r for r in results if r["cell"] not in left]
-    if results:
-        write_lib(cfg, kit, header, cells, results, lvf)
-    rc = _report_left_out(cfg, left)
-    if rc and args.listed:
-        excused = excused_cells(left, listed_cells(Path(args.listed), cfg))
-        unlisted = sorted(set(left) - excused)
+    nominal = write_lib(cfg, kit, header, cells, results) if results else None
+    rc = _report_left_out(cfg.library, left)
+    if not args.store:
+        return rc
+    lvf, out = store_lvf(cfg, kit, header, results,
+                         read_sample_groups(args.sample) if args.sample else None,
+                         args.playback)
+    kept = [r for r in results if r["cell"] not in out]
+    if kept:
+        built = write_lib(cfg, kit, header, cells, kept, lvf)
+        same_cell_groups(nominal, built)
+    for cell in sorted(left):
+        print(f"left out of {_lib_name(cfg, True)}: {cell}: left out of {cfg.library}",
+              file=sys.stderr)
+    rc_lvf = _report_left_out(_lib_name(cfg, True), out)
+    if rc_lvf and args.listed:
+        rows = listed_cells(Path(args.listed), cfg, "sifta_lvf")
+        excused = excused_cells(out, rows)
         for cell in sorted(excused):
-            print(f"{cfg.library}: {cell} left out, listed in {args.listed}", file=sys.stderr)
-        rc = 1 if unlisted else 0
-    return rc
+            print(f"{_lib_name(cfg, True)}: {cell} left out, listed in {args.listed}",
+                  file=sys.stderr)
+        rc_lvf = 1 if set(out) - excused else 0
+    return rc or rc_lvf
+
+
+MEASURED_MISSES = ("sensitivities flagged at", "playback missed:")
 
 
 def excused_cells(left: dict, rows: set) -> set:
-    """Cells left out that do not fail --listed: listed in rows, and left out only for
-    flagged sensitivities (any other reason still fails)."""
+    """Cells left out of the LVF library that do not fail --listed: listed in rows, and
+    left out only for measured misses of the claim (flagged sensitivities, a playback
+    miss); any other reason still fails."""
     return {c for c in set(left) & rows
-            if left[c] and all("sensitivities flagged at" in w for w in left[c])}
+            if left[c] and all(any(m in w for m in MEASURED_MISSES) for w in left[c])}
 
 
 def read_sample_groups(path) -> set:
@@ -190,16 +208,17 @@ def store_lvf(cfg, kit, header, results: list, wanted, playback=None) -> tuple[d
                        noise_at, wanted, played)
 
 
-def listed_cells(pending: Path, cfg) -> set:
-    """Cells whose absence from this configuration's library signoff/pending lists with a
-    measured reason: key sifta:liberty:CELL/CORNER/present (CORNER the configuration's
-    process, tt or ss, or *), reason not 'not built yet'."""
+def listed_cells(pending: Path, cfg, config: str = "sifta") -> set:
+    """Cells whose absence from one of this configuration's libraries signoff/pending
+    lists with a measured reason: key CONFIG:liberty:CELL/CORNER/present (CONFIG sifta for
+    the nominal library, sifta_lvf for the LVF one; CORNER the configuration's process,
+    tt or ss, or *), reason not 'not built yet'."""
     from .checks.pending import read_rows
     corner = cfg.corner.split("_")[0]
     out = set()
     for key, reason in read_rows(pending):
         parts = key.split(":")
-        if len(parts) != 3 or parts[:2] != ["sifta", "liberty"] or \
+        if len(parts) != 3 or parts[:2] != [config, "liberty"] or \
                 reason.startswith("not built yet"):
             continue
         cell, _, rest = parts[2].partition("/")
@@ -332,17 +351,18 @@ def main(argv=None) -> int:
         p.add_argument("--cells", nargs="*", default=None)
         p.add_argument("--work", default=None, help="work folder outside the repository")
         p.set_defaults(fn=fn)
-    p = sub.add_parser("liberty", help="rewrite the library from the results")
+    p = sub.add_parser("liberty", help="the nominal library, and with --store the LVF one, "
+                                       "from the results")
     p.add_argument("config")
     p.add_argument("--cells", nargs="*", default=None,
                    help="the cells to write (default: the configuration's)")
     p.add_argument("--store", action="store_true",
-                   help="LVF sigma tables from build/store/CONFIG.sqlite")
+                   help="also the LVF library, sigma tables from build/store/CONFIG.sqlite")
     p.add_argument("--sample", default=None,
                    help="only the sample's groups need sigma (configs/ci_sample.toml)")
     p.add_argument("--listed", default=None,
-                   help="signoff/pending: cells left out and listed there with a measured "
-                        "reason do not fail the command")
+                   help="signoff/pending: cells left out of the LVF library for a measured "
+                        "miss and listed there do not fail the command")
     p.add_argument("--playback", default=None,
                    help="the affine bench's per-group verdict (--out) for this store: a "
                         "group whose playback missed leaves its cell out")

@@ -1,11 +1,4 @@
-"""Liberty boolean functions, and the arcs and side states derived from them.
-
-For input pin p and output o, every assignment of the other inputs under which o
-depends on p is a side state; its sense is positive when o follows p and negative when
-o inverts it. An arc whose side states share one sense is written as one timing group
-(each table entry the slowest side state's); an arc whose senses differ (non-unate) is
-written as one timing group a side state, each with its `when`.
-"""
+"""Liberty boolean functions, and the arcs and side states derived from them."""
 from __future__ import annotations
 
 import itertools
@@ -56,8 +49,7 @@ class Function:
             raise FunctionError(f"function {text!r} names unknown pin(s) {', '.join(unknown)}")
 
     # Liberty precedence, loosest first: | +, then & * and juxtaposition, then ^, then
-    # ! and postfix '. or := and (('|'|'+') and)* ; and := xor (('&'|'*')? xor)* ;
-    # xor := unary ('^' unary)* ; unary := '!' unary | atom "'"*
+    # ! and postfix '
     def _peek(self):
         return self._toks[self._pos] if self._pos < len(self._toks) else (None, None)
 

@@ -1,15 +1,5 @@
-"""Kit facts, read where the kit lies (never retyped, never copied into the repository).
-
-- the shipped sky130_fd_sc_hd Liberty header of a corner (units, thresholds, derate,
-  nom_*, operating conditions, voltage_map), read with liberty-parser;
-- the shipped cell group of a corner (index ranges only: the grid lies inside them);
-- device W and L of an hd cell from the kit's SPICE netlist;
-- a cell's area from the kit's LEF;
-- the per-corner model include: the corner section's files included directly, with
-  the parameter files restated so that lines with a statistical tail keep only their
-  braced nominal (design review, finding L1). Written to a work folder outside the
-  repository.
-"""
+"""Kit facts read from the installed kit: Liberty headers and index ranges, device
+sizes, cell area and each corner's model include."""
 from __future__ import annotations
 
 import os
@@ -19,11 +9,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 HD = "sky130_fd_sc_hd"
-# A corner's name as the kit's file names write it: process, temperature, voltage
-# (tt_025C_1v80, ss_n40C_1v28, ...). Files with other tails (ccsnoise) are not corners.
+# a ccsnoise file repeats a corner with noise data, so its tail is not matched
 _CORNER = re.compile(r"(tt|ss|ff|sf|fs)_n?\d+C_\d+v\d+")
 
-# Header attributes that must be present and are written back unchanged.
+# header attributes, required and written back unchanged
 UNIT_ATTRS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
               "pulling_resistance_unit")
 THRESHOLD_ATTRS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -132,7 +121,7 @@ class Kit:
         self.spice = self.ref / "spice" / f"{HD}.spice"
         self.lef = self.ref / "lef" / f"{HD}.lef"
 
-    # -- Liberty -------------------------------------------------------------------
+    # Liberty
     def corners(self) -> list:
         """The corners whose hd Liberty the kit ships (the file names' tails)."""
         folder = self.ref / "lib"
@@ -162,7 +151,7 @@ class Kit:
             raise KitError(f"{path}: cell {cell} cannot be parsed: {exc}") from None
         return lib.get_groups("cell")[0]
 
-    # -- netlist and layout ----------------------------------------------------------
+    # netlist and layout
     def subckt(self, cell: str) -> Subckt:
         if not self.spice.is_file():
             raise KitError(f"kit netlist {self.spice} is missing")
@@ -183,7 +172,7 @@ class Kit:
                     break
         raise KitError(f"cell {cell} has no SIZE in {self.lef}")
 
-    # -- models ------------------------------------------------------------------------
+    # models
     def model_include(self, section: str, work: Path | None = None) -> Path:
         return write_model_include(self.combined, section, work_dir(work))
 
@@ -327,7 +316,7 @@ def read_subckt(path: Path, cell: str) -> Subckt:
     return Subckt(name=cell, ports=ports, devices=devices)
 
 
-# -- model include ---------------------------------------------------------------------
+# model include
 _TAIL = re.compile(r"^(\.param\s+\w+\s*=\s*\{[^}]*\})\s*\+.*MC_PR_SWITCH.*$", re.I)
 INCLUDED = ("parameters_", "models_global.spice", "models_fet.spice")
 

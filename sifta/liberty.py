@@ -1,10 +1,4 @@
-"""Liberty writer (NLDM) on liberty-parser's data model, and a reader.
-
-The header comes from the kit reader (units, thresholds, derate, operating conditions,
-nom_*, voltage_map); cells from the characterisation results (build/char/CONFIG/*.json).
-Values are written with 7 significant digits; the file is written to a temporary name
-and renamed.
-"""
+"""Liberty writer (NLDM and LVF) on liberty-parser's data model, and a reader."""
 from __future__ import annotations
 
 import json
@@ -235,23 +229,60 @@ def templates(cells: list, lvf: dict | None = None) -> list:
 
 
 def write_library(path: Path, header: Header, name: str, results: list, infos: dict,
-                  kit, run_note: str, lvf: dict | None = None) -> Path:
-    """results: the per-cell dicts of one configuration; infos: {cell: CellInfo};
-    lvf: None (nominal tables only) or, for every timing group of the results, its
-    entry of sifta.lvf.library_lvf (sigma tables, or the comment saying why none)."""
+                  kit, run_note: str, lvf: dict | None = None, title: str | None = None) -> Path:
+    """results: the per-cell dicts of one configuration, whose library is name; infos:
+    {cell: CellInfo}; lvf: None (nominal tables only) or, for every timing group of the
+    results, its entry of sifta.lvf.library_lvf (sigma tables, or the comment saying why
+    none); title: the library group's name (default name)."""
     seen = set()
     for data in results:
         check_result(data, name, header, infos)
         if data["cell"] in seen:
             raise LibertyError(f"two results for cell {data['cell']}")
         seen.add(data["cell"])
-    lib = header_group(header, name)
+    lib = header_group(header, title or name)
     lib.groups.extend(templates(results, lvf))
     for data in sorted(results, key=lambda d: d["cell"]):
         lib.groups.append(cell_group(data, kit.area(data["cell"]), infos[data["cell"]], lvf))
     text = f"/* {run_note} */\n" + str(lib) + "\n"
     atomic_write(Path(path), text)
     return Path(path)
+
+
+def group_name(group) -> str:
+    """A parsed group's first argument as plain text (a cell's name)."""
+    a = group.args[0]
+    return str(getattr(a, "value", a))
+
+
+def _without_sigma(group):
+    """A copy of a parsed group without its ocv_sigma tables, at any depth."""
+    from liberty.types import Group as G
+    return G(group.group_name, list(group.args), list(group.attributes),
+             [_without_sigma(g) for g in group.groups
+              if not g.group_name.startswith("ocv_sigma_")], list(group.defines))
+
+
+def same_cell_groups(nominal: Path | None, lvf: Path) -> None:
+    """Raise LibertyError unless every cell group of the LVF library, without its
+    ocv_sigma tables, equals the nominal library's group of that cell (so a cell absent
+    from the nominal library fails), and each delay template of the LVF library is the
+    nominal one's."""
+    if nominal is None:
+        raise LibertyError(f"{lvf}: an LVF library with no nominal library beside it")
+    a, b = read_library(nominal), read_library(lvf)
+    cells = {group_name(g): g for g in a.get_groups("cell")}
+    for g in b.get_groups("cell"):
+        name = group_name(g)
+        if name not in cells:
+            raise LibertyError(f"{lvf}: cell {name} is not in the nominal library {nominal}")
+        if str(_without_sigma(g)) != str(_without_sigma(cells[name])):
+            raise LibertyError(f"{lvf}: cell {name} differs from the nominal library's "
+                               "beyond its ocv_sigma tables")
+    plain = lambda lib: {str(t) for t in lib.get_groups("lu_table_template")  # noqa: E731
+                         if "_sigma_" not in group_name(t)}
+    if plain(b) - plain(a):
+        raise LibertyError(f"{lvf}: a delay template that the nominal library lacks")
 
 
 def read_results(folder: Path) -> list:

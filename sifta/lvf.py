@@ -1,17 +1,5 @@
-"""LVF sigma tables from the store (SIFTA architecture, section 7).
-
-A timing group's four sigma tables (ocv_sigma_cell_rise, ocv_sigma_cell_fall,
-ocv_sigma_rise_transition, ocv_sigma_fall_transition) live on its 5x5 base grid. At each
-entry sigma = sqrt(sᵀΣs) with Σ diagonal: the sum over the parameters of (s_i σ_i)²,
-s_i in seconds per parameter unit and σ_i the spread that `sifta params` reads. Values
-come from the store only, never from a fit held in memory.
-
-A group is written with sigma only when every one of its 100 table entries (4 tables,
-25 entries) is in the store with every parameter agreed or below the floor. A group
-with any flagged entry gets no sigma table (second review of the plan, case 2): the
-writer leaves its arc out with its cell and names the flagged entries with their D
-values.
-"""
+"""LVF sigma tables from the store: sigma = sqrt(sᵀΣs) at each base-grid entry, and which
+timing groups may carry them (docs/method.md, "Liberty")."""
 from __future__ import annotations
 
 import math

@@ -1,14 +1,4 @@
-"""Measurements on the saved vectors (numpy arrays), not on ngspice's .meas.
-
-Every crossing used must exist; none is defaulted. Thresholds and the slew derate come
-from the kit's Liberty header (sifta.kit.Header):
-
-- crossings by a parabola through three samples around each (sifta.measure.crossing);
-- delay = t_out(output threshold) - t_in(input threshold);
-- slew  = (t_upper - t_lower) / slew_derate_from_library;
-- the driver ramp for a table slew s lasts s * derate / (upper - lower) over the full
-  swing (design review, finding L6).
-"""
+"""Delay, slew, settling and charge measured on the saved vectors, not by ngspice's .meas."""
 from __future__ import annotations
 
 import numpy as np
@@ -51,28 +41,8 @@ INTERP = ("cubic", "quadratic", "linear")
 def crossing(t, v, level: float, direction: str, after: float = 0.0,
              before: float | None = None, net: str = "v", interp: str = "cubic") -> float:
     """First time after `after` (and before `before`) that v crosses level in direction
-    'rise' or 'fall'.
-
-    The crossing lies between the two samples i, i+1 that straddle the level. With
-    interp="cubic" (the default) it is the root, inside [t[i], t[i+1]], of the cubic v(t)
-    through samples i-1, i, i+1 and i+2 (two on each side of the bracket), the root
-    nearest the linear estimate where the cubic has more than one there. The cubic
-    passes through both samples of the bracket, so a root exists wherever the linear
-    crossing does; and the crossing moves continuously with the samples: when it passes
-    a sample, the cubics of the two brackets both give that sample's time. (The
-    parabola of interp="quadratic" takes the neighbour nearer in time, so its crossing
-    jumps where that neighbour changes, mid-bracket: seen as a 0.07 ps step in a slew
-    as a parameter moved by 0.06 σ.) At the waveform's ends, with no sample on one side,
-    the cubic gives way to the parabola.
-
-    With interp="quadratic" it is the root, inside [t[i], t[i+1]], of the
-    parabola v(t) through three samples: i, i+1 and the neighbour (i-1 or i+2) nearer in
-    time to the linear estimate, or the other neighbour when that triple is not
-    monotonic. A parabola through a triple that straddles the level has exactly one root
-    in the bracket, so the crossing always exists where the linear one does. Where
-    neither triple is strictly monotonic (a glitch or ringing at the crossing), or at
-    the waveform's ends with no monotonic neighbour, the crossing is the linear one
-    between samples i and i+1. interp="linear" gives the linear one everywhere."""
+    'rise' or 'fall', between the two samples that straddle it, by interp (cubic,
+    quadratic or linear)."""
     t, v = _arrays(t, v, net)
     if direction not in ("rise", "fall"):
         raise ValueError(f"direction {direction!r}")
@@ -140,8 +110,7 @@ def _quadratic(t, v, i: int, level: float, t_lin: float) -> float:
     for j in firsts:
         if not _monotonic(v, j) or not (t[j + 1] > t[j] and t[j + 2] > t[j + 1]):
             continue
-        # Newton form about the bracket: p(x) = c + bl x + a x (x - h), x = time - t[i],
-        # bl the bracket's slope, a the second divided difference of the triple.
+        # Newton form about the bracket, p(x) = c + bl x + a x (x - h), x = time - t[i]
         t0, t1, t2 = t[j], t[j + 1], t[j + 2]
         f01 = (v[j + 1] - v[j]) / (t1 - t0)
         f12 = (v[j + 2] - v[j + 1]) / (t2 - t1)

@@ -1,8 +1,5 @@
 """Thin ctypes binding of libngspice: init, load a circuit, send commands, read vectors.
-
-Every line ngspice prints is kept; the caller (session.py) decides which lines are
-errors. Nothing here retries or defaults a value.
-"""
+Every line ngspice prints is kept for session.py to judge."""
 from __future__ import annotations
 
 import ctypes

@@ -1,28 +1,4 @@
-"""The process parameters λ, read where the kit states them.
-
-The kit states its process variation in two places, and both are read:
-
-- the commented `vary NAME dist=... std=EXPR [percent=yes]` lines of the
-  `statistics{ process{ ... } }` block of models_global.spice (the `mismatch` block is
-  local mismatch and not part of λ);
-- the AGAUSS/GAUSS tails of the `.param` lines of the parameter files that the model
-  section includes (`.param sw_polycd = {NOMINAL} + process_mc_factor*MC_PR_SWITCH*
-  AGAUSS(0,1.5e-09,1)`): AGAUSS is an absolute σ, GAUSS a σ relative to the braced
-  nominal of the corner.
-
-Only the parameters that the model cards of our devices reference are kept: the device
-models are the subcircuit names of the X devices in our cell netlists; their
-subcircuits in models_fet.spice, the `.model` cards they instantiate and any
-subcircuit they call are scanned (comment lines are not references), and every name
-found is followed through the `.param` definitions of the files the model section
-includes, transitively.
-
-Expressions (std=, the braced nominals, the tails' arguments and factors) are evaluated
-by a small evaluator of its own (numbers with SPICE suffixes, names, + - * / **,
-parentheses), never by eval(). Names resolve to the model section's `.param` values and
-the included files' `.param` definitions; MC_PR_SWITCH is taken as 1 for σ (the σ the
-kit applies when its Monte Carlo is switched on) and 0 for the nominal.
-"""
+"""The process parameters λ, read where the kit states them."""
 from __future__ import annotations
 
 import math
@@ -53,14 +29,7 @@ class Param:
     spread: str    # the statement as written, e.g. "AGAUSS(0,1.5e-09,1)"
 
 
-# Units. The kit states none; each follows from what the parameter does in the model
-# card of our devices (BSIM4, SI units in the cards):
-#   sw_vth0_*      added to the threshold through delvto (swx_vth)       -> V
-#   sw_tox_*       oxide thickness, sw_tox_lv = corner + mc, ratio to
-#                  sw_tox_lv_nom scales cgso/cgdo/cgbo                    -> m
-#   sw_polycd      subtracted from lint (gate length offset)              -> m
-#   sw_activecd    added to wint (active width offset)                    -> m
-#   sw_*_cj        junction area capacitance, cjs = {sw_nsd_pw_cj}        -> F/m^2
+# the kit states no units: each follows from the parameter's role in the model card
 UNITS = (
     (re.compile(r"sw_vth0_\w+"), "V"),
     (re.compile(r"sw_tox_(lv|hv)(_mc)?"), "m"),
@@ -77,7 +46,7 @@ def unit_of(name: str) -> str:
                       f"sifta/params.py names vth0, tox, polycd/activecd and *_cj)")
 
 
-# -- expressions -------------------------------------------------------------------------
+# expressions
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _TOKEN = re.compile(r"\s*(?:(?P<num>(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?P<suf>[A-Za-z]*)"
@@ -193,7 +162,7 @@ def evaluate(text: str, lookup, where: str = "evaluate") -> float:
     return value
 
 
-# -- kit files -----------------------------------------------------------------------------
+# kit files
 _NAME = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
 _ASSIGN = re.compile(r"([A-Za-z_]\w*)\s*=\s*")
 _TAIL = re.compile(r"[-+]\s*(?P<pre>(?:[^*()]+\*)*)\s*(?P<fn>a?gauss)\s*\((?P<args>[^()]*)\)\s*",
@@ -437,7 +406,7 @@ def card_names(models_fet: Path, models: list) -> set:
     return names
 
 
-# -- λ ---------------------------------------------------------------------------------------
+# λ
 @dataclass
 class _Files:
     section: str
@@ -550,13 +519,13 @@ def read_params(kit: Kit, model_section: str, cell_files: list) -> list:
             raise ParamsError(f"{v.name} is varied twice: {o.path}:{o.line} and "
                               f"{v.path}:{v.line}")
         vary_by[v.name.lower()] = v
-    # every parameter the kit varies must be defined by the files the include uses
+    # varied names defined by the include
     for v in vary:
         if v.name.lower() not in files.defs and v.name.lower() not in files.section_params:
             raise ParamsError(f"{v.path}:{v.line}: {v.name} is varied but absent from the "
                               f"model include of section {model_section!r} (no .param "
                               f"defines it)")
-    # references: the device cards' names, followed through .param definitions
+    # names the device cards reference, through .param definitions
     seen = card_names(files.fet_file, device_models(cell_files))
     todo = list(seen)
     while todo:

@@ -1,9 +1,5 @@
-"""One point: a transient of one deck for one input edge of one arc pin, one side
-state, one slew and one load, and its delay, output slew and driver charge measured
-from the saved vectors (sifta.measure). The transient settings (max step and stop time
-from slew and load) live here too: docs/method.md, "Transient settings". This module,
-with session.py, measure.py, ngspice.py and the deck template, is the code a point's
-run depends on (the run cache's key; design review, finding B5)."""
+"""One point: the transient of one arc pin, side state, slew, load and input edge, and
+its delay, output slew and driver charge."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -12,13 +8,12 @@ from . import measure
 from .functions import out_edge
 
 
-# -- transient settings (docs/method.md, "Transient settings") ---------------------------
-LEAD = 20e-12           # input holds its level this long before the edge starts
-SETTLE_BASE = 0.35e-9   # the run goes on this long after the input ramp ends ...
-SETTLE_R = 90e3         # ... plus this resistance times the load
-STEP_DIV = 15           # max step = the fastest expected edge / STEP_DIV ...
-STEP_RAMP = True        # ... the edge being the expected output edge or, if True and
-                        # shorter, the input ramp ...
+# transient settings
+LEAD = 20e-12           # input level held before the edge
+SETTLE_BASE = 0.35e-9   # tail after the input ramp
+SETTLE_R = 90e3         # tail per load
+STEP_DIV = 15           # fastest expected edge / max step
+STEP_RAMP = True        # input ramp bounds the edge
 STEP_MIN, STEP_MAX = 0.1e-12, 20e-12
 
 
@@ -39,7 +34,7 @@ def tran_settings(full_ramp: float, load: float, step_div: float | None = None,
     return step, stop
 
 
-# -- one point -----------------------------------------------------------------------------
+# one point
 @dataclass(frozen=True)
 class Point:
     pin: str
@@ -57,10 +52,8 @@ class Point:
 
 def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=None,
                    interp: str = "cubic", waves: bool = False) -> dict:
-    """One point's delay, slew and driver charge. The output must sit within 2% of VDD
-    of its start rail before the edge and of its end rail at the stop time, else
-    MeasureError: a tail too short for the point is a failure, never a number.
-    settings: keywords of tran_settings (scripts only); waves: return the vectors too."""
+    """One point's delay, slew and driver charge; MeasureError when the output is not
+    settled. settings: keywords of tran_settings (scripts only); waves: the vectors too."""
     vdd = th.vdd
     full = th.full_ramp(p.slew, p.in_edge)
     step, stop = tran_settings(full, p.load, **(settings or {}))

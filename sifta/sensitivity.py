@@ -1,25 +1,4 @@
-"""Sensitivities by central differences with the step sweep (SIFTA architecture, section 6).
-
-For each entry of an arc's 5 x 5 base grid (arc, input edge, slew, load; the points
-that refinement added keep nominal values only) and each λ parameter i of spread σi:
-
-- D(h) = (x(+h) - x(-h)) / 2h, with h in units of σi, so D is the effect per σ in
-  seconds (the agreement test is in time per σ: parameters of different units share one
-  floor; design review, finding O4);
-- pairs tried in order (1σ, 0.5σ), (0.5σ, 0.25σ), (2σ, 1σ); a pair agrees when
-  |D(h1) - D(h2)| <= max(REL |D(h_small)|, floor), the floor at the entry from the
-  measured run-to-run noise (floor_at); the first agreeing pair wins and its smaller
-  step's D gives s_i = D / σi;
-- an agreeing pair whose two D are both under the floor is marked "below floor" and kept
-  as measured; when no pair agrees and every D is under the floor, the effect is
-  noise-sized at every step: marked "below floor", kept as measured at 1σ;
-- otherwise the entry's parameter is flagged with its D values and never given a value
-  (second review of the plan, case 2: an accuracy miss).
-
-Delay and transition are judged apart, on the same runs. The side state is the one
-chosen at nominal (the slowest at that entry). Work is ordered by λ state: one chunk a
-cell and state, one reset, every point of it by alter (sifta.characterize.Runner).
-"""
+"""Sensitivities on the base grid by central differences with the step sweep."""
 from __future__ import annotations
 
 import hashlib
@@ -34,22 +13,17 @@ from .characterize import (EDGE_TABLES, ROOT, RUN_CODE, CharacterizeError, Point
 from .config import read_toml
 from .functions import Arc, derive_arcs, slowest
 
-# Pairs of steps in σ units, in the order tried (SIFTA architecture, section 6).
+# step pairs in σ, in the order tried
 PAIRS = ((1.0, 0.5), (0.5, 0.25), (2.0, 1.0))
 STEPS = (0.25, 0.5, 1.0, 2.0)
-# Agreement: |D(h1) - D(h2)| <= max(REL |D|, floor), the floor at an entry from the
-# measured run-to-run noise (docs/method.md, "Noise floor"; scripts/noise_floor.py):
-# the noise of a run is at most NOISE_S and at most NOISE_REL |x0| (it grows with the
-# entry's value), and with each run off by n, σ|D(h1) - D(h2)| is off by at most
-# n (1/h1 + 1/h2) (h in σ): 6n for the pair (0.5σ, 0.25σ), the worst of the three.
+# run-to-run noise as measured (scripts/noise_floor.py)
 NOISE_S = 0.065e-12
 NOISE_REL = 1.03e-4
+# the floor is six noise bounds, because noise n alone can part the pair (0.5σ, 0.25σ)
+# by 6n.
 FLOOR_FACTOR = 6.0
 FLOOR_S = FLOOR_FACTOR * NOISE_S            # the floor's cap, for the largest entries
 FLOOR_REL = FLOOR_FACTOR * NOISE_REL
-# REL bounds the relative change of D between the two steps of a pair: at 0.1 the
-# chosen s is within a few percent of the limit h -> 0, a few tenths of a percent of x0
-# at 2σ for the strongest parameters (docs/method.md, "Sensitivities").
 REL = 0.1
 
 
@@ -87,11 +61,10 @@ class SensitivityError(RuntimeError):
 
 
 class ReachError(SensitivityError):
-    """A λ parameter that does not move the probe entry's delay beyond the noise floor
-    (design review, finding L1)."""
+    """A λ parameter that does not move the probe entry's delay beyond the noise floor."""
 
 
-# -- the step rule ------------------------------------------------------------------------
+# step rule
 @dataclass(frozen=True)
 class Verdict:
     status: str                 # agreed | below_floor | flagged | need
@@ -134,7 +107,7 @@ def central(x_plus: float, x_minus: float, h: float) -> float:
     return (x_plus - x_minus) / (2.0 * h)
 
 
-# -- the plan -------------------------------------------------------------------------------
+# plan
 @dataclass
 class Entry:
     """One (arc, input edge, slew, load) of the base grid: its delay and transition
@@ -255,7 +228,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
             f"{time.time() - t:.1f} s wall, jobs {runner.jobs}")
         return res
 
-    # 1. nominal, every side state: the slowest state is chosen at each entry
+    # nominal, every side state
     work = {}
     for e in entries:
         pts = [p for p in arc_points(e.arc, [e.slew], [e.load]) if p.in_edge == e.in_edge]
@@ -273,8 +246,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
         e.x0 = {q: vals[e.state][q] for q in QUANTITIES}
     entries = [e for e in entries if e.cell not in failed]
 
-    # 2. reach probe (design review, finding L1): +2σ of each parameter at the middle
-    # entry of the cell's first arc, both edges
+    # reach probe
     first_arc, top = {}, {}
     for e in entries:
         first_arc.setdefault(e.cell, e.arc.key)
@@ -313,7 +285,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
         raise ReachError("λ parameter(s) not reached: " + "; ".join(unreachable))
     entries = [e for e in entries if e.cell not in failed]
 
-    # 3. rounds of the step sweep until every entry and parameter is decided
+    # step sweep rounds
     level = 0
     while True:
         need = {}
@@ -367,13 +339,12 @@ def _measured(res: dict, e: Entry, p, q: str) -> tuple:
     return D, None
 
 
-# -- the store ----------------------------------------------------------------------------------
+# store
 PKG = Path(__file__).resolve().parent
 
 
-# The code a store's numbers depend on (the nominal runs, the λ state, the step sweep
-# and its verdicts): the store's code_version. The writer and the checks that read a
-# store are not in it, so changing them does not turn a store away.
+# the writer and the checks that read a store are left out, so editing them does not
+# turn a store away.
 STORE_CODE = RUN_CODE + ("params.py", "sensitivity.py", "store.py", "kit.py", "cells.py",
                          "workers.py", "config.py")
 
@@ -426,7 +397,7 @@ def store_rows(result: Result, params) -> tuple:
     return rows, sens
 
 
-# -- the report ---------------------------------------------------------------------------------
+# report
 def report(result: Result, runner: Runner, title: str, floor: float = FLOOR_S,
            floor_rel: float = FLOOR_REL, rel: float = REL) -> str:
     params = runner.params

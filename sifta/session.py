@@ -1,14 +1,4 @@
-"""One libngspice session a worker process: a deck loaded once, moved by `alter`.
-
-- slew, load, side inputs and the active pin move by `alter` of sources and capacitors,
-  never by a reset (design review, finding B1);
-- a parameter change (λ) is `alterparam` for each changed name and then one `reset`;
-  ngspice re-loads the circuit on reset, so every `alter` in force is applied again;
-- any ngspice line with "error" or "not found", a failed or aborted run, a timestep too
-  small or a missing vector raises SimulationError with the deck, parameters and the
-  last lines; nothing is retried;
-- each plot is destroyed after reading, so memory stays flat.
-"""
+"""One libngspice session a worker process: a deck loaded once, moved by `alter`."""
 from __future__ import annotations
 
 import os
@@ -41,7 +31,7 @@ class Session:
         rc = self.ng.circuit(lines)
         self._check(self.ng.take_lines(), "load", rc)
 
-    # -- errors ----------------------------------------------------------------------
+    # errors
     def _check(self, lines, what, rc=0):
         bad = [ln for ln in lines if any(b in ln.lower() for b in _BAD)]
         if rc or bad or self.ng.exited is not None:
@@ -53,7 +43,7 @@ class Session:
         rc = self.ng.command(cmd)
         self._check(self.ng.take_lines(), repr(cmd), rc)
 
-    # -- moves -------------------------------------------------------------------------
+    # moves
     def alter(self, device: str, value, param: str | None = None):
         text = _fmt(value)
         key = (device.lower(), param)
@@ -75,7 +65,8 @@ class Session:
         self.alter(source, f"[ {flat} ]", "pwl")
 
     def set_params(self, params: dict):
-        """Move the deck to a λ state: alterparam each changed name, then one reset."""
+        """Move the deck to a λ state: alterparam each changed name, then one reset, after
+        which every alter in force is sent again (ngspice re-loads the circuit on reset)."""
         changed = {k: v for k, v in params.items() if self.params.get(k) != v}
         for k in set(self.params) - set(params):
             raise SimulationError(f"parameter {k} cannot be dropped from a state; set it")
@@ -89,7 +80,7 @@ class Session:
         for key, text in self.alters.items():
             self._send_alter(key, text)
 
-    # -- run ---------------------------------------------------------------------------
+    # run
     def tran(self, step: float, stop: float, vectors) -> dict:
         rc = self.ng.command(f"tran {_num(step)} {_num(stop)}")
         lines = self.ng.take_lines()
@@ -108,6 +99,7 @@ class Session:
                 raise SimulationError(f"tran stopped at {out['time'][-1]:.4g} s of {stop:.4g} s "
                                       f"on deck {self.name}")
         finally:
+            # destroy each plot after reading, or memory grows with every run
             self.ng.command("destroy all")
             self.ng.take_lines()
         self.runs += 1

@@ -1,35 +1,4 @@
-"""The baseline store: one configuration's nominal points and sensitivities in SQLite,
-at build/store/CONFIG.sqlite (architecture section 7). Standard library only.
-
-Tables:
-- meta (key, value): kind 'sifta-store', schema_version, created_by, and 'complete'
-  (JSON {"entries": n, "sensitivities": m, "sha256": digest of the rows as stored}),
-  written last in the writing transaction;
-- config (one row): name, fingerprint, models, options, corner, temperature,
-  netlists (JSON object), code_version, params (JSON list of {name, sigma, nominal,
-  unit, source, line}), floor_ps, floor_rel, rel (the agreement floor at an entry is
-  min(floor_ps, floor_rel |x0|), in ps);
-- entry: id, cell, arc ('A->Y'), when_ (or NULL), tbl (cell_rise, cell_fall,
-  rise_transition, fall_transition), edge (output edge), in_edge, i_slew, i_load
-  (0-based on the 5x5 base grid), slew (s), load (F), x0 (s), side_state;
-- sensitivity: entry_id, parameter, s (x per parameter unit, NULL when flagged), sigma,
-  step (the chosen pair's smaller step in sigma units, NULL when flagged), status
-  ('agreed', 'below_floor', 'flagged'), d_values (JSON {step_in_sigma: D}).
-
-In Python an entry is a dict with the keys of ENTRY_KEYS (the column when_ is the key
-'when'; when and side_state may be None); a sensitivity is a dict with the keys of
-SENS_KEYS, where 'entry' is the index of its entry in the entries list (the entry's id)
-and d_values maps steps (in sigma) to D (x per parameter unit, like s). A step may be
-given as a float or as a float's repr ('0.5'); it is read back as a float. For
-'agreed' and 'below_floor', step must be one of the d_values steps and s must equal D
-there. Floats round-trip exactly (SQLite REAL, JSON by repr; -0.0 is read as 0.0).
-
-write_store validates everything first, writes one transaction into a temporary file in
-the same folder, reads that file back through read_store, and only then renames it over
-the old file: a failed or interrupted write leaves the previous file whole. read_store
-refuses, with StoreError naming the path and the reason, a missing, foreign, garbled,
-truncated or incomplete file, another schema, and another configuration.
-"""
+"""The baseline store: one configuration's nominal points and sensitivities in SQLite."""
 from __future__ import annotations
 
 import hashlib
@@ -72,7 +41,7 @@ _SCHEMA = {
         s REAL, sigma REAL NOT NULL, step REAL, status TEXT NOT NULL,
         d_values TEXT NOT NULL, PRIMARY KEY (entry_id, parameter))""",
 }
-# Column names of each table, in order, as read back with PRAGMA table_info.
+# columns as PRAGMA table_info reads them
 _COLUMNS = {
     "meta": ["key", "value"],
     "config": list(CONFIG_KEYS),
@@ -86,8 +55,6 @@ _ARC = re.compile(r"\S+->\S+")
 class StoreError(RuntimeError):
     """A store that cannot be written or read, with the path and the reason."""
 
-
-# ---------------------------------------------------------------- validation
 
 class _Bad(ValueError):
     pass
@@ -259,8 +226,6 @@ def _validate(config, entries, sensitivities) -> None:
                 raise _Bad(f"entry {i} has no sensitivity row for {miss}")
 
 
-# ---------------------------------------------------------------- writing
-
 def _f(x):
     """A REAL column's value: float, with -0.0 as 0.0 (SQLite reads -0.0 back as 0.0)."""
     return None if x is None else float(x) + 0.0
@@ -281,7 +246,9 @@ def _d_json(d: dict) -> str:
 
 def write_store(path: Path, config: dict, entries: list[dict],
                 sensitivities: list[dict]) -> None:
-    """Writes the store at `path`, replacing any earlier one only when all went well."""
+    """Writes the store at `path`, replacing any earlier one only when all went well.
+    An entry is a dict of ENTRY_KEYS, a sensitivity one of SENS_KEYS whose 'entry' is the
+    index of its entry; s and d_values are in x per parameter unit, steps in σ."""
     path = Path(path)
     try:
         _validate(config, entries, sensitivities)
@@ -338,8 +305,6 @@ def write_store(path: Path, config: dict, entries: list[dict],
     except OSError:
         pass   # a folder that cannot be synced (some file systems): the rename stands
 
-
-# ---------------------------------------------------------------- reading
 
 class Store:
     """Read-only view of one store (from read_store)."""

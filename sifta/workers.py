@@ -1,9 +1,4 @@
-"""The pool: N worker processes given by count, one run folder each.
-
-Work comes in chunks; a chunk belongs to one deck. A worker keeps its loaded deck and
-loads another only when a chunk of another deck arrives. Each point is a pure function
-of (deck, point), so the results do not depend on N or on order.
-"""
+"""The worker pool: N spawned processes, one run folder and one loaded deck each."""
 from __future__ import annotations
 
 import multiprocessing as mp

@@ -202,6 +202,27 @@ def test_corner_facts_must_match(capsys, monkeypatch, tmp_path):
     assert rc == 2 and "SIGNOFF_VDD" in err
 
 
+def test_only_groups_of_the_library_cells_are_judged(tmp_path):
+    classes = {("cell_b", "A->Y"): "plain drive", ("cell_a", "A1->Y"): "slowest",
+               ("cell_a", "B1->Y"): "slowest"}
+    kept, out = A.in_library(classes, {"cell_a"})
+    assert kept == {("cell_a", "A1->Y"): "slowest", ("cell_a", "B1->Y"): "slowest"}
+    assert out == [("cell_b", "A->Y")]
+    kept, out = A.in_library(classes, {"cell_b", "cell_c"})
+    assert list(kept) == [("cell_b", "A->Y")] and len(out) == 2
+    lib = tmp_path / "x.lib"
+    lib.write_text('library (x) {\n  cell ("cell_a") {\n    area : 1;\n  }\n}\n')
+    assert A.library_cells(lib) == {"cell_a"}
+
+
+def test_missing_or_garbled_library_fails(capsys, tmp_path):
+    with pytest.raises(A.AffineError, match="missing"):
+        A.library_cells(tmp_path / "none.lib")
+    (tmp_path / "bad.lib").write_text("library (x) {\n  cell (")
+    with pytest.raises(A.AffineError, match="cannot be parsed"):
+        A.library_cells(tmp_path / "bad.lib")
+
+
 # -- one playback point against a hand sum and a second simulation --------------------------------
 def test_one_point_summed_and_second_simulation(tmp_path):
     """inv_1 A->Y cell_fall (rising input), slew 122.5 ps, load 2.18 fF, at the first

@@ -92,13 +92,13 @@ def test_missing_model_file(tmp_path):
 def test_liberty_store_missing_fails(tmp_path, monkeypatch, capsys):
     from sifta import cli
     monkeypatch.setattr(cli, "_store_path", lambda cfg: tmp_path / "none.sqlite")
-    monkeypatch.setattr(cli, "_lib_path", lambda cfg: tmp_path / "lib.lib")
+    monkeypatch.setattr(cli, "_lib_path", lambda cfg, lvf=False: tmp_path / f"lib{lvf}.lib")
     monkeypatch.setattr(cli, "_char_dir", lambda cfg: tmp_path / "char")
     (tmp_path / "char").mkdir()
     rc = cli.main(["liberty", str(ROOT / "configs" / "sky130_tt.toml"), "--store"])
     err = capsys.readouterr().err
     assert rc == 2 and "store refused: missing" in err
-    assert not (tmp_path / "lib.lib").exists()
+    assert not (tmp_path / "libFalse.lib").exists() and not (tmp_path / "libTrue.lib").exists()
 
 
 def test_listed_cells(tmp_path):
@@ -120,13 +120,16 @@ def test_listed_cells(tmp_path):
         listed_cells(p, cfg)
 
 
-def test_excused_only_listed_and_only_for_flags():
+def test_excused_only_listed_and_only_for_measured_misses():
     from sifta.cli import excused_cells
     left = {"a": ["a A->Y: sensitivities flagged at 3 table entries, ..."],
             "b": ["b A->Y: sensitivities flagged at 1 table entries, ...",
                   "b B->Y: no sensitivities in the store"],
-            "c": ["c A->Y: sensitivities flagged at 2 table entries, ..."]}
-    assert excused_cells(left, {"a", "b"}) == {"a"}
-    assert excused_cells(left, {"b", "a"}) == {"a"}
+            "c": ["c A->Y: sensitivities flagged at 2 table entries, ..."],
+            "e": ["e A->Y: playback missed: worst_over_bound 1.1880 (above 1) ..."],
+            "f": ["f A->Y: playback missed: worst_over_bound 1.1 (above 1) ...",
+                  "f B->Y: not played back (the playback file lacks it)"]}
+    assert excused_cells(left, {"a", "b", "e", "f"}) == {"a", "e"}
+    assert excused_cells(left, {"f", "e", "b", "a"}) == {"a", "e"}
     assert excused_cells(left, set()) == set()
     assert excused_cells({"d": []}, {"d"}) == set()

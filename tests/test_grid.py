@@ -1,15 +1,15 @@
 """The committed grid (configs/grid.toml): one grid for every corner, inside the
-intersection of the shipped index ranges (finding L4), at most 4 added points an axis,
+intersection of the shipped index ranges (finding L4), at most 12 added points an axis,
 every final interval within half the arc bound, arcs left out standing in
 signoff/pending; and the grid rule on synthetic responses (no ngspice): just inside and
-just past half the bound, two levels of split, more than 4 points, the worst over
+just past half the bound, two levels of split, 12 and 13 added points, the worst over
 tables in both orders, and bad values."""
 import pytest
 
 from conftest import ROOT
 from sifta.cells import load_cells
 from sifta.config import load_config
-from sifta.characterize import (BOUND_ABS, CharacterizeError, GridRefiner, arc_grid,
+from sifta.characterize import (BOUND_ABS, MAX_ADDED, CharacterizeError, GridRefiner, arc_grid,
                                 grid_left_out, interp_miss, load_grid, logspace,
                                 shipped_ranges, split_points)
 from sifta.functions import derive_arcs
@@ -31,7 +31,7 @@ def test_grid_covers_every_arc_inside_both_corners():
             assert set(base_s) <= set(g["slews"]) and set(base_l) <= set(g["loads"])
             assert g["added_slews"] == sorted(set(g["slews"]) - set(base_s))
             assert g["added_loads"] == sorted(set(g["loads"]) - set(base_l))
-            assert len(g["added_slews"]) <= 4 and len(g["added_loads"]) <= 4
+            assert len(g["added_slews"]) <= MAX_ADDED and len(g["added_loads"]) <= MAX_ADDED
             assert g["slews"] == sorted(g["slews"]) and g["loads"] == sorted(g["loads"])
             if "left_out" in g:
                 continue
@@ -70,7 +70,7 @@ def test_interp_miss_limits():
     assert BOUND_ABS == pytest.approx(2e-12)
 
 
-# -- the rule on synthetic responses (no ngspice) ---------------------------------------------
+# the rule on synthetic responses (no ngspice)
 PS = 1e-12
 BASE = [1.0, 2.0, 3.0, 4.0, 5.0]
 
@@ -126,25 +126,31 @@ def test_a_big_miss_is_cut_into_more_parts_at_once():
     assert ref.added(0) == [3.22371, 3.4641, 3.72242]
 
 
-def test_more_than_four_points_leaves_the_arc_out():
-    # the same bend on [1, 2] and [3, 4]: 3 + 3 points would be needed in one pass
-    ref, _ = _refine(lambda s, c: _bend(40, 1, 2)(s, c) + _bend(40, 3, 4)(s, c))
-    assert ref.left_out and "slew axis" in ref.left_out and "worst 10 " in ref.left_out
-    assert ref.passes == 1 and ref.added(0) == []
-    assert ref.record()["left_out"] == ref.left_out
-    # a second pass that would pass 4: 3 points, then 2 of their parts still miss
-    ref, _ = _refine(_bend(64, 3, 4))
-    assert ref.left_out and "after pass 2, 2 interval(s) still miss, worst 1.23" in ref.left_out
-    assert len(ref.added(0)) == 3
+def _bends(a_first):
+    """A bend in each of the four slew intervals: 38 ps (miss 9.5, three points each);
+    the first interval's is a_first ps."""
+    return lambda s, c: _bend(a_first, 1, 2)(s, c) + sum(_bend(38, k, k + 1)(s, c)
+                                                         for k in (2, 3, 4))
 
 
-def test_exactly_four_points_is_allowed():
-    # an 8 ps bend in every interval (zero at the base points): 2 each, one point each
-    def f(s, c):
-        k = min(int(s), 4)
-        return 8 * PS * (s - k) * (k + 1 - s)
-    ref, _ = _refine(f)
-    assert ref.left_out is None and len(ref.added(0)) == 4 and ref.passes == 2
+def test_twelve_added_points_are_allowed():
+    # 4 x 3 points in the first pass, and every part then within half the bound
+    ref, _ = _refine(_bends(38))
+    assert MAX_ADDED == 12
+    assert ref.left_out is None and len(ref.added(0)) == 12 and ref.passes == 2
+    assert max(ref.miss[0]) == pytest.approx(0.962, abs=1e-3)
+
+
+def test_a_thirteenth_point_leaves_the_arc_out():
+    # 40 ps on [1, 2]: its last part still misses 1.01 after the twelve points
+    ref, _ = _refine(_bends(40))
+    assert ref.left_out and "slew axis would need more than 12 added points" in ref.left_out
+    assert "after pass 2, 1 interval(s) still miss, worst 1.01" in ref.left_out
+    assert "1 more points to the 12 added" in ref.left_out
+    assert len(ref.added(0)) == 12 and ref.record()["left_out"] == ref.left_out
+    # thirteen at once in the first pass: 3 + 3 + 3 + 4
+    ref, _ = _refine(lambda s, c: _bends(38)(s, c) + _bend(30, 4, 5)(s, c))
+    assert ref.left_out and "after pass 1" in ref.left_out and ref.added(0) == []
 
 
 def test_added_rows_are_checked_too():

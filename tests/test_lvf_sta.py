@@ -1,11 +1,8 @@
-"""OpenSTA reads our LVF (sta/lvf_path.tcl, sta_pocv_mode normal) on the committed ss
-sample: each stage's sigma equals a bilinear interpolation, written out here, of the written
-ocv_sigma table at the stage's input slew and load, the path's sigma is the root sum
-of squares of the stages' and its mean the sum of their delays. The rise and fall
-tables differ at each point by far more than the tolerance, so a swapped edge fails.
-A chain with a cell the library lacks fails at link. The issue's chain sta/lvf_chain.v
-(inv_1 -> a22oi_1 -> buf_4) cannot be timed while inv_1 is left out at both corners and
-a22oi_1 at tt: that test is an expected failure, listed as miss:lvf_chain."""
+"""OpenSTA reads our LVF (sta/lvf_path.tcl, sta_pocv_mode normal) on the committed ss LVF
+sample: each stage's sigma against a bilinear interpolation, written out here, of the
+ocv_sigma table, the path's sigma against the root sum of squares and its mean against
+the sum; a cell the library lacks fails at link; the chain sta/lvf_chain.v on the
+nominal and the LVF libraries."""
 import math
 import os
 import re
@@ -18,7 +15,7 @@ from sifta.liberty import read_library
 
 from conftest import ROOT
 
-LIB = ROOT / "liberty" / "sifta_ss_100C_1v60.lib"
+LIB = ROOT / "liberty" / "sifta_ss_100C_1v60_lvf.lib"
 TOL = 3e-6          # ns: the script prints 6 decimals
 
 
@@ -106,13 +103,25 @@ def test_a_cell_the_library_lacks_fails_at_link():
     assert "path rise" not in r.stdout
 
 
-@pytest.mark.xfail(strict=True, reason="miss:lvf_chain (signoff/pending): inv_1 is left out "
-                   "at both corners, a22oi_1 at tt")
-@pytest.mark.parametrize("lib", ["sifta_tt_025C_1v80.lib", "sifta_ss_100C_1v60.lib"])
-def test_issue_chain_times_with_mean_and_sigma(lib):
+def _chain(lib):
     env = dict(os.environ, LIB=str(ROOT / "liberty" / lib))
     r = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / "lvf_path.tcl")],
                        cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    for edge in ("rise", "fall"):
-        assert re.search(rf"path {edge} mean_ns = [0-9.]+ sigma_ns = [0-9.]+", r.stdout)
+    return {edge: re.search(rf"path {edge} mean_ns = ([0-9.]+) sigma_ns = ([0-9.]+)",
+                            r.stdout) for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("lib", ["sifta_tt_025C_1v80.lib", "sifta_ss_100C_1v60.lib"])
+def test_chain_times_on_the_nominal_library(lib):
+    # no ocv_sigma tables: the mean alone, and a sigma of 0
+    for edge, m in _chain(lib).items():
+        assert m and float(m.group(1)) > 0 and float(m.group(2)) == 0, edge
+
+
+@pytest.mark.xfail(strict=True, reason="miss:lvf_chain (signoff/pending): inv_1 is left out "
+                   "of both LVF libraries, a22oi_1 of the tt one")
+@pytest.mark.parametrize("lib", ["sifta_tt_025C_1v80_lvf.lib", "sifta_ss_100C_1v60_lvf.lib"])
+def test_issue_chain_times_with_mean_and_sigma(lib):
+    for edge, m in _chain(lib).items():
+        assert m and float(m.group(2)) > 0, edge

@@ -41,7 +41,7 @@ def test_garbled_and_missing(tmp_path):
 def test_main_on_files(tmp_path, capsys):
     (tmp_path / "limits.toml").write_text(
         '[[spec]]\nname = "header_match"\nfigure = "header.mismatches"\nmax = 0\n')
-    cfg = tmp_path / "c.toml"
+    cfg = tmp_path / "sifta.toml"     # the file's name is the key's NAME, as in signoff
     cfg.write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     p = tmp_path / "pending"
     p.write_text("sifta:spec:header_match   not built yet: header\n")
@@ -50,3 +50,29 @@ def test_main_on_files(tmp_path, capsys):
     assert main([str(p), str(cfg)]) == 1
     (tmp_path / "limits.toml").write_text("[[spec]\n")
     assert main([str(p), str(cfg)]) == 1
+
+
+def test_rows_are_judged_under_their_own_configuration():
+    rows = [("sifta_lvf:spec:affine_unseen", "tool: the bench crashes"),
+            ("sifta_lvf:spec:header_match", "not built yet: header bench")]
+    assert problems(rows, SPECS, {"header"}, "sifta") == []
+    out = problems(rows, SPECS, {"header"}, "sifta_lvf")
+    assert len(out) == 2 and "accuracy" in out[0] and "bench header" in out[1]
+    assert problems([("sifta_lvf:arcs:x", "5% over")], SPECS, set(), "sifta_lvf")
+    assert problems([("sifta_lvf:reference", "30%")], SPECS, set(), "sifta_lvf")
+
+
+def test_main_on_two_configurations(tmp_path):
+    (tmp_path / "limits.toml").write_text(
+        '[[spec]]\nname = "affine_unseen"\nfigure = "affine.worst_over_bound"\nmax = 1\n')
+    for name in ("sifta", "sifta_lvf"):
+        (tmp_path / f"{name}.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    p = tmp_path / "pending"
+    p.write_text("sifta_lvf:spec:affine_unseen   not built yet: playback\n")
+    args = [str(p), str(tmp_path / "sifta.toml"), str(tmp_path / "sifta_lvf.toml")]
+    assert main(args) == 0
+    (tmp_path / "sifta_lvf.toml").write_text(
+        f'include = "{tmp_path / "limits.toml"}"\n[[bench]]\nname = "affine"\n')
+    assert main(args) == 1
+    assert main(args[:2]) == 0
+    assert main([str(p)]) == 2

@@ -1,34 +1,6 @@
-"""Playback bench `affine`: the affine model against direct ngspice runs at Δλ points
-that the fit never saw (specification, invariants; SIFTA architecture, sections 9 and 12).
-
-For one configuration (a signoff corner: SIGNOFF_CORNER tt or ss, or --corner), it reads
-the store of that configuration (refused when missing, truncated, garbled or not of
-today's configuration, netlists, parameters and code) and the CI sample's timing groups
-(configs/ci_sample.toml). Checked entries: every entry of the 5x5 base grid of every
-sample group, both input edges (so the slowest slew at the lightest load and the entries
-whose output edge the nfet drives are among them). A table entry with a flagged
-parameter has no s: it is not played back and is named.
-
-Δλ points: N_POINTS rows of a scrambled Sobol sequence (scipy.stats.qmc, seed SEED) over
-the P parameters, mapped to u in (-BOX, +BOX) σ; a row with fewer than two coordinates of
-magnitude OFF_AXIS σ or more lies on a fit axis and is refused. Every point is one full λ
-state (every parameter set by alterparam, one reset; sifta.characterize.Runner.run_states)
-in which each checked entry's stored side state runs directly.
-
-Error at a table entry and point: direct - (x0 + Σ s_i Δλ_i), over the bound
-max(5% |direct|, 2 ps). Printed figures (name = number):
-  worst_over_bound          the worst ratio over every checked table entry and point
-  worst_over_bound_CLASS    the same over one arc class of the sample
-  sign_flip_margin_max      from the store: the largest expected margin of the sign_flip
-                            fault, 2 |s_i σ_i| max|u_i| / max(5% |x0|, 2 ps), i the nfet
-                            threshold parameter, over the checked table entries
-  entries, points, runs     table entries checked, Δλ points, ngspice runs made
-Exits 2 when it cannot run (no store or sample, a failed run, a corner it does not know).
-A miss (worst_over_bound above 1) exits 0 with its figures, for signoff's spec row
-affine_unseen judges the figure and reads a non-zero exit as a run that gave no value
-(which no fault could turn from pass to fail); --strict exits 1 on a miss, for use by
-hand or in make.
-"""
+"""Playback bench `affine`: the affine model against direct ngspice runs at Δλ points that
+the fit never saw (docs/method.md, "Playback"). Exit 2 when it cannot run; a miss exits 0
+with its figures, or 1 with --strict."""
 from __future__ import annotations
 
 import argparse
@@ -154,6 +126,22 @@ def all_groups(store, classes: dict) -> dict:
     the sample names it, else 'other'."""
     return {(e["cell"], e["arc"]): classes.get((e["cell"], e["arc"]), "other")
             for e in store.entries}
+
+
+def library_cells(path: Path) -> set:
+    """The cell names of a written Liberty file; a missing or unreadable one is refused."""
+    from ..liberty import LibertyError, group_name, read_library
+    try:
+        lib = read_library(path)
+    except LibertyError as exc:
+        raise AffineError(str(exc)) from None
+    return {group_name(g) for g in lib.get_groups("cell")}
+
+
+def in_library(classes: dict, cells: set) -> tuple[dict, list]:
+    """(the groups whose cell is in the library, the (cell, arc) of the others)."""
+    kept = {g: c for g, c in classes.items() if g[0] in cells}
+    return kept, sorted(set(classes) - set(kept))
 
 
 def group_worst(results: list) -> dict:
@@ -339,6 +327,13 @@ def main(argv=None, out=sys.stdout) -> int:
                     help="the sample's groups (signoff's run) or every group in the store")
     ap.add_argument("--out", default=None,
                     help="write each group's worst ratio here (sifta liberty --playback)")
+    ap.add_argument("--library", default=None,
+                    help="judge the groups of this LVF library's cells (default "
+                         "build/lib/LIBRARY_lvf.lib of the configuration)")
+    ap.add_argument("--seed", type=int, default=SEED,
+                    help="another Sobol seed for a review draw (a score, not a gate)")
+    ap.add_argument("--no-library", action="store_true",
+                    help="judge every asked group: the build's run, before the library exists")
     args = ap.parse_args(argv)
     try:
         cfg = load_config(corner_config(args.corner))
@@ -357,10 +352,17 @@ def main(argv=None, out=sys.stdout) -> int:
         classes = read_classes(args.sample)
         if args.groups == "all":
             classes = all_groups(store, classes)
+        outside = []
+        if not args.no_library:
+            lib = Path(args.library) if args.library else \
+                ROOT / "build" / "lib" / f"{cfg.library}_lvf.lib"
+            classes, outside = in_library(classes, library_cells(lib))
+            if not classes:
+                raise AffineError(f"no group asked for has its cell in {lib}")
         checks, unplayed = checks_of(store, classes)
         if not checks:
             raise AffineError("no table entry to check")
-        u = sobol_points(len(params))
+        u = sobol_points(len(params), seed=args.seed)
         sigma = {p.name: p.sigma for p in params}
         margin = margins(checks, u, sigma)
         work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
@@ -378,7 +380,11 @@ def main(argv=None, out=sys.stdout) -> int:
     p = lambda *a: print(*a, file=out)   # noqa: E731
     p(f"affine playback at {cfg.name}: store {store_path.name}, {len(checks)} table entries "
       f"of {len({(c.cell, c.arc) for c in checks})} groups, {len(u)} Δλ points "
-      f"(Sobol, seed {SEED}, ±{BOX:g}σ), {runner.runs} runs, {runner.hits} from the run cache")
+      f"(Sobol, seed {args.seed}, ±{BOX:g}σ), {runner.runs} runs, {runner.hits} from the run cache")
+    if args.seed != SEED:
+        p(f"review draw: seed {args.seed} in place of the committed {SEED}; a score, not a gate")
+    for cell, arc in outside:
+        p(f"not judged: {cell} {arc}: its cell is not in the LVF library")
     for line in unplayed:
         p(f"not played back (no s): {line}")
     w = worst(results)

@@ -1,11 +1,4 @@
-"""Print signoff/pending and hold it to the project's rules (CI's last step before signoff).
-
-Fails (exit 1) when
-- an accuracy item (arcs, reference, affine_unseen, sigma_vs_monte_carlo, path_*)
-  stands on the list with a reason other than 'not built yet';
-- a 'not built yet' row names a spec row whose bench is defined in the configuration;
-- a row is garbled (no reason) or a file is missing.
-"""
+"""Print signoff/pending and hold it to the project's rules (CI's last step before signoff)."""
 from __future__ import annotations
 
 import re
@@ -13,8 +6,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-ACCURACY = re.compile(r"^sifta:(arcs|reference)(:|$)|^sifta:spec:(affine_unseen|sigma_vs_monte_carlo|"
-                      r"path_mean|path_sigma|path_sta)$")
+ACCURACY_SPECS = ("affine_unseen", "sigma_vs_monte_carlo", "path_mean", "path_sigma", "path_sta")
+
+
+def accuracy(name: str) -> re.Pattern:
+    """Keys of the accuracy items of signoff configuration NAME."""
+    n = re.escape(name)
+    return re.compile(rf"^{n}:(arcs|reference)(:|$)|^{n}:spec:({'|'.join(ACCURACY_SPECS)})$")
 
 
 class PendingError(ValueError):
@@ -60,13 +58,16 @@ def spec_benches(config: Path, root: Path) -> tuple[dict, set]:
     return specs, benches
 
 
-def problems(rows, specs: dict, benches: set) -> list:
+def problems(rows, specs: dict, benches: set, name: str = "sifta") -> list:
+    """What breaks the rules in the rows of signoff configuration NAME: an accuracy item
+    standing for a reason other than 'not built yet', or a 'not built yet' spec row
+    whose bench is defined."""
     out = []
     for key, reason in rows:
         built = reason.lower().startswith("not built yet")
-        if ACCURACY.search(key) and not built:
+        if accuracy(name).search(key) and not built:
             out.append(f"{key}: an accuracy item stands on the list ({reason})")
-        m = re.fullmatch(r"sifta:spec:(\w+)", key)
+        m = re.fullmatch(rf"{re.escape(name)}:spec:(\w+)", key)
         if m and built and specs.get(m.group(1)) in benches:
             out.append(f"{key}: 'not built yet', but bench {specs[m.group(1)]} is defined")
     return out
@@ -74,21 +75,22 @@ def problems(rows, specs: dict, benches: set) -> list:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m sifta.checks.pending signoff/pending signoff/sifta.toml",
+    if len(argv) < 2:
+        print("usage: python -m sifta.checks.pending signoff/pending signoff/NAME.toml...",
               file=sys.stderr)
         return 2
-    pending, config = Path(argv[0]), Path(argv[1])
+    pending = Path(argv[0])
     try:
         rows = read_rows(pending)
-        specs, benches = spec_benches(config, Path.cwd())
+        configs = {Path(c).stem: spec_benches(Path(c), Path.cwd()) for c in argv[1:]}
     except PendingError as exc:
         print(f"pending: error: {exc}", file=sys.stderr)
         return 1
     print(f"signoff/pending: {len(rows)} rows")
     for key, reason in rows:
         print(f"  {key:45s} {reason}")
-    bad = problems(rows, specs, benches)
+    bad = [b for name, (specs, benches) in configs.items()
+           for b in problems(rows, specs, benches, name)]
     for b in bad:
         print(f"pending: fail: {b}")
     return 1 if bad else 0

@@ -10,25 +10,31 @@ runs (libngspice through ctypes); nothing is copied from a shipped library.
 What is built today: the kit reader, λ read from the kit's statistical model files
 (`sifta params`), three cells (inv_1, buf_4, a22oi_1) generated from the kit's widths,
 the ngspice session and worker pool, measurement, nominal 2-D tables with the grid rule,
-pin capacitance, the Liberty writer with LVF sigma tables (sigma = sqrt(sᵀΣs) from the
-store), sensitivities by central differences with the step sweep on each arc's 5x5 base
-grid, with the reach probe, the run cache and the baseline store, and the playback
-bench `affine` (the affine model against direct ngspice runs at unseen Δλ points), at
-tt_025C_1v80 and ss_100C_1v60. The grid rule leaves inv_1 out of both libraries (its
-A->Y table would need more than 4 added load points); flagged sensitivities leave
-a22oi_1 out at tt (the kit's drain current has a kink in sw_polycd there:
-docs/method.md, "Sensitivities"); the store holds all three. What is not built yet, or
-left out, stands in `signoff/pending`, a row each with its reason.
+pin capacitance, sensitivities by central differences with the step sweep on each arc's
+5x5 base grid, with the reach probe, the run cache and the baseline store, the playback
+bench `affine` (the affine model against direct ngspice runs at unseen Δλ points), and
+two libraries a corner, at tt_025C_1v80 and ss_100C_1v60:
+
+| library | holds |
+|---|---|
+| build/lib/sifta_CORNER.lib (nominal) | every cell whose nominal tables were built; no ocv_sigma groups |
+| build/lib/sifta_CORNER_lvf.lib (LVF) | the same cell groups plus ocv_sigma tables, sigma = sqrt(sᵀΣs) from the store, for the cells whose every timing group has agreed sensitivities and passed playback |
+
+The nominal libraries hold all three cells at both corners. The LVF libraries leave out
+inv_1 (flagged sensitivities at tt, a playback miss at ss) and a22oi_1 at tt (flagged
+sensitivities: the kit's drain current has a kink in sw_polycd there, docs/method.md,
+"Sensitivities"). What is not built yet, or left out, stands in `signoff/pending`, a
+row each with its reason.
 
 ## On a fresh machine
 
     make lib      # every configuration: nominal tables, sensitivities of every arc of
                   # inv_1, buf_4, a22oi_1 into build/store/CONFIG.sqlite (report:
                   # build/report/CONFIG/), the affine playback of every group, then
-                  # build/lib/*.lib with LVF on every group whose playback passed
+                  # both libraries of each corner (build/lib/)
     make check    # what CI runs: tests, cell check, λ listing, nominal tables of every
-                  # cell, sensitivities and LVF of the CI sample
-                  # (configs/ci_sample.toml), pending list, signoff
+                  # cell, sensitivities, playback and LVF of the CI sample
+                  # (configs/ci_sample.toml), pending list, both signoff runs
     make samples  # after make sample: copy CI's libraries into liberty/ (commit them)
 
 Both make a virtual environment in build/venv and install the package there, at the
@@ -37,20 +43,22 @@ need, on PATH or where the kit lies: python3 (3.11), ngspice 45's shared library
 libngspice, the sky130A kit under $PDK_ROOT, OpenSTA (`sta`) and Yosys (read by the
 sign-off), and `signoff`.
 
-`make lib` runs every configuration and exits non-zero when any cell or arc it was
-asked for is left out, or any sensitivity entry flagged, naming each with its reason;
-the library then holds only the cells characterised by that run (an earlier run's
-results are removed before its runs), and the store only that run's entries.
+`make lib` runs every configuration and exits non-zero when any cell is left out of
+either library, or any sensitivity entry is flagged, naming each with its reason. Both
+libraries of a corner are removed before its runs, so they hold only the cells
+characterised by that run, and the store only that run's entries.
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, run whole on what the build
-has just written: `signoff run signoff/sifta.toml`. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in
-`signoff/pending` with its reason; that is not a release. Beside its own checks it runs
-the project's bench `affine` (sifta/checks/affine.py, spec row affine_unseen) and the
-fault sign_flip (tests/faults/sign_flip.patch, rebuilt by `make refit` from the run
-cache alone).
+The project's sign-off is the machine's `signoff` command, a tool this project needs. It
+runs whole on what the build has just written, once for each library kind:
+`signoff run signoff/sifta.toml` judges the nominal libraries, and
+`signoff run signoff/sifta_lvf.toml` the LVF libraries (with the project's bench
+`affine`, sifta/checks/affine.py, spec row affine_unseen, and the fault sign_flip,
+tests/faults/sign_flip.patch, rebuilt by `make refit` from the run cache alone). Only a
+last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item
+stands in `signoff/pending` with its reason; that is not a release. `make check` runs
+both and fails when either fails.
 
 ## Layout
 
@@ -63,7 +71,8 @@ cache alone).
     configs/          run configurations, grid.toml (generated by `sifta grid`) and
                       ci_sample.toml (the CI sample's whole timing groups)
     scripts/          measurement scripts behind figures in docs/method.md
-    signoff/          sifta.toml, the locked sifta.limits.toml, pending
+    signoff/          sifta.toml and sifta_lvf.toml, the locked limits files of their
+                      names, pending
     liberty/          small committed Liberty samples, each naming the run that made it
     docs/method.md    measurement definitions, transient settings, grid rule
     constraints.txt   the package versions CI installs (generated by `make constraints`)
@@ -73,17 +82,18 @@ cache alone).
 
 Commands (`sifta ...` or `python -m sifta ...`): `sifta cells [--check]`,
 `sifta grid CONFIG...`, `sifta characterize CONFIG [--jobs N] [--cells ...] [--work DIR]`,
-`sifta liberty CONFIG [--store] [--sample FILE] [--listed signoff/pending]` (rewrites the
-library from the result files, refusing any whose netlist, grid, configuration or
-simulation code has changed since; with --store, LVF sigma tables from the store, whose
-fingerprint must be today's), `sifta params CONFIG`
+`sifta liberty CONFIG [--store] [--sample FILE] [--playback FILE] [--listed signoff/pending]`
+(rewrites the nominal library from the result files, refusing any whose netlist, grid,
+configuration or simulation code has changed since; with --store, the LVF library too,
+sigma tables from the store, whose fingerprint must be today's), `sifta params CONFIG`
 (λ as the kit states it: name, file and line, distribution, σ, nominal, unit),
 `sifta sensitivities CONFIG [--cells ...] [--sample configs/ci_sample.toml] [--cached] [--jobs N]`
 (x0 and s into build/store/CONFIG.sqlite; runs kept in the run cache
 build/cache/CONFIG.sqlite, keyed on what each run depends on; --cached refuses any run
-the cache does not hold), `python -m sifta.checks.affine --corner tt|ss [--groups sample|all] [--out FILE] [--strict]`
-(the playback bench as signoff runs it; `make lib` plays back every group and passes
-its verdict to `sifta liberty --playback FILE`), `LIB=build/lib/X.lib sta -no_splash -exit
+the cache does not hold), `python -m sifta.checks.affine --corner tt|ss [--groups sample|all] [--no-library] [--out FILE] [--strict]`
+(the playback bench as signoff runs it, on the groups of the cells in the corner's LVF
+library; the builds play back before writing it, with `--no-library`, and pass the
+verdict to `sifta liberty --playback FILE`), `LIB=build/lib/X_lvf.lib sta -no_splash -exit
 sta/lvf_path.tcl` (OpenSTA in statistical mode: a chain's mean and sigma). Each stage prints
 its run count, model loads and wall time, and its progress (runs done of its total) on
 standard error at most every tenth of the stage. A configuration's corner is any whose

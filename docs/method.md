@@ -17,10 +17,16 @@ section N).
   ss_100C_1v60; tests/test_kit.py reads ss_100C_1v40, which no configuration names.
 - Device W and L come from the kit's hd SPICE netlist by a labelled graph match of our
   own topology (sifta/cells.py): device nodes labelled by model, net nodes by port name
-  (or "internal"), edges by terminal role with drain and source as one role. Truly
+  (or "internal"), edges by terminal role with drain and source as one role. A device
+  that touches one net in several roles has one edge labelled with all of them. Truly
   parallel devices take the kit's sizes in sorted order, so the result does not depend
   on which isomorphism is found. The arc and function code lives in sifta/functions.py
   (the plan puts it in cells.py; the split keeps the netlist generator apart).
+- `sifta cells` writes cells/CELL.spice for every cell in cells/cells.toml from its
+  template with the kit's sizes. With `--check` it writes nothing and names each file
+  that differs from the generated netlist (`make cells-check`). Exit status: 0 written or
+  all equal, 1 a file differs, 2 an error (no template, no match, no kit) with nothing
+  written.
 - Models: the corner section of libs.tech/combined/sky130.lib.spice, its FET, global
   and parameter files included directly (no BJT, RF or legacy cards); the parameter
   files are restated into a work folder outside the repository with each statistical
@@ -63,7 +69,8 @@ runs eight points with 1 and with 3 workers: every number equal.
   point.
 - Crossings: the first crossing after the window start, at the root, inside the two
   samples that straddle the level, of the cubic v(t) through the two samples on each
-  side of it (the parabola at a waveform's ends). The cubic's crossing moves
+  side of it (the parabola at a waveform's ends). Where the cubic has more than one root
+  there, the one nearest the linear crossing is taken. The cubic's crossing moves
   continuously as the samples move: when it passes a sample, the cubics of both
   brackets give that sample's time. A parabola through three samples (the nearer
   neighbour as third) jumps where that neighbour changes mid-bracket: seen as a
@@ -73,7 +80,10 @@ runs eight points with 1 and with 3 workers: every number equal.
   exist raises MissingCrossing; none is defaulted. tests/test_measure.py holds a cubic
   that the crossing hits exactly, and a smooth edge shifted across a sample interval in
   0.25 ps steps: the cubic's error drifts by at most 0.016 ps a step, the parabola's
-  jumps by 0.64 ps.
+  jumps by 0.64 ps. At a waveform's ends the parabola takes the neighbour nearer the
+  linear crossing, or the other neighbour when that triple is not monotonic. Where
+  neither triple is monotonic (a glitch or ringing at the crossing), the linear crossing
+  is taken.
 - delay = t_out(output threshold) − t_in(input threshold); slew = (t_upper − t_lower) /
   slew_derate_from_library; the thresholds from the header, rise and fall separately.
 - Before the edge, the output must sit within 2% of VDD of its start rail, else the run
@@ -128,6 +138,8 @@ The worst point is always the slowest slew at the smallest load (a22oi_1 A1/A2,
 crossings: every corner of the base grids of buf_4, inv_1 and all four arcs of
 a22oi_1 at tt and ss, 224 runs, none unsettled): at most 74%
 of the tail is used before the output settles (a22oi_1 A2 fall at ss, 0.01 ns, 88.8 fF).
+The share used is the time from the end of the input ramp until the output stays within
+2% of VDD of its end rail, divided by the tail (the stop time less the ramp's end).
 tests/test_transient.py holds the 0.2 ps criterion (a tenth of the 2 ps floor of the
 arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
 0.067 ps slew in its run of 2026-12-20 at /15 with cubic crossings. ngspice's options are the configuration's
@@ -154,8 +166,8 @@ arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
   predicted to miss about m / n² ≤ 1, and equal ratios because the axes are log-spaced
   and the tables bend most at their small ends. The next pass checks the new parts the
   same way, and passes go on while any interval misses. An axis that would hold more
-  than 4 added points (SIFTA architecture, section 5) leaves the arc out, with its cell,
-  with the measured miss; `grid` then exits 1 naming it, and `characterize` refuses the
+  than 12 added points (17 in all; SIFTA architecture, section 5) leaves the arc out,
+  with its cell, with the measured miss; `grid` then exits 1 naming it, and `characterize` refuses the
   cell before any run. configs/grid.toml keeps, for each arc, the final indices, the
   added points, the passes, each final interval's worst miss with the table and
   other-axis value where it lies, and the first pass's misses on the base intervals.
@@ -166,18 +178,30 @@ arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
   rule) left intervals missing by up to 6.7 unchecked. Carried on in passes, arithmetic
   halves left inv_1 and a22oi_1 (A1, B1, B2) needing more than 4 points an axis: the
   lower half of a log-spaced interval kept most of the bend (inv_1's load interval
-  0.00218-0.00952 pF missed 5.31, its lower half 3.52 and its upper half 0.61). Halves of equal ratio left only
-  the top slew interval of inv_1, B1 and B2 over (1.26 and 2.0 on 0.43-0.80 and
-  0.80-1.5 ns for inv_1), since a base interval that misses 6.7 needs three parts, not
-  two then four. The rule above brings a22oi_1 and buf_4 inside half the bound with at
-  most 4 points an axis; the largest final miss is 0.995 (a22oi_1 B2->Y, 0.988-1.5 ns,
-  tt cell_fall at 0.955 fF).
-- inv_1 A->Y is left out by the rule: its load axis missed 4.23, 5.31, 3.35 and 2.68 on
-  the four base intervals in the first pass, all in tt cell_fall at 1.5 ns, where the
-  slow input lets the output fall before the input's threshold (−62.9, −23.5 and 7.4 ps
-  at 0.5, 1.34 and 2.18 fF in the earlier grid's run): 6 points by the prediction, 4
-  allowed. It stands in signoff/pending with that miss, and the configurations do not
-  name it, so `make lib` does not try it.
+  0.00218-0.00952 pF missed 5.31, its lower half 3.52 and its upper half 0.61). Halves
+  of equal ratio left only the top slew interval of inv_1, B1 and B2 over (1.26 and 2.0
+  on 0.43-0.80 and 0.80-1.5 ns for inv_1), since a base interval that misses 6.7 needs
+  three parts, not two then four.
+- The cap was 4 added points an axis until the third-turn review (finding T1): inv_1
+  A->Y needs more, because at the 1.5 ns slew its output falls before the input crosses
+  its threshold, and its load axis missed 4.22, 5.31, 3.35 and 2.68 on the four base
+  intervals in the first pass, all in tt cell_fall at 1.5 ns.
+- The grid of the committed configs/grid.toml (`python -m sifta grid
+  configs/sky130_tt.toml configs/sky130_ss.toml --jobs 6`, 2026-12-20: 13,728 runs in
+  four passes, about 4.2 minutes):
+
+| arc | added slews | added loads | passes | largest final miss (over half the bound) |
+|---|---|---|---|---|
+| inv_1 A->Y | 5 | 8 | 4 | 0.94 (slew 0.01-0.035 ns, tt rise_transition at 0.5 fF) |
+| buf_4 A->X | 3 | 3 | 3 | 0.806 |
+| a22oi_1 A1->Y | 4 | 2 | 3 | 0.933 |
+| a22oi_1 A2->Y | 4 | 2 | 3 | 0.838 |
+| a22oi_1 B1->Y | 4 | 4 | 2 | 0.902 |
+| a22oi_1 B2->Y | 4 | 4 | 2 | 0.989 (slew 0.988-1.5 ns, tt cell_fall at 0.955 fF) |
+
+  inv_1's table is 10 × 13. The other arcs kept the points they had under the cap of 4;
+  their misses moved in the third decimal from the earlier grid's run, which used the
+  transient settings before the cubic crossings.
 - max_transition of an input is its arcs' largest slew; max_capacitance of an output
   is its arcs' largest load.
 
@@ -189,38 +213,67 @@ derate, nom_*, default_operating_conditions, default_max_transition, delay_model
 capacitive_load_unit, operating_conditions and voltage_map, as read. One
 lu_table_template a table size. Area from the kit's LEF.
 
-LVF (`sifta liberty CONFIG --store`, sifta/lvf.py): each timing group whose 100 table
-entries (4 tables on the 5 × 5 base grid) are all in the store with every parameter
-agreed or below the floor gets ocv_sigma_cell_rise, ocv_sigma_cell_fall,
-ocv_sigma_rise_transition and ocv_sigma_fall_transition, each with sigma_type
-"early_and_late", on their own lu_table_template (sifta_sigma_5x5; the nominal tables
-keep the refined grid). At each entry sigma = sqrt(Σ (s_i σ_i)²): Σ is diagonal, σ_i the
-spread that `sifta params` reads, s_i the store's; the values are the store's, in the
-library's time unit. The store is refused unless its fingerprint (configuration,
-netlists, λ with σ, and the hash of the code its numbers depend on: sifta/sensitivity.py
-`STORE_CODE`) is today's, and unless its x0 at every base point equals the nominal
-table written from this configuration's result within the run-to-run noise bound
-(min(0.065 ps, 1.03e-4 |x0|)); at both corners they agree to 4e-13 ps. A group with a
-flagged entry gets no sigma table: its arc is left out with its cell, named with the D
-values, and the command exits 1 (second review of the plan, cases 2 and 4). With
-`--sample configs/ci_sample.toml` (CI's build) only the sample's groups need sigma, and
-every other group carries the comment "no LVF: this timing group is not in CI's
-sample"; with `--listed signoff/pending`, a cell left out only for flagged
-sensitivities, and listed there as sifta:liberty:CELL/CORNER/present with a measured
-reason, does not fail the command. The run of 2026-12-20 (`make sample`): at tt,
-a22oi_1 is left out (A1->Y: 7 flagged entries, the kink below) and the library holds
-buf_4 alone; at ss, buf_4 and a22oi_1 with LVF on A->X and A1->Y. `make lib` (every
-group of the three cells) leaves a22oi_1 out at tt for A1, B1 and B2.
+Two libraries are written a corner, as vendors ship them:
+
+| library | holds |
+|---|---|
+| build/lib/sifta_CORNER.lib (nominal) | every cell whose nominal tables were built from today's result; no ocv_sigma group |
+| build/lib/sifta_CORNER_lvf.lib (LVF) | the same cell groups plus their ocv_sigma tables, for the cells whose every timing group has agreed sensitivities and passed playback |
+
+`sifta characterize` and `sifta liberty` remove both before anything else, so neither
+can outlive a failed run. `sifta liberty CONFIG` writes the nominal library;
+`--store` adds the LVF one. After writing, the LVF library is read back with
+liberty-parser and each of its cell groups, without the ocv_sigma tables, must equal
+the nominal library's group of that cell (sifta/liberty.py `same_cell_groups`); a cell
+that only the LVF library holds fails. The LVF library's group is named
+sifta_CORNER_lvf. A cell that the claim fails at one corner so keeps its nominal tables
+under signoff's checks (signoff/sifta.toml), and a POCV run never sees a cell whose sigma
+would be a hidden zero (signoff/sifta_lvf.toml).
+
+LVF tables (sifta/lvf.py): each timing group whose 100 table entries (4 tables on the
+5 × 5 base grid) are all in the store with every parameter agreed or below the floor
+gets ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition and
+ocv_sigma_fall_transition, each with sigma_type "early_and_late", on their own
+lu_table_template (sifta_sigma_5x5; the nominal tables keep the refined grid). At each
+entry sigma = sqrt(Σ (s_i σ_i)²): Σ is diagonal, σ_i the spread that `sifta params`
+reads, s_i the store's; the values are the store's, in the library's time unit. The
+store is refused unless its fingerprint (configuration, netlists, λ with σ, and the
+hash of the code its numbers depend on: sifta/sensitivity.py `STORE_CODE`) is today's,
+and unless its x0 at every base point equals the nominal table written from this
+configuration's result within the run-to-run noise bound (min(0.065 ps,
+1.03e-4 |x0|)).
+
+A cell leaves the LVF library, named with its reason, when any of its timing groups
+has a flagged entry (named with the D values; second review of the plan, cases 2 and
+4), cannot be served by the store, was not played back, or missed playback (worst
+ratio above 1, `--playback FILE` from the affine bench). The command then exits 1, and
+so does `make lib`. With `--sample configs/ci_sample.toml` (CI's build) only the
+sample's groups need sigma and playback, and every other group carries the comment
+"no LVF: this timing group is not in CI's sample". With `--listed signoff/pending`, a
+cell left out of the LVF library only for measured misses (flagged sensitivities, a
+playback miss) and listed there as sifta_lvf:liberty:CELL/CORNER/present with a
+measured reason does not fail the command. A cell left out of the nominal library
+(no result, or a result of another netlist, grid, configuration or code) always fails
+it.
 
 ## Reference against the kit
 
-The signoff run of 2026-12-20 on the grid of the rule above (buf_4 and a22oi_1, 1,408
-compared entries a corner): median error against the kit's tables 7.4% at tt and 24.4%
-at ss (limit 25%, plain netlists); by cell, from signoff's models/reference.CORNER.csv,
-a22oi_1 7.4% and 25.5%, buf_4 7.4% and 21.6%. The earlier run with inv_1 and the
-one-pass grid gave 7.9% and 23.2%. At ss our cells are faster than the shipped tables
-(mean of the compared entries 539 ps against 650 ps); the kit's own ss
-characterisation is not on this machine to say why.
+The signoff runs of 2026-12-20 (`signoff run signoff/sifta.toml` and
+`signoff/sifta_lvf.toml` after `make sample JOBS=7`, on the grid of the rule above),
+median error against the kit's tables (limit 25%, plain netlists); by cell from
+signoff's models/reference.CORNER.csv:
+
+| library | entries a corner | tt | ss |
+|---|---|---|---|
+| nominal (inv_1, buf_4, a22oi_1) | 1,928 | 8.5% | 22.5% |
+| LVF (tt: buf_4; ss: buf_4, a22oi_1) | 256 (tt), 1,408 (ss) | 7.4% | 24.4% |
+| inv_1 alone | 520 | 11.4% | 18.1% |
+| buf_4 alone | 256 | 7.4% | 21.6% |
+| a22oi_1 alone | 1,152 | 7.4% | 25.5% |
+
+At ss our cells are faster than the shipped tables (mean of the compared entries
+494 ps against 579 ps); the kit's own ss characterisation is not on this machine to
+say why.
 
 ## Three-state disable: the driver current before the edge (second review of the plan, case 5)
 
@@ -261,21 +314,33 @@ its value before the edge.
 
 ## λ: the process parameters (`sifta params CONFIG`)
 
-sifta/params.py reads the kit's process variation where the kit states it: the
-commented `vary` lines of the `process` block of
-libs.tech/combined/continuous/models_global.spice (its `mismatch` block is local
-mismatch and not part of λ), and the AGAUSS/GAUSS tails of the parameter files that the
-configuration's model section includes (AGAUSS: an absolute σ; GAUSS: a σ relative to
-the corner's braced nominal). Section values (process_mc_factor, corner_factor) come
-from the section of sky130.lib.spice; expressions are evaluated by a small evaluator of
-its own. Only parameters that the model cards of our devices reference are kept: the
-device models are those of the X devices of cells/*.spice, their subcircuits and
-`.model` cards in models_fet.spice are scanned (comment lines are not references), and
-names are followed through `.param` definitions. A referenced parameter that is
-lognormal or otherwise unsupported, named in a tail but never defined, stated twice
-with different σ, or of a kind whose unit is not known is refused with its name.
-The kit states no units; each follows from what the parameter does in the card
-(threshold shift: V; oxide thickness, poly and active CD: m; junction cj: F/m²).
+sifta/params.py reads the kit's process variation where the kit states it: the commented
+`vary` lines of the `process` block of libs.tech/combined/continuous/models_global.spice
+(its `mismatch` block is local mismatch and not part of λ), and the AGAUSS/GAUSS tails
+of the parameter files that the configuration's model section includes (AGAUSS: an
+absolute σ; GAUSS: a σ relative to the corner's braced nominal). Section values
+(process_mc_factor, corner_factor) come from the section of sky130.lib.spice;
+expressions are evaluated by a small evaluator of its own. The evaluator takes numbers
+with SPICE suffixes, names, + − * / ** and parentheses, and refuses a function call.
+MC_PR_SWITCH is taken as 1 for σ (the σ the kit applies when its Monte Carlo is on) and
+as 0 for the nominal. Only parameters that the model cards of our devices reference are
+kept. The device models are those of the X devices of cells/*.spice. Their subcircuits
+in models_fet.spice, the `.model` cards those instantiate and any subcircuit they call
+are scanned (comment lines are not references), and the names found are followed through
+the `.param` definitions of the included files. A referenced parameter that is lognormal
+or otherwise unsupported, named in a tail but never defined, stated twice with different
+σ, or of a kind whose unit is not known is refused with its name.
+
+The kit states no units. Each follows from what the parameter does in the BSIM4 cards
+of our devices, which are in SI units:
+
+| parameter | role in the card | unit |
+|---|---|---|
+| sw_vth0_* | added to the threshold through delvto | V |
+| sw_tox_* | oxide thickness (its ratio to sw_tox_lv_nom scales cgso, cgdo and cgbo) | m |
+| sw_polycd | subtracted from lint (gate length offset) | m |
+| sw_activecd | added to wint (active width offset) | m |
+| sw_*_cj | junction area capacitance (cjs) | F/m² |
 
 Read on 2026-12-20 (`sifta params configs/sky130_tt.toml` and `..._ss.toml`), P = 7:
 
@@ -313,10 +378,10 @@ do not reference moves it by 0 ps and is refused (tests/test_sens_runs.py).
 Run: `python scripts/noise_floor.py --config tt ss --jobs 6`, 2026-12-20, at the
 transient settings above (step /15, cubic crossings). Each parameter moves by
 k × 0.05σ, k = −5..5 (11 runs, the others at nominal), at three entries of buf_4 A->X
-and of a22oi_1 A1->Y (smallest slew and load, middle, largest), both edges, delay and
-slew: 336 sweeps, 1,848 runs. A line fitted to a sweep leaves up to 0.278 ps, but that
-is curvature (a parabola leaves 0.001 ps at the same sweep), so the noise is the
-largest residual of a parabola:
+and of a22oi_1 A1->Y (smallest slew and load, middle, largest), both edges, in the side
+state slowest at nominal, delay and slew: 336 sweeps, 1,848 runs. A line fitted to a
+sweep leaves up to 0.278 ps, but that is curvature (a parabola leaves 0.001 ps at the
+same sweep), so the noise is the largest residual of a parabola:
 
 - absolute: n = 0.0649 ps (tt, sw_polycd, buf_4 delay, rising input, 1.5 ns, 561 fF,
   x0 1266.8 ps);
@@ -371,13 +436,128 @@ sky130_fd_pr__nfet_01v8, W 0.65 µm, L 0.15 µm, gate and drain at the same volt
 sw_polycd in steps of 0.0625σ): at 0.9 V the current falls by 10.9 nA a step up to
 −0.1875σ and rises by 11.5 nA a step from −0.0625σ, with a kink between (elsewhere the
 change a step varies by at most 0.21 nA from one step to the next, median 0.05 nA); at
-1.8 V the change a step shifts by 52 nA between −0.31σ and −0.19σ (median 1.0 nA). The same sweep at ss, whose nominal sw_polycd is 5.5 nm
-(3.7σ away), is smooth (largest change 0.085 and 0.205 nA, against medians of 0.082
-and 0.160 nA). A delay at an nfet-driven entry then follows a tent, not a line:
-a22oi_1 A1->Y, rising input, 1.5 ns, 0.5 fF, first side state, in steps of 0.0625σ
-from −0.5σ: 99.72, 99.83, 99.95, 100.07, 100.18, 100.26, 100.22, 100.11, 99.98 ... ps,
-the same to 0.004 ps at a step four times finer. Central differences across it do not
-agree at any pair, so those entries are flagged, as the rule says they must be.
+1.8 V the change a step shifts by 52 nA between −0.31σ and −0.19σ (median 1.0 nA). The
+same sweep at ss, whose nominal sw_polycd is 5.5 nm (3.7σ away), is smooth (largest
+change 0.085 and 0.205 nA, against medians of 0.082 and 0.160 nA). A delay at an
+nfet-driven entry then follows a tent, not a line: a22oi_1 A1->Y, rising input, 1.5 ns,
+0.5 fF, first side state, in steps of 0.0625σ from −0.5σ: 99.72, 99.83, 99.95, 100.07,
+100.18, 100.26, 100.22, 100.11, 99.98 ... ps, the same to 0.004 ps at a step four times
+finer. Central differences across it do not agree at any pair, so those entries are
+flagged, as the rule says they must be.
+
+The kink is the point where BSIM4's lower clamp on the DIBL coefficient takes over.
+ngspice runs the kit's nfet cards (level 54, version 4.5) with its BSIM4v5 model (`show`
+names it), so the code that applies is ngspice's src/spicelib/devices/bsim4v5/b4v5temp.c
+(effective size and binning) and b4v5ld.c (the clamp). W 0.65 µm, L 0.15 µm selects the
+card nshort_model.40 of the subcircuit sky130_fd_pr__nfet_01v8 in
+$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice:
+
+| card term | value |
+|---|---|
+| lmin, lmax, wmin, wmax | 0.15, 0.18, 0.55, 1 µm |
+| binunit | 2 (binning terms in metres) |
+| eta0, leta0, weta0, peta0 | −0.748205060282676, 9.446314937296974e-8, 7.161588238780545e-7, −9.033340940868227e-14 |
+| etab, letab, wetab, petab | −0.110381846046638, 8.373392804938716e-9, 6.348167706517098e-8, −8.007324818292406e-15 |
+| lint | 1.1932e-8 − sw_polycd (m) |
+| wint | 2.1859e-8 + sw_activecd (m) |
+| xl, xw, ll, lw, lwl, wl, ww, wwl | 0 |
+
+b4v5temp.c forms Leff = L + xl − 2 lint and Weff = W + xw − 2 wint (the ll, lw, wl and
+ww terms vanish here) and bins each parameter as P = P0 + lP / Leff + wP / Weff +
+pP / (Leff Weff). A rise of sw_polycd therefore lengthens Leff by twice its value.
+`@x1:nshort_model.40[lint]` follows the card's expression at every point of the sweeps
+below (to 2e-24 m). The instance does not give its binned eta0 (ngspice answers
+`print @m.x1.msky130_fd_pr__nfet_01v8[eta0]` with "no such parameter eta0", and
+`@x1:nshort_model.40[eta0]` is the card's own −0.748205), so eta0 is computed from the
+card. At tt's nominal (sw_polycd = sw_activecd = 0):
+
+| | value |
+|---|---|
+| Leff, Weff | 0.126136 µm, 0.606282 µm |
+| eta0 | 6.94e-4 |
+| etab | −0.0440 |
+| change of eta0 a σ of sw_polycd | +1.03e-2 |
+| sw_polycd at which eta0 reaches 1e-4 | −0.058σ |
+
+eta0 rises with Leff because leta0 + peta0 / Weff is negative (−5.45e-8 m).
+
+b4v5ld.c shifts the threshold by DIBL_Sft = T3′ · theta0vb0 · Vds, where T3 = eta0 +
+etab · Vbseff and
+
+| T3 | T3′ |
+|---|---|
+| ≥ 1e-4 | T3 |
+| < 1e-4 | (2e-4 − T3) / (3 − 2e4 · T3) |
+
+The clamp is continuous in value and slope at 1e-4. Below it the slope
+1 / (3 − 2e4 · T3)² is 1/9 at T3 = 0 and 1/25 at −1e-4, and T3′ tends to 5e-5. About
+2e-4 below the clamp (0.02σ of sw_polycd) eta0 has almost no further effect on the
+threshold, which at steps of 0.0625σ looks like a corner.
+
+Vbseff is exactly 0 at Vbs = 0 (b4v5ld.c's two smoothing steps return 0 there) and stays
+within 1e-4 V of Vbs at the biases below. The instance's Vbs is taken inside the source
+resistance of the kit's subcircuit (rsh = swx_nrds, nrs = 0.14 / w), so it is negative
+while current flows. Because etab is negative, etab · Vbseff then raises T3 and the
+clamp is reached at a lower sw_polycd.
+
+Run: `python scripts/eta0_clamp.py`, 2026-12-20. The device above at Vgs = Vds,
+sw_polycd from −1σ to +0.5σ in steps of σ/64, once with the kit's card and once with a
+run-time copy of models_fet.spice in the work folder (/tmp/sifta-work/eta0_clamp) whose
+nshort_model.40 has eta0 raised by 0.005 (to −0.743205060282676). The corner is the
+point where the change a step changes most. The crossing is the sw_polycd at which T3
+reaches 1e-4, with Vbs = 0 and with each point's Vbs from the run.
+
+| card | Vgs = Vds | Id at nominal | Vbs at nominal | change a step changes sign at | corner (change of the change a step, median) | crossing at Vbs = 0 | crossing with the run's Vbs |
+|---|---|---|---|---|---|---|---|
+| kit | 0.9 V | 20.804 µA | −2.60 mV | −0.078σ | −0.078σ (3.08 nA, 0.011 nA) | −0.058σ | −0.069σ |
+| kit | 1.8 V | 296.15 µA | −37.0 mV | none | −0.219σ (19.7 nA, 0.130 nA) | −0.058σ | −0.216σ |
+| eta0 + 0.005 | 0.9 V | 20.977 µA | −2.62 mV | −0.547σ | −0.547σ (4.07 nA, 0.003 nA) | −0.537σ | −0.548σ |
+| eta0 + 0.005 | 1.8 V | 296.90 µA | −37.1 mV | none | −0.703σ (15.0 nA, 0.069 nA) | −0.537σ | −0.695σ |
+
+In every sweep the corner lies within one step of the crossing with the run's Vbs, and
+raising eta0 by 0.005 moves corner and crossing together by 0.47σ to 0.48σ. At 0.9 V the
+current is a V. Below the crossing the DIBL term is held at the clamp and a longer
+channel only lowers the current. Above it eta0 grows with sw_polycd, the threshold falls
+and the current rises. At 1.8 V the current falls on both sides and only its slope
+changes, from about −71 to −46 nA a step of σ/64 (`python scripts/eta0_clamp.py
+--rows`, 2026-12-20). Both agree with the polycd_kink figures above. At ss
+(`python scripts/eta0_clamp.py --config ss`, 2026-12-20) eta0 at nominal is 4.30e-2 and
+reaches 1e-4 only 3.71σ below ss's nominal sw_polycd, so the ss sweeps stay clear of
+the clamp.
+
+What was stated of the cause before these runs, against them:
+
+| statement | found |
+|---|---|
+| inv_1's pull-down selects the bin L 0.15-0.18 µm, W 0.55-1 µm | nshort_model.40, as ngspice selects it |
+| eta0 about +6.9e-4 at tt | 6.94e-4 |
+| clamp reached about 0.06σ below nominal | 0.058σ below at Vbs = 0 (0.069σ at 0.9 V and 0.216σ at 1.8 V with the run's Vbs) |
+| eta0 + 0.005 moves the vertex to about 0.54σ below | crossing 0.537σ below at Vbs = 0, vertex 0.547σ below at 0.9 V (corner 0.703σ below at 1.8 V) |
+
+Bins of the nfets of the eight cells, as ngspice selects them in the same run (the three
+built cells from cells/*.spice, the other five with W and L from the kit's hd netlist,
+the kit's device names in parentheses):
+
+| cell | devices | W (µm) | L (µm) | bin |
+|---|---|---|---|---|
+| inv_1 | Xn | 0.65 | 0.15 | nshort_model.40 |
+| buf_4 | Xn0, Xn1, Xn2, Xn3, Xn4 | 0.65 | 0.15 | nshort_model.40 |
+| a22oi_1 | Xna1, Xna2, Xnb1, Xnb2 | 0.65 | 0.15 | nshort_model.40 |
+| mux2i_1 | Xns (X6), Xna0 (X9), Xnsel0 (X5), Xna1 (X8), Xnsel1 (X3) | 0.65 | 0.15 | nshort_model.40 |
+| xor2_1 | Xn1a (X0), Xn1b (X1), Xn2x (X2), Xn2b (X7), Xn2a (X9) | 0.65 | 0.15 | nshort_model.40 |
+| maj3_1 | Xno (X3) | 0.65 | 0.15 | nshort_model.40 |
+| maj3_1 | Xn1a (X4), Xn1b (X1), Xn2c (X9), Xn2b (X2), Xn3a (X5), Xn3c (X10) | 0.42 | 0.15 | nshort_model.48 |
+| einvp_1 | Xne (X1), Xna (X3) | 0.65 | 0.15 | nshort_model.40 |
+| einvp_1 | Xnt (X5) | 0.42 | 0.15 | nshort_model.48 |
+| nand2_1 | Xna (X3), Xnb (X2) | 0.65 | 0.15 | nshort_model.40 |
+
+Every W 0.65 µm device has inv_1's eta0 and the same crossing at Vbs = 0. The card
+nshort_model.48 (L 0.15-0.18 µm, W 0.42-0.55 µm) gives eta0 = 0 to rounding at W
+0.42 µm for every sw_polycd, because its binning terms cancel at that width. Its T3 is
+then etab · Vbseff alone, set by the bias and not by sw_polycd. The same sweep at W
+0.42 µm (`python scripts/eta0_clamp.py --width 0.42`, 2026-12-20) is smooth: the largest
+change of the change a step is 0.012 nA against a median of 0.011 nA at 0.9 V, and
+0.009 nA against 0.008 nA at 1.8 V.
 
 Summary of the runs of 2026-12-20 (`python -m sifta sensitivities
 configs/sky130_CORNER.toml --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4
@@ -408,7 +588,9 @@ files it includes, the options, corner, section and temperature, the header thre
 and VDD, the cell (name, ports) and its netlist text, the point (pins, side state,
 slew, load, edge), the full λ state, the transient step and stop time, and a hash of
 sifta/ngspice.py, session.py, measure.py, point.py and the deck template. Fitting and
-writing code is not in the key, so a fault patched there re-uses the runs.
+writing code is not in the key, so a fault patched there re-uses the runs. A record
+whose value no longer matches its digest, or a file that is not a SIFTA run cache, is
+refused.
 tests/test_sens_runs.py: a second run of the same job makes no runs and gives identical
 numbers; a step four times finer, a threshold moved by 1e-4 % and an edited measure.py
 each give another key.
@@ -431,10 +613,13 @@ does.
 sifta/checks/affine.py, run by signoff as the [[bench]] `affine`, once a corner
 (SIGNOFF_CORNER tt or ss picks configs/sky130_CORNER.toml; SIGNOFF_VDD and
 SIGNOFF_TEMP must match it). It reads the store (refused as above when missing,
-truncated, garbled or not today's) and the CI sample's groups; every table entry of
-each group is checked (both input edges, all 25 base points: so the slowest slew at the
-lightest load of each edge, and every entry whose output edge the nfet drives, are
-among them). A table entry with a flagged parameter has no s and is not played back;
+truncated, garbled or not today's), the CI sample's groups, and the corner's LVF
+library (build/lib/sifta_CORNER_lvf.lib): a sample group whose cell that library does
+not hold is printed as not judged, since it is left out and stands in signoff/pending
+with its measured miss, and a missing or unreadable library, or one that holds no
+sample group's cell, fails the bench. Every table entry of each judged group is checked
+(both input edges, all 25 base points: so the slowest slew at the lightest load of each
+edge, and every entry whose output edge the nfet drives, are among them). A table entry with a flagged parameter has no s and is not played back;
 the bench names each. Δλ points: 8 rows of a scrambled Sobol sequence (scipy's
 qmc.Sobol, seed 20261220) over the 7 parameters, mapped to ±2σ; a row with fewer than
 two coordinates 0.05σ or more from zero lies on a fit axis and is refused (none does).
@@ -444,7 +629,18 @@ cache, so signoff's fault copy re-uses them. Error: direct − (x0 + Σ s_i Δλ
 max(5% |direct|, 2 ps). Figures: worst_over_bound, the same for each arc class, and,
 from the store before any run, sign_flip_margin_max: the largest over the checked
 table entries of 2 |s_i σ_i| max_k |u_ki| / max(5% |x0|, 2 ps) for the nfet threshold,
-each entry's margin printed too.
+each entry's margin printed too, and entries, points and runs (table entries checked,
+Δλ points, ngspice runs made).
+
+The builds play back before they write the LVF library (`--no-library`, every asked
+group whatever the library holds): `make lib` every group of the store, `make sample`
+the sample's groups. Each writes each group's worst ratio to a file (`--out`,
+build/report/CONFIG/affine.json or affine_sample.json, with the store's fingerprint)
+that `sifta liberty --playback` reads, so a group that missed leaves its cell out of the
+LVF library before signoff judges it. `make refit`, the build of the sign_flip fault,
+writes the LVF library without this gate, because playback is what the fault is judged
+by. `--seed N` draws the Δλ points with another seed: a review draw, printed as a score
+and never a gate.
 
 Exit status: 2 when it cannot run (no store, a foreign one, a failed run). A miss exits
 0 with its figure, since signoff judges spec row affine_unseen on the figure and reads
@@ -452,24 +648,29 @@ a non-zero exit as a run that gave no value, which no fault can turn from pass t
 (the first signoff run with the fault, 2026-12-20, said so). The architecture's section
 9 asks a check to exit non-zero on a miss; `--strict` does that, for use from a shell.
 
-Runs of 2026-12-20 (`python -m sifta.checks.affine --corner CORNER --jobs 6`; then
-`signoff run signoff/sifta.toml`, which gave the same figures from the run cache):
+The signoff run of 2026-12-20 (`signoff run signoff/sifta_lvf.toml` after `make sample
+JOBS=7`; every run from the run cache that `make sample`'s own playback filled) judged
+the sample's groups of the cells in each LVF library:
 
 | | tt | ss |
 |---|---|---|
-| table entries checked (of 200) | 193: a22oi_1 A1->Y's 7 flagged cell_fall entries not played back | 200 |
-| runs | 800 | 800 |
+| groups judged | buf_4 A->X (a22oi_1 A1->Y and inv_1 A->Y not judged: their cells are out of the tt LVF library) | buf_4 A->X, a22oi_1 A1->Y (inv_1 A->Y not judged) |
+| table entries checked | 100 | 200 |
+| runs | 400 | 800 |
 | worst_over_bound | 0.3783: buf_4 A->X cell_rise, 1.5 ns, 0.5 fF, point 2: direct 203.595 ps, x0 + s'Δλ 207.446 ps | 0.2792: a22oi_1 A1->Y rise_transition, 122.5 ps, 0.5 fF, point 5: 65.948 against 65.028 ps |
-| plain drive (buf_4 A->X) | 0.3783 | 0.2382 |
-| slowest of several side states (a22oi_1 A1->Y) | 0.2445 | 0.2792 |
+| plain drive | 0.3783 | 0.2382 |
+| slowest of several side states | not judged | 0.2792 |
 | sign_flip_margin_max (from the store) | 8.10, buf_4 cell_rise at 1.5 ns, 0.5 fF | 7.33, a22oi_1 A1 cell_fall at 1.5 ns, 0.5 fF |
-| signoff's sign_flip fault: affine_unseen with the patch | 9.97 | 9.05 |
+| signoff's sign_flip fault: affine_unseen with the patch | 9.97 | 41.12 (inv_1 A->Y, which `make refit` writes without the playback gate; a22oi_1 A1->Y alone 9.05) |
 
-`make lib` plays back every group in the store (`--groups all --out
-build/report/CONFIG/affine.json`) and `sifta liberty --store --playback` leaves out the
-cell of any group whose worst ratio is above 1, as the specification's rule asks. The
-run of 2026-12-20 (`make lib JOBS=6`; 2,400 points a corner, 800 of them from the run
-cache), worst ratio by group:
+`make sample`'s own playback of the three sample groups (`--no-library`) gave the group
+figures of the `make lib` table below, inv_1 A->Y included (1.027 at tt, 1.188 at ss).
+
+`make lib` plays back every group in the store and `sifta liberty --store --playback`
+leaves the cell of any group whose worst ratio is above 1 out of the LVF library, as the
+specification's rule asks. The run of 2026-12-20 (`make lib JOBS=6` after the grid's cap
+went to 12: 2,400 runs a corner, none from the run cache, 13.7 minutes for the whole
+target on 6 workers), worst ratio by group:
 
 | group | tt | ss |
 |---|---|---|
@@ -487,9 +688,28 @@ the output falls while the input ramp is still rising: x0 is −62.8 ps (inv_1) 
 pfet threshold 5.6-8.4 ps). At the worst points the direct value moved by +16.1 ps
 (a22oi_1 B1, tt: −12.75 to 3.36 ps) and −7.77 ps (inv_1, ss: 46.23 to 38.46 ps) where
 the affine model moved by +18.3 and −10.1 ps: the part that is not linear, 2.2-2.4 ps,
-exceeds the 2 ps floor. Neither cell is in a library
-for other reasons (inv_1: the grid rule; a22oi_1 at tt: flagged entries), and both
-misses stand in their arc rows of signoff/pending. a22oi_1 at ss passes on every group.
+exceeds the 2 ps floor. inv_1 is left out of the ss LVF library for its miss (at tt
+its flagged entries already leave it out), a22oi_1 of the tt one for its flagged
+entries, and both misses stand in their arc rows of signoff/pending. a22oi_1 at ss
+passes on every group. Both cells keep their nominal tables in the nominal libraries.
+
+A review draw on the same stores (`python -m sifta.checks.affine --corner CORNER --groups
+all --no-library --seed 3001`, 2026-12-20, 2,400 new runs a corner) is a score, not a
+gate; its worst ratio by group, beside the committed seed's:
+
+| group | tt, seed 3001 | tt, committed | ss, seed 3001 | ss, committed |
+|---|---|---|---|---|
+| buf_4 A->X | 0.333 | 0.378 | 0.176 | 0.238 |
+| a22oi_1 A1->Y | 0.232 | 0.245 | 0.178 | 0.279 |
+| a22oi_1 A2->Y | 0.384 | 0.321 | 0.178 | 0.298 |
+| a22oi_1 B1->Y | 0.865 | 1.089 | 0.365 | 0.421 |
+| a22oi_1 B2->Y | 1.025 | 0.854 | 0.256 | 0.476 |
+| inv_1 A->Y | 1.075 (cell_fall, 1.5 ns, 0.5 fF: direct −27.02 ps against −24.87 ps) | 1.027 | 0.799 | 1.188 |
+
+Under each seed the worst point of the corner lies at the slowest slew and the lightest
+load of a falling output, and every group above 1 under either seed is already out of
+the LVF library at that corner (inv_1 at both, a22oi_1 at tt). The figures stand in the
+arc rows of signoff/pending.
 
 One playback point summed term by term (the bench's "hand check" line at tt: buf_4 A->X cell_rise,
 rising input, 10 ps, 0.5 fF, point 0): x0 = 55.188886 ps; the seven terms s_i Δλ_i are
@@ -507,9 +727,10 @@ same λ set directly (1e-6) and differs from nominal.
 to its output port on each output edge (report_checks with the variation field), and
 prints the path's mean and sigma from `report_arrival -report_variance`. OpenSTA's
 normal mode adds stage variances as independent, so its path sigma is the root sum of
-squares of the stages'. The chain the issue names, sta/lvf_chain.v (inv_1 → a22oi_1
-→ buf_4), does not link against either written library: inv_1 is left out at both
-corners and a22oi_1 at tt (miss:lvf_chain in signoff/pending). On the ss sample, a22oi_1
+squares of the stages'. The chain sta/lvf_chain.v (inv_1 → a22oi_1 → buf_4) links
+against both nominal libraries, where it is timed with a sigma of 0 (no ocv_sigma
+tables), and against neither LVF library: inv_1 is left out of both and a22oi_1 of the
+tt one (miss:lvf_chain in signoff/pending). On the ss LVF sample, a22oi_1
 (A1, A2 high, B low) → buf_4 (tests/cases/lvf_chain2.v), 0.1 ns input, 10 fF load, the
 run of 2026-12-20 printed: rising output, stage sigmas 0.009403 and 0.004552 ns, path
 mean 0.345898 ns and sigma 0.010447 ns = sqrt(0.009403² + 0.004552²); falling output,

@@ -1,8 +1,8 @@
 # SIFTA review table
 
 Each finding of "Design review of the SIFTA architecture", each case of its second
-review of the plan, and each finding of its review of the next issues (R1 to R5), with
-the test or run that covers it and its state. "Covered" means
+review of the plan, each finding of its review of the next issues (R1 to R5) and of its
+third-turn review (T1, T2, P1 so far), with the test or run that covers it and its state. "Covered" means
 the named test or run exists and passes on the current build; "open" names the part
 that will cover it, which stands in signoff/pending.
 
@@ -11,7 +11,7 @@ that will cover it, which stands in signoff/pending.
 | L1 | four λ parameters unreachable by alterparam (statistical tails) | tests/test_session.py: `test_stripped_include_equals_kit_lines` (our include against the kit's `.lib` section, 1e-6), `test_alterparam_reaches_stripped_parameter` (sw_polycd moves inv_1's delay); the +2σ reach probe before every sensitivity run (sifta/sensitivity.py `probe_verdict`), with tests/test_sens_runs.py `test_reach_probe_refuses_a_parameter_that_moves_nothing` (a parameter our devices do not reference is refused, naming it) and tests/test_sensitivity.py (just inside and just past the noise bound, the edge with the most noise bounds in both orders, garbled input); tests/test_params.py (λ as read, refusals) | covered |
 | L2 | a three-state output's own capacitance counted twice | tristate bench, `load_over_bound` | open (einvp_1 and sifta:spec:tristate_load) |
 | L3 | the distinct chain's falling edge is a min | path check on both edges | open (sifta:spec:path_mean) |
-| L4 | drift pairs entries at different loads | one grid for all corners: tests/test_grid.py (inside both corners' shipped ranges, base points present, at most 4 added an axis, every interval of the final grid within half the arc bound, an arc left out standing in signoff/pending; the grid rule on synthetic responses: two levels of split, more than 4 points); drift pairing by values | grid covered; drift open (part:drift) |
+| L4 | drift pairs entries at different loads | one grid for all corners: tests/test_grid.py (inside both corners' shipped ranges, base points present, at most 12 added an axis, every interval of the final grid within half the arc bound, an arc left out standing in signoff/pending; the grid rule on synthetic responses: two levels of split, 12 added points allowed and a 13th leaving the arc out); drift pairing by values | grid covered; drift open (part:drift) |
 | L5 | the disable bench cannot settle | tristate bench, `disable_over_bound` | open (einvp_1 and sifta:spec:tristate_disable) |
 | L6 | slew_derate_from_library applied inverted | tests/test_measure.py, derate 0.5 on a synthetic ramp, and the driver built by `full_ramp` measured back | covered |
 | O2 | the close chain cannot exercise the two-moment max | close chain, assert on \|a0 − b0\| < θ, unit tests of the max | open (sifta:spec:path_mean) |
@@ -20,17 +20,20 @@ that will cover it, which stands in signoff/pending.
 | B1 | a reset at every grid point doubles every run | tests/test_session.py `test_alter_and_reset_routes_agree` (1e-6); the session re-applies its alters after `reset`, which re-loads the circuit | covered |
 | B2 | the models load in about 9 s through `.lib` | the deck includes the files; docs/method.md, "Kit facts": 0.09-0.13 s against 4.9-14.2 s (2026-12-20) | covered |
 | B3 | Monte Carlo by deck switching or merged benches | tests/test_session.py `test_workers_1_and_3_identical` (the pool); a sample's values with 1 and 3 workers | pool covered; Monte Carlo open (part:monte-carlo) |
-| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states); `make check` builds it, `make lib` every group; CI's library carries LVF on the sample's groups (`sifta liberty --store --sample`) and the affine bench plays back every entry of them (docs/method.md, "Playback") | covered for sensitivities, LVF and playback; Monte Carlo open (part:monte-carlo) |
+| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states) and inv_1 A->Y (the first stage of sta/lvf_chain.v, whose flags at tt and playback at ss decide its place in the LVF library, as in `make lib`); `make check` builds it, `make lib` every group; CI's build plays back the sample's groups before it writes the LVF library, which carries sigma on the sample's groups and a comment on each other group; the affine bench judges the sample's groups of the cells in that library (docs/method.md, "Playback") | covered for sensitivities, LVF and playback; Monte Carlo open (part:monte-carlo) |
 | B5 | fault re-checks re-simulate and time out | run cache keyed on the runs' inputs (sifta/characterize.py `Runner.cache_key`, sifta/cache.py); tests/test_sens_runs.py: a second run makes no runs and gives identical numbers; tests/test_cache.py; the sign_flip fault's build (`make refit`) re-fits with `sensitivities --cached`, which refuses any point not in the cache, and the affine bench's runs go through the cache (signoff's fault took 27 s, 2026-12-20) | covered for sign_flip; fault:sigma_variance open |
 | second review, case 1 | path sigma leaves out the next stage's delay moving with the varying slew (three stages: 15 ps predicted, about 18 ps true) | rule written into the path part's row: carry each stage's output slew as an affine form and add (∂D/∂slew)·s_slew to the next delay, with slopes from the x0 tables | not built yet: listed under sifta:spec:path_sigma in signoff/pending; the case held for the plan |
-| second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); `sifta liberty --store` writes no sigma table for a group with a flagged entry and leaves its arc out with its cell, naming the D values (tests/test_lvf.py `test_flagged_group_leaves_its_cell_out`); the run of 2026-12-20 leaves a22oi_1 out at tt (signoff/pending) | covered |
+| second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); `sifta liberty --store` writes no sigma table for a group with a flagged entry and leaves its cell out of the LVF library, naming the D values, while the nominal library keeps it (tests/test_lvf.py `test_flagged_group_leaves_its_cell_out`, tests/test_two_libraries.py `test_flagged_cell_stays_in_the_nominal_library_only`); the runs of 2026-12-20 leave a22oi_1 and inv_1 out of the tt LVF library (signoff/pending) | covered |
 | second review, case 3 | the run cache returns old results after the transient settings or the measurement code change | the key holds the transient step and stop time, the header thresholds and VDD, and a hash of sifta/ngspice.py, session.py, measure.py, point.py and the deck template, beside the model text, options, corner, temperature, cell netlist, point and λ state; tests/test_sens_runs.py `test_cache_key_misses_on_step_threshold_and_measure_code` | covered |
 | second review, case 4 | one arc left out, its cell kept; a cell written from an earlier run's result | sifta/characterize.py removes each cell's earlier result before its runs and leaves a cell with any failed arc out whole; `characterize` removes the earlier library before its runs and exits 1 naming each cell and arc with its reason; `liberty` refuses a result whose fingerprint is not today's. tests/test_left_out.py, in a copy in a temporary folder: inv_1 characterised, its pull-down drain moved off Y, characterised again (exit 1, library and result without inv_1); `liberty` after the netlist changed (exit 1); a22oi_1 with only its A arcs failing (left out whole, inv_1 written); an arc left out by the grid rule (its cell left out before any run) | covered |
 | second review, case 5 | three-state disable timed on a driver current that is zero (Z held at the driven rail) | tests/test_disable_current.py: einvp_1 from its template at tt, A=0 and A=1, TE falling, Z held at the rail and at VDD/2; docs/method.md, "Three-state disable: the driver current before the edge" (pA at the rail, 55 and 159 µA at VDD/2); rule written into the sifta:spec:tristate_disable row | case shown by simulation; the disable tables and the tristate bench are not built yet (sifta:spec:tristate_disable) |
 | R1 | the CI budget cannot hold with sensitivities on the refined grid | x0 and s on the 5x5 base grid (configs/grid.toml keeps the base axes); the CI sample as whole groups; each stage prints its run count and its progress on standard error | covered for sensitivities; the CI time is in the closing note of the issue that built them |
-| R2 | signoff's rebuilt check fails when CI writes LVF on a sample only | liberty/ commits the library that CI writes (`make samples` after `make sample`), LVF on the sample's groups and a comment on each other group; signoff's rebuilt check passes (2026-12-20) | covered |
-| R3 | the sign-flip fault may be caught nowhere | playback checks every entry of the sample's groups, so the nfet-driven ones and the slowest slew at the lightest load per edge are among them; the bench prints each entry's expected margin from the store (largest 8.10 at tt, 7.33 at ss); signoff's fault sign_flip is caught by affine_unseen at 9.97 and 9.05 (2026-12-20); tests/test_affine.py `test_sign_flip_margin_written_out` | covered |
+| R2 | signoff's rebuilt check fails when CI writes LVF on a sample only | liberty/ commits the libraries that CI writes (`make samples` after `make sample`): the nominal ones, and the LVF ones with sigma on the sample's groups and a comment on each other group; each signoff configuration has a [[rebuilt]] entry over its own libraries, and both pass (2026-12-20) | covered |
+| R3 | the sign-flip fault may be caught nowhere | playback checks every entry of the sample's groups in the LVF library, so the nfet-driven ones and the slowest slew at the lightest load per edge are among them; the bench prints each entry's expected margin from the store (largest 8.10 at tt, 7.33 at ss, over the judged groups); signoff/sifta_lvf.toml's fault sign_flip is caught by affine_unseen at 9.97 (tt) and 41.12 (ss) (2026-12-20); tests/test_affine.py `test_sign_flip_margin_written_out` | covered |
 | R4 | the disable check against a weak pull cannot pass, and its flatness cannot fail | the tristate bench's second route: Z held at 0.25 and 0.75 VDD, current read at the supply pin | open (sifta:spec:tristate_disable) |
 | R5 | the three-state load convention may disagree with signoff's arcs check | one einvp_1 table each way, measured with signoff's arcs and the tristate_load bench | open (einvp_1, sifta:spec:tristate_load) |
 | not reached, side state | which side state playback uses under Δλ | the one chosen at nominal and stored with the entry (the state whose x0 and s the store holds); sifta/checks/affine.py `point_of` | covered |
 | not reached, flagged entries | how the writer fills flagged entries | it does not: the group gets no sigma table and its cell is left out (case 2 above) | covered |
+| T1 | the grid's cap of 4 added points leaves inv_1 out | the cap is 12 an axis (sifta/characterize.py `MAX_ADDED`); tests/test_grid.py `test_twelve_added_points_are_allowed` and `test_a_thirteenth_point_leaves_the_arc_out` on synthetic tables; `python -m sifta grid` over both corners (2026-12-20) gives inv_1 A->Y 5 added slews and 8 added loads, every final interval within half the bound (configs/grid.toml); inv_1's nominal tables in both nominal libraries under signoff's liberty, logic, arcs and reference (docs/method.md, "Reference against the kit") | covered |
+| T2 | at tt the LVF rule leaves one cell for signoff to judge | two libraries a corner: build/lib/sifta_CORNER.lib (every cell whose nominal tables were built) and sifta_CORNER_lvf.lib (the same cell groups plus ocv_sigma tables, only cells whose every group has agreed sensitivities and passed playback); signoff/sifta.toml judges the first, signoff/sifta_lvf.toml the second; tests/test_two_libraries.py (the LVF cell groups without their ocv_sigma tables equal the nominal ones, read back with liberty-parser; a cell only in the LVF library fails; a flagged cell stays in the nominal library only and the command exits 1 naming it); the cause of the kink named and shown (docs/method.md, "Sensitivities"; scripts/eta0_clamp.py) | covered |
+| P1 | no inverter, no mapping | inv_1 is back in both nominal libraries (T1); nand2_1 and the mapping bench are not built yet; the LVF libraries lack inv_1, which sifta_lvf:spec:mapping names | open (sifta:spec:mapping, sifta_lvf:spec:mapping, nand2_1) |
