@@ -1,17 +1,6 @@
-"""The kit's nfet drain current against sw_polycd near the corner's nominal (the cause
-of the flagged sensitivities at tt; docs/method.md, "Sensitivities").
+"""The kit's nfet drain current against sw_polycd near the corner's nominal.
 
-One sky130_fd_pr__nfet_01v8 (W 0.65 um, L 0.15 um: inv_1's pull-down) in our model
-include of the configuration's section, source and body at 0 V, gate and drain at the
-given voltages; sw_polycd moves by k x 0.0625 sigma, k = -8..8 (alterparam and reset,
-every other parameter at the kit's nominal), and `op` gives the drain current. Prints
-the current and its change a step: a smooth response changes it smoothly; a kink shows
-as a step in the change.
-
-    python scripts/polycd_kink.py [--config tt] [--bias 0.9 1.8]
-
-Prints only; writes nothing but the model include in the work folder.
-"""
+Steps of 0.0625σ; prints only (docs/method.md, "Sensitivities")."""
 from __future__ import annotations
 
 import argparse

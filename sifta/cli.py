@@ -163,7 +163,11 @@ def cmd_liberty(args) -> int:
     kept = [r for r in results if r["cell"] not in out]
     if kept:
         built = write_lib(cfg, kit, header, cells, kept, lvf)
-        same_cell_groups(nominal, built)
+        try:
+            same_cell_groups(nominal, built)
+        except LibertyError:
+            built.unlink()
+            raise
     for cell in sorted(left):
         print(f"left out of {_lib_name(cfg, True)}: {cell}: left out of {cfg.library}",
               file=sys.stderr)

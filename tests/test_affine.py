@@ -21,7 +21,7 @@ from conftest import ROOT
 from test_store import sample as store_sample
 
 
-# -- bound, ratio and worst ----------------------------------------------------------------
+# bound, ratio and worst
 def test_bound_relative_and_absolute():
     assert A.bound(100e-12) == pytest.approx(5e-12)
     assert A.bound(-100e-12) == pytest.approx(5e-12)
@@ -78,7 +78,7 @@ def test_predict_term_by_term():
         A.predict(1e-10, {"a": 1.0}, {"b": 1.0})
 
 
-# -- the Sobol points ------------------------------------------------------------------------
+# the Sobol points
 def test_sobol_fixed_inside_and_off_axis():
     u = A.sobol_points(7)
     assert u.shape == (8, 7)
@@ -97,7 +97,7 @@ def test_on_axis():
         A.sobol_points(1)
 
 
-# -- checked entries from a store ------------------------------------------------------------
+# checked entries from a store
 def whole_store(flag=None):
     params = [{"name": "p", "sigma": 0.01}, {"name": "q", "sigma": 2e-9}]
     entries, sens = [], []
@@ -164,7 +164,7 @@ def test_sample_file_garbled(tmp_path):
         A.read_classes(tmp_path / "missing.toml")
 
 
-# -- a store the bench cannot use fails it ------------------------------------------------------
+# a store the bench cannot use fails it
 def _run_main(capsys, *argv):
     rc = A.main(["--corner", "tt", *argv])
     return rc, capsys.readouterr().err
@@ -223,7 +223,7 @@ def test_missing_or_garbled_library_fails(capsys, tmp_path):
         A.library_cells(tmp_path / "bad.lib")
 
 
-# -- one playback point against a hand sum and a second simulation --------------------------------
+# one playback point against a hand sum and a second simulation
 def test_one_point_summed_and_second_simulation(tmp_path):
     """inv_1 A->Y cell_fall (rising input), slew 122.5 ps, load 2.18 fF, at the first
     Sobol point: the bench's direct run equals a fresh session's run with every λ
@@ -257,7 +257,7 @@ def test_one_point_summed_and_second_simulation(tmp_path):
     assert abs(direct - nominal) > 10 * 0.065e-12
 
 
-# -- the per-group playback file that `sifta liberty --playback` reads ----------------------------
+# the per-group playback file that `sifta liberty --playback` reads
 def _result(cell, arc, r):
     c = A.Check(0, cell, arc, "x", "cell_rise", "rise", 0, 0, 1e-11, 1e-15, "1", 1e-10, {})
     return (r, c, 0, 0.0, 0.0)

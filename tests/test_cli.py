@@ -88,7 +88,7 @@ def test_missing_model_file(tmp_path):
     _untouched("cli_nomodels", before)
 
 
-# -- liberty --store and --listed -------------------------------------------------------------
+# liberty --store and --listed
 def test_liberty_store_missing_fails(tmp_path, monkeypatch, capsys):
     from sifta import cli
     monkeypatch.setattr(cli, "_store_path", lambda cfg: tmp_path / "none.sqlite")

@@ -11,7 +11,7 @@ CASES = tomllib.loads((Path(__file__).parent / "cases" / "arcs_expected.toml").r
 CELLS = {c["name"]: c for c in CASES["cell"]}
 
 
-# -- slowest -----------------------------------------------------------------------------
+# slowest
 def test_slowest_larger_first():
     assert slowest([0.31, 0.29]) == 0
 
@@ -41,7 +41,7 @@ def test_slowest_nan_raises(values):
         slowest(values)
 
 
-# -- derive_arcs against tests/cases/arcs_expected.toml ------------------------------------
+# derive_arcs against tests/cases/arcs_expected.toml
 def _as_plain(arcs):
     out = []
     for a in arcs:
@@ -137,7 +137,7 @@ def test_or_binds_after_and():
     assert f({"A": 0, "B": 1, "C": 0}) is False
 
 
-# -- errors ------------------------------------------------------------------------------
+# errors
 @pytest.mark.parametrize("text", ["(!C)", "(!a)", "(A&B)"])
 def test_unknown_pin_raises(text):
     with pytest.raises(FunctionError, match="unknown pin"):

@@ -44,7 +44,7 @@ def _write(tmp_path, lines, name="hdr.lib"):
     return path
 
 
-# -- kit and corner ------------------------------------------------------------------------
+# kit and corner
 def test_unknown_kit_raises():
     with pytest.raises(KitError, match="nokit"):
         Kit("nokit")
@@ -105,7 +105,7 @@ def test_shipped_corner_headers_agree_with_their_names(kit):
         assert (oc["voltage"], oc["temperature"]) == (pytest.approx(volts), pytest.approx(temp))
 
 
-# -- tt header facts -------------------------------------------------------------------------
+# tt header facts
 def test_tt_header_values(tt_header):
     h = tt_header
     assert [h.attrs[f"input_threshold_pct_{e}"] for e in ("rise", "fall")] == [50.0, 50.0]
@@ -121,7 +121,7 @@ def test_tt_header_values(tt_header):
     assert h.voltage_map["VPWR"] == 1.8 and h.voltage_map["VGND"] == 0.0
 
 
-# -- garbled and incomplete headers ----------------------------------------------------------
+# garbled and incomplete headers
 def _replace_once(lines, old, new):
     hits = [k for k, line in enumerate(lines) if old in line]
     assert len(hits) == 1, old
@@ -193,7 +193,7 @@ def test_missing_liberty_file_raises(tmp_path):
         read_header(tmp_path / "none.lib")
 
 
-# -- netlist and layout ----------------------------------------------------------------------
+# netlist and layout
 def test_inv_1_sizes(kit):
     sub = kit.subckt(INV)
     assert sub.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -248,7 +248,7 @@ def test_subckt_bad_number_raises_kit_error():
         read_subckt(CASES / "subckts.spice", "t_bad_w2")
 
 
-# -- model include ---------------------------------------------------------------------------
+# model include
 def test_missing_model_section_raises(kit, tmp_path):
     with pytest.raises(KitError, match="nosection"):
         write_model_include(kit.combined, "nosection", tmp_path)

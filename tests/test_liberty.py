@@ -79,7 +79,7 @@ def _text(value):
     return str(value).strip('"')
 
 
-# -- header -------------------------------------------------------------------------------
+# header
 def test_header_equals_kit(written, header):
     back = read_header(written, "tt_025C_1v80")
     for a in UNIT_ATTRS + THRESHOLD_ATTRS + NOM_ATTRS + ("delay_model",
@@ -100,7 +100,7 @@ def test_header_as_parsed(written, header):
     assert [_text(g.args[0]) for g in ocs] == ["tt_025C_1v80"]
 
 
-# -- cell ---------------------------------------------------------------------------------
+# cell
 def test_values_read_back(written):
     arc = RESULT["arcs"][0]
     cell = _cell(read_library(written))
@@ -141,7 +141,7 @@ def test_pins_and_area(written, kit, infos):
         "VGND", "VNB", "VPB", "VPWR"}
 
 
-# -- errors ---------------------------------------------------------------------------------
+# errors
 def test_garbled_result_file_raises(tmp_path):
     (tmp_path / "a.json").write_text(json.dumps(RESULT))
     (tmp_path / "b.json").write_text(json.dumps(RESULT)[:-20])

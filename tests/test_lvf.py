@@ -90,7 +90,7 @@ def result():
                            "capacitance": 0.00225}}}
 
 
-# -- sigma written out --------------------------------------------------------------------------
+# sigma written out
 def test_sigma_two_parameters_written_out():
     # s_a σ_a = 2e-10 s/V x 0.006 V = 1.2 ps; s_b σ_b = 3e-4 s/m x 1.5e-9 m = 0.45 ps
     # sigma = sqrt(1.44 + 0.2025) ps = sqrt(1.6425) ps = 1.281601 ps
@@ -112,7 +112,7 @@ def test_sigma_refuses_bad_input():
         sigma({"a": float("nan")}, {"a": 0.006})
 
 
-# -- groups of a store --------------------------------------------------------------------------
+# groups of a store
 def test_group_whole():
     g = group_sigmas(make_store())[(CELL, "A->Y")]
     assert g.ok and g.slews == SLEWS and g.loads == LOADS
@@ -142,7 +142,7 @@ def test_group_missing_parameter():
     assert "sensitivities of ['polycd']" in group_sigmas(st)[(CELL, "A->Y")].missing
 
 
-# -- the library's rule -------------------------------------------------------------------------
+# the library's rule
 def test_flagged_group_leaves_its_cell_out():
     lvf, left = library_lvf([result()], group_sigmas(make_store(flag=("cell_fall", 3, 1))),
                             1e-9, 1e-12, noise_at)
@@ -174,7 +174,7 @@ def test_store_of_another_run_refused():
         assert bool(left) == refused, k
 
 
-# -- written and read back ------------------------------------------------------------------------
+# written and read back
 @pytest.fixture(scope="module")
 def kit():
     return Kit()

@@ -68,7 +68,7 @@ def waves(inp, out):
     return t, pwl(t, *inp), pwl(t, *out)
 
 
-# -- delay and slew at 50/20/80, derate 1 -------------------------------------------------
+# delay and slew at 50/20/80, derate 1
 def test_falling_output_delay_and_slew():
     th = Thresholds(FakeHeader(), VDD)
     t, vin, vout = waves(IN_RISE, OUT_FALL)
@@ -117,7 +117,7 @@ def test_each_edge_uses_its_own_thresholds():
     assert slew(t, vout, th, "rise") == pytest.approx(1.2 * NS, rel=1e-9)
 
 
-# -- slew derate (design review finding L6) -------------------------------------------------
+# slew derate (design review finding L6)
 def test_derate_half_doubles_slew_not_delay():
     th = Thresholds(FakeHeader(derate=0.5), VDD)
     t, vin, vout = waves(IN_RISE, OUT_FALL)
@@ -172,7 +172,7 @@ def test_slew_levels_out_of_order_raise(lower, upper):
         th.full_ramp(0.3 * NS, "rise")
 
 
-# -- missing crossings and window limits ------------------------------------------------------
+# missing crossings and window limits
 def test_output_that_never_crosses():
     th = Thresholds(FakeHeader(), VDD)
     t, vin, _ = waves(IN_RISE, OUT_FALL)
@@ -224,7 +224,7 @@ def test_second_edge_found_after_first():
     assert crossing(t, v, 0.9, "fall") == pytest.approx(3.25 * NS, rel=1e-9)
 
 
-# -- garbled waveforms ----------------------------------------------------------------------
+# garbled waveforms
 GARBLED = {
     "length": (np.linspace(0, 1e-9, 10), np.linspace(0, VDD, 9)),
     "one sample": (np.array([0.0]), np.array([0.0])),
@@ -267,7 +267,7 @@ def test_truncated_input_fails_delay():
         delay(t, vin, vout[:-3], th, "rise", "fall")
 
 
-# -- settled ---------------------------------------------------------------------------------
+# settled
 @pytest.mark.parametrize("value, ok", [
     (VDD - 0.0499, True), (VDD - 0.0501, False),   # below the level
     (VDD + 0.0499, True), (VDD + 0.0501, False),   # above the level
@@ -310,7 +310,7 @@ def test_settled_nan_raises():
         settled(t, v, VDD, 4.9 * NS, 0.05)
 
 
-# -- charge ----------------------------------------------------------------------------------
+# charge
 def test_charge_constant_current():
     t = grid()
     i = np.full_like(t, 1.5e-4)
@@ -347,7 +347,7 @@ def test_charge_nan_raises():
         charge(t, i, 0.0, t[-1])
 
 
-# -- quadratic crossing ------------------------------------------------------------------------
+# quadratic crossing
 def test_quadratic_crossing_exact_on_a_parabola():
     # v = 1.8 V (t / 1 ns)^2 sampled every 0.2 ns: 0.9 V is crossed at sqrt(0.5) ns
     # = 0.70710678 ns. The samples around it: 0.648 V at 0.6 ns, 1.152 V at 0.8 ns; the

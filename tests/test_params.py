@@ -20,7 +20,7 @@ NFET_MC = "sw_vth0_sky130_fd_pr__nfet_01v8_mc"
 PFET_MC = "sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc"
 
 
-# -- the kit on this machine -------------------------------------------------------------------
+# the kit on this machine
 def _expected(section):
     """(σ, nominal, unit) per parameter, from the kit's lines (process_mc_factor = 1 and
     corner_factor = 1 in both sections of sky130.lib.spice)."""
@@ -102,7 +102,7 @@ def test_missing_section_refused(kit):
         read_params(kit, "nosection", cell_netlists(ROOT))
 
 
-# -- the models set in tests/cases/params -----------------------------------------------------
+# the models set in tests/cases/params
 def _fake(tmp_path, edits=(), cell_edit=None):
     """A fake kit root (Kit's layout) from tests/cases/params; edits: (file, old, new)."""
     combined = tmp_path / "sky130A" / "libs.tech" / "combined"
@@ -239,7 +239,7 @@ def test_fake_unknown_kind_refused(tmp_path):
         read_params(kit, "tt", cells)
 
 
-# -- the evaluator -----------------------------------------------------------------------------
+# the evaluator
 def _names(name):
     if name == "a":
         return 2.0

@@ -169,3 +169,13 @@ def test_without_store_no_lvf_library_stands(command):
     assert run(None) == 0 and (tmp_path / "lvf.lib").is_file()
     assert cli.main(["liberty", str(CONFIG), "--cells", CELL, BUF]) == 0
     assert (tmp_path / "nominal.lib").is_file() and not (tmp_path / "lvf.lib").exists()
+
+
+def test_an_lvf_library_unlike_the_nominal_one_is_removed(command, monkeypatch):
+    tmp_path, run = command
+
+    def refuse(nominal, built):
+        raise LibertyError("made up by the test: the cell groups differ")
+    monkeypatch.setattr(cli, "same_cell_groups", refuse)
+    assert run(None) == 2
+    assert (tmp_path / "nominal.lib").is_file() and not (tmp_path / "lvf.lib").exists()

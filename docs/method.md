@@ -661,7 +661,7 @@ the sample's groups of the cells in each LVF library:
 | plain drive | 0.3783 | 0.2382 |
 | slowest of several side states | not judged | 0.2792 |
 | sign_flip_margin_max (from the store) | 8.10, buf_4 cell_rise at 1.5 ns, 0.5 fF | 7.33, a22oi_1 A1 cell_fall at 1.5 ns, 0.5 fF |
-| signoff's sign_flip fault: affine_unseen with the patch | 9.97 | 41.12 (inv_1 A->Y, which `make refit` writes without the playback gate; a22oi_1 A1->Y alone 9.05) |
+| signoff's sign_flip fault: affine_unseen with the patch | 9.97 | 41.12 on inv_1 A->Y, which `make refit` writes without the playback gate (a22oi_1 A1->Y 9.05, buf_4 A->X 5.47) |
 
 `make sample`'s own playback of the three sample groups (`--no-library`) gave the group
 figures of the `make lib` table below, inv_1 A->Y included (1.027 at tt, 1.188 at ss).
