@@ -572,6 +572,14 @@ corner; reports in build/report/CONFIG/sensitivities.md):
 | entries a CPU-second, without the cache | 0.58 | 0.57 |
 | flagged entry-parameters | 21, all sw_polycd, all cell_fall (rising input): inv_1 A (4), a22oi_1 A1 (7), B1 (8), B2 (2) | none |
 
+The same command in `make lib JOBS=6` after the grid's cap went to 12 (2026-12-20, no
+run from the cache) made the same counts (9,272 and 9,152 runs) and flagged the same 21
+entry-parameters, at 152 and 146 ms CPU a run in the workers (1,406 and 1,337 CPU-s);
+CI's clean-clone run of the sample on 2 CPUs measured 176 and 174 ms (4,572 runs,
+806 CPU-s at tt; 4,498 runs, 784 CPU-s at ss). The counts are the budget's; the cost a
+run was 2.6 to 3.1 times the 56-58 ms above with the transient settings unchanged; the
+machine or its load differs, which these runs did not measure further.
+
 Verdicts by parameter (delay and transition together, 600 a parameter a corner; tt then
 ss): the first pair agreed for 82-100% of the vth, activecd and polycd values and
 39-54% of the cj and tox ones; below floor: 61% / 53% (nsd_pw_cj), 50% / 46%
