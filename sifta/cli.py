@@ -212,7 +212,7 @@ def store_lvf(cfg, kit, header, results: list, wanted, playback=None) -> tuple[d
                        noise_at, wanted, played)
 
 
-def listed_cells(pending: Path, cfg, config: str = "sifta") -> set:
+def listed_cells(pending: Path, cfg, config: str) -> set:
     """Cells whose absence from one of this configuration's libraries signoff/pending
     lists with a measured reason: key CONFIG:liberty:CELL/CORNER/present (CONFIG sifta for
     the nominal library, sifta_lvf for the LVF one; CORNER the configuration's process,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from .kit import Header, atomic_write
+from .kit import Header, _plain, atomic_write
 from .lvf import LVF_TABLES, arc_key
 
 DIGITS = 7
@@ -251,8 +251,7 @@ def write_library(path: Path, header: Header, name: str, results: list, infos: d
 
 def group_name(group) -> str:
     """A parsed group's first argument as plain text (a cell's name)."""
-    a = group.args[0]
-    return str(getattr(a, "value", a))
+    return _plain(group.args[0])
 
 
 def _without_sigma(group):

@@ -112,12 +112,16 @@ def test_listed_cells(tmp_path):
                  "sifta:liberty:cell_c/*/present    left out: measured\n"
                  "sifta:liberty:cell_d/*/present    not built yet: later\n"
                  "arc:cell_e/A->Y                   flagged\n")
-    assert listed_cells(p, cfg) == {"cell_a", "cell_c"}
+    assert listed_cells(p, cfg, "sifta") == {"cell_a", "cell_c"}
+    assert listed_cells(p, cfg, "sifta_lvf") == set()
+    p.write_text("sifta_lvf:liberty:cell_f/tt/present   left out at tt: measured\n"
+                 "sifta:liberty:cell_a/tt/present   left out at tt: measured\n")
+    assert listed_cells(p, cfg, "sifta_lvf") == {"cell_f"}
     p.write_text("sifta:liberty:cell_a/tt/present\n")
     import pytest
     from sifta.checks.pending import PendingError
     with pytest.raises(PendingError):
-        listed_cells(p, cfg)
+        listed_cells(p, cfg, "sifta")
 
 
 def test_excused_only_listed_and_only_for_measured_misses():
