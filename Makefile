@@ -8,7 +8,7 @@ CONFIGS := $(foreach k,$(CORNERS),configs/sky130_$(k).toml)
 # The versions that CI installs, passed to every pip call (regenerate: make constraints).
 CONSTRAINTS ?= constraints.txt
 
-.PHONY: setup lib sample samples refit params test cells-check grid check signoff pending constraints clean
+.PHONY: setup lib sample samples refit relib params test cells-check grid check signoff pending constraints clean
 
 setup: $(VENV)/.installed
 
@@ -22,8 +22,10 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 # SENS_CELLS into build/store/CONFIG.sqlite, the affine playback of every timing group in
 # the store, then both libraries a corner: build/lib/sifta_CORNER.lib (nominal) and
 # build/lib/sifta_CORNER_lvf.lib (LVF on every group; a group flagged or missing its
-# playback leaves its cell out of it). Every configuration runs; any cell left out of
-# either library, or flagged, is named and fails the target.
+# playback leaves its cell out of it). Monte Carlo then runs on every group of that LVF
+# library and the libraries are written again, a sigma miss leaving its cell out. Every
+# configuration runs; any cell left out of either library, or flagged, is named and
+# fails the target.
 SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1
 SAMPLE  := configs/ci_sample.toml
 
@@ -34,20 +36,29 @@ lib: setup
 	    --jobs $(JOBS) --out build/report/sky130_$$k/affine.json || rc=1; done; \
 	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml --store \
 	    --playback build/report/sky130_$$k/affine.json || rc=1; done; \
+	for c in $(CONFIGS); do $(PY) -m sifta mc $$c --groups all --jobs $(JOBS) || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml --store \
+	    --playback build/report/sky130_$$k/affine.json \
+	    --montecarlo build/report/sky130_$$k/montecarlo.json || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # What CI builds: nominal tables of every cell, sensitivities and playback of the
 # sample's whole timing groups (configs/ci_sample.toml), the nominal library and the LVF
-# library with sigma on the sample's groups (a comment on every other group). A flagged
-# arc, or a cell left out of the LVF library for a measured miss, that stands in
-# signoff/pending with its figures does not fail it; `make lib` names them and fails.
+# library with sigma on the sample's groups (a comment on every other group), Monte Carlo
+# on the sample's groups in that library, then both libraries again with the sigma gate.
+# A flagged arc, or a cell left out of the LVF library for a measured miss, that stands
+# in signoff/pending with its figures does not fail it; `make lib` names them and fails.
+SAMPLE_LIBERTY = --store --sample $(SAMPLE) --playback build/report/sky130_$$k/affine_sample.json --listed signoff/pending
 sample: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --sample $(SAMPLE) --listed signoff/pending --jobs $(JOBS) || rc=1; done; \
 	for k in $(CORNERS); do $(PY) -m sifta.checks.affine --corner $$k --groups sample --no-library \
 	    --jobs $(JOBS) --out build/report/sky130_$$k/affine_sample.json || rc=1; done; \
-	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml --store --sample $(SAMPLE) \
-	    --playback build/report/sky130_$$k/affine_sample.json --listed signoff/pending || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml $(SAMPLE_LIBERTY) || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta mc configs/sky130_$$k.toml --groups sample --jobs $(JOBS) \
+	    --out build/report/sky130_$$k/montecarlo_sample.json || rc=1; done; \
+	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml $(SAMPLE_LIBERTY) \
+	    --montecarlo build/report/sky130_$$k/montecarlo_sample.json || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make sample: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # The sample's store and libraries again from the run cache only (a point not held there
@@ -57,6 +68,12 @@ sample: setup
 refit:
 	for c in $(CONFIGS); do $(PY) -m sifta sensitivities $$c --sample $(SAMPLE) --listed signoff/pending --cached --jobs $(JOBS) || exit 1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta liberty $$c --store --sample $(SAMPLE) --listed signoff/pending || exit 1; done
+
+# Both libraries of the sample again from the store and the report files of make sample,
+# with no ngspice run: the build of signoff's sigma_variance fault.
+relib:
+	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml $(SAMPLE_LIBERTY) \
+	    --montecarlo build/report/sky130_$$k/montecarlo_sample.json || exit 1; done
 
 # Copy what CI's build has just written (make sample) into liberty/, signoff's rebuilt
 # samples; commit them after a change that moves the library.

@@ -1,4 +1,4 @@
-"""python -m sifta SUBCOMMAND: cells, grid, characterize, liberty, params, sensitivities."""
+"""python -m sifta SUBCOMMAND: cells, grid, characterize, liberty, params, sensitivities, mc."""
 from __future__ import annotations
 
 import argparse
@@ -26,10 +26,12 @@ def _late_errors() -> tuple:
     from .cache import CacheError
     from .checks.affine import AffineError
     from .lvf import LvfError
+    from .montecarlo import MonteCarloError
     from .params import ParamsError
     from .sensitivity import SensitivityError
     from .store import StoreError
-    return (AffineError, CacheError, LvfError, ParamsError, SensitivityError, StoreError)
+    return (AffineError, CacheError, LvfError, MonteCarloError, ParamsError, SensitivityError,
+            StoreError)
 
 
 def _select(cells: dict, names) -> dict:
@@ -159,7 +161,7 @@ def cmd_liberty(args) -> int:
         return rc
     lvf, out = store_lvf(cfg, kit, header, results,
                          read_sample_groups(args.sample) if args.sample else None,
-                         args.playback)
+                         args.playback, args.montecarlo)
     kept = [r for r in results if r["cell"] not in out]
     if kept:
         built = write_lib(cfg, kit, header, cells, kept, lvf)
@@ -182,13 +184,13 @@ def cmd_liberty(args) -> int:
     return rc or rc_lvf
 
 
-MEASURED_MISSES = ("sensitivities flagged at", "playback missed:")
+MEASURED_MISSES = ("sensitivities flagged at", "playback missed:", "sigma missed:")
 
 
 def excused_cells(left: dict, rows: set) -> set:
     """Cells left out of the LVF library that do not fail --listed: listed in rows, and
-    left out only for measured misses of the claim (flagged sensitivities, a playback
-    miss); any other reason still fails."""
+    left out only for measured misses of the claim (flagged sensitivities, a playback or
+    sigma miss); any other reason still fails."""
     return {c for c in set(left) & rows
             if left[c] and all(any(m in w for m in MEASURED_MISSES) for w in left[c])}
 
@@ -198,18 +200,22 @@ def read_sample_groups(path) -> set:
     return set(read_sample(Path(path)))
 
 
-def store_lvf(cfg, kit, header, results: list, wanted, playback=None) -> tuple[dict, dict]:
+def store_lvf(cfg, kit, header, results: list, wanted, playback=None,
+              montecarlo=None) -> tuple[dict, dict]:
     """LVF of the results' timing groups from build/store/CONFIG.sqlite, refusing a store
     of another configuration, netlist, parameter set or code (its fingerprint); with a
-    playback file (python -m sifta.checks.affine --out) of that store, a group whose
-    playback missed leaves its cell out."""
+    playback file (python -m sifta.checks.affine --out) or a Monte Carlo result (sifta mc)
+    of that store, a group that missed there leaves its cell out."""
     from .checks.affine import read_playback
     from .lvf import group_sigmas, library_lvf
+    from .montecarlo import read_result
     from .sensitivity import noise_at, today_store
     store = today_store(cfg, _store_path(cfg), kit)
     played = read_playback(Path(playback), store) if playback else None
+    sampled = read_result(Path(montecarlo), store, cfg.mc_seed, cfg.mc_samples) \
+        if montecarlo else None
     return library_lvf(results, group_sigmas(store), header.time_unit_s, header.cap_unit_f,
-                       noise_at, wanted, played)
+                       noise_at, wanted, played, sampled)
 
 
 def listed_cells(pending: Path, cfg, config: str) -> set:
@@ -229,6 +235,11 @@ def listed_cells(pending: Path, cfg, config: str) -> set:
         if rest in (f"{corner}/present", "*/present"):
             out.add(cell)
     return out
+
+
+def cmd_mc(args) -> int:
+    from .montecarlo import main_mc
+    return main_mc(args)
 
 
 def cmd_params(args) -> int:
@@ -370,7 +381,21 @@ def main(argv=None) -> int:
     p.add_argument("--playback", default=None,
                    help="the affine bench's per-group verdict (--out) for this store: a "
                         "group whose playback missed leaves its cell out")
+    p.add_argument("--montecarlo", default=None,
+                   help="sifta mc's result for this store: a group whose sigma missed, or "
+                        "whose runs failed, leaves its cell out")
     p.set_defaults(fn=cmd_liberty)
+    p = sub.add_parser("mc", help="Monte Carlo of the λ model on the LVF library's groups")
+    p.add_argument("config")
+    p.add_argument("--groups", choices=("sample", "all"), default="sample",
+                   help="the sample's groups (CI) or every group of the store (make lib), "
+                        "each only where the LVF library gives it sigma tables")
+    p.add_argument("--sample", default=str(ROOT / "configs" / "ci_sample.toml"))
+    p.add_argument("--library", default=None, help="default build/lib/LIBRARY_lvf.lib")
+    p.add_argument("--out", default=None, help="default build/report/CONFIG/montecarlo.json")
+    p.add_argument("--jobs", type=int, default=default_jobs())
+    p.add_argument("--work", default=None, help="work folder outside the repository")
+    p.set_defaults(fn=cmd_mc)
     p = sub.add_parser("params", help="print λ as the kit states it")
     p.add_argument("config")
     p.set_defaults(fn=cmd_params)

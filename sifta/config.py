@@ -7,8 +7,10 @@ from pathlib import Path
 
 from .kit import Kit, KitError
 
-KEYS = {"name", "kit", "corner", "model_section", "temperature", "ngspice", "cells"}
+KEYS = {"name", "kit", "corner", "model_section", "temperature", "ngspice", "cells",
+        "montecarlo"}
 NGSPICE_KEYS = {"options"}
+MONTECARLO_KEYS = {"seed", "samples"}
 
 
 class ConfigError(ValueError):
@@ -25,6 +27,8 @@ class Config:
     temperature: float
     options: str
     cells: list = field(default_factory=list)
+    mc_seed: int | None = None      # PCG64 seed of the Monte Carlo draws
+    mc_samples: int | None = None
 
     @property
     def library(self) -> str:
@@ -57,9 +61,18 @@ def load_config(path) -> Config:
     for key in ("name", "kit", "corner", "model_section", "temperature"):
         if key not in data:
             raise ConfigError(f"configuration {path}: key {key} missing")
+    mc = data.get("montecarlo", {})
+    unknown = sorted(set(mc) - MONTECARLO_KEYS)
+    if unknown:
+        raise ConfigError(f"configuration {path}: unknown key(s) montecarlo.{', montecarlo.'.join(unknown)}")
+    for key in sorted(mc):
+        if isinstance(mc[key], bool) or not isinstance(mc[key], int) or mc[key] < 1:
+            raise ConfigError(f"configuration {path}: montecarlo.{key} = {mc[key]!r} is not a "
+                              "positive integer")
     return Config(path=path, name=data["name"], kit=data["kit"], corner=data["corner"],
                   model_section=data["model_section"], temperature=float(data["temperature"]),
-                  options=ng.get("options", ""), cells=list(data.get("cells", [])))
+                  options=ng.get("options", ""), cells=list(data.get("cells", [])),
+                  mc_seed=mc.get("seed"), mc_samples=mc.get("samples"))
 
 
 def check_config(cfg: Config, kit: Kit | None = None):

@@ -306,3 +306,49 @@ def read_library(path: Path):
         return lp.parse_liberty(path.read_text())
     except Exception as exc:
         raise LibertyError(f"{path}: cannot be parsed: {str(exc).splitlines()[0] if str(exc) else exc}") from None
+
+
+def sigma_groups(path: Path, library: str | None = None) -> dict:
+    """{(cell, arc key): {"timing_type", "tables": {kind: (index_1 s, index_2 F, values s)}}}
+    of every timing group of a written library that carries ocv_sigma tables, kind the
+    nominal table's name (cell_rise, ...). library: the name its library group must have."""
+    from .kit import KitError, _plain, read_header
+    lib = read_library(path)
+    name = group_name(lib)
+    if library is not None and name != library:
+        raise LibertyError(f"{path}: library {name}, not {library}")
+    try:
+        header = read_header(Path(path))
+        time_s, cap_f = header.time_unit_s, header.cap_unit_f
+    except (KitError, KeyError, ValueError) as exc:
+        raise LibertyError(f"{path}: its units cannot be read: {exc}") from None
+    out = {}
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for t in pin.get_groups("timing"):
+                sig = [g for g in t.groups if g.group_name.startswith("ocv_sigma_")]
+                if not sig:
+                    continue
+                attrs = {a.name: _plain(a.value) for a in t.attributes}
+                if "related_pin" not in attrs or "timing_type" not in attrs:
+                    raise LibertyError(f"{path}: {group_name(cell)} pin {group_name(pin)}: a "
+                                       "timing group without related_pin or timing_type")
+                key = f"{attrs['related_pin']}->{group_name(pin)}" + \
+                    (f"[{attrs['when']}]" if attrs.get("when") else "")
+                tables = {}
+                for g in sig:
+                    kind = g.group_name[len("ocv_sigma_"):]
+                    try:
+                        i1 = [float(v) * time_s for v in g.get_array("index_1").ravel()]
+                        i2 = [float(v) * cap_f for v in g.get_array("index_2").ravel()]
+                        values = (g.get_array("values") * time_s).tolist()
+                    except Exception as exc:
+                        raise LibertyError(f"{path}: {group_name(cell)} {key} {g.group_name}: "
+                                           f"unreadable table: {exc}") from None
+                    if len(values) != len(i1) or any(len(r) != len(i2) for r in values):
+                        raise LibertyError(f"{path}: {group_name(cell)} {key} {g.group_name}: "
+                                           "values do not fit the indices")
+                    tables[kind] = (i1, i2, values)
+                out[(group_name(cell), key)] = {"timing_type": attrs["timing_type"],
+                                                "tables": tables}
+    return out

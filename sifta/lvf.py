@@ -144,14 +144,17 @@ def x0_mismatch(g: GroupSigma, arc: dict, time_s: float, cap_f: float,
 
 
 def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
-                wanted=None, playback: dict | None = None) -> tuple[dict, dict]:
+                wanted=None, playback: dict | None = None,
+                montecarlo: tuple | None = None) -> tuple[dict, dict]:
     """(lvf, left): lvf maps (cell, arc key) to ('tables', {LVF kind: (index_1, index_2,
     values)}) in library units, or to ('comment', text) for a group that need not carry
     sigma; left maps each cell left out to its reasons. wanted: the (cell, arc key)
     pairs that must carry sigma (None: every group). playback: {(cell, arc key): worst
-    ratio} of the affine bench (sifta.checks.affine --out), or None. A cell with any
-    wanted group that the store cannot serve, that is flagged, that playback did not
-    reach or whose playback missed (worst ratio above 1) is left out whole."""
+    ratio} of the affine bench (sifta.checks.affine --out), or None. montecarlo:
+    ({(cell, arc key): worst sigma ratio}, {(cell, arc key): why its runs failed}) of sifta
+    mc, or None. A cell with any wanted group that the store cannot serve, that is
+    flagged, that playback or Monte Carlo did not reach, or that missed either (worst
+    ratio above 1) is left out whole."""
     lvf, left = {}, {}
     for data in results:
         cell = data["cell"]
@@ -187,6 +190,20 @@ def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
             lvf[(cell, key)] = ("tables", {
                 LVF_TABLES[t]: (i1, i2, [[v / time_s for v in row] for row in g.tables[t]])
                 for t in TABLES})
+    # monte carlo runs only on what the other gates keep, so it is judged last
+    kept = [] if montecarlo is None else \
+        sorted(k for k, v in lvf.items() if v[0] == "tables" and k[0] not in left)
+    for cell, key in kept:
+        why = None
+        if (cell, key) in montecarlo[1]:
+            why = f"Monte Carlo failed: {montecarlo[1][(cell, key)]}"
+        elif (cell, key) not in montecarlo[0]:
+            why = "no Monte Carlo result (the result file lacks it)"
+        elif montecarlo[0][(cell, key)] > 1.0:
+            why = (f"sigma missed: worst_over_bound {montecarlo[0][(cell, key)]:.4f} "
+                   f"(above 1) against the Monte Carlo sigma")
+        if why:
+            left.setdefault(cell, []).append(f"{cell} {key}: {why}")
     for cell in left:
         for k in [k for k in lvf if k[0] == cell]:
             del lvf[k]

@@ -125,7 +125,7 @@ def command(tmp_path, monkeypatch):
                         lambda c, lvf=False: tmp_path / ("lvf.lib" if lvf else "nominal.lib"))
     state = {}
     monkeypatch.setattr(cli, "store_lvf",
-                        lambda c, k, h, results, wanted, playback=None: library_lvf(
+                        lambda c, k, h, results, wanted, playback=None, montecarlo=None: library_lvf(
                             results, state["groups"], h.time_unit_s, h.cap_unit_f, noise_at,
                             wanted))
 

@@ -308,13 +308,33 @@ def corner_config(corner: str) -> Path:
     return path
 
 
-def main(argv=None, out=sys.stdout) -> int:
-    from ..cache import RunCache
-    from ..characterize import Runner
+def corner_setup(corner: str, store_arg: str | None) -> tuple:
+    """(cfg, kit, params, store path, store) of a bench run at a signoff corner: the
+    corner's configuration, held to SIGNOFF_VDD and SIGNOFF_TEMP where they are set, and
+    today's store with today's parameters."""
     from ..config import load_config
     from ..kit import Kit
     from ..params import listed_cell_files, read_params
     from ..sensitivity import today_store
+    cfg = load_config(corner_config(corner))
+    kit = Kit(cfg.kit)
+    header = kit.header(cfg.corner)
+    for var, have in (("SIGNOFF_VDD", header.vdd), ("SIGNOFF_TEMP", cfg.temperature)):
+        want = os.environ.get(var)
+        if want is not None and abs(float(want) - have) > 1e-9:
+            raise AffineError(f"{var} = {want}, configuration {cfg.name} has {have}")
+    params = read_params(kit, cfg.model_section, listed_cell_files())
+    store_path = Path(store_arg) if store_arg else ROOT / "build" / "store" / f"{cfg.name}.sqlite"
+    store = today_store(cfg, store_path, kit, params)
+    names = [p["name"] for p in store.config["params"]]
+    if names != [p.name for p in params]:
+        raise AffineError(f"the store's parameters {names} are not today's")
+    return cfg, kit, params, store_path, store
+
+
+def main(argv=None, out=sys.stdout) -> int:
+    from ..cache import RunCache
+    from ..characterize import Runner
     from ..store import StoreError
     from ..workers import default_jobs
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.affine")
@@ -336,19 +356,7 @@ def main(argv=None, out=sys.stdout) -> int:
                     help="judge every asked group: the build's run, before the library exists")
     args = ap.parse_args(argv)
     try:
-        cfg = load_config(corner_config(args.corner))
-        kit = Kit(cfg.kit)
-        header = kit.header(cfg.corner)
-        for var, have in (("SIGNOFF_VDD", header.vdd), ("SIGNOFF_TEMP", cfg.temperature)):
-            want = os.environ.get(var)
-            if want is not None and abs(float(want) - have) > 1e-9:
-                raise AffineError(f"{var} = {want}, configuration {cfg.name} has {have}")
-        params = read_params(kit, cfg.model_section, listed_cell_files())
-        store_path = Path(args.store) if args.store else ROOT / "build" / "store" / f"{cfg.name}.sqlite"
-        store = today_store(cfg, store_path, kit, params)
-        names = [p["name"] for p in store.config["params"]]
-        if names != [p.name for p in params]:
-            raise AffineError(f"the store's parameters {names} are not today's")
+        cfg, kit, params, store_path, store = corner_setup(args.corner, args.store)
         classes = read_classes(args.sample)
         if args.groups == "all":
             classes = all_groups(store, classes)

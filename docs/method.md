@@ -728,6 +728,261 @@ x0 + s'Δλ = 55.37456 ps, as the bench printed (55.374544 ps); the direct run g
 sum, and runs one inv_1 point whose direct value equals a fresh session's run at the
 same λ set directly (1e-6) and differs from nominal.
 
+## Monte Carlo of the λ model (`sifta mc`, bench `sigma`)
+
+sifta/montecarlo.py draws λ in the parent process from numpy's PCG64 with the seed and
+sample count of the configuration's `[montecarlo]` table (seed 20261221, 200 samples
+at tt and ss). The draw is an N × 7 array of standard normals, and sample k is row k,
+λ_k = nominal + z_k σ for each parameter of `sifta params`. Row k does not depend on N,
+on the order in which the samples run, or on the worker count. Each sample of a cell is
+one chunk of the pool, so every parameter is set by `alterparam`, the deck is reset
+once, and every measurement of that sample then runs by `alter` only. No measurement
+draws its own values, and benches are never merged into one transient.
+
+The measured entries of each timing group are the base-grid entries (1,1), (3,3) and
+(4,0) (the slowest slew at the lightest load) for both input edges, in the side state
+stored with the entry. Each run gives a delay and a slew, so a group takes 6 runs a
+sample (more where the stored side state of a delay and of its transition differ).
+`sifta mc CONFIG --groups sample|all` runs the groups that carry sigma tables in the
+corner's LVF library, because a group left out of that library already stands in
+signoff/pending with its measured miss. The runs go into the run cache. A failed run
+stops its group with the reason and the command exits 1. The command writes each
+group's worst ratio to build/report/CONFIG/montecarlo.json (montecarlo_sample.json for
+`make sample`), tied to the store's fingerprint, the seed and N, and the report
+build/report/CONFIG/monte_carlo.md with a histogram of each group at entry (4,0).
+
+For each entry σ_MC is the sample standard deviation (ddof 1) of the direct runs, σ_LVF
+is read back from the written LVF library at that exact index point, and the ratio is
+|σ_LVF − σ_MC| / max(15% σ_MC, 1 ps). The two parts of the bound meet at σ_MC = 6.67 ps.
+The affine model x0 + sᵀΔλ evaluated on the same 200 draws gives σ_aff, which carries
+the same sampling error as σ_MC, so σ_MC − σ_aff is the model's own error and σ_aff −
+σ_LVF the sampling error (about 5% of σ at 200 samples). The shift is the mean of the
+runs less x0.
+
+`make lib` and `make sample` write the LVF library with the playback gate, run
+`sifta mc`, and write both libraries again with `--montecarlo`, which leaves out the
+cell of any group whose worst ratio is above 1 ("sigma missed") or whose runs failed.
+The bench `sigma` (sifta/checks/sigma.py, a [[bench]] of signoff/sifta_lvf.toml, once a
+corner) takes every group that carries sigma tables in the corner's LVF library, draws
+the same rows, and reads each run from the run cache only. A group with no Monte Carlo
+result, a missing or foreign library, a library with no sigma table and a NaN run fail
+it. Figures are worst_over_bound over all entries and the same for each arc class
+(table kind within timing type, e.g. worst_over_bound_combinational_cell_fall),
+entries and samples. Each entry's σ_LVF, σ_MC, σ_aff and shift are printed. The exit
+status follows the affine bench (2 when it cannot run, 0 on a miss unless `--strict`).
+
+The run of 2026-12-21 (`sifta mc CONFIG --groups all --jobs 5` on that day's `make lib`
+stores, 1,200 runs at tt and 6,000 at ss, 33 s of wall time at tt; `make lib JOBS=6`
+then read every run from the run cache and gave the same figures) gave these worst
+ratios by group:
+
+| group | tt | ss |
+|---|---|---|
+| buf_4 A->X | 0.328 | 0.346 |
+| a22oi_1 A1->Y | not run (out of the tt LVF library) | 0.255 |
+| a22oi_1 A2->Y | not run | 0.323 |
+| a22oi_1 B1->Y | not run | 0.274 |
+| a22oi_1 B2->Y | not run | 0.352 |
+| inv_1 A->Y | not run (out of both LVF libraries) | not run |
+
+Every group passes, so no cell leaves an LVF library for a sigma miss. By arc class the
+worst ratios are 0.195 (cell_fall), 0.328 (cell_rise), 0.136 (fall_transition) and
+0.087 (rise_transition) at tt, and 0.352, 0.346, 0.274 and 0.125 at ss. buf_4 A->X at tt,
+entry by entry (ps):
+
+| table | entry | x0 | σ_LVF | σ_MC | σ_aff | shift | ratio |
+|---|---|---|---|---|---|---|---|
+| cell_rise | (1,1) 35 ps, 2.89 fF | 71.497 | 1.8779 | 1.7782 | 1.7803 | −0.069 | 0.100 |
+| cell_rise | (3,3) 428.6 ps, 96.96 fF | 343.928 | 12.0239 | 11.4601 | 11.5098 | −0.067 | 0.328 |
+| cell_rise | (4,0) 1.5 ns, 0.5 fF | 192.004 | 22.8072 | 22.0253 | 22.0246 | −1.017 | 0.237 |
+| cell_fall | (1,1) | 108.866 | 3.6902 | 3.5798 | 3.6020 | −0.002 | 0.110 |
+| cell_fall | (3,3) | 382.001 | 10.9619 | 10.6507 | 10.6583 | −0.783 | 0.195 |
+| cell_fall | (4,0) | 531.770 | 31.0127 | 30.6781 | 30.7168 | −2.580 | 0.073 |
+| rise_transition | (1,1) | 18.992 | 0.5114 | 0.4943 | 0.4946 | +0.037 | 0.017 |
+| rise_transition | (3,3) | 263.055 | 11.4275 | 11.4313 | 11.4310 | +0.521 | 0.002 |
+| rise_transition | (4,0) | 43.942 | 1.0875 | 1.0010 | 0.9870 | +0.098 | 0.087 |
+| fall_transition | (1,1) | 21.139 | 0.6034 | 0.5967 | 0.5899 | +0.065 | 0.007 |
+| fall_transition | (3,3) | 117.784 | 2.8791 | 2.7430 | 2.7544 | +0.113 | 0.136 |
+| fall_transition | (4,0) | 48.689 | 1.0240 | 1.0175 | 0.9711 | +0.225 | 0.006 |
+
+σ_MC and σ_aff agree within 0.2% on every delay entry above, so the affine model
+carries the spread and the differences to σ_LVF (at most 5%) are the sampling error of
+the draw. The largest mean shift, −2.6 ps at cell_fall (4,0), is 0.5% of x0. The ss
+figures of every group stand in build/report/sky130_ss/monte_carlo.md.
+
+The kink of tt (section "Sensitivities") touches only slow-input falling outputs of
+inv_1 and a22oi_1, and neither cell is in the tt LVF library, so no σ_LVF exists there
+to compare with. At ss, where both λ models are smooth, a22oi_1 passes on every group
+and inv_1 is out of the LVF library for its playback miss.
+
+Two checks hold σ_MC to a second route. tests/test_montecarlo_runs.py draws only the
+nfet threshold (the same 200 rows, the other columns zero) at inv_1 A->Y cell_fall,
+entry (1,1) at tt, where the nfet drives the edge. The run of 2026-12-21 gave σ_MC
+0.6294 ps against the store's |s σ| of 0.6549 ps. The difference is the draw's own
+spread (the column's sample standard deviation is 0.9614), and |s σ| × 0.9614 =
+0.6296 ps. The test takes s σ from central differences at ±1σ and ±0.5σ and holds σ_MC
+to |s σ| × the column's spread within 3% and to |s σ| within three standard errors of
+200 samples (15%). tests/test_montecarlo.py holds σ_aff against sqrt(sᵀΣs) within the
+same 15% for five random s, and rows 0 to 49 of the 200-row draw against a 50-row draw.
+
+The fault sigma_variance (tests/faults/sigma_variance.patch, a deliberate test bug)
+makes sifta/lvf.py return sᵀΣs in place of its square root. Its build `make relib`
+writes both libraries again from the store and `make sample`'s report files, with no
+ngspice run. By hand, at buf_4 A->X cell_fall (4,0) at tt, the written value becomes
+(31.0127 ps)² = 9.618e-22 s², printed in ns as 9.6e-13 and read back as 9.6e-22 s. The
+ratio is then (30.6781 − 0) / (0.15 × 30.6781) = 6.67, so every entry whose σ_MC is
+above 6.67 ps misses by 6.67 and every smaller one by σ_MC / 1 ps.
+
+## The kit's own Monte Carlo
+
+The kit's process Monte Carlo is the section `mc` of libs.tech/combined/sky130.lib.spice
+(lines 535 to 557). It sets MC_PR_SWITCH = 1 and MC_MM_SWITCH = 0 and includes the same
+continuous FET, global and parameter files as section tt (lines 49 to 73), where both
+switches are 0. Under ngspice this section is a different statistical model from λ.
+SIFTA draws each λ parameter once a sample and applies that value to every device of the
+cell. ngspice evaluates the kit's tailed parameters again at each reference, so every
+transistor takes its own sw_polycd and sw_activecd. The other five λ parameters do not
+move in section mc.
+
+ngspice-45 (the binary and libngspice on this machine) evaluates a `.param` whose own
+expression holds AGAUSS or GAUSS again at every reference. scripts/agauss_reference.sp
+shows this with the form of the kit's parameter files:
+
+```spice
+* agauss per reference: an AGAUSS .param in the form of the kit's parameter files, a plain one
+.param switch = 1
+.param factor = 1
+.param p = {0.0+factor*0.0} + factor*switch*AGAUSS(0,1,1)
+.param q = 1
+.param pp = {p}
+V1 a 0 1
+* two references of p
+Rp1 a 0 {1k*(1 + 0.1*p)}
+Rp2 a 0 {1k*(1 + 0.1*p)}
+* control: two references of q
+Rq1 a 0 {1k*q}
+Rq2 a 0 {1k*q}
+* two references of a .param defined from p
+Rpp1 a 0 {1k*(1 + 0.1*pp)}
+Rpp2 a 0 {1k*(1 + 0.1*pp)}
+* gauss is relative to its first argument, which the kit's cj tails set to 0
+Rg a 0 {1k*(1 + gauss(0, 0.025, 1))}
+.end
+```
+
+`python scripts/kit_mc.py` (2026-12-21) loads the deck after `setseed 1221`, runs `op`
+and prints each resistance, then runs one `reset` and prints them again:
+
+| resistor | value references | at load (Ω) | after reset (Ω) |
+|---|---|---|---|
+| Rp1 | p | 841.946 | 1102.04 |
+| Rp2 | p | 1017.01 | 1070.93 |
+| Rq1 | q | 1000 | 1000 |
+| Rq2 | q | 1000 | 1000 |
+| Rpp1 | pp = {p} | 1020.16 | 1039.87 |
+| Rpp2 | pp = {p} | 1020.16 | 1039.87 |
+| Rg | gauss(0, 0.025, 1) | 1000 | 1000 |
+
+The two references of p take different draws in one run, and the two references of q
+are equal. A `.param` defined from p (pp) is evaluated once, so its references agree.
+gauss is relative to its first argument and adds nothing when that argument is 0. A
+`reset` parses the deck again and draws anew. tests/test_kit_mc.py checks these facts.
+
+Under libngspice, `setseed N` before the deck is loaded repeats the draws from one
+process to the next, and each later `reset` continues the sequence. `.options seed=N` in
+the deck also repeats them, but every `reset` applies it again and gives the draws of the
+load. `set rndseed=N` before the load did not repeat the draws between two processes.
+
+Paths are under sky130A/libs.tech/combined/continuous. The card lines are those of the
+bins that our devices select, nshort_model.40 (sky130_fd_pr__nfet_01v8, W 0.65 µm,
+L 0.15 µm) and phighvt_model.3 (sky130_fd_pr__pfet_01v8_hvt, W 1 µm, L 0.15 µm), both
+in models_fet.spice.
+
+| λ parameter | stated in | card value it reaches | in section mc |
+|---|---|---|---|
+| sw_polycd | parameters_fet_tt.spice:19, AGAUSS(0,1.5e-09,1) | lint (14328, 22026) | drawn at each card |
+| sw_activecd | parameters_fet_tt.spice:20, AGAUSS(0,5e-09,1) | wint (14326, 22024) | drawn at each card |
+| sw_nsd_pw_cj | parameters_fet_tt.spice:23, GAUSS(0,0.025,1) | cjs (14405) | nominal (gauss of 0) |
+| sw_psd_nw_cj | parameters_fet_tt.spice:24, GAUSS(0,0.025,1) | cjs through sw_func_psd_nw_cj, models_global.spice:45 (22085) | nominal (gauss of 0) |
+| sw_tox_lv_mc | models_global.spice:106, the constant 0 | cgso, cgdo, cgbo through sw_func_tox_lv_ratio, models_global.spice:40 and 42 (14398, 22078) | nominal |
+| sw_vth0_sky130_fd_pr__nfet_01v8_mc | models_global.spice:110, the constant 0 | delvto through swx_vth (10041, 10047) | nominal |
+| sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | models_global.spice:112, the constant 0 | delvto (21823) | nominal |
+
+The σ of the last three is stated only in the commented `vary` lines of
+models_global.spice (lines 124, 139 and 147), which ngspice does not read. Each of the 48
+binned cards of sky130_fd_pr__nfet_01v8 (models_fet.spice lines 10037 to 15366) and of
+sky130_fd_pr__pfet_01v8_hvt (lines 21815 to 27226) holds one reference of sw_activecd in
+wint and one of sw_polycd in lint. ngspice copies a subcircuit's cards for each instance
+(showmod names them x1.xn:nshort_model.40 and x1.xp:phighvt_model.3 in the inv_1 deck),
+so each transistor takes its own pair of draws. The mismatch terms (MC_MM_SWITCH, lines
+10041 and 21823) are off in section mc.
+
+After every sample the script reads lint, wint, cjs and cgso (showmod) and delvto of every
+device. Only lint and wint moved from their nominal. The offsets they imply
+(sw_polycd = nominal lint − lint, sw_activecd = wint − nominal wint) over the 200 samples:
+
+| cell | offset | σ per device (nm) | mean correlation between devices | largest \|correlation\| |
+|---|---|---|---|---|
+| inv_1 (2 devices) | sw_polycd | 1.454 to 1.500 | −0.047 | 0.047 |
+| inv_1 (2 devices) | sw_activecd | 4.794 to 4.841 | −0.142 | 0.142 |
+| buf_4 (10 devices) | sw_polycd | 1.361 to 1.605 | +0.005 | 0.226 |
+| buf_4 (10 devices) | sw_activecd | 4.284 to 5.716 | +0.004 | 0.234 |
+
+The standard error of a correlation over 200 samples is about 0.07, so these are the
+correlations of independent draws. Under λ every device of a sample takes the same offset
+(a correlation of 1), and buf_4's four output fingers move together.
+
+The run at one entry:
+
+| item | value |
+|---|---|
+| configuration | configs/sky130_tt.toml (header tt_025C_1v80) |
+| arcs | inv_1 A→Y, buf_4 A→X, both input edges |
+| input slew | 1.5 ns between the header's 20 % and 80 % thresholds (a 2.5 ns full ramp) |
+| load | 0.5 fF |
+| nominal | section tt, MC_PR_SWITCH = 0 |
+| samples | section mc, 200 a cell |
+| seed | `setseed 1221` before each cell's deck is loaded |
+
+Each cell has one deck (sifta/decks/arc.sp) whose model include, written to /tmp/kitmc,
+holds the section's `.param` lines and its FET, global and parameter files with the tails
+kept. The first sample is the load, and each later sample is one `reset` after which
+the alters are sent again. Both edges of a sample run on the same draws. The delay is
+measured by sifta.point.simulate_point as in every SIFTA run. The nominal through this
+include equals the nominal through SIFTA's own include exactly (float64). The whole
+script took 27.5 s on one core (804 transients, 5 deck loads and 399 resets).
+
+Results (ps, 2026-12-21, `python scripts/kit_mc.py`, figures in build/report/kit_mc.json):
+
+| | inv_1 cell_rise | inv_1 cell_fall | buf_4 cell_rise | buf_4 cell_fall |
+|---|---|---|---|---|
+| input edge | fall | rise | rise | fall |
+| nominal | 244.814 | −62.849 | 192.004 | 531.770 |
+| kit Monte Carlo mean | 245.191 | −64.118 | 190.218 | 530.942 |
+| mean less nominal | +0.376 | −1.268 | −1.786 | −0.828 |
+| kit Monte Carlo σ (ddof 1) | 10.627 | 3.173 | 4.080 | 16.393 |
+| failed runs | 0 of 200 | 0 of 200 | 0 of 200 | 0 of 200 |
+| SIFTA σ_MC, every λ parameter | 25.336 | 20.773 | 22.025 | 30.678 |
+| SIFTA mean, every λ parameter | 243.357 | −63.025 | 190.987 | 529.190 |
+| SIFTA σ_MC, only sw_polycd and sw_activecd drawn | 11.298 | 2.686 | 4.037 | 15.263 |
+
+The SIFTA rows come from the same script (`lambda_mc`: the configuration's 200 rows,
+PCG64 seed 20261221, one λ state a sample set by `alterparam`). The row with every
+parameter equals buf_4's entry (4,0) of `sifta mc` at tt above. At 200 samples the
+standard error of σ is about 5 % of σ and that of the mean is σ / √200.
+
+For the two-stage buf_4 the kit's σ is 19% (cell_rise) and 53% (cell_fall) of SIFTA's.
+Most of the gap is the five parameters that section mc leaves at nominal. With only
+sw_polycd and sw_activecd drawn, SIFTA's σ is 4.037 and 15.263 ps against the kit's
+4.080 and 16.393 ps. What remains is the per-device draw. One shift of all ten devices
+gives 7% less σ at cell_fall than ten independent draws, which is just over the
+sampling error. inv_1's cell_fall (the nfet pulls down while the slow input still
+turns the pfet on) shows it more clearly. A common shift strengthens or weakens both
+devices together and partly cancels, so SIFTA's 2.686 ps lies 15% under the kit's
+3.173 ps. inv_1 is out of the tt LVF library, so its figures here are direct runs only. The kit's Monte Carlo under ngspice is not a reference for SIFTA's σ_MC. It
+draws two parameters for each transistor independently, where λ draws seven once for the
+whole cell.
+
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
 `LIB=... sta -no_splash -exit sta/lvf_path.tcl` reads a written library with
@@ -749,5 +1004,5 @@ root sum of squares.
 
 ## Not built yet
 
-Monte Carlo, the path check, drift, the header, tri-state and mapping benches: each
-stands in signoff/pending.
+The path check, drift, the header, tri-state and mapping benches: each stands in
+signoff/pending.

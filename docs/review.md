@@ -15,13 +15,13 @@ that will cover it, which stands in signoff/pending.
 | L5 | the disable bench cannot settle | tristate bench, `disable_over_bound` | open (einvp_1 and sifta:spec:tristate_disable) |
 | L6 | slew_derate_from_library applied inverted | tests/test_measure.py, derate 0.5 on a synthetic ramp, and the driver built by `full_ramp` measured back | covered |
 | O2 | the close chain cannot exercise the two-moment max | close chain, assert on \|a0 − b0\| < θ, unit tests of the max | open (sifta:spec:path_mean) |
-| O3 | the CI budget does not add up | each stage prints its run count, model loads and wall time (`characterize`, `grid`, `sensitivities`: nominal, reach probe, each round), and its progress by count on standard error (tests/test_progress.py); CI runs sensitivities on the whole groups of configs/ci_sample.toml only; per-run cost cut from 232 to 89 ms (docs/method.md, "Transient settings"); the affine bench prints its runs (800 a corner) and cache hits | covered for the parts built; Monte Carlo counts open (part:monte-carlo) |
+| O3 | the CI budget does not add up | each stage prints its run count, model loads and wall time (`characterize`, `grid`, `sensitivities`: nominal, reach probe, each round), and its progress by count on standard error (tests/test_progress.py); CI runs sensitivities on the whole groups of configs/ci_sample.toml only; per-run cost cut from 232 to 89 ms (docs/method.md, "Transient settings"); the affine bench prints its runs (800 a corner) and cache hits; `sifta mc` prints its runs, cache hits, loads and wall time against the budget table's 8,400 (CI sample) or 30,000 (`make lib`) runs a corner (1,200 at tt and 2,400 at ss in CI's sample, 2026-12-21) | covered for the parts built |
 | O4 | the step-agreement floor mixes units | D in time per σ; the floor from the measured noise (docs/method.md, "Noise floor"); tests/test_sensitivity.py: just inside and just past the floor and the relative bound in both orders of the steps, below floor marked not flagged, the first agreeing pair wins, never agreeing flagged | covered |
 | B1 | a reset at every grid point doubles every run | tests/test_session.py `test_alter_and_reset_routes_agree` (1e-6); the session re-applies its alters after `reset`, which re-loads the circuit | covered |
 | B2 | the models load in about 9 s through `.lib` | the deck includes the files; docs/method.md, "Kit facts": 0.09-0.13 s against 4.9-14.2 s (2026-12-20) | covered |
-| B3 | Monte Carlo by deck switching or merged benches | tests/test_session.py `test_workers_1_and_3_identical` (the pool); a sample's values with 1 and 3 workers | pool covered; Monte Carlo open (part:monte-carlo) |
-| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states) and inv_1 A->Y (the first stage of sta/lvf_chain.v, whose flags at tt and playback at ss decide its place in the LVF library, as in `make lib`); `make check` builds it, `make lib` every group; CI's build plays back the sample's groups before it writes the LVF library, which carries sigma on the sample's groups and a comment on each other group; the affine bench judges the sample's groups of the cells in that library (docs/method.md, "Playback") | covered for sensitivities, LVF and playback; Monte Carlo open (part:monte-carlo) |
-| B5 | fault re-checks re-simulate and time out | run cache keyed on the runs' inputs (sifta/characterize.py `Runner.cache_key`, sifta/cache.py); tests/test_sens_runs.py: a second run makes no runs and gives identical numbers; tests/test_cache.py; the sign_flip fault's build (`make refit`) re-fits with `sensitivities --cached`, which refuses any point not in the cache, and the affine bench's runs go through the cache (signoff's fault took 27 s, 2026-12-20) | covered for sign_flip; fault:sigma_variance open |
+| B3 | Monte Carlo by deck switching or merged benches | tests/test_session.py `test_workers_1_and_3_identical` (the pool); sifta/montecarlo.py runs each sample of a cell as one chunk (every parameter by `alterparam`, one `reset`, then `alter` only) and each measurement in its own transient; tests/test_montecarlo_runs.py `test_sample_k_is_the_same_whatever_workers_or_order` (1 and 3 workers, the samples in reverse order, identical values); tests/test_montecarlo.py `test_rows_are_the_same_whatever_n` | covered |
+| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states) and inv_1 A->Y (the first stage of sta/lvf_chain.v, whose flags at tt and playback at ss decide its place in the LVF library, as in `make lib`); `make check` builds it, `make lib` every group; CI's build plays back the sample's groups before it writes the LVF library, which carries sigma on the sample's groups and a comment on each other group; the affine bench judges the sample's groups of the cells in that library (docs/method.md, "Playback"); `sifta mc --groups sample` runs the sample's groups that carry sigma tables in that library and the sigma bench judges every such group (docs/method.md, "Monte Carlo of the λ model") | covered |
+| B5 | fault re-checks re-simulate and time out | run cache keyed on the runs' inputs (sifta/characterize.py `Runner.cache_key`, sifta/cache.py); tests/test_sens_runs.py: a second run makes no runs and gives identical numbers; tests/test_cache.py; the sign_flip fault's build (`make refit`) re-fits with `sensitivities --cached`, which refuses any point not in the cache, and the affine bench's runs go through the cache (signoff's fault took 27 s, 2026-12-20); the sigma_variance fault's build (`make relib`) rewrites the libraries from the store with no ngspice run and the sigma bench reads every run from the cache only (signoff's two faults together took 48 s, 2026-12-21) | covered |
 | second review, case 1 | path sigma leaves out the next stage's delay moving with the varying slew (three stages: 15 ps predicted, about 18 ps true) | rule written into the path part's row: carry each stage's output slew as an affine form and add (∂D/∂slew)·s_slew to the next delay, with slopes from the x0 tables | not built yet: listed under sifta:spec:path_sigma in signoff/pending; the case held for the plan |
 | second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); `sifta liberty --store` writes no sigma table for a group with a flagged entry and leaves its cell out of the LVF library, naming the D values, while the nominal library keeps it (tests/test_lvf.py `test_flagged_group_leaves_its_cell_out`, tests/test_two_libraries.py `test_flagged_cell_stays_in_the_nominal_library_only`); the runs of 2026-12-20 leave a22oi_1 and inv_1 out of the tt LVF library (signoff/pending) | covered |
 | second review, case 3 | the run cache returns old results after the transient settings or the measurement code change | the key holds the transient step and stop time, the header thresholds and VDD, and a hash of sifta/ngspice.py, session.py, measure.py, point.py and the deck template, beside the model text, options, corner, temperature, cell netlist, point and λ state; tests/test_sens_runs.py `test_cache_key_misses_on_step_threshold_and_measure_code` | covered |
