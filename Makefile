@@ -26,7 +26,9 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 # library and the libraries are written again, a sigma miss leaving its cell out. Every
 # configuration runs; any cell left out of either library, or flagged, is named and
 # fails the target.
-SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1
+SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1 \
+              sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__maj3_1 \
+              sky130_fd_sc_hd__nand2_1
 SAMPLE  := configs/ci_sample.toml
 
 lib: setup

@@ -312,8 +312,9 @@ def pair_points(arc: Arc, pairs) -> list:
 
 
 def entry(arc: Arc, slew: float, load: float, in_edge: str, results: dict, cell: str) -> tuple:
-    """(delay, slew, state index) of one table entry: the slowest side state's delay and
-    that state's slew. Raises CharacterizeError naming a failed point."""
+    """(delay, slew, delay's state index, slew's state index) of one table entry: each
+    table the slowest of the side states for it, so both stay continuous where two
+    states' delays cross. Raises CharacterizeError naming a failed point."""
     vals = []
     for st in arc.states:
         p = Point(arc.related_pin, arc.pin, st.values, st.sense, slew, load, in_edge)
@@ -322,24 +323,27 @@ def entry(arc: Arc, slew: float, load: float, in_edge: str, results: dict, cell:
             raise CharacterizeError(f"{cell} {arc.key} {in_edge} slew {slew:.4g} s "
                                     f"load {load:.4g} F state {st.when}: {r['error']}")
         vals.append(r)
-    k = slowest([v["delay"] for v in vals])
-    return vals[k]["delay"], vals[k]["slew"], k
+    kd = slowest([v["delay"] for v in vals])
+    ks = slowest([v["slew"] for v in vals])
+    return vals[kd]["delay"], vals[ks]["slew"], kd, ks
 
 
 def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
-    """Tables of one arc from point results: each entry the slowest state's delay, and
-    that state's slew. Raises CharacterizeError naming the first failed point."""
+    """Tables of one arc from point results: each entry of each table the slowest state
+    for it. Raises CharacterizeError naming the first failed point."""
     tables, chosen = {}, {}
     for in_edge in ("rise", "fall"):
         dname, sname = EDGE_TABLES[arc.out_edge(in_edge)]
         D = np.zeros((len(slews), len(loads)))
         S = np.zeros_like(D)
         pick = np.zeros(D.shape, dtype=int)
+        pick_s = np.zeros(D.shape, dtype=int)
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
-                D[i, j], S[i, j], pick[i, j] = entry(arc, s, c, in_edge, results, cell)
+                D[i, j], S[i, j], pick[i, j], pick_s[i, j] = entry(arc, s, c, in_edge,
+                                                                   results, cell)
         tables[dname], tables[sname] = D, S
-        chosen[dname] = pick
+        chosen[dname], chosen[sname] = pick, pick_s
     return {"tables": tables, "chosen": chosen}
 
 
@@ -515,7 +519,7 @@ def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
                 try:
                     for s, c in need[key]:
                         for in_edge in ("rise", "fall"):
-                            d, sl, _ = entry(arc, s * tu, c * cu, in_edge, res, info.name)
+                            d, sl, _, _ = entry(arc, s * tu, c * cu, in_edge, res, info.name)
                             dname, sname = EDGE_TABLES[arc.out_edge(in_edge)]
                             values[key][(s, c)][f"{r.cfg.name}/{dname}"] = d
                             values[key][(s, c)][f"{r.cfg.name}/{sname}"] = sl

@@ -15,6 +15,7 @@ SETTLE_R = 90e3         # tail per load
 STEP_DIV = 15           # fastest expected edge / max step
 STEP_RAMP = True        # input ramp bounds the edge
 STEP_MIN, STEP_MAX = 0.1e-12, 20e-12
+SETTLE_TRIES = 3        # runs of a point whose output has not settled at the stop time
 
 
 def tran_settings(full_ramp: float, load: float, step_div: float | None = None,
@@ -67,11 +68,21 @@ def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=N
     session.pwl(f"v_{p.pin.lower()}", [(0, v0), (LEAD, v0), (LEAD + full, v1), (1, v1)])
     session.alter(f"c_{p.out.lower()}", p.load)
     inn, out, cur = f"v(in_{p.pin.lower()})", f"v(out_{p.out.lower()})", f"i(v_{p.pin.lower()})"
-    w = session.tran(step, stop, [inn, out, cur])
-    t = w["time"]
     start_level = 0.0 if p.out_edge == "rise" else vdd
-    measure.settled(t, w[out], start_level, LEAD, 0.02 * vdd, net=out)
-    measure.settled(t, w[out], vdd - start_level, t[-1], 0.02 * vdd, net=out)
+    tail = stop - LEAD - full
+    for k in range(SETTLE_TRIES):
+        w = session.tran(step, stop, [inn, out, cur])
+        t = w["time"]
+        measure.settled(t, w[out], start_level, LEAD, 0.02 * vdd, net=out)
+        try:
+            measure.settled(t, w[out], vdd - start_level, t[-1], 0.02 * vdd, net=out)
+            break
+        except measure.MeasureError:
+            # an inner node slower than the tail estimate (maj3_1's stacked 0.42 um
+            # pfets): run again with the tail doubled
+            if k == SETTLE_TRIES - 1:
+                raise
+            stop = LEAD + full + tail * 2 ** (k + 1)
     d = measure.delay(t, w[inn], w[out], th, p.in_edge, p.out_edge, after=0.0,
                       nets=(inn, out), interp=interp)
     s = measure.slew(t, w[out], th, p.out_edge, after=0.0, net=out, interp=interp)

@@ -119,8 +119,8 @@ class Entry:
     i_load: int
     slew: float
     load: float
-    state: int = -1                 # index into arc.states, chosen at nominal
-    point: Point | None = None
+    state: dict = field(default_factory=dict)     # quantity -> index into arc.states
+    point: dict = field(default_factory=dict)     # quantity -> Point of that state
     x0: dict = field(default_factory=dict)        # quantity -> nominal value (s)
     verdicts: dict = field(default_factory=dict)  # (param, quantity) -> Verdict
     D: dict = field(default_factory=dict)         # (param, quantity) -> {h: D}
@@ -241,9 +241,10 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
         if err:
             failed.setdefault(e.cell, []).append(f"{e.label()}: nominal run failed: {err}")
             continue
-        e.state = slowest([v["delay"] for v in vals])
-        e.point = pts[e.state]
-        e.x0 = {q: vals[e.state][q] for q in QUANTITIES}
+        # each table its own slowest state, as the nominal tables
+        e.state = {q: slowest([v[q] for v in vals]) for q in QUANTITIES}
+        e.point = {q: pts[k] for q, k in e.state.items()}
+        e.x0 = {q: vals[k][q] for q, k in e.state.items()}
     entries = [e for e in entries if e.cell not in failed]
 
     # reach probe
@@ -262,13 +263,13 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
     work = {}
     for cell, es in probe_entries.items():
         for p in params:
-            work[(cell, move(p, +1, 2.0))] = (es[0].info, [e.point for e in es])
+            work[(cell, move(p, +1, 2.0))] = (es[0].info, [e.point["delay"] for e in es])
     res.update(run(work, f"reach probe {runner.cfg.name}"))
     probe, unreachable = {}, []
     for cell, es in probe_entries.items():
         probe[cell] = {}
         for p in params:
-            vals = [res[(cell, move(p, +1, 2.0), e.point)] for e in es]
+            vals = [res[(cell, move(p, +1, 2.0), e.point["delay"])] for e in es]
             err = _first_error(vals)
             if err:
                 failed.setdefault(cell, []).append(f"{cell}: reach probe of {p.name} failed: {err}")
@@ -307,8 +308,8 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
                     for h in v.need:
                         for sign in (+1, -1):
                             lam = move(p, sign, h)
-                            if (e.cell, lam, e.point) not in res:
-                                need.setdefault((e.cell, lam), (e.info, set()))[1].add(e.point)
+                            if (e.cell, lam, e.point[q]) not in res:
+                                need.setdefault((e.cell, lam), (e.info, set()))[1].add(e.point[q])
         need = {k: v for k, v in need.items() if k[0] not in failed}
         if not need:
             break
@@ -329,8 +330,8 @@ def _measured(res: dict, e: Entry, p, q: str) -> tuple:
     failed run among them)."""
     D = {}
     for h in STEPS:
-        rp = res.get((e.cell, move(p, +1, h), e.point))
-        rm = res.get((e.cell, move(p, -1, h), e.point))
+        rp = res.get((e.cell, move(p, +1, h), e.point[q]))
+        rm = res.get((e.cell, move(p, -1, h), e.point[q]))
         for r in (rp, rm):
             if r is not None and "error" in r:
                 return None, r["error"]
@@ -386,7 +387,7 @@ def store_rows(result: Result, params) -> tuple:
                          "edge": e.arc.out_edge(e.in_edge), "in_edge": e.in_edge,
                          "i_slew": e.i_slew, "i_load": e.i_load, "slew": e.slew,
                          "load": e.load, "x0": e.x0[q],
-                         "side_state": e.arc.states[e.state].when})
+                         "side_state": e.arc.states[e.state[q]].when})
             for p in params:
                 v = e.verdicts[(p.name, q)]
                 D = e.D[(p.name, q)]

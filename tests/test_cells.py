@@ -73,13 +73,13 @@ def test_unknown_cell_in_toml_writes_nothing(kit, tmp_path, capsys):
 
 def test_cells_toml():
     cells = load_cells()
-    assert sorted(cells) == sorted("sky130_fd_sc_hd__" + c for c in ("inv_1", "buf_4",
-                                                                     "a22oi_1"))
+    assert sorted(cells) == sorted("sky130_fd_sc_hd__" + c for c in (
+        "inv_1", "buf_4", "a22oi_1", "mux2i_1", "xor2_1", "maj3_1", "nand2_1"))
     a22 = cells["sky130_fd_sc_hd__a22oi_1"]
     assert a22.ports == ["A1", "A2", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert a22.supplies["VPB"] == "vdd"
-    with pytest.raises(CellError, match="sky130_fd_sc_hd__nand2_1"):
-        cell_info("sky130_fd_sc_hd__nand2_1")
+    with pytest.raises(CellError, match="sky130_fd_sc_hd__einvp_1"):
+        cell_info("sky130_fd_sc_hd__einvp_1")
 
 
 def test_unknown_kit():

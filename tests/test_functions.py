@@ -149,3 +149,25 @@ def test_unknown_pin_raises(text):
 def test_garbled_function_raises(text):
     with pytest.raises(FunctionError):
         derive_arcs("sky130_fd_sc_hd__nand2_1", ["A", "B"], {"Y": text})
+
+
+def test_maj3_slowest_state_picked_in_both_orders():
+    # each table takes its own slowest state: near 3 fF at 122 ps (tt) B&!C has the
+    # larger delay and !B&C the larger slew
+    from sifta.characterize import Point, entry
+    case = CELLS["sky130_fd_sc_hd__maj3_1"]
+    arc = derive_arcs(case["name"], case["inputs"], case["function"])[0]
+    assert [s.when for s in arc.states] == ["!B&C", "B&!C"]
+    slew, load = 1.22474e-10, 3.00669e-15
+
+    def results(first, second):
+        out = {}
+        for st, (d, s) in zip(arc.states, (first, second)):
+            p = Point(arc.related_pin, arc.pin, st.values, st.sense, slew, load, "rise")
+            out[(case["name"], p)] = {"delay": d, "slew": s}
+        return out
+    a, b = (130.83e-12, 44.80e-12), (130.84e-12, 42.87e-12)
+    assert entry(arc, slew, load, "rise", results(a, b), case["name"]) == \
+        (130.84e-12, 44.80e-12, 1, 0)
+    assert entry(arc, slew, load, "rise", results(b, a), case["name"]) == \
+        (130.84e-12, 44.80e-12, 0, 1)

@@ -11,7 +11,7 @@ import subprocess
 
 import pytest
 
-from sifta.liberty import read_library
+from sifta.liberty import read_library, sigma_groups
 
 from conftest import ROOT
 
@@ -119,9 +119,14 @@ def test_chain_times_on_the_nominal_library(lib):
         assert m and float(m.group(1)) > 0 and float(m.group(2)) == 0, edge
 
 
-@pytest.mark.xfail(strict=True, reason="miss:lvf_chain (signoff/pending): inv_1 is left out "
-                   "of both LVF libraries, a22oi_1 of the tt one")
+@pytest.mark.xfail(strict=True, reason="miss:lvf_chain (signoff/pending): inv_1 carries no "
+                   "sigma in either LVF library, and a22oi_1 is left out of the tt one")
 @pytest.mark.parametrize("lib", ["sifta_tt_025C_1v80_lvf.lib", "sifta_ss_100C_1v60_lvf.lib"])
 def test_issue_chain_times_with_mean_and_sigma(lib):
+    # every stage carries its own sigma: a cell without ocv_sigma tables would add a
+    # hidden zero to the path's sigma
+    have = {cell for cell, _ in sigma_groups(ROOT / "liberty" / lib)}
+    for cell in ("inv_1", "a22oi_1", "buf_4"):
+        assert f"sky130_fd_sc_hd__{cell}" in have, cell
     for edge, m in _chain(lib).items():
         assert m and float(m.group(2)) > 0, edge

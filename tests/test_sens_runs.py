@@ -77,7 +77,7 @@ def test_one_s_against_a_second_simulation(setup):
         x = {}
         for sign in (+1, -1):
             sess.set_params({**runner.nominal, p.name: p.nominal + sign * p.sigma})
-            x[sign] = ch.simulate_point(sess, runner.th, info.inputs, e.point)["delay"]
+            x[sign] = ch.simulate_point(sess, runner.th, info.inputs, e.point["delay"])["delay"]
     finally:
         sess.close()
     s_direct = (x[1] - x[-1]) / (2 * p.sigma)
@@ -108,7 +108,7 @@ def test_cache_key_misses_on_step_threshold_and_measure_code(setup, monkeypatch,
 
     def key():
         runner._key_base = None
-        return runner.cache_key(info, state, e.point)
+        return runner.cache_key(info, state, e.point["delay"])
 
     base = key()
     assert key() == base
@@ -130,7 +130,7 @@ def test_cache_key_misses_on_step_threshold_and_measure_code(setup, monkeypatch,
     # a λ value one σ away is another key
     p = params[0]
     runner._key_base = None
-    assert runner.cache_key(info, runner.state(S.move(p, +1, 1.0)), e.point) != base
+    assert runner.cache_key(info, runner.state(S.move(p, +1, 1.0)), e.point["delay"]) != base
 
 
 def test_store_round_trip_of_real_rows(setup, tmp_path):

@@ -7,7 +7,7 @@ the figures."""
 import pytest
 
 import sifta.characterize as ch
-from sifta import measure
+from sifta import measure, point
 from sifta.cells import load_cells
 from sifta.config import check_config, load_config
 from sifta.functions import derive_arcs
@@ -63,13 +63,14 @@ def test_step_effect(tt):
     assert worst["slew"] < 0.2e-12
 
 
-def test_short_tail_raises(tt):
+def test_short_tail_is_doubled_then_raises(tt, monkeypatch):
     # a22oi_1 A2->Y, input falling (output rising through the two series pull-ups), 0.01 ns,
     # 88.8 fF at tt: the output settles 4.37 ns after the input ramp ends
     # (scripts/transient_cost.py --tails). The settings' tail (0.35 ns + 90 kOhm x 88.8 fF
     # = 8.34 ns) measures it. A tail of delay + slew after the ramp holds every crossing
     # the measurement needs, with the output still short of 98% of VDD at the stop: the
-    # run raises, it is not measured.
+    # point runs again with the tail doubled, and with one run allowed it raises, it is
+    # not measured.
     cfg, header, models, th = tt
     info, points = _points(A22OI, "A2->Y", [(0.01e-9, 88.8161e-15)], ("fall",))
     p = points[0]
@@ -77,9 +78,36 @@ def test_short_tail_raises(tt):
     try:
         ok = ch.simulate_point(s, th, info.inputs, p)
         assert ok["delay"] > 0
+        short = {"settle_base": ok["delay"] + ok["slew"], "settle_r": 0.0}
+        full = th.full_ramp(p.slew, p.in_edge)
+        first = point.LEAD + full + short["settle_base"]
+        again = ch.simulate_point(s, th, info.inputs, p, settings=short)
+        assert again["stop"] in (first + short["settle_base"], first + 3 * short["settle_base"])
+        assert again["delay"] == pytest.approx(ok["delay"], abs=0.2e-12)
+        monkeypatch.setattr(point, "SETTLE_TRIES", 1)
         with pytest.raises(measure.MeasureError, match="unsettled"):
-            ch.simulate_point(s, th, info.inputs, p,
-                              settings={"settle_base": ok["delay"] + ok["slew"],
-                                        "settle_r": 0.0})
+            ch.simulate_point(s, th, info.inputs, p, settings=short)
     finally:
         s.close()
+
+
+def test_maj3_slow_inner_node_settles_on_a_longer_tail(tmp_path):
+    # maj3_1 A->X, A falling with B&!C at ss, 0.01 ns, 0.5 fF: x_m rises through two
+    # series 0.42 um pfets, and X is still at 0.157 V at the settings' stop (0.43 ns,
+    # the grid's run of 2026-12-21); the delay, 374.5 ps, is measured on a tail of
+    # 0.79 ns (the first, 0.395 ns, doubled)
+    cfg = load_config(ROOT / "configs" / "sky130_ss.toml")
+    kit, header = check_config(cfg)
+    models = kit.model_include(cfg.model_section, tmp_path)
+    th = measure.Thresholds(header, header.vdd)
+    info, points = _points("sky130_fd_sc_hd__maj3_1", "A->X", [(0.01e-9, 0.5e-15)], ("fall",))
+    p = next(q for q in points if dict(q.state) == {"B": 1, "C": 0})
+    s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+    try:
+        r = ch.simulate_point(s, th, info.inputs, p)
+    finally:
+        s.close()
+    full = th.full_ramp(p.slew, p.in_edge)
+    _, first = point.tran_settings(full, p.load)
+    assert r["stop"] == pytest.approx(first + (first - point.LEAD - full))
+    assert r["delay"] == pytest.approx(374.5e-12, abs=1e-12)

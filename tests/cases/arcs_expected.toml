@@ -114,3 +114,127 @@ pin = "X"
 timing_sense = "negative_unate"
 when = "A"
 states = [{ side = { A = 1 }, when = "A", sense = "negative_unate" }]
+
+# Y = !A0 when S = 0, !A1 when S = 1. A0 matters when S = 0, A1 when S = 1; S matters
+# when A0 != A1: (A0,A1) = 01 gives Y 1 -> 0 as S rises (negative), 10 gives 0 -> 1.
+[[cell]]
+name = "sky130_fd_sc_hd__mux2i_1"
+inputs = ["A0", "A1", "S"]
+function = { Y = "(!A0&!S) | (!A1&S)" }
+
+[[cell.arc]]
+related_pin = "A0"
+pin = "Y"
+timing_sense = "negative_unate"
+when = ""
+states = [{ side = { A1 = 0, S = 0 }, when = "!A1&!S", sense = "negative_unate" },
+          { side = { A1 = 1, S = 0 }, when = "A1&!S", sense = "negative_unate" }]
+
+[[cell.arc]]
+related_pin = "A1"
+pin = "Y"
+timing_sense = "negative_unate"
+when = ""
+states = [{ side = { A0 = 0, S = 1 }, when = "!A0&S", sense = "negative_unate" },
+          { side = { A0 = 1, S = 1 }, when = "A0&S", sense = "negative_unate" }]
+
+[[cell.arc]]
+related_pin = "S"
+pin = "Y"
+timing_sense = "negative_unate"
+when = "!A0&A1"
+states = [{ side = { A0 = 0, A1 = 1 }, when = "!A0&A1", sense = "negative_unate" }]
+
+[[cell.arc]]
+related_pin = "S"
+pin = "Y"
+timing_sense = "positive_unate"
+when = "A0&!A1"
+states = [{ side = { A0 = 1, A1 = 0 }, when = "A0&!A1", sense = "positive_unate" }]
+
+# the same multiplexer with its inputs listed S first and its terms in the other order:
+# the same groups, each side state written in this input order
+[[cell]]
+name = "mux2i_inputs_reordered"
+inputs = ["S", "A0", "A1"]
+function = { Y = "(S&!A1) | (!S&!A0)" }
+
+[[cell.arc]]
+related_pin = "S"
+pin = "Y"
+timing_sense = "negative_unate"
+when = "!A0&A1"
+states = [{ side = { A0 = 0, A1 = 1 }, when = "!A0&A1", sense = "negative_unate" }]
+
+[[cell.arc]]
+related_pin = "S"
+pin = "Y"
+timing_sense = "positive_unate"
+when = "A0&!A1"
+states = [{ side = { A0 = 1, A1 = 0 }, when = "A0&!A1", sense = "positive_unate" }]
+
+[[cell.arc]]
+related_pin = "A0"
+pin = "Y"
+timing_sense = "negative_unate"
+when = ""
+states = [{ side = { S = 0, A1 = 0 }, when = "!S&!A1", sense = "negative_unate" },
+          { side = { S = 0, A1 = 1 }, when = "!S&A1", sense = "negative_unate" }]
+
+[[cell.arc]]
+related_pin = "A1"
+pin = "Y"
+timing_sense = "negative_unate"
+when = ""
+states = [{ side = { S = 1, A0 = 0 }, when = "S&!A0", sense = "negative_unate" },
+          { side = { S = 1, A0 = 1 }, when = "S&A0", sense = "negative_unate" }]
+
+# X = majority: an input matters when the other two differ, and a rise of it raises X
+[[cell]]
+name = "sky130_fd_sc_hd__maj3_1"
+inputs = ["A", "B", "C"]
+function = { X = "(A&B) | (A&C) | (B&C)" }
+
+[[cell.arc]]
+related_pin = "A"
+pin = "X"
+timing_sense = "positive_unate"
+when = ""
+states = [{ side = { B = 0, C = 1 }, when = "!B&C", sense = "positive_unate" },
+          { side = { B = 1, C = 0 }, when = "B&!C", sense = "positive_unate" }]
+
+[[cell.arc]]
+related_pin = "B"
+pin = "X"
+timing_sense = "positive_unate"
+when = ""
+states = [{ side = { A = 0, C = 1 }, when = "!A&C", sense = "positive_unate" },
+          { side = { A = 1, C = 0 }, when = "A&!C", sense = "positive_unate" }]
+
+[[cell.arc]]
+related_pin = "C"
+pin = "X"
+timing_sense = "positive_unate"
+when = ""
+states = [{ side = { A = 0, B = 1 }, when = "!A&B", sense = "positive_unate" },
+          { side = { A = 1, B = 0 }, when = "A&!B", sense = "positive_unate" }]
+
+# Y = !(A&B): each input matters when the other is 1
+[[cell]]
+name = "sky130_fd_sc_hd__nand2_1"
+inputs = ["A", "B"]
+function = { Y = "(!A) | (!B)" }
+
+[[cell.arc]]
+related_pin = "A"
+pin = "Y"
+timing_sense = "negative_unate"
+when = ""
+states = [{ side = { B = 1 }, when = "B", sense = "negative_unate" }]
+
+[[cell.arc]]
+related_pin = "B"
+pin = "Y"
+timing_sense = "negative_unate"
+when = ""
+states = [{ side = { A = 1 }, when = "A", sense = "negative_unate" }]

@@ -1,0 +1,114 @@
+"""The mapping bench (sifta.checks.mapping) on the committed tt nominal sample: both
+designs map and prove; a copy without nand2_1, an edited netlist and a failing Yosys
+script fail; a bench that cannot run exits 2."""
+import io
+import re
+
+import pytest
+
+from sifta.checks import mapping as M
+
+from conftest import ROOT
+
+LIB = ROOT / "liberty" / "sifta_tt_025C_1v80.lib"
+SEVEN = {f"sky130_fd_sc_hd__{c}" for c in
+         ("inv_1", "buf_4", "a22oi_1", "mux2i_1", "xor2_1", "maj3_1", "nand2_1")}
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(autouse=True)
+def work(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return tmp_path / "run"
+
+
+def bench(*args):
+    out = io.StringIO()
+    code = M.main(list(args), out=out)
+    text = out.getvalue()
+    return code, text, {k: int(v) for k, v in re.findall(r"^(\w+) = (\d+)$", text, re.M)}
+
+
+def without(cell, path, source=LIB):
+    """A copy of source (LIB) with one cell group cut out."""
+    text = source.read_text()
+    start = text.index(f'cell ("{cell}")')
+    depth, i = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+        i += 1
+    path.write_text(text[:start] + text[i + 1:])
+    return path
+
+
+def test_sample_maps_and_proves():
+    from sifta.checks.affine import library_cells
+    assert library_cells(LIB) == SEVEN
+    code, text, figs = bench("--library", str(LIB))
+    assert code == 0, text
+    assert figs["failures"] == 0 and figs["designs"] == 2, text
+    assert text.count("proved equal to the RTL") == 2
+    assert figs["uses_a22oi_1"] == 1 and figs["uses_maj3_1"] == 1, text
+
+
+def test_no_nand2_fails(tmp_path):
+    lib = without("sky130_fd_sc_hd__nand2_1", tmp_path / "no_nand2.lib")
+    code, text, figs = bench("--library", str(lib))
+    assert code == 0
+    assert figs["failures"] == 2 and figs["designs"] == 2, text
+    assert text.count("mapping failed") == 2
+    assert bench("--library", str(lib), "--strict")[0] == 1
+
+
+def test_edited_netlist_fails_proof(work):
+    design = ROOT / "synth" / "designs" / "aoi_maj.v"
+    result = M.run_design(design, LIB, SEVEN, work)
+    assert result.failure is None and "sky130_fd_sc_hd__a22oi_1" in result.cells
+    netlist = work / "aoi_maj.mapped.v"
+    text = netlist.read_text()
+    cell = re.search(r"sky130_fd_sc_hd__a22oi_1 \S+ \(.*?\);", text, re.S).group(0)
+    a2 = re.search(r"\.A2\(([^)]*)\)", cell).group(1)
+    b1 = re.search(r"\.B1\(([^)]*)\)", cell).group(1)
+    assert a2 != b1
+    swapped = cell.replace(f".A2({a2})", f".A2({b1})").replace(f".B1({b1})", f".B1({a2})")
+    netlist.write_text(text.replace(cell, swapped))
+    assert M.prove(design, netlist, LIB, work).startswith("proof failed")
+
+
+def test_script_errors_fail(work, monkeypatch):
+    env = {"DESIGN": str(ROOT / "synth" / "designs" / "aoi_maj.v"), "TOP": "aoi_maj"}
+    why = M.yosys(CASES / "mapping_error.tcl", env, work / "error.log")
+    assert why and "exited 1" in why and "ERROR" in why
+    why = M.yosys(CASES / "mapping_error_logged.tcl", env, work / "logged.log")
+    assert why and "written by the test script" in why
+    monkeypatch.setattr(M, "PROVE_SCRIPT", CASES / "mapping_no_proof.tcl")
+    design = ROOT / "synth" / "designs" / "aoi_maj.v"
+    assert M.run_design(design, LIB, SEVEN, work).failure.startswith("proof not decided")
+
+
+def test_foreign_cells():
+    assert M.foreign({"$_AND_": 1, "sky130_fd_sc_hd__inv_1": 2, "nokit_inv": 1}, SEVEN) \
+        == ["$_AND_", "nokit_inv"]
+
+
+def test_cannot_run(tmp_path):
+    assert bench("--library", str(tmp_path / "missing.lib"))[0] == 2
+    (tmp_path / "garbled.lib").write_text(LIB.read_text()[:4000])
+    assert bench("--library", str(tmp_path / "garbled.lib"))[0] == 2
+    assert bench("--corner", "nokit")[0] == 2
+    (tmp_path / "none").mkdir()
+    assert bench("--library", str(LIB), "--designs", str(tmp_path / "none"))[0] == 2
+
+
+@pytest.mark.xfail(strict=True, reason="miss:lvf_mapping (signoff/pending): make lib's LVF "
+                   "libraries leave out inv_1 (both corners) and nand2_1 (tt)")
+def test_the_lvf_library_that_make_lib_writes_maps(tmp_path):
+    # the tt nominal sample less the cells that make lib's tt LVF library leaves out
+    # (2026-12-21: every cell but buf_4)
+    lib = LIB
+    for cell in sorted(SEVEN - {"sky130_fd_sc_hd__buf_4"}):
+        lib = without(cell, tmp_path / f"{cell}.lib", lib)
+    code, text, figs = bench("--library", str(lib))
+    assert code == 0 and figs["failures"] == 0, text

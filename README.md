@@ -8,25 +8,29 @@ x(Δλ) = x0 + sᵀΔλ. Every number in a written library comes from SIFTA's ow
 runs (libngspice through ctypes); nothing is copied from a shipped library.
 
 What is built today: the kit reader, λ read from the kit's statistical model files
-(`sifta params`), three cells (inv_1, buf_4, a22oi_1) generated from the kit's widths,
+(`sifta params`), seven cells (inv_1, buf_4, a22oi_1, mux2i_1, xor2_1, maj3_1,
+nand2_1) generated from the kit's widths, with `when` groups where an input's sense
+depends on the others (the MUX2I select, both XOR2 inputs),
 the ngspice session and worker pool, measurement, nominal 2-D tables with the grid rule,
 pin capacitance, sensitivities by central differences with the step sweep on each arc's
 5x5 base grid, with the reach probe, the run cache and the baseline store, the playback
 bench `affine` (the affine model against direct ngspice runs at unseen Δλ points), the
 Monte Carlo of the λ model (`sifta mc`, 200 fixed-seed samples a corner) with the bench
-`sigma` (LVF sigma against it), and two libraries a corner, at tt_025C_1v80 and
-ss_100C_1v60:
+`sigma` (LVF sigma against it), the benches `header` (the written header against the
+shipped hd header) and `mapping` (Yosys maps small designs onto each library and proves
+them equal to their RTL), and two libraries a corner, at tt_025C_1v80 and ss_100C_1v60:
 
 | library | holds |
 |---|---|
 | build/lib/sifta_CORNER.lib (nominal) | every cell whose nominal tables were built; no ocv_sigma groups |
 | build/lib/sifta_CORNER_lvf.lib (LVF) | the same cell groups plus ocv_sigma tables, sigma = sqrt(sᵀΣs) from the store, for the cells whose every timing group has agreed sensitivities and passed playback and the Monte Carlo sigma check |
 
-The nominal libraries hold all three cells at both corners. The LVF libraries leave out
-inv_1 (flagged sensitivities at tt, a playback miss at ss) and a22oi_1 at tt (flagged
-sensitivities: the kit's drain current has a kink in sw_polycd there, docs/method.md,
-"Sensitivities"). What is not built yet, or left out, stands in `signoff/pending`, a
-row each with its reason.
+The nominal libraries hold all seven cells at both corners (einvp_1 is not built yet).
+`make lib`'s LVF library holds buf_4 alone at tt, because the kit's drain current has a
+kink in sw_polycd there that flags slow-input entries of every other cell
+(docs/method.md, "Sensitivities"), and every cell but inv_1 at ss, where inv_1's
+playback misses. What is not built yet, or left out, stands in `signoff/pending`, a row
+each with its reason.
 
 ## On a fresh machine
 

@@ -106,9 +106,15 @@ From slew and load only, so each point is a pure function of its inputs
 - expected fastest edge: out_est = 5 ps + 0.5 ps/fF × load + 0.05 × full input ramp;
 - max step = min(full input ramp, out_est) / 15, held within [0.1 ps, 20 ps];
 - stop = 20 ps + full input ramp + 0.35 ns + 90 kΩ × load;
-- the output must sit within 2% of VDD of its end rail at the stop time, else the run
-  raises MeasureError: a tail too short for its point is a failure, never a number
-  (tests/test_transient.py shows one).
+- the output must sit within 2% of VDD of its end rail at the stop time. A point whose
+  output has not settled runs again with the tail doubled, at most three runs in all
+  (tail × 1, 2, 4), and after the third it raises MeasureError: a tail too short for its
+  point is a failure, never a number (tests/test_transient.py shows one with a single
+  run allowed). The case that needs it is maj3_1 at ss, whose inner node x_m rises
+  through two series 0.42 µm pfets. At 0.01 ns and 0.5 fF (A falling with B&!C) X was
+  still at 0.157 V at the first stop (0.43 ns, the grid's run of 2026-12-21) and the
+  delay is 374.5 ps, measured on the doubled tail. A point that settles in its first run
+  is unchanged, since its transient is the same.
 
 Cost per run before and after (runs: `python scripts/transient_cost.py`, 2026-12-20:
 3,360 runs for the first five rows, and `--divs 12 15 18 --variant set` with cubic
@@ -150,10 +156,18 @@ arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
 - Arcs and side states come from the function (sifta/functions.py): for input p and
   output o, every assignment of the other inputs under which o depends on p is a side
   state, with its sense. Where all side states share one sense the arc is one timing
-  group, each entry the slowest side state's delay and that state's slew (a tie goes to
-  the first state in assignment order). Where senses differ, one timing group a side
-  state, each with its `when`. The chosen state of every entry is kept in the result
-  file (build/char/CONFIG/CELL.json).
+  group, and each entry of each table is the slowest side state for that table: the
+  largest delay in the delay table and the largest transition in the transition table
+  (a tie goes to the first state in assignment order). Where senses differ, one timing
+  group a side state, each with its `when`. The chosen state of every entry of every
+  table is kept in the result file (build/char/CONFIG/CELL.json).
+- Each table takes its own slowest state because a transition taken from the state of
+  the slowest delay jumps where two states' delays cross. maj3_1 A->X at tt, 122 ps,
+  shows it: near 3 fF the delays of B&!C and !B&C cross (130.84 against 130.83 ps) while
+  their transitions differ by 1.9 ps (44.80 against 42.87 ps), so such a table steps by
+  about 4% inside an interval, and the grid rule found intervals it could not close
+  with 12 added points (the grid's run of 2026-12-21). The largest of each table is
+  continuous, with at most a corner where the states cross.
 - Grid (finding L4): 5 slews × 5 loads, log-spaced between the ends of the intersection
   of the shipped cell's index ranges at tt_025C_1v80 and ss_100C_1v60, rounded to 6
   significant digits. The grid rule (sifta/characterize.py, `GridRefiner`), in passes:
@@ -186,18 +200,35 @@ arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
   A->Y needs more, because at the 1.5 ns slew its output falls before the input crosses
   its threshold, and its load axis missed 4.22, 5.31, 3.35 and 2.68 on the four base
   intervals in the first pass, all in tt cell_fall at 1.5 ns.
-- The grid of the committed configs/grid.toml (`python -m sifta grid
-  configs/sky130_tt.toml configs/sky130_ss.toml --jobs 6`, 2026-12-20: 13,728 runs in
-  four passes, about 4.2 minutes):
+- The grid of the committed configs/grid.toml. inv_1, buf_4 and a22oi_1 come from
+  `python -m sifta grid configs/sky130_tt.toml configs/sky130_ss.toml --jobs 6`
+  (2026-12-20, 13,728 runs in four passes). The four new cells and the arcs of several
+  side states were decided again on 2026-12-21 with each table's own slowest state
+  (`--cells sky130_fd_sc_hd__a22oi_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__maj3_1
+  --jobs 7`, 20,062 runs in three passes, after `--cells` of the four new cells),
+  which left a22oi_1's grid as it was.
 
 | arc | added slews | added loads | passes | largest final miss (over half the bound) |
 |---|---|---|---|---|
-| inv_1 A->Y | 5 | 8 | 4 | 0.94 (slew 0.01-0.035 ns, tt rise_transition at 0.5 fF) |
-| buf_4 A->X | 3 | 3 | 3 | 0.806 |
-| a22oi_1 A1->Y | 4 | 2 | 3 | 0.933 |
+| a22oi_1 A1->Y | 4 | 2 | 3 | 0.9 |
 | a22oi_1 A2->Y | 4 | 2 | 3 | 0.838 |
 | a22oi_1 B1->Y | 4 | 4 | 2 | 0.902 |
-| a22oi_1 B2->Y | 4 | 4 | 2 | 0.989 (slew 0.988-1.5 ns, tt cell_fall at 0.955 fF) |
+| a22oi_1 B2->Y | 4 | 4 | 2 | 0.989 |
+| buf_4 A->X | 3 | 3 | 3 | 0.806 |
+| inv_1 A->Y | 5 | 8 | 4 | 0.94 |
+| maj3_1 A->X | 2 | 1 | 2 | 0.967 |
+| maj3_1 B->X | 4 | 2 | 3 | 0.824 |
+| maj3_1 C->X | 2 | 2 | 2 | 0.806 |
+| mux2i_1 A0->Y | 4 | 3 | 2 | 0.865 |
+| mux2i_1 A1->Y | 4 | 3 | 2 | 0.858 |
+| mux2i_1 S->Y[!A0&A1] | 4 | 3 | 2 | 0.751 |
+| mux2i_1 S->Y[A0&!A1] | 2 | 0 | 2 | 0.755 |
+| nand2_1 A->Y | 4 | 7 | 3 | 0.924 |
+| nand2_1 B->Y | 4 | 6 | 3 | 0.96 |
+| xor2_1 A->X[!B] | 4 | 0 | 3 | 0.71 |
+| xor2_1 A->X[B] | 4 | 3 | 2 | 0.765 |
+| xor2_1 B->X[!A] | 3 | 0 | 3 | 0.959 |
+| xor2_1 B->X[A] | 4 | 3 | 2 | 0.817 |
 
   inv_1's table is 10 × 13. The other arcs kept the points they had under the cap of 4;
   their misses moved in the third decimal from the earlier grid's run, which used the
@@ -422,7 +453,8 @@ effect is noise-sized at every step and is kept as measured at 1σ, marked "belo
 Otherwise the entry's parameter is flagged with its D values and given no value: the
 store says so, `sifta sensitivities` exits 1 naming each, and no LVF table that holds
 it is written (second review of the plan, case 2). Delay and transition are judged
-apart on the same runs; the side state is the slowest at the entry at nominal.
+apart; each runs in its own table's slowest side state at nominal, and where the two are
+the same state they share the runs.
 
 Runs: every point of a cell in one λ state is one chunk (one `alterparam` set and one
 `reset`, then `alter` only); every chunk sets the full state, nominal values included,
@@ -983,6 +1015,64 @@ devices together and partly cancels, so SIFTA's 2.686 ps lies 15% under the kit'
 draws two parameters for each transistor independently, where λ draws seven once for the
 whole cell.
 
+## Seven cells: the run of 2026-12-21
+
+`make lib JOBS=6` on 2026-12-21 characterised the seven cells at both corners in 58.6
+minutes of wall time. It made every run afresh, because the settle rule of "Transient
+settings" changed sifta/point.py and with it the run cache's key.
+
+| stage | tt | ss |
+|---|---|---|
+| nominal runs | 4,394 | 4,398 |
+| sensitivity runs (950 entries, 19 groups) | 36,312 | 35,935 |
+| playback runs | 9,568 (1,835 table entries, the flagged ones not played) | 9,779 (1,900) |
+| Monte Carlo runs | 1,200 (buf_4 only) | 28,607 (18 groups) |
+
+At tt the kink of "Sensitivities" flags slow-input entries of a falling output in every
+cell but buf_4, and two entries flag on other parameters (maj3_1 C->X rise_transition
+on sw_activecd, mux2i_1 S->Y[A0&!A1] fall_transition on the pfet threshold, both at
+1.5 ns and 0.5 fF, where every D value is under 0.61 ps and under 0.08 ps
+respectively, yet no two steps agree within the floor of that entry). Each flagged arc
+stands in signoff/pending with its D values, and the tt LVF library of `make lib` holds
+buf_4 alone. At ss no entry is flagged, and the LVF library holds every cell but inv_1,
+whose playback misses. Worst ratios by group:
+
+| group | playback tt | playback ss | sigma tt | sigma ss |
+|---|---|---|---|---|
+| a22oi_1 A1->Y | 0.245 | 0.279 | not run | 0.255 |
+| a22oi_1 A2->Y | 0.321 | 0.298 | not run | 0.323 |
+| a22oi_1 B1->Y | 1.089 (a miss) | 0.421 | not run | 0.274 |
+| a22oi_1 B2->Y | 0.854 | 0.476 | not run | 0.352 |
+| buf_4 A->X | 0.378 | 0.238 | 0.328 | 0.346 |
+| inv_1 A->Y | 1.027 (a miss) | 1.188 (a miss) | not run | not run |
+| maj3_1 A->X | 0.521 | 0.911 | not run | 0.428 |
+| maj3_1 B->X | 0.472 | 0.992 | not run | 0.434 |
+| maj3_1 C->X | 0.679 | 0.908 | not run | 0.436 |
+| mux2i_1 A0->Y | 0.228 | 0.288 | not run | 0.367 |
+| mux2i_1 A1->Y | 0.228 | 0.288 | not run | 0.366 |
+| mux2i_1 S->Y[!A0&A1] | 0.478 | 0.349 | not run | 0.334 |
+| mux2i_1 S->Y[A0&!A1] | 0.306 | 0.294 | not run | 0.371 |
+| nand2_1 A->Y | 1.010 (a miss) | 0.615 | not run | 0.318 |
+| nand2_1 B->Y | 0.844 | 0.390 | not run | 0.347 |
+| xor2_1 A->X[!B] | 0.239 | 0.261 | not run | 0.334 |
+| xor2_1 A->X[B] | 0.517 | 0.306 | not run | 0.330 |
+| xor2_1 B->X[!A] | 0.260 | 0.270 | not run | 0.352 |
+| xor2_1 B->X[A] | 0.233 | 0.344 | not run | 0.259 |
+
+"Not run" means the group's cell is out of that LVF library, so Monte Carlo has no
+sigma to compare. The sigma figure by arc class at ss is 0.371 (cell_rise), 0.352
+(cell_fall), 0.367 (rise_transition) and 0.436 (fall_transition) over 216 entries. No
+group misses, so no cell leaves an LVF library for sigma. maj3_1 plays back closest to
+its bound at ss (0.992 on B->X), where its inner node x_m rises through two series
+pfets.
+
+CI's sample (configs/ci_sample.toml) holds buf_4 A->X, a22oi_1 A1->Y and mux2i_1
+S->Y[A0&!A1], one group of each arc class built. inv_1 A->Y left it on 2026-12-21 so
+that CI stays inside 45 minutes on two cores with seven cells, and it joins again with
+the groups of the path chains. CI's LVF libraries therefore hold inv_1, xor2_1, maj3_1
+and nand2_1 with a comment in place of sigma on every group, where `make lib` leaves
+them out at tt. signoff/pending lists each of those arcs with its figures.
+
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
 `LIB=... sta -no_splash -exit sta/lvf_path.tcl` reads a written library with
@@ -1002,7 +1092,129 @@ holds each stage's sigma to a bilinear interpolation, written out in the test, o
 the stage's slew and load (3e-6 ns), and the path's mean and sigma to the sum and the
 root sum of squares.
 
+## Header (bench `header`)
+
+sifta/checks/header.py, run by signoff as the [[bench]] `header` once a corner, compares
+the header of the corner's written library with the header of the shipped
+sky130_fd_sc_hd Liberty of the same corner. The corner is chosen as for the affine bench.
+signoff/sifta.toml judges build/lib/sifta_CORNER.lib and signoff/sifta_lvf.toml, with
+`--lvf`, build/lib/sifta_CORNER_lvf.lib. The attributes compared are those that "Kit
+facts" lists, as the shipped header holds them (the five *_unit attributes,
+capacitive_load_unit, the thresholds, slew_derate_from_library, nom_*, delay_model,
+default_operating_conditions, each voltage_map and each attribute of each
+operating_conditions group), and every other attribute of the written header (today
+technology and default_max_transition). An attribute that only one of the two headers
+holds is a mismatch.
+
+| value | equal when |
+|---|---|
+| unit (the *_unit attributes, capacitive_load_unit) | the same quantity in its base unit (1ns equals 1000ps, capacitive_load_unit (1, pf) equals (1000, ff) and ("1pf")) |
+| number | within a relative 5e-7, half a unit in the last of the writer's 7 significant digits (50 against 50.0001 differs) |
+| string | the same text, quoted or not |
+
+The bench prints each mismatch with both values, then the figures mismatches (spec row
+header_match, at most 0) and attributes (the count compared). It cannot run, and exits
+2, when the library is missing, does not parse, states an attribute twice or is not
+named sifta_CORNER (sifta_CORNER_lvf with `--lvf`), when the corner has no
+configuration, or when nothing is compared. A mismatch exits 0 with its figure, as for
+the affine bench, or 1 with `--strict`.
+
+The runs of 2026-12-21 on build/lib (`SIGNOFF_CORNER=tt` and `ss`, with and without
+`--lvf`):
+
+| library | attributes | mismatches |
+|---|---|---|
+| sifta_tt_025C_1v80.lib | 34 | 0 |
+| sifta_tt_025C_1v80_lvf.lib | 34 | 0 |
+| sifta_ss_100C_1v60.lib | 34 | 0 |
+| sifta_ss_100C_1v60_lvf.lib | 34 | 0 |
+
+## Mapping (bench `mapping`)
+
+sifta/checks/mapping.py, run by signoff as the [[bench]] `mapping` once a corner, maps
+each design of synth/designs onto the corner's written library with Yosys and proves
+the mapped netlist equal to its RTL. The corner is chosen as for the affine bench.
+signoff/sifta.toml maps onto build/lib/sifta_CORNER.lib and signoff/sifta_lvf.toml,
+with `--lvf`, onto build/lib/sifta_CORNER_lvf.lib. `--library PATH` names another file.
+The bench simulates nothing, and two libraries with the same cells give the same
+figures, so both [[bench]] entries carry `no_corners` (signoff otherwise takes equal
+figures at both corners for a command that ignores the corner).
+
+| design | outputs | function |
+|---|---|---|
+| full_adder_mux.v | sum, carry | `sum = c ? ~(a^b) : (a^b)`, carry the majority of a, b and c |
+| aoi_maj.v | y, m | `y = !((a1&a2) \| (b1&b2))`, m the majority of a1, b1 and c |
+
+Each design holds one top module, named as its file. synth/map.tcl reads the library
+with `read_liberty -lib` and the RTL with `read_verilog`, then runs `synth -flatten
+-top`, `abc -liberty LIB`, `opt_clean` and `hierarchy -check`, and writes the mapped
+netlist as Verilog and as Yosys JSON. The bench reads the cell types from the JSON. A
+type that the library does not hold fails the design, and Yosys's internal gates
+(`$_AND_` and the like) are such types. Yosys's ABC script for a Liberty library ends
+in `&nf`, which maps for delay from the cells' tables, so the cover can change with the
+tables.
+
+synth/prove.tcl reads the RTL again (`prep -flatten`) as the gold module. It reads the
+library with `read_liberty` without `-lib`, which builds each cell as a module from its
+`function` attribute, and the mapped netlist over it as the gate module.
+`miter -equiv -flatten -make_assert` and `sat -verify -prove-asserts` then prove the
+outputs equal for every input vector. A proof counts only when Yosys prints "SAT proof
+finished - no model found: SUCCESS!". Note that the cells' logic is taken from the
+library's own functions. Yosys reads all seven functions of both nominal libraries as
+the cells' logic (each proved equal to a Verilog statement of the function by the same
+miter on 2026-12-21), and signoff's logic check holds them to the cell netlists.
+
+A design fails when a Yosys run exits non-zero, prints ERROR or runs past 600 s, when
+its mapped netlist holds no cell or a cell that the library does not hold, or when its
+proof fails or is not decided. The netlists and the logs (DESIGN.map.log,
+DESIGN.prove.log) are placed in $SIGNOFF_DIR, else in build/run/mapping/CORNER
+(CORNER_lvf with `--lvf`). TMPDIR is set to a folder there, so ABC's scratch files and
+its converted library cache stay with the run.
+
+| figure | meaning |
+|---|---|
+| failures | designs that failed (spec row mapping, at most 0) |
+| designs | designs tried |
+| uses_a22oi_1 | 1 when ABC placed a22oi_1 in any design, else 0 (reported, not gated) |
+| uses_maj3_1 | the same for maj3_1 |
+
+One line a design names the cells used with their counts, or the reason it failed. The
+bench cannot run, and exits 2, when yosys is not on PATH, when the library is missing,
+does not parse or holds no cell, when the corner has no configuration, or when
+synth/designs holds no design. A failure exits 0 with its figure, as for the affine
+bench, or 1 with `--strict`.
+
+Of the seven cells, ABC cannot map without inv_1, buf_4 or nand2_1. A copy of the
+nominal library without one cell gives the following at tt and at ss alike:
+
+| cell left out | full_adder_mux | aoi_maj |
+|---|---|---|
+| inv_1 or buf_4 | ABC stops (status B, no message) | the same |
+| nand2_1 | ABC stops at an assertion of `&nf` (giaNf.c:1330) | the same |
+| a22oi_1 | inv_1 5, maj3_1 1, mux2i_1 1, nand2_1 5 | inv_1 1, maj3_1 1, nand2_1 3 |
+| maj3_1 | a22oi_1 1, inv_1 6, nand2_1 5 | a22oi_1 1, inv_1 2, nand2_1 4 |
+| mux2i_1 or xor2_1 | the cells used with all seven | the same |
+
+tests/test_mapping.py leaves out nand2_1 alone, so both designs fail.
+
+The runs of 2026-12-21 on the libraries of `make sample` (CI's build) in build/lib
+(`SIGNOFF_CORNER=tt` and `ss`, with and without `--lvf`):
+
+| library | full_adder_mux | aoi_maj | failures |
+|---|---|---|---|
+| sifta_tt_025C_1v80.lib (7 cells) | a22oi_1 1, inv_1 5, maj3_1 1, nand2_1 3 | a22oi_1 1, maj3_1 1 | 0 |
+| sifta_ss_100C_1v60.lib (7 cells) | a22oi_1 1, inv_1 5, maj3_1 1, nand2_1 3 | a22oi_1 1, maj3_1 1 | 0 |
+| sifta_tt_025C_1v80_lvf.lib (5 cells, no a22oi_1 or mux2i_1) | inv_1 6, maj3_1 1, nand2_1 6 | inv_1 1, maj3_1 1, nand2_1 3 | 0 |
+| sifta_ss_100C_1v60_lvf.lib (7 cells) | a22oi_1 1, inv_1 5, maj3_1 1, nand2_1 3 | a22oi_1 1, maj3_1 1 | 0 |
+
+ABC places a22oi_1 and maj3_1 in both designs wherever the library holds them, and
+neither mux2i_1 nor xor2_1. It covers the sum from the carry, `sum = !((!a&!b&!c) |
+(carry&!(a&b&c)))`, with one a22oi_1. CI's LVF libraries hold inv_1 and nand2_1 without
+sigma (their groups are not in the sample), so both map. The LVF libraries of `make
+lib` leave out inv_1 at both corners and nand2_1 at tt, so no design maps onto them.
+That stands in signoff/pending as miss:lvf_mapping, and tests/test_mapping.py holds it
+as an expected failure on the tt sample less the cells that `make lib` leaves out.
+
 ## Not built yet
 
-The path check, drift, the header, tri-state and mapping benches: each stands in
-signoff/pending.
+The path check, drift and the tri-state benches: each stands in signoff/pending.

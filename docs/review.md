@@ -20,7 +20,7 @@ that will cover it, which stands in signoff/pending.
 | B1 | a reset at every grid point doubles every run | tests/test_session.py `test_alter_and_reset_routes_agree` (1e-6); the session re-applies its alters after `reset`, which re-loads the circuit | covered |
 | B2 | the models load in about 9 s through `.lib` | the deck includes the files; docs/method.md, "Kit facts": 0.09-0.13 s against 4.9-14.2 s (2026-12-20) | covered |
 | B3 | Monte Carlo by deck switching or merged benches | tests/test_session.py `test_workers_1_and_3_identical` (the pool); sifta/montecarlo.py runs each sample of a cell as one chunk (every parameter by `alterparam`, one `reset`, then `alter` only) and each measurement in its own transient; tests/test_montecarlo_runs.py `test_sample_k_is_the_same_whatever_workers_or_order` (1 and 3 workers, the samples in reverse order, identical values); tests/test_montecarlo.py `test_rows_are_the_same_whatever_n` | covered |
-| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states) and inv_1 A->Y (the first stage of sta/lvf_chain.v, whose flags at tt and playback at ss decide its place in the LVF library, as in `make lib`); `make check` builds it, `make lib` every group; CI's build plays back the sample's groups before it writes the LVF library, which carries sigma on the sample's groups and a comment on each other group; the affine bench judges the sample's groups of the cells in that library (docs/method.md, "Playback"); `sifta mc --groups sample` runs the sample's groups that carry sigma tables in that library and the sigma bench judges every such group (docs/method.md, "Monte Carlo of the λ model") | covered |
+| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states; mux2i_1 S->Y[A0&!A1], a `when` group); inv_1 A->Y, the first stage of sta/lvf_chain.v, left the sample on 2026-12-21 to keep CI inside 45 minutes with seven cells, and joins again with the path chains' groups when the path check is built; `make check` builds the sample, `make lib` every group; CI's build plays back the sample's groups before it writes the LVF library, which carries sigma on the sample's groups and a comment on each other group; the affine bench judges the sample's groups of the cells in that library (docs/method.md, "Playback"); `sifta mc --groups sample` runs the sample's groups that carry sigma tables in that library and the sigma bench judges every such group (docs/method.md, "Monte Carlo of the λ model") | covered |
 | B5 | fault re-checks re-simulate and time out | run cache keyed on the runs' inputs (sifta/characterize.py `Runner.cache_key`, sifta/cache.py); tests/test_sens_runs.py: a second run makes no runs and gives identical numbers; tests/test_cache.py; the sign_flip fault's build (`make refit`) re-fits with `sensitivities --cached`, which refuses any point not in the cache, and the affine bench's runs go through the cache (signoff's fault took 27 s, 2026-12-20); the sigma_variance fault's build (`make relib`) rewrites the libraries from the store with no ngspice run and the sigma bench reads every run from the cache only (signoff's two faults together took 48 s, 2026-12-21) | covered |
 | second review, case 1 | path sigma leaves out the next stage's delay moving with the varying slew (three stages: 15 ps predicted, about 18 ps true) | rule written into the path part's row: carry each stage's output slew as an affine form and add (∂D/∂slew)·s_slew to the next delay, with slopes from the x0 tables | not built yet: listed under sifta:spec:path_sigma in signoff/pending; the case held for the plan |
 | second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); `sifta liberty --store` writes no sigma table for a group with a flagged entry and leaves its cell out of the LVF library, naming the D values, while the nominal library keeps it (tests/test_lvf.py `test_flagged_group_leaves_its_cell_out`, tests/test_two_libraries.py `test_flagged_cell_stays_in_the_nominal_library_only`); the runs of 2026-12-20 leave a22oi_1 and inv_1 out of the tt LVF library (signoff/pending) | covered |
@@ -36,4 +36,4 @@ that will cover it, which stands in signoff/pending.
 | not reached, flagged entries | how the writer fills flagged entries | it does not: the group gets no sigma table and its cell is left out (case 2 above) | covered |
 | T1 | the grid's cap of 4 added points leaves inv_1 out | the cap is 12 an axis (sifta/characterize.py `MAX_ADDED`); tests/test_grid.py `test_twelve_added_points_are_allowed` and `test_a_thirteenth_point_leaves_the_arc_out` on synthetic tables; `python -m sifta grid` over both corners (2026-12-20) gives inv_1 A->Y 5 added slews and 8 added loads, every final interval within half the bound (configs/grid.toml); inv_1's nominal tables in both nominal libraries under signoff's liberty, logic, arcs and reference (docs/method.md, "Reference against the kit") | covered |
 | T2 | at tt the LVF rule leaves one cell for signoff to judge | two libraries a corner: build/lib/sifta_CORNER.lib (every cell whose nominal tables were built) and sifta_CORNER_lvf.lib (the same cell groups plus ocv_sigma tables, only cells whose every group has agreed sensitivities and passed playback); signoff/sifta.toml judges the first, signoff/sifta_lvf.toml the second; tests/test_two_libraries.py (the LVF cell groups without their ocv_sigma tables equal the nominal ones, read back with liberty-parser; a cell only in the LVF library fails; a flagged cell stays in the nominal library only and the command exits 1 naming it); the cause of the kink named and shown (docs/method.md, "Sensitivities"; scripts/eta0_clamp.py) | covered |
-| P1 | no inverter, no mapping | inv_1 is back in both nominal libraries (T1); nand2_1 and the mapping bench are not built yet; the LVF libraries lack inv_1, which sifta_lvf:spec:mapping names | open (sifta:spec:mapping, sifta_lvf:spec:mapping, nand2_1) |
+| P1 | no inverter, no mapping | inv_1 is back in both nominal libraries (T1) and nand2_1 is built; the bench `mapping` (sifta/checks/mapping.py, synth/) maps synth/designs/full_adder_mux.v and aoi_maj.v onto each written library with `abc -liberty` and proves each mapped netlist equal to its RTL (a miter, `sat -verify`); tests/test_mapping.py fails it on a library without nand2_1, on an edited netlist and on a Yosys error; the nominal libraries map at tt and ss; the LVF libraries lack inv_1, without which ABC cannot map, and sifta_lvf:spec:mapping says so | covered for the nominal libraries; open for the LVF ones (sifta_lvf:spec:mapping) |
