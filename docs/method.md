@@ -1073,6 +1073,21 @@ the groups of the path chains. CI's LVF libraries therefore hold inv_1, xor2_1, 
 and nand2_1 with a comment in place of sigma on every group, where `make lib` leaves
 them out at tt. signoff/pending lists each of those arcs with its figures.
 
+CI's whole run on a clean clone of 4ce1e1b (empty HOME, `taskset -c 0,1`, 2026-12-21)
+took 45 min 2 s on two CPUs of this machine, against 29 min 22 s for a130466, the
+three-cell build before it. Its counts a corner, all well inside the budget table:
+
+| stage | tt | ss |
+|---|---|---|
+| nominal runs (292 s each) | 4,394 | 4,398 |
+| sensitivity runs | 5,316 (578 s) | 5,254 (575 s) |
+| playback runs | 1,360 | 1,416 |
+| Monte Carlo runs | 1,200 | 4,400 (212 s) |
+
+A run costs 0.13 s of CPU in the nominal stage and 0.21 s in the sensitivity stage
+here. The landed CI has run the same commit in less than half of this machine's time
+(677 s against 1,492 s for the stop before this one).
+
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
 `LIB=... sta -no_splash -exit sta/lvf_path.tcl` reads a written library with
