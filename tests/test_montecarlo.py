@@ -1,7 +1,7 @@
 """Monte Carlo's draws and the sigma figure (sifta.montecarlo, sifta.checks.sigma): rows
 whatever N, spreads against `sifta params`, the bound either side of 6.67 ps, the worst
 class in both orders, refused inputs, the result file, the library gate, the affine sigma
-against sqrt(s'Σs), and the sigma_variance fault's catch by hand.
+against sqrt(s'Σs), and the sigma_variance fault's catch written out.
 
 The stores, runs and tables here are made up in this file; tests/test_montecarlo_runs.py
 runs ngspice."""
@@ -285,8 +285,8 @@ def test_a_cell_out_for_a_flag_gets_no_monte_carlo_reason():
     assert excused_cells(left, {CELL}) == {CELL}
 
 
-# the sigma_variance fault, by hand
-def test_sigma_variance_fault_caught_by_hand(tmp_path):
+# the sigma_variance fault, written out
+def test_sigma_variance_fault_caught_as_written_out(tmp_path):
     # buf_4 A->X cell_fall at entry (4,0), tt (sifta mc, seed 20261221): σ_LVF 31.0127 ps,
     # σ_MC 30.6781 ps. Written as variance the entry holds (31.0127e-12)² = 9.618e-22 s²,
     # read back 9.618e-22 s, so the ratio is (30.6781 - 0.0000) / (0.15 x 30.6781) = 6.667

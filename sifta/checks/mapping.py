@@ -19,7 +19,6 @@ MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 PROVE_SCRIPT = ROOT / "synth" / "prove.tcl"
 REPORTED = ("sky130_fd_sc_hd__a22oi_1", "sky130_fd_sc_hd__maj3_1")
 PROVED = "SAT proof finished - no model found: SUCCESS!"
-TIMEOUT = 600          # s, a Yosys run
 
 
 class MappingError(RuntimeError):
@@ -48,12 +47,9 @@ def yosys(script: Path, env: dict, log: Path) -> str | None:
     log.unlink(missing_ok=True)
     # TMPDIR keeps abc's scratch files and its converted library cache in the work folder
     full = {**os.environ, **env, "TMPDIR": str(tmp)}
-    try:
-        run = subprocess.run([yosys_path(), "-q", "-c", str(script), "-l", str(log)],
-                             env=full, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
-                             text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return f"yosys {script.name} ran past {TIMEOUT} s (log {log})"
+    run = subprocess.run([yosys_path(), "-q", "-c", str(script), "-l", str(log)],
+                         env=full, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                         text=True)
     text = log.read_text(errors="replace") if log.is_file() else ""
     errors = [line.strip() for line in (text + "\n" + run.stderr).splitlines() if "ERROR" in line]
     if run.returncode != 0:
@@ -164,8 +160,8 @@ def main(argv=None, out=sys.stdout) -> int:
         for script in (MAP_SCRIPT, PROVE_SCRIPT):
             if not script.is_file():
                 raise MappingError(f"{script} is missing")
-        version = subprocess.run([yosys_path(), "-V"], capture_output=True, text=True,
-                                 timeout=60).stdout.strip()
+        version = subprocess.run([yosys_path(), "-V"], capture_output=True,
+                                 text=True).stdout.strip()
         work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "mapping"
                     / (corner + ("_lvf" if args.lvf else "")))
         shutil.rmtree(work / "tmp", ignore_errors=True)

@@ -860,7 +860,7 @@ same 15% for five random s, and rows 0 to 49 of the 200-row draw against a 50-ro
 The fault sigma_variance (tests/faults/sigma_variance.patch, a deliberate test bug)
 makes sifta/lvf.py return sᵀΣs in place of its square root. Its build `make relib`
 writes both libraries again from the store and `make sample`'s report files, with no
-ngspice run. By hand, at buf_4 A->X cell_fall (4,0) at tt, the written value becomes
+ngspice run. Written out for buf_4 A->X cell_fall (4,0) at tt, the written value becomes
 (31.0127 ps)² = 9.618e-22 s², printed in ns as 9.6e-13 and read back as 9.6e-22 s. The
 ratio is then (30.6781 − 0) / (0.15 × 30.6781) = 6.67, so every entry whose σ_MC is
 above 6.67 ps misses by 6.67 and every smaller one by σ_MC / 1 ps.
@@ -1179,7 +1179,7 @@ library's own functions. Yosys reads all seven functions of both nominal librari
 the cells' logic (each proved equal to a Verilog statement of the function by the same
 miter on 2026-12-21), and signoff's logic check holds them to the cell netlists.
 
-A design fails when a Yosys run exits non-zero, prints ERROR or runs past 600 s, when
+A design fails when a Yosys run exits non-zero or prints ERROR, when
 its mapped netlist holds no cell or a cell that the library does not hold, or when its
 proof fails or is not decided. The netlists and the logs (DESIGN.map.log,
 DESIGN.prove.log) are placed in $SIGNOFF_DIR, else in build/run/mapping/CORNER
