@@ -308,14 +308,11 @@ def corner_config(corner: str) -> Path:
     return path
 
 
-def corner_setup(corner: str, store_arg: str | None) -> tuple:
-    """(cfg, kit, params, store path, store) of a bench run at a signoff corner: the
-    corner's configuration, held to SIGNOFF_VDD and SIGNOFF_TEMP where they are set, and
-    today's store with today's parameters."""
+def signoff_corner(corner: str) -> tuple:
+    """(cfg, kit, header) of a signoff corner: its configuration, held to SIGNOFF_VDD and
+    SIGNOFF_TEMP where they are set."""
     from ..config import load_config
     from ..kit import Kit
-    from ..params import listed_cell_files, read_params
-    from ..sensitivity import today_store
     cfg = load_config(corner_config(corner))
     kit = Kit(cfg.kit)
     header = kit.header(cfg.corner)
@@ -323,6 +320,15 @@ def corner_setup(corner: str, store_arg: str | None) -> tuple:
         want = os.environ.get(var)
         if want is not None and abs(float(want) - have) > 1e-9:
             raise AffineError(f"{var} = {want}, configuration {cfg.name} has {have}")
+    return cfg, kit, header
+
+
+def corner_setup(corner: str, store_arg: str | None) -> tuple:
+    """(cfg, kit, params, store path, store) of a bench run at a signoff corner: the
+    corner's configuration (signoff_corner) and today's store with today's parameters."""
+    from ..params import listed_cell_files, read_params
+    from ..sensitivity import today_store
+    cfg, kit, _ = signoff_corner(corner)
     params = read_params(kit, cfg.model_section, listed_cell_files())
     store_path = Path(store_arg) if store_arg else ROOT / "build" / "store" / f"{cfg.name}.sqlite"
     store = today_store(cfg, store_path, kit, params)

@@ -185,10 +185,8 @@ def shipped(header) -> dict:
 
 
 def main(argv=None, out=None) -> int:
-    from ..config import load_config
-    from ..kit import Kit
     from ..liberty import group_name, read_library
-    from .affine import corner_config
+    from .affine import signoff_corner
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.header")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     ap.add_argument("--lvf", action="store_true", help="judge the LVF library")
@@ -197,12 +195,7 @@ def main(argv=None, out=None) -> int:
     ap.add_argument("--strict", action="store_true", help="exit 1 on a mismatch")
     args = ap.parse_args(argv)
     try:
-        cfg = load_config(corner_config(args.corner))
-        header = Kit(cfg.kit).header(cfg.corner)
-        for var, have in (("SIGNOFF_VDD", header.vdd), ("SIGNOFF_TEMP", cfg.temperature)):
-            want = os.environ.get(var)
-            if want is not None and abs(float(want) - have) > 1e-9:
-                raise HeaderError(f"{var} = {want}, configuration {cfg.name} has {have}")
+        cfg, _, header = signoff_corner(args.corner)
         name = cfg.library + ("_lvf" if args.lvf else "")
         path = Path(args.library) if args.library else ROOT / "build" / "lib" / f"{name}.lib"
         lib = read_library(path)
