@@ -28,7 +28,7 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 # fails the target.
 SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1 \
               sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__maj3_1 \
-              sky130_fd_sc_hd__nand2_1
+              sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand2_1
 SAMPLE  := configs/ci_sample.toml
 
 lib: setup

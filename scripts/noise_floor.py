@@ -17,7 +17,7 @@ import sifta.characterize as ch  # noqa: E402
 from sifta import measure  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
 from sifta.config import check_config, load_config  # noqa: E402
-from sifta.functions import derive_arcs, slowest  # noqa: E402
+from sifta.functions import cell_arcs, slowest  # noqa: E402
 from sifta.params import cell_netlists, nominal_state, read_params  # noqa: E402
 from sifta.workers import run_chunks  # noqa: E402
 
@@ -74,7 +74,7 @@ def run_config(name: str, settings, jobs: int, options: str | None = None) -> li
     decks, points = {}, {}
     for cell, key in ENTRIES.items():
         info = infos[cell]
-        arc = {a.key: a for a in derive_arcs(cell, info.inputs, info.function)}[key]
+        arc = {a.key: a for a in cell_arcs(info)}[key]
         decks[cell] = (info, ch.arc_deck(info, cfg, models, header.vdd))
         points[cell] = ch.pair_points(arc, base_entries(grid, cell, arc, header))
     root = ROOT / "build" / "run" / "noise_floor"

@@ -17,7 +17,7 @@ import sifta.characterize as ch  # noqa: E402
 from sifta import measure  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
 from sifta.config import check_config, load_config  # noqa: E402
-from sifta.functions import derive_arcs  # noqa: E402
+from sifta.functions import cell_arcs  # noqa: E402
 from sifta.workers import run_chunks  # noqa: E402
 
 CONFIGS = ("sky130_tt", "sky130_ss")
@@ -95,7 +95,7 @@ def plan(cells_arcs: dict, specs, chunk: int = 4) -> tuple:
         th = measure.Thresholds(header, header.vdd)
         for cell, keys in cells_arcs.items():
             info = infos[cell]
-            arcs = {a.key: a for a in derive_arcs(cell, info.inputs, info.function)}
+            arcs = {a.key: a for a in cell_arcs(info)}
             deck = ch.arc_deck(info, cfg, models, header.vdd)
             points = []
             for key in (keys or list(arcs)):

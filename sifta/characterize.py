@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import hashlib
+import itertools
 import json
 import math
 import time
@@ -12,11 +13,11 @@ import numpy as np
 
 from . import measure
 from .config import Config, check_config
-from .functions import Arc, derive_arcs, slowest
+from .functions import Arc, cell_arcs, slowest
 from .kit import THRESHOLD_ATTRS, Kit, atomic_write
 from .ngspice import SimulationError
-from .point import (LEAD, SETTLE_BASE, SETTLE_R, STEP_DIV, STEP_MAX, STEP_MIN,  # noqa: F401
-                    STEP_RAMP, Point, simulate_point, tran_settings)
+from .point import (LEAD, R_OPEN, SETTLE_BASE, SETTLE_R, STEP_DIV, STEP_MAX,  # noqa: F401
+                    STEP_MIN, STEP_RAMP, Point, simulate_point, tran_settings, zic)
 from .workers import Progress, run_chunks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,11 +49,24 @@ def arc_deck(info, cfg: Config, models: Path, vdd: float) -> str:
     saves = " ".join([f"v(in_{p.lower()})" for p in info.inputs]
                      + [f"i(v_{p.lower()})" for p in info.inputs]
                      + [f"v(out_{p.lower()})" for p in info.outputs])
+    # three-state outputs: a hold source behind a switched resistor, and the initial level
+    tri = three_state_outputs(info)
+    lines = []
+    for p in tri:
+        o = p.lower()
+        lines += [f".param {zic(p)}=0", f"V_ZH_{p} zh_{o} 0 pwl(0 0 1 0)",
+                  f"R_ZH_{p} out_{o} zh_{o} {R_OPEN:g}", f".ic v(out_{o})={{{zic(p)}}}"]
+    if tri:
+        saves += " " + " ".join([f"i(v_zh_{p.lower()})" for p in tri] + ["i(vpwr)", "i(vgnd)"])
     ports = " ".join(net_of(p, info) for p in info.ports)
     return (DECKS / "arc.sp").read_text().format(
         cell=info.name, config=cfg.name, models=models, cell_file=cell_file, vdd=vdd,
-        sources=sources, loads=loads, ports=ports, options=cfg.options or "",
+        sources=sources, loads=loads, tristate="\n".join(lines), ports=ports, options=cfg.options or "",
         temp=cfg.temperature, saves=saves)
+
+
+def three_state_outputs(info) -> list:
+    return [p for p in info.outputs if p in info.three_state]
 
 
 def _points_job(session, payload) -> list:
@@ -71,7 +85,8 @@ def _points_job(session, payload) -> list:
     out = []
     for p in payload["points"]:
         try:
-            out.append(simulate_point(session, th, payload["inputs"], p))
+            out.append(simulate_point(session, th, payload["inputs"], p,
+                                      tri=payload.get("tri")))
         except (SimulationError, measure.MeasureError) as exc:
             out.append({"error": str(exc).splitlines()[0] if str(exc) else type(exc).__name__,
                         "detail": str(exc)})
@@ -127,6 +142,7 @@ class Runner:
         self.cache_only = False      # True: a point not in the run cache is an error
         self._key_base = None
         self._netlist_hash = {}
+        self.own: dict = {}          # cell -> {three-state output: {rise, fall, capacitance}}
 
     def run(self, work: dict, stage: str = "runs", chunk: int = 40) -> dict:
         """work: {cell: (CellInfo, [Point, ...])} -> {(cell, Point): result}. Each point
@@ -136,9 +152,11 @@ class Runner:
             points = sorted(set(points), key=_point_key)
             deck = arc_deck(info, self.cfg, self.models, self.vdd)
             key = f"{info.name}@{self.cfg.name}"
+            tri = self.tri(info, points)
             for k in range(0, len(points), chunk):
                 part = points[k:k + chunk]
-                chunks.append((key, deck, {"th": self.th, "inputs": info.inputs, "points": part}))
+                chunks.append((key, deck, {"th": self.th, "inputs": info.inputs, "points": part,
+                                           "tri": tri}))
                 index.append((info.name, part))
         results = self._pool(chunks, sum(len(part) for _, part in index), stage)
         out = {}
@@ -167,9 +185,10 @@ class Runner:
         for (cell, lam), (info, points) in sorted(work.items(), key=lambda kv: kv[0]):
             state = self.state(lam)
             points = sorted(set(points), key=_point_key)
+            tri = self.tri(info, points)
             keys = {}
             if self.cache is not None:
-                keys = {p: self.cache_key(info, state, p) for p in points}
+                keys = {p: self.cache_key(info, state, p, tri) for p in points}
                 held = self.cache.get_many(list(keys.values()))
                 for p in points:
                     if keys[p] in held:
@@ -182,7 +201,7 @@ class Runner:
                 decks[cell] = arc_deck(info, self.cfg, self.models, self.vdd)
             chunks.append((f"{cell}@{self.cfg.name}", decks[cell],
                            {"th": self.th, "inputs": info.inputs, "points": points,
-                            "state": state}))
+                            "state": state, "tri": tri}))
             index.append((cell, lam, points, keys))
         if chunks and self.cache_only:
             n = sum(len(x[2]) for x in index)
@@ -199,7 +218,49 @@ class Runner:
             self.cache.put_many(fresh)
         return out
 
-    def cache_key(self, info, state: dict, p: Point) -> str:
+    def tri(self, info, points) -> dict:
+        """{three-state output: own capacitance (F)} that the points of a cell run with:
+        none for a cell without, zeros for its own capacitance runs."""
+        outs = three_state_outputs(info)
+        if not outs:
+            return {}
+        if all(p.kind == "zcap" for p in points):
+            return {o: 0.0 for o in outs}
+        return {o: v["capacitance"] for o, v in self.own_caps(info).items()}
+
+    def own_caps(self, info) -> dict:
+        """{three-state output: {rise, fall, capacitance}} at the kit's nominal: charge
+        over swing with the driver off, each edge the mean over the driver-off states."""
+        if info.name in self.own:
+            return self.own[info.name]
+        pts = zcap_points(info)
+        if self.params:
+            res = self.run_states({(info.name, ()): (info, pts)}, stage=f"own capacitance "
+                                  f"{info.name} {self.cfg.name}")
+            res = {(c, p): r for (c, _, p), r in res.items()}
+        else:
+            res = self.run({info.name: (info, pts)}, stage=f"own capacitance {info.name} "
+                           f"{self.cfg.name}")
+        out = {}
+        for o in three_state_outputs(info):
+            q = {"rise": [], "fall": []}
+            for p in pts:
+                if p.out != o:
+                    continue
+                r = res[(info.name, p)]
+                if "error" in r:
+                    raise CharacterizeError(f"{info.name} {o} own capacitance, state "
+                                            f"{dict(p.state)} {p.in_edge}: {r['error']}")
+                q[p.in_edge].append(r["capacitance"])
+            rise, fall = float(np.mean(q["rise"])), float(np.mean(q["fall"]))
+            if not (rise > 0 and fall > 0):
+                raise CharacterizeError(f"{info.name} {o}: own capacitance {rise:.4g} F "
+                                        f"rising, {fall:.4g} F falling is not positive")
+            out[o] = {"rise": rise, "fall": fall, "capacitance": 0.5 * (rise + fall)}
+        self.own[info.name] = out
+        return out
+
+    def cache_key(self, info, state: dict, p: Point, tri: dict | None = None) -> str:
         """The run cache's key of a point: what its run depends on (SIFTA architecture,
         section 3; second review of the plan, case 3)."""
         from .cache import cache_key
@@ -221,8 +282,10 @@ class Runner:
                           "cell": [info.name, info.ports, info.inputs, info.outputs],
                           "netlist": self._netlist_hash[info.name],
                           "point": [p.pin, p.out, [list(x) for x in p.state], p.sense,
-                                    p.slew, p.load, p.in_edge],
-                          "lam": state, "step": step, "stop": stop})
+                                    p.slew, p.load, p.in_edge]
+                          + ([p.kind, p.hold, p.route] if p.kind != "arc" else []),
+                          "lam": state, "step": step, "stop": stop,
+                          **({"tri": tri} if tri else {})})
 
     def _pool(self, chunks, total: int, stage: str) -> list:
         results, runs, loads, cpu = run_chunks(_points_job, chunks, self.jobs, self.run_root,
@@ -254,6 +317,8 @@ def shipped_ranges(kit: Kit, corners, cell: str, related_pin: str) -> tuple:
                     continue
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     for tab in tg.get_groups(name):
+                        if tab["index_1"] is None:      # a disable's scalar transition
+                            continue
                         i1 = tab.get_array("index_1").ravel()
                         i2 = tab.get_array("index_2").ravel()
                         s_lo, s_hi = max(s_lo, i1.min()), min(s_hi, i1.max())
@@ -300,6 +365,37 @@ def base_grid(grid: dict, cell: str, arc: Arc, header) -> tuple:
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
+ZCAP_SLEW = 100e-12     # Liberty slew of the ramp on a three-state output, driver off
+
+
+def zcap_points(info) -> list:
+    """A three-state output's own capacitance runs: its hold source ramps it over the
+    swing in each input state that turns its driver off, both edges."""
+    from .functions import Function
+    pts = []
+    for o in three_state_outputs(info):
+        off = Function(info.three_state[o], info.inputs)
+        for bits in itertools.product((0, 1), repeat=len(info.inputs)):
+            state = tuple(zip(info.inputs, bits))
+            if off(dict(state)):
+                pts += [Point(o, o, state, "positive_unate", ZCAP_SLEW, 0.0, e, kind="zcap")
+                        for e in ("rise", "fall")]
+    if three_state_outputs(info) and not pts:
+        raise CharacterizeError(f"{info.name}: no input state turns a three-state driver off")
+    return pts
+
+
+def key_points(arc: Arc, slew: float, load: float, key: str) -> list:
+    """[(index into arc.states, Point)] that fill the table entry of one key edge (the
+    input edge of a combinational group). A disable point holds its output with a source,
+    so it has no load and serves every load of its slew."""
+    if arc.timing_type == "three_state_disable":
+        return [(k, Point(arc.related_pin, arc.pin, st.values, st.sense, slew, 0.0, e,
+                          kind="disable")) for k, st, e in arc.drives(key)]
+    return [(k, Point(arc.related_pin, arc.pin, st.values, st.sense, slew, load, e))
+            for k, st, e in arc.drives(key)]
+
+
 def arc_points(arc: Arc, slews, loads) -> list:
     """Every point of an arc's table: each side state, slew, load and input edge."""
     return pair_points(arc, [(s, c) for s in slews for c in loads])
@@ -307,31 +403,36 @@ def arc_points(arc: Arc, slews, loads) -> list:
 
 def pair_points(arc: Arc, pairs) -> list:
     """The points of an arc at the given (slew, load) pairs: each side state and edge."""
-    return [Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, e)
-            for st in arc.states for s, c in pairs for e in ("rise", "fall")]
+    return list(dict.fromkeys(p for s, c in pairs for key in ("rise", "fall")
+                              for _, p in key_points(arc, s, c, key)))
 
 
 def entry(arc: Arc, slew: float, load: float, in_edge: str, results: dict, cell: str) -> tuple:
-    """(delay, slew, delay's state index, slew's state index) of one table entry: each
-    table the slowest of the side states for it, so both stay continuous where two
-    states' delays cross. Raises CharacterizeError naming a failed point."""
-    vals = []
-    for st in arc.states:
-        p = Point(arc.related_pin, arc.pin, st.values, st.sense, slew, load, in_edge)
+    """(delay, slew, delay's state index, slew's state index) of one table entry of key
+    edge in_edge: each table the slowest of the side states for it, so both stay
+    continuous where two states' delays cross. A disable entry has no slew (None).
+    Raises CharacterizeError naming a failed point."""
+    vals, index = [], []
+    for k, p in key_points(arc, slew, load, in_edge):
         r = results[(cell, p)]
         if "error" in r:
             raise CharacterizeError(f"{cell} {arc.key} {in_edge} slew {slew:.4g} s "
-                                    f"load {load:.4g} F state {st.when}: {r['error']}")
+                                    f"load {load:.4g} F state {arc.states[k].when}: "
+                                    f"{r['error']}")
         vals.append(r)
+        index.append(k)
     kd = slowest([v["delay"] for v in vals])
+    if arc.timing_type == "three_state_disable":
+        return vals[kd]["delay"], None, index[kd], None
     ks = slowest([v["slew"] for v in vals])
-    return vals[kd]["delay"], vals[ks]["slew"], kd, ks
+    return vals[kd]["delay"], vals[ks]["slew"], index[kd], index[ks]
 
 
 def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
     """Tables of one arc from point results: each entry of each table the slowest state
     for it. Raises CharacterizeError naming the first failed point."""
     tables, chosen = {}, {}
+    disable = arc.timing_type == "three_state_disable"
     for in_edge in ("rise", "fall"):
         dname, sname = EDGE_TABLES[arc.out_edge(in_edge)]
         D = np.zeros((len(slews), len(loads)))
@@ -340,10 +441,13 @@ def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
         pick_s = np.zeros(D.shape, dtype=int)
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
-                D[i, j], S[i, j], pick[i, j], pick_s[i, j] = entry(arc, s, c, in_edge,
-                                                                   results, cell)
-        tables[dname], tables[sname] = D, S
-        chosen[dname], chosen[sname] = pick, pick_s
+                d, sl, kd, ks = entry(arc, s, c, in_edge, results, cell)
+                D[i, j], pick[i, j] = d, kd
+                if not disable:
+                    S[i, j], pick_s[i, j] = sl, ks
+        tables[dname], chosen[dname] = D, pick
+        if not disable:
+            tables[sname], chosen[sname] = S, pick_s
     return {"tables": tables, "chosen": chosen}
 
 
@@ -493,7 +597,7 @@ def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
     corners = [r.cfg.corner for r in runners]
     arcs = {}
     for info in cells.values():
-        for arc in derive_arcs(info.name, info.inputs, info.function):
+        for arc in cell_arcs(info):
             s_lo, s_hi, l_lo, l_hi = shipped_ranges(kit, corners, info.name, arc.related_pin)
             arcs[(info.name, arc.key)] = (info, arc,
                                           GridRefiner(logspace(s_lo, s_hi), logspace(l_lo, l_hi)))
@@ -522,7 +626,8 @@ def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
                             d, sl, _, _ = entry(arc, s * tu, c * cu, in_edge, res, info.name)
                             dname, sname = EDGE_TABLES[arc.out_edge(in_edge)]
                             values[key][(s, c)][f"{r.cfg.name}/{dname}"] = d
-                            values[key][(s, c)][f"{r.cfg.name}/{sname}"] = sl
+                            if sl is not None:
+                                values[key][(s, c)][f"{r.cfg.name}/{sname}"] = sl
                 except CharacterizeError as exc:
                     ref.left_out, ref.done = f"a point failed: {exc}", True
         for key, (info, arc, ref) in list(active.items()):
@@ -616,7 +721,7 @@ def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=pri
     work, plan, left = {}, {}, {}
     for info in cells.values():
         pts = []
-        for arc in derive_arcs(info.name, info.inputs, info.function):
+        for arc in cell_arcs(info):
             try:
                 slews, loads = arc_grid(grid, info.name, arc, header)
             except CharacterizeError as exc:
@@ -643,6 +748,13 @@ def characterize(runner: Runner, cells: dict, grid: dict, out_dir: Path, log=pri
     return done, left
 
 
+def cap_slew(slews) -> float:
+    """The slew a pin's capacitance is measured at: the grid's point nearest the
+    geometric middle of its range (a base point)."""
+    mid = math.sqrt(slews[0] * slews[-1])
+    return min(slews, key=lambda s: abs(math.log(s / mid)))
+
+
 def _failed_points(arc: Arc, slews, loads, res: dict, cell: str) -> int:
     return sum("error" in res[(cell, p)] for p in arc_points(arc, slews, loads))
 
@@ -652,7 +764,7 @@ def cell_result(info, plan: dict, res: dict, runner: Runner) -> tuple:
     each arc or pin that failed])."""
     header = runner.header
     tu, cu = header.time_unit_s, header.cap_unit_f
-    arcs_out, caps, why = [], {}, []
+    arcs_out, caps, charges, why = [], {}, {}, []
     for (cell, key), (arc, slews, loads) in plan.items():
         if cell != info.name:
             continue
@@ -671,20 +783,26 @@ def cell_result(info, plan: dict, res: dict, runner: Runner) -> tuple:
             "chosen_state": {k: [[arc.states[x].when for x in row] for row in v]
                              for k, v in t["chosen"].items()},
         })
-        # pin capacitance: charge over swing at the grid's second slew and first load,
-        # first side state of the pin's first arc
-        if arc.related_pin not in caps:
-            st = arc.states[0]
-            q = {}
-            for e in ("rise", "fall"):
-                p = Point(arc.related_pin, arc.pin, st.values, st.sense, slews[1], loads[0], e)
-                q[e] = res[(cell, p)]["charge"] / runner.vdd / cu
-            caps[arc.related_pin] = {"rise_capacitance": q["rise"], "fall_capacitance": q["fall"],
-                                     "capacitance": 0.5 * (q["rise"] + q["fall"])}
+        # pin capacitance at the grid's middle slew and first load, each edge from the
+        # first point of the pin's arcs that moves the pin that way
+        q = charges.setdefault(arc.related_pin, {})
+        for key_edge in ("rise", "fall"):
+            for _, p in key_points(arc, cap_slew(slews), loads[0], key_edge):
+                if p.in_edge not in q:
+                    q[p.in_edge] = res[(cell, p)]["pin_cap"] / cu
     for pin in info.inputs:
-        if pin not in caps and not why:
-            why.append(f"{info.name}: input {pin} has no arc, so no capacitance")
+        q = charges.get(pin, {})
+        if set(q) == {"rise", "fall"}:
+            caps[pin] = {"rise_capacitance": q["rise"], "fall_capacitance": q["fall"],
+                         "capacitance": 0.5 * (q["rise"] + q["fall"])}
+        elif not why:
+            why.append(f"{info.name}: input {pin} has no arc on its "
+                       f"{'rising' if 'rise' not in q else 'falling'} edge, so no capacitance")
     if why:
         return None, why
+    # a three-state output's own capacitance, driver off
+    for o, c in runner.own_caps(info).items():
+        caps[o] = {"rise_capacitance": c["rise"] / cu, "fall_capacitance": c["fall"] / cu,
+                   "capacitance": c["capacitance"] / cu}
     return {"cell": info.name, "config": runner.cfg.name, "corner": runner.cfg.corner,
             "library": runner.cfg.library, "arcs": arcs_out, "pins": caps}, []

@@ -132,7 +132,11 @@ class Function:
 @dataclass(frozen=True)
 class SideState:
     values: tuple  # ((pin, 0/1), ...) for the other inputs, in the cell's input order
-    sense: str     # positive_unate or negative_unate
+    sense: str     # positive_unate or negative_unate: the related pin's edge to the output's
+    # three-state groups: the one related-pin edge this state is timed on, and the
+    # group's table edge ("rise": cell_rise) that it fills
+    in_edge: str | None = None
+    table_edge: str | None = None
 
     @property
     def when(self) -> str:
@@ -140,6 +144,22 @@ class SideState:
 
     def as_dict(self) -> dict:
         return dict(self.values)
+
+
+THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
+SHORT_TYPE = {"three_state_enable": "enable", "three_state_disable": "disable"}
+
+
+def group_key(related_pin: str, pin: str, when: str | None = None,
+              timing_type: str = "combinational") -> str:
+    """A timing group's name in the grid, the store and the pending list: 'A->Y',
+    'S->Y[A0&!A1]', 'TE->Z(enable)'."""
+    key = f"{related_pin}->{pin}" + (f"[{when}]" if when else "")
+    if timing_type in SHORT_TYPE:
+        key += f"({SHORT_TYPE[timing_type]})"
+    elif timing_type != "combinational":
+        raise FunctionError(f"timing_type {timing_type!r}")
+    return key
 
 
 @dataclass(frozen=True)
@@ -154,11 +174,26 @@ class Arc:
 
     @property
     def key(self) -> str:
-        return f"{self.related_pin}->{self.pin}" + (f"[{self.when}]" if self.when else "")
+        return group_key(self.related_pin, self.pin, self.when, self.timing_type)
 
-    def out_edge(self, in_edge: str) -> str:
-        """The output edge for an input edge (a timing group's states share one sense)."""
-        return out_edge(self.states[0].sense, in_edge)
+    def out_edge(self, key_edge: str) -> str:
+        """The output edge, so the tables (cell_rise, ...), that a table edge key fills: a
+        combinational group's key is the input edge under its states' sense, a
+        three-state group's the input edge under the group's timing_sense."""
+        if self.timing_type in THREE_STATE_TYPES:
+            return out_edge(self.timing_sense, key_edge)
+        return out_edge(self.states[0].sense, key_edge)
+
+    def drives(self, key_edge: str) -> list:
+        """[(index into states, state, related pin's edge)] that fill the tables of one
+        key edge: every state on that input edge, or a three-state group's one state."""
+        out = []
+        for k, st in enumerate(self.states):
+            if st.table_edge is None:
+                out.append((k, st, key_edge))
+            elif st.table_edge == self.out_edge(key_edge):
+                out.append((k, st, st.in_edge))
+        return out
 
 
 def out_edge(sense: str, in_edge: str) -> str:
@@ -168,11 +203,15 @@ def out_edge(sense: str, in_edge: str) -> str:
     return "fall" if in_edge == "rise" else "rise"
 
 
-def side_states(func: Function, inputs, pin: str) -> list:
+def side_states(func: Function, inputs, pin: str, enabled=None) -> list:
+    """The other inputs' values under which pin moves the output; enabled (a Function
+    that is true where a three-state output is high impedance) keeps the driven ones."""
     others = [p for p in inputs if p != pin]
     states = []
     for bits in itertools.product((0, 1), repeat=len(others)):
         vals = dict(zip(others, bits))
+        if enabled is not None and (enabled({**vals, pin: 0}) or enabled({**vals, pin: 1})):
+            continue
         lo = func({**vals, pin: 0})
         hi = func({**vals, pin: 1})
         if lo != hi:
@@ -181,13 +220,61 @@ def side_states(func: Function, inputs, pin: str) -> list:
     return states
 
 
-def derive_arcs(cell: str, inputs, outputs: dict) -> list:
-    """outputs: {pin: function text}. Returns the timing groups of the cell, in pin order."""
+def three_state_arcs(cell: str, inputs, out: str, func: Function, tri: Function) -> list:
+    """The three_state_enable and three_state_disable groups of an output whose
+    three_state function is tri. Each state is timed on the pin's one enabling (or
+    disabling) edge; a group's cell_rise holds the state whose output rises on enable
+    (Liberty's rise for disable: a low-driving output going to high impedance)."""
     arcs = []
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        enable, disable = [], []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            vals = dict(zip(others, bits))
+            off = (tri({**vals, pin: 0}), tri({**vals, pin: 1}))
+            if off[0] == off[1]:
+                continue
+            on_value = 1 if off[0] else 0          # the pin's level that drives the output
+            on_edge = "rise" if on_value else "fall"
+            off_edge = "fall" if on_value else "rise"
+            driven = func({**vals, pin: on_value})
+            side = tuple(zip(others, bits))
+            # enable: the output leaves high impedance for its driven level
+            rise_out = "rise" if driven else "fall"
+            enable.append(SideState(side, "positive_unate" if rise_out == on_edge
+                                    else "negative_unate", on_edge, rise_out))
+            # disable: a low-driving output "rises" to high impedance
+            table = "fall" if driven else "rise"
+            disable.append(SideState(side, "positive_unate" if table == off_edge
+                                     else "negative_unate", off_edge, table))
+        if not enable:
+            continue
+        sense_on = "positive_unate" if enable[0].in_edge == "rise" else "negative_unate"
+        sense_off = "negative_unate" if disable[0].in_edge == "fall" else "positive_unate"
+        for kind, states, sense in (("three_state_enable", enable, sense_on),
+                                    ("three_state_disable", disable, sense_off)):
+            edges = sorted(st.table_edge for st in states)
+            if edges != ["fall", "rise"]:
+                raise FunctionError(f"{cell} {pin}->{out} {kind}: side states give table "
+                                    f"edges {edges}, not one rise and one fall")
+            arcs.append(Arc(cell, pin, out, sense, tuple(states), timing_type=kind))
+    return arcs
+
+
+def derive_arcs(cell: str, inputs, outputs: dict, three_state: dict | None = None) -> list:
+    """outputs: {pin: function text}; three_state: {pin: three_state function text}.
+    Returns the timing groups of the cell, in pin order, the three-state groups after
+    the combinational ones of their output."""
+    arcs = []
+    three_state = three_state or {}
+    unknown = sorted(set(three_state) - set(outputs))
+    if unknown:
+        raise FunctionError(f"three_state of {', '.join(unknown)}, not an output")
     for out, text in outputs.items():
         func = Function(text, inputs)
+        tri = Function(three_state[out], inputs) if out in three_state else None
         for pin in inputs:
-            states = side_states(func, inputs, pin)
+            states = side_states(func, inputs, pin, tri)
             if not states:
                 continue
             senses = {s.sense for s in states}
@@ -196,7 +283,14 @@ def derive_arcs(cell: str, inputs, outputs: dict) -> list:
             else:
                 for s in states:
                     arcs.append(Arc(cell, pin, out, s.sense, (s,), when=s.when))
+        if tri is not None:
+            arcs.extend(three_state_arcs(cell, inputs, out, func, tri))
     return arcs
+
+
+def cell_arcs(info) -> list:
+    """The timing groups of a cells.toml entry (sifta.cells.CellInfo)."""
+    return derive_arcs(info.name, info.inputs, info.function, info.three_state)
 
 
 def slowest(values) -> int:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
+from .functions import FunctionError, group_key
 from .kit import Header, _plain, atomic_write
 from .lvf import LVF_TABLES, arc_key
 
@@ -101,6 +102,16 @@ def _table(kind: str, index_1, index_2, values, template: str = "delay") -> Grou
     return g
 
 
+# a disable leaves the output at high impedance: no transition, written as the kit does
+SCALAR_ZERO = ("rise_transition", "fall_transition")
+
+
+def _scalar(kind: str, value: float) -> Group:
+    g = Group(kind, ["scalar"])
+    g.attributes = [Attribute("values", [EscapedString(fmt(value))])]
+    return g
+
+
 def _sigma_table(kind: str, index_1, index_2, values) -> Group:
     """An LVF table: sigma_type early_and_late on the sigma template."""
     g = _table(kind, index_1, index_2, values, "sigma")
@@ -139,10 +150,14 @@ def cell_group(data: dict, area: float, info, lvf: dict | None = None) -> Group:
     for pin in info.outputs:
         g = Group("pin", [_q(pin)])
         g.attributes = [Attribute("direction", "output"),
-                        Attribute("function", _q(info.function[pin])),
-                        Attribute("max_capacitance", Num(max_load[pin])),
-                        Attribute("related_power_pin", _q("VPWR")),
-                        Attribute("related_ground_pin", _q("VGND"))]
+                        Attribute("function", _q(info.function[pin]))]
+        if pin in info.three_state:
+            # the driver-off capacitance; the tables' load index includes it
+            g.attributes += [Attribute("three_state", _q(info.three_state[pin])),
+                             Attribute("capacitance", Num(data["pins"][pin]["capacitance"]))]
+        g.attributes += [Attribute("max_capacitance", Num(max_load[pin])),
+                         Attribute("related_power_pin", _q("VPWR")),
+                         Attribute("related_ground_pin", _q("VGND"))]
         for arc in data["arcs"]:
             if arc["pin"] != pin:
                 continue
@@ -163,6 +178,8 @@ def cell_group(data: dict, area: float, info, lvf: dict | None = None) -> Group:
                 if kind in arc["tables"]:
                     t.groups.append(_table(kind, arc["index_1"], arc["index_2"],
                                            arc["tables"][kind]))
+                elif arc["timing_type"] == "three_state_disable" and kind in SCALAR_ZERO:
+                    t.groups.append(_scalar(kind, 0.0))
             if sig is not None and sig[0] == "tables":
                 for kind in LVF_TABLES.values():
                     t.groups.append(_sigma_table(kind, *sig[1][kind]))
@@ -186,7 +203,8 @@ def check_result(data: dict, name: str, header: Header, infos: dict) -> None:
                                f"not at the header's {header.corner}")
         if cell not in infos:
             raise LibertyError(f"{cell} is not in cells/cells.toml")
-        for pin in infos[cell].inputs:
+        info = infos[cell]
+        for pin in info.inputs + [o for o in info.outputs if o in info.three_state]:
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if not math.isfinite(data["pins"][pin][k]):
                     raise LibertyError(f"{cell} pin {pin}: {k} is not finite")
@@ -197,6 +215,10 @@ def check_result(data: dict, name: str, header: Header, infos: dict) -> None:
                 if len(idx) < 2 or any(not b > a for a, b in zip(idx, idx[1:])):
                     raise LibertyError(f"{where}: {nm} does not increase")
             for kind in TABLES:
+                if arc["timing_type"] == "three_state_disable" and kind in SCALAR_ZERO:
+                    if kind in arc["tables"]:
+                        raise LibertyError(f"{where}: a disable group with a {kind} table")
+                    continue
                 if kind not in arc["tables"]:
                     raise LibertyError(f"{where}: table {kind} missing")
                 rows = arc["tables"][kind]
@@ -333,8 +355,11 @@ def sigma_groups(path: Path, library: str | None = None) -> dict:
                 if "related_pin" not in attrs or "timing_type" not in attrs:
                     raise LibertyError(f"{path}: {group_name(cell)} pin {group_name(pin)}: a "
                                        "timing group without related_pin or timing_type")
-                key = f"{attrs['related_pin']}->{group_name(pin)}" + \
-                    (f"[{attrs['when']}]" if attrs.get("when") else "")
+                try:
+                    key = group_key(attrs["related_pin"], group_name(pin), attrs.get("when"),
+                                    attrs["timing_type"])
+                except FunctionError as exc:
+                    raise LibertyError(f"{path}: {group_name(cell)}: {exc}") from None
                 tables = {}
                 for g in sig:
                     kind = g.group_name[len("ocv_sigma_"):]

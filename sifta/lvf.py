@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+from .functions import group_key
 from .store import GRID, TABLES
 
 LVF_TABLES = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_fall",
@@ -112,8 +113,10 @@ def group_sigmas(store) -> dict:
 
 
 def arc_key(arc: dict) -> str:
-    """The store's name of a result's timing group: 'A->Y', or 'S->Y[A0&!A1]'."""
-    return f"{arc['related_pin']}->{arc['pin']}" + (f"[{arc['when']}]" if arc.get("when") else "")
+    """The store's name of a result's timing group: 'A->Y', 'S->Y[A0&!A1]' or
+    'TE->Z(enable)'."""
+    return group_key(arc["related_pin"], arc["pin"], arc.get("when"),
+                     arc.get("timing_type", "combinational"))
 
 
 def _near(values, x: float) -> int | None:
@@ -160,6 +163,10 @@ def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
         cell = data["cell"]
         for arc in data["arcs"]:
             key = arc_key(arc)
+            if arc.get("timing_type") == "three_state_disable":
+                lvf[(cell, key)] = ("comment", "no LVF: the disable delay has no "
+                                    "sensitivities yet (its arc row in signoff/pending)")
+                continue
             if wanted is not None and (cell, key) not in wanted:
                 lvf[(cell, key)] = ("comment", "no LVF: this timing group is not in CI's "
                                     "sample (configs/ci_sample.toml); make lib writes it")

@@ -12,6 +12,10 @@ class MissingCrossing(MeasureError):
     """A crossing that the measurement needs does not exist."""
 
 
+class Unsettled(MeasureError):
+    """A waveform that has not reached its end state at the stop time."""
+
+
 def _arrays(t, v, net: str) -> tuple:
     """Both waveforms as float arrays, or MeasureError: missing, truncated, not finite."""
     if t is None or v is None:
@@ -185,6 +189,26 @@ def slew(t, v, th: Thresholds, edge: str, after: float = 0.0,
         t1 = crossing(t, v, hi, "fall", after, before, net, interp)
         t2 = crossing(t, v, lo, "fall", t1, before, net, interp)
     return (t2 - t1) / th.derate
+
+
+def disable_delay(t, vin, i, th: Thresholds, in_edge: str, before: float, level: float,
+                  min_drive: float, net: str = "i", interp: str = "cubic") -> float:
+    """Time from the input threshold to the current i falling to `level` of its value at
+    `before` (the driver current ahead of a three-state disable edge)."""
+    t, i = _arrays(t, i, net)
+    if not t[0] <= before <= t[-1]:
+        raise MeasureError(f"{net}: no sample at {before:.4g} s")
+    i0 = float(np.interp(before, t, i))
+    if not abs(i0) >= min_drive:
+        raise MeasureError(f"{net}: {i0:.4g} A before the edge, below {min_drive:.3g} A: "
+                           "no driver current to time (an output held at its driven rail)")
+    ratio = i / i0
+    if abs(ratio[-1]) > level:
+        raise Unsettled(f"{net}: still {ratio[-1]:.4g} of its value before the edge at "
+                        f"{t[-1]:.4g} s")
+    t_in = crossing(t, vin, th.input_level(in_edge), in_edge, 0.0, None, "in", interp)
+    t_off = crossing(t, ratio, level, "fall", before, None, f"{net}/i0", interp)
+    return t_off - t_in
 
 
 def settled(t, v, level: float, at: float, tol: float, net: str = "out") -> None:

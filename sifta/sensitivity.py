@@ -9,9 +9,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .characterize import (EDGE_TABLES, ROOT, RUN_CODE, CharacterizeError, Point, Runner, _sha,
-                           arc_points, base_grid, model_text_hash)
+                           arc_points, base_grid, key_points, model_text_hash)
 from .config import read_toml
-from .functions import Arc, derive_arcs, slowest
+from .functions import Arc, cell_arcs, slowest
 
 # step pairs in σ, in the order tried
 PAIRS = ((1.0, 0.5), (0.5, 0.25), (2.0, 1.0))
@@ -158,8 +158,13 @@ def plan_entries(runner: Runner, cells: dict, grid: dict, groups=None) -> list:
     """Entries of every arc of the cells (or only the named whole groups)."""
     entries, seen = [], set()
     for info in cells.values():
-        for arc in derive_arcs(info.name, info.inputs, info.function):
+        for arc in cell_arcs(info):
             if groups is not None and (info.name, arc.key) not in groups:
+                continue
+            if arc.timing_type == "three_state_disable":
+                if groups is not None:
+                    raise SensitivityError(f"{info.name} {arc.key}: a disable group has no "
+                                           "sensitivities yet")
                 continue
             seen.add((info.name, arc.key))
             slews, loads = base_grid(grid, info.name, arc, runner.header)
@@ -231,20 +236,21 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
     # nominal, every side state
     work = {}
     for e in entries:
-        pts = [p for p in arc_points(e.arc, [e.slew], [e.load]) if p.in_edge == e.in_edge]
+        pts = [p for _, p in key_points(e.arc, e.slew, e.load, e.in_edge)]
         work.setdefault((e.cell, ()), (e.info, []))[1].extend(pts)
     res = run(work, f"sensitivity nominal {runner.cfg.name}")
     for e in entries:
-        pts = [p for p in arc_points(e.arc, [e.slew], [e.load]) if p.in_edge == e.in_edge]
+        index, pts = zip(*key_points(e.arc, e.slew, e.load, e.in_edge))
         vals = [res[(e.cell, (), p)] for p in pts]
         err = _first_error(vals)
         if err:
             failed.setdefault(e.cell, []).append(f"{e.label()}: nominal run failed: {err}")
             continue
         # each table its own slowest state, as the nominal tables
-        e.state = {q: slowest([v[q] for v in vals]) for q in QUANTITIES}
-        e.point = {q: pts[k] for q, k in e.state.items()}
-        e.x0 = {q: vals[k][q] for q, k in e.state.items()}
+        pick = {q: slowest([v[q] for v in vals]) for q in QUANTITIES}
+        e.state = {q: index[k] for q, k in pick.items()}
+        e.point = {q: pts[k] for q, k in pick.items()}
+        e.x0 = {q: vals[k][q] for q, k in pick.items()}
     entries = [e for e in entries if e.cell not in failed]
 
     # reach probe
@@ -383,8 +389,9 @@ def store_rows(result: Result, params) -> tuple:
     for e in result.entries:
         for q, tbl in e.tables().items():
             idx = len(rows)
+            # the edges the run makes (an enable group fills cell_fall on a rising pin)
             rows.append({"cell": e.cell, "arc": e.arc.key, "when": e.arc.when, "tbl": tbl,
-                         "edge": e.arc.out_edge(e.in_edge), "in_edge": e.in_edge,
+                         "edge": e.arc.out_edge(e.in_edge), "in_edge": e.point[q].in_edge,
                          "i_slew": e.i_slew, "i_load": e.i_load, "slew": e.slew,
                          "load": e.load, "x0": e.x0[q],
                          "side_state": e.arc.states[e.state[q]].when})

@@ -66,10 +66,14 @@ class Session:
 
     def set_params(self, params: dict):
         """Move the deck to a λ state: alterparam each changed name, then one reset, after
-        which every alter in force is sent again (ngspice re-loads the circuit on reset)."""
+        which every alter in force is sent again (ngspice re-loads the circuit on reset).
+        The deck's own parameters (sifta_*, such as a three-state output's initial
+        level) may be left out of a state; they keep their values."""
         changed = {k: v for k, v in params.items() if self.params.get(k) != v}
         for k in set(self.params) - set(params):
-            raise SimulationError(f"parameter {k} cannot be dropped from a state; set it")
+            # the deck's own parameters (sifta_*) stay as last set
+            if not k.startswith("sifta_"):
+                raise SimulationError(f"parameter {k} cannot be dropped from a state; set it")
         if not changed:
             return
         for k, v in sorted(changed.items()):

@@ -73,13 +73,16 @@ def test_unknown_cell_in_toml_writes_nothing(kit, tmp_path, capsys):
 
 def test_cells_toml():
     cells = load_cells()
-    assert sorted(cells) == sorted("sky130_fd_sc_hd__" + c for c in (
-        "inv_1", "buf_4", "a22oi_1", "mux2i_1", "xor2_1", "maj3_1", "nand2_1"))
+    assert sorted(cells) == sorted("sky130_fd_sc_hd__" + c for c in EIGHT)
     a22 = cells["sky130_fd_sc_hd__a22oi_1"]
     assert a22.ports == ["A1", "A2", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert a22.supplies["VPB"] == "vdd"
-    with pytest.raises(CellError, match="sky130_fd_sc_hd__einvp_1"):
-        cell_info("sky130_fd_sc_hd__einvp_1")
+    einv = cell_info("sky130_fd_sc_hd__einvp_1")
+    assert einv.ports == ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    assert einv.three_state == {"Z": "!TE"} and einv.function == {"Z": "(!A)"}
+    assert all(not c.three_state for n, c in cells.items() if n != einv.name)
+    with pytest.raises(CellError, match="sky130_fd_sc_hd__nocell_1"):
+        cell_info("sky130_fd_sc_hd__nocell_1")
 
 
 def test_unknown_kit():

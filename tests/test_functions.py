@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sifta.functions import Function, FunctionError, derive_arcs, slowest
+from sifta.functions import Function, FunctionError, derive_arcs, group_key, out_edge, slowest
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "arcs_expected.toml").read_text())
 CELLS = {c["name"]: c for c in CASES["cell"]}
@@ -171,3 +171,59 @@ def test_maj3_slowest_state_picked_in_both_orders():
         (130.84e-12, 44.80e-12, 1, 0)
     assert entry(arc, slew, load, "rise", results(b, a), case["name"]) == \
         (130.84e-12, 44.80e-12, 0, 1)
+
+
+# three-state groups
+def _by_key(arcs):
+    return {a.key: a for a in arcs}
+
+
+def test_einvp_groups():
+    arcs = _by_key(derive_arcs("sky130_fd_sc_hd__einvp_1", ["A", "TE"], {"Z": "(!A)"},
+                               {"Z": "!TE"}))
+    assert list(arcs) == ["A->Z", "TE->Z(enable)", "TE->Z(disable)"]
+    comb, enable, disable = arcs["A->Z"], arcs["TE->Z(enable)"], arcs["TE->Z(disable)"]
+    # A moves Z only while TE drives it
+    assert [s.when for s in comb.states] == ["TE"] and comb.timing_type == "combinational"
+    # as the kit's Liberty writes them
+    assert (enable.timing_type, enable.timing_sense) == ("three_state_enable", "positive_unate")
+    assert (disable.timing_type, disable.timing_sense) == ("three_state_disable", "negative_unate")
+    # (table, side state, TE's edge): enable rises from !A, falls from A, TE rising both;
+    # disable: cell_rise is the low-driving output (A), cell_fall the high-driving (!A)
+    def filled(arc):
+        return sorted((arc.out_edge(k), st.when, e) for k in ("rise", "fall")
+                      for _, st, e in arc.drives(k))
+    assert filled(enable) == [("fall", "A", "rise"), ("rise", "!A", "rise")]
+    assert filled(disable) == [("fall", "!A", "fall"), ("rise", "A", "fall")]
+    # each state's own sense gives its run's output edge from its one TE edge
+    for arc in (enable, disable):
+        for k in ("rise", "fall"):
+            for _, st, e in arc.drives(k):
+                assert out_edge(st.sense, e) == arc.out_edge(k)
+
+
+def test_three_state_other_polarity():
+    # enabled by a low EN (three_state "EN"): the enabling edge falls
+    arcs = _by_key(derive_arcs("x", ["A", "EN"], {"Z": "A"}, {"Z": "EN"}))
+    enable, disable = arcs["EN->Z(enable)"], arcs["EN->Z(disable)"]
+    assert enable.timing_sense == "negative_unate" and disable.timing_sense == "positive_unate"
+    assert {e for k in ("rise", "fall") for _, _, e in enable.drives(k)} == {"fall"}
+    assert {e for k in ("rise", "fall") for _, _, e in disable.drives(k)} == {"rise"}
+    # Z = A: the enable's cell_rise comes from A high
+    assert [st.when for _, st, _ in enable.drives("fall" if enable.out_edge("fall") == "rise"
+                                                  else "rise")] == ["A"]
+
+
+def test_three_state_of_unknown_output_or_pin():
+    with pytest.raises(FunctionError, match="not an output"):
+        derive_arcs("x", ["A", "TE"], {"Z": "(!A)"}, {"Y": "!TE"})
+    with pytest.raises(FunctionError, match="unknown pin"):
+        derive_arcs("x", ["A", "TE"], {"Z": "(!A)"}, {"Z": "!OE"})
+
+
+def test_group_key():
+    assert group_key("A", "Y") == "A->Y"
+    assert group_key("S", "Y", "A0&!A1") == "S->Y[A0&!A1]"
+    assert group_key("TE", "Z", None, "three_state_disable") == "TE->Z(disable)"
+    with pytest.raises(FunctionError, match="timing_type"):
+        group_key("A", "Y", None, "setup_rising")

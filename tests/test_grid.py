@@ -12,7 +12,7 @@ from sifta.config import load_config
 from sifta.characterize import (BOUND_ABS, MAX_ADDED, CharacterizeError, GridRefiner, arc_grid,
                                 grid_left_out, interp_miss, load_grid, logspace,
                                 shipped_ranges, split_points)
-from sifta.functions import derive_arcs
+from sifta.functions import cell_arcs
 from sifta.kit import Kit
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -22,7 +22,7 @@ def test_grid_covers_every_arc_inside_both_corners():
     grid = load_grid()
     kit = Kit()
     for name, info in load_cells().items():
-        for arc in derive_arcs(name, info.inputs, info.function):
+        for arc in cell_arcs(info):
             g = grid[name][arc.key]
             s_lo, s_hi, l_lo, l_hi = shipped_ranges(kit, CORNERS, name, arc.related_pin)
             base_s, base_l = logspace(s_lo, s_hi), logspace(l_lo, l_hi)

@@ -210,3 +210,78 @@ def test_duplicate_cell_is_not_written(tmp_path, header, infos, kit):
     with pytest.raises(LibertyError):
         write_library(tmp_path / "x.lib", header, NAME,
                       [copy.deepcopy(RESULT), copy.deepcopy(RESULT)], infos, kit, "test run")
+
+
+# a three-state output: three_state, its own capacitance, enable and disable groups
+EINVP = "sky130_fd_sc_hd__einvp_1"
+I1, I2 = [0.0123456789, 0.456789012], [0.00251234567, 0.0123456789, 0.0987654321]
+
+
+def _tables(base):
+    return {k: [[base + 0.01 * i + 0.001 * j + 0.0001 * n for j in range(3)] for i in range(2)]
+            for n, k in enumerate(KINDS)}
+
+
+EINVP_RESULT = {
+    "cell": EINVP, "config": "test", "corner": "tt_025C_1v80", "library": NAME,
+    "arcs": [
+        {"related_pin": "A", "pin": "Z", "timing_sense": "negative_unate",
+         "timing_type": "combinational", "when": None, "index_1": I1, "index_2": I2,
+         "tables": _tables(0.02)},
+        {"related_pin": "TE", "pin": "Z", "timing_sense": "positive_unate",
+         "timing_type": "three_state_enable", "when": None, "index_1": I1, "index_2": I2,
+         "tables": _tables(0.05)},
+        {"related_pin": "TE", "pin": "Z", "timing_sense": "negative_unate",
+         "timing_type": "three_state_disable", "when": None, "index_1": I1, "index_2": I2,
+         "tables": {"cell_rise": [[0.0108, 0.0108, 0.0108], [0.0377, 0.0377, 0.0377]],
+                    "cell_fall": [[0.0695, 0.0695, 0.0695], [0.3899, 0.3899, 0.3899]]}},
+    ],
+    "pins": {"A": {"rise_capacitance": 0.00205, "fall_capacitance": 0.00206,
+                   "capacitance": 0.002055},
+             "TE": {"rise_capacitance": 0.00191, "fall_capacitance": 0.00187,
+                    "capacitance": 0.00189},
+             "Z": {"rise_capacitance": 0.00143, "fall_capacitance": 0.00141,
+                   "capacitance": 0.00142}},
+}
+
+
+def test_three_state_cell_written(tmp_path, header, infos, kit):
+    path = tmp_path / f"{NAME}.lib"
+    write_library(path, header, NAME, [copy.deepcopy(EINVP_RESULT)], infos, kit, "test run")
+    z = _pin(_cell(read_library(path)), "Z")
+    attrs = {a.name: _text(a.value) for a in z.attributes}
+    assert attrs["three_state"] == "!TE" and attrs["function"] == "(!A)"
+    assert float(attrs["capacitance"]) == pytest.approx(0.00142)
+    groups = {(_text(t["related_pin"]), _text(t["timing_type"])): t for t in z.get_groups("timing")}
+    assert set(groups) == {("A", "combinational"), ("TE", "three_state_enable"),
+                           ("TE", "three_state_disable")}
+    assert _text(groups[("TE", "three_state_enable")]["timing_sense"]) == "positive_unate"
+    disable = groups[("TE", "three_state_disable")]
+    assert _text(disable["timing_sense"]) == "negative_unate"
+    # the transitions of a disable as the kit writes them: scalar, zero
+    for kind in ("rise_transition", "fall_transition"):
+        (tab,) = disable.get_groups(kind)
+        assert _text(tab.args[0]) == "scalar"
+        assert float(_text(tab["values"][0] if isinstance(tab["values"], list)
+                           else tab["values"])) == 0.0
+    assert disable.get_groups("cell_rise")[0].get_array("values")[1][2] == pytest.approx(0.0377)
+    assert disable.get_groups("cell_fall")[0].get_array("values")[0][0] == pytest.approx(0.0695)
+
+
+def test_three_state_result_garbled_is_not_written(tmp_path, header, infos, kit):
+    data = copy.deepcopy(EINVP_RESULT)
+    data["arcs"][2]["tables"]["rise_transition"] = _tables(0.1)["rise_transition"]
+    with pytest.raises(LibertyError, match="a disable group with a rise_transition table"):
+        write_library(tmp_path / "x.lib", header, NAME, [data], infos, kit, "test run")
+    data = copy.deepcopy(EINVP_RESULT)
+    del data["pins"]["Z"]
+    with pytest.raises(LibertyError, match="lacks 'Z'"):
+        write_library(tmp_path / "x.lib", header, NAME, [data], infos, kit, "test run")
+    data = copy.deepcopy(EINVP_RESULT)
+    data["pins"]["Z"]["capacitance"] = float("nan")
+    with pytest.raises(LibertyError, match="pin Z: capacitance is not finite"):
+        write_library(tmp_path / "x.lib", header, NAME, [data], infos, kit, "test run")
+    data = copy.deepcopy(EINVP_RESULT)
+    del data["arcs"][1]["tables"]["fall_transition"]
+    with pytest.raises(LibertyError, match="table fall_transition missing"):
+        write_library(tmp_path / "x.lib", header, NAME, [data], infos, kit, "test run")

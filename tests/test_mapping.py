@@ -11,8 +11,8 @@ from sifta.checks import mapping as M
 from conftest import ROOT
 
 LIB = ROOT / "liberty" / "sifta_tt_025C_1v80.lib"
-SEVEN = {f"sky130_fd_sc_hd__{c}" for c in
-         ("inv_1", "buf_4", "a22oi_1", "mux2i_1", "xor2_1", "maj3_1", "nand2_1")}
+EIGHT = {f"sky130_fd_sc_hd__{c}" for c in
+         ("inv_1", "buf_4", "a22oi_1", "mux2i_1", "xor2_1", "maj3_1", "einvp_1", "nand2_1")}
 CASES = ROOT / "tests" / "cases"
 
 
@@ -45,7 +45,7 @@ def without(cell, path, source=LIB):
 
 def test_sample_maps_and_proves():
     from sifta.checks.affine import library_cells
-    assert library_cells(LIB) == SEVEN
+    assert library_cells(LIB) == EIGHT
     code, text, figs = bench("--library", str(LIB))
     assert code == 0, text
     assert figs["failures"] == 0 and figs["designs"] == 2, text
@@ -64,7 +64,7 @@ def test_no_nand2_fails(tmp_path):
 
 def test_edited_netlist_fails_proof(work):
     design = ROOT / "synth" / "designs" / "aoi_maj.v"
-    result = M.run_design(design, LIB, SEVEN, work)
+    result = M.run_design(design, LIB, EIGHT, work)
     assert result.failure is None and "sky130_fd_sc_hd__a22oi_1" in result.cells
     netlist = work / "aoi_maj.mapped.v"
     text = netlist.read_text()
@@ -85,11 +85,11 @@ def test_script_errors_fail(work, monkeypatch):
     assert why and "written by the test script" in why
     monkeypatch.setattr(M, "PROVE_SCRIPT", CASES / "mapping_no_proof.tcl")
     design = ROOT / "synth" / "designs" / "aoi_maj.v"
-    assert M.run_design(design, LIB, SEVEN, work).failure.startswith("proof not decided")
+    assert M.run_design(design, LIB, EIGHT, work).failure.startswith("proof not decided")
 
 
 def test_foreign_cells():
-    assert M.foreign({"$_AND_": 1, "sky130_fd_sc_hd__inv_1": 2, "nokit_inv": 1}, SEVEN) \
+    assert M.foreign({"$_AND_": 1, "sky130_fd_sc_hd__inv_1": 2, "nokit_inv": 1}, EIGHT) \
         == ["$_AND_", "nokit_inv"]
 
 
@@ -108,7 +108,7 @@ def test_the_lvf_library_that_make_lib_writes_maps(tmp_path):
     # the tt nominal sample less the cells that make lib's tt LVF library leaves out
     # (2026-12-21: every cell but buf_4)
     lib = LIB
-    for cell in sorted(SEVEN - {"sky130_fd_sc_hd__buf_4"}):
+    for cell in sorted(EIGHT - {"sky130_fd_sc_hd__buf_4"}):
         lib = without(cell, tmp_path / f"{cell}.lib", lib)
     code, text, figs = bench("--library", str(lib))
     assert code == 0 and figs["failures"] == 0, text

@@ -7,8 +7,8 @@ linear interpolation between samples (exact on a straight ramp).
 import numpy as np
 import pytest
 
-from sifta.measure import (MeasureError, MissingCrossing, Thresholds, charge, crossing,
-                           delay, settled, slew)
+from sifta.measure import (MeasureError, MissingCrossing, Thresholds, Unsettled, charge, crossing,
+                           delay, disable_delay, settled, slew)
 
 VDD = 1.8
 NS = 1e-9
@@ -426,3 +426,102 @@ def test_cubic_crossing_moves_continuously_where_the_parabola_jumps():
     # parabola's jumps by 0.64 ps
     assert jump["cubic"] < 0.03e-12
     assert jump["quadratic"] > 10 * jump["cubic"]
+
+
+# three-state disable: the driver current falling to 10% of its value before the edge
+# TE falling 1.8 -> 0 V from 1.0 ns to 1.4 ns: its 60% threshold (ASYM's fall input)
+# at 1.0 + 0.4 * 0.4 = 1.16 ns
+TE_FALL = IN_FALL
+UA = 1e-6
+
+
+def _disable(current, **kw):
+    th = Thresholds(FakeHeader(**ASYM), VDD)
+    t = grid(*[p[0] for p in TE_FALL + current])
+    return disable_delay(t, pwl(t, *TE_FALL), pwl(t, *current), th, "fall", 1.0 * NS,
+                         0.1, UA, net="i(v_zh_z)", interp="linear", **kw)
+
+
+def test_disable_delay_hand_calculation():
+    # -150 uA (a low-driving output sinks it) until 1.2 ns, to -6 uA at 2.2 ns: 10% is
+    # -15 uA, reached at 1.2 + (135 / 144) ns = 2.1375 ns; less TE's 1.16 ns: 0.9775 ns
+    cur = ((0.0, -150 * UA), (1.2 * NS, -150 * UA), (2.2 * NS, -6 * UA), (6 * NS, -6 * UA))
+    assert _disable(cur) == pytest.approx(0.9775 * NS, rel=1e-9)
+    # the same current of the other sign: the same time
+    flipped = tuple((a, -b) for a, b in cur)
+    assert _disable(flipped) == pytest.approx(0.9775 * NS, rel=1e-9)
+
+
+def test_disable_delay_before_threshold_is_negative():
+    # the current has fallen to 10% at 1.1 ns, before TE's 1.16 ns threshold
+    cur = ((0.0, 100 * UA), (1.0 * NS, 100 * UA), (1.1 * NS, 10 * UA), (1.3 * NS, 0.0),
+           (6 * NS, 0.0))
+    assert _disable(cur) == pytest.approx(-0.06 * NS, rel=1e-9)
+
+
+def test_disable_current_that_never_falls_raises():
+    cur = ((0.0, 80 * UA), (1.0 * NS, 80 * UA), (2.0 * NS, 60 * UA), (6 * NS, 60 * UA))
+    with pytest.raises(Unsettled, match="still 0.75"):
+        _disable(cur)
+
+
+def test_disable_current_just_above_level_at_the_end_raises():
+    cur = ((0.0, 100 * UA), (1.0 * NS, 100 * UA), (2.0 * NS, 10.01 * UA), (6 * NS, 10.01 * UA))
+    with pytest.raises(Unsettled):
+        _disable(cur)
+    ok = ((0.0, 100 * UA), (1.0 * NS, 100 * UA), (2.0 * NS, 9.99 * UA), (6 * NS, 9.99 * UA))
+    assert _disable(ok) > 0
+
+
+def test_disable_zero_current_before_the_edge_raises():
+    # Z held at its driven rail: pA of leakage, nothing to time (second review, case 5)
+    cur = ((0.0, 3e-12), (1.2 * NS, 3e-12), (2.0 * NS, 0.0), (6 * NS, 0.0))
+    with pytest.raises(MeasureError, match="no driver current"):
+        _disable(cur)
+    # just below and just above the 1 uA floor
+    with pytest.raises(MeasureError, match="no driver current"):
+        _disable(((0.0, 0.999 * UA), (1.0 * NS, 0.999 * UA), (2.0 * NS, 0.0), (6 * NS, 0.0)))
+    assert _disable(((0.0, 1.001 * UA), (1.0 * NS, 1.001 * UA), (2.0 * NS, 0.0),
+                     (6 * NS, 0.0))) > 0
+
+
+def test_disable_garbled_waveform_raises():
+    th = Thresholds(FakeHeader(), VDD)
+    t = grid()
+    with pytest.raises(MeasureError, match="truncated"):
+        disable_delay(t, pwl(t, *TE_FALL), np.ones(5), th, "fall", 1.0 * NS, 0.1, UA)
+    with pytest.raises(MeasureError, match="missing"):
+        disable_delay(t, pwl(t, *TE_FALL), None, th, "fall", 1.0 * NS, 0.1, UA)
+
+
+# pin capacitance: the charge to the input's threshold over the swing to it
+def _pin(edge, extra=0.0, at=4.5 * NS, **pct):
+    from sifta.point import pin_charge
+    th = Thresholds(FakeHeader(**pct), VDD)
+    inp = IN_RISE if edge == "rise" else IN_FALL
+    t = grid(*[p[0] for p in inp], at, at + 0.1 * NS, at + 0.2 * NS)
+    vin = pwl(t, *inp)
+    # an ideal 2 fF capacitor, i = -C dv/dt through the source (ngspice's sign), and a
+    # pulse of `extra` coulombs over 0.2 ns from `at`
+    (t0, v0), (t1, v1) = inp[1], inp[2]
+    i = -2e-15 * np.where((t >= t0) & (t < t1), (v1 - v0) / (t1 - t0), 0.0)
+    pulse = pwl(t, (0.0, 0.0), (at, 0.0), (at + 0.1 * NS, 1.0), (at + 0.2 * NS, 0.0), (6 * NS, 0.0))
+    i = i + (-1 if edge == "rise" else 1) * extra * pulse / (0.1 * NS)
+    return pin_charge(t, vin, i, th, edge, "linear")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_charge_of_ideal_capacitor(edge):
+    # 2 fF to ASYM's thresholds: rise to 40% of 1.8 V, fall from 1.8 V to 60%; both
+    # 0.72 V of swing, 1.44e-15 C
+    r = _pin(edge, **ASYM)
+    assert r["charge"] == pytest.approx(1.44e-15, rel=2e-3)
+    assert r["pin_cap"] == pytest.approx(2e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_charge_counts_only_what_comes_before_the_threshold(edge):
+    # 0.9e-15 C after the threshold (a Miller charge of the switching output): not
+    # counted; the same before the ramp: counted over the 0.9 V swing to 50%, +1 fF
+    assert _pin(edge, extra=0.9e-15)["pin_cap"] == pytest.approx(2e-15, rel=2e-3)
+    assert _pin(edge, extra=0.9e-15, at=0.5 * NS)["pin_cap"] == pytest.approx(3e-15, rel=2e-3)

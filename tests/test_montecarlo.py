@@ -300,8 +300,10 @@ def test_sigma_variance_fault_caught_as_written_out(tmp_path):
     text = (work / "sifta" / "lvf.py").read_text()
     assert "Deliberate test bug" in text
     ns = {}
-    exec(compile(text.replace("from .store import GRID, TABLES", "GRID, TABLES = 5, ()"),
-                 "lvf_fault", "exec"), ns)
+    # the module alone, without the package's relative imports
+    text = text.replace("from .store import GRID, TABLES", "GRID, TABLES = 5, ()")
+    text = text.replace("from .functions import group_key", "group_key = None")
+    exec(compile(text, "lvf_fault", "exec"), ns)
     s = {"p": 31.0127e-12 / 0.006}
     written = ns["sigma"](s, {"p": 0.006})
     assert written == pytest.approx(31.0127e-12 ** 2, rel=1e-9)

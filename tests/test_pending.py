@@ -17,6 +17,20 @@ def test_accuracy_row_with_other_reason_fails():
     assert len(out) == 1
 
 
+def test_tool_row_only_for_signoffs_arcs_items():
+    # signoff's arcs check may be wrong (a 'tool:' row, the project's bench standing in)
+    tool = "tool: signoff loads the index as the external capacitor"
+    assert problems([("sifta:arcs:sky130_fd_sc_hd__einvp_1/*", tool)], SPECS, set()) == []
+    assert problems([("sifta_lvf:arcs:x/*", tool)], SPECS, set(), "sifta_lvf") == []
+    # not the project's own accuracy benches, nor the kit median, nor another reason
+    assert problems([("sifta:reference", tool)], SPECS, set())
+    assert problems([("sifta:spec:path_sta", tool)], SPECS, set())
+    assert problems([("sifta:arcs:x/*", "toolish: 12% over")], SPECS, set())
+    # under its own configuration's name only
+    assert problems([("sifta_lvf:arcs:x/*", tool)], SPECS, set(), "sifta") == []
+    assert problems([("sifta:arcs:x/*", "12% over")], SPECS, set(), "sifta")
+
+
 def test_not_built_row_of_defined_bench_fails():
     rows = [("sifta:spec:header_match", "not built yet: header bench")]
     assert problems(rows, SPECS, set()) == []

@@ -10,7 +10,7 @@ import sifta.characterize as ch
 from sifta import measure, point
 from sifta.cells import load_cells
 from sifta.config import check_config, load_config
-from sifta.functions import derive_arcs
+from sifta.functions import cell_arcs
 from sifta.session import Session
 
 from conftest import ROOT
@@ -29,7 +29,7 @@ def tt(tmp_path_factory):
 
 def _points(cell, key, pairs, edges=("rise", "fall")):
     info = load_cells()[cell]
-    arc = {a.key: a for a in derive_arcs(cell, info.inputs, info.function)}[key]
+    arc = {a.key: a for a in cell_arcs(info)}[key]
     return info, [ch.Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, e)
                   for st in arc.states for s, c in pairs for e in edges]
 

@@ -241,15 +241,16 @@ def margins(checks: list, u: np.ndarray, sigma: dict, param: str = NFET_VTH) -> 
 def point_of(check: Check, infos: dict):
     """The Point that runs a check's entry in its stored side state."""
     from ..characterize import Point
-    from ..functions import derive_arcs
+    from ..functions import cell_arcs
     info = infos.get(check.cell)
     if info is None:
         raise AffineError(f"{check.cell} is not in cells/cells.toml")
-    for arc in derive_arcs(info.name, info.inputs, info.function):
+    for arc in cell_arcs(info):
         if arc.key != check.arc:
             continue
         for st in arc.states:
-            if st.when == check.side_state:
+            # a three-state group's state is timed on its one edge only
+            if st.when == check.side_state and st.in_edge in (None, check.in_edge):
                 return info, Point(arc.related_pin, arc.pin, st.values, st.sense,
                                    check.slew, check.load, check.in_edge)
         raise AffineError(f"{check.label()}: no side state {check.side_state!r}")

@@ -60,12 +60,15 @@ def spec_benches(config: Path, root: Path) -> tuple[dict, set]:
 
 def problems(rows, specs: dict, benches: set, name: str = "sifta") -> list:
     """What breaks the rules in the rows of signoff configuration NAME: an accuracy item
-    standing for a reason other than 'not built yet', or a 'not built yet' spec row
-    whose bench is defined."""
+    standing for a reason other than 'not built yet' (an item of signoff's arcs check
+    may also stand as a fault of signoff's own, 'tool:', with the project's own check
+    standing in), or a 'not built yet' spec row whose bench is defined."""
     out = []
+    arcs = re.compile(rf"^{re.escape(name)}:arcs(:|$)")
     for key, reason in rows:
         built = reason.lower().startswith("not built yet")
-        if accuracy(name).search(key) and not built:
+        tool = reason.startswith("tool:") and arcs.search(key)
+        if accuracy(name).search(key) and not built and not tool:
             out.append(f"{key}: an accuracy item stands on the list ({reason})")
         m = re.fullmatch(rf"{re.escape(name)}:spec:(\w+)", key)
         if m and built and specs.get(m.group(1)) in benches:

@@ -6,6 +6,7 @@ VGND vgnd 0 0
 {sources}
 X1 {ports} {cell}
 {loads}
+{tristate}
 .options {options}
 .temp {temp}
 .save {saves}

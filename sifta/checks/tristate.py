@@ -1,0 +1,498 @@
+"""Bench `tristate`: OpenSTA's delays of sky130_fd_sc_hd__einvp_1 driving one inv_1, read
+from a written library, against ngspice of the two cells; and the library's disable
+tables against a second route to the same delay. Exit 2 when it cannot run; a miss exits
+0 with its figures, or 1 with --strict."""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .affine import ratio, signoff_corner
+
+ROOT = Path(__file__).resolve().parents[2]
+CELL = "sky130_fd_sc_hd__einvp_1"
+LOAD_CELL = "sky130_fd_sc_hd__inv_1"
+PORTS = {CELL: ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"],
+         LOAD_CELL: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+STA_SCRIPT = ROOT / "sta" / "tristate_load.tcl"
+VERILOG = ROOT / "sta" / "tristate_load.v"
+DRIVER, LOAD = "u1/Z", "u2/A"
+SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)     # s, A->Z
+ENABLE_SLEW = 0.1e-9                  # s, TE->Z
+SETTLE_TOL = 0.02                     # of vdd
+
+DECK = """\
+* tristate load: {cell} driving {load_cell} at {config}
+.include {models}
+.include {cell_file}
+.include {load_file}
+.param sifta_zic_z=0
+VPWR vpwr 0 {vdd}
+VGND vgnd 0 0
+V_A in_a 0 pwl(0 0 1 0)
+V_TE in_te 0 pwl(0 0 1 0)
+X1 in_a in_te vgnd vgnd vpwr vpwr z {cell}
+X2 z vgnd vgnd vpwr vpwr y {load_cell}
+.ic v(z)={{sifta_zic_z}}
+.options {options}
+.temp {temp}
+.save v(in_a) v(in_te) v(z)
+.end
+"""
+
+
+class TristateError(RuntimeError):
+    """The bench cannot run: it names why."""
+
+
+@dataclass(frozen=True)
+class Case:
+    """One timed edge of Z: through A with TE high, or through TE rising (enable)."""
+    pin: str            # A or TE
+    edge: str           # Z's edge, rise or fall
+    slew: float         # s, Liberty slew of the input
+
+    @property
+    def in_edge(self) -> str:
+        if self.pin == "TE":
+            return "rise"
+        return "fall" if self.edge == "rise" else "rise"
+
+    @property
+    def arc(self) -> str:
+        """The arc as report_dcalc names it."""
+        if self.pin == "TE":
+            return f"TE ^ -> Z {'Z1' if self.edge == 'rise' else 'Z0'}"
+        return "A v -> Z ^" if self.edge == "rise" else "A ^ -> Z v"
+
+    @property
+    def arc_type(self) -> str:
+        return "tristate enable" if self.pin == "TE" else "combinational"
+
+    def label(self) -> str:
+        return f"{self.pin}->Z {self.edge}, slew {self.slew * 1e9:g} ns"
+
+
+def load_cases() -> list:
+    return ([Case("A", edge, s) for s in SLEWS for edge in ("rise", "fall")]
+            + [Case("TE", edge, ENABLE_SLEW) for edge in ("rise", "fall")])
+
+
+# OpenSTA's report
+NUM = r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
+CAP = rf"({NUM}(?:-{NUM})?)"      # a range where rise and fall differ
+MARK = re.compile(rf"tristate_load (?:net z|arcs (A|TE) slew_ns ({NUM})|end)")
+ARC = re.compile(r"(A|TE) [\^v] -> Z (?:\^|v|Z1|Z0|1Z|0Z)")
+NET_LINES = (re.compile(r"Net z"), re.compile(rf" (?:Pin|Wire) capacitance: {CAP}"),
+             re.compile(r" Number of (?:drivers|loads|pins): \d+"))
+TABLE_LINES = (re.compile(r"Table is indexed by"), re.compile(rf"\|\s+(?:{NUM}\s*)+"),
+               re.compile(r"v\s+-+"), re.compile(rf"{NUM} \|(?:\s+{NUM})+"),
+               re.compile(rf"(?:Table value(?: constant)?|PVT scale factor) = {NUM}"),
+               re.compile(rf"(?:Slew|Driver waveform slew) = {NUM}"), re.compile(r"\.+"))
+
+
+def parse_sta(text: str) -> dict:
+    """{"net": {total, drivers, loads}, "arcs": {(arc, slew ns): {type, slew, load, pvt,
+    delay}}} of sta/tristate_load.tcl's output, the arc's figures from its delay table.
+    A line that it cannot read, an arc given twice or without its delay, or no end line
+    raises."""
+    arcs, net = {}, {"drivers": {}, "loads": {}}
+    section = kind = key = table = pins = None
+    ended = False
+
+    def close_arc():
+        if key is not None and "delay" not in arcs[key]:
+            raise TristateError(f"OpenSTA's arc {key[0]} at {key[1]} ns has no Delay line")
+
+    for n, line in enumerate(text.splitlines(), 1):
+        where = f"line {n} of OpenSTA's output"
+        if ended:
+            raise TristateError(f"{where} follows the end line: {line!r}")
+        m = MARK.fullmatch(line)
+        if m:
+            close_arc()
+            kind = key = table = None
+            ended = line == "tristate_load end"
+            section = "net" if line == "tristate_load net z" else \
+                (m.group(1), float(m.group(2))) if m.group(1) else None
+            continue
+        if section is None:
+            raise TristateError(f"{where} comes before any section: {line!r}")
+        if not line.strip():
+            continue
+
+        # report_net
+        if section == "net":
+            m = re.fullmatch(rf" (\S+) (?:input|output|tristate|bidirect) \((\S+)\) {CAP}", line)
+            if m and pins is not None:
+                net[pins][m.group(1)] = (m.group(2), m.group(3))
+                continue
+            m = re.fullmatch(rf" Total capacitance: {CAP}", line)
+            if m:
+                net["total"] = m.group(1)
+                continue
+            m = re.fullmatch(r"(Driver|Load) pins", line)
+            if m:
+                pins = "drivers" if m.group(1) == "Driver" else "loads"
+                continue
+            if any(p.fullmatch(line) for p in NET_LINES):
+                continue
+            raise TristateError(f"{where} cannot be read: {line!r}")
+
+        # report_dcalc
+        pin, slew = section
+        m = re.fullmatch(r"(Library|Cell|Arc sense|Arc type): (.+)", line)
+        if m:
+            close_arc()
+            key = None
+            if m.group(1) == "Cell" and m.group(2) != CELL:
+                raise TristateError(f"{where}: cell {m.group(2)}, not {CELL}")
+            if m.group(1) == "Arc type":
+                kind = m.group(2)
+            continue
+        m = ARC.fullmatch(line)
+        if m:
+            close_arc()
+            if m.group(1) != pin:
+                raise TristateError(f"{where}: an arc from {m.group(1)} in the section of {pin}")
+            if kind is None:
+                raise TristateError(f"{where}: arc {line} without its Arc type")
+            key = (line, slew)
+            if key in arcs:
+                raise TristateError(f"{where}: arc {line} at {slew} ns given twice")
+            arcs[key] = {"type": kind}
+            table = "delay"
+            continue
+        if key is None:
+            raise TristateError(f"{where} is outside an arc: {line!r}")
+        m = re.fullmatch(rf"(?:-------|\|)?\s+(input_net_transition|total_output_net_capacitance)"
+                         rf" = ({NUM})", line)
+        if m:
+            if table == "delay":
+                arcs[key]["slew" if m.group(1) == "input_net_transition" else "load"] = \
+                    float(m.group(2))
+            continue
+        m = re.fullmatch(rf"P = ({NUM}) V = ({NUM}) T = ({NUM})", line)
+        if m:
+            if table == "delay":
+                arcs[key]["pvt"] = tuple(float(m.group(k)) for k in (1, 2, 3))
+            continue
+        m = re.fullmatch(rf"Delay = ({NUM})", line)
+        if m:
+            if table != "delay":
+                raise TristateError(f"{where}: a second Delay line in arc {key[0]}")
+            arcs[key]["delay"] = float(m.group(1))
+            table = "slew"
+            continue
+        if any(p.fullmatch(line) for p in TABLE_LINES):
+            continue
+        raise TristateError(f"{where} cannot be read: {line!r}")
+    if not ended:
+        raise TristateError("OpenSTA's output has no end line (cut short)")
+    if "total" not in net:
+        raise TristateError("OpenSTA's output has no report_net of z")
+    return {"net": net, "arcs": arcs}
+
+
+def sta_delays(text: str, cases, vdd: float, temp: float) -> tuple[dict, dict]:
+    """({case: (delay s, load pF)}, net) from OpenSTA's output. Each case's arc must be
+    there, of its type, timed at the slew asked for and at the corner's voltage and
+    temperature."""
+    rep = parse_sta(text)
+    got = {}
+    for c in cases:
+        slew = c.slew * 1e9
+        arc = next((v for (name, at), v in rep["arcs"].items()
+                    if name == c.arc and math.isclose(at, slew, rel_tol=1e-9)), None)
+        if arc is None:
+            raise TristateError(f"OpenSTA reported no {c.label()} ({c.arc}; report_dcalc "
+                                "section missing)")
+        if arc["type"] != c.arc_type:
+            raise TristateError(f"OpenSTA's {c.arc} is of type {arc['type']}, not {c.arc_type}")
+        for need in ("slew", "load", "pvt"):
+            if need not in arc:
+                raise TristateError(f"OpenSTA's {c.label()} gives no {need}")
+        if abs(arc["slew"] - slew) > 1e-6:
+            raise TristateError(f"OpenSTA's {c.label()} used input_net_transition "
+                                f"{arc['slew']} ns")
+        _, v, t = arc["pvt"]
+        if abs(v - vdd) > 1e-6 or abs(t - temp) > 1e-6:
+            raise TristateError(f"OpenSTA timed {c.label()} at {v} V and {t} C, not the "
+                                f"corner's {vdd} V and {temp} C")
+        got[c] = (arc["delay"] * 1e-9, arc["load"])
+    net = rep["net"]
+    if DRIVER not in net["drivers"] or LOAD not in net["loads"]:
+        raise TristateError(f"report_net of z lists drivers {sorted(net['drivers'])} and "
+                            f"loads {sorted(net['loads'])}, not {DRIVER} and {LOAD}")
+    return got, net
+
+
+def run_sta(lib: Path, slews) -> str:
+    """sta/tristate_load.tcl's output on lib; a failed run raises with its messages."""
+    sta = shutil.which("sta")
+    if sta is None:
+        raise TristateError("sta (OpenSTA) is not on PATH")
+    for path in (lib, STA_SCRIPT, VERILOG):
+        if not path.is_file():
+            raise TristateError(f"{path} is missing")
+    env = dict(os.environ, LIB=str(lib), VERILOG=str(VERILOG), TOP="tristate_load",
+               SLEWS_NS=" ".join(f"{s * 1e9:.9g}" for s in slews))
+    r = subprocess.run([sta, "-no_splash", "-exit", str(STA_SCRIPT)], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    if r.returncode != 0 or r.stderr.strip():
+        tail = "\n  ".join((r.stderr.strip() or r.stdout.strip()).splitlines()[-8:])
+        raise TristateError(f"OpenSTA on {lib} exited {r.returncode}:\n  {tail}")
+    return r.stdout
+
+
+# ngspice
+def cell_file(cells: Path, name: str) -> Path:
+    """cells/NAME.spice, whose subcircuit has the ports this deck wires."""
+    path = cells / f"{name}.spice"
+    if not path.is_file():
+        raise TristateError(f"cell netlist {path} missing (python -m sifta cells)")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            if words[2:] != PORTS[name]:
+                raise TristateError(f"{path}: ports {' '.join(words[2:])}, not "
+                                    f"{' '.join(PORTS[name])}")
+            return path
+    raise TristateError(f"{path} holds no subcircuit {name}")
+
+
+def off_grid(full: float) -> tuple[float, float]:
+    """(max step, stop time) of sifta.point.tran_settings for an input ramp of `full`
+    seconds, the step shortened until no breakpoint lies on the grid of half steps."""
+    from ..point import LEAD, tran_settings
+    step, stop = tran_settings(full, 0.0)
+    # ngspice can stop with "timestep too small" at a breakpoint that lies on a multiple
+    # of half the max step (the 0.1 ns ramp's end, 186.67 ps on 0.889 ps steps): shorten
+    # the step by 1% until both corners of the ramp are a tenth of a step off that grid,
+    # and stop a quarter step past a multiple
+    for k in range(50):
+        fine = step * (1 - 0.01 * k)
+        if all(0.1 <= (2 * t / fine) % 1 <= 0.9 for t in (LEAD, LEAD + full)):
+            return fine, (math.ceil(stop / fine) + 0.25) * fine
+    raise TristateError(f"no max step up to {step:.4g} s keeps a {full:.4g} s ramp off the grid")
+
+
+def spice_delay(session, th, case: Case) -> float:
+    """Z's delay from the input's threshold to its own, one transient. Z starts at the
+    rail opposite to its end, by .ic where TE is low."""
+    from .. import measure
+    from ..point import LEAD
+    vdd = th.vdd
+    full = th.full_ramp(case.slew, case.in_edge)
+    step, stop = off_grid(full)
+    v0, v1 = (0.0, vdd) if case.in_edge == "rise" else (vdd, 0.0)
+    ramp = [(0, v0), (LEAD, v0), (LEAD + full, v1), (1, v1)]
+    start = 0.0 if case.edge == "rise" else vdd
+    session.set_params({"sifta_zic_z": start})
+    if case.pin == "A":
+        session.pwl("v_te", [(0, vdd), (1, vdd)])
+        session.pwl("v_a", ramp)
+    else:
+        a = 0.0 if case.edge == "rise" else vdd
+        session.pwl("v_a", [(0, a), (1, a)])
+        session.pwl("v_te", ramp)
+    inn = f"v(in_{case.pin.lower()})"
+    w = session.tran(step, stop, [inn, "v(z)"])
+    t = w["time"]
+    measure.settled(t, w["v(z)"], start, LEAD, SETTLE_TOL * vdd, net="v(z)")
+    measure.settled(t, w["v(z)"], vdd - start, t[-1], SETTLE_TOL * vdd, net="v(z)")
+    return measure.delay(t, w[inn], w["v(z)"], th, case.in_edge, case.edge,
+                         nets=(inn, "v(z)"))
+
+
+def spice_delays(cfg, kit, header, work: Path, cells: Path, cases) -> dict:
+    """{case: delay s} from one ngspice session of einvp_1 driving inv_1."""
+    from ..measure import Thresholds
+    from ..session import Session
+    deck = DECK.format(cell=CELL, load_cell=LOAD_CELL, config=cfg.name,
+                       models=kit.model_include(cfg.model_section, work),
+                       cell_file=cell_file(cells, CELL), load_file=cell_file(cells, LOAD_CELL),
+                       vdd=header.vdd, options=cfg.options or "", temp=cfg.temperature)
+    (work / "tristate_load.sp").write_text(deck)
+    th = Thresholds(header, header.vdd)
+    session = Session(deck, f"tristate load {cfg.name}")
+    try:
+        return {c: spice_delay(session, th, c) for c in cases}
+    finally:
+        session.close()
+
+
+# figure
+def worst_ratio(pairs) -> float:
+    """The largest |d_STA - d_SPICE| / max(5% |d_SPICE|, 2 ps) over (d_STA, d_SPICE)
+    pairs; none or a NaN raises."""
+    ratios = [ratio(spice, sta) for sta, spice in pairs]
+    if not ratios:
+        raise TristateError("no case to take the worst of")
+    if any(r != r for r in ratios):
+        raise TristateError(f"a ratio is NaN: {ratios}")
+    return max(ratios)
+
+
+def load_part(cfg, kit, header, args, work: Path) -> tuple[list, dict]:
+    """(report lines, {"load_over_bound": worst}) of the load half of the bench."""
+    lib = Path(args.library) if args.library else ROOT / "build" / "lib" / f"{cfg.library}.lib"
+    cases = load_cases()
+    text = run_sta(lib, sorted({c.slew for c in cases}))
+    (work / "tristate_load.sta.log").write_text(text)
+    sta, net = sta_delays(text, cases, header.vdd, cfg.temperature)
+    spice = spice_delays(cfg, kit, header, work, Path(args.cells), cases)
+    (driver_cell, c_z), (load_cell, c_in) = net["drivers"][DRIVER], net["loads"][LOAD]
+    lines = [f"load at {cfg.name}: {CELL} driving {LOAD_CELL}, OpenSTA on {lib} against "
+             f"ngspice ({cfg.model_section} models, {cfg.temperature:g} C, {header.vdd:g} V)",
+             f"net z in OpenSTA (report_net): total {net['total']} pF; {LOAD} ({load_cell}) "
+             f"{c_in} pF, {DRIVER} ({driver_cell}, three-state) {c_z} pF",
+             "case: d_STA, d_SPICE (ps), OpenSTA's load (pF); ratio"]
+    for c in cases:
+        d_sta, load = sta[c]
+        lines.append(f"  {c.label()}: {d_sta * 1e12:.3f}, {spice[c] * 1e12:.3f}, "
+                     f"{load:.6f}; {ratio(spice[c], d_sta):.4f}")
+    return lines, {"load_over_bound": worst_ratio((sta[c][0], spice[c]) for c in cases)}
+
+
+# the disable half
+DISABLE_HOLDS = (0.25, 0.75)     # Z's hold, a share of VDD, in place of the tables' VDD/2
+
+
+def disable_tables(lib: Path, library: str) -> tuple[list, dict]:
+    """(slews s, {table: [value s a slew]}) of einvp_1's three_state_disable group in a
+    written library, each value from the table's first load (the tables are flat in
+    load by construction)."""
+    from ..kit import KitError, read_header
+    from ..liberty import LibertyError, group_name, read_library
+    try:
+        parsed = read_library(lib)
+        header = read_header(lib)
+    except (LibertyError, KitError) as exc:
+        raise TristateError(str(exc)) from None
+    if group_name(parsed) != library:
+        raise TristateError(f"{lib}: library {group_name(parsed)}, not {library}")
+    cells = [c for c in parsed.get_groups("cell") if group_name(c) == CELL]
+    if not cells:
+        raise TristateError(f"{lib} holds no {CELL}")
+    groups = [t for pin in cells[0].get_groups("pin") if group_name(pin) == "Z"
+              for t in pin.get_groups("timing")
+              if str(t["timing_type"]).strip('"') == "three_state_disable"]
+    if len(groups) != 1:
+        raise TristateError(f"{lib}: {CELL} has {len(groups)} three_state_disable groups, "
+                            "not 1")
+    out, slews = {}, None
+    for kind in ("cell_rise", "cell_fall"):
+        tables = groups[0].get_groups(kind)
+        if len(tables) != 1:
+            raise TristateError(f"{lib}: {CELL} disable group has no {kind} table")
+        try:
+            index = [float(v) * header.time_unit_s for v in tables[0].get_array("index_1").ravel()]
+            values = tables[0].get_array("values") * header.time_unit_s
+        except Exception as exc:
+            raise TristateError(f"{lib}: {CELL} disable {kind}: unreadable: {exc}") from None
+        if values.ndim != 2 or values.shape[0] != len(index):
+            raise TristateError(f"{lib}: {CELL} disable {kind}: values do not fit index_1")
+        if slews is not None and index != slews:
+            raise TristateError(f"{lib}: {CELL} disable cell_rise and cell_fall have other "
+                                "slews")
+        slews = index
+        out[kind] = [float(v) for v in values[:, 0]]
+    return slews, out
+
+
+def disable_part(cfg, kit, header, args, work: Path) -> tuple[list, dict]:
+    """(report lines, {"disable_over_bound": worst}) of the disable half: the library's
+    disable tables at one slew against the second route, Z held at DISABLE_HOLDS of VDD
+    and the current read at the supply pin that drives Z."""
+    from dataclasses import replace
+
+    from ..cells import load_cells
+    from ..characterize import Runner, cap_slew, key_points
+    from ..functions import cell_arcs
+    lib = Path(args.library) if args.library else ROOT / "build" / "lib" / f"{cfg.library}.lib"
+    slews, tables = disable_tables(lib, cfg.library)
+    slew = cap_slew(slews)
+    k = slews.index(slew)
+    info = load_cells()[CELL]
+    arc = [a for a in cell_arcs(info) if a.timing_type == "three_state_disable"][0]
+    runner = Runner(cfg, 1, kit, work, run_root=work / "disable")
+    cases = []
+    for key in ("rise", "fall"):
+        kind = "cell_rise" if arc.out_edge(key) == "rise" else "cell_fall"
+        for _, p in key_points(arc, slew, 0.0, key):
+            for hold in DISABLE_HOLDS:
+                for route in ("supply", "source"):
+                    cases.append((kind, replace(p, hold=hold, route=route)))
+    res = runner.run({CELL: (info, [p for _, p in cases])}, stage=f"tristate disable {cfg.name}")
+    lines = [f"disable at {cfg.name}: {lib.name} {CELL} three_state_disable at slew "
+             f"{slew * 1e12:.4g} ps against Z held at "
+             f"{', '.join(f'{h:g}' for h in DISABLE_HOLDS)} VDD",
+             "table (state): library, supply-pin route, Z-source route at the same hold (ps); "
+             "ratio of the supply-pin route"]
+    ratios = []
+    for kind, p in cases:
+        r = res[(CELL, p)]
+        if "error" in r:
+            raise TristateError(f"{CELL} disable {kind} hold {p.hold:g} {p.route}: {r['error']}")
+    for kind, p in cases:
+        if p.route != "supply":
+            continue
+        d = res[(CELL, p)]["delay"]
+        other = res[(CELL, replace(p, route="source"))]["delay"]
+        x = ratio(d, tables[kind][k])
+        ratios.append(x)
+        lines.append(f"  {kind} ({dict(p.state)}), hold {p.hold:g} VDD: {tables[kind][k] * 1e12:.3f}, "
+                     f"{d * 1e12:.3f}, {other * 1e12:.3f}; {x:.4f}")
+    return lines, {"disable_over_bound": max(ratios)}
+
+
+# the bench's halves: (report lines, figures) each
+PARTS = {"load": load_part, "disable": disable_part}
+
+
+def main(argv=None, out=sys.stdout) -> int:
+    ap = argparse.ArgumentParser(prog="python -m sifta.checks.tristate")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    ap.add_argument("--library", default=None, help="default build/lib/LIBRARY.lib")
+    ap.add_argument("--cells", default=str(ROOT / "cells"), help="folder of CELL.spice of "
+                    "the load half, default cells")
+    ap.add_argument("--only", choices=sorted(PARTS), help="run one half of the bench")
+    ap.add_argument("--strict", action="store_true", help="exit 1 on a miss")
+    args = ap.parse_args(argv)
+    lines, figures = [], {}
+    try:
+        cfg, kit, header = signoff_corner(args.corner)
+        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "tristate"
+                    / cfg.name)
+        work.mkdir(parents=True, exist_ok=True)
+        for name, part in PARTS.items():
+            if args.only not in (None, name):
+                continue
+            more, figs = part(cfg, kit, header, args, work)
+            lines += more
+            figures.update(figs)
+    except (OSError, ValueError, KeyError, RuntimeError) as exc:
+        # RuntimeError holds the bench's, the kit's, ngspice's and the measurement's errors
+        print(f"tristate: cannot run: {exc}", file=sys.stderr)
+        return 2
+    p = lambda *a: print(*a, file=out)   # noqa: E731
+    for line in lines:
+        p(line)
+    for name, value in figures.items():
+        p(f"{name} = {value:.4f}")
+    misses = [name for name, value in figures.items() if value > 1.0]
+    for name in misses:
+        p(f"tristate: miss: {name} {figures[name]:.4f} is above 1")
+    return 1 if (misses and args.strict) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,34 +8,38 @@ x(Δλ) = x0 + sᵀΔλ. Every number in a written library comes from SIFTA's ow
 runs (libngspice through ctypes); nothing is copied from a shipped library.
 
 What is built today: the kit reader, λ read from the kit's statistical model files
-(`sifta params`), seven cells (inv_1, buf_4, a22oi_1, mux2i_1, xor2_1, maj3_1,
-nand2_1) generated from the kit's widths, with `when` groups where an input's sense
-depends on the others (the MUX2I select, both XOR2 inputs),
+(`sifta params`), eight cells (inv_1, buf_4, a22oi_1, mux2i_1, xor2_1, maj3_1,
+einvp_1, nand2_1) generated from the kit's widths, with `when` groups where an input's
+sense depends on the others (the MUX2I select, both XOR2 inputs), and the tri-state
+inverter's three_state output with its three_state_enable and three_state_disable
+groups and its driver-off capacitance,
 the ngspice session and worker pool, measurement, nominal 2-D tables with the grid rule,
 pin capacitance, sensitivities by central differences with the step sweep on each arc's
 5x5 base grid, with the reach probe, the run cache and the baseline store, the playback
 bench `affine` (the affine model against direct ngspice runs at unseen Δλ points), the
 Monte Carlo of the λ model (`sifta mc`, 200 fixed-seed samples a corner) with the bench
 `sigma` (LVF sigma against it), the benches `header` (the written header against the
-shipped hd header) and `mapping` (Yosys maps small designs onto each library and proves
-them equal to their RTL), and two libraries a corner, at tt_025C_1v80 and ss_100C_1v60:
+shipped hd header), `mapping` (Yosys maps small designs onto each library and proves
+them equal to their RTL) and `tristate` (OpenSTA's einvp_1 driving inv_1 against
+ngspice of the two cells, and the disable tables against a second route), and two
+libraries a corner, at tt_025C_1v80 and ss_100C_1v60:
 
 | library | holds |
 |---|---|
 | build/lib/sifta_CORNER.lib (nominal) | every cell whose nominal tables were built; no ocv_sigma groups |
 | build/lib/sifta_CORNER_lvf.lib (LVF) | the same cell groups plus ocv_sigma tables, sigma = sqrt(sᵀΣs) from the store, for the cells whose every timing group has agreed sensitivities and passed playback and the Monte Carlo sigma check |
 
-The nominal libraries hold all seven cells at both corners (einvp_1 is not built yet).
-`make lib`'s LVF library holds buf_4 alone at tt, because the kit's drain current has a
-kink in sw_polycd there that flags slow-input entries of every other cell
-(docs/method.md, "Sensitivities"), and every cell but inv_1 at ss, where inv_1's
-playback misses. What is not built yet, or left out, stands in `signoff/pending`, a row
+The nominal libraries hold all eight cells at both corners. `make lib`'s LVF library
+holds buf_4 alone at tt, because the kit's drain current has a kink in sw_polycd there
+that flags slow-input entries of every other cell (docs/method.md, "Sensitivities"),
+and every cell but inv_1 at ss, where inv_1's playback misses. The disable delay has
+no sensitivities yet, so its group carries no sigma. What is not built yet, or left out, stands in `signoff/pending`, a row
 each with its reason.
 
 ## On a fresh machine
 
     make lib      # every configuration: nominal tables, sensitivities of every arc of
-                  # inv_1, buf_4, a22oi_1 into build/store/CONFIG.sqlite (report:
+                  # every cell into build/store/CONFIG.sqlite (report:
                   # build/report/CONFIG/), the affine playback of every group, both
                   # libraries of each corner (build/lib/), Monte Carlo on every group
                   # of the LVF library (report: build/report/CONFIG/monte_carlo.md),
@@ -60,7 +64,9 @@ characterised by that run, and the store only that run's entries.
 
 The project's sign-off is the machine's `signoff` command, a tool this project needs. It
 runs whole on what the build has just written, once for each library kind:
-`signoff run signoff/sifta.toml` judges the nominal libraries, and
+`signoff run signoff/sifta.toml` judges the nominal libraries (with the project's
+benches `header`, `mapping` and `tristate`, sifta/checks/tristate.py, spec rows
+tristate_load and tristate_disable, and the fault mux2i_length), and
 `signoff run signoff/sifta_lvf.toml` the LVF libraries (with the project's bench
 `affine`, sifta/checks/affine.py, spec row affine_unseen, the bench `sigma`,
 sifta/checks/sigma.py, spec row sigma_vs_monte_carlo, the fault sign_flip,
@@ -76,9 +82,10 @@ both and fails when either fails.
     sifta/            the package: kit, params, cells, session, point, measure,
                       characterize, sensitivity, cache, store, liberty, ...
     sifta/decks/      SPICE deck templates
-    sifta/checks/     the project's own checks: the pending-list rule, the affine and
-                      sigma benches
-    sta/              OpenSTA scripts: lvf_path.tcl (a chain's mean and sigma from LVF)
+    sifta/checks/     the project's own checks: the pending-list rule, the benches
+                      affine, sigma, header, mapping and tristate
+    sta/              OpenSTA scripts: lvf_path.tcl (a chain's mean and sigma from LVF),
+                      tristate_load.tcl (einvp_1 driving inv_1, report_dcalc)
     cells/            cells/CELL.spice (generated by `sifta cells`) and cells.toml
     configs/          run configurations, grid.toml (generated by `sifta grid`) and
                       ci_sample.toml (the CI sample's whole timing groups)

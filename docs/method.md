@@ -88,15 +88,28 @@ runs eight points with 1 and with 3 workers: every number equal.
   slew_derate_from_library; the thresholds from the header, rise and fall separately.
 - Before the edge, the output must sit within 2% of VDD of its start rail, else the run
   raises.
-- Pin capacitance: charge delivered by the input source over the whole run divided by
-  VDD, on the rising and on the falling input edge (rise_capacitance,
-  fall_capacitance; capacitance is their mean), measured at the grid's second slew and
-  first load, in the first side state of the pin's first arc. The charge includes the
-  Miller share of the switching output, as the pin sees it. tests/test_session.py
-  checks the integration and its sign on an ideal 2 fF capacitor deck (2 fF to 0.1%);
-  signoff's arcs check re-simulates each pin's capacitance (in the signoff run of
-  2026-12-20 on the refined grid: buf_4 A at tt 2.056 fF written, 2.055-2.056 fF in its
-  ngspice; a22oi_1 B1 at tt 2.056 fF written, 1.288-2.056 fF over its side states).
+- Pin capacitance: the charge the input source delivers from the start of the run to
+  the input's threshold, over the swing to that threshold (input_threshold_pct of
+  VDD rising, the rest falling), on the rising and on the falling input edge
+  (rise_capacitance, fall_capacitance; capacitance is their mean). It is measured at
+  the grid's slew nearest the geometric middle of its range (122.5 ps, a base point)
+  and its first load, in the first state of the pin's first group that moves the pin
+  that way (TE: its enable run rising, its disable run falling). A driver's delay runs
+  to its own threshold, and the charge the pin draws after that (the Miller charge of
+  the switching output) does not slow it. Until 2026-12-21 the charge over the whole
+  run was used, and the tristate bench measured what that costs: inv_1's A had
+  2.056 fF on both edges, while the capacitor that gives inv_1's delay as einvp_1's
+  load is 1.56 to 1.64 fF as Z falls and 1.88 to 2.04 fF as Z rises, and
+  load_over_bound was 2.94 at tt (A->Z fall at 0.4 ns: OpenSTA 64.04 ps against
+  55.83 ps in ngspice). With the charge to the threshold inv_1's A has 1.969 fF rising
+  and 1.633 fF falling at tt, and load_over_bound is 0.73. tests/test_measure.py holds
+  the integration: an ideal capacitor gives its value on both edges, and charge after
+  the threshold is not counted. Over the eight cells at tt the whole-run charge
+  is 0.88 to 1.32 times the charge to the threshold in the seven cells without a
+  three-state output (xor2_1 B rising, maj3_1 B rising; 1.35 for maj3_1 B rising at
+  ss). signoff's arcs check compares each pin's value with its own charge over the
+  swing, within a factor of 1.35, and passed every pin of the eight cells at both
+  corners (signoff run of 2026-12-21).
 
 ## Transient settings
 
@@ -342,6 +355,135 @@ exists (a MissingCrossing fails the test) and is not crossed back.
 Rule: for three_state_disable, Z is held at VDD/2 by an ideal source on both edges, and
 the delay is the time from TE's input threshold to the source current falling to 10% of
 its value before the edge.
+
+## Three-state output (einvp_1)
+
+cells/cells.toml gives einvp_1 the function Z = "(!A)" and three_state "!TE" (the
+kit's Liberty writes "(TE')"). The arcs are derived from both functions
+(sifta/functions.py `three_state_arcs`). A's combinational group keeps only the side
+states that drive Z (TE high). TE gets a three_state_enable group (positive_unate)
+and a three_state_disable group (negative_unate), as the kit writes them. Each state of
+a three-state group is timed on TE's one edge, and the states fill the tables as
+follows.
+
+| group | table | side state | TE | Z |
+|---|---|---|---|---|
+| TE->Z(enable) | cell_rise, rise_transition | A low | rises | starts at 0 V, driven to VDD |
+| TE->Z(enable) | cell_fall, fall_transition | A high | rises | starts at VDD, driven to 0 V |
+| TE->Z(disable) | cell_rise | A high (Z driven low) | falls | held at VDD/2 |
+| TE->Z(disable) | cell_fall | A low (Z driven high) | falls | held at VDD/2 |
+
+The grid, the store and signoff/pending name the groups A->Z, TE->Z(enable) and
+TE->Z(disable).
+
+### Deck
+
+A cell with a three-state output gets three more lines in the arc deck: a parameter
+sifta_zic_z with `.ic v(out_z)={sifta_zic_z}`, and a hold source V_ZH_Z behind a
+resistor R_ZH_Z that each run sets to 1e15 Ω (open) or 1 mΩ (closed). Every run sets
+Z's initial level, with one `alterparam` and `reset` when it changes (0.015 s). The
+`.ic` holds Z at that level while ngspice finds the operating point, then releases it.
+An enable run so starts with Z at the rail opposite its coming value, and Z floats
+until TE rises. A combinational run sets it to Z's driven level. The hold path is open
+in both.
+
+### Disable
+
+Z is held at VDD/2 by the hold source on both edges, A holds the driven level and TE
+falls. The delay runs from TE's input threshold to the time the source's current has
+fallen to 10% of its value before the edge (sifta/measure.py `disable_delay`). A current
+below 1 µA before the edge raises, because there is no driver current to time (the
+case of the second review of the plan, case 5, where Z held at the driven rail carries
+pA). A current still above 10% at the stop time runs again on a doubled tail, three
+runs at most, then raises. The hold source fixes Z, so the delay does not depend on the
+load. One run is made for each slew and state, and the table is written flat over the
+loads of the group's grid. The transitions are written as the kit writes them, scalar
+and zero.
+
+The grid rule decided the group's slews over both corners (configs/grid.toml: 5 added
+slews, no added load). Values of the run of 2026-12-21 (`make sample`), at slews 10,
+122.5 and 1,500 ps:
+
+| table | tt (ps) | ss (ps) | kit tt (ps) |
+|---|---|---|---|
+| cell_rise (Z driven low) | 10.81, 9.54, 37.82 | 16.04, 7.90, −44.11 | 12.86 at 10 ps, 16.42 at 122.5 ps, 43.90 at 1,500 ps |
+| cell_fall (Z driven high) | 69.52, 118.42, 389.87 | 105.53, 159.86, 539.40 | 95.71, 148.76, 457.10 |
+
+At ss the low-driving disable turns negative at slow slews, because the stack's current
+falls to 10% while TE is still above its threshold.
+
+### Z's own capacitance
+
+With TE low the hold source ramps Z over the full swing (100 ps Liberty slew, no
+external capacitor), in both A states and on both edges. Each edge's capacitance is the
+charge the source delivers over VDD, averaged over the A states, and the library's
+`capacitance` on Z is the mean of the two edges (the kit writes only that attribute on
+Z). The runs of 2026-12-21 gave 1.4300 fF rising and 1.4131 fF falling at tt (1.4215 fF
+written), and 1.4598 and 1.4382 fF at ss (1.4490 fF written). The kit's extracted
+einvp_1 has 1.926 fF. tests/test_tristate_cell.py charges Z from 0 V with a 10 µA
+source as a second route and gets 1.4592 fF to 0.9 VDD at tt (within 5% of the rising
+edge).
+
+### Load convention
+
+OpenSTA adds a three-state driver's own pin capacitance to the net it drives. The
+tristate bench's `report_net` shows u1/Z (einvp_1) at 1.4215 fF beside u2/A (inv_1), and
+report_dcalc indexes the tables at their sum. The table index therefore includes C_Z,
+the deck's external capacitor is index − C_Z, and the grid's first load (2.4537 fF)
+lies above C_Z (finding L2). An index below C_Z raises. Both conventions were measured
+by scripts/load_convention.py on 2026-12-21. It characterises einvp_1 and inv_1 each
+way, writes a library of the two, and runs signoff's arcs check and the tristate
+bench's load half on it:
+
+| deck's external capacitor | signoff arcs (einvp_1 delay and slew items) | load_over_bound tt | load_over_bound ss |
+|---|---|---|---|
+| index − C_Z (kept) | 7 of 32 pass, worst −34.5% (TE->Z fall slew at ss, 122.5 ps, 2.454 fF) | 0.732 | 0.599 |
+| index | 32 of 32 pass | 9.670 | 9.225 |
+
+signoff's arcs check loads the index as the external capacitor, so under the kept
+convention its einvp_1 items stand in signoff/pending as 'tool:' rows with these
+figures, and the tristate bench stands in. tests/test_tristate_cell.py holds one entry
+to the convention: A->Z, rising A, 122.5 ps, index 2.4537 fF gives 37.690 ps, the same
+run with a 1.0322 fF capacitor (2.4537 − 1.4215 fF) gives 37.690 ps, and 2.4537 fF on
+the deck gives 54.474 ps.
+
+### Bench `tristate`
+
+`python -m sifta.checks.tristate --corner tt|ss [--library FILE] [--only load|disable]`
+runs both halves on the corner's nominal library and prints `load_over_bound` and
+`disable_over_bound` (spec rows tristate_load and tristate_disable, at most 1).
+
+- load: sta/tristate_load.tcl reads the library with sta/tristate_load.v (einvp_1 u1
+  driving inv_1 u2, no other load) and prints report_net of z and report_dcalc of u1's
+  A->Z arcs (TE held high by set_case_analysis) at 0.02, 0.1 and 0.4 ns, and of its
+  TE->Z enable arcs at 0.1 ns. The same two cells run in one ngspice deck, Z pre-charged
+  by `.ic` for the enable cases. The figure is the worst |d_STA − d_SPICE| /
+  max(5% |d_SPICE|, 2 ps) of the eight cases.
+- disable: the library's disable tables at the slew nearest the geometric middle of
+  their range (122.5 ps), against runs with Z held at 0.25 and 0.75 VDD and the current
+  read at the supply pin that drives Z (VGND for the low-driving state, VPWR for the
+  high-driving one). The figure is the worst |d − table| / max(5% |d|, 2 ps) of the
+  four runs. The report also prints the Z source's current at the same holds.
+
+`signoff run signoff/sifta.toml` of 2026-12-21 on the libraries of `make sample` gave
+load_over_bound 0.732 at tt and 0.599 at ss (worst case A->Z rise at 0.02 ns at both:
+OpenSTA 58.80 ps against 56.72 ps in ngspice at tt, 81.00 against 78.65 ps at ss), and
+the disable half:
+
+| case | library tt (ps) | second route tt (ps) | ratio tt | library ss (ps) | second route ss (ps) | ratio ss |
+|---|---|---|---|---|---|---|
+| cell_fall (A low), 0.25 VDD | 118.42 | 120.22 (Z source 115.18) | 0.300 | 159.86 | 161.91 (156.39) | 0.254 |
+| cell_fall (A low), 0.75 VDD | 118.42 | 122.64 (Z source 109.45) | 0.688 | 159.86 | 163.48 (145.71) | 0.443 |
+| cell_rise (A high), 0.25 VDD | 9.54 | −4.27 (Z source 7.56) | 6.903 | 7.90 | −13.90 (4.88) | 10.898 |
+| cell_rise (A high), 0.75 VDD | 9.54 | −3.81 (Z source 9.31) | 6.672 | 7.90 | −13.61 (7.06) | 10.752 |
+
+The high-driving output agrees. The low-driving one does not, because its TE transistor
+Xne sits at VGND: VGND's current stops when Xne turns off, while Z's current goes on
+charging the stack node n_pd through Xna, about 13 ps longer. The two routes measure
+different things there, and no choice of hold level closes the gap (the Z source at the
+other holds stays within 2 ps of the table at tt, but not at ss). The miss stands in
+signoff/pending under sifta:spec:tristate_disable with these figures. The load half
+passes, with the pin capacitance of "Driver and measurement".
 
 ## λ: the process parameters (`sifta params CONFIG`)
 
@@ -1232,4 +1374,5 @@ as an expected failure on the tt sample less the cells that `make lib` leaves ou
 
 ## Not built yet
 
-The path check, drift and the tri-state benches: each stands in signoff/pending.
+The path check, drift, and the disable delay's sensitivities: each stands in
+signoff/pending.

@@ -9,10 +9,10 @@ that will cover it, which stands in signoff/pending.
 | finding | what | covered by | state |
 |---|---|---|---|
 | L1 | four λ parameters unreachable by alterparam (statistical tails) | tests/test_session.py: `test_stripped_include_equals_kit_lines` (our include against the kit's `.lib` section, 1e-6), `test_alterparam_reaches_stripped_parameter` (sw_polycd moves inv_1's delay); the +2σ reach probe before every sensitivity run (sifta/sensitivity.py `probe_verdict`), with tests/test_sens_runs.py `test_reach_probe_refuses_a_parameter_that_moves_nothing` (a parameter our devices do not reference is refused, naming it) and tests/test_sensitivity.py (just inside and just past the noise bound, the edge with the most noise bounds in both orders, garbled input); tests/test_params.py (λ as read, refusals) | covered |
-| L2 | a three-state output's own capacitance counted twice | tristate bench, `load_over_bound` | open (einvp_1 and sifta:spec:tristate_load) |
+| L2 | a three-state output's own capacitance counted twice | the table index includes Z's own capacitance and the deck's external capacitor is index − C_Z, the grid's first load (2.4537 fF) above C_Z (1.42 fF at tt, 1.45 fF at ss); tests/test_tristate_cell.py `test_load_convention_on_one_entry` (one entry against the same run with the capacitor written out, and the index on the deck 16.8 ps slower) and `test_own_capacitance_against_a_current_source`; the tristate bench's `load_over_bound` (OpenSTA's einvp_1 → inv_1 against ngspice of the two cells: 0.73 at tt, 0.60 at ss, 2026-12-21), which showed OpenSTA adding C_Z to the net and led to the pin capacitance taken to the input's threshold (docs/method.md, "Driver and measurement"); both conventions measured by scripts/load_convention.py (docs/method.md, "Three-state output (einvp_1)") | covered; signoff's arcs check loads the index as the external capacitor and stands as 'tool:' rows (sifta:arcs:sky130_fd_sc_hd__einvp_1/*) |
 | L3 | the distinct chain's falling edge is a min | path check on both edges | open (sifta:spec:path_mean) |
 | L4 | drift pairs entries at different loads | one grid for all corners: tests/test_grid.py (inside both corners' shipped ranges, base points present, at most 12 added an axis, every interval of the final grid within half the arc bound, an arc left out standing in signoff/pending; the grid rule on synthetic responses: two levels of split, 12 added points allowed and a 13th leaving the arc out); drift pairing by values | grid covered; drift open (part:drift) |
-| L5 | the disable bench cannot settle | tristate bench, `disable_over_bound` | open (einvp_1 and sifta:spec:tristate_disable) |
+| L5 | the disable bench cannot settle | Z held at VDD/2 by a source, the delay to 10% of the source's current (sifta/measure.py `disable_delay`; tests/test_measure.py: a hand-calculated 10% time, a current that never falls, zero current before the edge, each just past its limit); the table flat in load by construction; the tristate bench's `disable_over_bound` against the second route | built; the second route misses on the low-driving output (6.90 at tt, 2026-12-21), which stands under sifta:spec:tristate_disable with its figures |
 | L6 | slew_derate_from_library applied inverted | tests/test_measure.py, derate 0.5 on a synthetic ramp, and the driver built by `full_ramp` measured back | covered |
 | O2 | the close chain cannot exercise the two-moment max | close chain, assert on \|a0 − b0\| < θ, unit tests of the max | open (sifta:spec:path_mean) |
 | O3 | the CI budget does not add up | each stage prints its run count, model loads and wall time (`characterize`, `grid`, `sensitivities`: nominal, reach probe, each round), and its progress by count on standard error (tests/test_progress.py); CI runs sensitivities on the whole groups of configs/ci_sample.toml only; per-run cost cut from 232 to 89 ms (docs/method.md, "Transient settings"); the affine bench prints its runs (800 a corner) and cache hits; `sifta mc` prints its runs, cache hits, loads and wall time against the budget table's 8,400 (CI sample) or 30,000 (`make lib`) runs a corner (in CI's sample of seven cells, 2026-12-21: 1,200 at tt and 4,400 at ss, where a22oi_1 A1->Y runs the slowest state of each table) | covered for the parts built |
@@ -26,12 +26,12 @@ that will cover it, which stands in signoff/pending.
 | second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); `sifta liberty --store` writes no sigma table for a group with a flagged entry and leaves its cell out of the LVF library, naming the D values, while the nominal library keeps it (tests/test_lvf.py `test_flagged_group_leaves_its_cell_out`, tests/test_two_libraries.py `test_flagged_cell_stays_in_the_nominal_library_only`); the runs of 2026-12-20 leave a22oi_1 and inv_1 out of the tt LVF library (signoff/pending) | covered |
 | second review, case 3 | the run cache returns old results after the transient settings or the measurement code change | the key holds the transient step and stop time, the header thresholds and VDD, and a hash of sifta/ngspice.py, session.py, measure.py, point.py and the deck template, beside the model text, options, corner, temperature, cell netlist, point and λ state; tests/test_sens_runs.py `test_cache_key_misses_on_step_threshold_and_measure_code` | covered |
 | second review, case 4 | one arc left out, its cell kept; a cell written from an earlier run's result | sifta/characterize.py removes each cell's earlier result before its runs and leaves a cell with any failed arc out whole; `characterize` removes the earlier library before its runs and exits 1 naming each cell and arc with its reason; `liberty` refuses a result whose fingerprint is not today's. tests/test_left_out.py, in a copy in a temporary folder: inv_1 characterised, its pull-down drain moved off Y, characterised again (exit 1, library and result without inv_1); `liberty` after the netlist changed (exit 1); a22oi_1 with only its A arcs failing (left out whole, inv_1 written); an arc left out by the grid rule (its cell left out before any run) | covered |
-| second review, case 5 | three-state disable timed on a driver current that is zero (Z held at the driven rail) | tests/test_disable_current.py: einvp_1 from its template at tt, A=0 and A=1, TE falling, Z held at the rail and at VDD/2; docs/method.md, "Three-state disable: the driver current before the edge" (pA at the rail, 55 and 159 µA at VDD/2); rule written into the sifta:spec:tristate_disable row | case shown by simulation; the disable tables and the tristate bench are not built yet (sifta:spec:tristate_disable) |
+| second review, case 5 | three-state disable timed on a driver current that is zero (Z held at the driven rail) | tests/test_disable_current.py: einvp_1 from its template at tt, A=0 and A=1, TE falling, Z held at the rail and at VDD/2; docs/method.md, "Three-state disable: the driver current before the edge" (pA at the rail, 55 and 159 µA at VDD/2); the disable tables hold Z at VDD/2 and refuse a current below 1 µA before the edge (tests/test_measure.py `test_disable_zero_current_before_the_edge_raises`, tests/test_tristate_cell.py `test_disable_refuses_the_driven_rail_and_a_bad_hold`) | covered |
 | R1 | the CI budget cannot hold with sensitivities on the refined grid | x0 and s on the 5x5 base grid (configs/grid.toml keeps the base axes); the CI sample as whole groups; each stage prints its run count and its progress on standard error | covered for sensitivities; the CI time is in the closing note of the issue that built them |
 | R2 | signoff's rebuilt check fails when CI writes LVF on a sample only | liberty/ commits the libraries that CI writes (`make samples` after `make sample`): the nominal ones, and the LVF ones with sigma on the sample's groups and a comment on each other group; each signoff configuration has a [[rebuilt]] entry over its own libraries, and both pass (2026-12-20) | covered |
 | R3 | the sign-flip fault may be caught nowhere | playback checks every entry of the sample's groups in the LVF library, so the nfet-driven ones and the slowest slew at the lightest load per edge are among them; the bench prints each entry's expected margin from the store (largest 8.10 at tt, 7.33 at ss, over the judged groups); signoff/sifta_lvf.toml's fault sign_flip is caught by affine_unseen at 9.97 (tt) and 41.12 (ss) (2026-12-20); tests/test_affine.py `test_sign_flip_margin_written_out` | covered |
-| R4 | the disable check against a weak pull cannot pass, and its flatness cannot fail | the tristate bench's second route: Z held at 0.25 and 0.75 VDD, current read at the supply pin | open (sifta:spec:tristate_disable) |
-| R5 | the three-state load convention may disagree with signoff's arcs check | one einvp_1 table each way, measured with signoff's arcs and the tristate_load bench | open (einvp_1, sifta:spec:tristate_load) |
+| R4 | the disable check against a weak pull cannot pass, and its flatness cannot fail | the tristate bench's second route: Z held at 0.25 and 0.75 VDD, current read at the supply pin; no figure claims flatness | built; it misses on the low-driving output, where the supply current stops before Z's (sifta:spec:tristate_disable) |
+| R5 | the three-state load convention may disagree with signoff's arcs check | scripts/load_convention.py: one einvp_1 build each way, signoff's arcs and the tristate bench's load half on each (index − C_Z: 7 of 32 signoff items, load_over_bound 0.73 and 0.60; index: 32 of 32, 9.67 and 9.23); index − C_Z kept | covered; signoff's disagreement stands as 'tool:' rows |
 | not reached, side state | which side state playback uses under Δλ | the one chosen at nominal and stored with the entry (the state whose x0 and s the store holds); sifta/checks/affine.py `point_of` | covered |
 | not reached, flagged entries | how the writer fills flagged entries | it does not: the group gets no sigma table and its cell is left out (case 2 above) | covered |
 | T1 | the grid's cap of 4 added points leaves inv_1 out | the cap is 12 an axis (sifta/characterize.py `MAX_ADDED`); tests/test_grid.py `test_twelve_added_points_are_allowed` and `test_a_thirteenth_point_leaves_the_arc_out` on synthetic tables; `python -m sifta grid` over both corners (2026-12-20) gives inv_1 A->Y 5 added slews and 8 added loads, every final interval within half the bound (configs/grid.toml); inv_1's nominal tables in both nominal libraries under signoff's liberty, logic, arcs and reference (docs/method.md, "Reference against the kit") | covered |
