@@ -385,15 +385,20 @@ def zcap_points(info) -> list:
     return pts
 
 
+def state_point(arc: Arc, st, slew: float, load: float, edge: str) -> Point:
+    """The run of one side state of a group at a slew, load and related-pin edge. A
+    disable run holds its output with a source, so it has no load and serves every load
+    of its slew."""
+    if arc.timing_type == "three_state_disable":
+        return Point(arc.related_pin, arc.pin, st.values, st.sense, slew, 0.0, edge,
+                     kind="disable")
+    return Point(arc.related_pin, arc.pin, st.values, st.sense, slew, load, edge)
+
+
 def key_points(arc: Arc, slew: float, load: float, key: str) -> list:
     """[(index into arc.states, Point)] that fill the table entry of one key edge (the
-    input edge of a combinational group). A disable point holds its output with a source,
-    so it has no load and serves every load of its slew."""
-    if arc.timing_type == "three_state_disable":
-        return [(k, Point(arc.related_pin, arc.pin, st.values, st.sense, slew, 0.0, e,
-                          kind="disable")) for k, st, e in arc.drives(key)]
-    return [(k, Point(arc.related_pin, arc.pin, st.values, st.sense, slew, load, e))
-            for k, st, e in arc.drives(key)]
+    input edge of a combinational group)."""
+    return [(k, state_point(arc, st, slew, load, e)) for k, st, e in arc.drives(key)]
 
 
 def arc_points(arc: Arc, slews, loads) -> list:

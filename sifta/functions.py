@@ -184,6 +184,11 @@ class Arc:
             return out_edge(self.timing_sense, key_edge)
         return out_edge(self.states[0].sense, key_edge)
 
+    @property
+    def quantities(self) -> tuple:
+        """What a run of the group measures: a disable has a delay and no transition."""
+        return ("delay",) if self.timing_type == "three_state_disable" else ("delay", "slew")
+
     def drives(self, key_edge: str) -> list:
         """[(index into states, state, related pin's edge)] that fill the tables of one
         key edge: every state on that input edge, or a three-state group's one state."""
@@ -286,6 +291,11 @@ def derive_arcs(cell: str, inputs, outputs: dict, three_state: dict | None = Non
         if tri is not None:
             arcs.extend(three_state_arcs(cell, inputs, out, func, tri))
     return arcs
+
+
+def disable_key(key: str) -> bool:
+    """Whether a group key names a three_state_disable group."""
+    return key.endswith(f"({SHORT_TYPE['three_state_disable']})")
 
 
 def cell_arcs(info) -> list:

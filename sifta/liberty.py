@@ -182,7 +182,8 @@ def cell_group(data: dict, area: float, info, lvf: dict | None = None) -> Group:
                     t.groups.append(_scalar(kind, 0.0))
             if sig is not None and sig[0] == "tables":
                 for kind in LVF_TABLES.values():
-                    t.groups.append(_sigma_table(kind, *sig[1][kind]))
+                    if kind in sig[1]:
+                        t.groups.append(_sigma_table(kind, *sig[1][kind]))
             g.groups.append(t)
         cell.groups.append(g)
     return cell

@@ -5,8 +5,15 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from .functions import group_key
+from .functions import disable_key, group_key
 from .store import GRID, TABLES
+
+# a disable leaves its output at high impedance: delay tables only
+DISABLE_TABLES = ("cell_rise", "cell_fall")
+
+
+def group_tables(key: str) -> tuple:
+    return DISABLE_TABLES if disable_key(key) else TABLES
 
 LVF_TABLES = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_fall",
               "rise_transition": "ocv_sigma_rise_transition",
@@ -84,11 +91,14 @@ def group_sigmas(store) -> dict:
         if not g.ok:
             continue
         got = seen.get(key, {})
-        want = {(t, i, j) for t in TABLES for i in range(GRID) for j in range(GRID)}
+        want = {(t, i, j) for t in group_tables(key[1]) for i in range(GRID)
+                for j in range(GRID)}
         if set(got) != want:
-            lack = sorted(want - set(got))
-            g.missing = (f"the store lacks {len(lack)} of its {len(want)} table entries "
-                         f"(first: {lack[0][0]} [{lack[0][1]}][{lack[0][2]}])")
+            lack, extra = sorted(want - set(got)), sorted(set(got) - want)
+            first = (lack or extra)[0]
+            g.missing = (f"the store lacks {len(lack)} of its {len(want)} table entries and "
+                         f"holds {len(extra)} it should not (first: {first[0]} "
+                         f"[{first[1]}][{first[2]}])")
             continue
         slews = [None] * GRID
         loads = [None] * GRID
@@ -106,7 +116,7 @@ def group_sigmas(store) -> dict:
             g.missing = "its base grid does not increase"
             continue
         g.slews, g.loads = slews, loads
-        for t in TABLES:
+        for t in group_tables(key[1]):
             g.tables[t] = [[got[(t, i, j)][1] for j in range(GRID)] for i in range(GRID)]
             g.x0[t] = [[got[(t, i, j)][0]["x0"] for j in range(GRID)] for i in range(GRID)]
     return groups
@@ -135,7 +145,7 @@ def x0_mismatch(g: GroupSigma, arc: dict, time_s: float, cap_f: float,
     jj = [_near([v * cap_f for v in arc["index_2"]], c) for c in g.loads]
     if None in ii or None in jj:
         return "its base grid is not among the nominal table's points"
-    for t in TABLES:
+    for t in g.tables:
         for a, i in enumerate(ii):
             for b, j in enumerate(jj):
                 nominal = arc["tables"][t][i][j] * time_s
@@ -163,10 +173,6 @@ def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
         cell = data["cell"]
         for arc in data["arcs"]:
             key = arc_key(arc)
-            if arc.get("timing_type") == "three_state_disable":
-                lvf[(cell, key)] = ("comment", "no LVF: the disable delay has no "
-                                    "sensitivities yet (its arc row in signoff/pending)")
-                continue
             if wanted is not None and (cell, key) not in wanted:
                 lvf[(cell, key)] = ("comment", "no LVF: this timing group is not in CI's "
                                     "sample (configs/ci_sample.toml); make lib writes it")
@@ -196,7 +202,7 @@ def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
             i2 = [c / cap_f for c in g.loads]
             lvf[(cell, key)] = ("tables", {
                 LVF_TABLES[t]: (i1, i2, [[v / time_s for v in row] for row in g.tables[t]])
-                for t in TABLES})
+                for t in g.tables})
     # monte carlo runs only on what the other gates keep, so it is judged last
     kept = [] if montecarlo is None else \
         sorted(k for k, v in lvf.items() if v[0] == "tables" and k[0] not in left)

@@ -101,9 +101,11 @@ def targets(store, groups) -> list:
                           e["i_load"], e["slew"], e["load"], e["side_state"], e["x0"],
                           {n: r[n]["s"] for n in params}))
         seen[g] = seen.get(g, 0) + 1
+    from .lvf import group_tables
     for g in sorted(want):
-        if seen.get(g, 0) != 4 * len(ENTRIES):
-            raise MonteCarloError(f"{g[0]} {g[1]}: {seen.get(g, 0)} of its {4 * len(ENTRIES)} "
+        n = len(group_tables(g[1])) * len(ENTRIES)
+        if seen.get(g, 0) != n:
+            raise MonteCarloError(f"{g[0]} {g[1]}: {seen.get(g, 0)} of its {n} "
                                   f"measured entries are in {store.path}")
     return out
 

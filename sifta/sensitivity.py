@@ -131,7 +131,7 @@ class Entry:
 
     def tables(self) -> dict:
         dname, sname = EDGE_TABLES[self.arc.out_edge(self.in_edge)]
-        return {"delay": dname, "slew": sname}
+        return {q: {"delay": dname, "slew": sname}[q] for q in self.arc.quantities}
 
     def label(self) -> str:
         return (f"{self.cell} {self.arc.key} {self.in_edge} slew[{self.i_slew}]="
@@ -160,11 +160,6 @@ def plan_entries(runner: Runner, cells: dict, grid: dict, groups=None) -> list:
     for info in cells.values():
         for arc in cell_arcs(info):
             if groups is not None and (info.name, arc.key) not in groups:
-                continue
-            if arc.timing_type == "three_state_disable":
-                if groups is not None:
-                    raise SensitivityError(f"{info.name} {arc.key}: a disable group has no "
-                                           "sensitivities yet")
                 continue
             seen.add((info.name, arc.key))
             slews, loads = base_grid(grid, info.name, arc, runner.header)
@@ -247,7 +242,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
             failed.setdefault(e.cell, []).append(f"{e.label()}: nominal run failed: {err}")
             continue
         # each table its own slowest state, as the nominal tables
-        pick = {q: slowest([v[q] for v in vals]) for q in QUANTITIES}
+        pick = {q: slowest([v[q] for v in vals]) for q in e.arc.quantities}
         e.state = {q: index[k] for q, k in pick.items()}
         e.point = {q: pts[k] for q, k in pick.items()}
         e.x0 = {q: vals[k][q] for q, k in pick.items()}
@@ -302,7 +297,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
             for p in params:
                 if e.cell in failed:        # a failed run leaves its cell out whole
                     break
-                for q in QUANTITIES:
+                for q in e.arc.quantities:
                     D, err = _measured(res, e, p, q)
                     if err:
                         failed.setdefault(e.cell, []).append(
@@ -440,7 +435,7 @@ def report(result: Result, runner: Runner, title: str, floor: float = FLOOR_S,
         counts = {"p0": 0, "p1": 0, "p2": 0, "below": 0, "flagged": 0}
         total = 0
         for e in result.entries:
-            for q in QUANTITIES:
+            for q in e.arc.quantities:
                 v = e.verdicts[(p.name, q)]
                 total += 1
                 if v.status == "flagged":

@@ -288,3 +288,20 @@ def test_playback_file_round_trip_and_refusals(tmp_path):
                     '"groups": {"c A->Y": "0.3"}}')
     with pytest.raises(A.AffineError, match="garbled"):
         A.read_playback(path, st)
+
+
+def test_disable_group_is_whole_with_its_50_delay_entries():
+    # a three_state_disable group: cell_rise and cell_fall only
+    st = whole_store()
+    keep = [k for k, e in enumerate(st.entries) if e["tbl"] in ("cell_rise", "cell_fall")]
+    new = {k: n for n, k in enumerate(keep)}
+    st.entries = [dict(st.entries[k], arc="TE->Z(disable)") for k in keep]
+    st.sensitivities = [dict(r, entry=new[r["entry"]]) for r in st.sensitivities
+                        if r["entry"] in new]
+    checks, _ = A.checks_of(st, {("c", "TE->Z(disable)"): "x"})
+    assert len(checks) == 50
+    # the same 50 entries under a combinational name are not whole
+    for e in st.entries:
+        e["arc"] = "TE->Z(enable)"
+    with pytest.raises(A.AffineError, match="50 table entries in the store, not 100"):
+        A.checks_of(st, {("c", "TE->Z(enable)"): "x"})

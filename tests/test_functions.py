@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from sifta.functions import Function, FunctionError, derive_arcs, group_key, out_edge, slowest
+from sifta.functions import (Function, FunctionError, derive_arcs, disable_key, group_key,
+                             out_edge, slowest)
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "arcs_expected.toml").read_text())
 CELLS = {c["name"]: c for c in CASES["cell"]}
@@ -227,3 +228,11 @@ def test_group_key():
     assert group_key("TE", "Z", None, "three_state_disable") == "TE->Z(disable)"
     with pytest.raises(FunctionError, match="timing_type"):
         group_key("A", "Y", None, "setup_rising")
+
+
+def test_quantities_and_disable_key():
+    arcs = _by_key(derive_arcs("e", ["A", "TE"], {"Z": "(!A)"}, {"Z": "!TE"}))
+    assert arcs["TE->Z(disable)"].quantities == ("delay",)
+    assert arcs["TE->Z(enable)"].quantities == arcs["A->Z"].quantities == ("delay", "slew")
+    assert disable_key("TE->Z(disable)") and not disable_key("TE->Z(enable)")
+    assert not disable_key("A->Z")

@@ -285,3 +285,21 @@ def test_three_state_result_garbled_is_not_written(tmp_path, header, infos, kit)
     del data["arcs"][1]["tables"]["fall_transition"]
     with pytest.raises(LibertyError, match="table fall_transition missing"):
         write_library(tmp_path / "x.lib", header, NAME, [data], infos, kit, "test run")
+
+
+def test_disable_group_with_its_two_sigma_tables(tmp_path, header, infos, kit):
+    sig = lambda k: (I1, I2, [[0.001 * k + 0.0001 * i for _ in I2] for i in range(2)])  # noqa: E731
+    lvf = {(EINVP, "A->Z"): ("comment", "no LVF: test"),
+           (EINVP, "TE->Z(enable)"): ("comment", "no LVF: test"),
+           (EINVP, "TE->Z(disable)"): ("tables", {"ocv_sigma_cell_rise": sig(1),
+                                                  "ocv_sigma_cell_fall": sig(2)})}
+    path = tmp_path / f"{NAME}.lib"
+    write_library(path, header, NAME, [copy.deepcopy(EINVP_RESULT)], infos, kit, "test run",
+                  lvf=lvf)
+    z = _pin(_cell(read_library(path)), "Z")
+    (disable,) = [t for t in z.get_groups("timing")
+                  if _text(t["timing_type"]) == "three_state_disable"]
+    names = sorted(g.group_name for g in disable.groups if g.group_name.startswith("ocv_sigma"))
+    assert names == ["ocv_sigma_cell_fall", "ocv_sigma_cell_rise"]
+    assert disable.get_groups("ocv_sigma_cell_fall")[0].get_array("values")[1][0] == \
+        pytest.approx(0.0021)

@@ -232,3 +232,39 @@ def test_playback_miss_leaves_its_cell_out():
     lvf, left = library_lvf([result()], groups, 1e-9, 1e-12, noise_at,
                             playback={(CELL, "B->Y"): 0.1})
     assert "not played back" in left[CELL][0]
+
+
+# a three_state_disable group: delay tables only, flat in load
+DISABLE = "TE->Z(disable)"
+
+
+def disable_store(tables=("cell_rise", "cell_fall")):
+    entries, sens = [], []
+    for tbl in tables:
+        for i in range(5):
+            for j in range(5):
+                k = len(entries)
+                entries.append({"cell": "sky130_fd_sc_hd__einvp_1", "arc": DISABLE, "when": None,
+                                "tbl": tbl, "edge": EDGE[tbl][0], "in_edge": "fall",
+                                "i_slew": i, "i_load": j, "slew": SLEWS[i], "load": LOADS[j],
+                                "x0": x0_of(tbl, i, 0), "side_state": "A"})
+                for p in PARAMS:
+                    s = s_of(tbl, i, 0)[p["name"]]
+                    sens.append({"entry": k, "parameter": p["name"], "s": s, "sigma": p["sigma"],
+                                 "step": 0.5, "status": "agreed", "d_values": {0.5: s, 1.0: s}})
+    return Store("mem", {"name": "t", "params": PARAMS}, entries, sens)
+
+
+def test_disable_group_whole_with_its_two_delay_tables():
+    g = group_sigmas(disable_store())[("sky130_fd_sc_hd__einvp_1", DISABLE)]
+    assert g.ok and sorted(g.tables) == ["cell_fall", "cell_rise"]
+    # flat in load as the store is: σ at (2, 0) and (2, 4) equal, and written out
+    want = sigma(s_of("cell_fall", 2, 0), {p["name"]: p["sigma"] for p in PARAMS})
+    assert g.tables["cell_fall"][2][0] == g.tables["cell_fall"][2][4] == pytest.approx(want)
+
+
+def test_disable_group_missing_a_table_or_with_a_transition():
+    g = group_sigmas(disable_store(("cell_rise",)))[("sky130_fd_sc_hd__einvp_1", DISABLE)]
+    assert not g.ok and "lacks 25 of its 50" in g.missing
+    g = group_sigmas(disable_store(("cell_rise", "cell_fall", "rise_transition")))
+    assert not g[("sky130_fd_sc_hd__einvp_1", DISABLE)].ok

@@ -302,7 +302,8 @@ def test_sigma_variance_fault_caught_as_written_out(tmp_path):
     ns = {}
     # the module alone, without the package's relative imports
     text = text.replace("from .store import GRID, TABLES", "GRID, TABLES = 5, ()")
-    text = text.replace("from .functions import group_key", "group_key = None")
+    text = text.replace("from .functions import disable_key, group_key",
+                        "disable_key = group_key = None")
     exec(compile(text, "lvf_fault", "exec"), ns)
     s = {"p": 31.0127e-12 / 0.006}
     written = ns["sigma"](s, {"p": 0.006})

@@ -229,3 +229,36 @@ def test_sensitivities_failed_run_leaves_the_cell_out_naming_it():
     assert res.entries == []
     why = res.failed["sky130_fd_sc_hd__inv_1"]
     assert why and "injected failure at pb" in why[0]
+
+
+def test_sensitivities_of_a_three_state_cell():
+    # einvp_1: A->Z and the enable give delay and transition, the disable delay only, on
+    # its one TE edge; a disable run has no transition, so a fake run gives none
+    import sifta.sensitivity as S
+    from sifta.cells import load_cells
+    r, _, _ = _fake_setup()
+    base = r.run_states
+
+    def run_states(work, stage=""):
+        out = base(work, stage)
+        for k, v in out.items():
+            if k[2].kind == "disable":
+                v.pop("slew")
+        return out
+    r.run_states = run_states
+    info = load_cells()["sky130_fd_sc_hd__einvp_1"]
+    g = {"base_slews": [0.01, 0.1], "base_loads": [0.003, 0.01]}
+    grid = {info.name: {k: g for k in ("A->Z", "TE->Z(enable)", "TE->Z(disable)")}}
+    res = S.sensitivities(r, {info.name: info}, grid, log=lambda *a: None)
+    assert not res.failed and len(res.entries) == 3 * 8
+    rows, _ = S.store_rows(res, r.params)
+    by = {}
+    for row in rows:
+        by.setdefault(row["arc"], []).append(row)
+    assert len(by["A->Z"]) == len(by["TE->Z(enable)"]) == 16 and len(by["TE->Z(disable)"]) == 8
+    assert {row["tbl"] for row in by["TE->Z(disable)"]} == {"cell_rise", "cell_fall"}
+    # the runs' own edges: TE rises for both enable tables, falls for both disable ones
+    assert {row["in_edge"] for row in by["TE->Z(enable)"]} == {"rise"}
+    assert {row["in_edge"] for row in by["TE->Z(disable)"]} == {"fall"}
+    assert {(row["tbl"], row["side_state"]) for row in by["TE->Z(disable)"]} == \
+        {("cell_rise", "A"), ("cell_fall", "!A")}

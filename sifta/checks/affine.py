@@ -197,7 +197,7 @@ def read_playback(path: Path, store) -> dict:
 def checks_of(store, classes: dict) -> tuple[list, list]:
     """(checks, unplayed): every table entry of the sample's groups with all its s, and
     the labels of those with a flagged parameter. A sample group absent from the store,
-    or not whole (100 table entries), cannot be checked."""
+    or not whole (100 table entries, 50 for a disable), cannot be checked."""
     params = [p["name"] for p in store.config["params"]]
     rows: dict[int, dict] = {}
     for r in store.sensitivities:
@@ -220,11 +220,12 @@ def checks_of(store, classes: dict) -> tuple[list, list]:
                             + ", ".join(n for n in params if r[n]["status"] == "flagged"))
         else:
             checks.append(c)
+    from ..lvf import group_tables
     for g in classes:
-        n = count.get(g, 0)
-        if n != 4 * 25:
+        n, want = count.get(g, 0), len(group_tables(g[1])) * 25
+        if n != want:
             raise AffineError(f"{store.path}: sample group {g[0]} {g[1]} has {n} table "
-                              f"entries in the store, not 100")
+                              f"entries in the store, not {want}")
     return checks, unplayed
 
 
@@ -240,7 +241,7 @@ def margins(checks: list, u: np.ndarray, sigma: dict, param: str = NFET_VTH) -> 
 
 def point_of(check: Check, infos: dict):
     """The Point that runs a check's entry in its stored side state."""
-    from ..characterize import Point
+    from ..characterize import state_point
     from ..functions import cell_arcs
     info = infos.get(check.cell)
     if info is None:
@@ -251,8 +252,7 @@ def point_of(check: Check, infos: dict):
         for st in arc.states:
             # a three-state group's state is timed on its one edge only
             if st.when == check.side_state and st.in_edge in (None, check.in_edge):
-                return info, Point(arc.related_pin, arc.pin, st.values, st.sense,
-                                   check.slew, check.load, check.in_edge)
+                return info, state_point(arc, st, check.slew, check.load, check.in_edge)
         raise AffineError(f"{check.label()}: no side state {check.side_state!r}")
     raise AffineError(f"{check.cell} has no arc {check.arc}")
 

@@ -32,9 +32,8 @@ libraries a corner, at tt_025C_1v80 and ss_100C_1v60:
 The nominal libraries hold all eight cells at both corners. `make lib`'s LVF library
 holds buf_4 alone at tt, because the kit's drain current has a kink in sw_polycd there
 that flags slow-input entries of every other cell (docs/method.md, "Sensitivities"),
-and every cell but inv_1 at ss, where inv_1's playback misses. The disable delay has
-no sensitivities yet, so its group carries no sigma. What is not built yet, or left out, stands in `signoff/pending`, a row
-each with its reason.
+and every cell but inv_1 at ss, where inv_1's playback misses. What is not built yet,
+or left out, stands in `signoff/pending`, a row each with its reason.
 
 ## On a fresh machine
 

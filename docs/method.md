@@ -412,6 +412,29 @@ slews, no added load). Values of the run of 2026-12-21 (`make sample`), at slews
 At ss the low-driving disable turns negative at slow slews, because the stack's current
 falls to 10% while TE is still above its threshold.
 
+### Sensitivities, LVF, playback and Monte Carlo
+
+The enable and combinational groups run as any other group. The disable group has a
+delay and no transition, so its store entries are cell_rise and cell_fall only (50 a
+group), and its LVF tables are ocv_sigma_cell_rise and ocv_sigma_cell_fall. A disable
+run at load 0 serves every load of its slew, so its x0, s and sigma are flat in load
+as its table is. einvp_1's three groups, run as `make lib` runs them on 2026-12-21
+(`sifta sensitivities --cells einvp_1`, the affine bench with `--groups all`, `sifta mc
+--groups all`; worst ratios, Sobol seed 20261220 and PCG64 seed 20261221):
+
+| group | flagged entries tt | playback tt | playback ss | sigma ss |
+|---|---|---|---|---|
+| A->Z | 7 (cell_fall, sw_polycd) | 1.172 (a miss) | 0.457 | 0.276 |
+| TE->Z(enable) | 3 (cell_fall, sw_polycd) | 0.639 | 0.262 | 0.356 |
+| TE->Z(disable) | 0 | 1.026 (a miss) | 0.254 | 0.392 |
+
+No entry is flagged at ss. The disable's playback miss at tt lies at the low-driving
+output's slowest slew (1.5 ns: direct 14.54 ps against x0 + sᵀΔλ 12.49 ps, x0
+37.82 ps, bound 2 ps). einvp_1 so stays out of the tt LVF library and stands in
+signoff/pending with each group's figures, and at ss it carries sigma on all three
+groups. CI's sample holds TE->Z(enable) (the three-state enable class), whose sigma at
+ss in CI's build is 0.356.
+
 ### Z's own capacitance
 
 With TE low the hold source ramps Z over the full swing (100 ps Liberty slew, no
@@ -1374,5 +1397,4 @@ as an expected failure on the tt sample less the cells that `make lib` leaves ou
 
 ## Not built yet
 
-The path check, drift, and the disable delay's sensitivities: each stands in
-signoff/pending.
+The path check and drift: each stands in signoff/pending.

@@ -20,7 +20,7 @@ that will cover it, which stands in signoff/pending.
 | B1 | a reset at every grid point doubles every run | tests/test_session.py `test_alter_and_reset_routes_agree` (1e-6); the session re-applies its alters after `reset`, which re-loads the circuit | covered |
 | B2 | the models load in about 9 s through `.lib` | the deck includes the files; docs/method.md, "Kit facts": 0.09-0.13 s against 4.9-14.2 s (2026-12-20) | covered |
 | B3 | Monte Carlo by deck switching or merged benches | tests/test_session.py `test_workers_1_and_3_identical` (the pool); sifta/montecarlo.py runs each sample of a cell as one chunk (every parameter by `alterparam`, one `reset`, then `alter` only) and each measurement in its own transient; tests/test_montecarlo_runs.py `test_sample_k_is_the_same_whatever_workers_or_order` (1 and 3 workers, the samples in reverse order, identical values); tests/test_montecarlo.py `test_rows_are_the_same_whatever_n` | covered |
-| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states; mux2i_1 S->Y[A0&!A1], a `when` group); inv_1 A->Y, the first stage of sta/lvf_chain.v, left the sample on 2026-12-21 to keep CI inside 45 minutes with seven cells, and joins again with the path chains' groups when the path check is built; `make check` builds the sample, `make lib` every group; CI's build plays back the sample's groups before it writes the LVF library, which carries sigma on the sample's groups and a comment on each other group; the affine bench judges the sample's groups of the cells in that library (docs/method.md, "Playback"); `sifta mc --groups sample` runs the sample's groups that carry sigma tables in that library and the sigma bench judges every such group (docs/method.md, "Monte Carlo of the λ model") | covered |
+| B4 | the CI sample | configs/ci_sample.toml: whole timing groups, one for each arc class built (buf_4 A->X, a plain drive; a22oi_1 A1->Y, the slowest of three side states; mux2i_1 S->Y[A0&!A1], a `when` group; einvp_1 TE->Z(enable), the three-state enable, since 2026-12-21); inv_1 A->Y, the first stage of sta/lvf_chain.v, left the sample on 2026-12-21 to keep CI inside 45 minutes with seven cells, and joins again with the path chains' groups when the path check is built; `make check` builds the sample, `make lib` every group; CI's build plays back the sample's groups before it writes the LVF library, which carries sigma on the sample's groups and a comment on each other group; the affine bench judges the sample's groups of the cells in that library (docs/method.md, "Playback"); `sifta mc --groups sample` runs the sample's groups that carry sigma tables in that library and the sigma bench judges every such group (docs/method.md, "Monte Carlo of the λ model") | covered |
 | B5 | fault re-checks re-simulate and time out | run cache keyed on the runs' inputs (sifta/characterize.py `Runner.cache_key`, sifta/cache.py); tests/test_sens_runs.py: a second run makes no runs and gives identical numbers; tests/test_cache.py; the sign_flip fault's build (`make refit`) re-fits with `sensitivities --cached`, which refuses any point not in the cache, and the affine bench's runs go through the cache (signoff's fault took 27 s, 2026-12-20); the sigma_variance fault's build (`make relib`) rewrites the libraries from the store with no ngspice run and the sigma bench reads every run from the cache only (signoff's two faults together took 48 s, 2026-12-21) | covered |
 | second review, case 1 | path sigma leaves out the next stage's delay moving with the varying slew (three stages: 15 ps predicted, about 18 ps true) | rule written into the path part's row: carry each stage's output slew as an affine form and add (∂D/∂slew)·s_slew to the next delay, with slopes from the x0 tables | not built yet: listed under sifta:spec:path_sigma in signoff/pending; the case held for the plan |
 | second review, case 2 | a flagged sensitivity has no defined LVF value (summing the agreed terms hides the flagged one) | the store keeps a flagged parameter with its D values and no s; `sifta sensitivities` exits 1 naming each flagged entry with its D values (tests/test_sens_runs.py `test_flagged_entry_is_stored_as_flagged_and_fails_the_command`); `sifta liberty --store` writes no sigma table for a group with a flagged entry and leaves its cell out of the LVF library, naming the D values, while the nominal library keeps it (tests/test_lvf.py `test_flagged_group_leaves_its_cell_out`, tests/test_two_libraries.py `test_flagged_cell_stays_in_the_nominal_library_only`); the runs of 2026-12-20 leave a22oi_1 and inv_1 out of the tt LVF library (signoff/pending) | covered |
