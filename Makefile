@@ -8,7 +8,7 @@ CONFIGS := $(foreach k,$(CORNERS),configs/sky130_$(k).toml)
 # The versions that CI installs, passed to every pip call (regenerate: make constraints).
 CONSTRAINTS ?= constraints.txt
 
-.PHONY: setup lib sample samples refit relib params test cells-check grid check signoff pending constraints clean
+.PHONY: setup lib sample samples refit relib retristate params test cells-check grid check signoff pending constraints clean
 
 setup: $(VENV)/.installed
 
@@ -76,6 +76,11 @@ refit:
 relib:
 	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml $(SAMPLE_LIBERTY) \
 	    --montecarlo build/report/sky130_$$k/montecarlo_sample.json || exit 1; done
+
+# einvp_1 and inv_1 characterised afresh into both nominal libraries, no other cell: the
+# build of signoff's tristate_index_load fault. No setup: it runs in signoff's copy.
+retristate:
+	for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --cells einvp_1 inv_1 --jobs $(JOBS) || exit 1; done
 
 # Copy what CI's build has just written (make sample) into liberty/, signoff's rebuilt
 # samples; commit them after a change that moves the library.

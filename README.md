@@ -65,7 +65,9 @@ The project's sign-off is the machine's `signoff` command, a tool this project n
 runs whole on what the build has just written, once for each library kind:
 `signoff run signoff/sifta.toml` judges the nominal libraries (with the project's
 benches `header`, `mapping` and `tristate`, sifta/checks/tristate.py, spec rows
-tristate_load and tristate_disable, and the fault mux2i_length), and
+tristate_load and tristate_disable, the fault mux2i_length and the fault
+tristate_index_load, tests/faults/tristate_index_load.patch, rebuilt by `make
+retristate`), and
 `signoff run signoff/sifta_lvf.toml` the LVF libraries (with the project's bench
 `affine`, sifta/checks/affine.py, spec row affine_unseen, the bench `sigma`,
 sifta/checks/sigma.py, spec row sigma_vs_monte_carlo, the fault sign_flip,

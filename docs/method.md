@@ -500,6 +500,11 @@ the disable half:
 | cell_rise (A high), 0.25 VDD | 9.54 | −4.27 (Z source 7.56) | 6.903 | 7.90 | −13.90 (4.88) | 10.898 |
 | cell_rise (A high), 0.75 VDD | 9.54 | −3.81 (Z source 9.31) | 6.672 | 7.90 | −13.61 (7.06) | 10.752 |
 
+The fault tristate_index_load (tests/faults/tristate_index_load.patch, built by `make
+retristate`, which characterises einvp_1 and inv_1 afresh) puts the index on the deck as
+the external capacitor, and signoff catches it by tristate_load at 9.67 (tt) and 9.23
+(ss) in its run of 2026-12-21.
+
 The high-driving output agrees. The low-driving one does not, because its TE transistor
 Xne sits at VGND: VGND's current stops when Xne turns off, while Z's current goes on
 charging the stack node n_pd through Xna, about 13 ps longer. The two routes measure

@@ -9,7 +9,7 @@ that will cover it, which stands in signoff/pending.
 | finding | what | covered by | state |
 |---|---|---|---|
 | L1 | four λ parameters unreachable by alterparam (statistical tails) | tests/test_session.py: `test_stripped_include_equals_kit_lines` (our include against the kit's `.lib` section, 1e-6), `test_alterparam_reaches_stripped_parameter` (sw_polycd moves inv_1's delay); the +2σ reach probe before every sensitivity run (sifta/sensitivity.py `probe_verdict`), with tests/test_sens_runs.py `test_reach_probe_refuses_a_parameter_that_moves_nothing` (a parameter our devices do not reference is refused, naming it) and tests/test_sensitivity.py (just inside and just past the noise bound, the edge with the most noise bounds in both orders, garbled input); tests/test_params.py (λ as read, refusals) | covered |
-| L2 | a three-state output's own capacitance counted twice | the table index includes Z's own capacitance and the deck's external capacitor is index − C_Z, the grid's first load (2.4537 fF) above C_Z (1.42 fF at tt, 1.45 fF at ss); tests/test_tristate_cell.py `test_load_convention_on_one_entry` (one entry against the same run with the capacitor written out, and the index on the deck 16.8 ps slower) and `test_own_capacitance_against_a_current_source`; the tristate bench's `load_over_bound` (OpenSTA's einvp_1 → inv_1 against ngspice of the two cells: 0.73 at tt, 0.60 at ss, 2026-12-21), which showed OpenSTA adding C_Z to the net and led to the pin capacitance taken to the input's threshold (docs/method.md, "Driver and measurement"); both conventions measured by scripts/load_convention.py (docs/method.md, "Three-state output (einvp_1)") | covered; signoff's arcs check loads the index as the external capacitor and stands as 'tool:' rows (sifta:arcs:sky130_fd_sc_hd__einvp_1/*) |
+| L2 | a three-state output's own capacitance counted twice | the table index includes Z's own capacitance and the deck's external capacitor is index − C_Z, the grid's first load (2.4537 fF) above C_Z (1.42 fF at tt, 1.45 fF at ss); tests/test_tristate_cell.py `test_load_convention_on_one_entry` (one entry against the same run with the capacitor written out, and the index on the deck 16.8 ps slower) and `test_own_capacitance_against_a_current_source`; the tristate bench's `load_over_bound` (OpenSTA's einvp_1 → inv_1 against ngspice of the two cells: 0.73 at tt, 0.60 at ss, 2026-12-21), which showed OpenSTA adding C_Z to the net and led to the pin capacitance taken to the input's threshold; signoff's fault tristate_index_load (the index on the deck) is caught by tristate_load at 9.67 and 9.23 (docs/method.md, "Driver and measurement"); both conventions measured by scripts/load_convention.py (docs/method.md, "Three-state output (einvp_1)") | covered; signoff's arcs check loads the index as the external capacitor and stands as 'tool:' rows (sifta:arcs:sky130_fd_sc_hd__einvp_1/*) |
 | L3 | the distinct chain's falling edge is a min | path check on both edges | open (sifta:spec:path_mean) |
 | L4 | drift pairs entries at different loads | one grid for all corners: tests/test_grid.py (inside both corners' shipped ranges, base points present, at most 12 added an axis, every interval of the final grid within half the arc bound, an arc left out standing in signoff/pending; the grid rule on synthetic responses: two levels of split, 12 added points allowed and a 13th leaving the arc out); drift pairing by values | grid covered; drift open (part:drift) |
 | L5 | the disable bench cannot settle | Z held at VDD/2 by a source, the delay to 10% of the source's current (sifta/measure.py `disable_delay`; tests/test_measure.py: a hand-calculated 10% time, a current that never falls, zero current before the edge, each just past its limit); the table flat in load by construction; the tristate bench's `disable_over_bound` against the second route | built; the second route misses on the low-driving output (6.90 at tt, 2026-12-21), which stands under sifta:spec:tristate_disable with its figures |
