@@ -219,3 +219,12 @@ def test_left_out_arc_is_refused_by_characterize():
     with pytest.raises(CharacterizeError, match="left out by the grid rule"):
         arc_grid(grid, "c", arc, None)
     assert grid_left_out(grid) == [("c", "A->Y", "its slew axis ...")]
+
+
+def test_cap_slew_is_the_point_nearest_the_geometric_middle():
+    from sifta.characterize import cap_slew
+    # the base grid's middle point
+    assert cap_slew([0.01, 0.0349964, 0.0654687, 0.122474, 0.428616, 1.5]) == 0.122474
+    # the middle is 3: the nearer by ratio wins, on either side
+    assert cap_slew([1.0, 2.9, 3.2, 9.0]) == 2.9
+    assert cap_slew([1.0, 2.8, 3.1, 9.0]) == 3.1

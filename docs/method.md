@@ -486,7 +486,8 @@ runs both halves on the corner's nominal library and prints `load_over_bound` an
   their range (122.5 ps), against runs with Z held at 0.25 and 0.75 VDD and the current
   read at the supply pin that drives Z (VGND for the low-driving state, VPWR for the
   high-driving one). The figure is the worst |d − table| / max(5% |d|, 2 ps) of the
-  four runs. The report also prints the Z source's current at the same holds.
+  four runs. The report also prints the delay that the Z source's current gives at the
+  same holds.
 
 `signoff run signoff/sifta.toml` of 2026-12-21 on the libraries of `make sample` gave
 load_over_bound 0.732 at tt and 0.599 at ss (worst case A->Z rise at 0.02 ns at both:
@@ -1253,6 +1254,11 @@ three-cell build before it. Its counts a corner, all well inside the budget tabl
 | sensitivity runs | 5,316 (578 s) | 5,254 (575 s) |
 | playback runs | 1,360 | 1,416 |
 | Monte Carlo runs | 1,200 | 4,400 (212 s) |
+
+With einvp_1 (3d221c3, the CI sample gaining TE->Z(enable) and the fault
+tristate_index_load, whose build characterises einvp_1 and inv_1 again) the same run
+took 43 min 55 s: 4,878 and 4,882 nominal runs, 6,798 and 6,722 sensitivity runs,
+1,760 and 1,816 playback runs, and 1,200 and 5,600 Monte Carlo runs at tt and ss.
 
 A run costs 0.13 s of CPU in the nominal stage and 0.21 s in the sensitivity stage
 here. The landed CI has run the same commit in less than half of this machine's time

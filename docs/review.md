@@ -15,7 +15,7 @@ that will cover it, which stands in signoff/pending.
 | L5 | the disable bench cannot settle | Z held at VDD/2 by a source, the delay to 10% of the source's current (sifta/measure.py `disable_delay`; tests/test_measure.py: a hand-calculated 10% time, a current that never falls, zero current before the edge, each just past its limit); the table flat in load by construction; the tristate bench's `disable_over_bound` against the second route | built; the second route misses on the low-driving output (6.90 at tt, 2026-12-21), which stands under sifta:spec:tristate_disable with its figures |
 | L6 | slew_derate_from_library applied inverted | tests/test_measure.py, derate 0.5 on a synthetic ramp, and the driver built by `full_ramp` measured back | covered |
 | O2 | the close chain cannot exercise the two-moment max | close chain, assert on \|a0 − b0\| < θ, unit tests of the max | open (sifta:spec:path_mean) |
-| O3 | the CI budget does not add up | each stage prints its run count, model loads and wall time (`characterize`, `grid`, `sensitivities`: nominal, reach probe, each round), and its progress by count on standard error (tests/test_progress.py); CI runs sensitivities on the whole groups of configs/ci_sample.toml only; per-run cost cut from 232 to 89 ms (docs/method.md, "Transient settings"); the affine bench prints its runs (800 a corner) and cache hits; `sifta mc` prints its runs, cache hits, loads and wall time against the budget table's 8,400 (CI sample) or 30,000 (`make lib`) runs a corner (in CI's sample of seven cells, 2026-12-21: 1,200 at tt and 4,400 at ss, where a22oi_1 A1->Y runs the slowest state of each table) | covered for the parts built |
+| O3 | the CI budget does not add up | each stage prints its run count, model loads and wall time (`characterize`, `grid`, `sensitivities`: nominal, reach probe, each round), and its progress by count on standard error (tests/test_progress.py); CI runs sensitivities on the whole groups of configs/ci_sample.toml only; per-run cost cut from 232 to 89 ms (docs/method.md, "Transient settings"); the affine bench prints its runs (800 a corner) and cache hits; `sifta mc` prints its runs, cache hits, loads and wall time against the budget table's 8,400 (CI sample) or 30,000 (`make lib`) runs a corner (in CI's sample of eight cells, 2026-12-21: 1,200 at tt and 5,600 at ss, where a22oi_1 A1->Y runs the slowest state of each table and einvp_1 TE->Z(enable) joins the sample) | covered for the parts built |
 | O4 | the step-agreement floor mixes units | D in time per σ; the floor from the measured noise (docs/method.md, "Noise floor"); tests/test_sensitivity.py: just inside and just past the floor and the relative bound in both orders of the steps, below floor marked not flagged, the first agreeing pair wins, never agreeing flagged | covered |
 | B1 | a reset at every grid point doubles every run | tests/test_session.py `test_alter_and_reset_routes_agree` (1e-6); the session re-applies its alters after `reset`, which re-loads the circuit | covered |
 | B2 | the models load in about 9 s through `.lib` | the deck includes the files; docs/method.md, "Kit facts": 0.09-0.13 s against 4.9-14.2 s (2026-12-20) | covered |
