@@ -418,9 +418,9 @@ The enable and combinational groups run as any other group. The disable group ha
 delay and no transition, so its store entries are cell_rise and cell_fall only (50 a
 group), and its LVF tables are ocv_sigma_cell_rise and ocv_sigma_cell_fall. A disable
 run at load 0 serves every load of its slew, so its x0, s and sigma are flat in load
-as its table is. einvp_1's three groups, run as `make lib` runs them on 2026-12-21
-(`sifta sensitivities --cells einvp_1`, the affine bench with `--groups all`, `sifta mc
---groups all`; worst ratios, Sobol seed 20261220 and PCG64 seed 20261221):
+as its table is. einvp_1's three groups in `make lib JOBS=6` of 2026-12-21 (eight
+cells, 43.4 minutes of wall time; worst ratios, Sobol seed 20261220 and PCG64 seed
+20261221; an earlier run of einvp_1 alone by the same commands gave the same figures):
 
 | group | flagged entries tt | playback tt | playback ss | sigma ss |
 |---|---|---|---|---|
@@ -433,7 +433,10 @@ output's slowest slew (1.5 ns: direct 14.54 ps against x0 + sᵀΔλ 12.49 ps, x
 37.82 ps, bound 2 ps). einvp_1 so stays out of the tt LVF library and stands in
 signoff/pending with each group's figures, and at ss it carries sigma on all three
 groups. CI's sample holds TE->Z(enable) (the three-state enable class), whose sigma at
-ss in CI's build is 0.356.
+ss in CI's build is 0.356. The same `make lib` left every other cell as before: its tt
+LVF library holds buf_4 alone, its ss LVF library every cell but inv_1 (playback
+1.188), and its Monte Carlo at ss ran 24,207 runs on 21 groups (budget 30,000), no group
+above 0.44.
 
 ### Z's own capacitance
 
