@@ -427,7 +427,7 @@ def entry(arc: Arc, slew: float, load: float, in_edge: str, results: dict, cell:
         vals.append(r)
         index.append(k)
     kd = slowest([v["delay"] for v in vals])
-    if arc.timing_type == "three_state_disable":
+    if "slew" not in arc.quantities:
         return vals[kd]["delay"], None, index[kd], None
     ks = slowest([v["slew"] for v in vals])
     return vals[kd]["delay"], vals[ks]["slew"], index[kd], index[ks]
@@ -437,7 +437,7 @@ def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
     """Tables of one arc from point results: each entry of each table the slowest state
     for it. Raises CharacterizeError naming the first failed point."""
     tables, chosen = {}, {}
-    disable = arc.timing_type == "three_state_disable"
+    has_slew = "slew" in arc.quantities
     for in_edge in ("rise", "fall"):
         dname, sname = EDGE_TABLES[arc.out_edge(in_edge)]
         D = np.zeros((len(slews), len(loads)))
@@ -448,10 +448,10 @@ def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
             for j, c in enumerate(loads):
                 d, sl, kd, ks = entry(arc, s, c, in_edge, results, cell)
                 D[i, j], pick[i, j] = d, kd
-                if not disable:
+                if has_slew:
                     S[i, j], pick_s[i, j] = sl, ks
         tables[dname], chosen[dname] = D, pick
-        if not disable:
+        if has_slew:
             tables[sname], chosen[sname] = S, pick_s
     return {"tables": tables, "chosen": chosen}
 

@@ -211,10 +211,7 @@ def _zcap(session, th, inputs, p: Point, tri: dict) -> dict:
         raise measure.MeasureError(f"capacitance point on {p.out}, not a three-state output")
     full = th.full_ramp(p.slew, p.in_edge)
     step, stop = tran_settings(full, 0.0)
-    state = dict(p.state)
-    for q in inputs:
-        level = vdd if state[q] else 0.0
-        session.pwl(f"v_{q.lower()}", [(0, level), (1, level)])
+    _inputs(session, inputs, p, vdd)        # p.pin is the output: every input is held
     session.alter(f"c_{p.out.lower()}", 0.0)
     v0, v1 = (0.0, vdd) if p.in_edge == "rise" else (vdd, 0.0)
     session.pwl(f"v_zh_{p.out.lower()}", [(0, v0), (LEAD, v0), (LEAD + full, v1), (1, v1)])

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .characterize import (EDGE_TABLES, ROOT, RUN_CODE, CharacterizeError, Point, Runner, _sha,
-                           arc_points, base_grid, key_points, model_text_hash)
+                           base_grid, key_points, model_text_hash)
 from .config import read_toml
 from .functions import Arc, cell_arcs, slowest
 
@@ -53,7 +53,6 @@ def floor_at(x0: float, floor: float = FLOOR_S, floor_rel: float = FLOOR_REL) ->
     return min(floor, floor_rel * abs(x0))
 
 
-QUANTITIES = ("delay", "slew")
 
 
 class SensitivityError(RuntimeError):
