@@ -102,9 +102,14 @@ test: setup
 cells-check: setup
 	$(PY) -m sifta cells --check
 
-# Both configurations run whole; either failing fails the target.
+# Both configurations run whole; either failing fails the target. Each run is bounded:
+# timeout ends signoff's whole process group, and the target names the run that hung.
+SIGNOFF_TIMEOUT ?= 2400
 signoff:
-	rc=0; signoff run signoff/sifta.toml || rc=1; signoff run signoff/sifta_lvf.toml || rc=1; exit $$rc
+	rc=0; for c in signoff/sifta.toml signoff/sifta_lvf.toml; do \
+	  timeout -k 60 $(SIGNOFF_TIMEOUT) signoff run $$c; s=$$?; \
+	  if [ $$s = 124 ] || [ $$s = 137 ]; then echo "make signoff: signoff run $$c did not end within $(SIGNOFF_TIMEOUT) s (its logs: build/signoff/)" >&2; fi; \
+	  [ $$s = 0 ] || rc=1; done; exit $$rc
 
 pending: setup
 	$(PY) -m sifta.checks.pending signoff/pending signoff/sifta.toml signoff/sifta_lvf.toml

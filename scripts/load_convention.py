@@ -9,13 +9,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sifta import external  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
 from sifta.characterize import Runner, characterize, load_grid  # noqa: E402
 from sifta.config import load_config  # noqa: E402
@@ -23,6 +23,7 @@ from sifta.liberty import write_library  # noqa: E402
 
 CELLS = ("sky130_fd_sc_hd__einvp_1", "sky130_fd_sc_hd__inv_1")
 OUT = ROOT / "build" / "convention"
+TIMEOUT = 600   # s; signoff's arcs check and the bench's load half each take seconds
 
 
 class IndexRunner(Runner):
@@ -56,17 +57,24 @@ def signoff_arcs(convention: str, libs: dict) -> dict:
         lines += ["[[corner]]", f'name = "{corner}"', f'lib = ["{lib.relative_to(ROOT)}"]']
     lines += ["[library]", f"cells = {json.dumps(list(CELLS))}", 'netlist = "cells/{cell}.spice"']
     conf.write_text("\n".join(lines) + "\n")
-    subprocess.run(["signoff", "run", str(conf.relative_to(ROOT)), "--only", "arcs"],
-                   cwd=ROOT, capture_output=True, text=True)
-    report = json.loads((ROOT / "build" / "signoff" / name / "report.json").read_text())
+    logs = ROOT / "build" / "signoff" / name
+    path = logs / "report.json"
+    path.unlink(missing_ok=True)
+    argv = ["signoff", "run", str(conf.relative_to(ROOT)), "--only", "arcs"]
+    r = external.run(argv, TIMEOUT, what=" ".join(argv), log=logs, cwd=ROOT)
+    if not path.is_file():
+        raise SystemExit(f"{' '.join(argv)} exited {r.returncode} with no {path}: "
+                         f"{(r.stderr.strip() or r.stdout.strip()).splitlines()[-1:]}")
+    report = json.loads(path.read_text())
     return {i["name"]: (i["status"], i["text"]) for i in report["checks"]["arcs"]["items"]}
 
 
 def load_bench(corner: str, lib: Path) -> str:
-    r = subprocess.run([sys.executable, "-m", "sifta.checks.tristate", "--corner", corner,
-                        "--library", str(lib), "--only", "load"],
-                       cwd=ROOT, capture_output=True, text=True)
-    (lib.parent / f"tristate_{corner}.txt").write_text(r.stdout + r.stderr)
+    argv = [sys.executable, "-m", "sifta.checks.tristate", "--corner", corner,
+            "--library", str(lib), "--only", "load"]
+    log = lib.parent / f"tristate_{corner}.txt"
+    r = external.run(argv, TIMEOUT, what=f"tristate bench ({' '.join(argv[1:])})", cwd=ROOT)
+    log.write_text(r.stdout + r.stderr)
     figure = [ln for ln in r.stdout.splitlines() if ln.startswith("load_over_bound = ")]
     if r.returncode not in (0, 1) or not figure:
         return f"bench failed (exit {r.returncode}): {r.stderr.strip().splitlines()[-1:]}"
@@ -78,6 +86,14 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
     args = ap.parse_args()
+    try:
+        measure(args)
+    except external.ExternalError as exc:
+        raise SystemExit(f"load_convention: {exc}") from None
+    return 0
+
+
+def measure(args) -> None:
     for convention in ("less_own", "index"):
         libs = {k: build(convention, k, args.jobs) for k in args.corners}
         items = signoff_arcs(convention, libs)
@@ -89,7 +105,6 @@ def main() -> int:
             print(f"  fail {k}: {text}")
         for corner, lib in libs.items():
             print(f"{convention} {corner}: tristate bench {load_bench(corner, lib)}")
-    return 0
 
 
 if __name__ == "__main__":

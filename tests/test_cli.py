@@ -12,7 +12,7 @@ def _run(args, env=None, cwd=ROOT):
     e = dict(os.environ)
     e.update(env or {})
     return subprocess.run([sys.executable, "-m", "sifta", *args], cwd=cwd, env=e,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, timeout=600)
 
 
 def _config(tmp_path, name, **changes):

@@ -44,7 +44,7 @@ def copy(tmp_path):
 def _run(root, *args):
     env = dict(os.environ, PYTHONPATH=str(root), OMP_NUM_THREADS="1")
     return subprocess.run([sys.executable, "-m", "sifta", *args], cwd=root, env=env,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, timeout=600)
 
 
 def _characterize(root, *cells):

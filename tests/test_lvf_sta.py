@@ -7,24 +7,29 @@ import math
 import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
+from sifta import external
 from sifta.liberty import read_library, sigma_groups
 
 from conftest import ROOT
 
 LIB = ROOT / "liberty" / "sifta_ss_100C_1v60_lvf.lib"
 TOL = 3e-6          # ns: the script prints 6 decimals
+SCRIPT = ROOT / "sta" / "lvf_path.tcl"
+STA_TIMEOUT = 300   # s; a run takes under a tenth of a second
+
+
+def _run(env):
+    if shutil.which("sta") is None:
+        pytest.fail("sta (OpenSTA) is not on PATH")
+    return external.run(["sta", "-no_init", "-no_splash", "-exit", SCRIPT], STA_TIMEOUT,
+                        what=f"sta {SCRIPT}", env=env, cwd=ROOT)
 
 
 def _sta(verilog, top):
-    if shutil.which("sta") is None:
-        pytest.fail("sta (OpenSTA) is not on PATH")
-    env = dict(os.environ, LIB=str(LIB), VERILOG=str(verilog), TOP=top)
-    return subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / "lvf_path.tcl")],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
+    return _run(dict(os.environ, LIB=str(LIB), VERILOG=str(verilog), TOP=top))
 
 
 def _stages(text):
@@ -104,9 +109,7 @@ def test_a_cell_the_library_lacks_fails_at_link():
 
 
 def _chain(lib):
-    env = dict(os.environ, LIB=str(ROOT / "liberty" / lib))
-    r = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "sta" / "lvf_path.tcl")],
-                       cwd=ROOT, env=env, capture_output=True, text=True)
+    r = _run(dict(os.environ, LIB=str(ROOT / "liberty" / lib)))
     assert r.returncode == 0, r.stdout + r.stderr
     return {edge: re.search(rf"path {edge} mean_ns = ([0-9.]+) sigma_ns = ([0-9.]+)",
                             r.stdout) for edge in ("rise", "fall")}

@@ -1,6 +1,7 @@
 """The mapping bench (sifta.checks.mapping) on the committed tt nominal sample: both
 designs map and prove; a copy without nand2_1, an edited netlist and a failing Yosys
-script fail; a bench that cannot run exits 2."""
+script fail; a bench that cannot run, or whose Yosys run times out, exits 2; the bench
+maps with TERM unset or dumb."""
 import io
 import re
 
@@ -51,6 +52,35 @@ def test_sample_maps_and_proves():
     assert figs["failures"] == 0 and figs["designs"] == 2, text
     assert text.count("proved equal to the RTL") == 2
     assert figs["uses_a22oi_1"] == 1 and figs["uses_maj3_1"] == 1, text
+
+
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_maps_with_term_unset_or_dumb(work, monkeypatch, term):
+    # a TMPDIR of 36 characters or more hung yosys-abc on such a terminal
+    assert len(str(work / "tmp")) >= 36
+    monkeypatch.delenv("COLUMNS", raising=False)
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    # fail rather than hang without the fix
+    monkeypatch.setattr(M, "YOSYS_TIMEOUT", 60)
+    code, text, figs = bench("--library", str(LIB))
+    assert code == 0 and figs["failures"] == 0 and figs["designs"] == 2, text
+
+
+def test_yosys_past_its_timeout_fails(tmp_path, work, monkeypatch, capsys):
+    sleep = tmp_path / "sleep.tcl"
+    sleep.write_text("after 600000\n")
+    monkeypatch.setattr(M, "YOSYS_TIMEOUT", 1)
+    with pytest.raises(M.external.TimedOut, match=r"yosys -c .*sleep\.tcl.*sleep\.log"):
+        M.yosys(sleep, {}, work / "sleep.log")
+    monkeypatch.setattr(M, "MAP_SCRIPT", sleep)
+    code, text, figs = bench("--library", str(LIB))
+    assert code == 2 and not figs
+    err = capsys.readouterr().err
+    assert "cannot run: yosys -c" in err and "sleep.tcl" in err and "time-out" in err, err
+    assert "aoi_maj.map.log" in err, err
 
 
 def test_no_nand2_fails(tmp_path):

@@ -45,5 +45,5 @@ def test_console_script():
     text = (Path(__file__).resolve().parent.parent / "pyproject.toml").read_text()
     assert 'sifta = "sifta.cli:main"' in text
     exe = Path(sys.executable).parent / "sifta"
-    r = subprocess.run([str(exe), "--help"], capture_output=True, text=True)
+    r = subprocess.run([str(exe), "--help"], capture_output=True, text=True, timeout=600)
     assert r.returncode == 0 and "characterize" in r.stdout

@@ -1,17 +1,18 @@
 """Bench `mapping`: Yosys maps each design of synth/designs onto a written library and
 proves the mapped netlist equal to its RTL (docs/method.md, "Mapping"). Exit 2 when it
-cannot run; a failure exits 0 with its figure, or 1 with --strict."""
+cannot run or a Yosys run times out; a failure exits 0 with its figure, or 1 with --strict."""
 from __future__ import annotations
 
 import argparse
 import json
 import os
 import shutil
-import subprocess
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .. import external
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGNS = ROOT / "synth" / "designs"
@@ -19,6 +20,7 @@ MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 PROVE_SCRIPT = ROOT / "synth" / "prove.tcl"
 REPORTED = ("sky130_fd_sc_hd__a22oi_1", "sky130_fd_sc_hd__maj3_1")
 PROVED = "SAT proof finished - no model found: SUCCESS!"
+YOSYS_TIMEOUT = 300.0   # s; a map or a proof takes under a second
 
 
 class MappingError(RuntimeError):
@@ -41,15 +43,19 @@ def yosys_path() -> str:
 
 
 def yosys(script: Path, env: dict, log: Path) -> str | None:
-    """Run a Yosys Tcl script; None when it ends cleanly, else why not."""
+    """Run a Yosys Tcl script; None when it ends cleanly, else why not. A run past
+    YOSYS_TIMEOUT raises external.TimedOut."""
     tmp = log.parent / "tmp"
     tmp.mkdir(parents=True, exist_ok=True)
     log.unlink(missing_ok=True)
     # TMPDIR keeps abc's scratch files and its converted library cache in the work folder
     full = {**os.environ, **env, "TMPDIR": str(tmp)}
-    run = subprocess.run([yosys_path(), "-q", "-c", str(script), "-l", str(log)],
-                         env=full, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
-                         text=True)
+    # set TERM=dumb and a wide COLUMNS for yosys-abc. Its readline scrolls the typed line
+    # `source TMPDIR/.../abc.script` sideways once it reaches column 79, and yosys then
+    # never sees the end of the abc run.
+    full.update(TERM="dumb", COLUMNS="8192")
+    run = external.run([yosys_path(), "-q", "-c", script, "-l", log], YOSYS_TIMEOUT,
+                       what=f"yosys -c {script}", log=log, env=full, stdout=False)
     text = log.read_text(errors="replace") if log.is_file() else ""
     errors = [line.strip() for line in (text + "\n" + run.stderr).splitlines() if "ERROR" in line]
     if run.returncode != 0:
@@ -160,13 +166,15 @@ def main(argv=None, out=sys.stdout) -> int:
         for script in (MAP_SCRIPT, PROVE_SCRIPT):
             if not script.is_file():
                 raise MappingError(f"{script} is missing")
-        version = subprocess.run([yosys_path(), "-V"], capture_output=True,
-                                 text=True).stdout.strip()
+        run = external.run([yosys_path(), "-V"], YOSYS_TIMEOUT, what="yosys -V")
+        version = run.stdout.strip()
+        if run.returncode != 0 or not version:
+            raise MappingError(f"yosys -V exited {run.returncode} with no version")
         work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "mapping"
                     / (corner + ("_lvf" if args.lvf else "")))
         shutil.rmtree(work / "tmp", ignore_errors=True)
         results = [run_design(d.resolve(), lib.resolve(), library, work.resolve()) for d in designs]
-    except (MappingError, AffineError, OSError, ValueError, subprocess.SubprocessError) as exc:
+    except (MappingError, AffineError, external.ExternalError, OSError, ValueError) as exc:
         print(f"mapping: cannot run: {exc}", file=sys.stderr)
         return 2
     figs = figures(results)
