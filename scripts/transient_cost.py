@@ -1,4 +1,5 @@
-"""Per-run CPU cost of a transient, and the max step's effect on delay and slew.
+"""Per-run CPU cost of a transient, the max step's effect on delay and slew, and the
+early end once settled (--stop, --hazards) against the run to the stop time.
 
 Prints only; exits 1 when any run fails."""
 from __future__ import annotations
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import sifta.characterize as ch  # noqa: E402
+import sifta.point as pt  # noqa: E402
 from sifta import measure  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
 from sifta.config import check_config, load_config  # noqa: E402
@@ -25,13 +27,21 @@ SPINE = {"sky130_fd_sc_hd__inv_1": ("A->Y",),
          "sky130_fd_sc_hd__a22oi_1": ("A1->Y", "A2->Y")}
 TAIL_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a22oi_1")
 DIVS = (25, 20, 15, 12, 10, 8, 6, 5)
-# tail variants as tran_settings keywords ("today" is the earlier setting)
+# tail variants as simulate_point settings ("today" is the earlier setting); each runs
+# to its stop time, as every run did before the early end
 VARIANTS = {
-    "today": {"settle_base": 0.5e-9, "settle_r": 120e3, "ramp_bound": True},
-    "short": {"settle_base": 0.3e-9, "settle_r": 100e3, "ramp_bound": True},
-    "short-out": {"settle_base": 0.3e-9, "settle_r": 100e3, "ramp_bound": False},
-    "set": {},   # the settings of sifta/point.py
+    "today": {"settle_base": 0.5e-9, "settle_r": 120e3, "ramp_bound": True, "settle_stop": False},
+    "short": {"settle_base": 0.3e-9, "settle_r": 100e3, "ramp_bound": True, "settle_stop": False},
+    "short-out": {"settle_base": 0.3e-9, "settle_r": 100e3, "ramp_bound": False,
+                  "settle_stop": False},
+    "set": {"settle_stop": False},   # the settings of sifta/point.py
+    # the early end: each run stops once its output has settled (sifta/point.py), or
+    # once it is within 0.5% of VDD of its end rail
+    "stop": {},
+    "stop-0.5": {"stop_band": 0.005},
 }
+STOP_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a22oi_1", "sky130_fd_sc_hd__einvp_1")
+HAZARD_CELLS = ("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__mux2i_1")
 JOBS = 3
 
 
@@ -53,22 +63,27 @@ def settle_time(t, v, level: float, tol: float) -> float:
 
 def job(session, payload) -> list:
     """Each point under each run spec (step_div, tail name): figures, or the error."""
-    th, inputs = payload["th"], payload["inputs"]
+    th, inputs, tri = payload["th"], payload["inputs"], payload.get("tri")
     res = []
     for p in payload["points"]:
-        row = {}
+        row, waves = {}, {}
         for div, tail in payload["specs"]:
             settings = dict(VARIANTS[tail])
             if div is not None:
                 settings["step_div"] = div
             c0 = time.process_time()
             try:
-                x = ch.simulate_point(session, th, inputs, p, settings=settings, waves=True)
+                x = ch.simulate_point(session, th, inputs, p, settings=settings, waves=True,
+                                      tri=tri)
             except (measure.MeasureError, ch.SimulationError) as exc:
                 row[(div, tail)] = {"error": str(exc).splitlines()[0]}
                 continue
             cpu = time.process_time() - c0
             w = x.pop("waves")
+            if p.kind != "arc":
+                # disable runs keep their whole transient: cost and delay only
+                row[(div, tail)] = {"cpu": cpu, "delay": x["delay"], "samples": len(w["time"])}
+                continue
             t = w["time"]
             x["delay_lin"] = measure.delay(t, w["in"], w["out"], th, p.in_edge, p.out_edge,
                                            interp="linear")
@@ -78,13 +93,25 @@ def job(session, payload) -> list:
             x["ramp_end"] = ch.LEAD + th.full_ramp(p.slew, p.in_edge)
             x["cpu"] = cpu
             x["samples"] = len(t)
+            x["end"] = float(t[-1])
+            waves[(div, tail)] = (t, w["out"], end)
             row[(div, tail)] = x
+        # the run to the stop time, after the early end's last sample: how far the output
+        # strays from its end rail there (a glitch that the early end would not see)
+        for (div, tail), x in row.items():
+            full = waves.get((div, "set"))
+            if tail.startswith("stop") and full is not None and "error" not in x:
+                t, v, end = full
+                after = np.abs(v[t > x["end"]] - end)
+                x["stray"] = float(after.max()) if len(after) else 0.0
+                x["vdd"] = th.vdd
         res.append(row)
     return res
 
 
-def plan(cells_arcs: dict, specs, chunk: int = 4) -> tuple:
-    """Chunks for run_chunks and their (config, cell, points) index."""
+def plan(cells_arcs: dict, specs, chunk: int = 4, whole: bool = False) -> tuple:
+    """Chunks for run_chunks and their (config, cell, points) index: the corners of each
+    arc's base grid, or with whole the base grid itself."""
     infos = load_cells()
     grid = ch.load_grid()
     chunks, index = [], []
@@ -97,21 +124,28 @@ def plan(cells_arcs: dict, specs, chunk: int = 4) -> tuple:
             info = infos[cell]
             arcs = {a.key: a for a in cell_arcs(info)}
             deck = ch.arc_deck(info, cfg, models, header.vdd)
+            tri = {}
+            if ch.three_state_outputs(info):
+                runner = ch.Runner(cfg, 1, kit, run_root=ROOT / "build" / "run" / "transient_cost")
+                tri = {o: v["capacitance"] for o, v in runner.own_caps(info).items()}
             points = []
             for key in (keys or list(arcs)):
-                slews, loads = base_corners(grid, cell, arcs[key], header)
+                if whole:
+                    slews, loads = ch.base_grid(grid, cell, arcs[key], header)
+                else:
+                    slews, loads = base_corners(grid, cell, arcs[key], header)
                 points += ch.pair_points(arcs[key], [(s, c) for s in slews for c in loads])
             for k in range(0, len(points), chunk):
                 part = points[k:k + chunk]
                 chunks.append((f"{cell}@{name}", deck,
                                {"th": th, "inputs": info.inputs, "points": part,
-                                "specs": specs}))
+                                "specs": specs, "tri": tri}))
                 index.append((name, cell, part))
     return chunks, index
 
 
-def run(cells_arcs, specs, jobs):
-    chunks, index = plan(cells_arcs, specs)
+def run(cells_arcs, specs, jobs, whole=False):
+    chunks, index = plan(cells_arcs, specs, whole=whole)
     t0 = time.monotonic()
     out = run_chunks(job, chunks, jobs, ROOT / "build" / "run" / "transient_cost")
     results, runs, loads = out[:3]
@@ -210,6 +244,69 @@ def tail_table(rows, variant) -> None:
             print(f"   FAILED {p}: {x['error']}")
 
 
+def stop_table(rows, finer: bool, variant: str = "stop") -> None:
+    """The early end against the run to the stop time, on the same points."""
+    old, new, fine = (None, "set"), (None, variant), (4 * ch.STEP_DIV, variant)
+    for e in errors(rows):
+        print("FAILED", e)
+    ok = [(cfg, cell, p, r) for cfg, cell, p, r in rows
+          if all(k in r and "error" not in r[k] for k in ((old, new, fine) if finer else (old, new)))]
+    band = VARIANTS[variant].get("stop_band", pt.SETTLED)
+    print(f"\nearly end (stop once within {band:.1%} of VDD of the end rail, the input past "
+          f"its threshold) against the run to the stop time; CPU ms a run is the mean "
+          f"over the points, samples the mean count a run")
+    print(f"{'config':10s} {'cell':10s} {'runs':>5s} | {'CPU before':>10s} {'CPU after':>9s} "
+          f"{'ratio':>6s} | {'samples before':>14s} {'after':>6s}")
+    groups = {}
+    for cfg, cell, p, r in ok:
+        groups.setdefault((cfg[7:], cell.split("__")[1]), []).append((p, r))
+    groups["all", ""] = [(p, r) for *_, p, r in ok]
+    arcs_only = [(p, r) for *_, p, r in ok if p.kind == "arc"]
+    if len(arcs_only) != len(ok):
+        groups["all arc runs", ""] = arcs_only
+    for (cfg, cell), items in groups.items():
+        a = np.mean([r[old]["cpu"] for _, r in items]) * 1e3
+        b = np.mean([r[new]["cpu"] for _, r in items]) * 1e3
+        na = np.mean([r[old]["samples"] for _, r in items])
+        nb = np.mean([r[new]["samples"] for _, r in items])
+        print(f"{cfg:10s} {cell:10s} {len(items):5d} | {a:10.1f} {b:9.1f} {b / a:6.3f} | "
+              f"{na:14.0f} {nb:6.0f}")
+
+    def worst(pairs, key):
+        best = (0.0, None)
+        for where, x, y in pairs:
+            if key in x and key in y and abs(x[key] - y[key]) >= best[0]:
+                best = (abs(x[key] - y[key]), where)
+        return best
+
+    def where(w):
+        if w is None:
+            return "-"
+        cfg, cell, p = w
+        state = ",".join(f"{k}={v}" for k, v in p.state)
+        return (f"{cfg[7:]} {cell.split('__')[1]} {p.pin}->{p.out} [{state}] {p.in_edge} "
+                f"{p.slew * 1e9:g} ns {p.load * 1e15:g} fF")
+
+    same = [((cfg, cell, p), r[old], r[new]) for cfg, cell, p, r in ok]
+    for key in ("delay", "slew"):
+        d, w = worst(same, key)
+        print(f"worst |{key} after - before|: {d * 1e12:.4f} ps ({where(w)})")
+    stray = [((cfg, cell, p), r[new]["stray"] / r[new]["vdd"]) for cfg, cell, p, r in ok
+             if "stray" in r[new]]
+    if stray:
+        w, v = max(stray, key=lambda z: z[1])
+        out = sum(1 for _, x in stray if x > band)
+        print(f"largest distance from the end rail after the early end's last sample, in the "
+              f"run to the stop time: {v:.3%} of VDD ({where(w)}); points that leave the "
+              f"band after the early end: {out}")
+    if finer:
+        pairs = [((cfg, cell, p), r[new], r[fine]) for cfg, cell, p, r in ok]
+        for key in ("delay", "slew"):
+            d, w = worst(pairs, key)
+            print(f"worst |{key}| against a step four times finer, both with the early end: "
+                  f"{d * 1e12:.4f} ps ({where(w)})")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--tails", action="store_true", help="the tail check instead")
@@ -217,7 +314,20 @@ def main(argv=None) -> int:
     ap.add_argument("--divs", type=int, nargs="*", default=list(DIVS))
     ap.add_argument("--variant", nargs="*", default=["today", "short", "short-out"],
                     choices=list(VARIANTS))
+    ap.add_argument("--stop", action="store_true", help="the early end against the run to "
+                    "the stop time, on the base grids of inv_1, a22oi_1 and einvp_1")
+    ap.add_argument("--hazards", action="store_true", help="the same on xor2_1 and mux2i_1, "
+                    "without the finer step")
     a = ap.parse_args(argv)
+    if a.stop or a.hazards:
+        cells = STOP_CELLS if a.stop else HAZARD_CELLS
+        specs = [(None, "set"), (None, "stop"), (None, "stop-0.5")]
+        if a.stop:
+            specs += [(4 * ch.STEP_DIV, "stop")]
+        rows = run({c: () for c in cells}, specs, a.jobs, whole=True)
+        stop_table(rows, finer=a.stop, variant="stop")
+        stop_table(rows, finer=False, variant="stop-0.5")
+        return 1 if errors(rows) else 0
     if a.tails:
         variant = a.variant[0] if len(a.variant) == 1 else "set"
         rows = run({c: () for c in TAIL_CELLS}, [(None, variant)], a.jobs)

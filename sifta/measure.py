@@ -222,6 +222,16 @@ def settled(t, v, level: float, at: float, tol: float, net: str = "out") -> None
                            f"{level:.4g} V within {tol:.3g} V")
 
 
+def samples_after(t, at: float, n: int, net: str = "out") -> None:
+    """Raise MeasureError unless at least n samples lie after time `at` (a crossing's
+    cubic takes two samples past its bracket's start)."""
+    t = np.asarray(t, dtype=float)
+    after = int(np.count_nonzero(t > at))
+    if after < n:
+        raise MeasureError(f"{net}: the run ends {after} samples after the crossing at "
+                           f"{at:.4g} s; its crossing needs {n}")
+
+
 def charge(t, i, start: float, stop: float, net: str = "i") -> float:
     """Integral of i over [start, stop] by the trapezoid rule on the samples."""
     t, i = _arrays(t, i, net)

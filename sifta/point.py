@@ -8,6 +8,7 @@ import numpy as np
 
 from . import measure
 from .functions import out_edge
+from .session import StopWhen
 
 
 # transient settings
@@ -17,7 +18,9 @@ SETTLE_R = 90e3         # tail per load
 STEP_DIV = 15           # fastest expected edge / max step
 STEP_RAMP = True        # input ramp bounds the edge
 STEP_MIN, STEP_MAX = 0.1e-12, 20e-12
-SETTLE_TRIES = 3        # runs of a point whose output has not settled at the stop time
+SETTLED = 0.02          # of vdd: an output this near its end rail has settled
+STOP_TAILS = 4          # an arc run's stop time: the input ramp plus this many tails
+SETTLE_TRIES = 3        # disable runs whose current has not fallen at the stop time
 
 
 def tran_settings(full_ramp: float, load: float, step_div: float | None = None,
@@ -71,7 +74,8 @@ class Point:
 def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=None,
                    interp: str = "cubic", waves: bool = False, tri=None) -> dict:
     """One point's delay, slew and driver charge; MeasureError when the output is not
-    settled. settings: keywords of tran_settings (scripts only); waves: the vectors too;
+    settled. settings: keywords of tran_settings, and settle_stop=False for a run to the
+    first stop time without the early end (scripts only); waves: the vectors too;
     tri: {three-state output: its own capacitance (F)} of the cell, whose deck holds
     Z's hold path and initial level."""
     tri = tri or {}
@@ -87,34 +91,49 @@ def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=N
     if external < 0:
         raise measure.MeasureError(f"load {p.load:.4g} F lies below {p.out}'s own "
                                    f"capacitance {tri[p.out]:.4g} F")
-    step, stop = tran_settings(full, p.load, **(settings or {}))
+    settings = dict(settings or {})
+    early = settings.pop("settle_stop", True)
+    band = settings.pop("stop_band", SETTLED)
+    step, stop = tran_settings(full, p.load, **settings)
     _inputs(session, inputs, p, vdd)
     v0, v1 = (0.0, vdd) if p.in_edge == "rise" else (vdd, 0.0)
     session.pwl(f"v_{p.pin.lower()}", [(0, v0), (LEAD, v0), (LEAD + full, v1), (1, v1)])
     session.alter(f"c_{p.out.lower()}", external)
     start_level = 0.0 if p.out_edge == "rise" else vdd
+    end_level = vdd - start_level
     # a three-state output starts at the level the arc leaves (enable: the other rail)
     _tri_start(session, tri, {p.out: start_level}, held=())
     inn, out, cur = f"v(in_{p.pin.lower()})", f"v(out_{p.out.lower()})", f"i(v_{p.pin.lower()})"
-    tail = stop - LEAD - full
-    for k in range(SETTLE_TRIES):
-        w = session.tran(step, stop, [inn, out, cur])
-        t = w["time"]
-        measure.settled(t, w[out], start_level, LEAD, 0.02 * vdd, net=out)
-        try:
-            measure.settled(t, w[out], vdd - start_level, t[-1], 0.02 * vdd, net=out)
-            break
-        except measure.MeasureError:
-            # an inner node slower than the tail estimate (maj3_1's stacked 0.42 um
-            # pfets): run again with the tail doubled
-            if k == SETTLE_TRIES - 1:
-                raise
-            stop = LEAD + full + tail * 2 ** (k + 1)
+    until = None
+    if early:
+        stop = LEAD + full + STOP_TAILS * (stop - LEAD - full)
+        # the run ends once the output has settled and the input is two max steps past
+        # its threshold, so that the samples of both crossings' cubics lie before the end;
+        # a condition on time would add a breakpoint and move the samples
+        past = vdd * 2 * step / full
+        level = th.input_level(p.in_edge)
+        rising = p.out_edge == "rise"
+        until = StopWhen(((inn, level + past if p.in_edge == "rise" else level - past,
+                           p.in_edge == "rise"),
+                          (out, end_level + (-band if rising else band) * vdd, rising)))
+    w = session.tran(step, stop, [inn, out, cur], until=until)
+    t = w["time"]
+    measure.settled(t, w[out], start_level, LEAD, SETTLED * vdd, net=out)
+    if until is not None and not until.met({k: v[-1] for k, v in w.items()}):
+        raise measure.Unsettled(f"{out} unsettled: {w[out][-1]:.4g} V at the stop time "
+                                f"{t[-1]:.4g} s, not within {band * vdd:.3g} V of "
+                                f"{end_level:.4g} V")
+    measure.settled(t, w[out], end_level, t[-1], SETTLED * vdd, net=out)
     d = measure.delay(t, w[inn], w[out], th, p.in_edge, p.out_edge, after=0.0,
                       nets=(inn, out), interp=interp)
     s = measure.slew(t, w[out], th, p.out_edge, after=0.0, net=out, interp=interp)
+    # the slew's far crossing and the two samples its cubic needs lie before the end
+    lo, hi = th.slew_levels(p.out_edge)
+    far = measure.crossing(t, w[out], hi if p.out_edge == "rise" else lo, p.out_edge, 0.0,
+                           None, out, interp)
+    measure.samples_after(t, far, 2, net=out)
     r = {"delay": d, "slew": s, **pin_charge(t, w[inn], w[cur], th, p.in_edge, interp),
-         "step": step, "stop": stop}
+         "step": step, "stop": stop, "end": float(t[-1])}
     if waves:
         r["waves"] = {"time": t, "in": w[inn], "out": w[out]}
     return r
@@ -219,7 +238,7 @@ def _zcap(session, th, inputs, p: Point, tri: dict) -> dict:
     cur, out = f"i(v_zh_{p.out.lower()})", f"v(out_{p.out.lower()})"
     w = session.tran(step, stop, [cur, out])
     t = w["time"]
-    measure.settled(t, w[out], v1, t[-1], 0.02 * vdd, net=out)
+    measure.settled(t, w[out], v1, t[-1], SETTLED * vdd, net=out)
     q = measure.charge(t, w[cur], t[0], t[-1], net=cur)
     # the source current's sign as at an input pin (sifta.point.simulate_point)
     q = -q if p.in_edge == "rise" else q

@@ -2,6 +2,8 @@
 from __future__ import annotations
 
 import os
+import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,6 +11,22 @@ from .ngspice import NgSpice, SimulationError
 
 _BAD = ("error", "not found", "timestep too small", "aborted", "could not find",
         "singular matrix", "no such", "cannot", "unknown")
+_STOP = re.compile(r"\s*(\d+)\s+stop\s+when\b")
+
+
+@dataclass(frozen=True)
+class StopWhen:
+    """A transient's early end: once every condition (vector, level, above) holds, the
+    vector above its level, or below it where above is False."""
+    conditions: tuple
+
+    def command(self) -> str:
+        return "stop " + " ".join(f"when {v} {'>' if above else '<'} {_num(level)}"
+                                  for v, level, above in self.conditions)
+
+    def met(self, last: dict) -> bool:
+        return all(last[v] > level if above else last[v] < level
+                   for v, level, above in self.conditions)
 
 
 class Session:
@@ -85,10 +103,14 @@ class Session:
             self._send_alter(key, text)
 
     # run
-    def tran(self, step: float, stop: float, vectors) -> dict:
-        rc = self.ng.command(f"tran {_num(step)} {_num(stop)}")
-        lines = self.ng.take_lines()
+    def tran(self, step: float, stop: float, vectors, until: StopWhen | None = None) -> dict:
+        """The transient's saved vectors. With until, ngspice's `stop when` ends the run
+        early; an early end is accepted only where that condition holds at its last
+        sample, and the condition is deleted after the run."""
+        number = self._set_stop(until) if until is not None else None
         try:
+            rc = self.ng.command(f"tran {_num(step)} {_num(stop)}")
+            lines = self.ng.take_lines()
             self._check(lines, f"tran {step:.4g} {stop:.4g}", rc)
             out = {}
             for name in ["time", *vectors]:
@@ -99,15 +121,41 @@ class Session:
             n = len(out["time"])
             if any(len(v) != n for v in out.values()):
                 raise SimulationError(f"vectors of unequal length on deck {self.name}")
-            if not np.isclose(out["time"][-1], stop, rtol=1e-6):
-                raise SimulationError(f"tran stopped at {out['time'][-1]:.4g} s of {stop:.4g} s "
-                                      f"on deck {self.name}")
+            end = out["time"][-1]
+            # atol=0: the default 1e-8 s would pass a run that ends 10 ns short
+            if not np.isclose(end, stop, rtol=1e-6, atol=0.0):
+                met = (until is not None
+                       and all(v in out for v, _, _ in until.conditions)
+                       and any("condition met" in ln for ln in lines)
+                       and until.met({k: v[-1] for k, v in out.items()}))
+                if not met:
+                    raise SimulationError(f"tran stopped at {end:.4g} s of {stop:.4g} s on "
+                                          f"deck {self.name}" + (f" ({until.command()} not "
+                                          "met)" if until is not None else ""))
         finally:
             # destroy each plot after reading, or memory grows with every run
             self.ng.command("destroy all")
             self.ng.take_lines()
+            if number is not None:
+                self.command(f"delete {number}")
         self.runs += 1
         return out
+
+    def _set_stop(self, until: StopWhen) -> int:
+        """Set the condition and return its debug number. `delete all` would delete the
+        deck's .save lines too, so the condition is deleted by its number."""
+        self.command(until.command())
+        rc = self.ng.command("status")
+        lines = self.ng.take_lines()
+        self._check(lines, "status", rc)
+        numbers = [int(m.group(1)) for m in map(_STOP.match, lines) if m]
+        if len(numbers) != 1:
+            for k in numbers:
+                self.ng.command(f"delete {k}")
+            self.ng.take_lines()
+            raise SimulationError(f"deck {self.name}: {len(numbers)} stop conditions set, "
+                                  f"not 1: {[ln.strip() for ln in lines]}")
+        return numbers[0]
 
     def close(self):
         self.ng.command("remcirc")

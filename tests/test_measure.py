@@ -7,6 +7,7 @@ linear interpolation between samples (exact on a straight ramp).
 import numpy as np
 import pytest
 
+from sifta import measure
 from sifta.measure import (MeasureError, MissingCrossing, Thresholds, Unsettled, charge, crossing,
                            delay, disable_delay, settled, slew)
 
@@ -525,3 +526,13 @@ def test_pin_charge_counts_only_what_comes_before_the_threshold(edge):
     # counted; the same before the ramp: counted over the 0.9 V swing to 50%, +1 fF
     assert _pin(edge, extra=0.9e-15)["pin_cap"] == pytest.approx(2e-15, rel=2e-3)
     assert _pin(edge, extra=0.9e-15, at=0.5 * NS)["pin_cap"] == pytest.approx(3e-15, rel=2e-3)
+
+
+def test_samples_after_a_crossing():
+    t = [0.0, 1.0, 2.0, 3.0]
+    measure.samples_after(t, 1.5, 2)
+    measure.samples_after(t, 2.5, 1)
+    with pytest.raises(measure.MeasureError, match="1 samples after"):
+        measure.samples_after(t, 2.5, 2)
+    with pytest.raises(measure.MeasureError, match="0 samples after"):
+        measure.samples_after(t, 3.0, 1)

@@ -10,7 +10,7 @@ from sifta.characterize import Point, Runner, arc_deck, simulate_point
 from sifta.config import check_config, load_config
 from sifta.functions import derive_arcs
 from sifta.ngspice import SimulationError
-from sifta.session import Session
+from sifta.session import Session, StopWhen
 
 from conftest import ROOT
 
@@ -132,3 +132,104 @@ def test_workers_1_and_3_identical(tt, tmp_path):
     for a, b in zip(*out):
         assert "error" not in a
         assert a == b
+
+
+# the early end (ngspice's stop when)
+def _ramp(s):
+    s.pwl("v_a", [(0, 0), (20e-12, 0), (120e-12, 1.8), (1, 1.8)])
+    s.alter("c_y", 5e-15)
+
+
+def _until(out_below, in_above=1.0):
+    return StopWhen((("v(in_a)", in_above, True), ("v(out_y)", out_below, False)))
+
+
+VECTORS = ["v(in_a)", "v(out_y)"]
+
+
+def test_stop_when_ends_early_on_the_same_samples(tt):
+    cfg, kit, header, models, info, th, state, work = tt
+    s = Session(arc_deck(info, cfg, models, header.vdd), "inv")
+    until = _until(0.009)
+    try:
+        _ramp(s)
+        early = s.tran(1e-12, 1e-9, VECTORS, until=until)
+        whole = s.tran(1e-12, 1e-9, VECTORS)
+    finally:
+        s.close()
+    n = len(early["time"])
+    last = {k: v[-1] for k, v in early.items()}
+    before = {k: v[-2] for k, v in early.items()}
+    assert early["time"][-1] < 0.5e-9 and whole["time"][-1] == pytest.approx(1e-9)
+    assert until.met(last) and not until.met(before)
+    # the second run is not stopped by the first's condition, and its first samples
+    # are those of the early run
+    assert np.array_equal(early["time"], whole["time"][:n])
+    assert np.array_equal(early["v(out_y)"], whole["v(out_y)"][:n])
+
+
+def test_stop_when_every_condition_at_once(tt):
+    """An output in its band with the input short of its level does not end the run;
+    a second condition set after the first replaces it."""
+    cfg, kit, header, models, info, th, state, work = tt
+    s = Session(arc_deck(info, cfg, models, header.vdd), "inv")
+    try:
+        _ramp(s)
+        w = s.tran(1e-12, 1e-9, VECTORS, until=_until(1.7, in_above=1.79))
+        w2 = s.tran(1e-12, 1e-9, VECTORS, until=_until(0.9, in_above=0.0))
+    finally:
+        s.close()
+    # the output falls below 1.7 V before the input reaches 1.79 V at 119.4 ps
+    assert w["v(out_y)"][-1] < 1.7 and w["v(in_a)"][-1] > 1.79 > w["v(in_a)"][-2]
+    assert w2["v(out_y)"][-1] < 0.9 < w2["v(out_y)"][-2]
+
+
+def test_stop_when_unmet_never_ends_early(tt):
+    cfg, kit, header, models, info, th, state, work = tt
+    s = Session(arc_deck(info, cfg, models, header.vdd), "inv")
+    try:
+        _ramp(s)
+        w = s.tran(1e-12, 1e-9, VECTORS, until=_until(-0.5))
+    finally:
+        s.close()
+    assert w["time"][-1] == pytest.approx(1e-9)
+
+
+class _ShortRun:
+    """A stand-in for libngspice whose transient ends at half its stop time."""
+
+    def __init__(self, met_line: bool, last: float):
+        self.exited, self.met_line, self.last, self.sent = None, met_line, last, []
+
+    def command(self, cmd):
+        self.sent.append(cmd)
+        if cmd == "status":
+            self.lines = ["    1    save out_y", "    2    stop when time > 0 when v(out_y) < 0.5"]
+        elif cmd.startswith("tran"):
+            self.lines = ["2 : condition met: stop  when v(out_y) < 0.5"] if self.met_line else []
+        else:
+            self.lines = []
+        return 0
+
+    def take_lines(self):
+        out, self.lines = getattr(self, "lines", []), []
+        return out
+
+    def vector(self, name):
+        return np.array([0.0, 0.25e-9, 0.5e-9]) if name == "time" else np.array([1.8, 1.0, self.last])
+
+
+@pytest.mark.parametrize("met_line,last,ok", [(True, 0.4, True), (False, 0.4, False),
+                                              (True, 0.6, False)])
+def test_early_end_accepted_only_where_met(met_line, last, ok):
+    s = object.__new__(Session)
+    s.ng, s.name, s.params, s.alters, s.runs = _ShortRun(met_line, last), "stand-in", {}, {}, 0
+    until = StopWhen((("time", 0.0, True), ("v(out_y)", 0.5, False)))
+    if ok:
+        assert s.tran(1e-12, 1e-9, ["v(out_y)"], until=until)["time"][-1] == 0.5e-9
+    else:
+        with pytest.raises(SimulationError, match="stopped at"):
+            s.tran(1e-12, 1e-9, ["v(out_y)"], until=until)
+    assert s.ng.sent[-1] == "delete 2"
+    with pytest.raises(SimulationError, match="stopped at"):
+        s.tran(1e-12, 1e-9, ["v(out_y)"])

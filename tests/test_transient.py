@@ -63,14 +63,13 @@ def test_step_effect(tt):
     assert worst["slew"] < 0.2e-12
 
 
-def test_short_tail_is_doubled_then_raises(tt, monkeypatch):
+def test_unsettled_at_the_stop_time_raises(tt):
     # a22oi_1 A2->Y, input falling (output rising through the two series pull-ups), 0.01 ns,
     # 88.8 fF at tt: the output settles 4.37 ns after the input ramp ends
-    # (scripts/transient_cost.py --tails). The settings' tail (0.35 ns + 90 kOhm x 88.8 fF
-    # = 8.34 ns) measures it. A tail of delay + slew after the ramp holds every crossing
-    # the measurement needs, with the output still short of 98% of VDD at the stop: the
-    # point runs again with the tail doubled, and with one run allowed it raises, it is
-    # not measured.
+    # (scripts/transient_cost.py --tails). With the settings' tail the run ends early,
+    # once settled. With a stop time of delay + slew after the ramp (a quarter of that as
+    # the tail) every crossing lies before the stop, but the output is still short of its
+    # end rail there: the run raises, it is not measured.
     cfg, header, models, th = tt
     info, points = _points(A22OI, "A2->Y", [(0.01e-9, 88.8161e-15)], ("fall",))
     p = points[0]
@@ -78,24 +77,25 @@ def test_short_tail_is_doubled_then_raises(tt, monkeypatch):
     try:
         ok = ch.simulate_point(s, th, info.inputs, p)
         assert ok["delay"] > 0
-        short = {"settle_base": ok["delay"] + ok["slew"], "settle_r": 0.0}
+        assert ok["end"] < ok["stop"]
         full = th.full_ramp(p.slew, p.in_edge)
-        first = point.LEAD + full + short["settle_base"]
-        again = ch.simulate_point(s, th, info.inputs, p, settings=short)
-        assert again["stop"] in (first + short["settle_base"], first + 3 * short["settle_base"])
-        assert again["delay"] == pytest.approx(ok["delay"], abs=0.2e-12)
-        monkeypatch.setattr(point, "SETTLE_TRIES", 1)
-        with pytest.raises(measure.MeasureError, match="unsettled"):
+        short = {"settle_base": (ok["delay"] + ok["slew"]) / point.STOP_TAILS, "settle_r": 0.0}
+        with pytest.raises(measure.Unsettled, match="unsettled"):
             ch.simulate_point(s, th, info.inputs, p, settings=short)
+        # a stop time just past the early end's last sample is enough
+        enough = {"settle_base": (ok["end"] - point.LEAD - full) / point.STOP_TAILS * 1.01,
+                  "settle_r": 0.0}
+        again = ch.simulate_point(s, th, info.inputs, p, settings=enough)
+        assert again["delay"] == ok["delay"] and again["slew"] == ok["slew"]
     finally:
         s.close()
 
 
-def test_maj3_slow_inner_node_settles_on_a_longer_tail(tmp_path):
+def test_maj3_slow_inner_node_settles_before_the_stop_time(tmp_path):
     # maj3_1 A->X, A falling with B&!C at ss, 0.01 ns, 0.5 fF: x_m rises through two
-    # series 0.42 um pfets, and X is still at 0.157 V at the settings' stop (0.43 ns,
-    # the grid's run of 2026-12-21); the delay, 374.5 ps, is measured on a tail of
-    # 0.79 ns (the first, 0.395 ns, doubled)
+    # series 0.42 um pfets, and X is still at 0.157 V at the first stop time of the
+    # settings' tail (0.43 ns, the grid's run of 2026-12-21); the run goes on until X has
+    # settled, inside the stop time of four tails, and the delay is 374.5 ps
     cfg = load_config(ROOT / "configs" / "sky130_ss.toml")
     kit, header = check_config(cfg)
     models = kit.model_include(cfg.model_section, tmp_path)
@@ -109,5 +109,28 @@ def test_maj3_slow_inner_node_settles_on_a_longer_tail(tmp_path):
         s.close()
     full = th.full_ramp(p.slew, p.in_edge)
     _, first = point.tran_settings(full, p.load)
-    assert r["stop"] == pytest.approx(first + (first - point.LEAD - full))
+    assert r["stop"] == pytest.approx(point.LEAD + full + point.STOP_TAILS * (first - point.LEAD - full))
+    assert first < r["end"] < r["stop"]
     assert r["delay"] == pytest.approx(374.5e-12, abs=1e-12)
+
+
+# one point of three cells, with and without the early end
+SAME = [(INV, "A->Y", {}, 0.1225e-9, 5e-15, "rise"),
+        ("sky130_fd_sc_hd__xor2_1", "A->X[B]", {"B": 1}, 0.035e-9, 2e-15, "fall"),
+        ("sky130_fd_sc_hd__mux2i_1", "S->Y[A0&!A1]", {"A0": 1, "A1": 0}, 0.4286e-9, 10e-15, "rise")]
+
+
+@pytest.mark.parametrize("cell,key,state,slew,load,edge", SAME)
+def test_early_end_leaves_delay_and_slew(tt, cell, key, state, slew, load, edge):
+    cfg, header, models, th = tt
+    info, points = _points(cell, key, [(slew, load)], (edge,))
+    p = next(q for q in points if all(dict(q.state)[k] == v for k, v in state.items()))
+    s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+    try:
+        early = ch.simulate_point(s, th, info.inputs, p)
+        whole = ch.simulate_point(s, th, info.inputs, p, settings={"settle_stop": False})
+    finally:
+        s.close()
+    assert early["end"] < whole["end"]
+    for k in ("delay", "slew", "pin_cap"):
+        assert early[k] == pytest.approx(whole[k], abs=0.01e-12 if k != "pin_cap" else 1e-20), k
