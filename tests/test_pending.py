@@ -17,6 +17,14 @@ def test_accuracy_row_with_other_reason_fails():
     assert len(out) == 1
 
 
+@pytest.mark.parametrize("row", ["tristate_load", "tristate_disable"])
+def test_tristate_rows_are_accuracy_rows(row):
+    # a measured miss of either tristate row may not stand on the list
+    assert problems([(f"sifta:spec:{row}", "measured miss: 6.90 at tt")], SPECS, set())
+    assert problems([(f"sifta:spec:{row}", "not built yet: bench")], SPECS, set()) == []
+    assert problems([(f"sifta:spec:{row}x", "measured miss")], SPECS, set()) == []
+
+
 def test_tool_row_only_for_signoffs_arcs_items():
     # signoff's arcs check may be wrong (a 'tool:' row, the project's bench standing in)
     tool = "tool: signoff loads the index as the external capacitor"

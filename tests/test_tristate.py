@@ -1,8 +1,8 @@
 """The tristate bench (sifta.checks.tristate). Load half: OpenSTA's report on
 tests/cases/tristate_lib.lib read line by line, the figure at its bound, a bench that
 cannot run, and one run at tt with einvp_1 from its template. Disable half: the
-library's disable tables read, and its figure at the bound with the second route's runs
-given."""
+library's disable tables read, and its figure at the bound with the second simulation's
+delays given."""
 import io
 import re
 import shutil
@@ -325,49 +325,70 @@ def test_disable_tables_refused(tmp_path):
         T.disable_tables(tmp_path / "none.lib", "sifta_tt_025C_1v80")
 
 
-def _second_route(monkeypatch, offsets, error=None):
-    """The second route's runs, given: the library's value plus offsets[(table, hold)]
-    (s), the Z source's route at the library's value."""
-    import sifta.characterize as ch
-    table = {"cell_rise": 9.5e-12, "cell_fall": 118.4e-12}
+def _second(monkeypatch, delays, error=None):
+    """The second simulation's delays given ({table: s}), and the study's runs."""
+    def second(cfg, kit, header, folder, cells, table, slew):
+        if error:
+            raise T.TristateError(error)
+        return {"delay": delays[table], "i0": -1e-4 if table == "cell_rise" else 5e-5,
+                "step": 0.25e-12, "deck": folder / f"second_{table}.sp"}
+    study = {(t, h, r): 1e-12 for t in T.DISABLE_A for h in T.STUDY_HOLDS
+             for r in ("source", "supply")}
+    monkeypatch.setattr(T, "second_delay", second)
+    monkeypatch.setattr(T, "disable_study", lambda *a: study)
 
-    def run(self, work, stage=""):
-        out = {}
-        for cell, (info, points) in work.items():
-            for p in points:
-                kind = "cell_fall" if p.out_edge == "fall" else "cell_rise"
-                d = table[kind] + (offsets.get((kind, p.hold), 0.0) if p.route == "supply" else 0.0)
-                out[(cell, p)] = {"error": error} if error else {"delay": d}
-        return out
-    monkeypatch.setattr(ch.Runner, "run", run)
+
+def disable_bench(tmp_path):
+    code, out = bench("--corner", "tt", "--library", str(disable_lib(tmp_path)), "--only",
+                      "disable")
+    assert code == 0, out
+    return float(re.search(r"^disable_over_bound = ([0-9.]+)$", out, re.M).group(1)), out
+
+
+# disable_lib's values at its middle slew (0.1 ns)
+TABLE = {"cell_rise": 9.5e-12, "cell_fall": 118.4e-12}
 
 
 @pytest.mark.parametrize("offset, past", [(1.999e-12, False), (2.001e-12, True),
                                           (-1.999e-12, False), (-2.001e-12, True)])
 def test_disable_just_inside_and_just_past(tmp_path, monkeypatch, offset, past):
-    # cell_rise 9.5 ps at the middle slew (0.1 ns): the bound is 2 ps; cell_fall exact
-    _second_route(monkeypatch, {("cell_rise", 0.75): offset})
-    code, out = bench("--corner", "tt", "--library", str(disable_lib(tmp_path)), "--only",
-                      "disable")
-    assert code == 0, out
-    figure = float(re.search(r"^disable_over_bound = ([0-9.]+)$", out, re.M).group(1))
+    # cell_rise 9.5 ps: the bound is 2 ps; cell_fall exact
+    _second(monkeypatch, {**TABLE, "cell_rise": TABLE["cell_rise"] + offset})
+    figure, out = disable_bench(tmp_path)
     assert (figure > 1) == past and figure == pytest.approx(abs(offset) / 2e-12, abs=1e-4)
     assert ("tristate: miss: disable_over_bound" in out) == past
 
 
 def test_disable_worst_in_both_orders(tmp_path, monkeypatch):
-    # 0.5 at cell_fall (5% of 118.4 + 2.96 ps is 6.07 ps: 3.03 ps), 0.8 at cell_rise
-    for offsets in ({("cell_fall", 0.25): 3.034e-12, ("cell_rise", 0.75): 1.6e-12},
-                    {("cell_fall", 0.75): 3.034e-12, ("cell_rise", 0.25): 1.6e-12}):
-        _second_route(monkeypatch, offsets)
-        code, out = bench("--corner", "tt", "--library", str(disable_lib(tmp_path)),
-                          "--only", "disable")
-        assert re.search(r"^disable_over_bound = 0.8000$", out, re.M), out
+    # cell_fall: 5% of (118.4 + x) is the bound, so 3.0359 ps is 0.5 and 4.9333 ps 0.8;
+    # cell_rise: 1 ps is 0.5 and 1.6 ps 0.8 of 2 ps
+    for rise, fall in ((1.6e-12, 3.0359e-12), (1.0e-12, 4.9333e-12)):
+        _second(monkeypatch, {"cell_rise": TABLE["cell_rise"] + rise,
+                              "cell_fall": TABLE["cell_fall"] + fall})
+        figure, out = disable_bench(tmp_path)
+        assert figure == pytest.approx(0.8, abs=1e-4), out
+
+
+def test_disable_swapped_edges_miss(tmp_path, monkeypatch):
+    # each table against the other table's second simulation (the tt run's 9.537 and
+    # 118.453 ps)
+    _second(monkeypatch, {"cell_rise": 118.453e-12, "cell_fall": 9.537e-12})
+    figure, out = disable_bench(tmp_path)
+    ratios = re.findall(r"^  cell_(?:rise|fall) \(.*\): .*; ([0-9.]+)$", out, re.M)
+    assert len(ratios) == 2 and all(float(x) > 1 for x in ratios), out
+    assert "tristate: miss: disable_over_bound" in out
 
 
 def test_disable_failed_run_cannot_run(tmp_path, monkeypatch, capsys):
-    _second_route(monkeypatch, {}, error="vin never crosses 0.9 V")
+    _second(monkeypatch, {}, error="ngspice -b second_cell_rise.sp: no result of measure t_off")
     code = T.main(["--corner", "tt", "--library", str(disable_lib(tmp_path)), "--only",
                    "disable"])
     assert code == 2
-    assert "tristate: cannot run: " in capsys.readouterr().err
+    assert "tristate: cannot run: ngspice -b" in capsys.readouterr().err
+
+
+def test_sta_time_out(monkeypatch):
+    monkeypatch.setattr(T, "STA_TIMEOUT", 1e-3)
+    with pytest.raises(RuntimeError, match=r"sta .*tristate_load\.tcl: no end within its "
+                       r"time-out"):
+        T.run_sta(LIB, [0.1e-9])

@@ -1,7 +1,7 @@
 """Bench `tristate`: OpenSTA's delays of sky130_fd_sc_hd__einvp_1 driving one inv_1, read
 from a written library, against ngspice of the two cells; and the library's disable
-tables against a second route to the same delay. Exit 2 when it cannot run; a miss exits
-0 with its figures, or 1 with --strict."""
+tables against a second simulation of the same delay. Exit 2 when it cannot run; a miss
+exits 0 with its figures, or 1 with --strict."""
 from __future__ import annotations
 
 import argparse
@@ -9,11 +9,11 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import external
 from .affine import ratio, signoff_corner
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,6 +27,7 @@ DRIVER, LOAD = "u1/Z", "u2/A"
 SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)     # s, A->Z
 ENABLE_SLEW = 0.1e-9                  # s, TE->Z
 SETTLE_TOL = 0.02                     # of vdd
+STA_TIMEOUT = 60.0                    # s, a run takes about 1 s
 
 DECK = """\
 * tristate load: {cell} driving {load_cell} at {config}
@@ -244,8 +245,8 @@ def run_sta(lib: Path, slews) -> str:
             raise TristateError(f"{path} is missing")
     env = dict(os.environ, LIB=str(lib), VERILOG=str(VERILOG), TOP="tristate_load",
                SLEWS_NS=" ".join(f"{s * 1e9:.9g}" for s in slews))
-    r = subprocess.run([sta, "-no_splash", "-exit", str(STA_SCRIPT)], cwd=ROOT, env=env,
-                       capture_output=True, text=True)
+    r = external.run([sta, "-no_init", "-no_splash", "-exit", STA_SCRIPT], STA_TIMEOUT,
+                     what=f"sta {STA_SCRIPT}", cwd=ROOT, env=env)
     if r.returncode != 0 or r.stderr.strip():
         tail = "\n  ".join((r.stderr.strip() or r.stdout.strip()).splitlines()[-8:])
         raise TristateError(f"OpenSTA on {lib} exited {r.returncode}:\n  {tail}")
@@ -363,7 +364,45 @@ def load_part(cfg, kit, header, args, work: Path) -> tuple[list, dict]:
 
 
 # the disable half
-DISABLE_HOLDS = (0.25, 0.75)     # Z's hold, a share of VDD, in place of the tables' VDD/2
+# A's level in each disable table's state: Z driven low, Z driven high
+DISABLE_A = {"cell_rise": 1, "cell_fall": 0}
+STEP_FINER = 4                      # the table run's max step over the second's
+NGSPICE_TIMEOUT = 60.0              # s, a run takes under 1 s
+STUDY_HOLDS = (0.25, 0.5, 0.75)     # Z's hold in the study, a share of VDD
+INNER = "x1_"                       # the cell's internal nets in the flat deck
+# the libngspice session's settings (sifta.session): -n reads no .spiceinit, so a user's
+# own cannot change the run, and -D gives the settings before the deck is read
+NGSPICE_ARGS = ("-b", "-n", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck",
+                "-D", "num_threads=1")
+MEASURES = ("i0", "t_te", "t_off", "i_end")
+LOG_BAD = ("error", "warning", "failed", "too small", "aborted", "not found", "singular",
+           "cannot", "unknown")
+
+DISABLE_DECK = """\
+* tristate disable: {cell} written flat, {table} at {config}
+.include {models}
+VPWR vpwr 0 {vdd}
+VGND vgnd 0 0
+V_A in_a 0 {a}
+V_TE in_te 0 pwl(0 {vdd} {lead} {vdd} {end} 0 1 0)
+V_ZH z 0 {hold}
+{devices}
+.options {options}
+.temp {temp}
+.tran {step} {stop} 0 {step}
+{measure}
+.end
+"""
+
+MEASURE = """\
+.control
+run
+meas tran i0 find i(v_zh) at={lead}
+let i_ratio = i(v_zh) / i0
+meas tran t_te when v(in_te)={te_level} fall=1
+meas tran t_off when i_ratio={level} cross=1 td={lead}
+meas tran i_end find i(v_zh) at={stop}
+.endc"""
 
 
 def disable_tables(lib: Path, library: str) -> tuple[list, dict]:
@@ -408,50 +447,201 @@ def disable_tables(lib: Path, library: str) -> tuple[list, dict]:
     return slews, out
 
 
-def disable_part(cfg, kit, header, args, work: Path) -> tuple[list, dict]:
-    """(report lines, {"disable_over_bound": worst}) of the disable half: the library's
-    disable tables at one slew against the second route, Z held at DISABLE_HOLDS of VDD
-    and the current read at the supply pin that drives Z."""
+def _num(x: float) -> str:
+    return f"{float(x):.12g}"
+
+
+def measure_lines(lead: float, te_level: float, level: float, stop: float) -> str:
+    """The deck's control block: the run and ngspice's own measures of the disable."""
+    return MEASURE.format(lead=_num(lead), te_level=_num(te_level), level=_num(level),
+                          stop=_num(stop))
+
+
+def flat_devices(path: Path, name: str, nets: dict) -> str:
+    """The device lines of subcircuit `name` in path written at top level: each port on
+    the net that nets gives it, each internal net under the prefix INNER."""
+    ports, devices, inside = None, [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and words[1:2] == [name]:
+            ports, inside = words[2:], True
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            break
+        # X call: nodes, model, key=value parameters
+        k = next((j for j, w in enumerate(words) if "=" in w), len(words))
+        if head[0] != "x" or k < 3:
+            raise TristateError(f"{path}: line {line.strip()!r} of {name} cannot be written "
+                                "flat")
+        devices.append((words, k))
+    else:
+        raise TristateError(f"{path}: no subcircuit {name} ended by .ends")
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise TristateError(f"{path}: port(s) {', '.join(missing)} have no net in the deck")
+    if not devices:
+        raise TristateError(f"{path}: subcircuit {name} has no devices")
+    upper = {p.upper(): nets[p] for p in ports}
+    out = []
+    for words, k in devices:
+        nodes = [upper.get(w.upper(), INNER + w) for w in words[1:k - 1]]
+        out.append(" ".join([words[0], *nodes, *words[k - 1:]]))
+    return "\n".join(out)
+
+
+def read_measures(text: str, where: str) -> dict:
+    """{measure: value} of MEASURES in an ngspice log. An error or warning line, or a
+    measure failed, missing, given twice or unreadable, raises."""
+    bad = [ln.strip() for ln in text.splitlines() if any(b in ln.lower() for b in LOG_BAD)]
+    if bad:
+        raise TristateError(f"{where}:\n  " + "\n  ".join(bad[:8]))
+    got = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in MEASURES:
+            continue
+        m = re.fullmatch(rf"\s*(\w+)\s+=\s+({NUM})\s*", line)
+        if not m:
+            raise TristateError(f"{where}: measure line cannot be read: {line!r}")
+        if m.group(1) in got:
+            raise TristateError(f"{where}: measure {m.group(1)} given twice")
+        got[m.group(1)] = float(m.group(2))
+    missing = [n for n in MEASURES if n not in got]
+    if missing:
+        raise TristateError(f"{where}: no result of measure {', '.join(missing)}")
+    return got
+
+
+def run_batch(deck: Path, timeout: float | None = None) -> dict:
+    """{measure: value} of the ngspice program in batch on deck, read from its log
+    (deck.log beside it). A run that fails or outlasts its time-out raises."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise TristateError("ngspice is not on PATH")
+    log = deck.with_suffix(".log")
+    log.unlink(missing_ok=True)
+    what = f"ngspice -b {deck}"
+    r = external.run([ngspice, *NGSPICE_ARGS, "-o", log, deck],
+                     NGSPICE_TIMEOUT if timeout is None else timeout, what=what, log=log,
+                     env=dict(os.environ, OMP_NUM_THREADS="1"), cwd=deck.parent)
+    if r.returncode != 0 or r.stderr.strip() or not log.is_file():
+        text = r.stderr.strip() or (log.read_text(errors="replace") if log.is_file() else "")
+        tail = "\n  ".join(text.strip().splitlines()[-8:])
+        raise TristateError(f"{what} exited {r.returncode} (log {log}):\n  {tail}")
+    return read_measures(log.read_text(errors="replace"), f"{what} (log {log})")
+
+
+def second_delay(cfg, kit, header, folder: Path, cells: Path, table: str,
+                 slew: float) -> dict:
+    """{delay, i0, step, deck} of one disable table's entry at a slew, simulated a second
+    way: the ngspice program in batch on a flat deck, timed by ngspice's own measures."""
+    from ..measure import Thresholds
+    from ..point import DISABLE_LEVEL, LEAD, MIN_DRIVE, tran_settings
+    vdd = header.vdd
+    th = Thresholds(header, vdd)
+    full = th.full_ramp(slew, "fall")
+    step, stop = tran_settings(full, 0.0)
+    step /= STEP_FINER
+    nets = {"A": "in_a", "TE": "in_te", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr",
+            "VPWR": "vpwr", "Z": "z"}
+    a = DISABLE_A[table]
+    deck = folder / f"second_{table}.sp"
+    deck.write_text(DISABLE_DECK.format(
+        cell=CELL, table=table, config=cfg.name,
+        models=kit.model_include(cfg.model_section, folder.parent), vdd=_num(vdd),
+        a=_num(a * vdd), lead=_num(LEAD), end=_num(LEAD + full), hold=_num(0.5 * vdd),
+        devices=flat_devices(cell_file(cells, CELL), CELL, nets),
+        options=cfg.options or "", temp=cfg.temperature, step=_num(step), stop=_num(stop),
+        measure=measure_lines(LEAD, th.input_level("fall"), DISABLE_LEVEL, stop)))
+    m = run_batch(deck)
+    where = f"ngspice -b {deck}"
+    i0 = m["i0"]
+    # ngspice's source current flows from + through the source: a Z that the cell pulls
+    # low takes a negative current from its hold source
+    sign = -1.0 if a else 1.0
+    if not sign * i0 >= MIN_DRIVE:
+        raise TristateError(f"{where}: i(v_zh) {i0:.4g} A before the edge, not "
+                            f"{'below -' if a else 'above '}{MIN_DRIVE:.3g} A for Z driven "
+                            f"{'low' if a else 'high'}")
+    if abs(m["i_end"] / i0) > DISABLE_LEVEL:
+        raise TristateError(f"{where}: i(v_zh) still {m['i_end'] / i0:.4g} of its value "
+                            f"before the edge at the stop time {stop:.4g} s")
+    return {"delay": m["t_off"] - m["t_te"], "i0": i0, "step": step, "deck": deck}
+
+
+def disable_study(cfg, kit, work: Path, slew: float) -> dict:
+    """{(table, hold, route): delay s}: Z held at STUDY_HOLDS of VDD, the delay timed on
+    the Z source's current and on the supply pin's, by the table's own runs."""
     from dataclasses import replace
 
     from ..cells import load_cells
-    from ..characterize import Runner, cap_slew, key_points
+    from ..characterize import Runner, key_points
     from ..functions import cell_arcs
+    info = load_cells()[CELL]
+    arc = [a for a in cell_arcs(info) if a.timing_type == "three_state_disable"][0]
+    cases = {}
+    for key in ("rise", "fall"):
+        table = "cell_rise" if arc.out_edge(key) == "rise" else "cell_fall"
+        for _, p in key_points(arc, slew, 0.0, key):
+            for hold in STUDY_HOLDS:
+                for route in ("source", "supply"):
+                    if (table, hold, route) in cases:
+                        raise TristateError(f"{CELL} disable {table}: more than one state")
+                    cases[(table, hold, route)] = replace(p, hold=hold, route=route)
+    runner = Runner(cfg, 1, kit, work, run_root=work / "disable")
+    res = runner.run({CELL: (info, list(cases.values()))},
+                     stage=f"tristate disable study {cfg.name}")
+    out = {}
+    for (table, hold, route), p in cases.items():
+        r = res[(CELL, p)]
+        if "error" in r:
+            raise TristateError(f"{CELL} disable study {table} hold {hold:g} {route}: "
+                                f"{r['error']}")
+        out[(table, hold, route)] = r["delay"]
+    return out
+
+
+def disable_part(cfg, kit, header, args, work: Path) -> tuple[list, dict]:
+    """(report lines, {"disable_over_bound": worst}) of the disable half: the library's
+    disable tables at one slew against their second simulation, then the study."""
+    from ..characterize import cap_slew
     lib = Path(args.library) if args.library else ROOT / "build" / "lib" / f"{cfg.library}.lib"
     slews, tables = disable_tables(lib, cfg.library)
     slew = cap_slew(slews)
     k = slews.index(slew)
-    info = load_cells()[CELL]
-    arc = [a for a in cell_arcs(info) if a.timing_type == "three_state_disable"][0]
-    runner = Runner(cfg, 1, kit, work, run_root=work / "disable")
-    cases = []
-    for key in ("rise", "fall"):
-        kind = "cell_rise" if arc.out_edge(key) == "rise" else "cell_fall"
-        for _, p in key_points(arc, slew, 0.0, key):
-            for hold in DISABLE_HOLDS:
-                for route in ("supply", "source"):
-                    cases.append((kind, replace(p, hold=hold, route=route)))
-    res = runner.run({CELL: (info, [p for _, p in cases])}, stage=f"tristate disable {cfg.name}")
+    folder = work / "disable"
+    folder.mkdir(parents=True, exist_ok=True)
+    second = {t: second_delay(cfg, kit, header, folder, Path(args.cells), t, slew)
+              for t in DISABLE_A}
     lines = [f"disable at {cfg.name}: {lib.name} {CELL} three_state_disable at slew "
-             f"{slew * 1e12:.4g} ps against Z held at "
-             f"{', '.join(f'{h:g}' for h in DISABLE_HOLDS)} VDD",
-             "table (state): library, supply-pin route, Z-source route at the same hold (ps); "
-             "ratio of the supply-pin route"]
-    ratios = []
-    for kind, p in cases:
-        r = res[(CELL, p)]
-        if "error" in r:
-            raise TristateError(f"{CELL} disable {kind} hold {p.hold:g} {p.route}: {r['error']}")
-    for kind, p in cases:
-        if p.route != "supply":
-            continue
-        d = res[(CELL, p)]["delay"]
-        other = res[(CELL, replace(p, route="source"))]["delay"]
-        x = ratio(d, tables[kind][k])
-        ratios.append(x)
-        lines.append(f"  {kind} ({dict(p.state)}), hold {p.hold:g} VDD: {tables[kind][k] * 1e12:.3f}, "
-                     f"{d * 1e12:.3f}, {other * 1e12:.3f}; {x:.4f}")
-    return lines, {"disable_over_bound": max(ratios)}
+             f"{slew * 1e12:.4g} ps against the second simulation (ngspice -b on a flat "
+             f"deck, Z held at {0.5 * header.vdd:g} V, max step "
+             f"{second['cell_rise']['step'] * 1e12:.4g} ps, ngspice's meas)",
+             "table (state): library, second simulation (ps), i0 (uA); ratio"]
+    pairs = []
+    for t, a in DISABLE_A.items():
+        d_table, d, i0 = tables[t][k], second[t]["delay"], second[t]["i0"]
+        pairs.append((d_table, d))
+        lines.append(f"  {t} (A {'high' if a else 'low'}, Z driven {'low' if a else 'high'}): "
+                     f"{d_table * 1e12:.3f}, {d * 1e12:.3f}, {i0 * 1e6:.2f}; "
+                     f"{ratio(d, d_table):.4f}")
+
+    # study
+    study = disable_study(cfg, kit, work, slew)
+    lines.append(f"study, no bound: Z held at {', '.join(f'{h:g}' for h in STUDY_HOLDS)} VDD, "
+                 "timed on the Z source's current and on the supply pin's (VGND for Z "
+                 "driven low, VPWR for high), libngspice runs (ps)")
+    for t in DISABLE_A:
+        for hold in STUDY_HOLDS:
+            src, sup = study[(t, hold, "source")], study[(t, hold, "supply")]
+            lines.append(f"  study {t}, hold {hold:g} VDD: Z source {src * 1e12:.3f}, supply "
+                         f"{sup * 1e12:.3f}, Z source minus supply {(src - sup) * 1e12:.3f}")
+    return lines, {"disable_over_bound": worst_ratio(pairs)}
 
 
 # the bench's halves: (report lines, figures) each
