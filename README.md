@@ -21,7 +21,8 @@ Monte Carlo of the λ model (`sifta mc`, 200 fixed-seed samples a corner) with t
 `sigma` (LVF sigma against it), the benches `header` (the written header against the
 shipped hd header), `mapping` (Yosys maps small designs onto each library and proves
 them equal to their RTL) and `tristate` (OpenSTA's einvp_1 driving inv_1 against
-ngspice of the two cells, and the disable tables against a second route), and two
+ngspice of the two cells, and the disable tables against a second simulation of
+the same delay by the ngspice program in batch), and two
 libraries a corner, at tt_025C_1v80 and ss_100C_1v60:
 
 | library | holds |
@@ -81,7 +82,8 @@ both and fails when either fails.
 ## Layout
 
     sifta/            the package: kit, params, cells, session, point, measure,
-                      characterize, sensitivity, cache, store, liberty, ...
+                      characterize, sensitivity, cache, store, liberty, external
+                      (runs of yosys, sta and ngspice in batch, each with a time-out), ...
     sifta/decks/      SPICE deck templates
     sifta/checks/     the project's own checks: the pending-list rule, the benches
                       affine, sigma, header, mapping and tristate

@@ -54,6 +54,18 @@ Any ngspice line with "error", "not found", "timestep too small", "aborted",
 short of its stop time, or a missing vector raises SimulationError with the deck, the
 parameters and the lines. No run is retried; no failed run gives a value.
 
+An arc, enable or pin-capacitance run ends early through ngspice's `stop when`
+(sifta/session.py `StopWhen`, "Transient settings" gives the condition). The condition
+is set just before `tran` and deleted just after it, by its debug number, because
+`delete all` would delete the deck's `.save` lines too (seen here: every node was then
+saved). A `reset` also clears it. `Session.tran` accepts a run that ends short of its
+stop time only where ngspice printed "condition met" and the condition holds at the last
+sample; any other early end raises SimulationError. Up to its last sample an early run
+has the same samples as the run to the stop time (tests/test_session.py compares both
+runs sample for sample). A condition on time would not: ngspice places a breakpoint at
+that time, and a probe with `when time > t` at the input's threshold moved the samples
+after it and a delay by 0.033 ps.
+
 Workers: a pool of N processes (`--jobs N`, default the CPUs the process may use),
 started by spawn, each in its own run folder under build/run/CONFIG/wK, one thread
 each (OMP_NUM_THREADS=1, `set num_threads=1`). Work comes in chunks of one deck; a
@@ -118,16 +130,68 @@ From slew and load only, so each point is a pure function of its inputs
 
 - expected fastest edge: out_est = 5 ps + 0.5 ps/fF × load + 0.05 × full input ramp;
 - max step = min(full input ramp, out_est) / 15, held within [0.1 ps, 20 ps];
-- stop = 20 ps + full input ramp + 0.35 ns + 90 kΩ × load;
-- the output must sit within 2% of VDD of its end rail at the stop time. A point whose
-  output has not settled runs again with the tail doubled, at most three runs in all
-  (tail × 1, 2, 4), and after the third it raises MeasureError: a tail too short for its
-  point is a failure, never a number (tests/test_transient.py shows one with a single
-  run allowed). The case that needs it is maj3_1 at ss, whose inner node x_m rises
-  through two series 0.42 µm pfets. At 0.01 ns and 0.5 fF (A falling with B&!C) X was
-  still at 0.157 V at the first stop (0.43 ns, the grid's run of 2026-12-21) and the
-  delay is 374.5 ps, measured on the doubled tail. A point that settles in its first run
-  is unchanged, since its transient is the same.
+- tail = 0.35 ns + 90 kΩ × load;
+- an arc, enable or pin-capacitance run ends once its output has settled: within 2% of
+  VDD of its end rail, with the input two max steps past its threshold (ngspice's
+  `stop when v(in) > level when v(out) > level`, the senses as the edges go). Its stop
+  time is 20 ps + full input ramp + 4 × tail. A run that reaches the stop time without
+  meeting the condition raises MeasureError (Unsettled): a point that does not settle is
+  a failure, never a number. The case that needs the long stop time is maj3_1 at ss,
+  whose inner node x_m rises through two series 0.42 µm pfets. At 0.01 ns and 0.5 fF (A
+  falling with B&!C) X was still at 0.157 V at 20 ps + ramp + one tail (0.43 ns, the
+  grid's run of 2026-12-21). The delay is 374.5 ps, and its run now ends once X has
+  settled, before the stop time (tests/test_transient.py);
+- the disable and Z-capacitance runs need the whole transient, because they read the
+  current or the charge after the edge, so they run to 20 ps + full input ramp + tail
+  (load 0). A disable whose current has not fallen to 10% by then runs again on a
+  doubled tail, three runs at most, then raises;
+- before the edge the output must sit within 2% of VDD of its start rail, else the run
+  raises.
+
+The band is the 2% of VDD within which the method has always required the output to
+sit at the end of a run. Every crossing that the measurement uses lies before the early
+end: the input's threshold by the condition, and the output's slew thresholds (20% and
+80%) well inside the band. simulate_point still checks that two samples follow the
+slew's far crossing, so that its cubic has the samples it takes, and raises otherwise.
+The condition waits for the input's threshold, so that the input's crossing and the pin
+charge up to it lie inside the run.
+
+A glitch near the end rail cannot change a number. Every crossing is the first one after
+the start, and the early end only drops samples after the condition. What it could hide
+is an output that enters the band and leaves it again. `python scripts/transient_cost.py
+--stop` and `--hazards` (2026-12-21) ran each point both ways and looked at the run to
+the stop time after the early end's last sample. No point of inv_1, a22oi_1, einvp_1,
+xor2_1 or mux2i_1 (every side state of every base grid, tt and ss; xor2_1 and mux2i_1
+are the cells with internal hazards) leaves the band there (largest distance from the
+end rail 1.998% of VDD).
+
+CPU a run with the early end against the run to the stop time (`python
+scripts/transient_cost.py --stop --jobs 3`, 2026-12-21: 6,080 runs; each base-grid point
+of inv_1 A->Y, of a22oi_1's four arcs in every side state, and of einvp_1's A->Z,
+TE->Z(enable) and TE->Z(disable), both edges, tt and ss, run to the stop time, with the
+early end at 2% and at 0.5% of VDD, and with the early end at a step four times finer;
+the same points in one worker each, the machine shared with other runs; "ratio" is
+after over before):
+
+| config | cell | runs | CPU before (ms) | CPU after, 2% (ms) | ratio | CPU after, 0.5% (ms) | ratio | samples before | samples after, 2% |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | inv_1 | 50 | 67.1 | 21.4 | 0.320 | 23.6 | 0.352 | 1897 | 406 |
+| tt | a22oi_1 | 600 | 124.0 | 57.1 | 0.461 | 64.9 | 0.523 | 1366 | 502 |
+| tt | einvp_1 | 110 | 101.4 | 43.0 | 0.424 | 48.5 | 0.478 | 1408 | 515 |
+| ss | inv_1 | 50 | 52.3 | 21.1 | 0.403 | 24.3 | 0.465 | 1897 | 531 |
+| ss | a22oi_1 | 600 | 125.2 | 73.4 | 0.587 | 85.0 | 0.679 | 1366 | 684 |
+| ss | einvp_1 | 110 | 114.1 | 60.1 | 0.526 | 67.5 | 0.591 | 1408 | 686 |
+| all | | 1,520 | 117.9 | 60.4 | 0.512 | 69.1 | 0.586 | 1407 | 586 |
+
+The 10 disable runs of einvp_1 are among its 110 and run to their stop time both ways.
+Every delay and slew is the same to 0.0000 ps both ways. Against a step four times
+finer (both with the early end) the worst change is 0.174 ps of delay (a22oi_1 A2->Y,
+rising A2, 1.5 ns, 0.5 fF, tt) and 0.163 ps of slew (einvp_1 TE->Z(enable), 1.5 ns,
+2.454 fF, tt), inside the 0.2 ps criterion below. The samples fall to 42% and the CPU to
+51%, because the samples left out are the settled tail's, which ngspice solves in fewer
+Newton iterations than the edge's. The 2% band saves 7 points of CPU against 0.5%. The
+same comparison on xor2_1 and mux2i_1 (`--hazards`, 3,000 runs) gave 0.540 at 2% and
+0.615 at 0.5%, with no delay or slew changed.
 
 Cost per run before and after (runs: `python scripts/transient_cost.py`, 2026-12-20:
 3,360 runs for the first five rows, and `--divs 12 15 18 --variant set` with cubic
@@ -486,36 +550,85 @@ runs both halves on the corner's nominal library and prints `load_over_bound` an
   by `.ic` for the enable cases. The figure is the worst |d_STA − d_SPICE| /
   max(5% |d_SPICE|, 2 ps) of the eight cases.
 - disable: the library's disable tables at the slew nearest the geometric middle of
-  their range (122.5 ps), against runs with Z held at 0.25 and 0.75 VDD and the current
-  read at the supply pin that drives Z (VGND for the low-driving state, VPWR for the
-  high-driving one). The figure is the worst |d − table| / max(5% |d|, 2 ps) of the
-  four runs. The report also prints the delay that the Z source's current gives at the
-  same holds.
+  their range (122.5 ps), against a second simulation of the same delay on both edges
+  (cell_rise with A high, cell_fall with A low). The figure is the worst |d_table −
+  d_second| / max(5% |d_second|, 2 ps) of the two cases.
 
 `signoff run signoff/sifta.toml` of 2026-12-21 on the libraries of `make sample` gave
 load_over_bound 0.732 at tt and 0.599 at ss (worst case A->Z rise at 0.02 ns at both:
-OpenSTA 58.80 ps against 56.72 ps in ngspice at tt, 81.00 against 78.65 ps at ss), and
-the disable half:
-
-| case | library tt (ps) | second route tt (ps) | ratio tt | library ss (ps) | second route ss (ps) | ratio ss |
-|---|---|---|---|---|---|---|
-| cell_fall (A low), 0.25 VDD | 118.42 | 120.22 (Z source 115.18) | 0.300 | 159.86 | 161.91 (156.39) | 0.254 |
-| cell_fall (A low), 0.75 VDD | 118.42 | 122.64 (Z source 109.45) | 0.688 | 159.86 | 163.48 (145.71) | 0.443 |
-| cell_rise (A high), 0.25 VDD | 9.54 | −4.27 (Z source 7.56) | 6.903 | 7.90 | −13.90 (4.88) | 10.898 |
-| cell_rise (A high), 0.75 VDD | 9.54 | −3.81 (Z source 9.31) | 6.672 | 7.90 | −13.61 (7.06) | 10.752 |
+OpenSTA 58.80 ps against 56.72 ps in ngspice at tt, 81.00 against 78.65 ps at ss). The
+load half passes, with the pin capacitance of "Driver and measurement".
 
 The fault tristate_index_load (tests/faults/tristate_index_load.patch, built by `make
 retristate`, which characterises einvp_1 and inv_1 afresh) puts the index on the deck as
 the external capacitor, and signoff catches it by tristate_load at 9.67 (tt) and 9.23
 (ss) in its run of 2026-12-21.
 
-The high-driving output agrees. The low-driving one does not, because its TE transistor
-Xne sits at VGND: VGND's current stops when Xne turns off, while Z's current goes on
-charging the stack node n_pd through Xna, about 13 ps longer. The two routes measure
-different things there, and no choice of hold level closes the gap (the Z source at the
-other holds stays within 2 ps of the table at tt, but not at ss). The miss stands in
-signoff/pending under sifta:spec:tristate_disable with these figures. The load half
-passes, with the pin capacitance of "Driver and measurement".
+The second simulation shares neither the table's deck nor its session. The bench writes
+a flat deck from cells/sky130_fd_sc_hd__einvp_1.spice, in which the subcircuit's device
+lines are placed at top level with the ports on the bench's nets (in_a, in_te, vgnd,
+vpwr, z) and the internal nets under the prefix x1_. The deck includes the corner's
+model section (`Kit.model_include`), the configuration's `.options` and `.temp`, and
+supplies at the header's VDD. Z is held at VDD/2 by an ideal source V_ZH, A is held at
+the driven level, and TE falls by the table's straight ramp (VDD for 20 ps, then the
+full ramp of the Liberty slew, 204.1 ps at 122.5 ps). The max step is a quarter of the
+table run's (0.2534 ps against 1.0137 ps), and the stop time is the table run's
+(574.1 ps). The ngspice program runs the deck in batch (`ngspice -b -n -o LOG`), with
+the session's settings given by `-D` (ngbehavior=hsa, ng_nomodcheck, num_threads=1), one
+thread and a time-out of 60 s. The deck's control block runs the transient and times
+the disable by ngspice's own `meas` (t_off on `let i_ratio = i(v_zh) / i0`):
+
+| result | ngspice command (tt, cell_rise) | quantity |
+|---|---|---|
+| i0 | `meas tran i0 find i(v_zh) at=2e-11` | Z's current before TE's edge |
+| t_te | `meas tran t_te when v(in_te)=0.9 fall=1` | TE at input_threshold_pct_fall of VDD |
+| t_off | `meas tran t_off when i_ratio=0.1 cross=1 td=2e-11` | Z's current at 10% of i0 |
+| i_end | `meas tran i_end find i(v_zh) at=5.74123333333e-10` | Z's current at the stop time |
+
+The delay is t_off − t_te. The bench reads the four results from the log. The bench
+cannot run (exit 2) on any of the following: a measure that failed, is missing, is
+given twice or cannot be read, an error or warning line in the log, a non-zero exit, a
+run past its time-out, a current before the edge below 1 µA or of the wrong sign for
+the state (negative where the cell pulls Z low), or a current above 10% of i0 at the
+stop time.
+
+Run: `build/venv/bin/python -m sifta.checks.tristate --corner tt --only disable --library
+liberty/sifta_tt_025C_1v80.lib`, and the same at ss with liberty/sifta_ss_100C_1v60.lib,
+2026-12-21:
+
+| case | library tt (ps) | second tt (ps) | i0 tt (µA) | ratio tt | library ss (ps) | second ss (ps) | i0 ss (µA) | ratio ss |
+|---|---|---|---|---|---|---|---|---|
+| cell_rise (A high, Z driven low) | 9.536 | 9.537 | −159.22 | 0.0005 | 7.897 | 7.899 | −85.71 | 0.0009 |
+| cell_fall (A low, Z driven high) | 118.422 | 118.453 | 55.23 | 0.0053 | 159.860 | 159.908 | 34.29 | 0.0059 |
+
+disable_over_bound is 0.0053 at tt and 0.0059 at ss. The two simulations differ by
+0.05 ps at most.
+
+The bench also prints a study, which no figure uses. It repeats the table's own runs
+(libngspice through `Runner`) with Z held at 0.25, 0.5 and 0.75 VDD, each timed on the
+Z source's current (the table's quantity) and on the current of the supply pin that
+drives Z (VGND where Z is driven low, VPWR where it is driven high). The same runs
+printed:
+
+| case | hold (VDD) | Z source tt (ps) | supply tt (ps) | Z source ss (ps) | supply ss (ps) |
+|---|---|---|---|---|---|
+| cell_rise | 0.25 | 7.562 | −4.269 | 4.878 | −13.898 |
+| cell_rise | 0.5 | 9.536 | −3.592 | 7.897 | −13.293 |
+| cell_rise | 0.75 | 9.305 | −3.807 | 7.064 | −13.608 |
+| cell_fall | 0.25 | 115.179 | 120.222 | 156.386 | 161.912 |
+| cell_fall | 0.5 | 118.422 | 121.829 | 159.860 | 163.976 |
+| cell_fall | 0.75 | 109.454 | 122.643 | 145.705 | 163.480 |
+
+The Z source at 0.5 VDD repeats the library's values at this slew, so the committed
+tables match what the table's runs give today. The supply-pin current is another
+quantity than the disable delay. On the low-driving output the enable device at the
+rail (Xne, gate TE, at VGND) turns off as TE falls, so VGND's current stops while Z's
+current goes on charging the stack node n_pd through Xna. The table's cell_rise lies
+13.13 ps after the supply route at the same hold at tt (9.536 against −3.592 ps) and
+21.19 ps after it at ss (7.897 against −13.293 ps), and 13.34 to 13.81 ps (tt) and 21.51
+to 21.80 ps (ss) after the supply route at 0.25 and 0.75 VDD. No choice of hold closes
+that gap, so the supply route stays a study. On the high-driving output the supply
+route comes 3.41 ps (tt) and 4.12 ps (ss) after the table at the same hold.
 
 ## λ: the process parameters (`sifta params CONFIG`)
 
@@ -1365,6 +1478,22 @@ DESIGN.prove.log) are placed in $SIGNOFF_DIR, else in build/run/mapping/CORNER
 (CORNER_lvf with `--lvf`). TMPDIR is set to a folder there, so ABC's scratch files and
 its converted library cache stay with the run.
 
+Every Yosys run (the map, the proof and `yosys -V`) has a time-out of 300 s. On
+2026-12-21 a map took 0.3 s, a proof 0.06 s and the whole bench 2 s, so a run that
+reaches the time-out points to the tool or its environment rather than to the library.
+Its process group is then killed, and the bench cannot run and names the script and the
+log.
+
+Yosys's `abc` pass types `source TMPDIR/yosys-abc-XXXXXX/abc.script` at the prompt of
+yosys-abc, whose line editing (readline) assumes a screen of 80 columns when TERM is
+unset or names the dumb terminal. Once the prompt and that line reach 79 characters,
+readline scrolls the line sideways and Yosys never sees the end of the ABC run, which
+then hangs. On 2026-12-21 a TMPDIR of 35 characters passed and one of 36 hung with TERM
+unset or dumb, and the bench's own work folder is longer. Yosys therefore runs with
+TERM=dumb and COLUMNS=8192, which covers any path that Linux allows (4096 characters).
+The bench passed with TERM unset, dumb and xterm, with its default work folder and with
+a TMPDIR of 417 characters.
+
 | figure | meaning |
 |---|---|
 | failures | designs that failed (spec row mapping, at most 0) |
@@ -1374,9 +1503,9 @@ its converted library cache stay with the run.
 
 One line a design names the cells used with their counts, or the reason it failed. The
 bench cannot run, and exits 2, when yosys is not on PATH, when the library is missing,
-does not parse or holds no cell, when the corner has no configuration, or when
-synth/designs holds no design. A failure exits 0 with its figure, as for the affine
-bench, or 1 with `--strict`.
+does not parse or holds no cell, when the corner has no configuration, when
+synth/designs holds no design, or when a Yosys run reaches its time-out. A failure exits
+0 with its figure, as for the affine bench, or 1 with `--strict`.
 
 Of the seven cells, ABC cannot map without inv_1, buf_4 or nand2_1. A copy of the
 nominal library without one cell gives the following at tt and at ss alike:
