@@ -188,8 +188,13 @@ Every delay and slew is the same to 0.0000 ps both ways. Against a step four tim
 finer (both with the early end) the worst change is 0.174 ps of delay (a22oi_1 A2->Y,
 rising A2, 1.5 ns, 0.5 fF, tt) and 0.163 ps of slew (einvp_1 TE->Z(enable), 1.5 ns,
 2.454 fF, tt), inside the 0.2 ps criterion below. The samples fall to 42% and the CPU to
-51%, because the samples left out are the settled tail's, which ngspice solves in fewer
-Newton iterations than the edge's. The 2% band saves 7 points of CPU against 0.5%. The
+51%. Part of a run's cost does not scale with its samples (the operating point, the
+alters, reading the vectors and the measurement: about 5 ms a run of a22oi_1 at tt in a
+profile of 2026-12-21), and the edge's samples take more Newton iterations than the
+settled tail's (2.4 against 2.0 a sample for a22oi_1 A1->Y at ss, falling A1, 10 ps,
+24.3 fF, by ngspice's `rusage`). The 2% band saves 7 points of CPU against 0.5%. A second run of the same command
+on the same day gave 0.517 overall (0.45 at tt, 0.58 at ss), so the goal of half the CPU
+a run is met at tt and not at ss. The
 same comparison on xor2_1 and mux2i_1 (`--hazards`, 3,000 runs) gave 0.540 at 2% and
 0.615 at 0.5%, with no delay or slew changed.
 
@@ -1379,6 +1384,27 @@ took 43 min 55 s: 4,878 and 4,882 nominal runs, 6,798 and 6,722 sensitivity runs
 A run costs 0.13 s of CPU in the nominal stage and 0.21 s in the sensitivity stage
 here. The landed CI has run the same commit in less than half of this machine's time
 (677 s against 1,492 s for the stop before this one).
+
+With the early end of "Transient settings", CI's whole run on a clean clone of 7c8a08a
+(`env -i` with an empty HOME and no TERM, `taskset` to two CPUs, 2026-12-21) took
+24 min 56 s, against 41 min 42 s for 28a0139, the commit before, run the same day in
+the same way (with TERM=xterm, which the Yosys fix of "Mapping" made unnecessary). Both
+shared the machine with other runs. The counts are the same (6,798 and 6,722
+sensitivity runs at tt and ss, 1,200 and 5,600 Monte Carlo runs) but for the nominal
+runs at ss, 4,878 after against 4,882 before: the four runs made again on a doubled
+tail are gone, since a point now settles within its one run. The flagged entries, the Monte Carlo ratios and
+the written libraries are the same (signoff's rebuilt check against the committed
+samples passes):
+
+| stage | before tt | after tt | before ss | after ss |
+|---|---|---|---|---|
+| nominal tables (wall) | 214.4 s | 133.4 s | 219.1 s | 160.3 s |
+| sensitivities (CPU in the workers) | 884 CPU-s | 370 CPU-s | 1,192 CPU-s | 482 CPU-s |
+| sensitivities (wall) | 450.5 s | 195.3 s | 607.2 s | 250.8 s |
+| Monte Carlo (wall) | 71.8 s | 30.0 s | 263.9 s | 167.0 s |
+
+In the sensitivity stage the CPU a run fell from 130 to 54 ms at tt and from 177 to
+72 ms at ss.
 
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
