@@ -181,6 +181,14 @@ def delay(t, vin, vout, th: Thresholds, in_edge: str, out_edge: str,
 
 def slew(t, v, th: Thresholds, edge: str, after: float = 0.0,
          before: float | None = None, net: str = "out", interp: str = "cubic") -> float:
+    t1, t2 = slew_crossings(t, v, th, edge, after, before, net, interp)
+    return (t2 - t1) / th.derate
+
+
+def slew_crossings(t, v, th: Thresholds, edge: str, after: float = 0.0,
+                   before: float | None = None, net: str = "out",
+                   interp: str = "cubic") -> tuple[float, float]:
+    """The times of the slew's near and far threshold crossings."""
     lo, hi = th.slew_levels(edge)
     if edge == "rise":
         t1 = crossing(t, v, lo, "rise", after, before, net, interp)
@@ -188,7 +196,7 @@ def slew(t, v, th: Thresholds, edge: str, after: float = 0.0,
     else:
         t1 = crossing(t, v, hi, "fall", after, before, net, interp)
         t2 = crossing(t, v, lo, "fall", t1, before, net, interp)
-    return (t2 - t1) / th.derate
+    return t1, t2
 
 
 def disable_delay(t, vin, i, th: Thresholds, in_edge: str, before: float, level: float,

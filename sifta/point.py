@@ -126,11 +126,9 @@ def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=N
     measure.settled(t, w[out], end_level, t[-1], SETTLED * vdd, net=out)
     d = measure.delay(t, w[inn], w[out], th, p.in_edge, p.out_edge, after=0.0,
                       nets=(inn, out), interp=interp)
-    s = measure.slew(t, w[out], th, p.out_edge, after=0.0, net=out, interp=interp)
+    near, far = measure.slew_crossings(t, w[out], th, p.out_edge, net=out, interp=interp)
+    s = (far - near) / th.derate
     # the slew's far crossing and the two samples its cubic needs lie before the end
-    lo, hi = th.slew_levels(p.out_edge)
-    far = measure.crossing(t, w[out], hi if p.out_edge == "rise" else lo, p.out_edge, 0.0,
-                           None, out, interp)
     measure.samples_after(t, far, 2, net=out)
     r = {"delay": d, "slew": s, **pin_charge(t, w[inn], w[cur], th, p.in_edge, interp),
          "step": step, "stop": stop, "end": float(t[-1])}
