@@ -1,5 +1,5 @@
 """Where the binned eta0 of inv_1's nfet meets BSIM4's clamp in sw_polycd, and the drain
-current's vertex with the kit's card and with eta0 raised (docs/method.md, "Sensitivities")."""
+current's vertex with the kit's card and with eta0 raised (SIFTA method, "Sensitivities")."""
 from __future__ import annotations
 
 import argparse

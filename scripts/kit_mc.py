@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from sifta import measure  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
-from sifta.characterize import Point, arc_deck, simulate_point  # noqa: E402
+from sifta.point import Point, simulate_point  # noqa: E402
+from sifta.runner import arc_deck  # noqa: E402
 from sifta.config import check_config, load_config  # noqa: E402
 from sifta.functions import derive_arcs  # noqa: E402
 from sifta.kit import INCLUDED, atomic_write, model_section_lines  # noqa: E402
@@ -174,7 +175,7 @@ def lambda_mc(cfg, kit, name: str, only=None) -> dict:
     """SIFTA's own Monte Carlo at the entry (one λ draw a sample, the configuration's seed):
     every parameter drawn, or only those named in `only` with the rest at nominal."""
     from sifta import montecarlo as M
-    from sifta.characterize import Runner
+    from sifta.runner import Runner
     from sifta.params import listed_cell_files, read_params
     params = read_params(kit, cfg.model_section, listed_cell_files())
     z = M.draws(cfg.mc_samples, len(params), cfg.mc_seed)

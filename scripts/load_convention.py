@@ -1,4 +1,4 @@
-"""The three-state load convention measured both ways (docs/method.md, "Three-state
+"""The three-state load convention measured both ways (SIFTA method, "Three-state
 output (einvp_1)"): einvp_1 with its deck's external capacitor at index - C_Z and at
 the index, each in a library with inv_1, under signoff's arcs check and the tristate
 bench's load half. Output in build/convention/.
@@ -17,7 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from sifta import external  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
-from sifta.characterize import Runner, characterize, load_grid  # noqa: E402
+from sifta.characterize import characterize  # noqa: E402
+from sifta.grid import load_grid  # noqa: E402
+from sifta.runner import Runner  # noqa: E402
 from sifta.config import load_config  # noqa: E402
 from sifta.liberty import write_library  # noqa: E402
 

@@ -13,12 +13,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import sifta.characterize as ch  # noqa: E402
 from sifta import measure  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
 from sifta.config import check_config, load_config  # noqa: E402
 from sifta.functions import cell_arcs, slowest  # noqa: E402
+from sifta.grid import base_grid, load_grid  # noqa: E402
+from sifta.ngspice import SimulationError  # noqa: E402
 from sifta.params import cell_netlists, nominal_state, read_params  # noqa: E402
+from sifta.point import STEP_DIV, simulate_point  # noqa: E402
+from sifta.runner import arc_deck, pair_points  # noqa: E402
 from sifta.workers import run_chunks  # noqa: E402
 
 ENTRIES = {"sky130_fd_sc_hd__buf_4": "A->X", "sky130_fd_sc_hd__a22oi_1": "A1->Y"}
@@ -45,17 +48,17 @@ def job(session, payload) -> list:
         session.set_params(state)
         for p in payload["points"]:
             try:
-                r = ch.simulate_point(session, th, inputs, p, settings=settings,
+                r = simulate_point(session, th, inputs, p, settings=settings,
                                       interp=interp)
                 out.append((tag, p, r["delay"], r["slew"]))
-            except (measure.MeasureError, ch.SimulationError) as exc:
+            except (measure.MeasureError, SimulationError) as exc:
                 out.append((tag, p, "error", str(exc).splitlines()[0]))
     return out
 
 
 def base_entries(grid, cell, arc, header) -> list:
     """(slew, load) of the first, middle and last entries of the arc's 5 x 5 base grid."""
-    slews, loads = ch.base_grid(grid, cell, arc, header)
+    slews, loads = base_grid(grid, cell, arc, header)
     if len(slews) != 5 or len(loads) != 5:
         raise SystemExit(f"{cell} {arc.key}: base grid is {len(slews)}x{len(loads)}, not 5x5")
     return [(slews[i], loads[i]) for i in (0, 2, 4)]
@@ -70,13 +73,13 @@ def run_config(name: str, settings, jobs: int, options: str | None = None) -> li
     th = measure.Thresholds(header, header.vdd)
     params = read_params(kit, cfg.model_section, cell_netlists())
     nominal = nominal_state(params)
-    infos, grid = load_cells(), ch.load_grid()
+    infos, grid = load_cells(), load_grid()
     decks, points = {}, {}
     for cell, key in ENTRIES.items():
         info = infos[cell]
         arc = {a.key: a for a in cell_arcs(info)}[key]
-        decks[cell] = (info, ch.arc_deck(info, cfg, models, header.vdd))
-        points[cell] = ch.pair_points(arc, base_entries(grid, cell, arc, header))
+        decks[cell] = (info, arc_deck(info, cfg, models, header.vdd))
+        points[cell] = pair_points(arc, base_entries(grid, cell, arc, header))
     root = ROOT / "build" / "run" / "noise_floor"
     # nominal, every side state
     chunks = [(f"{c}@{name}", decks[c][1], {"th": th, "inputs": decks[c][0].inputs,
@@ -207,7 +210,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     settings = TODAY if a.today else ({}, "cubic")
     label = ("settings before issue 9 (step_div 25, linear)" if a.today else
-             f"settings of sifta/point.py (step_div {ch.STEP_DIV:g}, cubic)")
+             f"settings of sifta/point.py (step_div {STEP_DIV:g}, cubic)")
     rows = []
     for name in a.config:
         rows += run_config(name, settings, a.jobs, a.options)

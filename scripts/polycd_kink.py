@@ -1,6 +1,6 @@
 """The kit's nfet drain current against sw_polycd near the corner's nominal.
 
-Steps of 0.0625σ; prints only (docs/method.md, "Sensitivities")."""
+Steps of 0.0625σ; prints only (SIFTA method, "Sensitivities")."""
 from __future__ import annotations
 
 import argparse

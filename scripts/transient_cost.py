@@ -14,12 +14,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import sifta.characterize as ch  # noqa: E402
 import sifta.point as pt  # noqa: E402
 from sifta import measure  # noqa: E402
 from sifta.cells import load_cells  # noqa: E402
 from sifta.config import check_config, load_config  # noqa: E402
 from sifta.functions import cell_arcs  # noqa: E402
+from sifta.grid import base_grid, load_grid  # noqa: E402
+from sifta.ngspice import SimulationError  # noqa: E402
+from sifta.point import LEAD, SETTLE_BASE, SETTLE_R, STEP_DIV, STEP_RAMP, simulate_point  # noqa: E402
+from sifta.runner import Runner, arc_deck, pair_points, three_state_outputs  # noqa: E402
 from sifta.workers import run_chunks  # noqa: E402
 
 CONFIGS = ("sky130_tt", "sky130_ss")
@@ -47,7 +50,7 @@ JOBS = 3
 
 def base_corners(grid: dict, cell: str, arc, header) -> tuple:
     """(slews s, loads F): the smallest and largest of the arc's base grid."""
-    slews, loads = ch.base_grid(grid, cell, arc, header)
+    slews, loads = base_grid(grid, cell, arc, header)
     return [min(slews), max(slews)], [min(loads), max(loads)]
 
 
@@ -73,9 +76,9 @@ def job(session, payload) -> list:
                 settings["step_div"] = div
             c0 = time.process_time()
             try:
-                x = ch.simulate_point(session, th, inputs, p, settings=settings, waves=True,
+                x = simulate_point(session, th, inputs, p, settings=settings, waves=True,
                                       tri=tri)
-            except (measure.MeasureError, ch.SimulationError) as exc:
+            except (measure.MeasureError, SimulationError) as exc:
                 row[(div, tail)] = {"error": str(exc).splitlines()[0]}
                 continue
             cpu = time.process_time() - c0
@@ -90,7 +93,7 @@ def job(session, payload) -> list:
             x["slew_lin"] = measure.slew(t, w["out"], th, p.out_edge, interp="linear")
             end = th.vdd if p.out_edge == "rise" else 0.0
             x["settle"] = settle_time(t, w["out"], end, 0.02 * th.vdd)
-            x["ramp_end"] = ch.LEAD + th.full_ramp(p.slew, p.in_edge)
+            x["ramp_end"] = LEAD + th.full_ramp(p.slew, p.in_edge)
             x["cpu"] = cpu
             x["samples"] = len(t)
             x["end"] = float(t[-1])
@@ -113,7 +116,7 @@ def plan(cells_arcs: dict, specs, chunk: int = 4, whole: bool = False) -> tuple:
     """Chunks for run_chunks and their (config, cell, points) index: the corners of each
     arc's base grid, or with whole the base grid itself."""
     infos = load_cells()
-    grid = ch.load_grid()
+    grid = load_grid()
     chunks, index = [], []
     for name in CONFIGS:
         cfg = load_config(ROOT / "configs" / f"{name}.toml")
@@ -123,18 +126,18 @@ def plan(cells_arcs: dict, specs, chunk: int = 4, whole: bool = False) -> tuple:
         for cell, keys in cells_arcs.items():
             info = infos[cell]
             arcs = {a.key: a for a in cell_arcs(info)}
-            deck = ch.arc_deck(info, cfg, models, header.vdd)
+            deck = arc_deck(info, cfg, models, header.vdd)
             tri = {}
-            if ch.three_state_outputs(info):
-                runner = ch.Runner(cfg, 1, kit, run_root=ROOT / "build" / "run" / "transient_cost")
+            if three_state_outputs(info):
+                runner = Runner(cfg, 1, kit, run_root=ROOT / "build" / "run" / "transient_cost")
                 tri = {o: v["capacitance"] for o, v in runner.own_caps(info).items()}
             points = []
             for key in (keys or list(arcs)):
                 if whole:
-                    slews, loads = ch.base_grid(grid, cell, arcs[key], header)
+                    slews, loads = base_grid(grid, cell, arcs[key], header)
                 else:
                     slews, loads = base_corners(grid, cell, arcs[key], header)
-                points += ch.pair_points(arcs[key], [(s, c) for s in slews for c in loads])
+                points += pair_points(arcs[key], [(s, c) for s in slews for c in loads])
             for k in range(0, len(points), chunk):
                 part = points[k:k + chunk]
                 chunks.append((f"{cell}@{name}", deck,
@@ -216,8 +219,8 @@ def cost_table(rows, divs, tails) -> None:
 
 
 def tail_table(rows, variant) -> None:
-    v = {"settle_base": ch.SETTLE_BASE, "settle_r": ch.SETTLE_R, "step_div": ch.STEP_DIV,
-         "ramp_bound": ch.STEP_RAMP, **VARIANTS[variant]}
+    v = {"settle_base": SETTLE_BASE, "settle_r": SETTLE_R, "step_div": STEP_DIV,
+         "ramp_bound": STEP_RAMP, **VARIANTS[variant]}
     print(f"\ntail check, variant {variant}: tail {v['settle_base'] * 1e9:g} ns + "
           f"{v['settle_r'] / 1e3:g} kOhm x load after the input ramp, step_div "
           f"{v['step_div']:g}, ramp_bound {v['ramp_bound']}; share = (settled - ramp end) / "
@@ -246,7 +249,7 @@ def tail_table(rows, variant) -> None:
 
 def stop_table(rows, finer: bool, variant: str = "stop") -> None:
     """The early end against the run to the stop time, on the same points."""
-    old, new, fine = (None, "set"), (None, variant), (4 * ch.STEP_DIV, variant)
+    old, new, fine = (None, "set"), (None, variant), (4 * STEP_DIV, variant)
     for e in errors(rows):
         print("FAILED", e)
     ok = [(cfg, cell, p, r) for cfg, cell, p, r in rows
@@ -323,7 +326,7 @@ def main(argv=None) -> int:
         cells = STOP_CELLS if a.stop else HAZARD_CELLS
         specs = [(None, "set"), (None, "stop"), (None, "stop-0.5")]
         if a.stop:
-            specs += [(4 * ch.STEP_DIV, "stop")]
+            specs += [(4 * STEP_DIV, "stop")]
         rows = run({c: () for c in cells}, specs, a.jobs, whole=True)
         stop_table(rows, finer=a.stop, variant="stop")
         stop_table(rows, finer=False, variant="stop-0.5")

@@ -7,8 +7,9 @@ import time
 from pathlib import Path
 
 from .cells import CellError, load_cells, main_cells
-from .characterize import (ROOT, CharacterizeError, Runner, characterize, decide_grid,
-                           fingerprint, grid_left_out, load_grid, write_grid)
+from .characterize import characterize, fingerprint
+from .grid import decide_grid, grid_left_out, load_grid, write_grid
+from .runner import ROOT, CharacterizeError, Runner
 from .config import ConfigError, load_config
 from .functions import FunctionError
 from .kit import Kit, KitError
@@ -30,8 +31,9 @@ def _late_errors() -> tuple:
     from .params import ParamsError
     from .sensitivity import SensitivityError
     from .store import StoreError
+    from .targets import TargetError
     return (AffineError, CacheError, LvfError, MonteCarloError, ParamsError, SensitivityError,
-            StoreError)
+            StoreError, TargetError)
 
 
 def _select(cells: dict, names) -> dict:
@@ -393,6 +395,9 @@ def main(argv=None) -> int:
     p.add_argument("--sample", default=str(ROOT / "configs" / "ci_sample.toml"))
     p.add_argument("--library", default=None, help="default build/lib/LIBRARY_lvf.lib")
     p.add_argument("--out", default=None, help="default build/report/CONFIG/montecarlo.json")
+    p.add_argument("--seed", type=int, default=None,
+                   help="another PCG64 seed for a review draw (a score, not a gate; default "
+                        "the configuration's)")
     p.add_argument("--jobs", type=int, default=default_jobs())
     p.add_argument("--work", default=None, help="work folder outside the repository")
     p.set_defaults(fn=cmd_mc)

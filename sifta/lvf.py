@@ -1,5 +1,5 @@
 """LVF sigma tables from the store: sigma = sqrt(sᵀΣs) at each base-grid entry, and which
-timing groups may carry them (docs/method.md, "Liberty")."""
+timing groups may carry them (SIFTA method, "Liberty")."""
 from __future__ import annotations
 
 import math

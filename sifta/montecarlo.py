@@ -1,5 +1,5 @@
 """Monte Carlo of the λ model: fixed-seed PCG64 draws, one deck state a sample and cell, at
-three base-grid entries of each timing group (docs/method.md, "Monte Carlo")."""
+three base-grid entries of each timing group (SIFTA method, "Monte Carlo of the λ model")."""
 from __future__ import annotations
 
 import json
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .checks.affine import Check as Target
+from .targets import Target, TargetError
 
 ENTRIES = ((1, 1), (3, 3), (4, 0))   # (slew, load) of the base grid; (4, 0) is the hardest
 HISTOGRAM_ENTRY = (4, 0)
@@ -31,6 +31,15 @@ def draws(n: int, p: int, seed: int) -> np.ndarray:
     if n < 2 or p < 1:
         raise MonteCarloError(f"{n} samples of {p} parameters: nothing to draw")
     return np.random.Generator(np.random.PCG64(seed)).standard_normal((n, p))
+
+
+def review_seed(seed: int | None, committed: int) -> tuple[int, str | None]:
+    """(the seed to draw with, the line that calls it a review draw) of a --seed option;
+    no seed, or the committed one, is the gate's own draw."""
+    if seed is None or seed == committed:
+        return committed, None
+    return seed, (f"review draw: seed {seed} in place of the committed {committed}; "
+                  "a score, not a gate")
 
 
 def states(params: list, z: np.ndarray) -> list:
@@ -80,7 +89,7 @@ def worst(items, key=lambda it: it):
 
 def targets(store, groups) -> list:
     """The store's entries at ENTRIES of each (cell, arc) group, every table, with their
-    s (affine's Check, whose class stays empty: the library's timing type gives it). A
+    s (a Target, whose class stays empty: the library's timing type gives it). A
     group with an entry missing or without s at one of them is refused."""
     params = [p["name"] for p in store.config["params"]]
     rows: dict[int, dict] = {}
@@ -115,13 +124,13 @@ def run_samples(runner, tgts: list, lams: list, stage: str) -> tuple[dict, dict]
     sample of a cell is one chunk of run_states: one reset, then every point by alter. A
     failed run stops its group with the reason."""
     from .cells import load_cells
-    from .checks.affine import AffineError, point_of
+    from .targets import point_of
     every = load_cells()
     infos, points = {}, {}
     for i, t in enumerate(tgts):
         try:
             infos[t.cell], points[i] = point_of(t, every)
-        except AffineError as exc:
+        except TargetError as exc:
             raise MonteCarloError(str(exc)) from None
     work = {}
     for lam in lams:
@@ -204,7 +213,7 @@ def compare(store, lvf: dict, params: list, z: np.ndarray, runner, stage: str) -
     """The Figures of every entry of every group that carries sigma tables in lvf, from
     the runs that `runner` gives (the sigma bench's runner reads the run cache only). A
     library with no such group, a group the store lacks, a missing or failed run raise."""
-    from .characterize import CharacterizeError
+    from .runner import CharacterizeError
     if not lvf:
         raise MonteCarloError("no timing group carries sigma tables, nothing to compare at "
                               "this corner")
@@ -354,8 +363,8 @@ def main_mc(args) -> int:
     """`sifta mc CONFIG`: the runs into the run cache, each group's figures, the report."""
     import time
     from .cache import RunCache
-    from .characterize import ROOT, Runner
-    from .checks.affine import all_groups, read_classes
+    from .runner import ROOT, Runner
+    from .targets import all_groups, read_classes
     from .config import load_config
     from .kit import Kit
     from .liberty import LibertyError, sigma_groups
@@ -381,20 +390,26 @@ def main_mc(args) -> int:
         print(f"mc {cfg.name}: not run: {g[0]} {g[1]}: no sigma tables in {lib.name}")
     if not groups:
         raise MonteCarloError(f"no group asked for carries sigma tables in {lib}")
+    seed, review = review_seed(args.seed, cfg.mc_seed)
+    if review:
+        print(f"mc {cfg.name}: {review}")
     tgts = targets(store, groups)
-    z = draws(cfg.mc_samples, len(params), cfg.mc_seed)
+    z = draws(cfg.mc_samples, len(params), seed)
     lams = states(params, z)
     work = Path(args.work) if args.work else ROOT / "build" / "run" / "montecarlo" / cfg.name
     runner = Runner(cfg, args.jobs, kit, work, run_root=work, params=params,
                     cache=RunCache(ROOT / "build" / "cache" / f"{cfg.name}.sqlite"))
     values, failed = run_samples(runner, tgts, lams, stage=f"monte carlo {cfg.name}")
     figs = figures(tgts, values, z, params, lvf)
-    out = Path(args.out) if args.out else ROOT / "build" / "report" / cfg.name / "montecarlo.json"
-    write_result(out, store, cfg.mc_seed, cfg.mc_samples, figs, failed)
-    report = write_report(ROOT / "build" / "report" / cfg.name, cfg, cfg.mc_seed,
-                          cfg.mc_samples, figs, failed, runner.runs)
+    # a review draw writes beside the gate's result, never over it
+    folder = ROOT / "build" / "report" / cfg.name
+    if review:
+        folder = folder / f"review_seed{seed}"
+    out = Path(args.out) if args.out else folder / "montecarlo.json"
+    write_result(out, store, seed, cfg.mc_samples, figs, failed)
+    report = write_report(folder, cfg, seed, cfg.mc_samples, figs, failed, runner.runs)
     print(f"mc {cfg.name}: {len(groups)} groups, {len(tgts)} entries, {cfg.mc_samples} samples "
-          f"(seed {cfg.mc_seed}), {runner.runs} runs, {runner.hits} from the run cache, "
+          f"(seed {seed}), {runner.runs} runs, {runner.hits} from the run cache, "
           f"{runner.loads} loads, {time.time() - t0:.1f} s wall; budget {BUDGET[args.groups]} "
           f"runs ({'CI sample' if args.groups == 'sample' else 'make lib'})")
     for (cell, arc), w in sorted(group_worst(figs).items()):

@@ -8,10 +8,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import (EDGE_TABLES, ROOT, RUN_CODE, CharacterizeError, Point, Runner, _sha,
-                           base_grid, key_points, model_text_hash)
-from .config import read_toml
+from .characterize import EDGE_TABLES, RUN_CODE
 from .functions import Arc, cell_arcs, slowest
+from .grid import base_grid
+from .runner import ROOT, Point, Runner, _sha, key_points, model_text_hash
 
 # step pairs in σ, in the order tried
 PAIRS = ((1.0, 0.5), (0.5, 0.25), (2.0, 1.0))
@@ -139,18 +139,11 @@ class Entry:
 
 def read_sample(path: Path) -> list:
     """[(cell, arc key)] of the CI sample's whole timing groups (configs/ci_sample.toml)."""
-    path = Path(path)
-    data = read_toml(path, "sample file", SensitivityError)
-    groups = data.get("group")
-    if not groups:
-        raise SensitivityError(f"sample file {path} lists no [[group]]")
-    out = []
-    for g in groups:
-        if set(g) - {"cell", "arc", "class"} or not {"cell", "arc", "class"} <= set(g):
-            raise SensitivityError(f"sample file {path}: a group needs exactly cell, arc, "
-                                   f"class: {g}")
-        out.append((g["cell"], g["arc"]))
-    return out
+    from .targets import TargetError, read_classes
+    try:
+        return list(read_classes(path))
+    except TargetError as exc:
+        raise SensitivityError(str(exc)) from None
 
 
 def plan_entries(runner: Runner, cells: dict, grid: dict, groups=None) -> list:

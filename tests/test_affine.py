@@ -8,12 +8,14 @@ synthetic group); the one ngspice test runs inv_1 at tt."""
 import numpy as np
 import pytest
 
-import sifta.characterize as ch
+from sifta import targets as T
 from sifta.cells import load_cells
 from sifta.checks import affine as A
 from sifta.config import load_config
 from sifta.kit import Kit
 from sifta.params import read_params
+from sifta.point import simulate_point
+from sifta.runner import Runner, arc_deck
 from sifta.session import Session
 from sifta.store import Store, write_store
 
@@ -54,7 +56,7 @@ def test_worst_in_both_orders():
 
 def test_figures_per_class_both_orders():
     def chk(cls):
-        return A.Check(0, "c", "A->Y", cls, "cell_rise", "rise", 0, 0, 1e-11, 1e-15, "1",
+        return T.Target(0, "c", "A->Y", cls, "cell_rise", "rise", 0, 0, 1e-11, 1e-15, "1",
                        1e-10, {"p": 1.0})
     one, two = chk("plain drive"), chk("slowest of several side states")
     for order in ([(0.2, one), (0.7, two)], [(0.7, two), (0.2, one)]):
@@ -66,7 +68,8 @@ def test_figures_per_class_both_orders():
 
 
 def test_predict_term_by_term():
-    # the bench's own hand-check line at tt (docs/method.md, "Playback"): buf_4 A->X
+    # the bench's own hand-check line at tt (SIFTA method, "Playback: the affine model at
+    # unseen points"): buf_4 A->X
     # cell_rise, slew 10 ps, load 0.5 fF, point 0
     s = {"a": 1.545778e-04, "b": 1.467392e-09, "c": 4.798044e-04, "d": 4.099900e-09,
          "e": -3.750625e-03, "f": 1.560207e-10, "g": -6.978969e-11}
@@ -155,13 +158,13 @@ def test_sign_flip_margin_written_out():
 def test_sample_file_garbled(tmp_path):
     bad = tmp_path / "s.toml"
     bad.write_text("[[group]]\ncell = 'c'\narc = 'A->Y'\n")
-    with pytest.raises(A.AffineError, match="exactly cell, arc, class"):
-        A.read_classes(bad)
+    with pytest.raises(T.TargetError, match="exactly cell, arc, class"):
+        T.read_classes(bad)
     bad.write_text("[[group]\n")
-    with pytest.raises(A.AffineError):
-        A.read_classes(bad)
-    with pytest.raises(A.AffineError):
-        A.read_classes(tmp_path / "missing.toml")
+    with pytest.raises(T.TargetError):
+        T.read_classes(bad)
+    with pytest.raises(T.TargetError):
+        T.read_classes(tmp_path / "missing.toml")
 
 
 # a store the bench cannot use fails it
@@ -233,24 +236,24 @@ def test_one_point_summed_and_second_simulation(tmp_path):
     kit = Kit(cfg.kit)
     cells = load_cells()
     params = read_params(kit, cfg.model_section, [ROOT / "cells" / f"{c}.spice" for c in cells])
-    runner = ch.Runner(cfg, 1, kit, tmp_path / "work", run_root=tmp_path / "run", params=params)
+    runner = Runner(cfg, 1, kit, tmp_path / "work", run_root=tmp_path / "run", params=params)
     s = {p.name: (k + 1) * 1e-12 / p.sigma for k, p in enumerate(params)}  # k+1 ps a σ
     x0 = 40e-12
-    c = A.Check(0, "sky130_fd_sc_hd__inv_1", "A->Y", "plain drive", "cell_fall", "rise", 2, 1,
+    c = T.Target(0, "sky130_fd_sc_hd__inv_1", "A->Y", "plain drive", "cell_fall", "rise", 2, 1,
                 1.22474e-10, 2.18214e-15, "1", x0, s)
     u = A.sobol_points(len(params))[:1]
     (ratio, chk, k, direct, pred), = A.playback(runner, [c], u, params)
     hand = x0 + sum((j + 1) * 1e-12 * u[0, j] for j in range(len(params)))
     assert pred == pytest.approx(hand, rel=1e-12)
     assert ratio == pytest.approx(abs(direct - hand) / A.bound(direct), rel=1e-9)
-    info, point = A.point_of(c, cells)
-    sess = Session(ch.arc_deck(info, cfg, runner.models, runner.vdd), "second")
+    info, point = T.point_of(c, cells)
+    sess = Session(arc_deck(info, cfg, runner.models, runner.vdd), "second")
     try:
         sess.set_params({p.name: p.nominal + float(u[0, j]) * p.sigma
                          for j, p in enumerate(params)})
-        again = ch.simulate_point(sess, runner.th, info.inputs, point)["delay"]
+        again = simulate_point(sess, runner.th, info.inputs, point)["delay"]
         sess.set_params({p.name: p.nominal for p in params})
-        nominal = ch.simulate_point(sess, runner.th, info.inputs, point)["delay"]
+        nominal = simulate_point(sess, runner.th, info.inputs, point)["delay"]
     finally:
         sess.close()
     assert direct == pytest.approx(again, rel=1e-6)
@@ -259,7 +262,7 @@ def test_one_point_summed_and_second_simulation(tmp_path):
 
 # the per-group playback file that `sifta liberty --playback` reads
 def _result(cell, arc, r):
-    c = A.Check(0, cell, arc, "x", "cell_rise", "rise", 0, 0, 1e-11, 1e-15, "1", 1e-10, {})
+    c = T.Target(0, cell, arc, "x", "cell_rise", "rise", 0, 0, 1e-11, 1e-15, "1", 1e-10, {})
     return (r, c, 0, 0.0, 0.0)
 
 
@@ -275,6 +278,10 @@ def test_playback_file_round_trip_and_refusals(tmp_path):
     path = tmp_path / "affine.json"
     A.write_playback(path, st, [_result("c", "A->Y", 0.3), _result("c", "A->Y", 1.2)], [])
     assert A.read_playback(path, st) == {("c", "A->Y"): 1.2}
+    review = tmp_path / "review.json"
+    A.write_playback(review, st, [_result("c", "A->Y", 0.3)], [], seed=4711)
+    with pytest.raises(A.AffineError, match="review draw"):
+        A.read_playback(review, st)
     other = whole_store()
     other.config.update(name="sky130_tt", fingerprint="f2")
     with pytest.raises(A.AffineError, match="another store"):

@@ -99,7 +99,7 @@ def test_disable_current(tmp_path):
                     i_supply = -float(np.interp(LEAD, t, w[supply]))
                     assert abs(i_supply - i0) <= 0.01 * abs(i0), (edge, i_supply, i0)
                     # a second simulation of the delay: a step four times finer moves
-                    # it by at most 0.2 ps (docs/method.md, "Transient settings")
+                    # it by at most 0.2 ps (SIFTA method, "Transient settings")
                     t_te4, t10_4 = _ten_percent(_run(s, a, hold, STEP / 4), te_level)
                     d, d4 = t10 - t_te, t10_4 - t_te4
                     assert abs(d - d4) <= 0.2e-12, (edge, d, d4)

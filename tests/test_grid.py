@@ -9,9 +9,9 @@ import pytest
 from conftest import ROOT
 from sifta.cells import load_cells
 from sifta.config import load_config
-from sifta.characterize import (BOUND_ABS, MAX_ADDED, CharacterizeError, GridRefiner, arc_grid,
-                                grid_left_out, interp_miss, load_grid, logspace,
-                                shipped_ranges, split_points)
+from sifta.grid import (BOUND_ABS, MAX_ADDED, GridRefiner, arc_grid, grid_left_out, interp_miss,
+                        load_grid, logspace, shipped_ranges, split_points)
+from sifta.runner import CharacterizeError
 from sifta.functions import cell_arcs
 from sifta.kit import Kit
 

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from sifta import montecarlo as M
-from sifta.characterize import CharacterizeError
+from sifta.runner import CharacterizeError
 from sifta.cli import excused_cells
 from sifta.kit import Kit
 from sifta.liberty import LibertyError, sigma_groups
@@ -311,3 +311,108 @@ def test_sigma_variance_fault_caught_as_written_out(tmp_path):
     r = M.ratio(written, 30.6781e-12)
     assert r == pytest.approx(1 / 0.15, rel=1e-6)
     assert M.ratio(31.0127e-12, 30.6781e-12) == pytest.approx(0.0727, abs=1e-4)
+
+
+# review draws: another seed is a score beside the gate's own draw
+def test_review_seed_only_for_another_seed():
+    assert M.review_seed(None, SEED) == (SEED, None)
+    assert M.review_seed(SEED, SEED) == (SEED, None)
+    seed, line = M.review_seed(777, SEED)
+    assert seed == 777
+    assert line == f"review draw: seed 777 in place of the committed {SEED}; a score, not a gate"
+
+
+class ReviewRunner(FakeRunner):
+    def __init__(self, store):
+        super().__init__(store)
+        self.runs = self.hits = self.loads = 0
+        self.cache_only = False
+
+
+def _config(tmp_path):
+    from types import SimpleNamespace
+    return SimpleNamespace(name="sky130_tt", mc_seed=SEED, mc_samples=200, kit="sky130A",
+                           model_section="tt", library="sifta_tt_025C_1v80",
+                           path=tmp_path / "sky130_tt.toml")
+
+
+def _sigma_main(monkeypatch, tmp_path, store, lvf, *argv):
+    import io
+    from sifta.checks import affine, sigma
+    monkeypatch.setattr(affine, "corner_setup",
+                        lambda corner, st: (_config(tmp_path), None, PARAMS, None, store))
+    monkeypatch.setattr("sifta.liberty.sigma_groups", lambda path, name: lvf)
+    monkeypatch.setattr("sifta.cache.RunCache", lambda path: None)
+    monkeypatch.setattr("sifta.runner.Runner", lambda *a, **k: ReviewRunner(store))
+    cache = tmp_path / "cache.sqlite"
+    cache.write_text("")
+    out = io.StringIO()
+    rc = sigma.main(["--corner", "tt", "--cache", str(cache), *argv], out=out)
+    return rc, out.getvalue()
+
+
+def _figure(text, name="worst_over_bound"):
+    return float(next(line for line in text.splitlines()
+                      if line.startswith(f"{name} = ")).split("=")[1])
+
+
+def test_sigma_bench_review_draw(monkeypatch, tmp_path):
+    store = make_store()
+    rc, gate = _sigma_main(monkeypatch, tmp_path, store, lvf_of(store))
+    assert rc == 0 and "review draw" not in gate and f"seed {SEED})" in gate
+    # the committed seed's figures are the gate's, and what compare gives on its draws
+    rc, same = _sigma_main(monkeypatch, tmp_path, store, lvf_of(store), "--seed", str(SEED))
+    assert same == gate
+    z = M.draws(200, 2, SEED)
+    want = M.class_figures(M.compare(store, lvf_of(store), PARAMS, z, ReviewRunner(store), "t"))
+    assert _figure(gate) == pytest.approx(want["worst_over_bound"], abs=5e-5)
+    rc, review = _sigma_main(monkeypatch, tmp_path, store, lvf_of(store), "--seed", "777")
+    assert rc == 0
+    assert f"review draw: seed 777 in place of the committed {SEED}; a score, not a gate" in review
+    assert abs(_figure(review) - _figure(gate)) > 1e-3
+    # a miss fails --strict on the committed draw only
+    wide = lvf_of(store, scale=2.0)
+    rc, text = _sigma_main(monkeypatch, tmp_path, store, wide, "--strict")
+    assert rc == 1 and "sigma: miss" in text
+    rc, text = _sigma_main(monkeypatch, tmp_path, store, wide, "--strict", "--seed", "777")
+    assert rc == 0 and "sigma: miss" in text and "a score, not a gate" in text
+
+
+def test_mc_review_draw_writes_beside_the_gate(monkeypatch, tmp_path, capsys):
+    import argparse
+    import json
+    store = make_store()
+    store.config.update(name="sky130_tt", fingerprint="f1")
+    monkeypatch.setattr("sifta.config.load_config", lambda path: _config(tmp_path))
+    monkeypatch.setattr("sifta.kit.Kit", lambda name: None)
+    monkeypatch.setattr("sifta.params.read_params", lambda *a: PARAMS)
+    monkeypatch.setattr("sifta.params.listed_cell_files", lambda: [])
+    monkeypatch.setattr("sifta.sensitivity.today_store", lambda *a, **k: store)
+    monkeypatch.setattr("sifta.liberty.sigma_groups", lambda path, name: lvf_of(store))
+    monkeypatch.setattr("sifta.cache.RunCache", lambda path: None)
+    monkeypatch.setattr("sifta.runner.Runner", lambda *a, **k: ReviewRunner(store))
+    monkeypatch.setattr("sifta.runner.ROOT", tmp_path)
+    sample = tmp_path / "sample.toml"
+    sample.write_text(f'[[group]]\ncell = "{CELL}"\narc = "A->Y"\nclass = "plain drive"\n')
+
+    def run(seed):
+        args = argparse.Namespace(config="c", groups="sample", sample=str(sample), library="x",
+                                  out=None, seed=seed, jobs=1, work=str(tmp_path / "work"))
+        assert M.main_mc(args) == 0
+        return capsys.readouterr().out
+
+    gate_file = tmp_path / "build" / "report" / "sky130_tt" / "montecarlo.json"
+    text = run(None)
+    assert "review draw" not in text
+    gate = gate_file.read_text()
+    assert json.loads(gate)["seed"] == SEED
+    text = run(777)
+    assert "review draw: seed 777 in place of the committed" in text
+    assert gate_file.read_text() == gate
+    review = json.loads((gate_file.parent / "review_seed777" / "montecarlo.json").read_text())
+    assert review["seed"] == 777
+    assert review["groups"] != json.loads(gate)["groups"]
+    with pytest.raises(M.MonteCarloError, match="another store or draw"):
+        M.read_result(gate_file.parent / "review_seed777" / "montecarlo.json", store, SEED, 200)
+    run(SEED)
+    assert gate_file.read_text() == gate

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sifta import montecarlo as M
-from sifta.characterize import Runner
+from sifta.runner import Runner
 from sifta.config import load_config
 from sifta.kit import Kit
 from sifta.params import listed_cell_files, read_params

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-import sifta.characterize as ch
 import sifta.point as point
 from sifta import measure
 from sifta import sensitivity as S
@@ -16,6 +15,8 @@ from sifta.cells import load_cells
 from sifta.config import load_config
 from sifta.kit import Kit
 from sifta.params import read_params
+from sifta.point import simulate_point
+from sifta.runner import PKG, Runner, arc_deck
 from sifta.session import Session
 from sifta.store import read_store, write_store
 
@@ -38,7 +39,7 @@ def setup(tmp_path_factory):
     out = {}
     for jobs in (1, 3):
         cache = RunCache(tmp / f"cache{jobs}.sqlite")
-        r = ch.Runner(cfg, jobs, kit, tmp / "work", run_root=tmp / f"run{jobs}",
+        r = Runner(cfg, jobs, kit, tmp / "work", run_root=tmp / f"run{jobs}",
                       params=params, cache=cache)
         out[jobs] = (r, S.sensitivities(r, {INV: cells[INV]}, GRID, log=lambda *a: None))
     return cfg, kit, cells, params, tmp, out
@@ -72,12 +73,12 @@ def test_one_s_against_a_second_simulation(setup):
     assert v.status == "agreed"
     s_stored = v.value / p.sigma
     info = cells[INV]
-    sess = Session(ch.arc_deck(info, cfg, runner.models, runner.vdd), "second")
+    sess = Session(arc_deck(info, cfg, runner.models, runner.vdd), "second")
     try:
         x = {}
         for sign in (+1, -1):
             sess.set_params({**runner.nominal, p.name: p.nominal + sign * p.sigma})
-            x[sign] = ch.simulate_point(sess, runner.th, info.inputs, e.point["delay"])["delay"]
+            x[sign] = simulate_point(sess, runner.th, info.inputs, e.point["delay"])["delay"]
     finally:
         sess.close()
     s_direct = (x[1] - x[-1]) / (2 * p.sigma)
@@ -90,7 +91,7 @@ def test_one_s_against_a_second_simulation(setup):
 
 def test_cache_hit_returns_identical_numbers(setup):
     cfg, kit, cells, params, tmp, out = setup
-    r = ch.Runner(cfg, 2, kit, tmp / "work", run_root=tmp / "again", params=params,
+    r = Runner(cfg, 2, kit, tmp / "work", run_root=tmp / "again", params=params,
                   cache=RunCache(tmp / "cache1.sqlite"))
     again = S.sensitivities(r, {INV: cells[INV]}, GRID, log=lambda *a: None)
     assert r.runs == 0 and r.hits > 0
@@ -122,9 +123,9 @@ def test_cache_key_misses_on_step_threshold_and_measure_code(setup, monkeypatch,
         assert key() != base
     with monkeypatch.context() as m:                     # measure.py edited
         pkg = tmp_path / "sifta"
-        shutil.copytree(ch.PKG, pkg, ignore=shutil.ignore_patterns("__pycache__"))
+        shutil.copytree(PKG, pkg, ignore=shutil.ignore_patterns("__pycache__"))
         (pkg / "measure.py").write_text((pkg / "measure.py").read_text() + "\n# edited\n")
-        m.setattr(ch, "PKG", pkg)
+        m.setattr("sifta.runner.PKG", pkg)
         assert key() != base
     assert key() == base
     # a λ value one σ away is another key
@@ -185,7 +186,7 @@ def test_reach_probe_refuses_a_parameter_that_moves_nothing(setup, tmp_path):
     cfg, kit, cells, params, tmp, out = setup
     lvt = Param(name="sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc", source="test", line=1,
                 dist="gauss", sigma=0.006, nominal=0.0, unit="V", spread="test")
-    r = ch.Runner(cfg, 2, kit, tmp / "work", run_root=tmp_path / "run",
+    r = Runner(cfg, 2, kit, tmp / "work", run_root=tmp_path / "run",
                   params=[*params, lvt], cache=None)
     with pytest.raises(S.ReachError,
                        match="sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc moves .* by 0 ps"):

@@ -6,7 +6,8 @@ import pytest
 
 from sifta import measure
 from sifta.cells import load_cells
-from sifta.characterize import Point, Runner, arc_deck, simulate_point
+from sifta.point import Point, simulate_point
+from sifta.runner import Runner, arc_deck
 from sifta.config import check_config, load_config
 from sifta.functions import derive_arcs
 from sifta.ngspice import SimulationError

@@ -1,4 +1,4 @@
-"""The transient settings' measured effect on delay and slew (docs/method.md, section
+"""The transient settings' measured effect on delay and slew (SIFTA method, section
 "Transient settings"): the max step at STEP_DIV against a step four times finer, at tt,
 on the four corners of inv_1's base grid and at the spine's worst point of
 scripts/transient_cost.py (a22oi_1 A2->Y, 1.5 ns, 0.5 fF, rising input, every side
@@ -6,11 +6,12 @@ state); and a tail too short for its point raises, never measures. Run with -s t
 the figures."""
 import pytest
 
-import sifta.characterize as ch
 from sifta import measure, point
 from sifta.cells import load_cells
 from sifta.config import check_config, load_config
 from sifta.functions import cell_arcs
+from sifta.point import STEP_DIV, STEP_MIN, Point, simulate_point
+from sifta.runner import arc_deck
 from sifta.session import Session
 
 from conftest import ROOT
@@ -30,7 +31,7 @@ def tt(tmp_path_factory):
 def _points(cell, key, pairs, edges=("rise", "fall")):
     info = load_cells()[cell]
     arc = {a.key: a for a in cell_arcs(info)}[key]
-    return info, [ch.Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, e)
+    return info, [Point(arc.related_pin, arc.pin, st.values, st.sense, s, c, e)
                   for st in arc.states for s, c in pairs for e in edges]
 
 
@@ -41,13 +42,13 @@ def test_step_effect(tt):
              _points(A22OI, "A2->Y", [(1.5e-9, 0.5e-15)], ("rise",))]
     worst = {"delay": 0.0, "slew": 0.0}
     for info, points in cases:
-        s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+        s = Session(arc_deck(info, cfg, models, header.vdd), info.name)
         try:
             for p in points:
-                a = ch.simulate_point(s, th, info.inputs, p)
-                b = ch.simulate_point(s, th, info.inputs, p,
-                                      settings={"step_div": 4 * ch.STEP_DIV})
-                assert b["step"] < a["step"] or a["step"] == ch.STEP_MIN
+                a = simulate_point(s, th, info.inputs, p)
+                b = simulate_point(s, th, info.inputs, p,
+                                      settings={"step_div": 4 * STEP_DIV})
+                assert b["step"] < a["step"] or a["step"] == STEP_MIN
                 for k in worst:
                     d = abs(a[k] - b[k])
                     worst[k] = max(worst[k], d)
@@ -73,19 +74,19 @@ def test_unsettled_at_the_stop_time_raises(tt):
     cfg, header, models, th = tt
     info, points = _points(A22OI, "A2->Y", [(0.01e-9, 88.8161e-15)], ("fall",))
     p = points[0]
-    s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+    s = Session(arc_deck(info, cfg, models, header.vdd), info.name)
     try:
-        ok = ch.simulate_point(s, th, info.inputs, p)
+        ok = simulate_point(s, th, info.inputs, p)
         assert ok["delay"] > 0
         assert ok["end"] < ok["stop"]
         full = th.full_ramp(p.slew, p.in_edge)
         short = {"settle_base": (ok["delay"] + ok["slew"]) / point.STOP_TAILS, "settle_r": 0.0}
         with pytest.raises(measure.Unsettled, match="unsettled"):
-            ch.simulate_point(s, th, info.inputs, p, settings=short)
+            simulate_point(s, th, info.inputs, p, settings=short)
         # a stop time just past the early end's last sample is enough
         enough = {"settle_base": (ok["end"] - point.LEAD - full) / point.STOP_TAILS * 1.01,
                   "settle_r": 0.0}
-        again = ch.simulate_point(s, th, info.inputs, p, settings=enough)
+        again = simulate_point(s, th, info.inputs, p, settings=enough)
         assert again["delay"] == ok["delay"] and again["slew"] == ok["slew"]
     finally:
         s.close()
@@ -102,9 +103,9 @@ def test_maj3_slow_inner_node_settles_before_the_stop_time(tmp_path):
     th = measure.Thresholds(header, header.vdd)
     info, points = _points("sky130_fd_sc_hd__maj3_1", "A->X", [(0.01e-9, 0.5e-15)], ("fall",))
     p = next(q for q in points if dict(q.state) == {"B": 1, "C": 0})
-    s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+    s = Session(arc_deck(info, cfg, models, header.vdd), info.name)
     try:
-        r = ch.simulate_point(s, th, info.inputs, p)
+        r = simulate_point(s, th, info.inputs, p)
     finally:
         s.close()
     full = th.full_ramp(p.slew, p.in_edge)
@@ -125,10 +126,10 @@ def test_early_end_leaves_delay_and_slew(tt, cell, key, state, slew, load, edge)
     cfg, header, models, th = tt
     info, points = _points(cell, key, [(slew, load)], (edge,))
     p = next(q for q in points if all(dict(q.state)[k] == v for k, v in state.items()))
-    s = Session(ch.arc_deck(info, cfg, models, header.vdd), info.name)
+    s = Session(arc_deck(info, cfg, models, header.vdd), info.name)
     try:
-        early = ch.simulate_point(s, th, info.inputs, p)
-        whole = ch.simulate_point(s, th, info.inputs, p, settings={"settle_stop": False})
+        early = simulate_point(s, th, info.inputs, p)
+        whole = simulate_point(s, th, info.inputs, p, settings={"settle_stop": False})
     finally:
         s.close()
     assert early["end"] < whole["end"]

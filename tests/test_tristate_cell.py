@@ -1,4 +1,4 @@
-"""einvp_1's three-state runs at tt (docs/method.md, "Three-state output"): Z's own
+"""einvp_1's three-state runs at tt (SIFTA method, "Three-state output"): Z's own
 capacitance against a second simulation, the load convention on one table entry, the
 enable's pre-charged start and the disable's refusals. Run with -s to print the figures."""
 import dataclasses
@@ -6,11 +6,12 @@ import dataclasses
 import numpy as np
 import pytest
 
-import sifta.characterize as ch
 from sifta import measure
 from sifta.cells import load_cells
 from sifta.config import check_config, load_config
 from sifta.functions import cell_arcs
+from sifta.point import simulate_point
+from sifta.runner import arc_deck, key_points, zcap_points
 from sifta.session import Session
 
 from conftest import ROOT
@@ -26,12 +27,12 @@ def tt(tmp_path):
     models = kit.model_include(cfg.model_section, tmp_path / "models")
     info = load_cells()[EINVP]
     th = measure.Thresholds(header, header.vdd)
-    s = Session(ch.arc_deck(info, cfg, models, header.vdd), EINVP)
+    s = Session(arc_deck(info, cfg, models, header.vdd), EINVP)
     # Z's own capacitance as the characteriser measures it (zcap points)
     caps = {"rise": [], "fall": []}
     zero = {"Z": 0.0}
-    for p in ch.zcap_points(info):
-        caps[p.in_edge].append(ch.simulate_point(s, th, info.inputs, p, tri=zero)["capacitance"])
+    for p in zcap_points(info):
+        caps[p.in_edge].append(simulate_point(s, th, info.inputs, p, tri=zero)["capacitance"])
     own = {e: float(np.mean(v)) for e, v in caps.items()}
     yield cfg, header, models, info, th, s, own
     s.close()
@@ -74,15 +75,15 @@ def test_load_convention_on_one_entry(tt):
     cfg, header, models, info, th, s, own = tt
     c_z = 0.5 * (own["rise"] + own["fall"])
     index = 2.4537e-15
-    (_, p), = ch.key_points(_arcs(info)["A->Z"], 0.122474e-9, index, "rise")
-    table = ch.simulate_point(s, th, info.inputs, p, tri={"Z": c_z})
+    (_, p), = key_points(_arcs(info)["A->Z"], 0.122474e-9, index, "rise")
+    table = simulate_point(s, th, info.inputs, p, tri={"Z": c_z})
     # the same run with the capacitor written out: 2.4537 - 1.42 fF, about 1.03 fF
     external = index - c_z
     assert 0.9e-15 < external < 1.2e-15
-    direct = ch.simulate_point(s, th, info.inputs, dataclasses.replace(p, load=external),
+    direct = simulate_point(s, th, info.inputs, dataclasses.replace(p, load=external),
                                tri={"Z": 0.0})
     # and with the index itself on the deck (the other convention)
-    other = ch.simulate_point(s, th, info.inputs, p, tri={"Z": 0.0})
+    other = simulate_point(s, th, info.inputs, p, tri={"Z": 0.0})
     print(f"A->Z fall at 122.5 ps, index 2.4537 fF: table run {table['delay'] * 1e12:.3f} ps, "
           f"capacitor {external * 1e15:.4f} fF {direct['delay'] * 1e12:.3f} ps, capacitor "
           f"2.4537 fF {other['delay'] * 1e12:.3f} ps")
@@ -90,15 +91,15 @@ def test_load_convention_on_one_entry(tt):
     assert other["delay"] - table["delay"] > 2e-12
     # an index below Z's own capacitance cannot be run
     with pytest.raises(measure.MeasureError, match="below Z's own capacitance"):
-        ch.simulate_point(s, th, info.inputs, dataclasses.replace(p, load=0.5 * c_z),
+        simulate_point(s, th, info.inputs, dataclasses.replace(p, load=0.5 * c_z),
                           tri={"Z": c_z})
 
 
 @pytest.mark.parametrize("key", ["rise", "fall"])
 def test_enable_starts_at_the_other_rail(tt, key):
     cfg, header, models, info, th, s, own = tt
-    (_, p), = ch.key_points(_arcs(info)["TE->Z(enable)"], 0.122474e-9, 5.84188e-15, key)
-    r = ch.simulate_point(s, th, info.inputs, p, tri={"Z": own["rise"]}, waves=True)
+    (_, p), = key_points(_arcs(info)["TE->Z(enable)"], 0.122474e-9, 5.84188e-15, key)
+    r = simulate_point(s, th, info.inputs, p, tri={"Z": own["rise"]}, waves=True)
     z = r["waves"]["out"]
     start = 0.0 if p.out_edge == "rise" else header.vdd
     assert p.in_edge == "rise" and abs(z[0] - start) < 1e-3
@@ -108,16 +109,16 @@ def test_enable_starts_at_the_other_rail(tt, key):
 
 def test_disable_refuses_the_driven_rail_and_a_bad_hold(tt):
     cfg, header, models, info, th, s, own = tt
-    (_, p), = ch.key_points(_arcs(info)["TE->Z(disable)"], 0.122474e-9, 0.0, "fall")
+    (_, p), = key_points(_arcs(info)["TE->Z(disable)"], 0.122474e-9, 0.0, "fall")
     tri = {"Z": own["rise"]}
-    r = ch.simulate_point(s, th, info.inputs, p, tri=tri)
+    r = simulate_point(s, th, info.inputs, p, tri=tri)
     assert r["delay"] > 0 and abs(r["i0"]) > 10e-6
     # A high drives Z low: held at 0 V (a hold of 0) there is no driver current
     with pytest.raises(measure.MeasureError, match="not inside"):
-        ch.simulate_point(s, th, info.inputs, dataclasses.replace(p, hold=0.0), tri=tri)
+        simulate_point(s, th, info.inputs, dataclasses.replace(p, hold=0.0), tri=tri)
     with pytest.raises(measure.MeasureError, match="no driver current"):
-        ch.simulate_point(s, th, info.inputs, dataclasses.replace(p, hold=1e-7), tri=tri)
+        simulate_point(s, th, info.inputs, dataclasses.replace(p, hold=1e-7), tri=tri)
     with pytest.raises(measure.MeasureError, match="route"):
-        ch.simulate_point(s, th, info.inputs, dataclasses.replace(p, route="pin"), tri=tri)
+        simulate_point(s, th, info.inputs, dataclasses.replace(p, route="pin"), tri=tri)
     with pytest.raises(measure.MeasureError, match="not a three-state output"):
-        ch.simulate_point(s, th, info.inputs, p, tri={})
+        simulate_point(s, th, info.inputs, p, tri={})

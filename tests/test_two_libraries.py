@@ -9,7 +9,8 @@ import pytest
 from conftest import ROOT
 from sifta import cli
 from sifta.cells import load_cells
-from sifta.characterize import fingerprint, load_grid
+from sifta.characterize import fingerprint
+from sifta.grid import load_grid
 from sifta.config import load_config
 from sifta.kit import Kit
 from sifta.liberty import (LibertyError, group_name, read_library, same_cell_groups,

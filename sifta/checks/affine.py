@@ -1,6 +1,6 @@
 """Playback bench `affine`: the affine model against direct ngspice runs at Δλ points that
-the fit never saw (docs/method.md, "Playback"). Exit 2 when it cannot run; a miss exits 0
-with its figures, or 1 with --strict."""
+the fit never saw (SIFTA method, "Playback: the affine model at unseen points"). Exit 2
+when it cannot run; a miss exits 0, or 1 with --strict."""
 from __future__ import annotations
 
 import argparse
@@ -8,10 +8,11 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from ..targets import Target, all_groups, point_of, read_classes
 
 ROOT = Path(__file__).resolve().parents[2]
 SEED = 20261220
@@ -83,51 +84,6 @@ def worst(items):
     return best
 
 
-@dataclass
-class Check:
-    """One checked table entry of the store."""
-    index: int               # in store.entries
-    cell: str
-    arc: str
-    cls: str                 # arc class of the sample
-    tbl: str
-    in_edge: str
-    i_slew: int
-    i_load: int
-    slew: float
-    load: float
-    side_state: str | None
-    x0: float
-    s: dict                  # parameter -> s (per unit)
-
-    def label(self) -> str:
-        return (f"{self.cell} {self.arc} {self.tbl} ({self.in_edge} input) "
-                f"slew[{self.i_slew}]={self.slew * 1e12:.4g} ps "
-                f"load[{self.i_load}]={self.load * 1e15:.4g} fF")
-
-
-def read_classes(path: Path) -> dict:
-    """{(cell, arc): class} of the sample file."""
-    from ..config import read_toml
-    data = read_toml(Path(path), "sample file", AffineError)
-    groups = data.get("group")
-    if not groups:
-        raise AffineError(f"sample file {path} lists no [[group]]")
-    out = {}
-    for g in groups:
-        if set(g) != {"cell", "arc", "class"}:
-            raise AffineError(f"sample file {path}: a group needs exactly cell, arc, class: {g}")
-        out[(g["cell"], g["arc"])] = g["class"]
-    return out
-
-
-def all_groups(store, classes: dict) -> dict:
-    """{(cell, arc): class} of every timing group in the store: the sample's class where
-    the sample names it, else 'other'."""
-    return {(e["cell"], e["arc"]): classes.get((e["cell"], e["arc"]), "other")
-            for e in store.entries}
-
-
 def library_cells(path: Path) -> set:
     """The cell names of a written Liberty file; a missing or unreadable one is refused."""
     from ..liberty import LibertyError, group_name, read_library
@@ -153,21 +109,22 @@ def group_worst(results: list) -> dict:
     return out
 
 
-def write_playback(path: Path, store, results: list, unplayed: list) -> None:
+def write_playback(path: Path, store, results: list, unplayed: list, seed: int = SEED) -> None:
     """The per-group verdict that `sifta liberty --playback` reads: the store's name and
-    fingerprint, and each group's worst ratio."""
+    fingerprint, the Sobol seed, and each group's worst ratio."""
     import json
     from ..kit import atomic_write
     data = {"kind": "sifta-playback", "config": store.config["name"],
-            "fingerprint": store.config["fingerprint"],
+            "fingerprint": store.config["fingerprint"], "seed": seed,
             "groups": {f"{c} {a}": w for (c, a), w in sorted(group_worst(results).items())},
             "unplayed": len(unplayed)}
     atomic_write(Path(path), json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
 def read_playback(path: Path, store) -> dict:
-    """{(cell, arc): worst ratio} of a playback file written for this very store; a
-    missing or garbled file, or one of another store, is refused."""
+    """{(cell, arc): worst ratio} of a playback file written for this very store with the
+    committed seed; a missing or garbled file, one of another store, or a review draw is
+    refused."""
     import json
     path = Path(path)
     if not path.is_file():
@@ -181,6 +138,9 @@ def read_playback(path: Path, store) -> dict:
             raise AffineError(f"{path}: playback of another store ({data['config']} "
                               f"{data['fingerprint']}, the store is {store.config['name']} "
                               f"{store.config['fingerprint']})")
+        if data["seed"] != SEED:
+            raise AffineError(f"{path}: a review draw (Sobol seed {data['seed']}, the committed "
+                              f"one is {SEED}) is a score, not a gate")
         out = {}
         for key, w in data["groups"].items():
             cell, arc = key.split(" ")
@@ -212,7 +172,7 @@ def checks_of(store, classes: dict) -> tuple[list, list]:
         if set(r) != set(params):
             raise AffineError(f"{store.path}: entry {i} has sensitivities of {sorted(r)}, "
                               f"not of {params}")
-        c = Check(i, e["cell"], e["arc"], cls, e["tbl"], e["in_edge"], e["i_slew"],
+        c = Target(i, e["cell"], e["arc"], cls, e["tbl"], e["in_edge"], e["i_slew"],
                   e["i_load"], e["slew"], e["load"], e["side_state"], e["x0"],
                   {n: r[n]["s"] for n in params})
         if any(r[n]["status"] == "flagged" for n in params):
@@ -237,24 +197,6 @@ def margins(checks: list, u: np.ndarray, sigma: dict, param: str = NFET_VTH) -> 
         raise AffineError(f"no parameter {param} in the store")
     umax = float(np.max(np.abs(u[:, names.index(param)])))
     return [(2.0 * abs(c.s[param] * sigma[param]) * umax / bound(c.x0), c) for c in checks]
-
-
-def point_of(check: Check, infos: dict):
-    """The Point that runs a check's entry in its stored side state."""
-    from ..characterize import state_point
-    from ..functions import cell_arcs
-    info = infos.get(check.cell)
-    if info is None:
-        raise AffineError(f"{check.cell} is not in cells/cells.toml")
-    for arc in cell_arcs(info):
-        if arc.key != check.arc:
-            continue
-        for st in arc.states:
-            # a three-state group's state is timed on its one edge only
-            if st.when == check.side_state and st.in_edge in (None, check.in_edge):
-                return info, state_point(arc, st, check.slew, check.load, check.in_edge)
-        raise AffineError(f"{check.label()}: no side state {check.side_state!r}")
-    raise AffineError(f"{check.cell} has no arc {check.arc}")
 
 
 def playback(runner, checks: list, u: np.ndarray, params: list) -> list:
@@ -341,7 +283,8 @@ def corner_setup(corner: str, store_arg: str | None) -> tuple:
 
 def main(argv=None, out=sys.stdout) -> int:
     from ..cache import RunCache
-    from ..characterize import Runner
+    from ..montecarlo import review_seed
+    from ..runner import Runner
     from ..store import StoreError
     from ..workers import default_jobs
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.affine")
@@ -362,6 +305,7 @@ def main(argv=None, out=sys.stdout) -> int:
     ap.add_argument("--no-library", action="store_true",
                     help="judge every asked group: the build's run, before the library exists")
     args = ap.parse_args(argv)
+    _, review = review_seed(args.seed, SEED)
     try:
         cfg, kit, params, store_path, store = corner_setup(args.corner, args.store)
         classes = read_classes(args.sample)
@@ -387,7 +331,7 @@ def main(argv=None, out=sys.stdout) -> int:
         results = playback(runner, checks, u, params)
         figs = figures(results, margin)
         if args.out:
-            write_playback(Path(args.out), store, results, unplayed)
+            write_playback(Path(args.out), store, results, unplayed, args.seed)
     except (AffineError, StoreError, OSError, ValueError, KeyError, RuntimeError) as exc:
         # RuntimeError holds the kit's, the configuration's and the runner's errors
         print(f"affine: cannot run: {exc}", file=sys.stderr)
@@ -396,8 +340,8 @@ def main(argv=None, out=sys.stdout) -> int:
     p(f"affine playback at {cfg.name}: store {store_path.name}, {len(checks)} table entries "
       f"of {len({(c.cell, c.arc) for c in checks})} groups, {len(u)} Δλ points "
       f"(Sobol, seed {args.seed}, ±{BOX:g}σ), {runner.runs} runs, {runner.hits} from the run cache")
-    if args.seed != SEED:
-        p(f"review draw: seed {args.seed} in place of the committed {SEED}; a score, not a gate")
+    if review:
+        p(review)
     for cell, arc in outside:
         p(f"not judged: {cell} {arc}: its cell is not in the LVF library")
     for line in unplayed:
@@ -425,7 +369,7 @@ def main(argv=None, out=sys.stdout) -> int:
         p(f"group {cell} {arc}: worst {w:.4f}" + ("  MISS" if w > 1.0 else ""))
     if verdict(figs):
         p(f"affine: miss: worst_over_bound {figs['worst_over_bound']:.4f} is above 1")
-    return verdict(figs) if args.strict else 0
+    return verdict(figs) if (args.strict and not review) else 0
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 """Bench `header`: the header of a written Liberty against the shipped hd header of its
-corner (docs/method.md, "Header"). Exit 2 when it cannot run; a mismatch exits 0 with
+corner (SIFTA method, "Header"). Exit 2 when it cannot run; a mismatch exits 0 with
 its figures, or 1 with --strict."""
 from __future__ import annotations
 

@@ -1,5 +1,5 @@
 """Bench `mapping`: Yosys maps each design of synth/designs onto a written library and
-proves the mapped netlist equal to its RTL (docs/method.md, "Mapping"). Exit 2 when it
+proves the mapped netlist equal to its RTL (SIFTA method, "Mapping"). Exit 2 when it
 cannot run or a Yosys run times out; a failure exits 0 with its figure, or 1 with --strict."""
 from __future__ import annotations
 

@@ -1,6 +1,6 @@
 """Bench `sigma`: the LVF library's sigma against the Monte Carlo of the λ model, per arc
-class (docs/method.md, "Monte Carlo"). Exit 2 when it cannot run; a miss exits 0 with its
-figures, or 1 with --strict."""
+class (SIFTA method, "Monte Carlo of the λ model"). Exit 2 when it cannot run; a miss
+exits 0, or 1 with --strict."""
 from __future__ import annotations
 
 import argparse
@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def main(argv=None, out=sys.stdout) -> int:
     from ..cache import RunCache
-    from ..characterize import Runner
+    from ..runner import Runner
     from ..liberty import LibertyError, sigma_groups
-    from ..montecarlo import MonteCarloError, class_figures, compare, draws, group_worst, worst
+    from ..montecarlo import (MonteCarloError, class_figures, compare, draws, group_worst,
+                              review_seed, worst)
     from ..store import StoreError
     from .affine import AffineError, corner_setup
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.sigma")
@@ -24,6 +25,9 @@ def main(argv=None, out=sys.stdout) -> int:
     ap.add_argument("--store", default=None, help="default build/store/CONFIG.sqlite")
     ap.add_argument("--cache", default=None, help="default build/cache/CONFIG.sqlite")
     ap.add_argument("--strict", action="store_true", help="exit 1 on a miss")
+    ap.add_argument("--seed", type=int, default=None,
+                    help="another PCG64 seed for a review draw, its runs made first by sifta mc "
+                         "--seed (a score, not a gate)")
     args = ap.parse_args(argv)
     try:
         cfg, kit, params, _, store = corner_setup(args.corner, args.store)
@@ -35,7 +39,8 @@ def main(argv=None, out=sys.stdout) -> int:
             lvf = sigma_groups(lib, f"{cfg.library}_lvf")
         except LibertyError as exc:
             raise MonteCarloError(str(exc)) from None
-        z = draws(cfg.mc_samples, len(params), cfg.mc_seed)
+        seed, review = review_seed(args.seed, cfg.mc_seed)
+        z = draws(cfg.mc_samples, len(params), seed)
         cache = Path(args.cache) if args.cache else ROOT / "build" / "cache" / f"{cfg.name}.sqlite"
         if not cache.is_file():
             raise MonteCarloError(f"{cache}: no run cache, so no Monte Carlo result (sifta mc)")
@@ -50,8 +55,10 @@ def main(argv=None, out=sys.stdout) -> int:
         return 2
     p = lambda *a: print(*a, file=out)   # noqa: E731
     p(f"sigma at {cfg.name}: {lib.name} against {cfg.mc_samples} samples of λ (PCG64, seed "
-      f"{cfg.mc_seed}), {len(figs)} entries of {len(group_worst(figs))} groups, read from the "
+      f"{seed}), {len(figs)} entries of {len(group_worst(figs))} groups, read from the "
       f"run cache ({runner.hits} runs)")
+    if review:
+        p(review)
     p("entry: σ_LVF, σ_MC, σ of x0 + s'Δλ on the same draws, mean of the runs less x0 (ps); ratio")
     for f in sorted(figs, key=lambda f: (f.target.cell, f.target.arc, f.target.tbl,
                                          f.target.i_slew, f.target.i_load)):
@@ -69,7 +76,7 @@ def main(argv=None, out=sys.stdout) -> int:
     miss = figs_by_class["worst_over_bound"] > 1.0
     if miss:
         p(f"sigma: miss: worst_over_bound {figs_by_class['worst_over_bound']:.4f} is above 1")
-    return 1 if (miss and args.strict) else 0
+    return 1 if (miss and args.strict and not review) else 0
 
 
 if __name__ == "__main__":

@@ -580,7 +580,7 @@ def disable_study(cfg, kit, work: Path, slew: float) -> dict:
     from dataclasses import replace
 
     from ..cells import load_cells
-    from ..characterize import Runner, key_points
+    from ..runner import Runner, key_points
     from ..functions import cell_arcs
     info = load_cells()[CELL]
     arc = [a for a in cell_arcs(info) if a.timing_type == "three_state_disable"][0]
