@@ -138,6 +138,7 @@ class Runner:
         self.cache_only = False      # True: a point not in the run cache is an error
         self._key_base = None
         self._netlist_hash = {}
+        self._deck_hash = {}
         self.own: dict = {}          # cell -> {three-state output: {rise, fall, capacitance}}
 
     def run(self, work: dict, stage: str = "runs", chunk: int = 40) -> dict:
@@ -272,11 +273,17 @@ class Runner:
         if info.name not in self._netlist_hash:
             netlist = ROOT / "cells" / f"{info.name}.spice"
             self._netlist_hash[info.name] = _sha(netlist.read_bytes())
+            # the deck as written, less its two paths, which differ between work folders
+            # and between the project and signoff's copy of it
+            deck = arc_deck(info, self.cfg, self.models, self.vdd)
+            deck = deck.replace(str(self.models), "MODELS").replace(str(ROOT / "cells"), "CELLS")
+            self._deck_hash[info.name] = _sha(deck)
         full = self.th.full_ramp(p.slew, p.in_edge)
         step, stop = tran_settings(full, p.load)
         return cache_key({**self._key_base,
                           "cell": [info.name, info.ports, info.inputs, info.outputs],
                           "netlist": self._netlist_hash[info.name],
+                          "deck": self._deck_hash[info.name],
                           "point": [p.pin, p.out, [list(x) for x in p.state], p.sense,
                                     p.slew, p.load, p.in_edge]
                           + ([p.kind, p.hold, p.route] if p.kind != "arc" else []),

@@ -127,7 +127,24 @@ def test_cache_key_misses_on_step_threshold_and_measure_code(setup, monkeypatch,
         (pkg / "measure.py").write_text((pkg / "measure.py").read_text() + "\n# edited\n")
         m.setattr("sifta.runner.PKG", pkg)
         assert key() != base
+    with monkeypatch.context() as m:                     # the deck writer edited
+        m.setattr("sifta.runner.arc_deck", lambda *a: arc_deck(*a) + "* edited\n")
+        runner._netlist_hash.clear()
+        assert key() != base
+    runner._netlist_hash.clear()
     assert key() == base
+    # the same runs from another work folder, or from a copy of the project
+    other = Runner(cfg, 1, kit, tmp_path / "other_work", run_root=tmp_path / "run",
+                   params=params)
+    assert other.models != runner.models
+    assert other.cache_key(info, state, e.point["delay"]) == base
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    with monkeypatch.context() as m:
+        m.setattr("sifta.runner.ROOT", copy)
+        other._key_base = None
+        other._netlist_hash.clear()
+        assert other.cache_key(info, state, e.point["delay"]) == base
     # a λ value one σ away is another key
     p = params[0]
     runner._key_base = None
