@@ -82,7 +82,7 @@ def base_grid(grid: dict, cell: str, arc: Arc, header) -> tuple:
 
 
 # the grid rule
-MAX_ADDED = 12   # added points an axis, 17 in all (SIFTA architecture, section 5)
+MAX_ADDED = 12   # added points an axis, 17 in all
 
 
 def interp_miss(direct: float, left: float, right: float, frac: float) -> float:

@@ -18,7 +18,7 @@ REL_BOUND = 0.15
 ABS_BOUND = 1e-12                    # s
 QUANTITY = {"cell_rise": "delay", "cell_fall": "delay",
             "rise_transition": "slew", "fall_transition": "slew"}
-# runs a corner in the budget table (SIFTA architecture, section 13)
+# runs a corner in the budget table (SIFTA architecture, "Budgets")
 BUDGET = {"sample": 8400, "all": 30000}
 
 

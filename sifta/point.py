@@ -139,8 +139,9 @@ def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=N
 
 def pin_charge(t, vin, cur, th: measure.Thresholds, in_edge: str, interp: str) -> dict:
     """The charge the input source delivers from the start of the run to the input's
-    threshold, and that charge over the swing to the threshold (the pin's capacitance as
-    a driver sees it up to its own delay threshold: docs/method.md, "Pin capacitance")."""
+    threshold, and that charge over the swing to the threshold: the pin's capacitance as
+    a driver sees it up to its own delay threshold (SIFTA method, "Driver and
+    measurement")."""
     level = th.input_level(in_edge)
     t_in = measure.crossing(t, vin, level, in_edge, 0.0, None, "in", interp)
     q = measure.charge(t, cur, t[0], t_in, net="i(input)")
@@ -177,7 +178,8 @@ def _tri_start(session, tri: dict, levels: dict, held) -> None:
 def _disable(session, th, inputs, p: Point, tri: dict, interp: str, waves: bool) -> dict:
     """Z held at hold·VDD by its source, the enable pin's edge turns the driver off: the
     delay from the pin's threshold to the held current falling to DISABLE_LEVEL of its
-    value before the edge (docs/method.md, "Three-state disable")."""
+    value before the edge (SIFTA method, "Three-state disable: the driver current before
+    the edge")."""
     vdd = th.vdd
     if p.out not in tri:
         raise measure.MeasureError(f"disable point on {p.out}, not a three-state output")

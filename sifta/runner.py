@@ -258,8 +258,7 @@ class Runner:
         return out
 
     def cache_key(self, info, state: dict, p: Point, tri: dict | None = None) -> str:
-        """The run cache's key of a point: what its run depends on (SIFTA architecture,
-        section 3; second review of the plan, case 3)."""
+        """The run cache's key of a point: the facts its run depends on."""
         from .cache import cache_key
         if self._key_base is None:
             self._key_base = {

@@ -67,7 +67,8 @@ def attributes(lib, where) -> dict:
 
 
 def required(kit: dict) -> set:
-    """The keys that section 2 of the architecture lists, as the kit's header holds them."""
+    """The keys that the SIFTA architecture lists under "Kit and cells", as the kit's header
+    holds them."""
     names = set(UNIT_ATTRS + THRESHOLD_ATTRS + NOM_ATTRS + OTHER_ATTRS)
     names.add("capacitive_load_unit")
     names |= {k for k in kit if k.startswith(("voltage_map(", "operating_conditions("))}

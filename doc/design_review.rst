@@ -1,0 +1,368 @@
+SIFTA review table
+==================
+
+One row a finding of the design review of the SIFTA architecture and its later turns,
+and of the project's own reviews. Severity is high where the finding lets a wrong model
+pass or a run hang, medium where it costs time, coverage or a misleading figure, and low
+where it is harmless at sky130's values. A row whose part is not built yet names its row
+in signoff/pending. The measurements behind each fix are in the SIFTA method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 27 7 25 22 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - L1, O1
+     - Four λ parameters carry statistical tails, so ``alterparam`` does not move them and
+       their s would be 0
+     - high
+     - Model include with those lines restated at their nominal; a +2σ reach probe
+       before every sensitivity run refuses a parameter that moves nothing
+     - tests/test_session.py ``test_stripped_include_equals_kit_lines``,
+       ``test_alterparam_reaches_stripped_parameter``; tests/test_sens_runs.py
+       ``test_reach_probe_refuses_a_parameter_that_moves_nothing``
+     - covered
+   * - L2
+     - A three-state output's own capacitance is counted twice (index on the deck and
+       C_Z added by OpenSTA), about 10 ps at light load
+     - high
+     - External capacitor = index − C_Z, grid above C_Z
+     - tests/test_tristate_cell.py ``test_load_convention_on_one_entry``; bench
+       ``tristate`` (tristate_load 0.73 at tt, 0.60 at ss); signoff's fault
+       tristate_index_load
+     - covered; signoff's arcs check stands as 'tool:' rows
+       (``sifta:arcs:sky130_fd_sc_hd__einvp_1/*``)
+   * - L3
+     - The distinct chain's falling edge is a min (maj3_1 with C=0 is A·B)
+     - high
+     - Rise with C=0, fall with C=1, both a max
+     - the path check on both edges
+     - open (sifta_lvf:spec:path_mean)
+   * - L4, O5
+     - Drift pairs entries at different loads when each corner has its own grid
+     - medium
+     - One grid for all corners, decided once; drift paired by slew and load values
+     - tests/test_grid.py (both corners' ranges, at most 12 added points an axis, every
+       final interval within half the bound)
+     - grid covered; drift open (part:drift)
+   * - L5
+     - A resistor on the disabled output cannot settle within the kit's 13-96 ps
+       disable delays
+     - high
+     - Z held at VDD/2 by a source; the delay to 10% of its current
+     - tests/test_measure.py (hand-calculated 10% time, no fall, zero current);
+       bench ``tristate``, disable_over_bound (row F1)
+     - covered
+   * - L6
+     - ``slew_derate_from_library`` applied inverted in driver and measurement
+     - low
+     - Derate applied as the Liberty definition states (harmless at sky130's 1.0)
+     - tests/test_measure.py, derate 0.5 on a synthetic ramp
+     - covered
+   * - O2
+     - With die-wide λ the close chain's branches are nearly parallel, so a wrong Clark
+       formula still passes
+     - high
+     - Max at two endpoints as the later measured crossing, branches of opposite
+       dominant device, assert \|a0 − b0\| < θ
+     - the close chain's path check; unit tests of the max against numerical
+       integration
+     - open (sifta_lvf:spec:path_mean)
+   * - O3, B4
+     - The CI budget summed to 101 CPU-minutes without several stages
+     - high
+     - Counts a stage; CI runs sensitivities, playback and Monte Carlo on the whole
+       groups of configs/ci_sample.toml, one a built arc class
+     - each stage prints its runs and wall time (tests/test_progress.py); CI's
+       clean-clone runs on two CPUs (report "CI's whole run on a clean clone: timings of
+       2026-12-21")
+     - covered for the parts built
+   * - O4
+     - The step-agreement floor mixes units (time per volt against time per metre)
+     - medium
+     - Compare σ·D in ps; floor from the measured run-to-run noise
+     - tests/test_sensitivity.py (just inside and past the floor in both orders)
+     - covered
+   * - B1
+     - A reset at every grid point doubles every run
+     - medium
+     - ``alter`` within a λ state, one reset between states
+     - tests/test_session.py ``test_alter_and_reset_routes_agree`` (1e-6)
+     - covered
+   * - B2
+     - The models load in about 9 s through ``.lib``
+     - medium
+     - The deck includes the section's files directly (0.09-0.13 s)
+     - SIFTA method, "Kit facts"
+     - covered
+   * - B3
+     - Monte Carlo by deck switching or merged benches reloads thousands of decks and
+       moves a delay by 2.1 ps
+     - medium
+     - Deck by deck, one reset a sample, each measurement its own transient
+     - tests/test_montecarlo_runs.py
+       ``test_sample_k_is_the_same_whatever_workers_or_order``
+     - covered
+   * - B5
+     - A cache keyed on the code version makes every fault re-simulate and time out
+     - high
+     - Run cache keyed on the runs' inputs; fault builds read it only
+       (``sensitivities --cached``, ``make relib``)
+     - tests/test_sens_runs.py (a second run makes no runs); tests/test_cache.py;
+       signoff's faults sign_flip and sigma_variance
+     - covered
+   * - Not reached: Clark max
+     - Clark max numerics as θ → 0 and the scaling k
+     - high
+     - Left to the path part, with its tests
+     - the max's unit tests in the path part
+     - open (sifta_lvf:spec:path_sigma)
+   * - Not reached: side state
+     - Which side state playback and Monte Carlo use under Δλ
+     - medium
+     - The state chosen at nominal and stored with the entry
+     - sifta/targets.py ``point_of``; tests/test_affine.py
+     - covered
+   * - Not reached: flagged entries
+     - How the writer fills a flagged entry
+     - high
+     - It does not: no sigma table, the cell leaves the LVF library (second review,
+       case 2)
+     - tests/test_lvf.py ``test_flagged_group_leaves_its_cell_out``
+     - covered
+   * - Not reached: signoff's runs
+     - How many runs signoff's own arcs and logic checks make
+     - low
+     - None needed: signoff's whole run is bounded by ``make signoff``'s time-out and
+       timed in CI
+     - CI's clean-clone run (report "CI's whole run on a clean clone: timings of
+       2026-12-21")
+     - covered
+   * - Second review, case 1
+     - Path sigma leaves out the slew's variation (three stages: 15 ps against about
+       18 ps)
+     - high
+     - Each stage's output slew an affine form; (∂D/∂slew)·s_slew added to the next
+       delay
+     - the path check on a chain with slow internal edges
+     - open (sifta_lvf:spec:path_sigma)
+   * - Second review, case 2
+     - A flagged sensitivity has no defined LVF value; summing the others hides it
+     - high
+     - A flagged entry gets no LVF table; the cell leaves the LVF library, named with
+       its D values
+     - tests/test_sens_runs.py
+       ``test_flagged_entry_is_stored_as_flagged_and_fails_the_command``;
+       tests/test_two_libraries.py ``test_flagged_cell_stays_in_the_nominal_library_only``
+     - covered
+   * - Second review, case 3
+     - The run cache returns old results after the step or measurement code changes
+     - high
+     - Key holds step, stop time, thresholds, VDD, a hash of the point code and the deck
+       as written
+     - tests/test_sens_runs.py
+       ``test_cache_key_misses_on_step_threshold_and_measure_code``
+     - covered
+   * - Second review, case 4
+     - One arc left out, its cell kept; a cell written from an earlier run's result
+     - high
+     - A cell with a failed arc is left out whole; earlier results removed before the
+       runs; ``make lib`` exits non-zero naming it
+     - tests/test_left_out.py
+     - covered
+   * - Second review, case 5
+     - Disable timed on a driver current that is zero (Z held at the driven rail)
+     - high
+     - Z held at VDD/2 for both edges; a current below 1 µA before the edge is refused
+     - tests/test_disable_current.py; tests/test_measure.py
+       ``test_disable_zero_current_before_the_edge_raises``
+     - covered
+   * - R1
+     - Sensitivities on the refined grid need about 63 minutes on 2 cores before
+       nominal, playback and signoff
+     - high
+     - x0 and s on the 5 × 5 base grid; the CI sample as whole groups
+     - configs/grid.toml base axes; CI's clean-clone runs
+     - covered for sensitivities
+   * - R2
+     - Signoff's rebuilt check fails when CI writes LVF on the sample only
+     - medium
+     - liberty/ commits the libraries that CI writes (``make samples``)
+     - signoff's rebuilt check, both configurations
+     - covered
+   * - R3
+     - The sign-flip fault may be caught nowhere
+     - medium
+     - Playback judges every entry of the sample's groups; the bench prints each
+       entry's expected margin
+     - tests/test_affine.py ``test_sign_flip_margin_written_out``; signoff's fault
+       sign_flip
+     - covered
+   * - R4
+     - The disable check against a weak pull cannot pass, and its flatness cannot fail
+     - high
+     - No weak pull: a second simulation of the same quantity (row F1); other holds
+       and the rail current are a study with no bound
+     - tests/test_disable_second.py
+     - covered
+   * - R5
+     - The three-state load convention may disagree with signoff's arcs check
+     - medium
+     - Both conventions built and measured; index − C_Z kept because OpenSTA agrees
+       with it
+     - scripts/load_convention.py (SIFTA method, "Load convention")
+     - covered; signoff's disagreement stands as 'tool:' rows
+   * - T1
+     - The grid's cap of 4 added points leaves inv_1 out
+     - medium
+     - At most 12 added points an axis
+     - tests/test_grid.py ``test_twelve_added_points_are_allowed``,
+       ``test_a_thirteenth_point_leaves_the_arc_out``
+     - covered
+   * - T2
+     - The tt LVF rule leaves cells with nominal tables that nothing judges
+     - medium
+     - A nominal and an LVF library a corner, each under its own signoff
+       configuration
+     - tests/test_two_libraries.py
+     - covered
+   * - P1
+     - Without an inverter and a NAND2 in a library, ABC cannot map onto it
+     - high
+     - inv_1 and nand2_1 built; bench ``mapping`` maps and proves two designs
+     - tests/test_mapping.py
+     - covered for the nominal libraries; open for make lib's LVF ones
+       (miss:lvf_mapping)
+   * - P2
+     - 200 chain samples cannot resolve a 10% sigma bound (5% standard error)
+     - medium
+     - More samples a chain and a paired figure on the same draws (500 after F7)
+     - the path Monte Carlo
+     - open (sifta_lvf:spec:path_sigma)
+   * - P3
+     - One sizing cannot keep the close chain close at both corners (17-39 ps apart at
+       ss against θ of about 11 ps)
+     - high
+     - A balancing load picked a corner from the stored tables (each edge its own after
+       V1)
+     - the close chain's assert on \|a0 − b0\| < θ
+     - open (sifta_lvf:spec:path_mean, corner:ss)
+   * - P4
+     - The budget undercounted the reltol sample (about 11,850 runs)
+     - medium
+     - The reltol pair on three whole groups, its run cost measured first
+     - the drift comparer's reltol pair
+     - open (part:drift)
+   * - F1
+     - The disable bench's second route timed another event (the rail current stops
+       13 ps at tt, 21 ps at ss before Z's)
+     - high
+     - A second simulation of the same quantity: ngspice in batch, its own ``meas``, a
+       step four times finer
+     - tests/test_disable_second.py; bench ``tristate``, disable_over_bound 0.0053 at
+       tt, 0.0059 at ss
+     - covered
+   * - F2
+     - The disable and load rows were not accuracy rows
+     - high
+     - tristate_load and tristate_disable are accuracy rows
+     - tests/test_pending.py ``test_tristate_rows_are_accuracy_rows``
+     - covered
+   * - F3
+     - Yosys's abc hangs CI where TERM is unset or dumb (readline scrolls a line of 79
+       characters)
+     - high
+     - Yosys runs with TERM=dumb and COLUMNS=8192; every yosys, sta and batch ngspice
+       run has a time-out that ends its process group and names it
+     - tests/test_mapping.py ``test_maps_with_term_unset_or_dumb``,
+       ``test_yosys_past_its_timeout_fails``
+     - covered
+   * - F4
+     - Pin capacitance as charge over the whole swing puts OpenSTA's einvp_1 → inv_1
+       delay at 2.94 of the bound
+     - low
+     - Charge to the input's threshold
+     - bench ``tristate``, tristate_load
+     - covered
+   * - F5
+     - CI's budget rested on 56-58 ms a run; CI spends 150-170 ms
+     - high
+     - An arc, enable or pin-capacitance run stops once its output has settled
+       (ngspice's ``stop when``)
+     - tests/test_session.py, tests/test_transient.py; scripts/transient_cost.py
+       ``--stop``
+     - built; CPU a run 0.512 of the full run over both corners (0.45 at tt, 0.57 at
+       ss), so the goal of half is not met at ss
+   * - F6
+     - The review table was not where the specification puts it, and had no severity
+     - medium
+     - This table
+     - this file
+     - covered
+   * - F7
+     - 1,000 chain samples a chain, edge and corner add 18-27 minutes on 2 CPUs
+     - medium
+     - 500 samples a chain, edge and corner
+     - the path Monte Carlo
+     - open (sifta_lvf:spec:path_sigma)
+   * - V1
+     - One balancing load cannot keep the close chain close on both edges
+     - high
+     - Each edge its own transient and its own balancing load a corner
+     - the close chain's assert on \|a0 − b0\| < θ
+     - open (sifta_lvf:spec:path_mean)
+   * - V2
+     - A 50 ps input interpolates with the flagged 122.5 ps entries at tt
+     - high
+     - x0 and s at each stage's own operating point and side state; input at 35 ps or
+       less
+     - the path check
+     - open (sifta_lvf:spec:path_mean)
+   * - V3
+     - Whole chain groups in the CI sample take CI to 45-52 minutes on 2 CPUs
+     - high
+     - The chains' operating points only; a chain run's cost measured first
+     - CI's clean-clone run
+     - open (sifta_lvf:spec:path_sigma)
+   * - V4
+     - The drift key leaves out ``when``, so xor2_1's A arcs under B and !B pair wrongly
+     - medium
+     - ``when`` in the key; a repeated key is an error
+     - the drift comparer's tests
+     - open (part:drift)
+   * - V5
+     - OpenSTA's POCV takes a missing sigma table as zero
+     - medium
+     - POCV only where every arc on the path has sigma, else the arcs are named
+     - path_sta's tests
+     - open (sifta:spec:path_sta)
+   * - Session stop time
+     - ``Session.tran``'s check that a run reached its stop time used numpy's default
+       atol of 1e-8 s, so a run ending up to 10 ns short passed
+     - high
+     - atol 0
+     - tests/test_session.py ``test_early_end_accepted_only_where_met``
+     - covered
+   * - Run cache, deck writer
+     - The key held the deck template and the point code but not the code that fills the
+       template (sources, loads, the three-state hold), so an edit there reused old runs
+     - medium
+     - The key holds the deck as the Runner writes it, its model and cell paths aside
+     - tests/test_sens_runs.py
+       ``test_cache_key_misses_on_step_threshold_and_measure_code`` (an edited deck
+       writer misses; another work folder and a copy of the project key the same runs)
+     - covered
+   * - Review draw, Sobol seed 4711
+     - Six tt arcs miss playback at 1.5 ns, 0.5 fF on the falling output (2.0-2.7 ps
+       against the 2 ps floor), among them four that pass under the committed seed
+     - medium
+     - None for the gate (a review draw is a score); the figures stand in the arcs'
+       rows, and ``sifta mc`` and bench ``sigma`` take ``--seed`` for such draws
+     - the arcs' rows in signoff/pending; tests/test_montecarlo.py
+       ``test_sigma_bench_review_draw``, ``test_mc_review_draw_writes_beside_the_gate``
+     - listed

@@ -165,73 +165,35 @@ xor2_1 or mux2i_1 (every side state of every base grid, tt and ss; xor2_1 and mu
 are the cells with internal hazards) leaves the band there (largest distance from the
 end rail 1.998% of VDD).
 
-CPU a run with the early end against the run to the stop time (`python
-scripts/transient_cost.py --stop --jobs 3`, 2026-12-21: 6,080 runs; each base-grid point
-of inv_1 A->Y, of a22oi_1's four arcs in every side state, and of einvp_1's A->Z,
-TE->Z(enable) and TE->Z(disable), both edges, tt and ss, run to the stop time, with the
-early end at 2% and at 0.5% of VDD, and with the early end at a step four times finer;
-the same points in one worker each, the machine shared with other runs; "ratio" is
-after over before):
+The early end moves no delay or slew. Over the base grids of inv_1, a22oi_1 and einvp_1
+at tt and ss (`python scripts/transient_cost.py --stop --jobs 3`, 2026-12-21), every
+delay and slew is the same to 0.0000 ps both ways. Against a step four times finer (both
+with the early end) the worst change is 0.174 ps of delay (a22oi_1 A2->Y, rising A2,
+1.5 ns, 0.5 fF, tt) and 0.163 ps of slew (einvp_1 TE->Z(enable), 1.5 ns, 2.454 fF, tt),
+inside the 0.2 ps criterion below. Its CPU a run against the run to the stop time, which
+meets the goal of half at tt and not at ss, is in the report "The early end against the
+run to the stop time: scripts/transient_cost.py --stop of 2026-12-21".
 
-| config | cell | runs | CPU before (ms) | CPU after, 2% (ms) | ratio | CPU after, 0.5% (ms) | ratio | samples before | samples after, 2% |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | inv_1 | 50 | 67.1 | 21.4 | 0.320 | 23.6 | 0.352 | 1897 | 406 |
-| tt | a22oi_1 | 600 | 124.0 | 57.1 | 0.461 | 64.9 | 0.523 | 1366 | 502 |
-| tt | einvp_1 | 110 | 101.4 | 43.0 | 0.424 | 48.5 | 0.478 | 1408 | 515 |
-| ss | inv_1 | 50 | 52.3 | 21.1 | 0.403 | 24.3 | 0.465 | 1897 | 531 |
-| ss | a22oi_1 | 600 | 125.2 | 73.4 | 0.587 | 85.0 | 0.679 | 1366 | 684 |
-| ss | einvp_1 | 110 | 114.1 | 60.1 | 0.526 | 67.5 | 0.591 | 1408 | 686 |
-| all | | 1,520 | 117.9 | 60.4 | 0.512 | 69.1 | 0.586 | 1407 | 586 |
+The max step, the tail and the crossings were chosen by `python
+scripts/transient_cost.py` (2026-12-20), each setting against itself at a step four
+times finer. The cubic replaced the parabola for its continuity (see "Driver and
+measurement"), not its accuracy: at /12 the transient's own error shows through it
+(0.257 ps at a22oi_1 A1, 1.5 ns, 0.5 fF), so the step went to /15. The CPU a run and the
+worst changes of every setting tried are in the report "Max step, tail and crossings:
+scripts/transient_cost.py of 2026-12-20".
 
-The 10 disable runs of einvp_1 are among its 110 and run to their stop time both ways.
-Every delay and slew is the same to 0.0000 ps both ways. Against a step four times
-finer (both with the early end) the worst change is 0.174 ps of delay (a22oi_1 A2->Y,
-rising A2, 1.5 ns, 0.5 fF, tt) and 0.163 ps of slew (einvp_1 TE->Z(enable), 1.5 ns,
-2.454 fF, tt), inside the 0.2 ps criterion below. The samples fall to 42% and the CPU to
-51%. Part of a run's cost does not scale with its samples (the operating point, the
-alters, reading the vectors and the measurement: about 5 ms a run of a22oi_1 at tt in a
-profile of 2026-12-21), and the edge's samples take more Newton iterations than the
-settled tail's (2.4 against 2.0 a sample for a22oi_1 A1->Y at ss, falling A1, 10 ps,
-24.3 fF, by ngspice's `rusage`). The 2% band saves 7 points of CPU against 0.5%. A second run of the same command
-on the same day gave 0.517 overall (0.45 at tt, 0.58 at ss), so the goal of half the CPU
-a run is met at tt and not at ss. The
-same comparison on xor2_1 and mux2i_1 (`--hazards`, 3,000 runs) gave 0.540 at 2% and
-0.615 at 0.5%, with no delay or slew changed.
-
-Cost per run before and after (runs: `python scripts/transient_cost.py`, 2026-12-20:
-3,360 runs for the first five rows, and `--divs 12 15 18 --variant set` with cubic
-crossings, 672 runs, for the last three; each time inv_1 A->Y and a22oi_1 A1->Y and
-A2->Y in every side state, the four corners of each arc's base grid, both edges, tt
-and ss; CPU time of the worker around the transient and its measurement; "Δ" is the
-worst change against the same settings at a step four times finer):
-
-| settings | CPU a run | Δ delay | Δ slew |
-|---|---|---|---|
-| before: step /25, tail 0.5 ns + 120 kΩ × load, linear crossings | 232 ms | 0.122 ps | 0.061 ps |
-| step /12, same tail, linear crossings | 115 ms | 0.436 ps | 0.289 ps |
-| step /12, same tail, parabola crossings | 115 ms | 0.163 ps | 0.136 ps |
-| step /12, tail 0.35 ns + 90 kΩ × load, parabola crossings | 89 ms | 0.163 ps | 0.136 ps |
-| step /10, parabola crossings | 97 ms | 0.585 ps | 0.221 ps |
-| step /12, short tail, cubic crossings | 91 ms | 0.257 ps | 0.113 ps |
-| after: step /15, short tail, cubic crossings | 112 ms | 0.174 ps | 0.073 ps |
-| step /18, short tail, cubic crossings | 133 ms | 0.111 ps | 0.059 ps |
-
-The cubic replaced the parabola for its continuity (above), not its accuracy: at /12
-the transient's own error shows through it (0.257 ps at a22oi_1 A1, 1.5 ns, 0.5 fF),
-so the step went to /15. Per run: 232 ms before, 112 ms after, 2.1 times less.
-
-The worst point is always the slowest slew at the smallest load (a22oi_1 A1/A2,
-1.5 ns, 0.5 fF). The shorter tail moves no delay or slew (0.0000 ps). Its margin
-(`python scripts/transient_cost.py --tails --variant set`, at /15 with cubic
-crossings: every corner of the base grids of buf_4, inv_1 and all four arcs of
-a22oi_1 at tt and ss, 224 runs, none unsettled): at most 74%
-of the tail is used before the output settles (a22oi_1 A2 fall at ss, 0.01 ns, 88.8 fF).
-The share used is the time from the end of the input ramp until the output stays within
-2% of VDD of its end rail, divided by the tail (the stop time less the ramp's end).
-tests/test_transient.py holds the 0.2 ps criterion (a tenth of the 2 ps floor of the
-arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
-0.067 ps slew in its run of 2026-12-20 at /15 with cubic crossings. ngspice's options are the configuration's
-(`reltol=1e-3`, default integration method).
+In those runs the worst point is always the slowest slew at the smallest load (a22oi_1
+A1/A2, 1.5 ns, 0.5 fF). The shorter tail moves no delay or slew (0.0000 ps). Its margin
+(`python scripts/transient_cost.py --tails --variant set`, at /15 with cubic crossings:
+every corner of the base grids of buf_4, inv_1 and all four arcs of a22oi_1 at tt and
+ss, 224 runs, none unsettled): at most 74% of the tail is used before the output settles
+(a22oi_1 A2 fall at ss, 0.01 ns, 88.8 fF). The share used is the time from the end of the
+input ramp until the output stays within 2% of VDD of its end rail, divided by the tail
+(the stop time less the ramp's end). tests/test_transient.py holds the 0.2 ps criterion
+(a tenth of the 2 ps floor of the arc bound) on inv_1's four corners and that worst
+a22oi_1 point: 0.174 ps delay, 0.067 ps slew in its run of 2026-12-20 at /15 with cubic
+crossings. ngspice's options are the configuration's (`reltol=1e-3`, default integration
+method).
 
 ## Tables and the grid
 
@@ -262,7 +224,7 @@ arc bound) on inv_1's four corners and that worst a22oi_1 point: 0.174 ps delay,
   predicted to miss about m / n² ≤ 1, and equal ratios because the axes are log-spaced
   and the tables bend most at their small ends. The next pass checks the new parts the
   same way, and passes go on while any interval misses. An axis that would hold more
-  than 12 added points (17 in all; SIFTA architecture, section 5) leaves the arc out,
+  than 12 added points (17 in all; SIFTA architecture, "Nominal tables") leaves the arc out,
   with its cell, with the measured miss; `grid` then exits 1 naming it, and `characterize` refuses the
   cell before any run. configs/grid.toml keeps, for each arc, the final indices, the
   added points, the passes, each final interval's worst miss with the table and
@@ -369,6 +331,16 @@ measured reason does not fail the command. A cell left out of the nominal librar
 (no result, or a result of another netlist, grid, configuration or code) always fails
 it.
 
+CI's sample (configs/ci_sample.toml) holds buf_4 A->X, a22oi_1 A1->Y, mux2i_1
+S->Y[A0&!A1] and einvp_1 TE->Z(enable), one group of each arc class built. inv_1 A->Y
+left it on 2026-12-21 so that CI stays inside 45 minutes on two cores, and it joins
+again with the groups of the path chains. CI's LVF libraries therefore hold inv_1,
+xor2_1, maj3_1 and nand2_1 with a comment in place of sigma on every group, where `make
+lib` leaves them out at tt. signoff/pending lists each of those arcs with its figures. The full
+build's run counts and ratios by group, and CI's time on two CPUs, are in the reports
+"Seven cells at both corners: make lib of 2026-12-21" and "CI's whole run on a clean
+clone: timings of 2026-12-21".
+
 ## Reference against the kit
 
 The signoff runs of 2026-12-20 (`signoff run signoff/sifta.toml` and
@@ -470,16 +442,10 @@ loads of the group's grid. The transitions are written as the kit writes them, s
 and zero.
 
 The grid rule decided the group's slews over both corners (configs/grid.toml: 5 added
-slews, no added load). Values of the run of 2026-12-21 (`make sample`), at slews 10,
-122.5 and 1,500 ps:
-
-| table | tt (ps) | ss (ps) | kit tt (ps) |
-|---|---|---|---|
-| cell_rise (Z driven low) | 10.81, 9.54, 37.82 | 16.04, 7.90, −44.11 | 12.86 at 10 ps, 16.42 at 122.5 ps, 43.90 at 1,500 ps |
-| cell_fall (Z driven high) | 69.52, 118.42, 389.87 | 105.53, 159.86, 539.40 | 95.71, 148.76, 457.10 |
-
-At ss the low-driving disable turns negative at slow slews, because the stack's current
-falls to 10% while TE is still above its threshold.
+slews, no added load). At ss the low-driving disable turns negative at slow slews,
+because the stack's current falls to 10% while TE is still above its threshold. The
+values of `make sample` of 2026-12-21 beside the kit's are in the report "einvp_1 at both
+corners: make sample and make lib of 2026-12-21".
 
 ### Sensitivities, LVF, playback and Monte Carlo
 
@@ -487,25 +453,10 @@ The enable and combinational groups run as any other group. The disable group ha
 delay and no transition, so its store entries are cell_rise and cell_fall only (50 a
 group), and its LVF tables are ocv_sigma_cell_rise and ocv_sigma_cell_fall. A disable
 run at load 0 serves every load of its slew, so its x0, s and sigma are flat in load
-as its table is. einvp_1's three groups in `make lib JOBS=6` of 2026-12-21 (eight
-cells, 43.4 minutes of wall time; worst ratios, Sobol seed 20261220 and PCG64 seed
-20261221; an earlier run of einvp_1 alone by the same commands gave the same figures):
-
-| group | flagged entries tt | playback tt | playback ss | sigma ss |
-|---|---|---|---|---|
-| A->Z | 7 (cell_fall, sw_polycd) | 1.172 (a miss) | 0.457 | 0.276 |
-| TE->Z(enable) | 3 (cell_fall, sw_polycd) | 0.639 | 0.262 | 0.356 |
-| TE->Z(disable) | 0 | 1.026 (a miss) | 0.254 | 0.392 |
-
-No entry is flagged at ss. The disable's playback miss at tt lies at the low-driving
-output's slowest slew (1.5 ns: direct 14.54 ps against x0 + sᵀΔλ 12.49 ps, x0
-37.82 ps, bound 2 ps). einvp_1 so stays out of the tt LVF library and stands in
-signoff/pending with each group's figures, and at ss it carries sigma on all three
-groups. CI's sample holds TE->Z(enable) (the three-state enable class), whose sigma at
-ss in CI's build is 0.356. The same `make lib` left every other cell as before: its tt
-LVF library holds buf_4 alone, its ss LVF library every cell but inv_1 (playback
-1.188), and its Monte Carlo at ss ran 24,207 runs on 21 groups (budget 30,000), no group
-above 0.44.
+as its table is. CI's sample holds TE->Z(enable) (the three-state enable class). The
+flagged entries, playback and sigma of einvp_1's three groups in `make lib` of
+2026-12-21, which keep einvp_1 out of the tt LVF library, are in the report "einvp_1 at
+both corners: make sample and make lib of 2026-12-21".
 
 ### Z's own capacitance
 
@@ -597,43 +548,17 @@ run past its time-out, a current before the edge below 1 µA or of the wrong sig
 the state (negative where the cell pulls Z low), or a current above 10% of i0 at the
 stop time.
 
-Run: `build/venv/bin/python -m sifta.checks.tristate --corner tt --only disable --library
-liberty/sifta_tt_025C_1v80.lib`, and the same at ss with liberty/sifta_ss_100C_1v60.lib,
-2026-12-21:
-
-| case | library tt (ps) | second tt (ps) | i0 tt (µA) | ratio tt | library ss (ps) | second ss (ps) | i0 ss (µA) | ratio ss |
-|---|---|---|---|---|---|---|---|---|
-| cell_rise (A high, Z driven low) | 9.536 | 9.537 | −159.22 | 0.0005 | 7.897 | 7.899 | −85.71 | 0.0009 |
-| cell_fall (A low, Z driven high) | 118.422 | 118.453 | 55.23 | 0.0053 | 159.860 | 159.908 | 34.29 | 0.0059 |
-
-disable_over_bound is 0.0053 at tt and 0.0059 at ss. The two simulations differ by
-0.05 ps at most.
-
 The bench also prints a study, which no figure uses. It repeats the table's own runs
 (libngspice through `Runner`) with Z held at 0.25, 0.5 and 0.75 VDD, each timed on the
 Z source's current (the table's quantity) and on the current of the supply pin that
-drives Z (VGND where Z is driven low, VPWR where it is driven high). The same runs
-printed:
-
-| case | hold (VDD) | Z source tt (ps) | supply tt (ps) | Z source ss (ps) | supply ss (ps) |
-|---|---|---|---|---|---|
-| cell_rise | 0.25 | 7.562 | −4.269 | 4.878 | −13.898 |
-| cell_rise | 0.5 | 9.536 | −3.592 | 7.897 | −13.293 |
-| cell_rise | 0.75 | 9.305 | −3.807 | 7.064 | −13.608 |
-| cell_fall | 0.25 | 115.179 | 120.222 | 156.386 | 161.912 |
-| cell_fall | 0.5 | 118.422 | 121.829 | 159.860 | 163.976 |
-| cell_fall | 0.75 | 109.454 | 122.643 | 145.705 | 163.480 |
-
-The Z source at 0.5 VDD repeats the library's values at this slew, so the committed
-tables match what the table's runs give today. The supply-pin current is another
-quantity than the disable delay. On the low-driving output the enable device at the
-rail (Xne, gate TE, at VGND) turns off as TE falls, so VGND's current stops while Z's
-current goes on charging the stack node n_pd through Xna. The table's cell_rise lies
-13.13 ps after the supply route at the same hold at tt (9.536 against −3.592 ps) and
-21.19 ps after it at ss (7.897 against −13.293 ps), and 13.34 to 13.81 ps (tt) and 21.51
-to 21.80 ps (ss) after the supply route at 0.25 and 0.75 VDD. No choice of hold closes
-that gap, so the supply route stays a study. On the high-driving output the supply
-route comes 3.41 ps (tt) and 4.12 ps (ss) after the table at the same hold.
+drives Z (VGND where Z is driven low, VPWR where it is driven high). The supply-pin
+current is another quantity than the disable delay. On the low-driving output the enable
+device at the rail (Xne, gate TE, at VGND) turns off as TE falls, so VGND's current
+stops while Z's current goes on charging the stack node n_pd through Xna. The table's
+cell_rise lies 13.13 ps after the supply route at the same hold at tt and 21.19 ps after
+it at ss. No choice of hold closes that gap, so the supply route stays a study. The
+disable half's figures and the study's, both corners on 2026-12-21, are in the report
+"The tristate bench's disable half and its supply-pin study: runs of 2026-12-21".
 
 ## λ: the process parameters (`sifta params CONFIG`)
 
@@ -692,9 +617,9 @@ beyond the run-to-run noise bound of the entry (below) refuses the run, naming t
 parameter and the change (`ReachError`). At the middle entries on 2026-12-20 the
 weakest parameters moved inv_1's delay by 0.039 ps (tox), 0.042 ps (psd_nw_cj) and
 0.043 ps (nsd_pw_cj) at tt, 3 to 5 times the noise bound there (0.008-0.014 ps), in
-the reach-probe table of the sensitivities run summarised under "Sensitivities" below.
-A parameter our devices
-do not reference moves it by 0 ps and is refused (tests/test_sens_runs.py).
+the reach-probe table of that day's sensitivities run
+(build/report/CONFIG/sensitivities.md). A parameter our devices do not reference moves
+it by 0 ps and is refused (tests/test_sens_runs.py).
 
 ## Noise floor
 
@@ -754,10 +679,10 @@ so a point's numbers do not depend on which state its worker held before
 (tests/test_sens_runs.py: 1 and 3 workers give identical numbers). Cost: 4 runs a
 parameter an entry when the first pair agrees, 8 at most.
 
-The kink at tt (the flagged entries below). The kit's nfet drain current is not
-smooth in sw_polycd near tt's nominal (`python scripts/polycd_kink.py`, 2026-12-20: one
-sky130_fd_pr__nfet_01v8, W 0.65 µm, L 0.15 µm, gate and drain at the same voltage,
-sw_polycd in steps of 0.0625σ): at 0.9 V the current falls by 10.9 nA a step up to
+The kink at tt. The kit's nfet drain current is not smooth in sw_polycd near tt's
+nominal (`python scripts/polycd_kink.py`, 2026-12-20: one sky130_fd_pr__nfet_01v8,
+W 0.65 µm, L 0.15 µm, gate and drain at the same voltage, sw_polycd in steps of
+0.0625σ): at 0.9 V the current falls by 10.9 nA a step up to
 −0.1875σ and rises by 11.5 nA a step from −0.0625σ, with a kink between (elsewhere the
 change a step varies by at most 0.21 nA from one step to the next, median 0.05 nA); at
 1.8 V the change a step shifts by 52 nA between −0.31σ and −0.19σ (median 1.0 nA). The
@@ -770,162 +695,38 @@ finer. Central differences across it do not agree at any pair, so those entries 
 flagged, as the rule says they must be.
 
 The kink is the point where BSIM4's lower clamp on the DIBL coefficient takes over.
-ngspice runs the kit's nfet cards (level 54, version 4.5) with its BSIM4v5 model (`show`
-names it), so the code that applies is ngspice's src/spicelib/devices/bsim4v5/b4v5temp.c
-(effective size and binning) and b4v5ld.c (the clamp). W 0.65 µm, L 0.15 µm selects the
-card nshort_model.40 of the subcircuit sky130_fd_pr__nfet_01v8 in
-$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice:
+ngspice runs the kit's nfet cards with its BSIM4v5 model, whose b4v5ld.c shifts the
+threshold by DIBL_Sft = T3′ · theta0vb0 · Vds, where T3 = eta0 + etab · Vbseff, and
+takes T3′ = (2e-4 − T3) / (3 − 2e4 · T3) in place of T3 below 1e-4. W 0.65 µm, L 0.15 µm
+selects the card nshort_model.40 of sky130_fd_pr__nfet_01v8, and every W 0.65 µm nfet of
+the eight cells has the same card. Its binned eta0 is 6.94e-4 at tt's nominal and
+changes by +1.03e-2 a σ of sw_polycd, so it reaches 1e-4 at −0.058σ, where T3 meets the
+clamp with Vbs = 0 (`python scripts/eta0_clamp.py`, 2026-12-20). In every sweep of that
+script the current's corner lies within one step of the crossing with the run's Vbs. At
+ss eta0 at nominal is 4.30e-2 and reaches 1e-4 only 3.71σ below ss's nominal sw_polycd,
+so the ss sweeps stay clear of the clamp. The card of the W 0.42 µm nfets
+(nshort_model.48) gives eta0 = 0 to rounding for every sw_polycd, and its sweep is
+smooth. The card terms, the sweeps and the bins of every cell's nfets are in the report
+"The kink in sw_polycd at tt: scripts/eta0_clamp.py of 2026-12-20".
 
-| card term | value |
-|---|---|
-| lmin, lmax, wmin, wmax | 0.15, 0.18, 0.55, 1 µm |
-| binunit | 2 (binning terms in metres) |
-| eta0, leta0, weta0, peta0 | −0.748205060282676, 9.446314937296974e-8, 7.161588238780545e-7, −9.033340940868227e-14 |
-| etab, letab, wetab, petab | −0.110381846046638, 8.373392804938716e-9, 6.348167706517098e-8, −8.007324818292406e-15 |
-| lint | 1.1932e-8 − sw_polycd (m) |
-| wint | 2.1859e-8 + sw_activecd (m) |
-| xl, xw, ll, lw, lwl, wl, ww, wwl | 0 |
-
-b4v5temp.c forms Leff = L + xl − 2 lint and Weff = W + xw − 2 wint (the ll, lw, wl and
-ww terms vanish here) and bins each parameter as P = P0 + lP / Leff + wP / Weff +
-pP / (Leff Weff). A rise of sw_polycd therefore lengthens Leff by twice its value.
-`@x1:nshort_model.40[lint]` follows the card's expression at every point of the sweeps
-below (to 2e-24 m). The instance does not give its binned eta0 (ngspice answers
-`print @m.x1.msky130_fd_pr__nfet_01v8[eta0]` with "no such parameter eta0", and
-`@x1:nshort_model.40[eta0]` is the card's own −0.748205), so eta0 is computed from the
-card. At tt's nominal (sw_polycd = sw_activecd = 0):
-
-| | value |
-|---|---|
-| Leff, Weff | 0.126136 µm, 0.606282 µm |
-| eta0 | 6.94e-4 |
-| etab | −0.0440 |
-| change of eta0 a σ of sw_polycd | +1.03e-2 |
-| sw_polycd at which eta0 reaches 1e-4 | −0.058σ |
-
-eta0 rises with Leff because leta0 + peta0 / Weff is negative (−5.45e-8 m).
-
-b4v5ld.c shifts the threshold by DIBL_Sft = T3′ · theta0vb0 · Vds, where T3 = eta0 +
-etab · Vbseff and
-
-| T3 | T3′ |
-|---|---|
-| ≥ 1e-4 | T3 |
-| < 1e-4 | (2e-4 − T3) / (3 − 2e4 · T3) |
-
-The clamp is continuous in value and slope at 1e-4. Below it the slope
-1 / (3 − 2e4 · T3)² is 1/9 at T3 = 0 and 1/25 at −1e-4, and T3′ tends to 5e-5. About
-2e-4 below the clamp (0.02σ of sw_polycd) eta0 has almost no further effect on the
-threshold, which at steps of 0.0625σ looks like a corner.
-
-Vbseff is exactly 0 at Vbs = 0 (b4v5ld.c's two smoothing steps return 0 there) and stays
-within 1e-4 V of Vbs at the biases below. The instance's Vbs is taken inside the source
-resistance of the kit's subcircuit (rsh = swx_nrds, nrs = 0.14 / w), so it is negative
-while current flows. Because etab is negative, etab · Vbseff then raises T3 and the
-clamp is reached at a lower sw_polycd.
-
-Run: `python scripts/eta0_clamp.py`, 2026-12-20. The device above at Vgs = Vds,
-sw_polycd from −1σ to +0.5σ in steps of σ/64, once with the kit's card and once with a
-run-time copy of models_fet.spice in the work folder (/tmp/sifta-work/eta0_clamp) whose
-nshort_model.40 has eta0 raised by 0.005 (to −0.743205060282676). The corner is the
-point where the change a step changes most. The crossing is the sw_polycd at which T3
-reaches 1e-4, with Vbs = 0 and with each point's Vbs from the run.
-
-| card | Vgs = Vds | Id at nominal | Vbs at nominal | change a step changes sign at | corner (change of the change a step, median) | crossing at Vbs = 0 | crossing with the run's Vbs |
-|---|---|---|---|---|---|---|---|
-| kit | 0.9 V | 20.804 µA | −2.60 mV | −0.078σ | −0.078σ (3.08 nA, 0.011 nA) | −0.058σ | −0.069σ |
-| kit | 1.8 V | 296.15 µA | −37.0 mV | none | −0.219σ (19.7 nA, 0.130 nA) | −0.058σ | −0.216σ |
-| eta0 + 0.005 | 0.9 V | 20.977 µA | −2.62 mV | −0.547σ | −0.547σ (4.07 nA, 0.003 nA) | −0.537σ | −0.548σ |
-| eta0 + 0.005 | 1.8 V | 296.90 µA | −37.1 mV | none | −0.703σ (15.0 nA, 0.069 nA) | −0.537σ | −0.695σ |
-
-In every sweep the corner lies within one step of the crossing with the run's Vbs, and
-raising eta0 by 0.005 moves corner and crossing together by 0.47σ to 0.48σ. At 0.9 V the
-current is a V. Below the crossing the DIBL term is held at the clamp and a longer
-channel only lowers the current. Above it eta0 grows with sw_polycd, the threshold falls
-and the current rises. At 1.8 V the current falls on both sides and only its slope
-changes, from about −71 to −46 nA a step of σ/64 (`python scripts/eta0_clamp.py
---rows`, 2026-12-20). Both agree with the polycd_kink figures above. At ss
-(`python scripts/eta0_clamp.py --config ss`, 2026-12-20) eta0 at nominal is 4.30e-2 and
-reaches 1e-4 only 3.71σ below ss's nominal sw_polycd, so the ss sweeps stay clear of
-the clamp.
-
-What was stated of the cause before these runs, against them:
-
-| statement | found |
-|---|---|
-| inv_1's pull-down selects the bin L 0.15-0.18 µm, W 0.55-1 µm | nshort_model.40, as ngspice selects it |
-| eta0 about +6.9e-4 at tt | 6.94e-4 |
-| clamp reached about 0.06σ below nominal | 0.058σ below at Vbs = 0 (0.069σ at 0.9 V and 0.216σ at 1.8 V with the run's Vbs) |
-| eta0 + 0.005 moves the vertex to about 0.54σ below | crossing 0.537σ below at Vbs = 0, vertex 0.547σ below at 0.9 V (corner 0.703σ below at 1.8 V) |
-
-Bins of the nfets of the eight cells, as ngspice selects them in the same run (the three
-built cells from cells/*.spice, the other five with W and L from the kit's hd netlist,
-the kit's device names in parentheses):
-
-| cell | devices | W (µm) | L (µm) | bin |
-|---|---|---|---|---|
-| inv_1 | Xn | 0.65 | 0.15 | nshort_model.40 |
-| buf_4 | Xn0, Xn1, Xn2, Xn3, Xn4 | 0.65 | 0.15 | nshort_model.40 |
-| a22oi_1 | Xna1, Xna2, Xnb1, Xnb2 | 0.65 | 0.15 | nshort_model.40 |
-| mux2i_1 | Xns (X6), Xna0 (X9), Xnsel0 (X5), Xna1 (X8), Xnsel1 (X3) | 0.65 | 0.15 | nshort_model.40 |
-| xor2_1 | Xn1a (X0), Xn1b (X1), Xn2x (X2), Xn2b (X7), Xn2a (X9) | 0.65 | 0.15 | nshort_model.40 |
-| maj3_1 | Xno (X3) | 0.65 | 0.15 | nshort_model.40 |
-| maj3_1 | Xn1a (X4), Xn1b (X1), Xn2c (X9), Xn2b (X2), Xn3a (X5), Xn3c (X10) | 0.42 | 0.15 | nshort_model.48 |
-| einvp_1 | Xne (X1), Xna (X3) | 0.65 | 0.15 | nshort_model.40 |
-| einvp_1 | Xnt (X5) | 0.42 | 0.15 | nshort_model.48 |
-| nand2_1 | Xna (X3), Xnb (X2) | 0.65 | 0.15 | nshort_model.40 |
-
-Every W 0.65 µm device has inv_1's eta0 and the same crossing at Vbs = 0. The card
-nshort_model.48 (L 0.15-0.18 µm, W 0.42-0.55 µm) gives eta0 = 0 to rounding at W
-0.42 µm for every sw_polycd, because its binning terms cancel at that width. Its T3 is
-then etab · Vbseff alone, set by the bias and not by sw_polycd. The same sweep at W
-0.42 µm (`python scripts/eta0_clamp.py --width 0.42`, 2026-12-20) is smooth: the largest
-change of the change a step is 0.012 nA against a median of 0.011 nA at 0.9 V, and
-0.009 nA against 0.008 nA at 1.8 V.
-
-Summary of the runs of 2026-12-20 (`python -m sifta sensitivities
-configs/sky130_CORNER.toml --cells sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4
-sky130_fd_sc_hd__a22oi_1 --jobs 6`, the six arcs of the three cells, 300 entries a
-corner; reports in build/report/CONFIG/sensitivities.md):
-
-| | tt | ss |
-|---|---|---|
-| runs (of them from the run cache, made by the CI sample's run before) | 9,272 (3,078) | 9,152 (3,034) |
-| runs an entry | 30.9 | 30.5 |
-| CPU a run in the workers | 56 ms | 58 ms |
-| entries a CPU-second, without the cache | 0.58 | 0.57 |
-| flagged entry-parameters | 21, all sw_polycd, all cell_fall (rising input): inv_1 A (4), a22oi_1 A1 (7), B1 (8), B2 (2) | none |
-
-The same command in `make lib JOBS=6` after the grid's cap went to 12 (2026-12-20, no
-run from the cache) made the same counts (9,272 and 9,152 runs) and flagged the same 21
-entry-parameters, at 152 and 146 ms CPU a run in the workers (1,406 and 1,337 CPU-s);
-CI's clean-clone run of the sample on 2 CPUs measured 176 and 174 ms (4,572 runs,
-806 CPU-s at tt; 4,498 runs, 784 CPU-s at ss). The counts are the budget's; the cost a
-run was 2.6 to 3.1 times the 56-58 ms above with the transient settings unchanged; the
-machine or its load differs, which these runs did not measure further.
-
-Verdicts by parameter (delay and transition together, 600 a parameter a corner; tt then
-ss): the first pair agreed for 82-100% of the vth, activecd and polycd values and
-39-54% of the cj and tox ones; below floor: 61% / 53% (nsd_pw_cj), 50% / 46%
-(psd_nw_cj), 51% / 53% (tox), 11-18% (vth), under 4% (activecd, polycd); pair 2 or 3
-needed for 3.0% of polycd at tt, under 0.5% otherwise. Largest |s·σ| of the delay
-tables: the pfet threshold on the rising output (81-87 ps on a22oi_1's cell_rise at
-1.5 ns, 88.8 fF, x0 about 2,000 ps, at tt; 128-136 ps at ss) and the nfet threshold on
-a22oi_1's and inv_1's falling output (28-33 ps at tt, 41-48 ps at ss); buf_4's
-largest is 64 ps (rise_transition, 35 ps, 561 fF, tt).
+The run counts, cost and verdicts by parameter of the sensitivities of inv_1, buf_4 and
+a22oi_1 are in the report "Sensitivities of inv_1, buf_4 and a22oi_1: sifta
+sensitivities of 2026-12-20".
 
 Run cache (finding B5; second review of the plan, case 3): build/cache/CONFIG.sqlite,
 one record a successful point, keyed on the model include's text and the text of the
 files it includes, the options, corner, section and temperature, the header thresholds
 and VDD, the cell (name, ports) and its netlist text, the point (pins, side state,
-slew, load, edge), the full λ state, the transient step and stop time, and a hash of
-sifta/ngspice.py, session.py, measure.py, point.py and the deck template. Fitting and
-writing code is not in the key, so a fault patched there re-uses the runs. A record
-whose value no longer matches its digest, or a file that is not a SIFTA run cache, is
-refused.
+slew, load, edge), the full λ state, the transient step and stop time, a hash of
+sifta/ngspice.py, session.py, measure.py, point.py and the deck template, and the deck
+as the Runner writes it with its model and cell paths replaced by tokens (the paths
+differ between work folders and in signoff's copy of the project). Fitting and writing
+code is not in the key, so a fault patched there re-uses the runs. A record whose value
+no longer matches its digest, or a file that is not a SIFTA run cache, is refused.
 tests/test_sens_runs.py: a second run of the same job makes no runs and gives identical
-numbers; a step four times finer, a threshold moved by 1e-4 % and an edited measure.py
-each give another key.
+numbers; a step four times finer, a threshold moved by 1e-4 %, an edited measure.py and
+an edited deck writer each give another key, and another work folder or a copy of the
+project gives the same key.
 
 Store: build/store/CONFIG.sqlite (sifta/store.py), written in one transaction into a
 temporary file and renamed: a config row (fingerprint of models, options, corner,
@@ -971,83 +772,26 @@ build/report/CONFIG/affine.json or affine_sample.json, with the store's fingerpr
 that `sifta liberty --playback` reads, so a group that missed leaves its cell out of the
 LVF library before signoff judges it. `make refit`, the build of the sign_flip fault,
 writes the LVF library without this gate, because playback is what the fault is judged
-by. `--seed N` draws the Δλ points with another seed: a review draw, printed as a score
-and never a gate.
+by. `--seed N` draws the Δλ points with another seed. Such a review draw is printed as
+a score and never gates: `--strict` does not fail it, and its playback file carries its
+seed, which `sifta liberty --playback` refuses.
 
 Exit status: 2 when it cannot run (no store, a foreign one, a failed run). A miss exits
 0 with its figure, since signoff judges spec row affine_unseen on the figure and reads
 a non-zero exit as a run that gave no value, which no fault can turn from pass to fail
-(the first signoff run with the fault, 2026-12-20, said so). The architecture's section
-9 asks a check to exit non-zero on a miss; `--strict` does that, for use from a shell.
+(the first signoff run with the fault, 2026-12-20, said so). The SIFTA architecture,
+section "Checks that the project writes", asks a check to exit non-zero on a miss;
+`--strict` does that, for use from a shell.
 
-The signoff run of 2026-12-20 (`signoff run signoff/sifta_lvf.toml` after `make sample
-JOBS=7`; every run from the run cache that `make sample`'s own playback filled) judged
-the sample's groups of the cells in each LVF library:
+The playback figures of inv_1, buf_4 and a22oi_1 at both corners (signoff's run, `make
+lib` and a review draw with another seed, all of 2026-12-20) are in the report "Playback
+of inv_1, buf_4 and a22oi_1: signoff, make lib and a review draw of 2026-12-20".
 
-| | tt | ss |
-|---|---|---|
-| groups judged | buf_4 A->X (a22oi_1 A1->Y and inv_1 A->Y not judged: their cells are out of the tt LVF library) | buf_4 A->X, a22oi_1 A1->Y (inv_1 A->Y not judged) |
-| table entries checked | 100 | 200 |
-| runs | 400 | 800 |
-| worst_over_bound | 0.3783: buf_4 A->X cell_rise, 1.5 ns, 0.5 fF, point 2: direct 203.595 ps, x0 + s'Δλ 207.446 ps | 0.2792: a22oi_1 A1->Y rise_transition, 122.5 ps, 0.5 fF, point 5: 65.948 against 65.028 ps |
-| plain drive | 0.3783 | 0.2382 |
-| slowest of several side states | not judged | 0.2792 |
-| sign_flip_margin_max (from the store) | 8.10, buf_4 cell_rise at 1.5 ns, 0.5 fF | 7.33, a22oi_1 A1 cell_fall at 1.5 ns, 0.5 fF |
-| signoff's sign_flip fault: affine_unseen with the patch | 9.97 | 41.12 on inv_1 A->Y, which `make refit` writes without the playback gate (a22oi_1 A1->Y 9.05, buf_4 A->X 5.47) |
-
-`make sample`'s own playback of the three sample groups (`--no-library`) gave the group
-figures of the `make lib` table below, inv_1 A->Y included (1.027 at tt, 1.188 at ss).
-
-`make lib` plays back every group in the store and `sifta liberty --store --playback`
-leaves the cell of any group whose worst ratio is above 1 out of the LVF library, as the
-specification's rule asks. The run of 2026-12-20 (`make lib JOBS=6` after the grid's cap
-went to 12: 2,400 runs a corner, none from the run cache, 13.7 minutes for the whole
-target on 6 workers), worst ratio by group:
-
-| group | tt | ss |
-|---|---|---|
-| buf_4 A->X | 0.378 | 0.238 |
-| a22oi_1 A1->Y | 0.245 (7 flagged entries not played) | 0.279 |
-| a22oi_1 A2->Y | 0.321 | 0.298 |
-| a22oi_1 B1->Y | 1.089, a miss: cell_fall, 1.5 ns, 0.5 fF, direct 3.363 ps, x0 + s'Δλ 5.542 ps | 0.421 |
-| a22oi_1 B2->Y | 0.854 | 0.476 |
-| inv_1 A->Y | 1.027, a miss | 1.188, a miss: cell_fall, 1.5 ns, 0.5 fF, direct 38.457 ps, x0 + s'Δλ 36.081 ps |
-
-Both misses lie at the slowest slew and the lightest load of the falling output, where
-the output falls while the input ramp is still rising: x0 is −62.8 ps (inv_1) and
-−12.8 ps (a22oi_1 B1) at tt, 46.2 and 114.7 ps at ss, so the bound is at or near its
-2 ps floor, while the store's s·σ of the nfet threshold there is 19.2-24.6 ps (of the
-pfet threshold 5.6-8.4 ps). At the worst points the direct value moved by +16.1 ps
-(a22oi_1 B1, tt: −12.75 to 3.36 ps) and −7.77 ps (inv_1, ss: 46.23 to 38.46 ps) where
-the affine model moved by +18.3 and −10.1 ps: the part that is not linear, 2.2-2.4 ps,
-exceeds the 2 ps floor. inv_1 is left out of the ss LVF library for its miss (at tt
-its flagged entries already leave it out), a22oi_1 of the tt one for its flagged
-entries, and both misses stand in their arc rows of signoff/pending. a22oi_1 at ss
-passes on every group. Both cells keep their nominal tables in the nominal libraries.
-
-A review draw on the same stores (`python -m sifta.checks.affine --corner CORNER --groups
-all --no-library --seed 3001`, 2026-12-20, 2,400 new runs a corner) is a score, not a
-gate; its worst ratio by group, beside the committed seed's:
-
-| group | tt, seed 3001 | tt, committed | ss, seed 3001 | ss, committed |
-|---|---|---|---|---|
-| buf_4 A->X | 0.333 | 0.378 | 0.176 | 0.238 |
-| a22oi_1 A1->Y | 0.232 | 0.245 | 0.178 | 0.279 |
-| a22oi_1 A2->Y | 0.384 | 0.321 | 0.178 | 0.298 |
-| a22oi_1 B1->Y | 0.865 | 1.089 | 0.365 | 0.421 |
-| a22oi_1 B2->Y | 1.025 | 0.854 | 0.256 | 0.476 |
-| inv_1 A->Y | 1.075 (cell_fall, 1.5 ns, 0.5 fF: direct −27.02 ps against −24.87 ps) | 1.027 | 0.799 | 1.188 |
-
-Under each seed the worst point of the corner lies at the slowest slew and the lightest
-load of a falling output, and every group above 1 under either seed is already out of
-the LVF library at that corner (inv_1 at both, a22oi_1 at tt). The figures stand in the
-arc rows of signoff/pending.
-
-One playback point summed term by term (the bench's "hand check" line at tt: buf_4 A->X cell_rise,
-rising input, 10 ps, 0.5 fF, point 0): x0 = 55.188886 ps; the seven terms s_i Δλ_i are
-+1.19041 (activecd), −0.07710 (nsd_pw_cj), −0.29900 (polycd), −0.04546 (psd_nw_cj),
-+0.20348 (tox), −1.62136 (nfet vth), +0.83470 (pfet vth) ps, sum +0.18567 ps, so
-x0 + s'Δλ = 55.37456 ps, as the bench printed (55.374544 ps); the direct run gave
+One playback point summed term by term (the bench's "hand check" line at tt: buf_4 A->X
+cell_rise, rising input, 10 ps, 0.5 fF, point 0): x0 = 55.188886 ps; the seven terms s_i
+Δλ_i are +1.19041 (activecd), −0.07710 (nsd_pw_cj), −0.29900 (polycd), −0.04546
+(psd_nw_cj), +0.20348 (tox), −1.62136 (nfet vth), +0.83470 (pfet vth) ps, sum +0.18567
+ps, so x0 + s'Δλ = 55.37456 ps, as the bench printed (55.374544 ps); the direct run gave
 55.437321 ps (error 0.063 ps against a 2.77 ps bound). tests/test_affine.py holds that
 sum, and runs one inv_1 point whose direct value equals a fresh session's run at the
 same λ set directly (1e-6) and differs from nominal.
@@ -1094,6 +838,13 @@ it. Figures are worst_over_bound over all entries and the same for each arc clas
 (table kind within timing type, e.g. worst_over_bound_combinational_cell_fall),
 entries and samples. Each entry's σ_LVF, σ_MC, σ_aff and shift are printed. The exit
 status follows the affine bench (2 when it cannot run, 0 on a miss unless `--strict`).
+
+Both take `--seed N` for a review draw with another seed. `sifta mc --seed N` runs the
+draw into the run cache and writes its result and report to
+build/report/CONFIG/review_seedN/, never over the gate's result, and `sifta liberty
+--montecarlo` refuses a result of another seed. The bench then reads the same runs
+from the cache with `--seed N`. Each prints that the draw is a score, not a gate, and a
+miss in it never fails `--strict`.
 
 The run of 2026-12-21 (`sifta mc CONFIG --groups all --jobs 5` on that day's `make lib`
 stores, 1,200 runs at tt and 6,000 at ss, 33 s of wall time at tt; `make lib JOBS=6`
@@ -1217,194 +968,11 @@ process to the next, and each later `reset` continues the sequence. `.options se
 the deck also repeats them, but every `reset` applies it again and gives the draws of the
 load. `set rndseed=N` before the load did not repeat the draws between two processes.
 
-Paths are under sky130A/libs.tech/combined/continuous. The card lines are those of the
-bins that our devices select, nshort_model.40 (sky130_fd_pr__nfet_01v8, W 0.65 µm,
-L 0.15 µm) and phighvt_model.3 (sky130_fd_pr__pfet_01v8_hvt, W 1 µm, L 0.15 µm), both
-in models_fet.spice.
-
-| λ parameter | stated in | card value it reaches | in section mc |
-|---|---|---|---|
-| sw_polycd | parameters_fet_tt.spice:19, AGAUSS(0,1.5e-09,1) | lint (14328, 22026) | drawn at each card |
-| sw_activecd | parameters_fet_tt.spice:20, AGAUSS(0,5e-09,1) | wint (14326, 22024) | drawn at each card |
-| sw_nsd_pw_cj | parameters_fet_tt.spice:23, GAUSS(0,0.025,1) | cjs (14405) | nominal (gauss of 0) |
-| sw_psd_nw_cj | parameters_fet_tt.spice:24, GAUSS(0,0.025,1) | cjs through sw_func_psd_nw_cj, models_global.spice:45 (22085) | nominal (gauss of 0) |
-| sw_tox_lv_mc | models_global.spice:106, the constant 0 | cgso, cgdo, cgbo through sw_func_tox_lv_ratio, models_global.spice:40 and 42 (14398, 22078) | nominal |
-| sw_vth0_sky130_fd_pr__nfet_01v8_mc | models_global.spice:110, the constant 0 | delvto through swx_vth (10041, 10047) | nominal |
-| sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc | models_global.spice:112, the constant 0 | delvto (21823) | nominal |
-
-The σ of the last three is stated only in the commented `vary` lines of
-models_global.spice (lines 124, 139 and 147), which ngspice does not read. Each of the 48
-binned cards of sky130_fd_pr__nfet_01v8 (models_fet.spice lines 10037 to 15366) and of
-sky130_fd_pr__pfet_01v8_hvt (lines 21815 to 27226) holds one reference of sw_activecd in
-wint and one of sw_polycd in lint. ngspice copies a subcircuit's cards for each instance
-(showmod names them x1.xn:nshort_model.40 and x1.xp:phighvt_model.3 in the inv_1 deck),
-so each transistor takes its own pair of draws. The mismatch terms (MC_MM_SWITCH, lines
-10041 and 21823) are off in section mc.
-
-After every sample the script reads lint, wint, cjs and cgso (showmod) and delvto of every
-device. Only lint and wint moved from their nominal. The offsets they imply
-(sw_polycd = nominal lint − lint, sw_activecd = wint − nominal wint) over the 200 samples:
-
-| cell | offset | σ per device (nm) | mean correlation between devices | largest \|correlation\| |
-|---|---|---|---|---|
-| inv_1 (2 devices) | sw_polycd | 1.454 to 1.500 | −0.047 | 0.047 |
-| inv_1 (2 devices) | sw_activecd | 4.794 to 4.841 | −0.142 | 0.142 |
-| buf_4 (10 devices) | sw_polycd | 1.361 to 1.605 | +0.005 | 0.226 |
-| buf_4 (10 devices) | sw_activecd | 4.284 to 5.716 | +0.004 | 0.234 |
-
-The standard error of a correlation over 200 samples is about 0.07, so these are the
-correlations of independent draws. Under λ every device of a sample takes the same offset
-(a correlation of 1), and buf_4's four output fingers move together.
-
-The run at one entry:
-
-| item | value |
-|---|---|
-| configuration | configs/sky130_tt.toml (header tt_025C_1v80) |
-| arcs | inv_1 A→Y, buf_4 A→X, both input edges |
-| input slew | 1.5 ns between the header's 20 % and 80 % thresholds (a 2.5 ns full ramp) |
-| load | 0.5 fF |
-| nominal | section tt, MC_PR_SWITCH = 0 |
-| samples | section mc, 200 a cell |
-| seed | `setseed 1221` before each cell's deck is loaded |
-
-Each cell has one deck (sifta/decks/arc.sp) whose model include, written to /tmp/kitmc,
-holds the section's `.param` lines and its FET, global and parameter files with the tails
-kept. The first sample is the load, and each later sample is one `reset` after which
-the alters are sent again. Both edges of a sample run on the same draws. The delay is
-measured by sifta.point.simulate_point as in every SIFTA run. The nominal through this
-include equals the nominal through SIFTA's own include exactly (float64). The whole
-script took 27.5 s on one core (804 transients, 5 deck loads and 399 resets).
-
-Results (ps, 2026-12-21, `python scripts/kit_mc.py`, figures in build/report/kit_mc.json):
-
-| | inv_1 cell_rise | inv_1 cell_fall | buf_4 cell_rise | buf_4 cell_fall |
-|---|---|---|---|---|
-| input edge | fall | rise | rise | fall |
-| nominal | 244.814 | −62.849 | 192.004 | 531.770 |
-| kit Monte Carlo mean | 245.191 | −64.118 | 190.218 | 530.942 |
-| mean less nominal | +0.376 | −1.268 | −1.786 | −0.828 |
-| kit Monte Carlo σ (ddof 1) | 10.627 | 3.173 | 4.080 | 16.393 |
-| failed runs | 0 of 200 | 0 of 200 | 0 of 200 | 0 of 200 |
-| SIFTA σ_MC, every λ parameter | 25.336 | 20.773 | 22.025 | 30.678 |
-| SIFTA mean, every λ parameter | 243.357 | −63.025 | 190.987 | 529.190 |
-| SIFTA σ_MC, only sw_polycd and sw_activecd drawn | 11.298 | 2.686 | 4.037 | 15.263 |
-
-The SIFTA rows come from the same script (`lambda_mc`: the configuration's 200 rows,
-PCG64 seed 20261221, one λ state a sample set by `alterparam`). The row with every
-parameter equals buf_4's entry (4,0) of `sifta mc` at tt above. At 200 samples the
-standard error of σ is about 5 % of σ and that of the mean is σ / √200.
-
-For the two-stage buf_4 the kit's σ is 19% (cell_rise) and 53% (cell_fall) of SIFTA's.
-Most of the gap is the five parameters that section mc leaves at nominal. With only
-sw_polycd and sw_activecd drawn, SIFTA's σ is 4.037 and 15.263 ps against the kit's
-4.080 and 16.393 ps. What remains is the per-device draw. One shift of all ten devices
-gives 7% less σ at cell_fall than ten independent draws, which is just over the
-sampling error. inv_1's cell_fall (the nfet pulls down while the slow input still
-turns the pfet on) shows it more clearly. A common shift strengthens or weakens both
-devices together and partly cancels, so SIFTA's 2.686 ps lies 15% under the kit's
-3.173 ps. inv_1 is out of the tt LVF library, so its figures here are direct runs only. The kit's Monte Carlo under ngspice is not a reference for SIFTA's σ_MC. It
-draws two parameters for each transistor independently, where λ draws seven once for the
-whole cell.
-
-## Seven cells: the run of 2026-12-21
-
-`make lib JOBS=6` on 2026-12-21 characterised the seven cells at both corners in 58.6
-minutes of wall time. It made every run afresh, because the settle rule of "Transient
-settings" changed sifta/point.py and with it the run cache's key.
-
-| stage | tt | ss |
-|---|---|---|
-| nominal runs | 4,394 | 4,398 |
-| sensitivity runs (950 entries, 19 groups) | 36,312 | 35,935 |
-| playback runs | 9,568 (1,835 table entries, the flagged ones not played) | 9,779 (1,900) |
-| Monte Carlo runs | 1,200 (buf_4 only) | 28,607 (18 groups) |
-
-At tt the kink of "Sensitivities" flags slow-input entries of a falling output in every
-cell but buf_4, and two entries flag on other parameters (maj3_1 C->X rise_transition
-on sw_activecd, mux2i_1 S->Y[A0&!A1] fall_transition on the pfet threshold, both at
-1.5 ns and 0.5 fF, where every D value is under 0.61 ps and under 0.08 ps
-respectively, yet no two steps agree within the floor of that entry). Each flagged arc
-stands in signoff/pending with its D values, and the tt LVF library of `make lib` holds
-buf_4 alone. At ss no entry is flagged, and the LVF library holds every cell but inv_1,
-whose playback misses. Worst ratios by group:
-
-| group | playback tt | playback ss | sigma tt | sigma ss |
-|---|---|---|---|---|
-| a22oi_1 A1->Y | 0.245 | 0.279 | not run | 0.255 |
-| a22oi_1 A2->Y | 0.321 | 0.298 | not run | 0.323 |
-| a22oi_1 B1->Y | 1.089 (a miss) | 0.421 | not run | 0.274 |
-| a22oi_1 B2->Y | 0.854 | 0.476 | not run | 0.352 |
-| buf_4 A->X | 0.378 | 0.238 | 0.328 | 0.346 |
-| inv_1 A->Y | 1.027 (a miss) | 1.188 (a miss) | not run | not run |
-| maj3_1 A->X | 0.521 | 0.911 | not run | 0.428 |
-| maj3_1 B->X | 0.472 | 0.992 | not run | 0.434 |
-| maj3_1 C->X | 0.679 | 0.908 | not run | 0.436 |
-| mux2i_1 A0->Y | 0.228 | 0.288 | not run | 0.367 |
-| mux2i_1 A1->Y | 0.228 | 0.288 | not run | 0.366 |
-| mux2i_1 S->Y[!A0&A1] | 0.478 | 0.349 | not run | 0.334 |
-| mux2i_1 S->Y[A0&!A1] | 0.306 | 0.294 | not run | 0.371 |
-| nand2_1 A->Y | 1.010 (a miss) | 0.615 | not run | 0.318 |
-| nand2_1 B->Y | 0.844 | 0.390 | not run | 0.347 |
-| xor2_1 A->X[!B] | 0.239 | 0.261 | not run | 0.334 |
-| xor2_1 A->X[B] | 0.517 | 0.306 | not run | 0.330 |
-| xor2_1 B->X[!A] | 0.260 | 0.270 | not run | 0.352 |
-| xor2_1 B->X[A] | 0.233 | 0.344 | not run | 0.259 |
-
-"Not run" means the group's cell is out of that LVF library, so Monte Carlo has no
-sigma to compare. The sigma figure by arc class at ss is 0.371 (cell_rise), 0.352
-(cell_fall), 0.367 (rise_transition) and 0.436 (fall_transition) over 216 entries. No
-group misses, so no cell leaves an LVF library for sigma. maj3_1 plays back closest to
-its bound at ss (0.992 on B->X), where its inner node x_m rises through two series
-pfets.
-
-CI's sample (configs/ci_sample.toml) holds buf_4 A->X, a22oi_1 A1->Y and mux2i_1
-S->Y[A0&!A1], one group of each arc class built. inv_1 A->Y left it on 2026-12-21 so
-that CI stays inside 45 minutes on two cores with seven cells, and it joins again with
-the groups of the path chains. CI's LVF libraries therefore hold inv_1, xor2_1, maj3_1
-and nand2_1 with a comment in place of sigma on every group, where `make lib` leaves
-them out at tt. signoff/pending lists each of those arcs with its figures.
-
-CI's whole run on a clean clone of 4ce1e1b (empty HOME, `taskset -c 0,1`, 2026-12-21)
-took 45 min 2 s on two CPUs of this machine, against 29 min 22 s for a130466, the
-three-cell build before it. Its counts a corner, all well inside the budget table:
-
-| stage | tt | ss |
-|---|---|---|
-| nominal runs (292 s each) | 4,394 | 4,398 |
-| sensitivity runs | 5,316 (578 s) | 5,254 (575 s) |
-| playback runs | 1,360 | 1,416 |
-| Monte Carlo runs | 1,200 | 4,400 (212 s) |
-
-With einvp_1 (3d221c3, the CI sample gaining TE->Z(enable) and the fault
-tristate_index_load, whose build characterises einvp_1 and inv_1 again) the same run
-took 43 min 55 s: 4,878 and 4,882 nominal runs, 6,798 and 6,722 sensitivity runs,
-1,760 and 1,816 playback runs, and 1,200 and 5,600 Monte Carlo runs at tt and ss.
-
-A run costs 0.13 s of CPU in the nominal stage and 0.21 s in the sensitivity stage
-here. The landed CI has run the same commit in less than half of this machine's time
-(677 s against 1,492 s for the stop before this one).
-
-With the early end of "Transient settings", CI's whole run on a clean clone of 7c8a08a
-(`env -i` with an empty HOME and no TERM, `taskset` to two CPUs, 2026-12-21) took
-24 min 56 s, against 41 min 42 s for 28a0139, the commit before, run the same day in
-the same way (with TERM=xterm, which the Yosys fix of "Mapping" made unnecessary). Both
-shared the machine with other runs. The counts are the same (6,798 and 6,722
-sensitivity runs at tt and ss, 1,200 and 5,600 Monte Carlo runs) but for the nominal
-runs at ss, 4,878 after against 4,882 before: the four runs made again on a doubled
-tail are gone, since a point now settles within its one run. The flagged entries, the Monte Carlo ratios and
-the written libraries are the same (signoff's rebuilt check against the committed
-samples passes):
-
-| stage | before tt | after tt | before ss | after ss |
-|---|---|---|---|---|
-| nominal tables (wall) | 214.4 s | 133.4 s | 219.1 s | 160.3 s |
-| sensitivities (CPU in the workers) | 884 CPU-s | 370 CPU-s | 1,192 CPU-s | 482 CPU-s |
-| sensitivities (wall) | 450.5 s | 195.3 s | 607.2 s | 250.8 s |
-| Monte Carlo (wall) | 71.8 s | 30.0 s | 263.9 s | 167.0 s |
-
-In the sensitivity stage the CPU a run fell from 130 to 54 ms at tt and from 177 to
-72 ms at ss.
+The kit's Monte Carlo under ngspice is not a reference for SIFTA's σ_MC. It draws two
+parameters for each transistor independently, where λ draws seven once for the whole
+cell. Where each λ parameter reaches the cards, the offsets that section mc draws and
+its σ against λ's at one entry of inv_1 and buf_4 are in the report "The kit's own Monte
+Carlo against λ: scripts/kit_mc.py of 2026-12-21".
 
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
