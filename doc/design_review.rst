@@ -357,6 +357,15 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        ``test_cache_key_misses_on_step_threshold_and_measure_code`` (an edited deck
        writer misses; another work folder and a copy of the project key the same runs)
      - covered
+   * - Budget, Monte Carlo of ``make lib``
+     - ``sifta mc --groups all`` at ss made 32,200 runs over 21 groups, above the budget
+       table's 30,000 runs a corner for ``make lib``
+     - low
+     - None yet: CI's sample stays inside its 8,400 (5,600 at ss); fewer measured
+       entries a group would change the sigma check, so the count stands as measured
+     - ``sifta mc`` prints its runs against the budget (SIFTA method, "Monte Carlo of
+       the λ model")
+     - open
    * - Review draw, Sobol seed 4711
      - Six tt arcs miss playback at 1.5 ns, 0.5 fF on the falling output (2.0-2.7 ps
        against the 2 ps floor), among them four that pass under the committed seed

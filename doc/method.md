@@ -846,6 +846,20 @@ build/report/CONFIG/review_seedN/, never over the gate's result, and `sifta libe
 from the cache with `--seed N`. Each prints that the draw is a score, not a gate, and a
 miss in it never fails `--strict`.
 
+The worst ratio depends on the draw. On `make lib`'s stores of 2026-12-21 (commit
+740f19c, `make lib JOBS=6`, then `sifta mc CONFIG --groups all --seed 777` and the
+bench with `--seed 777` at each corner) the two draws give:
+
+| draw | tt | ss |
+|---|---|---|
+| committed seed 20261221 | 0.328 (buf_4 A->X cell_rise, 428.6 ps, 96.96 fF) | 0.436 (maj3_1 C->X fall_transition, 428.6 ps, 37.06 fF) |
+| review seed 777 | 0.223 (buf_4 A->X rise_transition, 428.6 ps, 96.96 fF) | 0.478 (maj3_1 C->X cell_rise, 35 ps, 2.1 fF) |
+
+No group misses under either draw. The tt LVF library of that build holds buf_4 alone,
+so tt has one group to judge. At ss each draw made 32,200 runs over 21 groups, more
+than the 30,000 runs a corner that the budget table of the SIFTA architecture allows
+`make lib`.
+
 The run of 2026-12-21 (`sifta mc CONFIG --groups all --jobs 5` on that day's `make lib`
 stores, 1,200 runs at tt and 6,000 at ss, 33 s of wall time at tt; `make lib JOBS=6`
 then read every run from the run cache and gave the same figures) gave these worst
