@@ -8,14 +8,14 @@ from pathlib import Path
 
 from .cells import CellError, load_cells, main_cells
 from .characterize import characterize, fingerprint
-from .grid import decide_grid, grid_left_out, load_grid, write_grid
-from .runner import ROOT, CharacterizeError, Runner
 from .config import ConfigError, load_config
 from .functions import FunctionError
+from .grid import decide_grid, grid_left_out, load_grid, write_grid
 from .kit import Kit, KitError
 from .liberty import LibertyError, read_results, same_cell_groups, write_library
 from .measure import MeasureError
 from .ngspice import SimulationError
+from .runner import ROOT, CharacterizeError, Runner
 from .workers import default_jobs
 
 ERRORS = (KitError, ConfigError, CellError, CharacterizeError, LibertyError,

@@ -363,13 +363,13 @@ def main_mc(args) -> int:
     """`sifta mc CONFIG`: the runs into the run cache, each group's figures, the report."""
     import time
     from .cache import RunCache
-    from .runner import ROOT, Runner
-    from .targets import all_groups, read_classes
     from .config import load_config
     from .kit import Kit
     from .liberty import LibertyError, sigma_groups
     from .params import listed_cell_files, read_params
+    from .runner import ROOT, Runner
     from .sensitivity import today_store
+    from .targets import all_groups, read_classes
     t0 = time.time()
     cfg = load_config(args.config)
     if cfg.mc_seed is None or cfg.mc_samples is None:

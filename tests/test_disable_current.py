@@ -1,14 +1,6 @@
-"""Three-state disable timed on the driver current (second review of the plan, case 5).
-
-sky130_fd_sc_hd__einvp_1 from its template (sifta.cells), tt models, VDD and temperature
-from the tt_025C_1v80 header. A holds Z's driven level (A=0: Z driven high; A=1: Z
-driven low), TE falls by a 100 ps ramp after a 50 ps lead, and Z is held by an ideal
-voltage source: once at the driven rail, once at VDD/2. The figure is the current of
-that source: before TE's edge (the DC operating point the transient starts from) and,
-at VDD/2, the time from TE's input threshold until it falls to 10% of that value.
-At the rail the driver has no voltage across it, so the current before the edge is
-leakage and there is nothing to time. Run with -s to print the figures.
-"""
+"""einvp_1's disable timed on the current of a source holding Z, at the driven rail and
+at VDD/2 (SIFTA method, "Three-state disable: the driver current before the edge"); run
+with -s to print the figures."""
 import numpy as np
 
 from sifta import measure

@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def main(argv=None, out=sys.stdout) -> int:
     from ..cache import RunCache
-    from ..runner import Runner
     from ..liberty import LibertyError, sigma_groups
     from ..montecarlo import (MonteCarloError, class_figures, compare, draws, group_worst,
                               review_seed, worst)
+    from ..runner import Runner
     from ..store import StoreError
     from .affine import AffineError, corner_setup
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.sigma")
