@@ -72,6 +72,12 @@ each (OMP_NUM_THREADS=1, `set num_threads=1`). Work comes in chunks of one deck;
 worker loads another deck only when a chunk of another deck arrives. tests/test_session.py
 runs eight points with 1 and with 3 workers: every number equal.
 
+The Runner (sifta/runner.py) is what every simulating stage goes through: it writes each
+cell's deck from the template, sorts a cell's points into chunks (at the kit's nominal,
+or one chunk a cell and λ state), and looks each point of a λ state up in the run cache
+before it runs. Nominal tables (sifta/characterize.py), the grid rule (sifta/grid.py),
+sensitivities, playback, Monte Carlo and the benches all use it.
+
 ## Driver and measurement
 
 - Driver: a straight ramp. A Liberty slew s is a threshold-to-threshold time of
@@ -214,7 +220,7 @@ method).
   continuous, with at most a corner where the states cross.
 - Grid (finding L4): 5 slews × 5 loads, log-spaced between the ends of the intersection
   of the shipped cell's index ranges at tt_025C_1v80 and ss_100C_1v60, rounded to 6
-  significant digits. The grid rule (sifta/characterize.py, `GridRefiner`), in passes:
+  significant digits. The grid rule (sifta/grid.py, `GridRefiner`), in passes:
   at every corner, the arithmetic midpoint of each interval of each axis is run at every
   point of the other axis (added points included), and compared with linear
   interpolation between the interval's ends in all four tables (cell and transition,
