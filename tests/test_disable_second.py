@@ -63,14 +63,19 @@ def test_no_crossing_cannot_run(tmp_path):
         T.run_batch(hand_deck(tmp_path, last=50))
 
 
+def _disable_only(capsys) -> tuple:
+    """(exit code, standard error) of the bench's disable half at tt on the committed sample."""
+    code = T.main(["--corner", "tt", "--library", str(ROOT / "liberty" /
+                                                      "sifta_tt_025C_1v80.lib"),
+                   "--only", "disable"])
+    return code, capsys.readouterr().err
+
+
 def test_bench_no_crossing_cannot_run(monkeypatch, capsys):
     # the run stops at 125 ps, after TE's threshold (122 ps) and before the current falls
     import sifta.point as P
     monkeypatch.setattr(P, "tran_settings", lambda full, load: (1e-12, 125e-12))
-    code = T.main(["--corner", "tt", "--library", str(ROOT / "liberty" /
-                                                      "sifta_tt_025C_1v80.lib"),
-                   "--only", "disable"])
-    err = capsys.readouterr().err
+    code, err = _disable_only(capsys)
     assert code == 2
     assert re.search(r"tristate: cannot run: ngspice -b \S+/second_cell_rise\.sp \(log "
                      r"\S+\):\n  Error: measure  t_off  when\(WHEN\) : out of interval\n"
@@ -88,10 +93,7 @@ def test_time_out_names_ngspice_deck_and_log(tmp_path):
 
 def test_bench_time_out_cannot_run(monkeypatch, capsys):
     monkeypatch.setattr(T, "NGSPICE_TIMEOUT", 1e-3)
-    code = T.main(["--corner", "tt", "--library", str(ROOT / "liberty" /
-                                                      "sifta_tt_025C_1v80.lib"),
-                   "--only", "disable"])
-    err = capsys.readouterr().err
+    code, err = _disable_only(capsys)
     assert code == 2
     assert re.search(r"tristate: cannot run: ngspice -b \S+/second_cell_rise\.sp: no end "
                      r"within its time-out .*log \S+/second_cell_rise\.log", err), err
