@@ -8,7 +8,7 @@ CONFIGS := $(foreach k,$(CORNERS),configs/sky130_$(k).toml)
 # The versions that CI installs, passed to every pip call (regenerate: make constraints).
 CONSTRAINTS ?= constraints.txt
 
-.PHONY: setup lib sample samples refit relib retristate params test cells-check grid check signoff pending constraints clean
+.PHONY: setup lib sample samples refit relib repath retristate params test cells-check grid check signoff pending constraints clean
 
 setup: $(VENV)/.installed
 
@@ -23,9 +23,9 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 # the store, then both libraries a corner: build/lib/sifta_CORNER.lib (nominal) and
 # build/lib/sifta_CORNER_lvf.lib (LVF on every group; a group flagged or missing its
 # playback leaves its cell out of it). Monte Carlo then runs on every group of that LVF
-# library and the libraries are written again, a sigma miss leaving its cell out. Every
-# configuration runs; any cell left out of either library, or flagged, is named and
-# fails the target.
+# library and the libraries are written again, a sigma miss leaving its cell out; the path
+# check (sifta path) runs last at each corner. Every configuration runs; any cell left out
+# of either library, or flagged, is named and fails the target.
 SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1 \
               sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__maj3_1 \
               sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand2_1
@@ -42,12 +42,14 @@ lib: setup
 	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml --store \
 	    --playback build/report/sky130_$$k/affine.json \
 	    --montecarlo build/report/sky130_$$k/montecarlo.json || rc=1; done; \
+	for c in $(CONFIGS); do $(PY) -m sifta path $$c --jobs $(JOBS) || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # What CI builds: nominal tables of every cell, sensitivities and playback of the
 # sample's whole timing groups (configs/ci_sample.toml), the nominal library and the LVF
 # library with sigma on the sample's groups (a comment on every other group), Monte Carlo
-# on the sample's groups in that library, then both libraries again with the sigma gate.
+# on the sample's groups in that library, both libraries again with the sigma gate, then
+# the path check (sifta path: its chains' stage entries and Monte Carlo) at each corner.
 # A flagged arc, or a cell left out of the LVF library for a measured miss, that stands
 # in signoff/pending with its figures does not fail it; `make lib` names them and fails.
 SAMPLE_LIBERTY = --store --sample $(SAMPLE) --playback build/report/sky130_$$k/affine_sample.json --listed signoff/pending
@@ -61,6 +63,7 @@ sample: setup
 	    --out build/report/sky130_$$k/montecarlo_sample.json || rc=1; done; \
 	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml $(SAMPLE_LIBERTY) \
 	    --montecarlo build/report/sky130_$$k/montecarlo_sample.json || rc=1; done; \
+	for c in $(CONFIGS); do $(PY) -m sifta path $$c --jobs $(JOBS) || rc=1; done; \
 	if [ $$rc != 0 ]; then echo "make sample: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # The sample's store and libraries again from the run cache only (a point not held there
@@ -76,6 +79,11 @@ refit:
 relib:
 	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml $(SAMPLE_LIBERTY) \
 	    --montecarlo build/report/sky130_$$k/montecarlo_sample.json || exit 1; done
+
+# The path check again from the run cache only (a run not held there is an error): the
+# build of signoff's max_smaller fault. No setup: it runs in signoff's copy.
+repath:
+	for c in $(CONFIGS); do $(PY) -m sifta path $$c --cached --jobs $(JOBS) || exit 1; done
 
 # einvp_1 and inv_1 characterised afresh into both nominal libraries, no other cell: the
 # build of signoff's tristate_index_load fault. No setup: it runs in signoff's copy.

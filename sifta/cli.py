@@ -1,4 +1,5 @@
-"""python -m sifta SUBCOMMAND: cells, grid, characterize, liberty, params, sensitivities, mc."""
+"""python -m sifta SUBCOMMAND: cells, grid, characterize, liberty, params, sensitivities, mc,
+path."""
 from __future__ import annotations
 
 import argparse
@@ -29,11 +30,12 @@ def _late_errors() -> tuple:
     from .lvf import LvfError
     from .montecarlo import MonteCarloError
     from .params import ParamsError
+    from .path import PathError
     from .sensitivity import SensitivityError
     from .store import StoreError
     from .targets import TargetError
-    return (AffineError, CacheError, LvfError, MonteCarloError, ParamsError, SensitivityError,
-            StoreError, TargetError)
+    return (AffineError, CacheError, LvfError, MonteCarloError, ParamsError, PathError,
+            SensitivityError, StoreError, TargetError)
 
 
 def _select(cells: dict, names) -> dict:
@@ -244,6 +246,11 @@ def cmd_mc(args) -> int:
     return main_mc(args)
 
 
+def cmd_path(args) -> int:
+    from .path import main_path
+    return main_path(args)
+
+
 def cmd_params(args) -> int:
     from .params import main_params
     return main_params(args.config)
@@ -401,6 +408,16 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=default_jobs())
     p.add_argument("--work", default=None, help="work folder outside the repository")
     p.set_defaults(fn=cmd_mc)
+    p = sub.add_parser("path", help="the path check: affine arrivals through the chains "
+                       "against Monte Carlo of the chains at transistor level")
+    p.add_argument("config")
+    p.add_argument("--library", default=None, help="default build/lib/LIBRARY.lib (nominal)")
+    p.add_argument("--out", default=None, help="default build/report/CONFIG/path.json")
+    p.add_argument("--cached", action="store_true",
+                   help="from the run cache only: a run not held there is an error")
+    p.add_argument("--jobs", type=int, default=default_jobs())
+    p.add_argument("--work", default=None, help="work folder outside the repository")
+    p.set_defaults(fn=cmd_path)
     p = sub.add_parser("params", help="print λ as the kit states it")
     p.add_argument("config")
     p.set_defaults(fn=cmd_params)

@@ -8,9 +8,10 @@ from pathlib import Path
 from .kit import Kit, KitError
 
 KEYS = {"name", "kit", "corner", "model_section", "temperature", "ngspice", "cells",
-        "montecarlo"}
+        "montecarlo", "path"}
 NGSPICE_KEYS = {"options"}
 MONTECARLO_KEYS = {"seed", "samples"}
+PATH_KEYS = {"chains", "seed", "samples"}
 
 
 class ConfigError(ValueError):
@@ -29,6 +30,9 @@ class Config:
     cells: list = field(default_factory=list)
     mc_seed: int | None = None      # PCG64 seed of the Monte Carlo draws
     mc_samples: int | None = None
+    path_chains: str | None = None  # the chain file of the path check
+    path_seed: int | None = None
+    path_samples: int | None = None
 
     @property
     def library(self) -> str:
@@ -69,10 +73,22 @@ def load_config(path) -> Config:
         if isinstance(mc[key], bool) or not isinstance(mc[key], int) or mc[key] < 1:
             raise ConfigError(f"configuration {path}: montecarlo.{key} = {mc[key]!r} is not a "
                               "positive integer")
+    pc = data.get("path", {})
+    unknown = sorted(set(pc) - PATH_KEYS)
+    if unknown:
+        raise ConfigError(f"configuration {path}: unknown key(s) path.{', path.'.join(unknown)}")
+    for key in sorted(set(pc) - {"chains"}):
+        if isinstance(pc[key], bool) or not isinstance(pc[key], int) or pc[key] < 1:
+            raise ConfigError(f"configuration {path}: path.{key} = {pc[key]!r} is not a "
+                              "positive integer")
+    if "chains" in pc and not isinstance(pc["chains"], str):
+        raise ConfigError(f"configuration {path}: path.chains = {pc['chains']!r} is not a path")
     return Config(path=path, name=data["name"], kit=data["kit"], corner=data["corner"],
                   model_section=data["model_section"], temperature=float(data["temperature"]),
                   options=ng.get("options", ""), cells=list(data.get("cells", [])),
-                  mc_seed=mc.get("seed"), mc_samples=mc.get("samples"))
+                  mc_seed=mc.get("seed"), mc_samples=mc.get("samples"),
+                  path_chains=pc.get("chains"), path_seed=pc.get("seed"),
+                  path_samples=pc.get("samples"))
 
 
 def check_config(cfg: Config, kit: Kit | None = None):

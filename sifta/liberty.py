@@ -335,21 +335,67 @@ def sigma_groups(path: Path, library: str | None = None) -> dict:
     """{(cell, arc key): {"timing_type", "tables": {kind: (index_1 s, index_2 F, values s)}}}
     of every timing group of a written library that carries ocv_sigma tables, kind the
     nominal table's name (cell_rise, ...). library: the name its library group must have."""
-    from .kit import KitError, _plain, read_header
+    return _timing_tables(path, library, "ocv_sigma_")
+
+
+NOMINAL_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def nominal_groups(path: Path, library: str | None = None) -> dict:
+    """As sigma_groups, the nominal delay and transition tables of every timing group."""
+    return _timing_tables(path, library, "")
+
+
+def _units(path: Path) -> tuple:
+    from .kit import KitError, read_header
+    try:
+        header = read_header(Path(path))
+        return header.time_unit_s, header.cap_unit_f
+    except (KitError, KeyError, ValueError) as exc:
+        raise LibertyError(f"{path}: its units cannot be read: {exc}") from None
+
+
+def _library(path: Path, library: str | None):
     lib = read_library(path)
     name = group_name(lib)
     if library is not None and name != library:
         raise LibertyError(f"{path}: library {name}, not {library}")
-    try:
-        header = read_header(Path(path))
-        time_s, cap_f = header.time_unit_s, header.cap_unit_f
-    except (KitError, KeyError, ValueError) as exc:
-        raise LibertyError(f"{path}: its units cannot be read: {exc}") from None
+    return lib
+
+
+def pin_capacitances(path: Path, library: str | None = None) -> dict:
+    """{(cell, input pin): {"rise": F, "fall": F}} of a written library, from each input's
+    rise_capacitance and fall_capacitance."""
+    from .kit import _plain
+    lib = _library(path, library)
+    _, cap_f = _units(path)
+    out = {}
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            attrs = {a.name: _plain(a.value) for a in pin.attributes}
+            if attrs.get("direction") != "input":
+                continue
+            try:
+                out[(group_name(cell), group_name(pin))] = {
+                    e: float(attrs[f"{e}_capacitance"]) * cap_f for e in ("rise", "fall")}
+            except (KeyError, ValueError) as exc:
+                raise LibertyError(f"{path}: {group_name(cell)} pin {group_name(pin)}: no "
+                                   f"readable rise and fall capacitance ({exc})") from None
+    return out
+
+
+def _timing_tables(path: Path, library: str | None, prefix: str) -> dict:
+    from .kit import _plain
+    lib = _library(path, library)
+    time_s, cap_f = _units(path)
     out = {}
     for cell in lib.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for t in pin.get_groups("timing"):
-                sig = [g for g in t.groups if g.group_name.startswith("ocv_sigma_")]
+                # a disable group's transitions are scalar zeros, not tables
+                sig = [g for g in t.groups if g.group_name.startswith(prefix)
+                       and g.group_name[len(prefix):] in NOMINAL_TABLES
+                       and [str(a).strip('"') for a in g.args] != ["scalar"]]
                 if not sig:
                     continue
                 attrs = {a.name: _plain(a.value) for a in t.attributes}
@@ -363,7 +409,7 @@ def sigma_groups(path: Path, library: str | None = None) -> dict:
                     raise LibertyError(f"{path}: {group_name(cell)}: {exc}") from None
                 tables = {}
                 for g in sig:
-                    kind = g.group_name[len("ocv_sigma_"):]
+                    kind = g.group_name[len(prefix):]
                     try:
                         i1 = [float(v) * time_s for v in g.get_array("index_1").ravel()]
                         i2 = [float(v) * cap_f for v in g.get_array("index_2").ravel()]

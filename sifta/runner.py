@@ -137,6 +137,7 @@ class Runner:
         self.hits = 0
         self.cache_only = False      # True: a point not in the run cache is an error
         self._key_base = None
+        self._code_hash = {}
         self._netlist_hash = {}
         self._deck_hash = {}
         self.own: dict = {}          # cell -> {three-state output: {rise, fall, capacitance}}
@@ -257,9 +258,9 @@ class Runner:
         self.own[info.name] = out
         return out
 
-    def cache_key(self, info, state: dict, p: Point, tri: dict | None = None) -> str:
-        """The run cache's key of a point: the facts its run depends on."""
-        from .cache import cache_key
+    def key_base(self, code=POINT_CODE) -> dict:
+        """The facts that every run of the configuration depends on, with the hash of the
+        code files named in code."""
         if self._key_base is None:
             self._key_base = {
                 "models": model_text_hash(self.models),
@@ -267,8 +268,14 @@ class Runner:
                 "model_section": self.cfg.model_section, "temperature": self.cfg.temperature,
                 "thresholds": {a: float(self.header.attrs[a]) for a in THRESHOLD_ATTRS},
                 "vdd": self.vdd,
-                "code": _sha(*((PKG / name).read_bytes() for name in POINT_CODE)),
             }
+        if code not in self._code_hash:
+            self._code_hash[code] = _sha(*((PKG / name).read_bytes() for name in code))
+        return {**self._key_base, "code": self._code_hash[code]}
+
+    def cache_key(self, info, state: dict, p: Point, tri: dict | None = None) -> str:
+        """The run cache's key of a point: the facts its run depends on."""
+        from .cache import cache_key
         if info.name not in self._netlist_hash:
             netlist = ROOT / "cells" / f"{info.name}.spice"
             self._netlist_hash[info.name] = _sha(netlist.read_bytes())
@@ -279,7 +286,7 @@ class Runner:
             self._deck_hash[info.name] = _sha(deck)
         full = self.th.full_ramp(p.slew, p.in_edge)
         step, stop = tran_settings(full, p.load)
-        return cache_key({**self._key_base,
+        return cache_key({**self.key_base(),
                           "cell": [info.name, info.ports, info.inputs, info.outputs],
                           "netlist": self._netlist_hash[info.name],
                           "deck": self._deck_hash[info.name],
@@ -289,8 +296,8 @@ class Runner:
                           "lam": state, "step": step, "stop": stop,
                           **({"tri": tri} if tri else {})})
 
-    def _pool(self, chunks, total: int, stage: str) -> list:
-        results, runs, loads, cpu = run_chunks(_points_job, chunks, self.jobs, self.run_root,
+    def _pool(self, chunks, total: int, stage: str, job=_points_job) -> list:
+        results, runs, loads, cpu = run_chunks(job, chunks, self.jobs, self.run_root,
                                                progress=Progress(stage, total))
         self.runs += runs
         self.loads += loads

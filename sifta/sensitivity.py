@@ -279,7 +279,18 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
         raise ReachError("λ parameter(s) not reached: " + "; ".join(unreachable))
     entries = [e for e in entries if e.cell not in failed]
 
-    # step sweep rounds
+    sweep(entries, params, res, run, failed, runner.cfg.name, floor, floor_rel, rel)
+    entries = [e for e in entries if e.cell not in failed]
+    return Result(entries=entries, failed=failed, probe=probe, runs=runner.runs,
+                  hits=runner.hits, cpu=runner.cpu, wall=time.time() - t0, rounds=stages)
+
+
+def sweep(entries: list, params, res: dict, run, failed: dict, name: str,
+          floor: float = FLOOR_S, floor_rel: float = FLOOR_REL, rel: float = REL) -> None:
+    """The step sweep's rounds on entries whose nominal points and x0 are set: each round
+    runs the steps that the rule still needs, until every parameter of every entry has a
+    verdict. res holds the runs so far, {(cell, λ move, Point): result}, and gains the
+    new ones; run(work, stage) runs them; a failed run puts its cell in failed."""
     level = 0
     while True:
         need = {}
@@ -308,10 +319,7 @@ def sensitivities(runner: Runner, cells: dict, grid: dict, groups=None,
             break
         level += 1
         res.update(run({k: (info, sorted(pts, key=_pkey)) for k, (info, pts) in need.items()},
-                       f"sensitivity round {level} {runner.cfg.name}"))
-    entries = [e for e in entries if e.cell not in failed]
-    return Result(entries=entries, failed=failed, probe=probe, runs=runner.runs,
-                  hits=runner.hits, cpu=runner.cpu, wall=time.time() - t0, rounds=stages)
+                       f"sensitivity round {level} {name}"))
 
 
 def _pkey(p: Point):

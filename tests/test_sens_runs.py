@@ -109,6 +109,7 @@ def test_cache_key_misses_on_step_threshold_and_measure_code(setup, monkeypatch,
 
     def key():
         runner._key_base = None
+        runner._code_hash.clear()
         return runner.cache_key(info, state, e.point["delay"])
 
     base = key()

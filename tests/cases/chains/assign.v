@@ -1,0 +1,6 @@
+// test case: a continuous assignment, which the reader does not take
+module c (IN, Y);
+  input IN;
+  output Y;
+  assign Y = !IN;
+endmodule

@@ -1,0 +1,5 @@
+// test case: the module is not closed
+module c (IN, Y);
+  input IN;
+  output Y;
+  sky130_fd_sc_hd__inv_1 u1 (.A(IN), .Y(Y));

@@ -1,0 +1,246 @@
+"""The path check (sifta.path) and its bench (sifta.checks.path): interpolation, balance,
+arrivals, figures, and one stage's slopes against a second simulation."""
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from sifta import path as P
+from sifta.cells import load_cells
+from sifta.chain import Stage, read_chains
+from sifta.checks import path as bench
+from sifta.liberty import nominal_groups, pin_capacitances
+from sifta.sensitivity import Verdict
+from sifta.ssta import Form, sigma
+
+from conftest import ROOT
+
+TT_LIB = ROOT / "liberty" / "sifta_tt_025C_1v80.lib"
+CASES = Path(__file__).parent / "cases" / "chains"
+
+
+# interpolation
+I1, I2 = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
+
+
+def f(x, y):
+    # bilinear in each cell, so interpolation is exact; every corner differs
+    return 1.0 + 2.0 * x + 3.0 * y + 0.5 * x * y
+
+
+TABLE = [[f(x, y) for y in I2] for x in I1]
+
+
+@pytest.mark.parametrize("x, y", [(1.5, 15.0), (1.5, 35.0), (3.0, 15.0), (3.7, 47.0),
+                                  (4.0, 50.0), (1.0, 10.0), (2.0, 33.0)])
+def test_lookup_off_grid_both_axes_and_last_interval(x, y):
+    assert P.lookup(I1, I2, TABLE, x, y) == pytest.approx(f(x, y), rel=1e-12)
+
+
+def test_lookup_by_hand():
+    # (x, y) = (3, 35) lies halfway in both axes' last intervals: the four corners' mean
+    corners = [TABLE[1][1], TABLE[1][2], TABLE[2][1], TABLE[2][2]]
+    assert P.lookup(I1, I2, TABLE, 3.0, 35.0) == pytest.approx(np.mean(corners), rel=1e-12)
+    v = [[0.0, 1.0], [10.0, 100.0]]
+    # 0.25 along x, 0.5 along y: 0.75*0.5*0 + 0.25*0.5*10 + 0.75*0.5*1 + 0.25*0.5*100
+    assert P.lookup([0, 1], [0, 1], v, 0.25, 0.5) == pytest.approx(14.125)
+
+
+@pytest.mark.parametrize("x, y", [(0.99, 15.0), (4.01, 15.0), (2.0, 9.9), (2.0, 50.1)])
+def test_lookup_off_table_refused(x, y):
+    with pytest.raises(P.PathError, match="off the table"):
+        P.lookup(I1, I2, TABLE, x, y)
+
+
+def test_lookup_garbled_table_refused():
+    with pytest.raises(P.PathError):
+        P.lookup(I1, I2, TABLE[:2], 2.0, 20.0)
+    with pytest.raises(P.PathError, match="do not increase"):
+        P.lookup([1.0, 1.0, 4.0], I2, TABLE, 2.0, 20.0)
+
+
+# balance
+def test_balance_equalises_the_table_arrivals():
+    infos = load_cells()
+    chain = read_chains(ROOT / "configs" / "chains.toml", infos)["close"]
+    tables = nominal_groups(TT_LIB, "sifta_tt_025C_1v80")
+    caps = pin_capacitances(TT_LIB, "sifta_tt_025C_1v80")
+    for edge in ("rise", "fall"):
+        before = P.table_arrivals(chain, infos, tables, caps, edge, {})
+        extra = P.balance(chain, infos, tables, caps, edge)
+        (out, c), = extra.items()
+        assert out == min(before, key=before.get) and c > 0
+        after = P.table_arrivals(chain, infos, tables, caps, edge, extra)
+        assert abs(after["Y1"] - after["Y2"]) < 0.05e-12
+
+
+# figures
+def _fig(mean_pct=1.0, sigma_pct=1.0, name="distinct", edge="rise"):
+    return P.Figure(name, edge, 100e-12 * (1 + mean_pct / 100), 10e-12 * (1 + sigma_pct / 100),
+                    100e-12, 10e-12, 100e-12, 10e-12, None, None, 500)
+
+
+@pytest.mark.parametrize("pct, miss", [(9.99, False), (10.01, True)])
+def test_bench_just_inside_and_past_the_bound(pct, miss):
+    for figs, name in (([_fig(mean_pct=pct)], "mean_error_pct"),
+                       ([_fig(sigma_pct=-pct)], "sigma_error_pct")):
+        worst = bench.figures(figs)
+        assert worst[name] == pytest.approx(pct, rel=1e-9)
+        assert bench.misses(worst) == ([name] if miss else [])
+
+
+def test_bench_worst_chain_in_both_orders():
+    a, b = _fig(mean_pct=3.0, sigma_pct=8.0, name="distinct"), _fig(mean_pct=6.0, sigma_pct=2.0,
+                                                                     name="close")
+    for figs in ([a, b], [b, a]):
+        w = bench.figures(figs)
+        assert w == {"mean_error_pct": pytest.approx(6.0), "sigma_error_pct": pytest.approx(8.0)}
+
+
+def test_error_pct_refuses_what_is_not_a_number():
+    for model, ref in ((float("nan"), 1.0), (1.0, float("nan")), (1.0, 0.0), (1.0, -1.0)):
+        with pytest.raises(P.PathError):
+            P.error_pct(model, ref)
+    with pytest.raises(P.PathError, match="no chain"):
+        P.worst([], key=lambda f: 0)
+
+
+def test_a_chain_with_no_samples_fails():
+    arr = P.Arrival(Form(1e-10, [1e-12]), 1e-10, 1e-12, [], [("Y", [], Form(1e-10, [1e-12]))])
+    params = [SimpleNamespace(name="p", sigma=1.0)]
+    with pytest.raises(P.PathError, match="0 runs for 0 samples"):
+        P.figure("c", "rise", arr, np.array([]), np.zeros((0, 1)), params)
+
+
+@pytest.mark.parametrize("gap, ok", [(0.99, True), (1.01, False)])
+def test_close_paths_must_lie_within_theta(gap, ok):
+    var = np.array([1.0, 1.0])
+    a, b = Form(100e-12, [3e-12, 0.0]), Form(100e-12, [0.0, 4e-12])   # θ = 5 ps
+    b = Form(100e-12 - gap * 5e-12, b.v)
+    arr = P.Arrival(a, 0, 0, [P.clark_max(a, b, var)[1]], [("Y1", [], a), ("Y2", [], b)])
+    if ok:
+        P.assert_close("close", "rise", "tt", arr)
+    else:
+        with pytest.raises(P.PathError, match="does not hold"):
+            P.assert_close("close", "rise", "tt", arr)
+
+
+# arrivals, by hand
+class _Entry:
+    def __init__(self, x0: dict, per_sigma: dict):
+        self.x0 = x0
+        self.verdicts = {(p, q): Verdict("agreed", d, 1.0) for (p, q), d in per_sigma.items()}
+        self.arc = SimpleNamespace(quantities=("delay", "slew"))
+
+
+def _stage(inst, a, b):
+    return Stage(inst, "sky130_fd_sc_hd__inv_1", "A", "Y", a, b, (), "negative_unate", "rise")
+
+
+def test_paired_figure_against_a_sum_by_hand():
+    params = [SimpleNamespace(name="n", sigma=2.0), SimpleNamespace(name="p", sigma=0.5)]
+    var = np.array([4.0, 0.25])
+    chain = SimpleNamespace(name="c", input="IN", outputs=("Y1", "Y2"), slew=30e-12)
+    sfs = []
+    for inst, a, b, d, s, dn, dp, sn, sp, kd, ks in (
+            ("u1", "IN", "n1", 20e-12, 15e-12, 2e-12, 1e-12, 1e-12, 0.5e-12, 0.3, 0.1),
+            ("u2", "n1", "Y1", 40e-12, 30e-12, 3e-12, -1e-12, 2e-12, 1e-12, 0.4, 0.2),
+            ("u3", "IN", "Y2", 58e-12, 25e-12, 1e-12, 3e-12, 1e-12, 1e-12, 0.2, 0.1)):
+        sf = P.StageForm("c", "rise", _stage(inst, a, b), 30e-12 if a == "IN" else 15e-12, 1e-15)
+        sf.entry = _Entry({"delay": d, "slew": s}, {("n", "delay"): dn, ("p", "delay"): dp,
+                                                   ("n", "slew"): sn, ("p", "slew"): sp})
+        sf.slopes = {"delay": kd, "slew": ks}
+        sfs.append(sf)
+    arr = P.arrival(chain, sfs, params, var)
+    by = {o: f for o, _, f in arr.paths}
+    # Y1: u1 + u2, u2's delay vector gains 0.4 x u1's slew vector; σ·D per σ, so s = D/σ
+    y1 = np.array([(2 + 3 + 0.4 * 1) / 2.0, (1 - 1 + 0.4 * 0.5) / 0.5]) * 1e-12
+    y2 = np.array([1 / 2.0, 3 / 0.5]) * 1e-12
+    assert by["Y1"].c == pytest.approx(60e-12) and by["Y2"].c == pytest.approx(58e-12)
+    assert np.allclose(by["Y1"].v, y1, rtol=1e-12) and np.allclose(by["Y2"].v, y2, rtol=1e-12)
+    assert sigma(by["Y1"], var) == pytest.approx(np.hypot(5.4, 0.2) * 1e-12)
+    z = np.random.Generator(np.random.PCG64(7)).standard_normal((400, 2))
+    dl = z * np.array([2.0, 0.5])
+    exact = np.maximum(60e-12 + dl @ y1, 58e-12 + dl @ y2)
+    fig = P.figure("c", "rise", arr, exact + 1e-12, z, params)
+    assert fig.paired_mean == pytest.approx(float(np.mean(exact)), rel=1e-12)
+    assert fig.paired_sigma == pytest.approx(float(np.std(exact, ddof=1)), rel=1e-12)
+    assert fig.mc_mean == pytest.approx(fig.paired_mean + 1e-12, rel=1e-12)
+
+
+# bench inputs
+def test_bench_without_a_run_cache_cannot_run(tmp_path, capsys):
+    assert bench.main(["--corner", "tt", "--cache", str(tmp_path / "none.sqlite")]) == 2
+    assert "no run cache" in capsys.readouterr().err
+
+
+def test_bench_with_a_run_missing_from_the_cache_cannot_run(tmp_path, capsys, monkeypatch):
+    from sifta.cache import RunCache
+    RunCache(tmp_path / "empty.sqlite").close()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    assert bench.main(["--corner", "tt", "--cache", str(tmp_path / "empty.sqlite"),
+                       "--library", str(TT_LIB)]) == 2
+    assert "not in the run cache" in capsys.readouterr().err
+
+
+# one stage's slopes against a second simulation
+def test_slopes_against_a_run_at_a_larger_slew(tmp_path):
+    from sifta.config import load_config
+    from sifta.kit import Kit
+    from sifta.params import listed_cell_files, read_params
+    from sifta.runner import Runner, state_point
+    cfg = load_config(ROOT / "configs" / "sky130_tt.toml")
+    kit = Kit(cfg.kit)
+    params = read_params(kit, cfg.model_section, listed_cell_files())
+    infos = load_cells()
+    text = (f'[c]\nverilog = "{(CASES / "one_inv.v").relative_to(ROOT)}"\ninput = "IN"\n'
+            'slew = 30e-12\nloads = {Y = 2e-15}\n')
+    (tmp_path / "chains.toml").write_text(text)
+    chain = read_chains(tmp_path / "chains.toml", infos)["c"]
+    caps = pin_capacitances(TT_LIB, "sifta_tt_025C_1v80")
+    runner = Runner(cfg, 1, kit, tmp_path / "work", run_root=tmp_path / "run", params=params)
+    forms = P.measure_stages(runner, {("c", "rise"): (chain, {})}, infos, caps,
+                             log=lambda *a: None)
+    (sf,) = forms[("c", "rise")]
+    info, arc, k = P.stage_arc(infos, sf.stage)
+    pts = [state_point(arc, arc.states[k], sf.slew * x, sf.load, "rise") for x in (1.0, 1.1)]
+    res = runner.run_states({(info.name, ()): (info, pts)})
+    for q in ("delay", "slew"):
+        second = (res[(info.name, (), pts[1])][q] - res[(info.name, (), pts[0])][q]) / (0.1 * sf.slew)
+        assert second * sf.slopes[q] > 0
+        assert 0.5 < sf.slopes[q] / second < 2.0
+
+
+# the max_smaller fault, written out
+def test_max_smaller_fault_caught_as_written_out(tmp_path):
+    # distinct rise at tt (sifta path, seed 20261222): paths of 263.492 and 171.031 ps,
+    # Monte Carlo mean 268.820 ps; the smaller path in place of the max errs by
+    # (268.820 - 171.031) / 268.820 = 36.4%, against a bound of 10%
+    import subprocess
+    work = tmp_path / "copy"
+    (work / "sifta").mkdir(parents=True)
+    (work / "sifta" / "ssta.py").write_text((ROOT / "sifta" / "ssta.py").read_text())
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" /
+                                                    "max_smaller.patch")], cwd=work, check=True)
+    text = (work / "sifta" / "ssta.py").read_text()
+    assert "Deliberate test bug" in text
+    import importlib.util
+    import sys
+    spec = importlib.util.spec_from_file_location("ssta_fault", work / "sifta" / "ssta.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["ssta_fault"] = mod      # dataclasses look their module up
+    try:
+        spec.loader.exec_module(mod)
+    finally:
+        del sys.modules["ssta_fault"]
+    ns = vars(mod)
+    var = np.array([1.0, 1.0])
+    a = ns["Form"](263.492e-12, [8e-12, 4e-12])
+    b = ns["Form"](171.031e-12, [5e-12, 2e-12])
+    for x, y in ((a, b), (b, a)):
+        got, info = ns["clark_max"](x, y, var)
+        assert got is b and info.mean == b.c
+    assert P.error_pct(b.c, 268.820e-12) == pytest.approx(36.377, abs=1e-3)
+    assert P.error_pct(P.clark_max(Form(a.c, a.v), Form(b.c, b.v), var)[1].mean,
+                       268.820e-12) < 2.0
