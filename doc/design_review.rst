@@ -41,8 +41,9 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - The distinct chain's falling edge is a min (maj3_1 with C=0 is A·B)
      - high
      - Rise with C=0, fall with C=1, both a max
-     - the path check on both edges
-     - open (sifta_lvf:spec:path_mean)
+     - tests/test_chain.py ``test_distinct_stages_take_a_max_on_both_edges``,
+       ``test_a_min_is_refused``; bench ``path`` on both edges
+     - covered
    * - L4, O5
      - Drift pairs entries at different loads when each corner has its own grid
      - medium
@@ -69,10 +70,13 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        formula still passes
      - high
      - Max at two endpoints as the later measured crossing, branches of opposite
-       dominant device, assert \|a0 − b0\| < θ
-     - the close chain's path check; unit tests of the max against numerical
-       integration
-     - open (sifta_lvf:spec:path_mean)
+       dominant device, assert \|a0 − b0\| < θ; fixed loads of 10 fF so that each
+       path's last stage dominates (at 2 fF, ρ 0.97 and θ 0.75 ps at tt; at 10 fF, ρ
+       0.72-0.93 and θ 3.0-7.0 ps)
+     - tests/test_ssta.py (the max against numerical integration); tests/test_path.py
+       ``test_close_paths_must_lie_within_theta``; bench ``path`` (α and T printed)
+     - covered; the max still moves the close chain's mean by under 1%, so its formula
+       is held by the unit tests, not by the 10% bound
    * - O3, B4
      - The CI budget summed to 101 CPU-minutes without several stages
      - high
@@ -119,9 +123,12 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
    * - Not reached: Clark max
      - Clark max numerics as θ → 0 and the scaling k
      - high
-     - Left to the path part, with its tests
-     - the max's unit tests in the path part
-     - open (sifta_lvf:spec:path_sigma)
+     - θ below 1e-12 of the operands' scale returns the operand with the larger
+       constant; k from Clark's variance over that of T a + (1 − T) b, refused where
+       the latter is zero and the former not
+     - tests/test_ssta.py (θ = 0 in both orders, the zero-variance blend refused, the
+       result's variance equal to Clark's)
+     - covered
    * - Not reached: side state
      - Which side state playback and Monte Carlo use under Δλ
      - medium
@@ -149,8 +156,9 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - high
      - Each stage's output slew an affine form; (∂D/∂slew)·s_slew added to the next
        delay
-     - the path check on a chain with slow internal edges
-     - open (sifta_lvf:spec:path_sigma)
+     - tests/test_ssta.py (the three-stage case: 18.3 ps, not 15 ps); the distinct
+       chain, whose xor2_1 output slew is 62 ps at tt and 85 ps at ss
+     - covered
    * - Second review, case 2
      - A flagged sensitivity has no defined LVF value; summing the others hides it
      - high
@@ -242,16 +250,17 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - 200 chain samples cannot resolve a 10% sigma bound (5% standard error)
      - medium
      - More samples a chain and a paired figure on the same draws (500 after F7)
-     - the path Monte Carlo
-     - open (sifta_lvf:spec:path_sigma)
+     - bench ``path`` (the paired figure beside each gated one)
+     - covered
    * - P3
      - One sizing cannot keep the close chain close at both corners (17-39 ps apart at
        ss against θ of about 11 ps)
      - high
      - A balancing load picked a corner from the stored tables (each edge its own after
        V1)
-     - the close chain's assert on \|a0 − b0\| < θ
-     - open (sifta_lvf:spec:path_mean, corner:ss)
+     - the close chain's assert on \|a0 − b0\| < θ (α of −0.09 to 0.01 at tt and ss);
+       tests/test_path.py ``test_balance_equalises_the_table_arrivals``
+     - covered
    * - P4
      - The budget undercounted the reltol sample (about 11,850 runs)
      - medium
@@ -308,27 +317,30 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - 1,000 chain samples a chain, edge and corner add 18-27 minutes on 2 CPUs
      - medium
      - 500 samples a chain, edge and corner
-     - the path Monte Carlo
-     - open (sifta_lvf:spec:path_sigma)
+     - bench ``path``, 500 samples a chain, edge and corner
+     - covered
    * - V1
      - One balancing load cannot keep the close chain close on both edges
      - high
      - Each edge its own transient and its own balancing load a corner
-     - the close chain's assert on \|a0 − b0\| < θ
-     - open (sifta_lvf:spec:path_mean)
+     - the close chain's assert on \|a0 − b0\| < θ; loads on Y1 of 33.14 and 14.83 fF
+       at tt, 31.94 and 15.83 fF at ss (rise, fall)
+     - covered
    * - V2
      - A 50 ps input interpolates with the flagged 122.5 ps entries at tt
      - high
      - x0 and s at each stage's own operating point and side state; input at 35 ps or
        less
-     - the path check
-     - open (sifta_lvf:spec:path_mean)
+     - ``sifta path`` fails on a flagged stage; inner input slews of 9.5-62 ps at tt
+       and 14-85 ps at ss, none flagged
+     - covered
    * - V3
      - Whole chain groups in the CI sample take CI to 45-52 minutes on 2 CPUs
      - high
      - The chains' operating points only; a chain run's cost measured first
-     - CI's clean-clone run
-     - open (sifta_lvf:spec:path_sigma)
+       (scripts/chain_cost.py)
+     - CI's clean-clone run (SIFTA method, "Path check", runs and time)
+     - covered
    * - V4
      - The drift key leaves out ``when``, so xor2_1's A arcs under B and !B pair wrongly
      - medium
@@ -375,3 +387,19 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - the arcs' rows in signoff/pending; tests/test_montecarlo.py
        ``test_sigma_bench_review_draw``, ``test_mc_review_draw_writes_beside_the_gate``
      - listed
+   * - Path stage count
+     - The chains have 20 stage-edges a corner, so the path stage makes 620 runs a
+       corner against the budget table's 360
+     - low
+     - None: each stage and edge is one entry, as the architecture asks; the two
+       chains need that many stages
+     - ``sifta path`` prints its runs against the budget
+     - open
+   * - Slew after a max
+     - A max node's output slew has no rule in the architecture, so a max node that
+       drove a further stage would carry an arbitrary slew
+     - low
+     - ``sifta path`` refuses a chain where a max node drives a stage; neither chain
+       has one
+     - sifta/path.py ``measure_stages``
+     - covered by refusal

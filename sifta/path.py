@@ -16,6 +16,7 @@ from .chain import ChainError, EDGES, Stage, chain_deck, chain_job, edge_run, st
 from .characterize import EDGE_TABLES
 from .functions import cell_arcs
 from .runner import ROOT, CharacterizeError, POINT_CODE, Runner, _sha, state_point
+from .sensitivity import Entry, sweep
 from .ssta import Form, MaxInfo, SstaError, clark_max, propagate, sigma
 
 SLEW_STEP = 0.25        # relative input-slew step of the slopes' central difference
@@ -142,24 +143,6 @@ class StageForm:
                 f"{self.load * 1e15:.4g} fF")
 
 
-class StageEntry:
-    """Builds a sensitivity Entry for a stage (imported late: sensitivity imports runner)."""
-
-    @staticmethod
-    def make(info, arc, k: int, sf: StageForm, point, x0: dict):
-        from .sensitivity import Entry
-
-        class _Entry(Entry):
-            def label(self) -> str:
-                return sf.label()
-
-        e = _Entry(info, arc, sf.stage.in_edge, 0, 0, sf.slew, sf.load)
-        e.state = {q: k for q in arc.quantities}
-        e.point = {q: point for q in arc.quantities}
-        e.x0 = dict(x0)
-        return e
-
-
 def _depths(sts: list, chain_input: str) -> dict:
     depth = {chain_input: 0}
     out = {}
@@ -169,12 +152,11 @@ def _depths(sts: list, chain_input: str) -> dict:
     return out
 
 
-def measure_stages(runner: Runner, plan: dict, infos: dict, caps: dict, log=print) -> dict:
+def measure_stages(runner: Runner, plan: dict, infos: dict, caps: dict) -> dict:
     """{(chain, edge): [StageForm]} at each stage's own operating point: nominal runs level
     by level (each stage's input slew is its driver's measured output slew), the slopes by
     central differences in input slew, then the sensitivity stage's step sweep. A failed
     run or a flagged parameter fails, naming the stage."""
-    from .sensitivity import sweep
     forms, depth, out_slew = {}, {}, {}
     for (name, edge), (chain, extra) in plan.items():
         sts, moving, _ = stages(chain, infos, edge)
@@ -213,7 +195,10 @@ def measure_stages(runner: Runner, plan: dict, infos: dict, caps: dict, log=prin
                 raise PathError(f"{sf.label()}: nominal run failed: {bad[0]}")
             h = 2 * SLEW_STEP * sf.slew
             sf.slopes = {q: (r[2][q] - r[1][q]) / h for q in arc.quantities}
-            sf.entry = StageEntry.make(info, arc, k, sf, pts[0], {q: r[0][q] for q in arc.quantities})
+            sf.entry = Entry(info, arc, sf.stage.in_edge, 0, 0, sf.slew, sf.load,
+                             state={q: k for q in arc.quantities},
+                             point={q: pts[0] for q in arc.quantities},
+                             x0={q: r[0][q] for q in arc.quantities}, title=sf.label())
             res[(sf.stage.cell, (), pts[0])] = r[0]
             out_slew[(sf.chain, sf.edge, sf.stage.out_net)] = r[0]["slew"]
     entries = [sf.entry for sfs in forms.values() for sf in sfs]
@@ -459,8 +444,8 @@ def setup(cfg, kit=None, params=None):
     return kit, params, infos, chains
 
 
-def run_path(cfg, runner: Runner, chains: dict, infos: dict, library: Path, seed: int,
-             log=print) -> PathResult:
+def run_path(cfg, runner: Runner, chains: dict, infos: dict, library: Path,
+             seed: int) -> PathResult:
     """Stage forms, arrivals and the chains' Monte Carlo of one configuration."""
     from .liberty import LibertyError, nominal_groups, pin_capacitances
     from .montecarlo import draws, states
@@ -479,7 +464,7 @@ def run_path(cfg, runner: Runner, chains: dict, infos: dict, library: Path, seed
             loads[(name, edge)] = {o: chain.loads[o] + extra.get(o, 0.0) for o in chain.outputs}
             plan[(name, edge)] = (chain, extra)
     runs0, hits0 = runner.runs, runner.hits
-    forms = measure_stages(runner, plan, infos, caps, log)
+    forms = measure_stages(runner, plan, infos, caps)
     stage_runs = (runner.runs - runs0, runner.hits - hits0)
     arrivals, runs = {}, {}
     for (name, edge), sfs in forms.items():

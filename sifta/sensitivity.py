@@ -123,6 +123,7 @@ class Entry:
     x0: dict = field(default_factory=dict)        # quantity -> nominal value (s)
     verdicts: dict = field(default_factory=dict)  # (param, quantity) -> Verdict
     D: dict = field(default_factory=dict)         # (param, quantity) -> {h: D}
+    title: str = ""                               # a name in place of the grid label
 
     @property
     def cell(self) -> str:
@@ -133,6 +134,8 @@ class Entry:
         return {q: {"delay": dname, "slew": sname}[q] for q in self.arc.quantities}
 
     def label(self) -> str:
+        if self.title:
+            return self.title
         return (f"{self.cell} {self.arc.key} {self.in_edge} slew[{self.i_slew}]="
                 f"{self.slew * 1e12:.4g} ps load[{self.i_load}]={self.load * 1e15:.4g} fF")
 

@@ -200,8 +200,7 @@ def test_slopes_against_a_run_at_a_larger_slew(tmp_path):
     chain = read_chains(tmp_path / "chains.toml", infos)["c"]
     caps = pin_capacitances(TT_LIB, "sifta_tt_025C_1v80")
     runner = Runner(cfg, 1, kit, tmp_path / "work", run_root=tmp_path / "run", params=params)
-    forms = P.measure_stages(runner, {("c", "rise"): (chain, {})}, infos, caps,
-                             log=lambda *a: None)
+    forms = P.measure_stages(runner, {("c", "rise"): (chain, {})}, infos, caps)
     (sf,) = forms[("c", "rise")]
     info, arc, k = P.stage_arc(infos, sf.stage)
     pts = [state_point(arc, arc.states[k], sf.slew * x, sf.load, "rise") for x in (1.0, 1.1)]

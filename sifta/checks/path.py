@@ -47,7 +47,7 @@ def main(argv=None, out=sys.stdout) -> int:
         work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / "path" / cfg.name
         runner = Runner(cfg, 1, kit, work, run_root=work, params=params, cache=RunCache(cache))
         runner.cache_only = True
-        res = run_path(cfg, runner, chains, infos, lib, cfg.path_seed, log=lambda *a: None)
+        res = run_path(cfg, runner, chains, infos, lib, cfg.path_seed)
         worst = figures(res.figures)
     except (PathError, ChainError, SstaError, CharacterizeError, OSError, ValueError,
             KeyError, RuntimeError) as exc:

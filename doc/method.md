@@ -994,6 +994,158 @@ cell. Where each λ parameter reaches the cards, the offsets that section mc dra
 its σ against λ's at one entry of inv_1 and buf_4 are in the report "The kit's own Monte
 Carlo against λ: scripts/kit_mc.py of 2026-12-21".
 
+## Path check (`sifta path`, bench `path`)
+
+The path check tests the claim on paths: arrival times built from affine stage forms by
+sums and a two-moment max must match a Monte Carlo of the same chain at transistor level.
+Each chain is a structural Verilog netlist of our cells under sta/ and an entry of
+configs/chains.toml, which gives the input, the input's slew, a fixed load on each
+output, and the side inputs that each edge's transient holds. The input is ramped at
+30 ps (Liberty slew), below the 122.5 ps column where the tt sensitivities are flagged.
+
+| chain | netlist | paths | side inputs | fixed loads |
+|---|---|---|---|---|
+| distinct | IN → buf_4 → xor2_1 (B tied low) → maj3_1 A, and buf_4 → maj3_1 B | two, to X | C low on the rising edge (X = A·B), high on the falling edge (X = A + B) | X 2 fF |
+| close | IN → inv_1 → inv_1 → inv_1 → Y1, and IN → buf_4 → inv_1 → inv_1 → Y2 | one to each output | none | Y1 and Y2 10 fF, plus the balancing load |
+
+Both edges of the distinct chain are a max, because maj3_1's output follows the later of
+A and B (with C low on the falling edge it would be a min, and `sifta path` refuses a
+chain whose output switches with no input sensitised at the others' final levels). The
+xor2_1 branch is later by 92 to 148 ps, so the max picks it clearly. In the close chain
+Y1 falls while Y2 rises, so one path ends on an nfet-driven edge and the other on a
+pfet-driven one, and the two swap roles between the input's edges.
+
+### Stage forms
+
+sifta/chain.py reads the netlist, evaluates its logic at the input's start and end
+levels, and lists the stages of each edge: every arc whose related pin switches, timed
+with the cell's other inputs at their final levels. An input that switches before
+another of its cell is therefore timed as if it switched last, and the output's arrival
+is the max of the two arcs. A stage's load is the Liberty rise_capacitance or
+fall_capacitance (by the net's edge) of the pins on its output net in the corner's
+nominal library, plus the fixed and balancing loads on an output. Its input slew is the
+measured nominal output slew of the stage that drives it.
+
+Each stage and edge is one entry of the sensitivity stage: the nominal run in its side
+state, the step sweep of "Sensitivities" with its floor and agreement rule, and the run
+cache. The entries get no LVF table. The slopes ∂D/∂slew and ∂S/∂slew are central
+differences at 0.75 and 1.25 times the input slew, at the same load and side state.
+tests/test_path.py compares the slopes of one inv_1 stage with a second simulation at a
+10% larger slew. A failed run or a flagged parameter at any stage fails `sifta path`,
+naming the stage. No table is interpolated for the forms.
+
+### Balancing load
+
+The close chain's paths must lie within θ of each other, or the max is decided before
+it is taken (design review O2, P3 and V1). For each corner and edge, `sifta path` adds
+to the earlier output the capacitance that makes the two paths' arrivals equal in the
+corner's nominal tables (bilinear lookup, slews carried from stage to stage, bisection to
+0.01 fF). It then asserts |a0 − b0| < θ from the measured forms before any chain run,
+and fails naming the corner and edge otherwise.
+
+| corner | edge | load on Y1 | α | T |
+|---|---|---|---|---|
+| tt | rise | 33.14 fF | 0.0054 | 0.5022 |
+| tt | fall | 14.83 fF | −0.0108 | 0.4957 |
+| ss | rise | 31.94 fF | −0.0479 | 0.4809 |
+| ss | fall | 15.83 fF | −0.0893 | 0.4644 |
+
+The paths' vectors stay correlated (ρ 0.72 to 0.93), because both carry buf_4's or
+inv_1's two edges and the shared parameters (sw_polycd, sw_activecd) move every stage the
+same way. With the fixed loads at 2 fF, ρ was 0.97 and θ 0.75 ps (rise) and 1.66 ps (fall) at tt. At 10 fF the
+last stage dominates each path, so θ rises to 3.0-3.8 ps at tt and 5.4-7.0 ps at ss.
+
+### Arrivals
+
+sifta/ssta.py holds the canonical form A = a0 + aᵀΔλ (a in seconds per unit of each
+λ parameter, Σ = diag(σ²) from `sifta params`), the sum, and Clark's max as the SIFTA
+architecture states it. Each path's arrival is the sum of its stages' delay forms, and
+each stage's output slew is carried as a form: the next stage's delay vector gains
+(∂D/∂slew) times the slew vector, and its slew vector (∂S/∂slew) times it. The endpoint's
+arrival is the max of the path forms. A max node that drives a further stage is refused,
+because neither chain has one and the slew after a max would need a rule of its own.
+tests/test_ssta.py holds the max to a numerical integration (mean and sigma to 1e-6
+relative at ρ of −0.5, 0 and 0.9 and α of 0, 1 and 3) and the slew term to the second
+review's three-stage case.
+
+### Monte Carlo of the chains
+
+The chain deck (sifta/decks/chain.sp) instantiates the netlist's cells from cells/ with
+the kit's models, ties constants to the rails, and puts the output loads on capacitors.
+The configuration's `[path]` table gives the draw: PCG64, seed 20261222, 500 samples at
+each corner, λ_k = nominal + z_k σ as in `sifta mc`. Each sample is one deck state (one
+reset), in which each edge runs as its own transient with that edge's side inputs and
+loads. The max step is the finest that the cells' step rule gives any stage of the edge,
+and the run stops once every output lies within 2% of VDD of its end rail. The path delay
+is the time from the input's threshold to the output's, the later of the two outputs
+for the close chain. A failed run fails the command with its sample number. The runs go
+into the run cache, keyed on the deck as written, the cells' netlists, the edge's
+settings, the λ state and the chain code, so sifta/ssta.py and sifta/path.py are not in
+the key.
+
+### Figures
+
+The bench prints, for each chain and edge, the SSTA mean and sigma (Clark's moments at
+the endpoint), the Monte Carlo mean and sample sigma (ddof 1) of the 500 runs, and their
+errors |model − MC| / MC. Its figures are the worst over chains and edges at the corner,
+mean_error_pct and sigma_error_pct, each at most 10% (spec rows path_mean and
+path_sigma). Beside them it prints the paired figure: the path forms with the exact max,
+evaluated on the same 500 draws. The paired figure shares the Monte Carlo's sampling, so
+its error is the model's own. At 500 samples the sigma's standard error is 3.2%.
+
+`sifta path` at tt and ss (2026-12-21, on the committed nominal libraries, which equal
+CI's; figures in ps):
+
+| corner | chain | edge | SSTA mean | MC mean | mean error | SSTA σ | MC σ | σ error | paired mean error | paired σ error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | distinct | rise | 263.492 | 268.820 | 1.98% | 9.099 | 8.491 | 7.15% | 2.00% | 2.19% |
+| tt | distinct | fall | 430.869 | 428.217 | 0.62% | 19.876 | 19.028 | 4.45% | 0.57% | 0.96% |
+| tt | close | rise | 175.191 | 179.696 | 2.51% | 4.932 | 4.752 | 3.77% | 2.51% | 1.22% |
+| tt | close | fall | 185.329 | 189.520 | 2.21% | 6.655 | 6.265 | 6.23% | 2.26% | 3.57% |
+| ss | distinct | rise | 409.592 | 422.050 | 2.95% | 17.700 | 17.066 | 3.71% | 2.98% | 0.76% |
+| ss | distinct | fall | 682.715 | 678.468 | 0.63% | 40.809 | 39.395 | 3.59% | 0.53% | 0.55% |
+| ss | close | rise | 251.434 | 261.758 | 3.94% | 8.665 | 8.334 | 3.98% | 3.95% | 0.19% |
+| ss | close | fall | 265.383 | 274.749 | 3.41% | 11.853 | 11.849 | 0.04% | 3.49% | 1.76% |
+
+The mean errors are the stage model's, not the max's: the paired mean equals the SSTA
+mean to 0.1 ps, and the transistor chain is 2-4% slower than the sum of the stages,
+each timed with a straight ramp of its driver's slew into its Liberty pin capacitance.
+The largest sigma error, 7.15% on the distinct chain's rising edge at tt, is mostly
+sampling: the affine model on the same draws gives 8.677 ps against its exact 9.099 ps
+(4.6% low), and the runs 8.491 ps.
+
+One hand check: the distinct chain's rising paths at tt are 75.863 + 82.626 + 105.004 =
+263.493 ps and 75.863 + 95.168 = 171.031 ps from the stage constants printed by `sifta
+path`, against 263.492 and 171.031 ps from the forms (each stage runs at the slew it is
+fed, so the slew terms add nothing to the constants). The same path's sigma from its vector
+(sσ of 3.488, 0.335, 3.501, 0.325, −0.532, 4.831 and −5.876 ps over the seven parameters
+in the order of `sifta params`) is sqrt(82.79) = 9.099 ps, as printed. A second
+simulation of the mean: the distinct chain run once at nominal (scripts/chain_cost.py,
+2026-12-21) gives 268.424 and 427.171 ps at tt and 421.215 and 676.023 ps at ss (rise,
+fall), 0.1-0.4% below the Monte Carlo means of the table. tests/test_path.py checks a
+made-up chain's path vectors against a sum written out by hand.
+
+### Fault max_smaller
+
+tests/faults/max_smaller.patch makes the max return the operand with the smaller
+constant. Its build, `make repath`, runs `sifta path` from the run cache only. The
+distinct chain then loses the xor2_1 branch: 92.5 ps short of the larger path at tt on
+the rising edge against 10% of the Monte Carlo mean, 26.9 ps, so mean_error_pct reads
+36.4% (22.2% on the falling edge). `sifta path` and the bench print this margin for each
+chain and edge before signoff runs.
+
+### Runs and time
+
+Each corner's path stage makes 620 runs for 20 stage entries (31 a stage, the slopes
+included) and 2,000 chain runs. The budget table of the SIFTA architecture counts about
+360 stage runs a corner for about 10 stage-edges; the chains have 20 (the distinct chain
+4 an edge, the close chain 6), so the count is above the table by that factor. The whole path stage took 507 s of CPU at tt and 571 s at ss in the workers (`sifta
+path --jobs 6`, 2026-12-21), so a chain run costs about 0.23 s at tt after the stop,
+against the 0.35-0.45 s before the stop that the table assumed. scripts/chain_cost.py
+times one run of each chain and edge at nominal with the fixed loads only; its CPU
+figures vary by a factor of 2 with the machine's load, so the totals above are the ones
+to count with.
+
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
 `LIB=... sta -no_splash -exit sta/lvf_path.tcl` reads a written library with
@@ -1154,4 +1306,4 @@ as an expected failure on the tt sample less the cells that `make lib` leaves ou
 
 ## Not built yet
 
-The path check and drift: each stands in signoff/pending.
+The path check through OpenSTA (path_sta) and drift: each stands in signoff/pending.
