@@ -17,7 +17,7 @@ from .characterize import EDGE_TABLES
 from .functions import cell_arcs
 from .runner import ROOT, CharacterizeError, POINT_CODE, Runner, _sha, state_point
 from .sensitivity import Entry, sweep
-from .ssta import Form, MaxInfo, SstaError, clark_max, propagate, sigma
+from .ssta import Form, SstaError, clark_max, propagate, sigma
 
 SLEW_STEP = 0.25        # relative input-slew step of the slopes' central difference
 CHUNK = 25              # samples a chunk of chain runs

@@ -266,6 +266,20 @@ def signoff_corner(corner: str) -> tuple:
     return cfg, kit, header
 
 
+def cached_runner(cfg, kit, params, cache_arg: str | None, bench: str, made_by: str, error):
+    """The Runner of a bench that reads the run cache only (build/cache/CONFIG.sqlite by
+    default), in the bench's own run folder; error(why) when there is no cache."""
+    from ..cache import RunCache
+    from ..runner import Runner
+    cache = Path(cache_arg) if cache_arg else ROOT / "build" / "cache" / f"{cfg.name}.sqlite"
+    if not cache.is_file():
+        raise error(f"{cache}: no run cache, so no {made_by}")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / bench / cfg.name
+    runner = Runner(cfg, 1, kit, work, run_root=work, params=params, cache=RunCache(cache))
+    runner.cache_only = True
+    return runner
+
+
 def corner_setup(corner: str, store_arg: str | None) -> tuple:
     """(cfg, kit, params, store path, store) of a bench run at a signoff corner: the
     corner's configuration (signoff_corner) and today's store with today's parameters."""

@@ -25,12 +25,11 @@ def misses(worst: dict) -> list:
 
 
 def main(argv=None, out=sys.stdout) -> int:
-    from ..cache import RunCache
     from ..chain import ChainError
     from ..path import BOUND_PCT, PathError, fault_margin, report_lines, run_path, setup
-    from ..runner import CharacterizeError, Runner
+    from ..runner import CharacterizeError
     from ..ssta import SstaError
-    from .affine import signoff_corner
+    from .affine import cached_runner, signoff_corner
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.path")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     ap.add_argument("--library", default=None, help="default build/lib/LIBRARY.lib (nominal)")
@@ -41,12 +40,8 @@ def main(argv=None, out=sys.stdout) -> int:
         cfg, kit, _ = signoff_corner(args.corner)
         kit, params, infos, chains = setup(cfg, kit)
         lib = Path(args.library) if args.library else ROOT / "build" / "lib" / f"{cfg.library}.lib"
-        cache = Path(args.cache) if args.cache else ROOT / "build" / "cache" / f"{cfg.name}.sqlite"
-        if not cache.is_file():
-            raise PathError(f"{cache}: no run cache, so no chain runs (sifta path)")
-        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / "path" / cfg.name
-        runner = Runner(cfg, 1, kit, work, run_root=work, params=params, cache=RunCache(cache))
-        runner.cache_only = True
+        runner = cached_runner(cfg, kit, params, args.cache, "path", "chain runs (sifta path)",
+                               PathError)
         res = run_path(cfg, runner, chains, infos, lib, cfg.path_seed)
         worst = figures(res.figures)
     except (PathError, ChainError, SstaError, CharacterizeError, OSError, ValueError,

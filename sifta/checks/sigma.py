@@ -12,13 +12,11 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def main(argv=None, out=sys.stdout) -> int:
-    from ..cache import RunCache
     from ..liberty import LibertyError, sigma_groups
     from ..montecarlo import (MonteCarloError, class_figures, compare, draws, group_worst,
                               review_seed, worst)
-    from ..runner import Runner
     from ..store import StoreError
-    from .affine import AffineError, corner_setup
+    from .affine import AffineError, cached_runner, corner_setup
     ap = argparse.ArgumentParser(prog="python -m sifta.checks.sigma")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     ap.add_argument("--library", default=None, help="default build/lib/LIBRARY_lvf.lib")
@@ -41,12 +39,8 @@ def main(argv=None, out=sys.stdout) -> int:
             raise MonteCarloError(str(exc)) from None
         seed, review = review_seed(args.seed, cfg.mc_seed)
         z = draws(cfg.mc_samples, len(params), seed)
-        cache = Path(args.cache) if args.cache else ROOT / "build" / "cache" / f"{cfg.name}.sqlite"
-        if not cache.is_file():
-            raise MonteCarloError(f"{cache}: no run cache, so no Monte Carlo result (sifta mc)")
-        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / "sigma" / cfg.name
-        runner = Runner(cfg, 1, kit, work, run_root=work, params=params, cache=RunCache(cache))
-        runner.cache_only = True
+        runner = cached_runner(cfg, kit, params, args.cache, "sigma",
+                               "Monte Carlo result (sifta mc)", MonteCarloError)
         figs = compare(store, lvf, params, z, runner, f"sigma {cfg.name}")
         figs_by_class = class_figures(figs)
     except (MonteCarloError, AffineError, StoreError, OSError, ValueError, KeyError, RuntimeError) as exc:
