@@ -227,9 +227,6 @@ def _dtext(D: dict) -> str:
 def path_forms(chain, sfs: list, params) -> list:
     """[(output, [StageForm], Form)] of every path from the input to an output: the stage
     forms summed along it, each stage's input slew the previous stage's slew form."""
-    by_out = {}
-    for sf in sfs:
-        by_out.setdefault(sf.stage.out_net, []).append(sf)
     p = len(params)
     out = []
 

@@ -1093,8 +1093,8 @@ path_sigma). Beside them it prints the paired figure: the path forms with the ex
 evaluated on the same 500 draws. The paired figure shares the Monte Carlo's sampling, so
 its error is the model's own. At 500 samples the sigma's standard error is 3.2%.
 
-`sifta path` at tt and ss (2026-12-21, on the committed nominal libraries, which equal
-CI's; figures in ps):
+`sifta path` at tt and ss, as CI's clean-clone run of commit e77a040 printed it
+(2026-12-21; the same figures as a run on the committed nominal libraries; in ps):
 
 | corner | chain | edge | SSTA mean | MC mean | mean error | SSTA σ | MC σ | σ error | paired mean error | paired σ error |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -1132,19 +1132,23 @@ constant. Its build, `make repath`, runs `sifta path` from the run cache only. T
 distinct chain then loses the xor2_1 branch: 92.5 ps short of the larger path at tt on
 the rising edge against 10% of the Monte Carlo mean, 26.9 ps, so mean_error_pct reads
 36.4% (22.2% on the falling edge). `sifta path` and the bench print this margin for each
-chain and edge before signoff runs.
+chain and edge before signoff runs. In CI's run of e77a040 signoff reported the fault
+caught by spec:path_mean at 36.38% (tt) and 36.11% (ss).
 
 ### Runs and time
 
 Each corner's path stage makes 620 runs for 20 stage entries (31 a stage, the slopes
 included) and 2,000 chain runs. The budget table of the SIFTA architecture counts about
-360 stage runs a corner for about 10 stage-edges; the chains have 20 (the distinct chain
-4 an edge, the close chain 6), so the count is above the table by that factor. The whole path stage took 507 s of CPU at tt and 571 s at ss in the workers (`sifta
-path --jobs 6`, 2026-12-21), so a chain run costs about 0.23 s at tt after the stop,
-against the 0.35-0.45 s before the stop that the table assumed. scripts/chain_cost.py
-times one run of each chain and edge at nominal with the fixed loads only; its CPU
-figures vary by a factor of 2 with the machine's load, so the totals above are the ones
-to count with.
+360 stage runs a corner for about 10 stage-edges. The chains have 20 (the distinct chain
+4 an edge, the close chain 6), so the count is above the table by that factor. The whole
+path stage took 507 s of CPU at tt and 571 s at ss in the workers (`sifta path --jobs
+6`, 2026-12-21), so a chain run costs about 0.23 s at tt after the stop, against the
+0.35-0.45 s before the stop that the table assumed. In CI's clean-clone run of e77a040
+on 2 CPUs the path stage took 586 s of CPU and 300 s of wall time at tt, and 719 s and
+367 s at ss. The whole of that CI run took 34 min 38 s, inside the budget's 45 minutes.
+scripts/chain_cost.py times one run of each chain and edge at nominal with the fixed
+loads only. Its CPU figures vary by a factor of 2 with the machine's load, so the totals
+above are the ones to count with.
 
 ## OpenSTA with our LVF (sta/lvf_path.tcl)
 
