@@ -126,7 +126,7 @@ def test_close_paths_must_lie_within_theta(gap, ok):
             P.assert_close("close", "rise", "tt", arr)
 
 
-# arrivals, by hand
+# arrivals against a sum written out
 class _Entry:
     def __init__(self, x0: dict, per_sigma: dict):
         self.x0 = x0
@@ -138,7 +138,7 @@ def _stage(inst, a, b):
     return Stage(inst, "sky130_fd_sc_hd__inv_1", "A", "Y", a, b, (), "negative_unate", "rise")
 
 
-def test_paired_figure_against_a_sum_by_hand():
+def test_paired_figure_against_a_written_out_sum():
     params = [SimpleNamespace(name="n", sigma=2.0), SimpleNamespace(name="p", sigma=0.5)]
     var = np.array([4.0, 0.25])
     chain = SimpleNamespace(name="c", input="IN", outputs=("Y1", "Y2"), slew=30e-12)
@@ -243,3 +243,26 @@ def test_max_smaller_fault_caught_as_written_out(tmp_path):
     assert P.error_pct(b.c, 268.820e-12) == pytest.approx(36.377, abs=1e-3)
     assert P.error_pct(P.clark_max(Form(a.c, a.v), Form(b.c, b.v), var)[1].mean,
                        268.820e-12) < 2.0
+
+
+# the configuration's [path] table
+@pytest.mark.parametrize("table, match", [
+    ("[path]\nchains = \"configs/chains.toml\"\nseed = 1\nsamples = 0\n", "not a positive"),
+    ("[path]\nchains = \"configs/chains.toml\"\nseed = true\nsamples = 500\n", "not a positive"),
+    ("[path]\nchain = \"configs/chains.toml\"\n", "unknown key"),
+    ("[path]\nchains = 3\n", "not a path"),
+])
+def test_bad_path_table_fails(table, match, tmp_path):
+    from sifta.config import ConfigError, load_config
+    text = (ROOT / "configs" / "sky130_tt.toml").read_text().split("[path]")[0] + table
+    (tmp_path / "c.toml").write_text(text)
+    with pytest.raises(ConfigError, match=match):
+        load_config(tmp_path / "c.toml")
+
+
+def test_a_configuration_without_a_path_table_cannot_run(tmp_path):
+    from sifta.config import load_config
+    text = (ROOT / "configs" / "sky130_tt.toml").read_text().split("[path]")[0]
+    (tmp_path / "c.toml").write_text(text)
+    with pytest.raises(P.PathError, match=r"no \[path\]"):
+        P.setup(load_config(tmp_path / "c.toml"))

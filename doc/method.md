@@ -1123,7 +1123,7 @@ in the order of `sifta params`) is sqrt(82.79) = 9.099 ps, as printed. A second
 simulation of the mean: the distinct chain run once at nominal (scripts/chain_cost.py,
 2026-12-21) gives 268.424 and 427.171 ps at tt and 421.215 and 676.023 ps at ss (rise,
 fall), 0.1-0.4% below the Monte Carlo means of the table. tests/test_path.py checks a
-made-up chain's path vectors against a sum written out by hand.
+made-up chain's path vectors against a sum written out in the test.
 
 ### Fault max_smaller
 
