@@ -1094,7 +1094,8 @@ evaluated on the same 500 draws. The paired figure shares the Monte Carlo's samp
 its error is the model's own. At 500 samples the sigma's standard error is 3.2%.
 
 `sifta path` at tt and ss, as CI's clean-clone run of commit e77a040 printed it
-(2026-12-21; the same figures as a run on the committed nominal libraries; in ps):
+(2026-12-21; `make lib JOBS=5` at e3a11fd and a run on the committed nominal libraries
+printed the same figures; in ps):
 
 | corner | chain | edge | SSTA mean | MC mean | mean error | SSTA σ | MC σ | σ error | paired mean error | paired σ error |
 |---|---|---|---|---|---|---|---|---|---|---|
