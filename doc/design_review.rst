@@ -75,7 +75,7 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        0.72-0.93 and θ 3.0-7.0 ps)
      - tests/test_ssta.py (the max against numerical integration); tests/test_path.py
        ``test_close_paths_must_lie_within_theta``; bench ``path`` (α and T printed)
-     - covered; the max still moves the close chain's mean by under 1%, so its formula
+     - covered; the max moves the close chain's mean by 0.6-1.1% (1.2-2.6 ps), so its formula
        is held by the unit tests, not by the 10% bound
    * - O3, B4
      - The CI budget summed to 101 CPU-minutes without several stages

@@ -1054,6 +1054,9 @@ The paths' vectors stay correlated (ρ 0.72 to 0.93), because both carry buf_4's
 inv_1's two edges and the shared parameters (sw_polycd, sw_activecd) move every stage the
 same way. With the fixed loads at 2 fF, ρ was 0.97 and θ 0.75 ps (rise) and 1.66 ps (fall) at tt. At 10 fF the
 last stage dominates each path, so θ rises to 3.0-3.8 ps at tt and 5.4-7.0 ps at ss.
+Clark's mean then lies 1.2-2.6 ps (0.6-1.1%) above the later path's constant, so a wrong
+formula for the mean would stay inside the 10% bound on this chain. tests/test_ssta.py
+holds the formula, and the chain shows the max at T near 0.5 against the transistor runs.
 
 ### Arrivals
 
