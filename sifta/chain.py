@@ -3,14 +3,13 @@ stages, its transistor-level deck and the runs of that deck (SIFTA method, "Path
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import measure
 from .functions import Function, out_edge
 from .ngspice import SimulationError
-from .point import LEAD, SETTLED, STOP_TAILS, tran_settings
-from .session import StopWhen
+from .point import LEAD, SETTLED, STOP_TAILS, tran_settings, until_settled
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path(__file__).resolve().parent / "decks" / "chain.sp"
@@ -153,7 +152,7 @@ def read_chains(path, infos: dict) -> dict:
             raise ChainError(f"{where}: balance needs two outputs")
         chain = Chain(name, net, entry["input"], float(slew), {o: float(c) for o, c in loads.items()},
                       case, balance)
-        out[name] = Chain(**{**chain.__dict__, "order": topological(chain, infos)})
+        out[name] = replace(chain, order=topological(chain, infos))
     return out
 
 
@@ -384,13 +383,7 @@ def run_edge(session, th: measure.Thresholds, chain_input: str, outputs: tuple,
     inn = f"v({_node(chain_input)})"
     outs = {o: f"v({_node(o)})" for o in outputs}
     edges = dict(run.out_edges)
-    past = vdd * 2 * run.step / full
-    level = th.input_level(run.edge)
-    conds = [(inn, level + past if run.edge == "rise" else level - past, run.edge == "rise")]
-    for o in outputs:
-        rising = edges[o] == "rise"
-        conds.append((outs[o], (vdd - SETTLED * vdd) if rising else SETTLED * vdd, rising))
-    until = StopWhen(tuple(conds))
+    until = until_settled(th, inn, run.edge, run.step, full, {outs[o]: edges[o] for o in outputs})
     w = session.tran(run.step, run.stop, [inn, *outs.values()], until=until)
     t = w["time"]
     if not until.met({k: v[-1] for k, v in w.items()}):

@@ -78,9 +78,13 @@ def table_arrivals(chain, infos: dict, tables: dict, caps: dict, edge: str,
                    extra: dict) -> dict:
     """{output: nominal arrival} from the nominal tables, slews carried from stage to stage
     (a max node the later of its arcs)."""
+    return _table_arrivals(chain, infos, caps, _table_stages(chain, infos, tables, edge), extra)
+
+
+def _table_stages(chain, infos: dict, tables: dict, edge: str) -> tuple:
+    """(stages with their delay and slew tables, {net: edge}) of one edge."""
     sts, moving, _ = stages(chain, infos, edge)
-    arrival = {chain.input: 0.0}
-    slew = {chain.input: chain.slew}
+    out = []
     for st in sts:
         _, arc, _ = stage_arc(infos, st)
         g = tables.get((st.cell, arc.key))
@@ -88,9 +92,18 @@ def table_arrivals(chain, infos: dict, tables: dict, caps: dict, edge: str,
         if g is None or dname not in g["tables"] or sname not in g["tables"]:
             raise PathError(f"{st.label()}: no {dname} and {sname} of {arc.key} in the "
                             "nominal library")
+        out.append((st, g["tables"][dname], g["tables"][sname]))
+    return out, moving
+
+
+def _table_arrivals(chain, infos: dict, caps: dict, prepared: tuple, extra: dict) -> dict:
+    sts, moving = prepared
+    arrival = {chain.input: 0.0}
+    slew = {chain.input: chain.slew}
+    for st, dtable, stable in sts:
         load = net_load(chain, infos, caps, st.out_net, moving[st.out_net], extra)
-        d = lookup(*g["tables"][dname], slew[st.in_net], load)
-        s = lookup(*g["tables"][sname], slew[st.in_net], load)
+        d = lookup(*dtable, slew[st.in_net], load)
+        s = lookup(*stable, slew[st.in_net], load)
         t = arrival[st.in_net] + d
         if st.out_net not in arrival or t > arrival[st.out_net]:
             arrival[st.out_net], slew[st.out_net] = t, s
@@ -104,10 +117,11 @@ def balance(chain, infos: dict, tables: dict, caps: dict, edge: str,
     if not chain.balance:
         return {}
     a, b = chain.outputs
-    arr = table_arrivals(chain, infos, tables, caps, edge, {})
+    prepared = _table_stages(chain, infos, tables, edge)
+    arr = _table_arrivals(chain, infos, caps, prepared, {})
     early, late = (a, b) if arr[a] < arr[b] else (b, a)
     lo, hi = 0.0, 1e-15
-    gap = lambda c: (table_arrivals(chain, infos, tables, caps, edge, {early: c})[early]  # noqa: E731
+    gap = lambda c: (_table_arrivals(chain, infos, caps, prepared, {early: c})[early]  # noqa: E731
                      - arr[late])
     while gap(hi) < 0:
         lo, hi = hi, 2 * hi
@@ -283,14 +297,19 @@ def assert_close(name: str, edge: str, corner: str, arr: Arrival) -> None:
 
 
 # chain runs
-def chain_key(runner: Runner, deck: str, run, state: dict) -> str:
-    from .cache import cache_key
+def chain_facts(runner: Runner, deck: str) -> dict:
+    """The facts that every run of a chain deck depends on: the configuration's, the chain
+    code's, the deck as written (less its two paths) and the cells' netlists."""
     deck = deck.replace(str(runner.models), "MODELS").replace(str(ROOT / "cells"), "CELLS")
     nets = sorted({line.split()[1] for line in deck.splitlines() if line.startswith(".include CELLS")})
-    return cache_key({**runner.key_base(CHAIN_CODE), "deck": _sha(deck),
-                      "netlists": [_sha((ROOT / "cells" / Path(n).name).read_bytes())
-                                   for n in nets],
-                      "edge": run.facts(), "lam": state})
+    return {**runner.key_base(CHAIN_CODE), "deck": _sha(deck),
+            "netlists": [_sha((ROOT / "cells" / Path(n).name).read_bytes()) for n in nets]}
+
+
+def chain_key(facts: dict, run, state: dict) -> str:
+    """The run cache's key of one edge of one sample."""
+    from .cache import cache_key
+    return cache_key({**facts, "edge": run.facts(), "lam": state})
 
 
 def chain_runs(runner: Runner, chains: dict, runs: dict, infos: dict, lams: list,
@@ -302,7 +321,8 @@ def chain_runs(runner: Runner, chains: dict, runs: dict, infos: dict, lams: list
     for name, chain in chains.items():
         deck = chain_deck(chain, infos, runner.cfg, runner.models, runner.vdd)
         edges = [runs[(name, e)] for e in EDGES]
-        keys = [[chain_key(runner, deck, r, dict(lam)) for r in edges] for lam in lams]
+        facts = chain_facts(runner, deck)
+        keys = [[chain_key(facts, r, dict(lam)) for r in edges] for lam in lams]
         held = {}
         if runner.cache is not None:
             held = runner.cache.get_many([k for row in keys for k in row])

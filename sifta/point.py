@@ -107,15 +107,7 @@ def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=N
     until = None
     if early:
         stop = LEAD + full + STOP_TAILS * (stop - LEAD - full)
-        # the run ends once the output has settled and the input is two max steps past
-        # its threshold, so that the samples of both crossings' cubics lie before the end;
-        # a condition on time would add a breakpoint and move the samples
-        past = vdd * 2 * step / full
-        level = th.input_level(p.in_edge)
-        rising = p.out_edge == "rise"
-        until = StopWhen(((inn, level + past if p.in_edge == "rise" else level - past,
-                           p.in_edge == "rise"),
-                          (out, end_level + (-band if rising else band) * vdd, rising)))
+        until = until_settled(th, inn, p.in_edge, step, full, {out: p.out_edge}, band)
     w = session.tran(step, stop, [inn, out, cur], until=until)
     t = w["time"]
     measure.settled(t, w[out], start_level, LEAD, SETTLED * vdd, net=out)
@@ -135,6 +127,22 @@ def simulate_point(session, th: measure.Thresholds, inputs, p: Point, settings=N
     if waves:
         r["waves"] = {"time": t, "in": w[inn], "out": w[out]}
     return r
+
+
+def until_settled(th: measure.Thresholds, inn: str, in_edge: str, step: float, full: float,
+                  outs: dict, band: float = SETTLED) -> StopWhen:
+    """The early end of a run: every output in outs ({vector: its edge}) within band of
+    VDD of its end rail, and the input two max steps past its threshold."""
+    # two steps past, so that the samples of both crossings' cubics lie before the end;
+    # a condition on time would add a breakpoint and move the samples
+    vdd = th.vdd
+    past = vdd * 2 * step / full
+    level = th.input_level(in_edge)
+    conds = [(inn, level + past if in_edge == "rise" else level - past, in_edge == "rise")]
+    for vec, edge in outs.items():
+        rising = edge == "rise"
+        conds.append((vec, vdd - band * vdd if rising else band * vdd, rising))
+    return StopWhen(tuple(conds))
 
 
 def pin_charge(t, vin, cur, th: measure.Thresholds, in_edge: str, interp: str) -> dict:
