@@ -351,8 +351,10 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - OpenSTA's POCV takes a missing sigma table as zero
      - medium
      - POCV only where every arc on the path has sigma, else the arcs are named
-     - path_sta's tests
-     - open (sifta:spec:path_sta)
+     - tests/test_path_sta.py ``test_arcs_without_sigma_are_named``;
+       tests/test_lvf_sta.py ``test_chains_time_on_the_nominal_library_with_zero_sigma``
+     - covered; CI's sample libraries name the arcs for every chain
+       (miss:lvf_chain)
    * - Session stop time
      - ``Session.tran``'s check that a run reached its stop time used numpy's default
        atol of 1e-8 s, so a run ending up to 10 ns short passed
@@ -403,3 +405,52 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        has one
      - sifta/path.py ``measure_stages``
      - covered by refusal
+   * - write_path_spice, subcircuit names
+     - OpenSTA 3.1.0's ``write_path_spice`` takes the last word of the line after each
+       X line for a subcircuit to copy, so cells/*.spice stop it with error 1605
+       (``l=0.15``, a comment's last word, ``.ends``)
+     - medium
+     - ``sifta cells`` also writes sta/subckts.spice: a subcircuit a device model, width
+       and length, placed first, and a comment naming one before each ``.ends``; our
+       decks read cells/*.spice unchanged
+     - tests/test_path_sta.py
+       ``test_form_is_read_by_write_path_spice_and_the_cells_are_not``;
+       tests/test_cells.py ``test_committed_files_are_current``
+     - covered
+   * - Written deck, time step
+     - ngspice stops on the deck as OpenSTA writes it ("timestep too small" at 10 ps):
+       its 0.1 ps print step is also the max step, and the 1e-4 Ω nets make the system
+       stiff there
+     - medium
+     - The ``.tran`` line gets the chain's own max step (0.6 ps); nothing else of
+       OpenSTA's lines changes
+     - bench ``path --sta`` (the written deck within 0.009-0.034% of the chain's own,
+       bound 2%); tests/test_path_sta.py
+       ``test_written_deck_gains_load_temperature_step_and_measure``
+     - covered
+   * - Tied chain, tt flag
+     - A first order of the tied chain put mux2i_1's 93 ps rising output on nand2_1's A,
+       whose sw_polycd never agrees at tt, so ``sifta path`` failed
+     - medium
+     - An order in which every inverting cell sits on a net that rises fast (input,
+       maj3_1, buf_4); the check itself is unchanged
+     - ``sifta path`` at tt (no flagged stage); SIFTA method, "Path check"
+     - covered
+   * - path_sta, side states
+     - An arc without ``when`` holds its slowest side state, so OpenSTA times the
+       distinct chain's falling edge 7.9% (tt) and 8.3% (ss) late: maj3_1's A→X stage
+       244.391 ps against 214.208 ps in the chain's side state
+     - medium
+     - None: the tables hold the slowest side state as the architecture asks, and the
+       figure stands inside the 10% bound with its cause stated
+     - bench ``path --sta``; SIFTA method, "OpenSTA's timed paths"
+     - open
+   * - OpenSTA's slew with a tied ``when``
+     - OpenSTA keeps xor2_1's A->X[B] group live with B tied to 1'b0 and carries its
+       slew (36.810 ps against the !B group's 22.200 ps), so the tied chain times 0.9%
+       above its stages' table sum at tt
+     - low
+     - None: OpenSTA's own rule, inside path_sta's bound
+     - tests/test_path_sta.py ``test_tied_chain_at_nominal_against_its_table_sum``;
+       SIFTA method, "Hand check"
+     - noted

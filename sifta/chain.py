@@ -99,6 +99,8 @@ class Chain:
     loads: dict                  # output -> fixed load (F)
     case: dict                   # input edge -> {side input: 0/1}
     balance: bool = False
+    montecarlo: bool = True      # False: nominal runs and stage forms only
+    written_deck: bool = False   # OpenSTA's write_path_spice writes a deck of its path
     order: tuple = field(default=())   # instances in the order that the input reaches them
 
     @property
@@ -107,7 +109,8 @@ class Chain:
 
 
 EDGES = ("rise", "fall")
-CHAIN_KEYS = {"verilog", "input", "slew", "loads", "rise", "fall", "balance"}
+CHAIN_KEYS = {"verilog", "input", "slew", "loads", "rise", "fall", "balance", "montecarlo",
+              "write_path_spice"}
 
 
 def read_chains(path, infos: dict) -> dict:
@@ -150,8 +153,13 @@ def read_chains(path, infos: dict) -> dict:
             raise ChainError(f"{where}: balance must be true or false")
         if balance and len(net.outputs) != 2:
             raise ChainError(f"{where}: balance needs two outputs")
+        mc, written = entry.get("montecarlo", True), entry.get("write_path_spice", False)
+        if not isinstance(mc, bool) or not isinstance(written, bool):
+            raise ChainError(f"{where}: montecarlo and write_path_spice must be true or false")
+        if written and (len(net.outputs) != 1 or side):
+            raise ChainError(f"{where}: write_path_spice needs one output and no side input")
         chain = Chain(name, net, entry["input"], float(slew), {o: float(c) for o, c in loads.items()},
-                      case, balance)
+                      case, balance, mc, written)
         out[name] = replace(chain, order=topological(chain, infos))
     return out
 

@@ -444,6 +444,8 @@ class PathResult:
     loads: dict
     runs: dict
     seed: int
+    nominal: dict = field(default_factory=dict)   # (chain, edge) -> path delay at nominal λ
+    edge_runs: dict = field(default_factory=dict)  # (chain, edge) -> chain.EdgeRun
     wall: float = 0.0
 
 
@@ -494,15 +496,25 @@ def run_path(cfg, runner: Runner, chains: dict, infos: dict, library: Path,
                                       [(sf.slew, sf.load, sf.stage.in_edge) for sf in sfs],
                                       moving)
     z = draws(cfg.path_samples, len(params), seed)
+    sampled = {n: c for n, c in chains.items() if c.montecarlo}
     runs1, hits1 = runner.runs, runner.hits
-    values = chain_runs(runner, chains, runs, infos, states(params, z),
-                        f"path Monte Carlo {cfg.name}")
+    values = chain_runs(runner, sampled, runs, infos, states(params, z),
+                        f"path Monte Carlo {cfg.name}") if sampled else {}
     chain_count = (runner.runs - runs1, runner.hits - hits1)
+    runs2, hits2 = runner.runs, runner.hits
+    nominal = {k: float(v[0]) for k, v in chain_runs(
+        runner, chains, runs, infos, [nominal_state(params)], f"path nominal {cfg.name}").items()}
+    nominal_count = (runner.runs - runs2, runner.hits - hits2)
     figs = [figure(name, edge, arrivals[(name, edge)], values[(name, edge)], z, params)
-            for name in chains for edge in EDGES]
-    res = PathResult(cfg, figs, forms, arrivals, loads,
-                     {"stage": stage_runs, "chain": chain_count}, seed, time.time() - t0)
-    return res
+            for name in sampled for edge in EDGES]
+    return PathResult(cfg, figs, forms, arrivals, loads,
+                      {"stage": stage_runs, "chain": chain_count, "nominal": nominal_count},
+                      seed, nominal, runs, time.time() - t0)
+
+
+def nominal_state(params) -> tuple:
+    """The λ state at Δλ = 0: every parameter at its nominal."""
+    return tuple((p.name, p.nominal) for p in params)
 
 
 def report_lines(res: PathResult, params) -> list:
@@ -536,6 +548,11 @@ def report_lines(res: PathResult, params) -> list:
                    f"({f.paired_mean_pct:.3f}%), σ {f.paired_sigma * 1e12:.3f} ps "
                    f"({f.paired_sigma_pct:.3f}%)"
                    + (f"; α {f.alpha:.4f}, T {f.T:.4f}" if f.alpha is not None else ""))
+    for (chain, edge), d in res.nominal.items():
+        arr = res.arrivals[(chain, edge)]
+        out.append(f"path {name}: {chain} {edge}: chain run at nominal λ {d * 1e12:.3f} ps; "
+                   f"SSTA mean {arr.mean * 1e12:.3f} ps ({error_pct(arr.mean, d):.3f}%), σ "
+                   f"{arr.sigma * 1e12:.3f} ps")
     return out
 
 
@@ -568,6 +585,7 @@ def write_result(path: Path, res: PathResult) -> None:
                 "paired_mean", "paired_sigma", "alpha", "T", "n")},
                 "mean_error_pct": f.mean_error_pct, "sigma_error_pct": f.sigma_error_pct}
                 for f in res.figures],
+            "nominal": {f"{c} {e}": v for (c, e), v in res.nominal.items()},
             "runs": {k: {"runs": r, "cache_hits": h} for k, (r, h) in res.runs.items()}}
     atomic_write(Path(path), json.dumps(data, indent=1, sort_keys=True,
                                         default=lambda x: None) + "\n")
@@ -593,11 +611,13 @@ def main_path(args) -> int:
     for line in report_lines(res, params) + fault_margin(res):
         print(line)
     n_stage = sum(len(v) for v in res.forms.values())
-    (sr, sh), (cr, ch) = res.runs["stage"], res.runs["chain"]
+    (sr, sh), (cr, ch), (nr, nh) = res.runs["stage"], res.runs["chain"], res.runs["nominal"]
+    sampled = sum(c.montecarlo for c in chains.values())
     print(f"path {cfg.name}: {n_stage} stage entries, {sr} runs and {sh} from the run cache "
-          f"(budget {BUDGET['stage runs']}); {len(chains)} chains x {len(EDGES)} edges x "
+          f"(budget {BUDGET['stage runs']}); {sampled} chains x {len(EDGES)} edges x "
           f"{cfg.path_samples} samples, {cr} chain runs and {ch} from the run cache (budget "
-          f"{BUDGET['chain runs']}); {runner.cpu:.1f} s of CPU in the workers; "
+          f"{BUDGET['chain runs']}); {len(chains)} chains x {len(EDGES)} edges at nominal λ, "
+          f"{nr} runs and {nh} from the run cache; {runner.cpu:.1f} s of CPU in the workers; "
           f"{time.time() - t0:.1f} s wall, jobs {runner.jobs}")
     out = Path(args.out) if args.out else ROOT / "build" / "report" / cfg.name / "path.json"
     write_result(out, res)

@@ -34,8 +34,14 @@ fall = {C = 1}
 
 def test_committed_chains_read(infos):
     chains = read_chains(ROOT / "configs" / "chains.toml", infos)
-    assert sorted(chains) == ["close", "distinct"]
+    assert sorted(chains) == ["close", "distinct", "tied"]
     assert chains["close"].balance and not chains["distinct"].balance
+    assert chains["tied"].written_deck and not chains["tied"].montecarlo
+    assert chains["distinct"].montecarlo and not chains["distinct"].written_deck
+    # six cells of six kinds, each side input tied in the netlist
+    cells = [i.cell for i in chains["tied"].order]
+    assert len(cells) == 6 and len(set(cells)) == 6
+    assert chains["tied"].case == {"rise": {}, "fall": {}}
 
 
 def test_distinct_stages_take_a_max_on_both_edges(infos, tmp_path):
@@ -98,6 +104,10 @@ def test_bad_structure_fails(case, match, infos, tmp_path):
     (("rise = {C = 0}", "rise = {}"), "each side input"),
     (("slew = 30e-12", "slew = 3e-9"), "between 0 and 1 ns"),
     (("input = \"IN\"", "input = \"C\"\nstep = 1"), "unknown key"),
+    (("slew = 30e-12", "slew = 30e-12\nmontecarlo = 0"), "true or false"),
+    (("slew = 30e-12", "slew = 30e-12\nwrite_path_spice = \"yes\""), "true or false"),
+    # side input C held by the edges, not tied in the netlist
+    (("slew = 30e-12", "slew = 30e-12\nwrite_path_spice = true"), "no side input"),
 ])
 def test_bad_chain_entry_fails(edit, match, infos, tmp_path):
     with pytest.raises(ChainError, match=match):

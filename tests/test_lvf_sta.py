@@ -1,8 +1,8 @@
-"""OpenSTA reads our LVF (sta/lvf_path.tcl, sta_pocv_mode normal) on the committed ss LVF
+"""OpenSTA reads our LVF (sta/ssta.tcl, sta_pocv_mode normal) on the committed ss LVF
 sample: each stage's sigma against a bilinear interpolation, written out here, of the
 ocv_sigma table, the path's sigma against the root sum of squares and its mean against
-the sum; a cell the library lacks fails at link; the chain sta/lvf_chain.v on the
-nominal and the LVF libraries."""
+the sum; a cell the library lacks fails at link; the path check's chains on the nominal
+and the LVF libraries."""
 import math
 import os
 import re
@@ -11,13 +11,17 @@ import shutil
 import pytest
 
 from sifta import external
+from sifta import pathsta as S
+from sifta.cells import load_cells
+from sifta.chain import read_chains
 from sifta.liberty import read_library, sigma_groups
 
 from conftest import ROOT
 
 LIB = ROOT / "liberty" / "sifta_ss_100C_1v60_lvf.lib"
 TOL = 3e-6          # ns: the script prints 6 decimals
-SCRIPT = ROOT / "sta" / "lvf_path.tcl"
+SCRIPT = ROOT / "sta" / "ssta.tcl"
+SDC = ROOT / "tests" / "cases" / "lvf_chain2.sdc"
 STA_TIMEOUT = 300   # s; a run takes under a tenth of a second
 
 
@@ -28,8 +32,9 @@ def _run(env):
                         what=f"sta {SCRIPT}", env=env, cwd=ROOT)
 
 
-def _sta(verilog, top):
-    return _run(dict(os.environ, LIB=str(LIB), VERILOG=str(verilog), TOP=top))
+def _sta(verilog, top, edge):
+    return _run(dict(os.environ, LIB=str(LIB), VERILOG=str(verilog), TOP=top, SDC=str(SDC),
+                     FROM="a", EDGE=edge))
 
 
 def _stages(text):
@@ -72,13 +77,15 @@ def _bilinear(i1, i2, v, x, y):
 
 
 def test_stage_and_path_sigma_written_out():
-    r = _sta(ROOT / "tests" / "cases" / "lvf_chain2.v", "lvf_chain2")
-    assert r.returncode == 0, r.stderr
+    runs = [_sta(ROOT / "tests" / "cases" / "lvf_chain2.v", "lvf_chain2", e)
+            for e in ("rise", "fall")]
+    for r in runs:
+        assert r.returncode == 0, r.stderr
+    text = "\n".join(r.stdout for r in runs)
     lib = read_library(LIB)
-    stages = _stages(r.stdout)
-    assert len(stages) == 4, r.stdout          # two stages, two output edges
+    stages = _stages(text)
+    assert len(stages) == 4, text          # two stages, two input edges
     related = {"sky130_fd_sc_hd__a22oi_1": "A1", "sky130_fd_sc_hd__buf_4": "A"}
-    in_slew = {"rise": 0.1, "fall": 0.1}
     paths = {}
     for k in range(0, 4, 2):
         first, second = stages[k], stages[k + 1]
@@ -94,42 +101,53 @@ def test_stage_and_path_sigma_written_out():
             sig2 += sigma ** 2
             prev_slew = slew
         paths[second[0]] = (first[5] + second[5], math.sqrt(sig2))
-    for edge in ("rise", "fall"):
-        m = re.search(rf"path {edge} mean_ns = ([0-9.]+) sigma_ns = ([0-9.]+)", r.stdout)
-        assert m, r.stdout
-        assert float(m.group(1)) == pytest.approx(paths[edge][0], abs=2 * TOL)
-        assert float(m.group(2)) == pytest.approx(paths[edge][1], abs=2 * TOL)
+    # report_arrival gives both edges of y in either run
+    lines = {ln for ln in text.splitlines() if ln.startswith("ssta y")}
+    assert len(lines) == 1, text
+    m = re.fullmatch(r"ssta y rise (\S+) (\S+) fall (\S+) (\S+)", lines.pop())
+    assert m, text
+    for k, edge in enumerate(("rise", "fall")):
+        assert float(m.group(1 + 2 * k)) == pytest.approx(paths[edge][0], abs=2 * TOL)
+        assert float(m.group(2 + 2 * k)) == pytest.approx(paths[edge][1], abs=2 * TOL)
 
 
 def test_a_cell_the_library_lacks_fails_at_link():
-    r = _sta(ROOT / "tests" / "cases" / "lvf_unknown_cell.v", "lvf_unknown_cell")
+    r = _sta(ROOT / "tests" / "cases" / "lvf_unknown_cell.v", "lvf_unknown_cell", "rise")
     assert r.returncode != 0
     assert "does not link" in r.stdout + r.stderr
-    assert "path rise" not in r.stdout
+    assert "ssta y" not in r.stdout
 
 
-def _chain(lib):
-    r = _run(dict(os.environ, LIB=str(ROOT / "liberty" / lib)))
-    assert r.returncode == 0, r.stdout + r.stderr
-    return {edge: re.search(rf"path {edge} mean_ns = ([0-9.]+) sigma_ns = ([0-9.]+)",
-                            r.stdout) for edge in ("rise", "fall")}
+@pytest.fixture(scope="module")
+def chains():
+    infos = load_cells()
+    return infos, read_chains(ROOT / "configs" / "chains.toml", infos)
+
+
+def _chain(lib, chain, edge, folder):
+    sdc = folder / f"{chain.name}_{edge}.sdc"
+    sdc.write_text(S.sdc_text(chain, edge, chain.loads, "sample"))
+    return S.parse_pocv(S.run_sta(SCRIPT, ROOT / "liberty" / lib, chain, sdc, edge), chain)
 
 
 @pytest.mark.parametrize("lib", ["sifta_tt_025C_1v80.lib", "sifta_ss_100C_1v60.lib"])
-def test_chain_times_on_the_nominal_library(lib):
-    # no ocv_sigma tables: the mean alone, and a sigma of 0
-    for edge, m in _chain(lib).items():
-        assert m and float(m.group(1)) > 0 and float(m.group(2)) == 0, edge
+def test_chains_time_on_the_nominal_library_with_zero_sigma(lib, chains, tmp_path):
+    # no ocv_sigma tables: the mean alone, and a sigma of 0 with no warning, so a figure
+    # needs every arc's sigma first (SIFTA method, "OpenSTA's timed paths")
+    _, cs = chains
+    for chain in cs.values():
+        for o, edges in _chain(lib, chain, "rise", tmp_path).items():
+            for edge, (mean, sd) in edges.items():
+                assert mean > 0 and sd == 0, (chain.name, o, edge)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:lvf_chain (signoff/pending): inv_1 carries no "
-                   "sigma in either LVF library, and a22oi_1 is left out of the tt one")
+@pytest.mark.xfail(strict=True, reason="miss:lvf_chain (signoff/pending): CI's sample LVF "
+                   "libraries carry sigma on the sample's four groups only")
 @pytest.mark.parametrize("lib", ["sifta_tt_025C_1v80_lvf.lib", "sifta_ss_100C_1v60_lvf.lib"])
-def test_issue_chain_times_with_mean_and_sigma(lib):
-    # every stage carries its own sigma: a cell without ocv_sigma tables would add a
-    # hidden zero to the path's sigma
-    have = {cell for cell, _ in sigma_groups(ROOT / "liberty" / lib)}
-    for cell in ("inv_1", "a22oi_1", "buf_4"):
-        assert f"sky130_fd_sc_hd__{cell}" in have, cell
-    for edge, m in _chain(lib).items():
-        assert m and float(m.group(2)) > 0, edge
+def test_every_chain_arc_carries_sigma_in_the_samples(lib, chains):
+    # OpenSTA's statistical path of a chain is a figure only where every arc has sigma
+    infos, cs = chains
+    sigma = sigma_groups(ROOT / "liberty" / lib, lib[:-4])
+    for chain in cs.values():
+        for edge in ("rise", "fall"):
+            assert not S.lacking_sigma(chain, infos, edge, sigma), (chain.name, edge)

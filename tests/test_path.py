@@ -76,9 +76,9 @@ def test_balance_equalises_the_table_arrivals():
 
 
 # figures
-def _fig(mean_pct=1.0, sigma_pct=1.0, name="distinct", edge="rise"):
+def _fig(mean_pct=1.0, sigma_pct=1.0, name="distinct", edge="rise", paired_pct=0.5):
     return P.Figure(name, edge, 100e-12 * (1 + mean_pct / 100), 10e-12 * (1 + sigma_pct / 100),
-                    100e-12, 10e-12, 100e-12, 10e-12, None, None, 500)
+                    100e-12, 10e-12, 100e-12, 10e-12 * (1 + paired_pct / 100), None, None, 500)
 
 
 @pytest.mark.parametrize("pct, miss", [(9.99, False), (10.01, True)])
@@ -90,12 +90,20 @@ def test_bench_just_inside_and_past_the_bound(pct, miss):
         assert bench.misses(worst) == ([name] if miss else [])
 
 
+@pytest.mark.parametrize("pct, miss", [(4.99, False), (-5.01, True)])
+def test_paired_sigma_just_inside_and_past_its_bound(pct, miss):
+    worst = bench.figures([_fig(paired_pct=pct)])
+    assert worst["paired_sigma_error_pct"] == pytest.approx(abs(pct), rel=1e-9)
+    assert bench.misses(worst) == (["paired_sigma_error_pct"] if miss else [])
+
+
 def test_bench_worst_chain_in_both_orders():
-    a, b = _fig(mean_pct=3.0, sigma_pct=8.0, name="distinct"), _fig(mean_pct=6.0, sigma_pct=2.0,
-                                                                     name="close")
+    a = _fig(mean_pct=3.0, sigma_pct=8.0, name="distinct", paired_pct=1.0)
+    b = _fig(mean_pct=6.0, sigma_pct=2.0, name="close", paired_pct=-4.0)
     for figs in ([a, b], [b, a]):
         w = bench.figures(figs)
-        assert w == {"mean_error_pct": pytest.approx(6.0), "sigma_error_pct": pytest.approx(8.0)}
+        assert w == {"mean_error_pct": pytest.approx(6.0), "sigma_error_pct": pytest.approx(8.0),
+                     "paired_sigma_error_pct": pytest.approx(4.0)}
 
 
 def test_error_pct_refuses_what_is_not_a_number():

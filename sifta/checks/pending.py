@@ -6,8 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-ACCURACY_SPECS = ("affine_unseen", "sigma_vs_monte_carlo", "path_mean", "path_sigma", "path_sta",
-                  "tristate_load", "tristate_disable")
+ACCURACY_SPECS = ("affine_unseen", "sigma_vs_monte_carlo", "path_mean", "path_sigma",
+                  "path_sigma_paired", "path_sta", "tristate_load", "tristate_disable")
 
 
 def accuracy(name: str) -> re.Pattern:

@@ -494,30 +494,31 @@ def flat_devices(path: Path, name: str, nets: dict) -> str:
     return "\n".join(out)
 
 
-def read_measures(text: str, where: str) -> dict:
-    """{measure: value} of MEASURES in an ngspice log. An error or warning line, or a
-    measure failed, missing, given twice or unreadable, raises."""
+def read_measures(text: str, where: str, names: tuple = MEASURES) -> dict:
+    """{measure: value} of the names (default MEASURES) in an ngspice log. An error or
+    warning line, or a measure failed, missing, given twice or unreadable, raises."""
     bad = [ln.strip() for ln in text.splitlines() if any(b in ln.lower() for b in LOG_BAD)]
     if bad:
         raise TristateError(f"{where}:\n  " + "\n  ".join(bad[:8]))
     got = {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in MEASURES:
+        if not words or words[0] not in names:
             continue
-        m = re.fullmatch(rf"\s*(\w+)\s+=\s+({NUM})\s*", line)
+        # a trig/targ measure prints both times after its value
+        m = re.fullmatch(rf"\s*(\w+)\s+=\s+({NUM})(?:\s+targ=\s*{NUM}\s+trig=\s*{NUM})?\s*", line)
         if not m:
             raise TristateError(f"{where}: measure line cannot be read: {line!r}")
         if m.group(1) in got:
             raise TristateError(f"{where}: measure {m.group(1)} given twice")
         got[m.group(1)] = float(m.group(2))
-    missing = [n for n in MEASURES if n not in got]
+    missing = [n for n in names if n not in got]
     if missing:
         raise TristateError(f"{where}: no result of measure {', '.join(missing)}")
     return got
 
 
-def run_batch(deck: Path, timeout: float | None = None) -> dict:
+def run_batch(deck: Path, timeout: float | None = None, names: tuple = MEASURES) -> dict:
     """{measure: value} of the ngspice program in batch on deck, read from its log
     (deck.log beside it). A run that fails or outlasts its time-out raises."""
     ngspice = shutil.which("ngspice")
@@ -533,7 +534,7 @@ def run_batch(deck: Path, timeout: float | None = None) -> dict:
         text = r.stderr.strip() or (log.read_text(errors="replace") if log.is_file() else "")
         tail = "\n  ".join(text.strip().splitlines()[-8:])
         raise TristateError(f"{what} exited {r.returncode} (log {log}):\n  {tail}")
-    return read_measures(log.read_text(errors="replace"), f"{what} (log {log})")
+    return read_measures(log.read_text(errors="replace"), f"{what} (log {log})", names)
 
 
 def second_delay(cfg, kit, header, folder: Path, cells: Path, table: str,

@@ -1,5 +1,5 @@
 // Two stages that the committed ss sample holds with LVF (a22oi_1 A1->Y and buf_4
-// A->X, the CI sample's groups): tests/test_lvf_sta.py times it with sta/lvf_path.tcl.
+// A->X, the CI sample's groups): tests/test_lvf_sta.py times it with sta/ssta.tcl.
 module lvf_chain2 (a, y);
   input a;
   output y;

@@ -1,4 +1,4 @@
-// A chain whose second cell no library holds (a made-up name): sta/lvf_path.tcl must
+// A chain whose second cell no library holds (a made-up name): sta/ssta.tcl must
 // fail at link, naming it, and never time a path around a black box.
 module lvf_unknown_cell (a, y);
   input a;

@@ -1007,6 +1007,7 @@ output, and the side inputs that each edge's transient holds. The input is rampe
 |---|---|---|---|---|
 | distinct | IN → buf_4 → xor2_1 (B tied low) → maj3_1 A, and buf_4 → maj3_1 B | two, to X | C low on the rising edge (X = A·B), high on the falling edge (X = A + B) | X 2 fF |
 | close | IN → inv_1 → inv_1 → inv_1 → Y1, and IN → buf_4 → inv_1 → inv_1 → Y2 | one to each output | none | Y1 and Y2 10 fF, plus the balancing load |
+| tied | IN → mux2i_1 A0 → xor2_1 A → maj3_1 A → a22oi_1 A1 → buf_4 → nand2_1 A → X | one, to X | tied in the netlist: mux2i_1 S and A1 low, xor2_1 B low, maj3_1 B high and C low, a22oi_1 A2 high and B1, B2 low, nand2_1 B high | X 5 fF |
 
 Both edges of the distinct chain are a max, because maj3_1's output follows the later of
 A and B (with C low on the falling edge it would be a min, and `sifta path` refuses a
@@ -1014,6 +1015,16 @@ chain whose output switches with no input sensitised at the others' final levels
 xor2_1 branch is later by 92 to 148 ps, so the max picks it clearly. In the close chain
 Y1 falls while Y2 rises, so one path ends on an nfet-driven edge and the other on a
 pfet-driven one, and the two swap roles between the input's edges.
+
+The tied chain serves OpenSTA's timed path (path_sta) and the deck that OpenSTA writes.
+It has six cells of six kinds, each side input tied as a designer ties it to pass one
+input through. Its stage forms are measured like the others', but it has no Monte Carlo:
+a run of the six-stage deck costs about 0.7 s of CPU at tt and 1.3 s at ss, so 1,000 runs
+a corner would add about 12 minutes to CI on 2 CPUs. Its order keeps every inverting cell
+on a net that rises fast. A first order, buf_4 → xor2_1 → mux2i_1 → nand2_1 → a22oi_1 →
+maj3_1, put mux2i_1's rising output (93 ps) on nand2_1's A, and `sifta path` at tt failed
+on that stage's flagged sw_polycd (σ·D of 0.234, 0.264, 0.318 and 0.359 ps at 0.25, 0.5,
+1 and 2σ; `make sample`, 2026-12-21).
 
 ### Stage forms
 
@@ -1141,10 +1152,12 @@ caught by spec:path_mean at 36.38% (tt) and 36.11% (ss).
 
 ### Runs and time
 
-Each corner's path stage makes 620 runs for 20 stage entries (31 a stage, the slopes
-included) and 2,000 chain runs. The budget table of the SIFTA architecture counts about
-360 stage runs a corner for about 10 stage-edges. The chains have 20 (the distinct chain
-4 an edge, the close chain 6), so the count is above the table by that factor. The whole
+Each corner's path stage makes 992 runs for 32 stage entries (31 a stage, the slopes
+included), 2,000 chain runs of the Monte Carlo and 6 chain runs at nominal λ. The budget
+table of the SIFTA architecture counts about 360 stage runs a corner for about 10
+stage-edges. The chains have 32 (the distinct chain 4 an edge, the close chain 6, the
+tied chain 6), so the count is above the table by that factor. The tied chain's 12
+entries were added with path_sta; before them the stage made 620 runs for 20 entries. The whole
 path stage took 507 s of CPU at tt and 571 s at ss in the workers (`sifta path --jobs
 6`, 2026-12-21), so a chain run costs about 0.23 s at tt after the stop, against the
 0.35-0.45 s before the stop that the table assumed. In CI's clean-clone run of e77a040
@@ -1154,24 +1167,134 @@ scripts/chain_cost.py times one run of each chain and edge at nominal with the f
 loads only. Its CPU figures vary by a factor of 2 with the machine's load, so the totals
 above are the ones to count with.
 
-## OpenSTA with our LVF (sta/lvf_path.tcl)
+## OpenSTA's timed paths (bench `path --sta`)
 
-`LIB=... sta -no_splash -exit sta/lvf_path.tcl` reads a written library with
-`sta_pocv_mode normal` and `sta_pocv_quantile 0`, times a chain from its input port
-to its output port on each output edge (report_checks with the variation field), and
-prints the path's mean and sigma from `report_arrival -report_variance`. OpenSTA's
-normal mode adds stage variances as independent, so its path sigma is the root sum of
-squares of the stages'. The chain sta/lvf_chain.v (inv_1 → a22oi_1 → buf_4) links
-against both nominal libraries, where it is timed with a sigma of 0 (no ocv_sigma
-tables), and against neither LVF library: inv_1 is left out of both and a22oi_1 of the
-tt one (miss:lvf_chain in signoff/pending). On the ss LVF sample, a22oi_1
-(A1, A2 high, B low) → buf_4 (tests/cases/lvf_chain2.v), 0.1 ns input, 10 fF load, the
-run of 2026-12-20 printed: rising output, stage sigmas 0.009403 and 0.004552 ns, path
-mean 0.345898 ns and sigma 0.010447 ns = sqrt(0.009403² + 0.004552²); falling output,
-0.003446 and 0.007080 ns, mean 0.283448 ns, sigma 0.007874 ns. tests/test_lvf_sta.py
-holds each stage's sigma to a bilinear interpolation, written out in the test, of our written table at
-the stage's slew and load (3e-6 ns), and the path's mean and sigma to the sum and the
-root sum of squares.
+A user times paths with OpenSTA and our Liberty, so the specification bounds whole timed
+paths at 10% against transistor-level runs (spec row path_sta). The bench `path` of
+signoff/sifta.toml, `python -m sifta.checks.path --sta`, times every chain of
+configs/chains.toml on both input edges with OpenSTA on the corner's nominal library and
+compares the path delay with the chain's own deck at nominal λ. Its figure sta_error_pct
+is the worst |OpenSTA − ngspice| / ngspice over the chains and edges.
+
+### Timed path
+
+For each chain and edge the bench writes an SDC with the settings of the transistor
+deck: the input's transition (`set_input_transition`, the Liberty slew of the ramp), the
+load on each output (`set_load`, the fixed load plus the balancing load of that corner
+and edge) and the side inputs' levels (`set_case_analysis`). sta/path.tcl reads the
+library, the chain's Verilog and the SDC, and runs `report_checks` from the input's edge
+to every output, one path an endpoint, with six decimals in ns. The chain's path delay is
+the latest output's arrival, as the transistor run takes the later output. The nominal
+transistor runs are the chains' own decks (sifta/decks/chain.sp) at Δλ = 0, made by
+`sifta path` and read by the bench from the run cache.
+
+The report is read line by line. A line that matches none of report_checks' forms, a
+missing section or line (start, end, group, path type, input, output, arrival), a path
+that starts elsewhere than the chain's input or on its other edge, an arrival that is not
+the output's time, a set of endpoints that is not the chain's outputs, or an output edge
+that the chain's logic does not give, fails the bench.
+
+`make sample` at 2026-12-21 (the committed chains, the nominal libraries that it wrote;
+times in ps):
+
+| corner | chain | edge | OpenSTA | ngspice at nominal λ | error |
+|---|---|---|---|---|---|
+| tt | distinct | rise | 266.822 | 268.424 | 0.597% |
+| tt | distinct | fall | 460.921 | 427.164 | 7.903% |
+| tt | close | rise | 173.499 | 178.370 | 2.731% |
+| tt | close | fall | 184.094 | 188.348 | 2.259% |
+| tt | tied | rise | 641.898 | 618.018 | 3.864% |
+| tt | tied | fall | 546.931 | 538.729 | 1.523% |
+| ss | distinct | rise | 415.406 | 421.213 | 1.379% |
+| ss | distinct | fall | 732.393 | 676.021 | 8.339% |
+| ss | close | rise | 248.844 | 259.721 | 4.188% |
+| ss | close | fall | 263.127 | 272.484 | 3.434% |
+| ss | tied | rise | 1027.252 | 996.950 | 3.039% |
+| ss | tied | fall | 836.528 | 834.942 | 0.190% |
+
+The largest error, the distinct chain's falling edge, comes from maj3_1's A→X arc. It has
+no `when`, so its tables hold the slowest of its side states, and the chain holds a
+faster one (B low, C high). At tt OpenSTA gives that stage 244.391 ps, where `sifta path`
+measures 214.208 ps in the chain's side state at the same slew and load, and buf_4 and
+xor2_1 agree within 0.3 ps. The close chain's
+OpenSTA paths are 2-4% early, like the path check's stage sums (SIFTA method, "Figures"
+of the path check).
+
+OpenSTA carries at each pin the largest slew of the arcs that reach it, and it keeps the
+xor2_1 A->X[B] group live with B tied to 1'b0. On the tied chain at tt (rising input)
+xor2_1's X falls at 36.810 ps in OpenSTA, the B group's fall_transition for A's rising
+edge (132.6 ps), where the !B group that times the path gives 22.200 ps. maj3_1's delay
+grows by 5.7 ps from it.
+
+### Hand check
+
+tests/test_path_sta.py sums the tied chain's six table values at tt on the rising edge,
+with its own bilinear interpolation, each stage's load the next pin's capacitance in the
+committed library and each slew carried from the stage before, and runs the chain's deck
+at nominal. The sum is 48.108 + 111.343 + 237.871 + 109.679 + 85.559 + 43.632 =
+636.191 ps against the run's 618.018 ps (+2.9%). The test holds the sum within 10% of
+the run and between half and twice it. OpenSTA's 641.898 ps lies 0.9% above the sum by
+the slew it carries at xor2_1's output.
+
+### A deck that OpenSTA writes
+
+For a chain with `write_path_spice = true` in configs/chains.toml (the tied chain),
+sta/path.tcl also writes the path's deck with OpenSTA's `write_path_spice`, from our
+cells and the corner's model include that sifta/kit.py writes. The ngspice program runs
+it in batch as a second simulation of the path, and its path delay must lie within 2% of
+the chain's own deck, or the bench fails.
+
+OpenSTA 3.1.0 cannot read cells/*.spice as they are. It copies into the deck every
+subcircuit that a cell instantiates, and it takes the subcircuit's name as the last word
+of the line that follows each X line (not of the X line itself). On our cells that word
+is a parameter (`l=0.15`), a comment's last word or `.ends`, and OpenSTA stops with error
+1605 ("The subkct file ... is missing definitions for"). `sifta cells` therefore also
+writes sta/subckts.spice, a form that it reads:
+
+- each device model, width and length has a subcircuit of its own with four ports and no
+  parameters (`sky130_fd_pr__nfet_01v8__w0p65_l0p15`), placed before every cell, so
+  OpenSTA never scans it for further subcircuits;
+- each cell instantiates those subcircuits, one X line a device, with no comment between
+  them;
+- each cell's last line before `.ends` is a comment that ends with the name of its last
+  device's subcircuit.
+
+The form holds the same devices as cells/*.spice, and our own decks read cells/*.spice
+unchanged. `sifta cells --check` compares both with what it would write.
+
+The written deck lacks the chain's output load and the configuration's temperature and
+options. The bench adds them with a `.meas` of the path delay at the header's thresholds.
+ngspice stops on the deck as written ("timestep too small" at 10 ps on u1/x): OpenSTA
+writes `.tran 1e-13 STOP`, so the print step of 0.1 ps is also the max step, and the
+1e-4 Ω resistors that stand for nets without parasitics make the system stiff at that
+step. The bench therefore gives the `.tran` line the chain's own max step (0.6 ps at
+both corners), which is the only change to OpenSTA's lines. At 1.5e-13 and 3e-13 s the
+run still stopped, and with 1e-2 Ω in place of 1e-4 Ω it ran at 0.1 ps and gave the
+same delay to 0.002 ps.
+
+`make sample` at 2026-12-21: the written deck gave 617.809 and 538.680 ps at tt and
+996.776 and 834.758 ps at ss (rise, fall), 0.009-0.034% from the chain's own deck.
+
+### OpenSTA's statistical path
+
+The bench `path` of signoff/sifta_lvf.toml prints, for each chain and edge, OpenSTA's
+path sigma in statistical mode (sta/ssta.tcl: `sta_pocv_mode normal`,
+`sta_pocv_quantile 0`, the same SDC) on the corner's LVF library, beside SSTA's
+correlated sigma and the Monte Carlo's, with the ratios. OpenSTA adds the stages'
+variances as independent, so its sigma is the root sum of squares of the stages'. This
+is reported and never gated. OpenSTA takes an arc without ocv_sigma tables as zero sigma
+with no warning (fourth-turn review, V5; tests/test_lvf_sta.py times every chain on the
+nominal libraries with a sigma of 0). The bench therefore runs OpenSTA only where every
+stage of the chain's edge has the ocv_sigma table of its output edge, and otherwise
+prints the arcs that lack it in place of a figure. CI's sample LVF libraries carry sigma
+on the four groups of configs/ci_sample.toml only, so CI prints those arcs for every
+chain (miss:lvf_chain in signoff/pending).
+
+tests/test_lvf_sta.py holds OpenSTA's reading of our LVF on a22oi_1 (A1, A2 high, B low)
+→ buf_4 (tests/cases/lvf_chain2.v and .sdc), whose groups the ss sample carries with
+sigma: each stage's sigma against a bilinear interpolation, written out in the test, of
+our table at the stage's slew and load (3e-6 ns), and the path's mean and sigma against
+the sum and the root sum of squares.
 
 ## Header (bench `header`)
 
@@ -1314,4 +1437,4 @@ as an expected failure on the tt sample less the cells that `make lib` leaves ou
 
 ## Not built yet
 
-The path check through OpenSTA (path_sta) and drift: each stands in signoff/pending.
+Drift stands in signoff/pending.
