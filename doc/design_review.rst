@@ -332,7 +332,8 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - x0 and s at each stage's own operating point and side state; input at 35 ps or
        less
      - ``sifta path`` fails on a flagged stage; inner input slews of 9.5-62 ps at tt
-       and 14-85 ps at ss, none flagged
+       and 14-85 ps at ss on the distinct and close chains, and up to 132.7 ps (tt) and
+       185.5 ps (ss) at the tied chain's xor2_1, none flagged
      - covered
    * - V3
      - Whole chain groups in the CI sample take CI to 45-52 minutes on 2 CPUs
@@ -390,10 +391,10 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        ``test_sigma_bench_review_draw``, ``test_mc_review_draw_writes_beside_the_gate``
      - listed
    * - Path stage count
-     - The chains have 20 stage-edges a corner, so the path stage makes 620 runs a
-       corner against the budget table's 360
+     - The chains have 32 stage-edges a corner (20 before the tied chain), so the path
+       stage makes 992 runs a corner against the budget table's 360
      - low
-     - None: each stage and edge is one entry, as the architecture asks; the two
+     - None: each stage and edge is one entry, as the architecture asks; the three
        chains need that many stages
      - ``sifta path`` prints its runs against the budget
      - open

@@ -7,38 +7,17 @@
 # With SPICE (a file prefix), SUBCKTS and MODELS it also writes the path's deck with
 # write_path_spice (the chain's one output).
 
-proc env_or {name default} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-  if {$default eq ""} { puts stderr "path: $name is not set"; exit 2 }
-  return $default
+set script path
+if {![info exists ::env(SDC)] || $::env(SDC) eq ""} {
+  puts stderr "path: SDC is not set"
+  exit 2
 }
-
-set lib     [env_or LIB ""]
-set verilog [env_or VERILOG ""]
-set top     [env_or TOP ""]
-set sdc     [env_or SDC ""]
-set from    [env_or FROM ""]
-set edge    [env_or EDGE ""]
+source [file join [file dirname [info script]] read.tcl]
+set from [env_or FROM ""]
+set edge [env_or EDGE ""]
 if {$edge ne "rise" && $edge ne "fall"} {
   puts stderr "path: EDGE is $edge, not rise or fall"
   exit 2
-}
-
-if {[catch {
-  read_liberty $lib
-  read_verilog $verilog
-  set linked [link_design -no_black_boxes $top]
-} msg]} {
-  puts stderr "path: $msg"
-  exit 1
-}
-if {!$linked} {
-  puts stderr "path: $top does not link against $lib (a cell the library lacks?)"
-  exit 1
-}
-if {[catch {read_sdc $sdc} msg]} {
-  puts stderr "path: $sdc: $msg"
-  exit 1
 }
 
 puts "path_sta $top $edge from $from"

@@ -8,40 +8,19 @@
 # Prints, for each output: ssta OUT rise MEAN SIGMA fall MEAN SIGMA. With
 # sta_pocv_quantile 0 the arrivals are the means; stage variances add as independent.
 
-proc env_or {name default} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-  if {$default eq ""} { puts stderr "ssta: $name is not set"; exit 2 }
-  return $default
+set script ssta
+set sta_pocv_mode normal
+set sta_pocv_quantile 0
+if {![info exists ::env(SDC)] || $::env(SDC) eq ""} {
+  puts stderr "ssta: SDC is not set"
+  exit 2
 }
-
-set lib     [env_or LIB ""]
-set verilog [env_or VERILOG ""]
-set top     [env_or TOP ""]
-set sdc     [env_or SDC ""]
-set from    [env_or FROM ""]
-set edge    [env_or EDGE ""]
+source [file join [file dirname [info script]] read.tcl]
+set from [env_or FROM ""]
+set edge [env_or EDGE ""]
 if {$edge ne "rise" && $edge ne "fall"} {
   puts stderr "ssta: EDGE is $edge, not rise or fall"
   exit 2
-}
-
-set sta_pocv_mode normal
-set sta_pocv_quantile 0
-if {[catch {
-  read_liberty $lib
-  read_verilog $verilog
-  set linked [link_design -no_black_boxes $top]
-} msg]} {
-  puts stderr "ssta: $msg"
-  exit 1
-}
-if {!$linked} {
-  puts stderr "ssta: $top does not link against $lib (a cell the library lacks?)"
-  exit 1
-}
-if {[catch {read_sdc $sdc} msg]} {
-  puts stderr "ssta: $sdc: $msg"
-  exit 1
 }
 
 report_checks -${edge}_from [get_ports $from] -to [all_outputs] -unconstrained \
