@@ -8,17 +8,8 @@
 # write_path_spice (the chain's one output).
 
 set script path
-if {![info exists ::env(SDC)] || $::env(SDC) eq ""} {
-  puts stderr "path: SDC is not set"
-  exit 2
-}
+set chain_edge 1
 source [file join [file dirname [info script]] read.tcl]
-set from [env_or FROM ""]
-set edge [env_or EDGE ""]
-if {$edge ne "rise" && $edge ne "fall"} {
-  puts stderr "path: EDGE is $edge, not rise or fall"
-  exit 2
-}
 
 puts "path_sta $top $edge from $from"
 report_checks -${edge}_from [get_ports $from] -to [all_outputs] -unconstrained \

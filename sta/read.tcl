@@ -1,6 +1,7 @@
 # A library, a netlist and its constraints, read for sta/path.tcl, sta/ssta.tcl and
-# sta/tristate_load.tcl: LIB, VERILOG and TOP from the environment, and SDC where set. Any
-# failure exits non-zero with the name of the script that sourced it ($script).
+# sta/tristate_load.tcl: LIB, VERILOG and TOP from the environment, SDC where set (and SDC,
+# FROM and EDGE for a chain's scripts). Any failure exits non-zero with the name of the
+# script that sourced it ($script).
 
 proc env_or {name default} {
   if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -11,6 +12,16 @@ proc env_or {name default} {
 set lib     [env_or LIB ""]
 set verilog [env_or VERILOG ""]
 set top     [env_or TOP ""]
+# a chain's scripts set chain_edge first: SDC, FROM and EDGE are then required
+if {[info exists chain_edge]} {
+  env_or SDC ""
+  set from [env_or FROM ""]
+  set edge [env_or EDGE ""]
+  if {$edge ne "rise" && $edge ne "fall"} {
+    puts stderr "$script: EDGE is $edge, not rise or fall"
+    exit 2
+  }
+}
 
 if {[catch {
   read_liberty $lib

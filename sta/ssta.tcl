@@ -11,17 +11,8 @@
 set script ssta
 set sta_pocv_mode normal
 set sta_pocv_quantile 0
-if {![info exists ::env(SDC)] || $::env(SDC) eq ""} {
-  puts stderr "ssta: SDC is not set"
-  exit 2
-}
+set chain_edge 1
 source [file join [file dirname [info script]] read.tcl]
-set from [env_or FROM ""]
-set edge [env_or EDGE ""]
-if {$edge ne "rise" && $edge ne "fall"} {
-  puts stderr "ssta: EDGE is $edge, not rise or fall"
-  exit 2
-}
 
 report_checks -${edge}_from [get_ports $from] -to [all_outputs] -unconstrained \
   -path_delay max -group_path_count 100 -endpoint_path_count 1 \
