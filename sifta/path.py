@@ -286,6 +286,13 @@ def arrival(chain, sfs: list, params, var) -> Arrival:
     return Arrival(form, form.c, sigma(form, var), maxes, paths)
 
 
+def independent_sigma(arr: Arrival, params, var) -> float:
+    """The later path's stage delay sigmas added as independent, as OpenSTA's statistical
+    mode adds them (no slew term, no correlation)."""
+    _, trail, _ = max(arr.paths, key=lambda x: x[2].c)
+    return float(np.sqrt(sum(sigma(sf.form("delay", params), var) ** 2 for sf in trail)))
+
+
 def assert_close(name: str, edge: str, corner: str, arr: Arrival) -> None:
     """The close chain's paths must lie within θ of each other, so the max is exercised."""
     info = arr.maxes[-1] if arr.maxes else None

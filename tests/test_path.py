@@ -1,5 +1,6 @@
 """The path check (sifta.path) and its bench (sifta.checks.path): interpolation, balance,
 arrivals, figures, and one stage's slopes against a second simulation."""
+import dataclasses
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -168,6 +169,14 @@ def test_paired_figure_against_a_written_out_sum():
     assert by["Y1"].c == pytest.approx(60e-12) and by["Y2"].c == pytest.approx(58e-12)
     assert np.allclose(by["Y1"].v, y1, rtol=1e-12) and np.allclose(by["Y2"].v, y2, rtol=1e-12)
     assert sigma(by["Y1"], var) == pytest.approx(np.hypot(5.4, 0.2) * 1e-12)
+    # OpenSTA's way on the later path, Y1: u1's σ² 2² + 1², u2's 3² + 1²
+    assert P.independent_sigma(arr, params, var) == pytest.approx(np.sqrt(15) * 1e-12)
+    later = sfs[:2] + [dataclasses.replace(sfs[2], entry=_Entry(
+        {"delay": 62e-12, "slew": 25e-12}, {("n", "delay"): 1e-12, ("p", "delay"): 3e-12,
+                                            ("n", "slew"): 1e-12, ("p", "slew"): 1e-12}))]
+    # Y2 later now: u3 alone, 1² + 3²
+    assert P.independent_sigma(P.arrival(chain, later, params, var), params,
+                               var) == pytest.approx(np.sqrt(10) * 1e-12)
     z = np.random.Generator(np.random.PCG64(7)).standard_normal((400, 2))
     dl = z * np.array([2.0, 0.5])
     exact = np.maximum(60e-12 + dl @ y1, 58e-12 + dl @ y2)

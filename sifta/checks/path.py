@@ -136,8 +136,8 @@ def pocv_lines(cfg, res, chains: dict, infos: dict, lvf: Path, work: Path, param
 
     from ..chain import EDGES, stages
     from ..liberty import sigma_groups
+    from ..path import independent_sigma
     from ..pathsta import SSTA_SCRIPT, lacking_sigma, parse_pocv, run_sta, sdc_text
-    from ..ssta import sigma as ssta_sigma
     out = []
     if not lvf.is_file():
         return [f"pocv {cfg.name}: not run: {lvf} is missing"]
@@ -148,10 +148,7 @@ def pocv_lines(cfg, res, chains: dict, infos: dict, lvf: Path, work: Path, param
     for name, chain in chains.items():
         for edge in EDGES:
             arr = res.arrivals[(name, edge)]
-            # the later path's stage delay sigmas added as independent, as OpenSTA adds them
-            _, trail, _ = max(arr.paths, key=lambda x: x[2].c)
-            indep = float(np.sqrt(sum(ssta_sigma(sf.form("delay", params), var) ** 2
-                                      for sf in trail)))
+            indep = independent_sigma(arr, params, var)
             out.append(f"pocv {cfg.name}: {name} {edge}: SSTA σ {arr.sigma * 1e12:.3f} ps; its "
                        f"stages' delay σ as independent {indep * 1e12:.3f} ps (ratio "
                        f"{indep / arr.sigma:.4f})")
