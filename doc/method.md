@@ -1163,8 +1163,11 @@ path stage took 507 s of CPU at tt and 571 s at ss in the workers (`sifta path -
 0.35-0.45 s before the stop that the table assumed. In CI's clean-clone run of e77a040
 on 2 CPUs the path stage took 586 s of CPU and 300 s of wall time at tt, and 719 s and
 367 s at ss. The whole of that CI run took 34 min 38 s, inside the budget's 45 minutes.
-scripts/chain_cost.py times one run of each chain and edge at nominal with the fixed
-loads only. Its CPU figures vary by a factor of 2 with the machine's load, so the totals
+With the tied chain's entries and the nominal runs, a clean-clone run of .ci/run at
+commit 162ac9d on 2 CPUs (`taskset`, while `make lib` ran on the machine's other six)
+took 574 s of CPU and 300 s of wall time in the path stage at tt and 662 s and 347 s at
+ss, and 2,037 s (33 min 57 s) in all. scripts/chain_cost.py times one run of each chain
+and edge at nominal with the fixed loads only. Its CPU figures vary by a factor of 2 with the machine's load, so the totals
 above are the ones to count with.
 
 ## OpenSTA's timed paths (bench `path --sta`)
@@ -1289,6 +1292,49 @@ stage of the chain's edge has the ocv_sigma table of its output edge, and otherw
 prints the arcs that lack it in place of a figure. CI's sample LVF libraries carry sigma
 on the four groups of configs/ci_sample.toml only, so CI prints those arcs for every
 chain (miss:lvf_chain in signoff/pending).
+
+Beside OpenSTA's figure the bench prints the chain's own stage delay sigmas added as
+independent (the later path's stages, from the stage forms, without the slew term), which
+is what OpenSTA computes where its tables equal our stage forms. tests/test_path.py holds
+that sum to one written out in the test, with either path the later.
+
+The bench on make lib's LVF libraries (2026-12-21, `python -m sifta.checks.path --corner
+CORNER --lvf LIB` on the runs of `make sample`; times in ps):
+
+| corner | chain | edge | OpenSTA σ | SSTA σ | Monte Carlo σ | OpenSTA / SSTA | OpenSTA / MC | stages as independent |
+|---|---|---|---|---|---|---|---|---|
+| ss | distinct | rise | 10.536 | 17.700 | 17.066 | 0.595 | 0.617 | 10.331 |
+| ss | distinct | fall | 34.200 | 40.809 | 39.395 | 0.838 | 0.868 | 28.867 |
+| ss | tied | rise | 34.973 | 52.183 | 50.917 (one-off) | 0.670 | 0.687 | 34.107 |
+| ss | tied | fall | 16.754 | 35.890 | 34.127 (one-off) | 0.467 | 0.491 | 15.450 |
+| ss | close | rise | not run (inv_1) | 8.665 | 8.334 | | | 7.750 |
+| ss | close | fall | not run (inv_1) | 11.853 | 11.849 | | | 7.024 |
+| tt | distinct | rise | not run | 9.099 | 8.491 | | | 5.203 |
+| tt | distinct | fall | not run | 19.876 | 19.028 | | | 13.232 |
+| tt | close | rise | not run | 4.932 | 4.752 | | | 3.843 |
+| tt | close | fall | not run | 6.655 | 6.265 | | | 4.004 |
+| tt | tied | rise | not run | 25.680 | 24.631 (one-off) | | | 15.724 |
+| tt | tied | fall | not run | 19.288 | 17.689 (one-off) | | | 8.466 |
+
+At ss make lib's LVF library holds every cell but inv_1, so OpenSTA runs on the distinct and
+tied chains. At tt it holds buf_4 alone, and the bench names the lacking arcs of every
+chain. λ is die-wide, so every stage moves with the same seven parameters and the
+stages' delays are strongly correlated: the path sigma lies near the linear sum of the
+stages' sigmas, while OpenSTA adds their variances. OpenSTA's sigma is therefore 0.47 to
+0.84 of SSTA's and 0.49 to 0.87 of the Monte Carlo's. The gap is widest on the tied
+chain's falling edge, whose six stages carry sigmas of similar size, and narrowest on
+the distinct chain's falling edge, where maj3_1's stage carries most of the variance.
+OpenSTA's sigma lies close to our own stages taken as independent (10.536 against 10.331
+ps, 34.973 against 34.107 ps), and above it on the distinct falling edge (34.200 against
+28.867 ps), where maj3_1's table holds its slowest side state.
+
+The tied chain has no Monte Carlo in CI. Its figures marked one-off come from `sifta
+path` in a copy of the project with `montecarlo = true` on the tied chain (500 samples,
+seed 20261222, 2026-12-21): SSTA against the Monte Carlo, mean 3.03% and 2.97% at tt and
+3.69% and 4.05% at ss (rise, fall), sigma 4.26% and 9.04% at tt and 2.49% and 5.17% at ss,
+paired sigma 0.33% and 4.78% at tt and 1.09% and 1.82% at ss. The tt falling edge lies
+close to both bounds (10% and 5%). Its 1,000 runs took 859 s of CPU at tt and 1,139 s at
+ss on 6 jobs.
 
 tests/test_lvf_sta.py holds OpenSTA's reading of our LVF on a22oi_1 (A1, A2 high, B low)
 → buf_4 (tests/cases/lvf_chain2.v and .sdc), whose groups the ss sample carries with
