@@ -181,11 +181,11 @@ def check_edges(paths: dict, chain: Chain, infos: dict, edge: str) -> None:
                            f"{p.edge}, where the chain's logic moves it {moving[o]}")
 
 
-def path_delay(paths: dict) -> float:
-    """The chain's path delay: the latest output's arrival."""
+def latest(paths: dict) -> StaPath:
+    """The path to the latest output, whose arrival is the chain's path delay."""
     if not paths:
         raise StaError("no path to compare")
-    return max(p.arrival for p in paths.values())
+    return max(paths.values(), key=lambda p: p.arrival)
 
 
 # the written deck

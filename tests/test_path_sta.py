@@ -113,9 +113,9 @@ def test_path_delay_is_the_later_output_in_both_orders():
     a = S.StaPath("Y1", "fall", 180e-12, ("p1_inv",))
     b = S.StaPath("Y2", "rise", 190e-12, ("q1_buf",))
     for paths in ({"Y1": a, "Y2": b}, {"Y2": b, "Y1": a}):
-        assert S.path_delay(paths) == 190e-12
+        assert S.latest(paths) is b
     with pytest.raises(S.StaError, match="no path"):
-        S.path_delay({})
+        S.latest({})
 
 
 # figures

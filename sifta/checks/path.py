@@ -77,7 +77,7 @@ def sta_figures(cfg, res, chains: dict, infos: dict, lib: Path, work: Path, runn
     write_path_spice writes, run by the ngspice program."""
     from ..chain import EDGES
     from ..pathsta import (PATH_SCRIPT, SUBCKTS, StaError, check_edges, parse_report,
-                           path_delay, run_sta, run_written, sdc_text, written_deck)
+                           latest, run_sta, run_written, sdc_text, written_deck)
     out = []
     work.mkdir(parents=True, exist_ok=True)
     for name, chain in chains.items():
@@ -94,8 +94,8 @@ def sta_figures(cfg, res, chains: dict, infos: dict, lib: Path, work: Path, runn
             text = run_sta(PATH_SCRIPT, lib, chain, sdc, edge, extra)
             paths = parse_report(text, chain, edge)
             check_edges(paths, chain, infos, edge)
-            late = max(paths.values(), key=lambda q: q.arrival)
-            fig = StaFigure(name, edge, path_delay(paths), res.nominal[(name, edge)],
+            late = latest(paths)
+            fig = StaFigure(name, edge, late.arrival, res.nominal[(name, edge)],
                             f"{' '.join(late.through)} to {late.output}")
             if chain.written_deck:
                 decks = sorted(work.glob(f"{name}_{edge}_*.sp"))
