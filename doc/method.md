@@ -1164,9 +1164,10 @@ path stage took 507 s of CPU at tt and 571 s at ss in the workers (`sifta path -
 on 2 CPUs the path stage took 586 s of CPU and 300 s of wall time at tt, and 719 s and
 367 s at ss. The whole of that CI run took 34 min 38 s, inside the budget's 45 minutes.
 With the tied chain's entries and the nominal runs, a clean-clone run of .ci/run at
-commit 162ac9d on 2 CPUs (`taskset`, while `make lib` ran on the machine's other six)
-took 574 s of CPU and 300 s of wall time in the path stage at tt and 662 s and 347 s at
-ss, and 2,037 s (33 min 57 s) in all. scripts/chain_cost.py times one run of each chain
+commit facab5a on 2 CPUs (`taskset`, the machine otherwise idle) took 454 s of CPU and
+236 s of wall time in the path stage at tt and 561 s and 290 s at ss, and 1,807 s
+(30 min 7 s) in all. An earlier run at 162ac9d, while `make lib` ran on the machine's
+other six CPUs, took 2,037 s. scripts/chain_cost.py times one run of each chain
 and edge at nominal with the fixed loads only. Its CPU figures vary by a factor of 2 with the machine's load, so the totals
 above are the ones to count with.
 
