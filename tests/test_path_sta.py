@@ -287,3 +287,13 @@ def test_tied_chain_at_nominal_against_its_table_sum(chains):
     # the six tables' sum lies within the path bound of the run, and far from half or twice
     assert abs(total - run) / run < 0.10, (total, run)
     assert 0.5 < total / run < 2.0
+
+
+def test_statistical_path_without_its_lvf_library_fails(chains, tmp_path):
+    from types import SimpleNamespace
+
+    from sifta.path import PathError
+    infos, cs = chains
+    cfg = SimpleNamespace(name="sky130_tt", library="sifta_tt_025C_1v80")
+    with pytest.raises(PathError, match="none.lib is missing"):
+        bench.pocv_lines(cfg, None, cs, infos, tmp_path / "none.lib", tmp_path, [])

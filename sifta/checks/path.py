@@ -138,9 +138,10 @@ def pocv_lines(cfg, res, chains: dict, infos: dict, lvf: Path, work: Path, param
     from ..liberty import sigma_groups
     from ..path import independent_sigma
     from ..pathsta import SSTA_SCRIPT, lacking_sigma, parse_pocv, run_sta, sdc_text
-    out = []
+    from ..path import PathError
     if not lvf.is_file():
-        return [f"pocv {cfg.name}: not run: {lvf} is missing"]
+        raise PathError(f"{lvf} is missing, so OpenSTA's statistical path cannot be shown")
+    out = []
     sigma = sigma_groups(lvf, f"{cfg.library}_lvf")
     mc = {(f.chain, f.edge): f for f in res.figures}
     work.mkdir(parents=True, exist_ok=True)
