@@ -11,7 +11,7 @@ import shutil
 import pytest
 
 from sifta import external
-from sifta import pathsta as S
+from sifta.checks import pathsta as S
 from sifta.cells import load_cells
 from sifta.chain import read_chains
 from sifta.liberty import read_library, sigma_groups

@@ -1,4 +1,4 @@
-"""OpenSTA on the path check's chains (sifta.pathsta, sifta.checks.path --sta): sta/path.tcl's
+"""OpenSTA on the path check's chains (sifta.checks.pathsta, sifta.checks.path --sta): sta/path.tcl's
 report read and refused, the figure and the written deck's agreement against their bounds,
 the SDC, the cells' form that write_path_spice reads, OpenSTA's statistical lines, and the
 tied chain's run at nominal against a sum of its stages' table values worked out here."""
@@ -8,7 +8,7 @@ import re
 import pytest
 
 from sifta import measure
-from sifta import pathsta as S
+from sifta.checks import pathsta as S
 from sifta.cells import load_cells
 from sifta.chain import chain_deck, edge_run, read_chains, run_edge, stages
 from sifta.checks import path as bench
@@ -199,6 +199,17 @@ def test_written_deck_without_its_parts_refused(cut, match):
     with pytest.raises(S.StaError, match=match):
         S.written_deck(DECK.replace(cut, ""), "X", "fall", "rise", "IN", 5e-15, _Th(), 25.0,
                        "", 6e-13)
+
+
+def test_trig_targ_measure_read_and_garbled_refused():
+    from sifta.checks.tristate import TristateError, read_measures
+    line = "path_delay          =  5.724625e-10 targ=  5.974625e-10 trig=  2.500000e-11\n"
+    assert read_measures(line, "log", ("path_delay",)) == {"path_delay": 5.724625e-10}
+    for bad, match in ((line.replace("trig=", "trog="), "cannot be read"),
+                       (line + line, "twice"), ("", "no result"),
+                       ("path_delay failed\n" + line, "failed")):
+        with pytest.raises(TristateError, match=match):
+            read_measures(bad, "log", ("path_delay",))
 
 
 def test_form_is_read_by_write_path_spice_and_the_cells_are_not(chains, tmp_path):

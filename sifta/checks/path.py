@@ -67,7 +67,7 @@ def sta_worst(figs: list) -> "StaFigure":
 
 def written_miss(figs: list) -> list:
     """The written decks further than WRITTEN_PCT from the chain's own deck."""
-    from ..pathsta import WRITTEN_PCT
+    from .pathsta import WRITTEN_PCT
     return [f for f in figs if f.written is not None and f.written_pct > WRITTEN_PCT]
 
 
@@ -76,7 +76,7 @@ def sta_figures(cfg, res, chains: dict, infos: dict, lib: Path, work: Path, runn
     against the chain's run at nominal λ, and for a chain that asks for it the deck that
     write_path_spice writes, run by the ngspice program."""
     from ..chain import EDGES
-    from ..pathsta import (PATH_SCRIPT, SUBCKTS, StaError, check_edges, parse_report,
+    from .pathsta import (PATH_SCRIPT, SUBCKTS, StaError, check_edges, parse_report,
                            latest, run_sta, run_written, sdc_text, written_deck)
     out = []
     work.mkdir(parents=True, exist_ok=True)
@@ -115,12 +115,12 @@ def sta_figures(cfg, res, chains: dict, infos: dict, lib: Path, work: Path, runn
 
 
 def sta_lines(cfg, figs: list) -> list:
-    from ..pathsta import BOUND_PCT, WRITTEN_PCT
+    from .pathsta import WRITTEN_PCT
     out = []
     for f in figs:
         out.append(f"path_sta {cfg.name}: {f.chain} {f.edge}: OpenSTA {f.sta * 1e12:.3f} ps "
                    f"(through {f.through}), ngspice at nominal λ {f.spice * 1e12:.3f} ps, "
-                   f"error {f.error_pct:.3f}% (bound {BOUND_PCT:g}%)")
+                   f"error {f.error_pct:.3f}% (bound {BOUNDS['sta_error_pct']:g}%)")
         if f.written is not None:
             out.append(f"path_sta {cfg.name}: {f.chain} {f.edge}: the deck of "
                        f"write_path_spice in ngspice {f.written * 1e12:.3f} ps, "
@@ -137,7 +137,7 @@ def pocv_lines(cfg, res, chains: dict, infos: dict, lvf: Path, work: Path, param
     from ..chain import EDGES, stages
     from ..liberty import sigma_groups
     from ..path import independent_sigma
-    from ..pathsta import SSTA_SCRIPT, lacking_sigma, parse_pocv, run_sta, sdc_text
+    from .pathsta import SSTA_SCRIPT, lacking_sigma, parse_pocv, run_sta, sdc_text
     from ..path import PathError
     if not lvf.is_file():
         raise PathError(f"{lvf} is missing, so OpenSTA's statistical path cannot be shown")
@@ -177,7 +177,7 @@ def pocv_lines(cfg, res, chains: dict, infos: dict, lvf: Path, work: Path, param
 def main(argv=None, out=sys.stdout) -> int:
     from ..chain import ChainError
     from ..path import PathError, fault_margin, report_lines, run_path, setup
-    from ..pathsta import StaError
+    from .pathsta import StaError
     from ..runner import CharacterizeError
     from ..ssta import SstaError
     from .affine import cached_runner, signoff_corner

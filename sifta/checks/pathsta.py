@@ -10,16 +10,15 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import external
-from .chain import Chain, stages
+from .. import external
+from ..chain import Chain, stages
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 PATH_SCRIPT = ROOT / "sta" / "path.tcl"
 SSTA_SCRIPT = ROOT / "sta" / "ssta.tcl"
 SUBCKTS = ROOT / "sta" / "subckts.spice"
 STA_TIMEOUT = 60.0         # s, a run takes under a second
 NGSPICE_TIMEOUT = 120.0    # s, the six-stage deck takes about 2 s
-BOUND_PCT = 10.0           # path_sta (SIFTA specification, "Checks on every landing")
 WRITTEN_PCT = 2.0          # the written deck against the chain's own deck
 NUM = r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 EDGE_MARK = {"^": "rise", "v": "fall"}
@@ -228,7 +227,7 @@ def written_deck(text: str, out: str, out_edge: str, in_edge: str, chain_input: 
 
 def run_written(deck: Path) -> float:
     """The path delay (s) of the ngspice program in batch on a written deck."""
-    from .checks.tristate import TristateError, run_batch
+    from .tristate import TristateError, run_batch
     try:
         return run_batch(deck, NGSPICE_TIMEOUT, names=("path_delay",))["path_delay"]
     except TristateError as exc:
@@ -239,8 +238,8 @@ def run_written(deck: Path) -> float:
 def lacking_sigma(chain: Chain, infos: dict, edge: str, sigma: dict) -> list:
     """The stages of one edge whose timing group carries no ocv_sigma table of its output
     edge in an LVF library (sigma: sifta.liberty.sigma_groups)."""
-    from .characterize import EDGE_TABLES
-    from .path import stage_arc
+    from ..characterize import EDGE_TABLES
+    from ..path import stage_arc
     sts, _, _ = stages(chain, infos, edge)
     out = []
     for st in sts:
