@@ -423,8 +423,10 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        its 0.1 ps print step is also the max step, and the 1e-4 Ω nets make the system
        stiff there
      - medium
-     - The ``.tran`` line gets the chain's own max step (0.6 ps); nothing else of
-       OpenSTA's lines changes
+     - The ``.tran`` line gets the chain's own max step (0.56 ps at tt), and the 1e-4 Ω
+       net shorts become 1e-2 Ω: at 1e-4 Ω a run took 91,149 Newton iterations and
+       11-13 s, and one CI run (dfe3496) outlasted the 120 s time-out; at 1e-2 Ω 0.7 s,
+       the delay 0.001 ps apart
      - bench ``path --sta`` (the written deck within 0.009-0.034% of the chain's own,
        bound 2%); tests/test_path_sta.py
        ``test_written_deck_gains_load_temperature_step_and_measure``

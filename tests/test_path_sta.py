@@ -168,6 +168,10 @@ v1 IN 0 pwl(
 +5.000e-11 1.800e+00
 +)
 xstage1 IN u1/A stage1
+.subckt stage1 IN u1/A
+R1 IN u1/A 1.000e-04
+R2 u1/A u9/B 2.5
+.ends
 .end
 """
 
@@ -190,6 +194,8 @@ def test_written_deck_gains_load_temperature_step_and_measure():
     assert (".meas tran path_delay TRIG v(IN) VAL=0.9 RISE=1 TARG v(X) VAL=0.9 FALL=1"
             in lines)
     assert lines[-1] == ".end" and lines.index(".temp 25") < lines.index(".end")
+    # the net short raised, another resistor kept
+    assert "R1 IN u1/A 0.01" in lines and "R2 u1/A u9/B 2.5" in lines
 
 
 @pytest.mark.parametrize("cut, match", [(".tran 1e-13 7.65e-10\n", "tran"),

@@ -20,6 +20,8 @@ SUBCKTS = ROOT / "sta" / "subckts.spice"
 STA_TIMEOUT = 60.0         # s, a run takes under a second
 NGSPICE_TIMEOUT = 120.0    # s, the six-stage deck takes about 2 s
 WRITTEN_PCT = 2.0          # the written deck against the chain's own deck
+SHORT_WRITTEN = 1e-4       # ohm: write_path_spice's resistor for a net without parasitics
+SHORT = 1e-2               # ohm: the same short in the deck that ngspice runs
 NUM = r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 EDGE_MARK = {"^": "rise", "v": "fall"}
 
@@ -191,9 +193,9 @@ def latest(paths: dict) -> StaPath:
 def written_deck(text: str, out: str, out_edge: str, in_edge: str, chain_input: str,
                  load: float, th, temp: float, options: str, step: float) -> str:
     """The deck that write_path_spice wrote, with the chain's output load, the
-    configuration's temperature and options, the chain's own max step on its .tran and a
-    measure of the path delay added. A deck without its one .tran line, its input source
-    or its .end refuses."""
+    configuration's temperature and options, the chain's own max step on its .tran, its
+    net shorts at SHORT and a measure of the path delay added. A deck without its one
+    .tran line, its input source or its .end refuses."""
     lines = text.splitlines()
     tran = [k for k, ln in enumerate(lines) if ln.lower().startswith(".tran ")]
     if len(tran) != 1:
@@ -211,6 +213,13 @@ def written_deck(text: str, out: str, out_edge: str, in_edge: str, chain_input: 
     # ngspice stops on the written .tran (timestep too small): its print step is also its
     # max step, and the 1e-4 ohm nets make the system stiff at 0.1 ps
     lines[tran[0]] = f"{lines[tran[0]]} 0 {step:.6g}"
+    # the 1e-4 ohm shorts that stand for nets without parasitics cost about 21 Newton
+    # iterations a time point (13 s a run); at 1e-2 ohm a run takes 0.7 s and the delay
+    # moves by 0.001 ps
+    for k, ln in enumerate(lines):
+        m = re.fullmatch(rf"(r\S*\s+\S+\s+\S+\s+)({NUM})\s*", ln, re.I)
+        if m and float(m.group(2)) == SHORT_WRITTEN:
+            lines[k] = f"{m.group(1)}{SHORT:g}"
     cross_in = "RISE=1" if in_edge == "rise" else "FALL=1"
     cross_out = "RISE=1" if out_edge == "rise" else "FALL=1"
     added = [

@@ -1271,10 +1271,13 @@ options. The bench adds them with a `.meas` of the path delay at the header's th
 ngspice stops on the deck as written ("timestep too small" at 10 ps on u1/x): OpenSTA
 writes `.tran 1e-13 STOP`, so the print step of 0.1 ps is also the max step, and the
 1e-4 Ω resistors that stand for nets without parasitics make the system stiff at that
-step. The bench therefore gives the `.tran` line the chain's own max step (0.6 ps at
-both corners), which is the only change to OpenSTA's lines. At 1.5e-13 and 3e-13 s the
-run still stopped, and with 1e-2 Ω in place of 1e-4 Ω it ran at 0.1 ps and gave the
-same delay to 0.002 ps.
+step. The bench therefore makes two changes to OpenSTA's lines. The `.tran` line gets
+the chain's own max step (0.56 ps at tt), and those shorts are raised to 1e-2 Ω. With
+the max step alone the deck ran, but it took 91,149 Newton iterations for 4,354 time
+points, 11-13 s a run here, and in one clean-clone CI run on 2 CPUs one run outlasted
+the bench's 120 s time-out (commit dfe3496). At 1e-2 Ω it takes 4,087 iterations and
+0.7 s, and the path delay moves by 0.001 ps (538.6798 against 538.6808 ps, tt falling
+edge). Resistors of any other value are left as written.
 
 `make sample` at 2026-12-21: the written deck gave 617.809 and 538.680 ps at tt and
 996.776 and 834.758 ps at ss (rise, fall), 0.009-0.034% from the chain's own deck.
