@@ -24,12 +24,17 @@ $(VENV)/.installed: pyproject.toml $(CONSTRAINTS)
 # build/lib/sifta_CORNER_lvf.lib (LVF on every group; a group flagged or missing its
 # playback leaves its cell out of it). Monte Carlo then runs on every group of that LVF
 # library and the libraries are written again, a sigma miss leaving its cell out; the path
-# check (sifta path) runs last at each corner. Every configuration runs; any cell left out
-# of either library, or flagged, is named and fails the target.
+# check (sifta path) runs at each corner, and last the sensitivities of every group at
+# reltol tenfold tighter and both drift reports (build/report/drift). Every configuration
+# runs; any cell left out of either library, or flagged, is named and fails the target.
 SENS_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__a22oi_1 \
               sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__maj3_1 \
               sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand2_1
 SAMPLE  := configs/ci_sample.toml
+# the drift comparer's pairs: tt against tt with reltol tenfold tighter, and tt against ss
+RELTOL  := configs/sky130_tt_reltol.toml
+DRIFT    = for b in sky130_tt_reltol sky130_ss; do \
+             $(PY) -m sifta drift build/store/sky130_tt.sqlite build/store/$$b.sqlite || rc=1; done
 
 lib: setup
 	rc=0; for c in $(CONFIGS); do $(PY) -m sifta characterize $$c --jobs $(JOBS) || rc=1; done; \
@@ -43,13 +48,17 @@ lib: setup
 	    --playback build/report/sky130_$$k/affine.json \
 	    --montecarlo build/report/sky130_$$k/montecarlo.json || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta path $$c --jobs $(JOBS) || rc=1; done; \
+	$(PY) -m sifta sensitivities $(RELTOL) --cells $(SENS_CELLS) --jobs $(JOBS) || rc=1; \
+	$(DRIFT); \
 	if [ $$rc != 0 ]; then echo "make lib: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # What CI builds: nominal tables of every cell, sensitivities and playback of the
 # sample's whole timing groups (configs/ci_sample.toml), the nominal library and the LVF
 # library with sigma on the sample's groups (a comment on every other group), Monte Carlo
 # on the sample's groups in that library, both libraries again with the sigma gate, then
-# the path check (sifta path: its chains' stage entries and Monte Carlo) at each corner.
+# the path check (sifta path: its chains' stage entries and Monte Carlo) at each corner,
+# the sensitivities of configs/reltol_sample.toml's three groups at reltol tenfold
+# tighter, and both drift reports.
 # A flagged arc, or a cell left out of the LVF library for a measured miss, that stands
 # in signoff/pending with its figures does not fail it; `make lib` names them and fails.
 SAMPLE_LIBERTY = --store --sample $(SAMPLE) --playback build/report/sky130_$$k/affine_sample.json --listed signoff/pending
@@ -64,6 +73,8 @@ sample: setup
 	for k in $(CORNERS); do $(PY) -m sifta liberty configs/sky130_$$k.toml $(SAMPLE_LIBERTY) \
 	    --montecarlo build/report/sky130_$$k/montecarlo_sample.json || rc=1; done; \
 	for c in $(CONFIGS); do $(PY) -m sifta path $$c --jobs $(JOBS) || rc=1; done; \
+	$(PY) -m sifta sensitivities $(RELTOL) --sample configs/reltol_sample.toml --listed signoff/pending --jobs $(JOBS) || rc=1; \
+	$(DRIFT); \
 	if [ $$rc != 0 ]; then echo "make sample: a cell or arc was left out or flagged (named above)" >&2; fi; exit $$rc
 
 # The sample's store and libraries again from the run cache only (a point not held there

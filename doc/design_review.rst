@@ -49,8 +49,9 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - medium
      - One grid for all corners, decided once; drift paired by slew and load values
      - tests/test_grid.py (both corners' ranges, at most 12 added points an axis, every
-       final interval within half the bound)
-     - grid covered; drift open (part:drift)
+       final interval within half the bound); tests/test_drift.py
+       ``test_a_load_on_one_side_only_is_unpaired``
+     - covered
    * - L5
      - A resistor on the disabled output cannot settle within the kit's 13-96 ps
        disable delays
@@ -264,9 +265,10 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
    * - P4
      - The budget undercounted the reltol sample (about 11,850 runs)
      - medium
-     - The reltol pair on three whole groups, its run cost measured first
-     - the drift comparer's reltol pair
-     - open (part:drift)
+     - The reltol pair on three whole groups, its run cost measured first (1.02 times
+       tt's CPU a run on buf_4 A->X)
+     - ``make sample``'s reltol stage in CI; SIFTA method, "Drift comparer"
+     - covered
    * - F1
      - The disable bench's second route timed another event (the rail current stops
        13 ps at tt, 21 ps at ss before Z's)
@@ -346,8 +348,9 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - The drift key leaves out ``when``, so xor2_1's A arcs under B and !B pair wrongly
      - medium
      - ``when`` in the key; a repeated key is an error
-     - the drift comparer's tests
-     - open (part:drift)
+     - tests/test_drift.py ``test_when_groups_pair_each_with_its_own``,
+       ``test_repeated_key_fails``
+     - covered
    * - V5
      - OpenSTA's POCV takes a missing sigma table as zero
      - medium
@@ -457,3 +460,21 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - tests/test_path_sta.py ``test_tied_chain_at_nominal_against_its_table_sum``;
        SIFTA method, "Hand check"
      - noted
+   * - Z's own capacitance at reltol=1e-4
+     - At reltol=1e-4 three of einvp_1's four driver-off runs stop with "timestep too
+       small" where Z's linear ramp ends (186.7 ps), so ``sifta sensitivities`` of the
+       reltol pair failed before any einvp_1 entry
+     - high
+     - Z is ramped by a raised cosine in 8 PWL segments; C_Z moves by at most 0.01% at
+       tt and ss, and the reltol pair's runs all end
+     - tests/test_tristate_cell.py ``test_own_capacitance_at_tight_reltol``,
+       ``test_eased_ramp``
+     - covered
+   * - Listed flags matched by a prefix
+     - ``sifta sensitivities --listed`` took a row that says "flagged at
+       sky130_tt_reltol" as a row of sky130_tt, because it matched the name as a
+       substring, so a flag at tt could pass as listed
+     - medium
+     - The configuration's name is matched whole
+     - tests/test_drift.py ``test_listed_rows_name_the_configuration_whole``
+     - covered

@@ -1,8 +1,9 @@
 """python -m sifta SUBCOMMAND: cells, grid, characterize, liberty, params, sensitivities, mc,
-path."""
+path, drift."""
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -27,6 +28,7 @@ def _late_errors() -> tuple:
     """Errors of the modules that the later subcommands import."""
     from .cache import CacheError
     from .checks.affine import AffineError
+    from .drift import DriftError
     from .lvf import LvfError
     from .montecarlo import MonteCarloError
     from .params import ParamsError
@@ -34,7 +36,7 @@ def _late_errors() -> tuple:
     from .sensitivity import SensitivityError
     from .store import StoreError
     from .targets import TargetError
-    return (AffineError, CacheError, LvfError, MonteCarloError, ParamsError, PathError,
+    return (AffineError, CacheError, DriftError, LvfError, MonteCarloError, ParamsError, PathError,
             SensitivityError, StoreError, TargetError)
 
 
@@ -251,6 +253,11 @@ def cmd_path(args) -> int:
     return main_path(args)
 
 
+def cmd_drift(args) -> int:
+    from .drift import main_drift
+    return main_drift(args)
+
+
 def cmd_params(args) -> int:
     from .params import main_params
     return main_params(args.config)
@@ -286,9 +293,12 @@ def cmd_sensitivities(args) -> int:
           f"{runner.loads} loads, {time.time() - t0:.1f} s wall, {result.cpu:.0f} CPU-s, "
           f"{len(result.entries)} entries ({what})")
     listed = listed_flags(Path(args.listed)) if args.listed else None
+    made_by = {"command": " ".join(["sifta"] + list(getattr(args, "argv", None) or [])),
+               "date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()),
+               "runs": result.runs, "from_cache": result.hits, "cpu_s": round(result.cpu, 1)}
     return finish_sensitivities(cfg, runner, cells, result, what, store,
                                 ROOT / "build" / "report" / cfg.name / "sensitivities.md",
-                                listed=listed)
+                                listed=listed, made_by=made_by)
 
 
 def listed_flags(pending: Path) -> dict:
@@ -304,8 +314,16 @@ def listed_flags(pending: Path) -> dict:
     return out
 
 
+def listed_at(listed: dict, name: str) -> dict:
+    """The rows of listed_flags that name configuration `name` whole (a row flagged at
+    sky130_tt_reltol is not one of sky130_tt)."""
+    at = re.compile(rf"flagged at {re.escape(name)}(?!\w)")
+    return {k: r for k, r in listed.items() if at.search(r)}
+
+
 def finish_sensitivities(cfg, runner, cells: dict, result, what: str, store: Path,
-                         report_path: Path, err=None, listed: dict | None = None) -> int:
+                         report_path: Path, err=None, listed: dict | None = None,
+                         made_by: dict | None = None) -> int:
     """Write the store and the report of a sensitivities run; 1 when a cell was left
     out (a failed run) or an entry flagged, each named on standard error (a flagged one
     with its D values). With `listed` (listed_flags of signoff/pending), a flagged entry
@@ -317,7 +335,7 @@ def finish_sensitivities(cfg, runner, cells: dict, result, what: str, store: Pat
     done = {c: i for c, i in cells.items() if c not in result.failed}
     entries, sens = store_rows(result, runner.params)
     if entries:
-        write_store(store, store_config(runner, done), entries, sens)
+        write_store(store, store_config(runner, done), entries, sens, made_by)
         print(f"wrote {_show(store)} ({len(entries)} table entries)")
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(report(result, runner, what))
@@ -327,7 +345,7 @@ def finish_sensitivities(cfg, runner, cells: dict, result, what: str, store: Pat
         for line in why:
             print(f"sensitivities {cfg.name}: left out: {line}", file=err)
         rc = 1
-    listed = {k: r for k, r in (listed or {}).items() if f"flagged at {cfg.name}" in r}
+    listed = listed_at(listed or {}, cfg.name)
     flagged_arcs = set()
     for e, pname, q in result.flagged():
         D = e.D[(pname, q)]
@@ -418,6 +436,13 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=default_jobs())
     p.add_argument("--work", default=None, help="work folder outside the repository")
     p.set_defaults(fn=cmd_path)
+    p = sub.add_parser("drift", help="what moved between two stores: entries paired by "
+                                     "values, a report with histograms")
+    p.add_argument("a", help="the reference store (build/store/CONFIG.sqlite)")
+    p.add_argument("b", help="the store compared with it")
+    p.add_argument("--out", default=str(ROOT / "build" / "report" / "drift"),
+                   help="the report's folder (default build/report/drift)")
+    p.set_defaults(fn=cmd_drift)
     p = sub.add_parser("params", help="print λ as the kit states it")
     p.add_argument("config")
     p.set_defaults(fn=cmd_params)
@@ -434,6 +459,7 @@ def main(argv=None) -> int:
     p.add_argument("--work", default=None, help="work folder outside the repository")
     p.set_defaults(fn=cmd_sensitivities)
     args = ap.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.fn(args)
     except ERRORS + _late_errors() as exc:

@@ -2,6 +2,7 @@
 its delay, output slew and driver charge."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -45,6 +46,9 @@ R_OPEN = 1e15           # Z's hold path when Z is not held (1.8 fA at VDD)
 R_HOLD = 1e-3           # Z's hold path when Z is held or ramped by its source
 MIN_DRIVE = 1e-6        # a driver current below this before a disable edge is leakage
 DISABLE_LEVEL = 0.1     # a disable ends when the current falls to this share of its start
+# Z's own capacitance ramp has eased corners: at reltol=1e-4 a linear ramp's end fails
+# with "timestep too small" on three of its four runs, and the charge is the same.
+ZCAP_SEGMENTS = 8
 
 
 def zic(out: str) -> str:
@@ -230,6 +234,16 @@ def _disable(session, th, inputs, p: Point, tri: dict, interp: str, waves: bool)
     return r
 
 
+def eased_ramp(v0: float, v1: float, start: float, full: float,
+               segments: int = ZCAP_SEGMENTS) -> list:
+    """PWL points of a raised-cosine ramp from v0 to v1 over [start, start + full]."""
+    pts = [(0.0, v0)]
+    for k in range(segments + 1):
+        pts.append((start + full * k / segments,
+                    v0 + (v1 - v0) * (1.0 - math.cos(math.pi * k / segments)) / 2.0))
+    return pts + [(1.0, v1)]
+
+
 def _zcap(session, th, inputs, p: Point, tri: dict) -> dict:
     """A three-state output's own capacitance with its driver off: Z ramped by its hold
     source over the full swing, the charge that source delivers over VDD."""
@@ -241,7 +255,7 @@ def _zcap(session, th, inputs, p: Point, tri: dict) -> dict:
     _inputs(session, inputs, p, vdd)        # p.pin is the output: every input is held
     session.alter(f"c_{p.out.lower()}", 0.0)
     v0, v1 = (0.0, vdd) if p.in_edge == "rise" else (vdd, 0.0)
-    session.pwl(f"v_zh_{p.out.lower()}", [(0, v0), (LEAD, v0), (LEAD + full, v1), (1, v1)])
+    session.pwl(f"v_zh_{p.out.lower()}", eased_ramp(v0, v1, LEAD, full))
     _tri_start(session, tri, {p.out: v0}, held=(p.out,))
     cur, out = f"i(v_zh_{p.out.lower()})", f"v(out_{p.out.lower()})"
     w = session.tran(step, stop, [cur, out])

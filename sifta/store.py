@@ -23,6 +23,7 @@ PARAM_KEYS = ("name", "sigma", "nominal", "unit", "source", "line")
 ENTRY_KEYS = ("cell", "arc", "when", "tbl", "edge", "in_edge", "i_slew", "i_load",
               "slew", "load", "x0", "side_state")
 SENS_KEYS = ("entry", "parameter", "s", "sigma", "step", "status", "d_values")
+MADE_BY_KEYS = ("command", "date", "runs", "from_cache", "cpu_s")
 
 _SCHEMA = {
     "meta": "CREATE TABLE meta (key TEXT PRIMARY KEY NOT NULL, value TEXT NOT NULL)",
@@ -201,6 +202,17 @@ def _check_sens(r, j: int, n_entries: int, sigma: dict) -> tuple:
     return (k, p)
 
 
+def _check_made_by(m) -> dict:
+    _keys(m, MADE_BY_KEYS, "made_by")
+    _text(m["command"], "made_by command")
+    _text(m["date"], "made_by date")
+    for k in ("runs", "from_cache"):
+        if isinstance(m[k], bool) or not isinstance(m[k], int) or m[k] < 0:
+            raise _Bad(f"made_by {k} = {m[k]!r} is not a count")
+    _num(m["cpu_s"], "made_by cpu_s", lo=0.0)
+    return m
+
+
 def _validate(config, entries, sensitivities) -> None:
     sigma = _check_config(config)
     if not isinstance(entries, list) or not entries:
@@ -245,13 +257,16 @@ def _d_json(d: dict) -> str:
 
 
 def write_store(path: Path, config: dict, entries: list[dict],
-                sensitivities: list[dict]) -> None:
+                sensitivities: list[dict], made_by: dict | None = None) -> None:
     """Writes the store at `path`, replacing any earlier one only when all went well.
     An entry is a dict of ENTRY_KEYS, a sensitivity one of SENS_KEYS whose 'entry' is the
-    index of its entry; s and d_values are in x per parameter unit, steps in σ."""
+    index of its entry; s and d_values are in x per parameter unit, steps in σ. made_by
+    (MADE_BY_KEYS) records the command and the runs that made it."""
     path = Path(path)
     try:
         _validate(config, entries, sensitivities)
+        if made_by is not None:
+            _check_made_by(made_by)
     except _Bad as exc:
         raise StoreError(f"{path}: not written: {exc}") from None
     c = config
@@ -276,6 +291,9 @@ def write_store(path: Path, config: dict, entries: list[dict],
             db.executemany("INSERT INTO meta VALUES (?, ?)", [
                 ("kind", KIND), ("schema_version", SCHEMA_VERSION),
                 ("created_by", "sifta.store")])
+            if made_by is not None:
+                db.execute("INSERT INTO meta VALUES ('made_by', ?)",
+                           (json.dumps(made_by, allow_nan=False),))
             db.execute("INSERT INTO config VALUES (?,?,?,?,?,?,?,?,?,?,?,?)", crow)
             db.executemany("INSERT INTO entry VALUES (?,?,?,?,?,?,?,?,?,?,?,?,?)", erows)
             db.executemany("INSERT INTO sensitivity VALUES (?,?,?,?,?,?,?)", srows)
@@ -310,11 +328,12 @@ class Store:
     """Read-only view of one store (from read_store)."""
 
     def __init__(self, path: Path, config: dict, entries: list[dict],
-                 sensitivities: list[dict]):
+                 sensitivities: list[dict], made_by: dict | None = None):
         self.path = path
         self.config = config
         self.entries = entries
         self.sensitivities = sensitivities
+        self.made_by = made_by
 
     def flagged(self) -> list[dict]:
         """Entries with any flagged parameter: each entry's fields, its index as 'entry'
@@ -346,7 +365,7 @@ def _header_check(path: Path) -> None:
                    f"of {page} bytes")
 
 
-def _read(path: Path) -> tuple[dict, list, list]:
+def _read(path: Path) -> tuple[dict, list, list, dict | None]:
     _header_check(path)
     db = sqlite3.connect(path.resolve().as_uri() + "?mode=ro", uri=True)
     try:
@@ -373,6 +392,12 @@ def _read(path: Path) -> tuple[dict, list, list]:
                        f"expected {SCHEMA_VERSION!r}")
         if "complete" not in meta:
             raise _Bad("incomplete: no 'complete' marker")
+        made_by = None
+        if "made_by" in meta:
+            try:
+                made_by = _check_made_by(json.loads(meta["made_by"]))
+            except ValueError as exc:
+                raise _Bad(f"garbled 'made_by' record: {exc}") from None
         try:
             done = json.loads(meta["complete"])
             n_e, n_s, digest = done["entries"], done["sensitivities"], done["sha256"]
@@ -415,7 +440,7 @@ def _read(path: Path) -> tuple[dict, list, list]:
     finally:
         db.close()
     _validate(c, entries, sens)
-    return c, entries, sens
+    return c, entries, sens, made_by
 
 
 def read_store(path: Path, expect_name: str | None = None,
@@ -425,7 +450,7 @@ def read_store(path: Path, expect_name: str | None = None,
     if not path.is_file():
         raise StoreError(f"{path}: store refused: missing")
     try:
-        c, entries, sens = _read(path)
+        c, entries, sens, made_by = _read(path)
     except _Bad as exc:
         raise StoreError(f"{path}: store refused: {exc}") from None
     except sqlite3.Error as exc:
@@ -441,4 +466,4 @@ def read_store(path: Path, expect_name: str | None = None,
     if expect_fingerprint is not None and c["fingerprint"] != expect_fingerprint:
         raise StoreError(f"{path}: store refused: another configuration: fingerprint "
                          f"{c['fingerprint']!r}, expected {expect_fingerprint!r}")
-    return Store(path, c, entries, sens)
+    return Store(path, c, entries, sens, made_by)

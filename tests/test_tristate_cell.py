@@ -122,3 +122,34 @@ def test_disable_refuses_the_driven_rail_and_a_bad_hold(tt):
         simulate_point(s, th, info.inputs, dataclasses.replace(p, route="pin"), tri=tri)
     with pytest.raises(measure.MeasureError, match="not a three-state output"):
         simulate_point(s, th, info.inputs, p, tri={})
+
+
+def test_own_capacitance_at_tight_reltol(tt, tmp_path):
+    # the reltol pair's configuration: every zcap run ends (a linear ramp's end failed
+    # three of four with "timestep too small"), and the charge is the same
+    cfg, header, models, info, th, s, own = tt
+    s.close()
+    tight = load_config(ROOT / "configs" / "sky130_tt_reltol.toml")
+    assert tight.options == "reltol=1e-4" and cfg.options == "reltol=1e-3"
+    s = Session(arc_deck(info, tight, models, header.vdd), EINVP + " reltol")
+    caps = {"rise": [], "fall": []}
+    try:
+        for p in zcap_points(info):
+            r = simulate_point(s, th, info.inputs, p, tri={"Z": 0.0})
+            caps[p.in_edge].append(r["capacitance"])
+    finally:
+        s.close()
+    for edge, values in caps.items():
+        assert len(values) == 2
+        assert float(np.mean(values)) == pytest.approx(own[edge], rel=5e-4)
+
+
+def test_eased_ramp():
+    from sifta.point import eased_ramp
+    pts = eased_ramp(1.8, 0.0, 20e-12, 160e-12, segments=4)
+    assert pts[0] == (0.0, 1.8) and pts[-1] == (1.0, 0.0)
+    assert pts[1] == (20e-12, 1.8) and pts[-2][0] == pytest.approx(180e-12)
+    assert pts[-2][1] == pytest.approx(0.0, abs=1e-15)
+    # the middle point at half the swing, and the steps fall monotonically
+    assert pts[3] == (pytest.approx(100e-12), pytest.approx(0.9))
+    assert all(b[1] <= a[1] and b[0] > a[0] for a, b in zip(pts, pts[1:]))

@@ -466,12 +466,16 @@ both corners: make sample and make lib of 2026-12-21".
 
 ### Z's own capacitance
 
-With TE low the hold source ramps Z over the full swing (100 ps Liberty slew, no
-external capacitor), in both A states and on both edges. Each edge's capacitance is the
-charge the source delivers over VDD, averaged over the A states, and the library's
-`capacitance` on Z is the mean of the two edges (the kit writes only that attribute on
-Z). The runs of 2026-12-21 gave 1.4300 fF rising and 1.4131 fF falling at tt (1.4215 fF
-written), and 1.4598 and 1.4382 fF at ss (1.4490 fF written). The kit's extracted
+With TE low the hold source ramps Z over the full swing (the full ramp of a 100 ps
+Liberty slew, no external capacitor), in both A states and on both edges. The ramp is a
+raised cosine in eight PWL segments, because a linear ramp's end stopped three of the
+four runs with "timestep too small" at reltol=1e-4 ("Drift comparer"). Each edge's
+capacitance is the charge the source delivers over VDD, averaged over the A states, and
+the library's `capacitance` on Z is the mean of the two edges (the kit writes only that
+attribute on Z). `make sample` of 2026-12-22 gave 1.4302 fF rising and 1.4133 fF falling
+at tt (1.4217 fF written), and 1.4600 and 1.4383 fF at ss (1.4492 fF written). The
+linear ramp had given 1.4215 fF and 1.4490 fF (2026-12-21), and at reltol=1e-4 the
+raised cosine gives each edge within 0.006% of its value at 1e-3. The kit's extracted
 einvp_1 has 1.926 fF. tests/test_tristate_cell.py charges Z from 0 V with a 10 µA
 source as a second route and gets 1.4592 fF to 0.9 VDD at tt (within 5% of the rising
 edge).
@@ -1485,6 +1489,108 @@ lib` leave out inv_1 at both corners and nand2_1 at tt, so no design maps onto t
 That stands in signoff/pending as miss:lvf_mapping, and tests/test_mapping.py holds it
 as an expected failure on the tt sample less the cells that `make lib` leaves out.
 
+## Drift comparer (`sifta drift`, bench `drift`)
+
+`sifta drift A B` compares two stores (build/store/CONFIG.sqlite) entry by entry and
+coefficient by coefficient. Entries are paired by their values: cell, arc with its
+`when`, table, slew and load. Store indices are never used, because a grid point added
+in one store would shift every later index (finding L4), and the `when` is part of the
+key because xor2_1's A arcs under B and !B share cell, table, slew and load. A key that
+appears twice in one store is an error. An entry found in one store only is listed as
+unpaired. The input edge must agree between the two sides, else the pair is refused.
+Both stores must be of one kit on this machine, read from the sources of their
+parameters. A store that is missing, garbled, truncated or of another kind is refused
+by the store reader, and two stores with no entry or parameter in common are an error.
+
+A is the reference: each level uses A's x0.
+
+| quantity | moved when |
+|---|---|
+| entry | \|Δx0\| > max(1% \|x0\|, 0.5 ps) |
+| coefficient of parameter i | \|Δ(s_i σ_i)\| > max(1% \|x0\|, 0.25 ps) |
+
+The levels sit above the noise of the runs and well inside the playback bound of
+max(5% |x0|, 2 ps). An entry's absolute level of 0.5 ps is about 8 times the run-to-run
+noise n = 0.065 ps ("Noise floor"), and its 1% is about 100 times the relative noise of
+1.03e-4. A coefficient is σ·D at its step h, the difference of two runs over 2h/σ, so
+run noise alone moves it by up to nσ/h, 0.13 ps at h = 0.5σ (the smaller step of the
+first pair, where most coefficients agree). Two stores can then differ by 0.26 ps from
+noise alone, which is the coefficient's 0.25 ps. Its 1% of |x0| matters at the
+playback's points (|u| ≤ 2), where a coefficient moved by 1% of x0 moves the prediction
+by up to 2% of x0, two fifths of the 5% bound. A flagged coefficient has no value, so it
+is reported as flagged on its side (A, B or both) and is not compared.
+
+The report (build/report/drift/A_vs_B.md) names both stores with their configuration,
+corner, options, fingerprint, code version and the command and runs that wrote them
+(the store records them). It counts paired, unpaired, moved and flagged entries and
+coefficients by arc class and by parameter. For each parameter it gives the sign flips,
+the flips whose values on both sides lie beyond the level, how often the parameter
+keeps its rank by |s·σ| within its entry, and the median and largest move of the
+relative sensitivity s·σ/x0, each side over its own x0. It then lists every moved arc,
+entry and coefficient with both values, every flagged coefficient and every unpaired
+entry. Two PNG histograms show the relative Δx0 and Δ(s·σ) of each parameter, with the
+moved values stacked on the others and the levels dashed.
+
+### The two pairs
+
+CI compares tt's store with two others. configs/sky130_tt_reltol.toml is the tt
+configuration with reltol tenfold tighter (1e-4), every other setting equal
+(tests/test_drift.py holds that). Its cost a run was measured first, on the whole
+group buf_4 A->X (1,480 runs), with both configurations running at once, each on 3
+workers (2026-12-22): 63 CPU-s at reltol=1e-3 and 64 CPU-s at 1e-4, 43 ms a run. The
+tighter tolerance costs 2% more, because the max step, not ngspice's error control,
+sets the step count ("Transient settings"). CI therefore runs the three groups that the
+SIFTA architecture plans (configs/reltol_sample.toml: buf_4 A->X, a22oi_1 A1->Y and
+einvp_1 TE->Z(enable)), 5,316 runs and 252 CPU-s with 6 workers, and `make lib` runs
+every group. The corner pair compares tt with ss on the four groups of the CI sample,
+from the stores that CI already builds.
+
+The first reltol run stopped in einvp_1's own-capacitance runs. Three of its four runs
+ended with "timestep too small" at 186.7 ps, where Z's linear ramp ends. Z is now
+ramped along a raised cosine in eight PWL segments, every such run ends at both
+tolerances and both corners, and C_Z moved by at most 0.01% ("Z's own capacitance").
+
+Figures of `make sample` (2026-12-22), as bench `drift` printed them:
+
+| pair | paired entries | unpaired | coefficients compared | flagged (both sides) | moved entries | moved coefficients |
+|---|---|---|---|---|---|---|
+| tt, tt at reltol=1e-4 | 300 | 100 (mux2i_1 S->Y[A0&!A1], not in the reltol sample) | 2,090 | 10 | 0 | 0 |
+| tt, ss | 400 | 0 | 2,789 | 11 (10 at tt, 1 at ss) | 400 | 659 |
+
+In the reltol pair the largest move of an entry is 0.0124 ps (buf_4 A->X
+fall_transition at 1500 ps and 0.5 fF, 48.6890 to 48.7014 ps), 0.025 of its level, and
+the largest move of a coefficient is 0.0251 ps (einvp_1 TE->Z(enable) rise_transition
+at 1500 ps and 2.454 fF, nfet threshold, 0.2123 to 0.2374 ps), 0.051 of its level.
+No coefficient changes sign. Every parameter keeps its rank by |s·σ| in every entry
+but one (einvp_1 TE->Z(enable) rise_transition at 1500 ps and 2.454 fF), where
+sw_nsd_pw_cj and sw_tox_lv_mc swap places: 0.0448 and −0.0584 ps at reltol=1e-3, 0.0448
+and −0.0417 ps at 1e-4, both far inside the level. The ten flagged coefficients are the
+same on both sides, with D values equal to 0.0007 ps, so the sw_polycd kink at tt lies
+in the model, not in the transient's tolerance.
+
+In the corner pair every entry moves (ss's x0 is 1.07 to 4.1 times tt's where both are
+positive), and 659 of 2,789 coefficients move:
+
+| parameter | moved | sign flips | of them beyond the level on both sides | rank kept | median \|Δ(s·σ/x0)\| |
+|---|---|---|---|---|---|
+| sw_activecd | 77 of 400 | 0 | 0 | 288 of 400 | 0.090% |
+| sw_nsd_pw_cj | 0 of 400 | 2 | 0 | 306 of 400 | 0.0068% |
+| sw_polycd | 196 of 390 | 34 | 0 | 251 of 390 | 0.71% |
+| sw_psd_nw_cj | 0 of 400 | 2 | 0 | 316 of 400 | 0.0080% |
+| sw_tox_lv_mc | 0 of 400 | 1 | 0 | 258 of 400 | 0.0049% |
+| nfet threshold | 171 of 400 | 15 | 0 | 294 of 400 | 0.38% |
+| pfet threshold | 215 of 399 | 12 | 3 | 338 of 399 | 0.36% |
+
+66 coefficients change sign between tt and ss. All but three are small on one side at
+least (inside the level there). The three that flip beyond the level on both sides are
+pfet-threshold coefficients at the 1500 ps slew: einvp_1 TE->Z(enable) cell_rise at
+2.454 fF (5.025 ps at tt, −1.219 ps at ss) and 5.842 fF (2.846, −4.880 ps), and mux2i_1
+S->Y[A0&!A1] cell_rise at 0.5 fF (1.965, −2.341 ps). The largest move of a coefficient is einvp_1 TE->Z(enable)
+cell_rise at 1500 ps and 2.454 fF, nfet threshold, s·σ 30.1716 ps at tt and 38.1603 ps
+at ss (x0 63.0939 and 259.4721 ps). By hand from the two stores' rows: s = 5.02860e-9
+and 6.36005e-9 s/V, σ = 0.006 V, so s·σ = 30.1716 and 38.1603 ps, Δ = 7.9887 ps against
+the level max(0.631, 0.25) ps, 12.66 times the level, as the bench printed.
+
 ## Not built yet
 
-Drift stands in signoff/pending.
+The RC-net release (specification parts 6 to 8) stands in signoff/pending.
