@@ -435,3 +435,23 @@ def test_reltol_configuration_differs_from_tt_in_reltol_only():
     groups = read_classes(ROOT / "configs" / "reltol_sample.toml")
     sample = read_classes(ROOT / "configs" / "ci_sample.toml")
     assert len(groups) == 3 and all(sample[g] == c for g, c in groups.items())
+
+
+@pytest.mark.parametrize("order", [None, [3, 2, 1, 0]])
+def test_largest_move_named_in_either_order(tmp_path, order):
+    # two moved entries and two moved coefficients, unequal against their levels
+    data = rows()
+    data[0][0]["x0"] += 1.0 * PS      # 2 times its 0.5 ps level
+    data[1][0]["x0"] += 6.0 * PS      # 3 times its 2 ps level
+    data[2][1][0] += 1.2 * PS         # 2 times its 0.6 ps level
+    data[3][1][1] -= 1.2 * PS         # 1.6 times its 0.75 ps level
+    d = compare(make(tmp_path / "a.sqlite"), make(tmp_path / "b.sqlite", data, order=order))
+    out = io.StringIO()
+    bench.summary(d, lambda *a: print(*a, file=out))
+    text = out.getvalue()
+    assert "largest entry move: " + f"{BUF} A->X cell_rise 10 ps 2 fF" in text
+    assert f"largest coefficient move: {XOR} A->X[B] cell_fall 10 ps 0.5 fF [when group] " \
+           f"{PARAMS[0]}" in text
+    md = report(d, tmp_path / "r").read_text()
+    assert f"Largest move of an entry: {BUF} A->X cell_rise 10 ps 2 fF, x0 200.0000 to " \
+           "206.0000 ps (3 times its level)." in md

@@ -483,8 +483,8 @@ edge).
 ### Load convention
 
 OpenSTA adds a three-state driver's own pin capacitance to the net it drives. The
-tristate bench's `report_net` shows u1/Z (einvp_1) at 1.4215 fF beside u2/A (inv_1), and
-report_dcalc indexes the tables at their sum. The table index therefore includes C_Z,
+tristate bench's `report_net` shows u1/Z (einvp_1) at 1.422 fF (the library's 1.4217
+fF) beside u2/A (inv_1), and report_dcalc indexes the tables at their sum. The table index therefore includes C_Z,
 the deck's external capacitor is index − C_Z, and the grid's first load (2.4537 fF)
 lies above C_Z (finding L2). An index below C_Z raises. Both conventions were measured
 by scripts/load_convention.py on 2026-12-21. It characterises einvp_1 and inv_1 each
@@ -499,9 +499,9 @@ bench's load half on it:
 signoff's arcs check loads the index as the external capacitor, so under the kept
 convention its einvp_1 items stand in signoff/pending as 'tool:' rows with these
 figures, and the tristate bench stands in. tests/test_tristate_cell.py holds one entry
-to the convention: A->Z, rising A, 122.5 ps, index 2.4537 fF gives 37.690 ps, the same
-run with a 1.0322 fF capacitor (2.4537 − 1.4215 fF) gives 37.690 ps, and 2.4537 fF on
-the deck gives 54.474 ps.
+to the convention: A->Z, rising A, 122.5 ps, index 2.4537 fF gives 37.687 ps, the same
+run with a 1.0320 fF capacitor (2.4537 − 1.4217 fF) gives 37.687 ps, and 2.4537 fF on
+the deck gives 54.474 ps (its run of 2026-12-22; 37.690 ps with the linear ramp's C_Z).
 
 ### Bench `tristate`
 
