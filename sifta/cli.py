@@ -36,8 +36,8 @@ def _late_errors() -> tuple:
     from .sensitivity import SensitivityError
     from .store import StoreError
     from .targets import TargetError
-    return (AffineError, CacheError, DriftError, LvfError, MonteCarloError, ParamsError, PathError,
-            SensitivityError, StoreError, TargetError)
+    return (AffineError, CacheError, DriftError, LvfError, MonteCarloError, ParamsError,
+            PathError, SensitivityError, StoreError, TargetError)
 
 
 def _select(cells: dict, names) -> dict:
@@ -293,7 +293,7 @@ def cmd_sensitivities(args) -> int:
           f"{runner.loads} loads, {time.time() - t0:.1f} s wall, {result.cpu:.0f} CPU-s, "
           f"{len(result.entries)} entries ({what})")
     listed = listed_flags(Path(args.listed)) if args.listed else None
-    made_by = {"command": " ".join(["sifta"] + list(getattr(args, "argv", None) or [])),
+    made_by = {"command": " ".join(["sifta"] + args.argv),
                "date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()),
                "runs": result.runs, "from_cache": result.hits, "cpu_s": round(result.cpu, 1)}
     return finish_sensitivities(cfg, runner, cells, result, what, store,

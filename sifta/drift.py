@@ -90,14 +90,13 @@ def read_side(path) -> Side:
     except StoreError as exc:
         raise DriftError(str(exc)) from None
     kit = store_kit(store)
-    entries, coefs = {}, {}
+    entries, coefs, index = {}, {}, {}
     for i, e in enumerate(store.entries):
         key = entry_key(e)
         if key in entries:
-            raise DriftError(f"{store.path}: entries {i} and another share the key "
+            raise DriftError(f"{store.path}: entries {index[key]} and {i} share the key "
                              f"{show_key(key)}")
-        entries[key] = e
-        coefs[key] = {}
+        entries[key], coefs[key], index[key] = e, {}, i
     for r in store.sensitivities:
         key = entry_key(store.entries[r["entry"]])
         value = None if r["status"] == "flagged" else r["s"] * r["sigma"]
@@ -404,18 +403,15 @@ def report(d: Drift, folder: Path) -> Path:
             lines.append(f"| {arc[0]} | {arc[1]} | {e} | {c} |")
 
     head = "| cell | arc | table | slew (ps) | load (fF) |"
-    lines += ["", "## Moved entries", "",
-              head + " x0 A (ps) | x0 B (ps) | Δ (ps) | level (ps) |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for m in moved_e:
-        lines.append(f"{_cells(m.key)} {_ps(m.a)} | {_ps(m.b)} | {_ps(m.delta)} | "
-                     f"{_ps(m.level)} |")
-    lines += ["", "## Moved coefficients", "",
-              head + " parameter | s·σ A (ps) | s·σ B (ps) | Δ (ps) | level (ps) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    for m in moved_c:
-        lines.append(f"{_cells(m.key)} {m.parameter} | {_ps(m.a)} | {_ps(m.b)} | "
-                     f"{_ps(m.delta)} | {_ps(m.level)} |")
+    for title, moves, columns in (("Moved entries", moved_e, " x0 A (ps) | x0 B (ps) |"),
+                                  ("Moved coefficients", moved_c,
+                                   " parameter | s·σ A (ps) | s·σ B (ps) |")):
+        lines += ["", f"## {title}", "", head + columns + " Δ (ps) | level (ps) |",
+                  "|---" * (head + columns).count("|") + "|---|"]
+        for m in moves:
+            name = f" {m.parameter} |" if m.parameter else ""
+            lines.append(f"{_cells(m.key)}{name} {_ps(m.a)} | {_ps(m.b)} | {_ps(m.delta)} | "
+                         f"{_ps(m.level)} |")
     lines += ["", "## Flagged coefficients", "",
               "A flagged coefficient has no value on that side and is not compared.", "",
               head + " parameter | flagged in |", "|---|---|---|---|---|---|---|"]

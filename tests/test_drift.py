@@ -16,7 +16,7 @@ from sifta.store import read_store, write_store
 
 from conftest import ROOT
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = Path(os.environ["PDK_ROOT"])
 BUF = "sky130_fd_sc_hd__buf_4"
 XOR = "sky130_fd_sc_hd__xor2_1"
 PARAMS = ["sw_polycd", "sw_vth0_sky130_fd_pr__nfet_01v8_mc"]

@@ -1587,9 +1587,10 @@ pfet-threshold coefficients at the 1500 ps slew: einvp_1 TE->Z(enable) cell_rise
 2.454 fF (5.025 ps at tt, −1.219 ps at ss) and 5.842 fF (2.846, −4.880 ps), and mux2i_1
 S->Y[A0&!A1] cell_rise at 0.5 fF (1.965, −2.341 ps). The largest move of a coefficient is einvp_1 TE->Z(enable)
 cell_rise at 1500 ps and 2.454 fF, nfet threshold, s·σ 30.1716 ps at tt and 38.1603 ps
-at ss (x0 63.0939 and 259.4721 ps). By hand from the two stores' rows: s = 5.02860e-9
-and 6.36005e-9 s/V, σ = 0.006 V, so s·σ = 30.1716 and 38.1603 ps, Δ = 7.9887 ps against
-the level max(0.631, 0.25) ps, 12.66 times the level, as the bench printed.
+at ss (x0 63.0939 and 259.4721 ps). Read from the two stores' rows with sqlite3, s is
+5.02860e-9 and 6.36005e-9 s/V and σ is 0.006 V, so s·σ = 30.1716 and 38.1603 ps and
+Δ = 7.9887 ps against the level max(0.631, 0.25) ps, 12.66 times the level, as the
+bench printed.
 
 ## Not built yet
 
