@@ -1568,6 +1568,20 @@ and −0.0417 ps at 1e-4, both far inside the level. The ten flagged coefficient
 same on both sides, with D values equal to 0.0007 ps, so the sw_polycd kink at tt lies
 in the model, not in the transient's tolerance.
 
+The reltol pair over every group, as `make lib` runs it, was measured on 2026-12-22:
+`sifta sensitivities configs/sky130_tt_reltol.toml` on all eight cells in a copy of
+this tree (39,574 runs, 1,588 CPU-s on 3 workers), against the tt store of `make lib`
+of 2026-12-21 (before the raised-cosine ramp, which moves C_Z by 0.0002 fF). Of 2,150
+paired entries and 14,975 coefficients none moved. The largest moves are 0.037 of the
+level for an entry (xor2_1 A->X[B] rise_transition at 10 ps and 1.761 fF, 73.1991 to
+73.2262 ps) and 0.051 for a coefficient (the einvp_1 coefficient above). Three
+coefficients change sign, each below 0.0004 ps on both sides. 73 flagged coefficients
+are flagged on both sides. Two of tt's flags are gone at reltol=1e-4, both at 1500 ps
+and 0.5 fF: maj3_1 C->X rise_transition (sw_activecd, that group's only flag) and
+xor2_1 A->X[!B] rise_transition (nfet threshold; the group's three sw_polycd flags
+stay). The step pairs of those two agree at the tighter tolerance, and no sw_polycd
+flag moves.
+
 In the corner pair every entry moves (ss's x0 is 1.07 to 4.1 times tt's where both are
 positive), and 659 of 2,789 coefficients move:
 
