@@ -1542,8 +1542,11 @@ tighter tolerance costs 2% more, because the max step, not ngspice's error contr
 sets the step count ("Transient settings"). CI therefore runs the three groups that the
 SIFTA architecture plans (configs/reltol_sample.toml: buf_4 A->X, a22oi_1 A1->Y and
 einvp_1 TE->Z(enable)), 5,316 runs and 252 CPU-s with 6 workers, and `make lib` runs
-every group. The corner pair compares tt with ss on the four groups of the CI sample,
-from the stores that CI already builds.
+every group. In CI's clean-clone run of bf0afdd on 2 CPUs (`taskset`, the machine
+otherwise idle) the reltol stage made 5,316 runs in 220 CPU-s and 117 s
+of wall time, and the whole of .ci/run took 2,029 s (33 min 49 s). The corner pair
+compares tt with ss on the four groups of the CI sample, from the stores that CI
+already builds.
 
 The first reltol run stopped in einvp_1's own-capacitance runs. Three of its four runs
 ended with "timestep too small" at 186.7 ps, where Z's linear ramp ends. Z is now
