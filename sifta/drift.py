@@ -80,7 +80,7 @@ class Side:
     config: dict
     made_by: dict | None
     entries: dict          # key -> entry
-    coefs: dict            # key -> {parameter: (s·σ or None when flagged, status)}
+    coefs: dict            # key -> {parameter: s·σ, None when flagged}
     sigma: dict            # parameter -> σ
 
 
@@ -99,8 +99,8 @@ def read_side(path) -> Side:
         entries[key], coefs[key], index[key] = e, {}, i
     for r in store.sensitivities:
         key = entry_key(store.entries[r["entry"]])
-        value = None if r["status"] == "flagged" else r["s"] * r["sigma"]
-        coefs[key][r["parameter"]] = (value, r["status"])
+        flagged = r["status"] == "flagged"
+        coefs[key][r["parameter"]] = None if flagged else r["s"] * r["sigma"]
     return Side(Path(path), store.config["name"], kit, store.config, store.made_by, entries,
                 coefs, {p["name"]: p["sigma"] for p in store.config["params"]})
 
@@ -149,6 +149,14 @@ class Drift:
         return len(self.moved_entries) + len(self.moved_coefs)
 
     @property
+    def largest_entry(self) -> Moved:
+        return largest(self.x0)
+
+    @property
+    def largest_coef(self) -> Moved | None:
+        return largest(self.coefs) if self.coefs else None
+
+    @property
     def sign_flips(self) -> list:
         return [m for m in self.coefs if m.a * m.b < 0]
 
@@ -168,13 +176,12 @@ class Drift:
         return out
 
 
-def compare(path_a, path_b, classes: dict | None = None) -> Drift:
+def compare(path_a, path_b) -> Drift:
     """The drift from store A (the reference of every relative level) to store B."""
     a, b = read_side(path_a), read_side(path_b)
     if a.kit != b.kit:
         raise DriftError(f"{a.path} is of kit {a.kit}, {b.path} of kit {b.kit}")
-    if classes is None:
-        classes = cell_classes({k[0] for k in list(a.entries) + list(b.entries)})
+    classes = cell_classes({k[0] for k in list(a.entries) + list(b.entries)})
     d = Drift(a, b, classes)
     d.paired = sorted(set(a.entries) & set(b.entries), key=_order)
     d.only_a = sorted(set(a.entries) - set(b.entries), key=_order)
@@ -201,7 +208,7 @@ def compare(path_a, path_b, classes: dict | None = None) -> Drift:
             d.side_states.append((key, ea["side_state"], eb["side_state"]))
         both = {}
         for p in d.params:
-            (va, sa), (vb, sb) = a.coefs[key][p], b.coefs[key][p]
+            va, vb = a.coefs[key][p], b.coefs[key][p]
             if va is None or vb is None:
                 d.flagged.append((key, p, "".join(s for s, v in (("A", va), ("B", vb))
                                                    if v is None)))
@@ -215,6 +222,11 @@ def compare(path_a, path_b, classes: dict | None = None) -> Drift:
             ranks[p][0] += rank_a[p] == rank_b[p]
     d.ranks = {p: tuple(v) for p, v in ranks.items()}
     return d
+
+
+def largest(moves: list) -> Moved:
+    """The move farthest past (or nearest to) its level."""
+    return max(moves, key=lambda m: abs(m.delta) / m.level)
 
 
 def _order(key: tuple) -> tuple:
@@ -344,11 +356,11 @@ def report(d: Drift, folder: Path) -> Path:
               f"| coefficients whose sign flips | {len(d.sign_flips)} |",
               f"| of them beyond the level on both sides | {len(d.strong_flips)} |",
               f"| entries whose side state changes | {len(d.side_states)} |", ""]
-    w = max(d.x0, key=lambda m: abs(m.delta) / m.level)
+    w = d.largest_entry
     lines += [f"Largest move of an entry: {show_key(w.key)}, x0 {_ps(w.a)} to {_ps(w.b)} ps "
               f"({abs(w.delta) / w.level:.3g} times its level).", ""]
     if d.coefs:
-        w = max(d.coefs, key=lambda m: abs(m.delta) / m.level)
+        w = d.largest_coef
         lines += [f"Largest move of a coefficient: {show_key(w.key)} {w.parameter}, s·σ "
                   f"{_ps(w.a)} to {_ps(w.b)} ps ({abs(w.delta) / w.level:.3g} times its "
                   "level).", ""]

@@ -29,11 +29,11 @@ def summary(d, p) -> None:
         p(f"  {name}: sign flips {flips.get(name, [0])[0]} ({strong.get(name, [0])[0]} beyond "
           f"the level on both sides), rank kept {kept} of {ranked}, "
           f"median |Δ(s·σ/x0)| {median}")
-    w = max(d.x0, key=lambda m: abs(m.delta) / m.level)
+    w = d.largest_entry
     p(f"  largest entry move: {_label(w)} x0 {w.a * 1e12:.4f} to {w.b * 1e12:.4f} ps, "
       f"{abs(w.delta) / w.level:.4g} of its level")
     if d.coefs:
-        w = max(d.coefs, key=lambda m: abs(m.delta) / m.level)
+        w = d.largest_coef
         p(f"  largest coefficient move: {_label(w)} {w.parameter} s·σ {w.a * 1e12:.4f} to "
           f"{w.b * 1e12:.4f} ps, {abs(w.delta) / w.level:.4g} of its level")
 
