@@ -92,7 +92,7 @@ relib:
 	    --montecarlo build/report/sky130_$$k/montecarlo_sample.json || exit 1; done
 
 # The path check again from the run cache only (a run not held there is an error): the
-# build of signoff's max_smaller fault. No setup: it runs in signoff's copy.
+# build of signoff's max_smaller and slew_flipped faults. No setup: it runs in signoff's copy.
 repath:
 	for c in $(CONFIGS); do $(PY) -m sifta path $$c --cached --jobs $(JOBS) || exit 1; done
 

@@ -10,34 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from .config import Config
-from .functions import Arc, cell_arcs, slowest
+from .functions import Arc, cell_arcs
 from .grid import arc_grid
 from .kit import atomic_write
 from .runner import PKG, ROOT, CharacterizeError, Runner, arc_points, key_points
-
-# tables
-EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-
-
-def entry(arc: Arc, slew: float, load: float, in_edge: str, results: dict, cell: str) -> tuple:
-    """(delay, slew, delay's state index, slew's state index) of one table entry of key
-    edge in_edge: each table the slowest of the side states for it, so both stay
-    continuous where two states' delays cross. A disable entry has no slew (None).
-    Raises CharacterizeError naming a failed point."""
-    vals, index = [], []
-    for k, p in key_points(arc, slew, load, in_edge):
-        r = results[(cell, p)]
-        if "error" in r:
-            raise CharacterizeError(f"{cell} {arc.key} {in_edge} slew {slew:.4g} s "
-                                    f"load {load:.4g} F state {arc.states[k].when}: "
-                                    f"{r['error']}")
-        vals.append(r)
-        index.append(k)
-    kd = slowest([v["delay"] for v in vals])
-    if "slew" not in arc.quantities:
-        return vals[kd]["delay"], None, index[kd], None
-    ks = slowest([v["slew"] for v in vals])
-    return vals[kd]["delay"], vals[ks]["slew"], index[kd], index[ks]
+from .tables import EDGE_TABLES, entry
 
 
 def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
@@ -65,7 +42,7 @@ def build_tables(arc: Arc, slews, loads, results: dict, cell: str) -> dict:
 
 # Files whose text a result's runs depend on, beside the configuration, the cell and its
 # grid: a result whose fingerprint differs from today's is never written to a library.
-RUN_CODE = ("characterize.py", "runner.py", "functions.py", "measure.py", "ngspice.py",
+RUN_CODE = ("characterize.py", "tables.py", "runner.py", "functions.py", "measure.py", "ngspice.py",
             "point.py", "session.py", "decks/arc.sp")
 
 

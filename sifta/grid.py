@@ -13,6 +13,7 @@ import numpy as np
 from .functions import Arc, cell_arcs
 from .kit import Kit, atomic_write
 from .runner import ROOT, CharacterizeError, pair_points
+from .tables import EDGE_TABLES, entry
 
 BOUND_REL, BOUND_ABS = 0.05, 2e-12   # the specification's arc bound: 5% or 2 ps
 
@@ -224,7 +225,6 @@ def decide_grid(runners: list, cells: dict, kit: Kit, log=print) -> dict:
     """The grid of every arc, decided once for all corners: {cell: {arc: record}}, an arc
     left out with `left_out` in its record. Arcs run their passes together, one batch a
     pass and corner."""
-    from .characterize import EDGE_TABLES, entry
     corners = [r.cfg.corner for r in runners]
     arcs = {}
     for info in cells.values():

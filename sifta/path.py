@@ -13,7 +13,7 @@ import numpy as np
 
 from . import chain as chains_mod
 from .chain import ChainError, EDGES, Stage, chain_deck, chain_job, edge_run, stages
-from .characterize import EDGE_TABLES
+from .tables import EDGE_TABLES
 from .functions import cell_arcs
 from .runner import ROOT, CharacterizeError, POINT_CODE, Runner, _sha, state_point
 from .sensitivity import Entry, sweep
@@ -21,7 +21,9 @@ from .ssta import Form, SstaError, clark_max, propagate, sigma
 
 SLEW_STEP = 0.25        # relative input-slew step of the slopes' central difference
 CHUNK = 25              # samples a chunk of chain runs
+BALANCE_LIMIT = 1e-12   # the largest balancing load (F)
 BOUND_PCT = 10.0        # path_mean and path_sigma (SIFTA specification, part 4)
+PAIRED_PCT = 5.0        # path_sigma_paired (SIFTA architecture, "Path check and SSTA")
 # runs a corner in the budget table (SIFTA architecture, "Budgets")
 BUDGET = {"stage runs": 360, "chain runs": 2000}
 CHAIN_CODE = POINT_CODE + ("chain.py", "decks/chain.sp")
@@ -124,9 +126,9 @@ def balance(chain, infos: dict, tables: dict, caps: dict, edge: str,
     gap = lambda c: (_table_arrivals(chain, infos, caps, prepared, {early: c})[early]  # noqa: E731
                      - arr[late])
     while gap(hi) < 0:
-        lo, hi = hi, 2 * hi
-        if hi > 1e-12:
+        if hi >= BALANCE_LIMIT:
             raise PathError(f"{chain.name} {edge}: no load under 1 pF on {early} balances it")
+        lo, hi = hi, min(2 * hi, BALANCE_LIMIT)
     while hi - lo > resolution:
         mid = 0.5 * (lo + hi)
         lo, hi = (mid, hi) if gap(mid) < 0 else (lo, mid)
@@ -238,10 +240,8 @@ def _dtext(D: dict) -> str:
 
 
 # arrivals
-def path_forms(chain, sfs: list, params) -> list:
-    """[(output, [StageForm], Form)] of every path from the input to an output: the stage
-    forms summed along it, each stage's input slew the previous stage's slew form."""
-    p = len(params)
+def trails(chain, sfs: list) -> list:
+    """[(output, [StageForm])] of every path from the input to an output."""
     out = []
 
     def walk(net, trail):
@@ -252,16 +252,40 @@ def path_forms(chain, sfs: list, params) -> list:
                 walk(sf.stage.out_net, trail + [sf])
 
     walk(chain.input, [])
+    if not out:
+        raise PathError(f"{chain.name}: no path from {chain.input} to an output")
+    return out
+
+
+def path_forms(chain, sfs: list, params) -> list:
+    """[(output, [StageForm], Form)] of every path from the input to an output: the stage
+    forms summed along it, each stage's input slew the previous stage's slew form."""
+    p = len(params)
     result = []
-    for o, trail in out:
+    for o, trail in trails(chain, sfs):
         arrival, slew = Form(0.0, np.zeros(p)), Form(chain.slew, np.zeros(p))
         for sf in trail:
             arrival, slew = propagate(arrival, slew, sf.form("delay", params),
                                       sf.form("slew", params), sf.slew,
                                       sf.slopes["delay"], sf.slopes["slew"])
         result.append((o, trail, arrival))
-    if not result:
-        raise PathError(f"{chain.name}: no path from {chain.input} to an output")
+    return result
+
+
+def slew_flipped_forms(chain, sfs: list, params) -> list:
+    """[(output, [StageForm], Form)] as path_forms, with the slew term's sign flipped at
+    every stage: each stage is fed its input slew's vector negated, which gives the
+    stage's delay vector s_D - (dD/dslew) s_S and its output slew's vector
+    s_Sout - (dS/dslew) s_S, as fault slew_flipped's forms are built."""
+    p = len(params)
+    result = []
+    for o, trail in trails(chain, sfs):
+        arrival, slew = Form(0.0, np.zeros(p)), Form(chain.slew, np.zeros(p))
+        for sf in trail:
+            arrival, slew = propagate(arrival, Form(slew.c, -slew.v), sf.form("delay", params),
+                                      sf.form("slew", params), sf.slew,
+                                      sf.slopes["delay"], sf.slopes["slew"])
+        result.append((o, trail, arrival))
     return result
 
 
@@ -321,9 +345,9 @@ def chain_key(facts: dict, run, state: dict) -> str:
 
 def chain_runs(runner: Runner, chains: dict, runs: dict, infos: dict, lams: list,
                stage: str) -> dict:
-    """{(chain, edge): [result of each sample]}, from the run cache or run: each sample one
-    λ state (one reset) and each edge its own transient in it. A failed run fails with
-    its sample number."""
+    """{(chain, edge): {output: delay of each sample}}, from the run cache or run: each
+    sample one λ state (one reset) and each edge its own transient in it. A failed run
+    fails with its sample number."""
     out, chunks, index = {}, [], []
     for name, chain in chains.items():
         deck = chain_deck(chain, infos, runner.cfg, runner.models, runner.vdd)
@@ -363,15 +387,23 @@ def chain_runs(runner: Runner, chains: dict, runs: dict, infos: dict, lams: list
     table = {}
     for name, chain in chains.items():
         for e, edge in enumerate(EDGES):
-            vals = []
+            vals = {o: [] for o in chain.outputs}
             for k, row in enumerate(out[name]):
                 r = row[e]
                 if r is None or "error" in r:
                     why = "not run" if r is None else r["error"]
                     raise PathError(f"{name} {edge} at {runner.cfg.name}: sample {k} failed: {why}")
-                vals.append(max(r[f"delay_{o}"] for o in chain.outputs))
-            table[(name, edge)] = np.array(vals)
+                for o in chain.outputs:
+                    vals[o].append(r[f"delay_{o}"])
+            table[(name, edge)] = {o: np.array(v) for o, v in vals.items()}
     return table
+
+
+def later(outputs: dict) -> np.ndarray:
+    """The endpoint's arrival a sample: the later of the outputs' delays."""
+    if not isinstance(outputs, dict) or not outputs:
+        raise PathError(f"no output to take the later of: {type(outputs).__name__}")
+    return np.max(np.stack(list(outputs.values())), axis=0)
 
 
 # figures
@@ -388,6 +420,7 @@ class Figure:
     alpha: float | None
     T: float | None
     n: int
+    excess: dict | None = None     # the max's excess over the larger path mean, two outputs
 
     @property
     def mean_error_pct(self) -> float:
@@ -428,17 +461,38 @@ def worst(figs: list, key) -> "Figure":
     return best
 
 
-def figure(name: str, edge: str, arr: Arrival, values: np.ndarray, z: np.ndarray,
+def figure(name: str, edge: str, arr: Arrival, outputs: dict, z: np.ndarray,
            params) -> Figure:
+    """The figures of one chain and edge: outputs holds each output's delay a sample."""
+    values = later(outputs)
     if len(values) < 2 or len(values) != len(z):
         raise PathError(f"{name} {edge}: {len(values)} runs for {len(z)} samples")
     dl = z * np.array([p.sigma for p in params])
     exact = np.max(np.stack([f.at(dl) for _, _, f in arr.paths]), axis=0)
     info = arr.maxes[-1] if arr.maxes else None
+    ex = None
+    if len(outputs) == 2 and sorted(o for o, _, _ in arr.paths) == sorted(outputs):
+        # one path to each of two outputs: the max is taken at the endpoints
+        at = {o: f.at(dl) for o, _, f in arr.paths}
+        ex = {"clark": arr.mean - max(f.c for _, _, f in arr.paths),
+              "paired": excess(at)[0], "mc": excess(outputs)[0], "mc_se": excess(outputs)[1]}
     return Figure(name, edge, arr.mean, arr.sigma, float(np.mean(values)),
                   float(np.std(values, ddof=1)), float(np.mean(exact)),
                   float(np.std(exact, ddof=1)), info.alpha if info else None,
-                  info.T if info else None, len(values))
+                  info.T if info else None, len(values), ex)
+
+
+def excess(outputs: dict) -> tuple:
+    """(E[max] - max of the outputs' means, its standard error) from samples of each
+    output: the error is that of the mean of max(Y) - Y_k, k the output of larger mean."""
+    ys = list(outputs.values())
+    n = len(ys[0]) if ys else 0
+    if len(ys) < 2 or n < 2 or any(len(y) != n for y in ys):
+        raise PathError(f"the max's excess needs two or more outputs of equal samples, "
+                        f"not {[len(y) for y in ys]}")
+    top = max(ys, key=lambda y: float(np.mean(y)))
+    d = np.max(np.stack(ys), axis=0) - top
+    return float(np.mean(d)), float(np.std(d, ddof=1) / math.sqrt(n))
 
 
 # the command
@@ -454,6 +508,7 @@ class PathResult:
     nominal: dict = field(default_factory=dict)   # (chain, edge) -> path delay at nominal λ
     edge_runs: dict = field(default_factory=dict)  # (chain, edge) -> chain.EdgeRun
     wall: float = 0.0
+    z: np.ndarray | None = None                    # the Monte Carlo's draws, per σ
 
 
 def setup(cfg, kit=None, params=None):
@@ -509,14 +564,14 @@ def run_path(cfg, runner: Runner, chains: dict, infos: dict, library: Path,
                         f"path Monte Carlo {cfg.name}") if sampled else {}
     chain_count = (runner.runs - runs1, runner.hits - hits1)
     runs2, hits2 = runner.runs, runner.hits
-    nominal = {k: float(v[0]) for k, v in chain_runs(
+    nominal = {k: float(later(v)[0]) for k, v in chain_runs(
         runner, chains, runs, infos, [nominal_state(params)], f"path nominal {cfg.name}").items()}
     nominal_count = (runner.runs - runs2, runner.hits - hits2)
     figs = [figure(name, edge, arrivals[(name, edge)], values[(name, edge)], z, params)
             for name in sampled for edge in EDGES]
     return PathResult(cfg, figs, forms, arrivals, loads,
                       {"stage": stage_runs, "chain": chain_count, "nominal": nominal_count},
-                      seed, nominal, runs, time.time() - t0)
+                      seed, nominal, runs, time.time() - t0, z)
 
 
 def nominal_state(params) -> tuple:
@@ -555,6 +610,13 @@ def report_lines(res: PathResult, params) -> list:
                    f"({f.paired_mean_pct:.3f}%), σ {f.paired_sigma * 1e12:.3f} ps "
                    f"({f.paired_sigma_pct:.3f}%)"
                    + (f"; α {f.alpha:.4f}, T {f.T:.4f}" if f.alpha is not None else ""))
+        if f.excess:
+            e = f.excess
+            out.append(f"path {name}: {f.chain} {f.edge}: the max's excess over the larger "
+                       f"path mean: Clark {e['clark'] * 1e12:.3f} ps, paired (exact max, same "
+                       f"draws) {e['paired'] * 1e12:.3f} ps, Monte Carlo {e['mc'] * 1e12:.3f} "
+                       f"± {e['mc_se'] * 1e12:.3f} ps (standard error), "
+                       f"{100 * e['clark'] / f.ssta_mean:.2f}% of the mean; no bound")
     for (chain, edge), d in res.nominal.items():
         arr = res.arrivals[(chain, edge)]
         out.append(f"path {name}: {chain} {edge}: chain run at nominal λ {d * 1e12:.3f} ps; "
@@ -563,9 +625,44 @@ def report_lines(res: PathResult, params) -> list:
     return out
 
 
-def fault_margin(res: PathResult) -> list:
-    """The fault max_smaller's expected catch on each chain and edge with a max: the
-    smaller path in place of the max, against the bound."""
+def paired_sigma(paths: list, z: np.ndarray, params) -> float:
+    """The sigma of the exact max of the path forms on the Monte Carlo's own draws."""
+    dl = z * np.array([p.sigma for p in params])
+    exact = np.max(np.stack([f.at(dl) for _, _, f in paths]), axis=0)
+    return float(np.std(exact, ddof=1))
+
+
+def slew_flipped_margin(res: PathResult, chains: dict, params) -> list:
+    """The fault slew_flipped's expected catch: the paired sigma of the path forms with
+    the slew term's sign flipped, on the same draws, against the Monte Carlo's sigma and
+    the row path_sigma_paired's bound, on each chain and edge; the worst last."""
+    if res.z is None:
+        raise PathError("the path result holds no draws")
+    out, worst = [], None
+    for f in res.figures:
+        sfs = res.forms[(f.chain, f.edge)]
+        flipped = paired_sigma(slew_flipped_forms(chains[f.chain], sfs, params), res.z, params)
+        pct = error_pct(flipped, f.mc_sigma)
+        if worst is None or pct > worst[0]:
+            worst = (pct, f"{f.chain} {f.edge}")
+        out.append(f"fault slew_flipped: {f.chain} {f.edge}: paired σ {flipped * 1e12:.3f} ps "
+                   f"with the slew term flipped against {f.paired_sigma * 1e12:.3f} ps as "
+                   f"built and the Monte Carlo's {f.mc_sigma * 1e12:.3f} ps: error "
+                   f"{pct:.2f}% against {f.paired_sigma_pct:.2f}% as built, bound "
+                   f"{PAIRED_PCT:g}%")
+    if worst is not None:
+        out.append(f"fault slew_flipped: worst {worst[1]}, {worst[0]:.2f}% against a bound of "
+                   f"{PAIRED_PCT:g}%: " + ("it breaches" if worst[0] > PAIRED_PCT else "it does NOT breach"))
+    return out
+
+
+def fault_margin(res: PathResult, chains: dict, params) -> list:
+    """The faults' expected catch: max_smaller's on each chain and edge with a max (the
+    smaller path in place of the max, against the bound), then slew_flipped's."""
+    return _smaller_margin(res) + slew_flipped_margin(res, chains, params)
+
+
+def _smaller_margin(res: PathResult) -> list:
     out = []
     for f in res.figures:
         arr = res.arrivals[(f.chain, f.edge)]
@@ -589,8 +686,9 @@ def write_result(path: Path, res: PathResult) -> None:
             "loads": {f"{c} {e}": v for (c, e), v in res.loads.items()},
             "figures": [{**{k: getattr(f, k) for k in (
                 "chain", "edge", "ssta_mean", "ssta_sigma", "mc_mean", "mc_sigma",
-                "paired_mean", "paired_sigma", "alpha", "T", "n")},
-                "mean_error_pct": f.mean_error_pct, "sigma_error_pct": f.sigma_error_pct}
+                "paired_mean", "paired_sigma", "alpha", "T", "n", "excess")},
+                "mean_error_pct": f.mean_error_pct, "sigma_error_pct": f.sigma_error_pct,
+                "paired_sigma_error_pct": f.paired_sigma_pct}
                 for f in res.figures],
             "nominal": {f"{c} {e}": v for (c, e), v in res.nominal.items()},
             "runs": {k: {"runs": r, "cache_hits": h} for k, (r, h) in res.runs.items()}}
@@ -615,7 +713,7 @@ def main_path(args) -> int:
         res = run_path(cfg, runner, chains, infos, library, cfg.path_seed)
     except (ChainError, SstaError, CharacterizeError) as exc:
         raise PathError(str(exc)) from None
-    for line in report_lines(res, params) + fault_margin(res):
+    for line in report_lines(res, params) + fault_margin(res, chains, params):
         print(line)
     n_stage = sum(len(v) for v in res.forms.values())
     (sr, sh), (cr, ch), (nr, nh) = res.runs["stage"], res.runs["chain"], res.runs["nominal"]

@@ -8,7 +8,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import EDGE_TABLES, RUN_CODE
+from .characterize import RUN_CODE
+from .tables import EDGE_TABLES
 from .functions import Arc, cell_arcs, slowest
 from .grid import base_grid
 from .runner import ROOT, Point, Runner, _sha, key_points, model_text_hash

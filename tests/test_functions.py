@@ -155,7 +155,7 @@ def test_garbled_function_raises(text):
 def test_maj3_slowest_state_picked_in_both_orders():
     # each table takes its own slowest state: near 3 fF at 122 ps (tt) B&!C has the
     # larger delay and !B&C the larger slew
-    from sifta.characterize import entry
+    from sifta.tables import entry
     from sifta.point import Point
     case = CELLS["sky130_fd_sc_hd__maj3_1"]
     arc = derive_arcs(case["name"], case["inputs"], case["function"])[0]

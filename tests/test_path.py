@@ -119,7 +119,9 @@ def test_a_chain_with_no_samples_fails():
     arr = P.Arrival(Form(1e-10, [1e-12]), 1e-10, 1e-12, [], [("Y", [], Form(1e-10, [1e-12]))])
     params = [SimpleNamespace(name="p", sigma=1.0)]
     with pytest.raises(P.PathError, match="0 runs for 0 samples"):
-        P.figure("c", "rise", arr, np.array([]), np.zeros((0, 1)), params)
+        P.figure("c", "rise", arr, {"Y": np.array([])}, np.zeros((0, 1)), params)
+    with pytest.raises(P.PathError, match="no output"):
+        P.figure("c", "rise", arr, {}, np.zeros((0, 1)), params)
 
 
 @pytest.mark.parametrize("gap, ok", [(0.99, True), (1.01, False)])
@@ -180,7 +182,8 @@ def test_paired_figure_against_a_written_out_sum():
     z = np.random.Generator(np.random.PCG64(7)).standard_normal((400, 2))
     dl = z * np.array([2.0, 0.5])
     exact = np.maximum(60e-12 + dl @ y1, 58e-12 + dl @ y2)
-    fig = P.figure("c", "rise", arr, exact + 1e-12, z, params)
+    fig = P.figure("c", "rise", arr, {"Y1": 60e-12 + dl @ y1 + 1e-12,
+                                      "Y2": 58e-12 + dl @ y2 + 1e-12}, z, params)
     assert fig.paired_mean == pytest.approx(float(np.mean(exact)), rel=1e-12)
     assert fig.paired_sigma == pytest.approx(float(np.std(exact, ddof=1)), rel=1e-12)
     assert fig.mc_mean == pytest.approx(fig.paired_mean + 1e-12, rel=1e-12)
@@ -233,24 +236,7 @@ def test_max_smaller_fault_caught_as_written_out(tmp_path):
     # distinct rise at tt (sifta path, seed 20261222): paths of 263.492 and 171.031 ps,
     # Monte Carlo mean 268.820 ps; the smaller path in place of the max errs by
     # (268.820 - 171.031) / 268.820 = 36.4%, against a bound of 10%
-    import subprocess
-    work = tmp_path / "copy"
-    (work / "sifta").mkdir(parents=True)
-    (work / "sifta" / "ssta.py").write_text((ROOT / "sifta" / "ssta.py").read_text())
-    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" /
-                                                    "max_smaller.patch")], cwd=work, check=True)
-    text = (work / "sifta" / "ssta.py").read_text()
-    assert "Deliberate test bug" in text
-    import importlib.util
-    import sys
-    spec = importlib.util.spec_from_file_location("ssta_fault", work / "sifta" / "ssta.py")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules["ssta_fault"] = mod      # dataclasses look their module up
-    try:
-        spec.loader.exec_module(mod)
-    finally:
-        del sys.modules["ssta_fault"]
-    ns = vars(mod)
+    ns = _patched_ssta(tmp_path, ROOT / "tests" / "faults" / "max_smaller.patch")
     var = np.array([1.0, 1.0])
     a = ns["Form"](263.492e-12, [8e-12, 4e-12])
     b = ns["Form"](171.031e-12, [5e-12, 2e-12])
@@ -260,6 +246,173 @@ def test_max_smaller_fault_caught_as_written_out(tmp_path):
     assert P.error_pct(b.c, 268.820e-12) == pytest.approx(36.377, abs=1e-3)
     assert P.error_pct(P.clark_max(Form(a.c, a.v), Form(b.c, b.v), var)[1].mean,
                        268.820e-12) < 2.0
+
+
+def _patched_ssta(tmp_path, patch: Path) -> dict:
+    """sifta/ssta.py copied to tmp_path, patch applied to the copy, loaded as a module."""
+    import importlib.util
+    import subprocess
+    import sys
+    work = tmp_path / "copy"
+    (work / "sifta").mkdir(parents=True)
+    (work / "sifta" / "ssta.py").write_text((ROOT / "sifta" / "ssta.py").read_text())
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=work, check=True, timeout=30)
+    assert "Deliberate test bug" in (work / "sifta" / "ssta.py").read_text()
+    name = f"ssta_{patch.stem}"
+    spec = importlib.util.spec_from_file_location(name, work / "sifta" / "ssta.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod      # dataclasses look their module up
+    try:
+        spec.loader.exec_module(mod)
+    finally:
+        del sys.modules[name]
+    return vars(mod)
+
+
+def _written_chain():
+    """Three stages, u1 -> u2 to Y1 and u3 to Y2, with unequal slopes and vectors."""
+    params = [SimpleNamespace(name="n", sigma=2.0), SimpleNamespace(name="p", sigma=0.5)]
+    chain = SimpleNamespace(name="c", input="IN", outputs=("Y1", "Y2"), slew=30e-12)
+    sfs = []
+    for inst, a, b, d, s, dn, dp, sn, sp, kd, ks in (
+            ("u1", "IN", "n1", 20e-12, 15e-12, 2e-12, 1e-12, 1e-12, 0.5e-12, 0.3, 0.1),
+            ("u2", "n1", "n2", 40e-12, 30e-12, 3e-12, -1e-12, 2e-12, 1e-12, 0.4, 0.2),
+            ("u4", "n2", "Y1", 30e-12, 20e-12, 1e-12, 1e-12, 1e-12, -2e-12, 0.6, 0.3),
+            ("u3", "IN", "Y2", 88e-12, 25e-12, 1e-12, 3e-12, 1e-12, 1e-12, 0.2, 0.1)):
+        sf = P.StageForm("c", "rise", _stage(inst, a, b), 30e-12 if a == "IN" else s, 1e-15)
+        sf.entry = _Entry({"delay": d, "slew": s}, {("n", "delay"): dn, ("p", "delay"): dp,
+                                                   ("n", "slew"): sn, ("p", "slew"): sp})
+        sf.slopes = {"delay": kd, "slew": ks}
+        sfs.append(sf)
+    return chain, sfs, params
+
+
+# the slew_flipped fault, written out
+def test_slew_flipped_fault_against_the_margins_forms(tmp_path):
+    # the margin's forms (each stage fed its input slew's vector negated) against the
+    # patched propagate, stage by stage, and against a hand sum on Y1's three stages
+    ns = _patched_ssta(tmp_path, ROOT / "tests" / "faults" / "slew_flipped.patch")
+    chain, sfs, params = _written_chain()
+    by = {o: f for o, _, f in P.slew_flipped_forms(chain, sfs, params)}
+    for o, trail in P.trails(chain, sfs):
+        arrival, slew = ns["Form"](0.0, np.zeros(2)), ns["Form"](chain.slew, np.zeros(2))
+        for sf in trail:
+            d, s = sf.form("delay", params), sf.form("slew", params)
+            arrival, slew = ns["propagate"](arrival, slew, ns["Form"](d.c, d.v),
+                                            ns["Form"](s.c, s.v), sf.slew,
+                                            sf.slopes["delay"], sf.slopes["slew"])
+        assert arrival.c == pytest.approx(by[o].c, rel=1e-12)
+        assert np.allclose(arrival.v, by[o].v, rtol=1e-12, atol=0)
+    # by hand, per σ (s = D/σ): u1's slew vector S1 = (1/2, 0.5/0.5); u2's delay gains
+    # -0.4 S1 and its slew S2 = (2/2, 1/0.5) - 0.2 S1; u4's delay gains -0.6 S2
+    s1 = np.array([0.5, 1.0])
+    s2 = np.array([1.0, 2.0]) - 0.2 * s1
+    y1 = (np.array([1.0, 2.0]) + np.array([1.5, -2.0]) - 0.4 * s1 + np.array([0.5, 2.0])
+          - 0.6 * s2) * 1e-12
+    assert np.allclose(by["Y1"].v, y1, rtol=1e-12, atol=0)
+    built = {o: f for o, _, f in P.path_forms(chain, sfs, params)}
+    assert not np.allclose(built["Y1"].v, y1, rtol=1e-3, atol=0)   # a term to flip
+    assert np.allclose(by["Y2"].v, built["Y2"].v, rtol=1e-12, atol=0)  # Y2's one stage is
+    # fed the chain's input, which has no slew vector
+
+
+def test_slew_flipped_margin_against_the_paired_bound():
+    chain, sfs, params = _written_chain()
+    var = np.array([4.0, 0.25])
+    arr = P.arrival(chain, sfs, params, var)
+    z = np.random.Generator(np.random.PCG64(11)).standard_normal((500, 2))
+    dl = z * np.array([2.0, 0.5])
+    exact = np.max(np.stack([f.at(dl) for _, _, f in arr.paths]), axis=0)
+    outputs = {o: f.at(dl) for o, _, f in arr.paths}
+    fig = P.figure("c", "rise", arr, outputs, z, params)
+    assert fig.paired_sigma_pct == pytest.approx(0.0, abs=1e-9)   # the forms are the runs
+    res = SimpleNamespace(figures=[fig], forms={("c", "rise"): sfs}, z=z)
+    lines = P.slew_flipped_margin(res, {"c": chain}, params)
+    flipped = P.paired_sigma(P.slew_flipped_forms(chain, sfs, params), z, params)
+    pct = 100 * abs(flipped - float(np.std(exact, ddof=1))) / float(np.std(exact, ddof=1))
+    assert pct > 5.0 and f"{pct:.2f}%" in lines[0] and "it breaches" in lines[-1]
+    with pytest.raises(P.PathError, match="no draws"):
+        P.slew_flipped_margin(SimpleNamespace(figures=[fig], forms={}, z=None), {}, params)
+
+
+# the max's excess over the larger path mean
+def test_excess_by_hand_and_its_standard_error():
+    y1 = np.array([10.0, 12.0, 9.0, 11.0])
+    y2 = np.array([11.0, 10.0, 10.0, 10.0])   # mean 10.25 under y1's 10.5
+    for outs in ({"Y1": y1, "Y2": y2}, {"Y2": y2, "Y1": y1}):
+        e, se = P.excess(outs)
+        # max - y1 = 1, 0, 1, 0: mean 0.5, sd sqrt(1/3), se sqrt(1/3)/2
+        assert e == pytest.approx(0.5) and se == pytest.approx(np.sqrt(1 / 3) / 2)
+    for bad in ({"Y1": y1}, {"Y1": y1, "Y2": y2[:3]}, {"Y1": y1[:1], "Y2": y2[:1]}):
+        with pytest.raises(P.PathError, match="excess"):
+            P.excess(bad)
+
+
+def test_excess_figures_of_a_two_output_chain():
+    chain, sfs, params = _written_chain()
+    var = np.array([4.0, 0.25])
+    arr = P.arrival(chain, sfs, params, var)
+    z = np.random.Generator(np.random.PCG64(3)).standard_normal((400, 2))
+    dl = z * np.array([2.0, 0.5])
+    outputs = {o: f.at(dl) + 1e-12 for o, _, f in arr.paths}
+    fig = P.figure("c", "rise", arr, outputs, z, params)
+    a, b = (f.c for _, _, f in arr.paths)
+    assert fig.excess["clark"] == pytest.approx(arr.mean - max(a, b), rel=1e-12)
+    assert fig.excess["clark"] > 0
+    # the same draws shifted by 1 ps: the paired and Monte Carlo excesses agree
+    assert fig.excess["mc"] == pytest.approx(fig.excess["paired"], rel=1e-9)
+    one = P.figure("c", "rise", P.Arrival(arr.paths[0][2], 1e-10, 1e-12, [], arr.paths[:1]),
+                   {"Y1": outputs["Y1"]}, z, params)
+    assert one.excess is None
+
+
+# the case max_larger: Clark's max against the larger operand (fifth-turn review, Y2)
+# close chain (sifta path in CI at bec8520, seed 20261222): (corner, edge, path to Y1's
+# constant and σ, path to Y2's, ρ, Monte Carlo mean and σ), in ps
+CLOSE = [("tt", "rise", 173.669, 4.744, 173.648, 5.556, 0.7327, 179.696, 4.752),
+         ("tt", "fall", 184.131, 7.474, 184.163, 5.974, 0.9270, 189.520, 6.265),
+         ("ss", "rise", 248.485, 8.001, 248.819, 10.010, 0.7223, 261.758, 8.334),
+         ("ss", "fall", 262.962, 13.699, 263.448, 10.410, 0.9342, 274.749, 11.849)]
+
+
+def _close_forms(ns, c1, s1, c2, s2, rho):
+    return (ns["Form"](c1 * 1e-12, [s1 * 1e-12, 0.0]),
+            ns["Form"](c2 * 1e-12, [s2 * rho * 1e-12, s2 * np.sqrt(1 - rho * rho) * 1e-12]))
+
+
+def test_clark_max_on_the_close_chain_as_printed():
+    # Clark's max of the printed forms gives the printed SSTA mean (tt rise 175.191 ps)
+    ns = vars(__import__("sifta.ssta", fromlist=["Form"]))
+    a, b = _close_forms(ns, *CLOSE[0][2:7])
+    _, info = P.clark_max(a, b, np.ones(2))
+    assert info.mean == pytest.approx(175.191e-12, abs=0.002e-12)
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=(
+        "miss:max_excess (signoff/pending): at tt the larger operand's mean errs by 3.35% "
+        "and 2.83% and its sigma by 0.17% and 4.64%, under the 10% bounds"))),
+    "ss"])
+def test_a_max_returning_the_larger_operand_breaches_a_gated_figure(tmp_path, corner):
+    # at ss the larger-constant path (Y2, by 0.33 and 0.49 ps) has the sigma far from
+    # Clark's: 10.010 against 8.334 ps (rise, 20.1%) and 10.410 against 11.849 (fall,
+    # 12.1%), so path_sigma catches the case there; the mean catches it at no corner
+    ns = _patched_ssta(tmp_path, ROOT / "tests" / "cases" / "max_larger.patch")
+    worst = {"mean_error_pct": 0.0, "sigma_error_pct": 0.0}
+    rows = [r for r in CLOSE if r[0] == corner]
+    for _, edge, c1, s1, c2, s2, rho, mc_mean, mc_sigma in rows:
+        a, b = _close_forms(ns, c1, s1, c2, s2, rho)
+        got, info = ns["clark_max"](a, b, np.ones(2))
+        assert got.c == max(a.c, b.c)                  # the patch is in force
+        worst["mean_error_pct"] = max(worst["mean_error_pct"],
+                                      P.error_pct(info.mean, mc_mean * 1e-12))
+        worst["sigma_error_pct"] = max(worst["sigma_error_pct"],
+                                       P.error_pct(info.sigma, mc_sigma * 1e-12))
+    # tt rise: (179.696 - 173.669) / 179.696 = 3.354%; the mean stays under 10% at both
+    assert worst["mean_error_pct"] == pytest.approx(
+        max(P.error_pct(max(r[2], r[4]), r[7]) for r in rows), rel=1e-9)
+    assert worst["mean_error_pct"] < 5.0
+    assert bench.misses(worst), f"no gated figure breaches at {corner}: {worst}"
 
 
 # the configuration's [path] table

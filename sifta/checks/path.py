@@ -206,7 +206,7 @@ def main(argv=None, out=sys.stdout) -> int:
         else:
             worst = figures(res.figures)
             lvf = Path(args.lvf) if args.lvf else ROOT / "build" / "lib" / f"{cfg.library}_lvf.lib"
-            lines = report_lines(res, params) + fault_margin(res) + pocv_lines(
+            lines = report_lines(res, params) + fault_margin(res, chains, params) + pocv_lines(
                 cfg, res, chains, infos, lvf, work, params)
     except (PathError, ChainError, SstaError, CharacterizeError, StaError, OSError, ValueError,
             KeyError, RuntimeError) as exc:

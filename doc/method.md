@@ -1047,7 +1047,10 @@ cache. The entries get no LVF table. The slopes ∂D/∂slew and ∂S/∂slew ar
 differences at 0.75 and 1.25 times the input slew, at the same load and side state.
 tests/test_path.py compares the slopes of one inv_1 stage with a second simulation at a
 10% larger slew. A failed run or a flagged parameter at any stage fails `sifta path`,
-naming the stage. No table is interpolated for the forms.
+naming the stage. No table is interpolated for the forms. tests/test_path_failures.py
+gives each failure a made-up runner or sensitivity verdict: a flagged operating point, a
+failed nominal stage run, a failed chain sample (named by its number), a stage driven
+by a max, and a balancing load past 1 pF.
 
 ### Balancing load
 
@@ -1056,7 +1059,11 @@ it is taken (design review O2, P3 and V1). For each corner and edge, `sifta path
 to the earlier output the capacitance that makes the two paths' arrivals equal in the
 corner's nominal tables (bilinear lookup, slews carried from stage to stage, bisection to
 0.01 fF). It then asserts |a0 − b0| < θ from the measured forms before any chain run,
-and fails naming the corner and edge otherwise.
+and fails naming the corner and edge otherwise. The search doubles its upper end from
+1 fF and stops at 1 pF. Until 2026-12-22 it gave up on the first double past 1 pF, so
+no load above 0.512 pF was ever tried. The test of a balance at 0.98 pF found this, and
+the last step is now held at 1 pF. The chains' loads (15-33 fF) were found the same way
+before and after.
 
 | corner | edge | load on Y1 | α | T |
 |---|---|---|---|---|
@@ -1107,9 +1114,13 @@ The bench prints, for each chain and edge, the SSTA mean and sigma (Clark's mome
 the endpoint), the Monte Carlo mean and sample sigma (ddof 1) of the 500 runs, and their
 errors |model − MC| / MC. Its figures are the worst over chains and edges at the corner,
 mean_error_pct and sigma_error_pct, each at most 10% (spec rows path_mean and
-path_sigma). Beside them it prints the paired figure: the path forms with the exact max,
-evaluated on the same 500 draws. The paired figure shares the Monte Carlo's sampling, so
-its error is the model's own. At 500 samples the sigma's standard error is 3.2%.
+path_sigma). The paired figure sits beside them: the path forms with the exact max,
+evaluated on the same 500 draws. It shares the Monte Carlo's sampling, so its error is
+the model's own. At 500 samples the sigma's standard error is 3.2%, which hides the slew
+term from the unpaired sigma: the fifth-turn review rebuilt the forms at tt with the slew
+term dropped and every unpaired sigma figure came out better. The bench therefore also
+prints paired_sigma_error_pct, the worst |paired σ − MC σ| / MC σ over chains and edges,
+which the locked row path_sigma_paired holds to 5%.
 
 `sifta path` at tt and ss, as CI's clean-clone run of commit e77a040 printed it
 (2026-12-21; `make lib JOBS=5` at e3a11fd and a run on the committed nominal libraries
@@ -1127,8 +1138,48 @@ printed the same figures; in ps):
 | ss | close | fall | 265.383 | 274.749 | 3.41% | 11.853 | 11.849 | 0.04% | 3.49% | 1.76% |
 
 The mean errors are the stage model's, not the max's: the paired mean equals the SSTA
-mean to 0.1 ps, and the transistor chain is 2-4% slower than the sum of the stages,
-each timed with a straight ramp of its driver's slew into its Liberty pin capacitance.
+mean to 0.1 ps. scripts/path_stages.py shows where they arise. It reruns each chain at
+nominal λ with its inner nets saved, and takes each stage's delay in the chain from 50%
+of its input net to 50% of its output net. It compares that with the stage entry's x0
+delay, read from the run cache, where each stage is timed with a straight ramp of its
+driver's slew into its Liberty pin capacitance. Its output delays equal those of `sifta
+path`'s nominal chain runs to 1 fs. `build/venv/bin/python scripts/path_stages.py`
+(2026-12-22, on bec8520's code and the run cache of `make sample`) printed, a path timed
+in the chain, chain − model in ps:
+
+| corner | chain | edge | path to | first stage | second stage | last stage | path |
+|---|---|---|---|---|---|---|---|
+| tt | distinct | rise | X | −0.569 | +0.738 | +4.763 | +4.932 (+1.84%) |
+| tt | distinct | fall | X | −0.112 | +0.277 | −3.871 | −3.706 (−0.87%) |
+| tt | close | rise | Y1 | −0.238 | +0.940 | +3.999 | +4.701 (+2.64%) |
+| tt | close | rise | Y2 | −0.624 | +1.209 | +3.169 | +3.754 (+2.12%) |
+| tt | close | fall | Y1 | −1.532 | +1.546 | +3.321 | +3.334 (+1.78%) |
+| tt | close | fall | Y2 | −0.036 | +0.303 | +3.918 | +4.185 (+2.22%) |
+| ss | distinct | rise | X | −0.316 | +3.060 | +8.877 | +11.621 (+2.76%) |
+| ss | distinct | fall | X | −0.084 | +1.107 | −7.718 | −6.695 (−0.99%) |
+| ss | close | rise | Y1 | −0.286 | +4.324 | +7.198 | +11.236 (+4.33%) |
+| ss | close | rise | Y2 | −0.490 | +2.521 | +5.857 | +7.888 (+3.07%) |
+| ss | close | fall | Y1 | −1.217 | +3.858 | +6.518 | +9.160 (+3.37%) |
+| ss | close | fall | Y2 | −0.060 | +2.034 | +7.062 | +9.036 (+3.32%) |
+
+The first stage, driven by the 30 ps ramp, is 0.04 to 1.5 ps faster in the chain than in
+the model. Every later stage of these paths but one is slower in the chain. The last
+stage carries most of the difference: 3.2 to 4.8 ps at tt (84 to 100% of the path's) and
+5.9 to 8.9 ps at ss (64 to 78%), where the second stage adds 1.1 to 4.3 ps. The one
+exception is maj3_1's A→X stage on the distinct chain's falling edge (B already low, C
+high), which is 3.9 ps (tt) and 7.7 ps (ss) faster in the chain, so that path is 0.87%
+(tt) and 0.99% (ss) slower in the model. The stage model is therefore not uniformly
+optimistic, and the large differences are not only at heavily loaded stages: the
+distinct chain's last stage drives 2 fF with a 62 to 89 ps input slew. On the tied chain
+(no Monte Carlo) buf_4 with a 60 to 84 ps input is 8.9 ps (tt) and 16.5 ps (ss) slower
+in the chain on the rising edge, and the path 2.8% (tt) and 3.4 to 3.9% (ss). These
+nominal differences account for the mean errors of the table above to within 2.5 ps;
+the rest is the Monte Carlo mean's offset from the nominal run (0.4 to 2.4 ps on the
+distinct chain), which the forms do not carry, and the gap between Clark's excess and
+the Monte Carlo's on the close chain. Why the later stages run slower in the chain is
+not measured here: a driven input's tail is longer than a straight ramp's of the same
+slew, and a loaded inverter couples back onto its input net (the chain's slews exceed
+the model's by up to 3.0 ps at tt and 5.3 ps at ss), but neither was tested on its own.
 The largest sigma error, 7.15% on the distinct chain's rising edge at tt, is mostly
 sampling: the affine model on the same draws gives 8.677 ps against its exact 9.099 ps
 (4.6% low), and the runs 8.491 ps.
@@ -1153,6 +1204,63 @@ the rising edge against 10% of the Monte Carlo mean, 26.9 ps, so mean_error_pct 
 36.4% (22.2% on the falling edge). `sifta path` and the bench print this margin for each
 chain and edge before signoff runs. In CI's run of e77a040 signoff reported the fault
 caught by spec:path_mean at 36.38% (tt) and 36.11% (ss).
+
+### The max's excess
+
+Clark's mean lies above the larger path's constant by an excess that no gated figure can
+resolve on the close chain. `sifta path` and the bench print, for each edge of a chain
+with one path to each of two outputs, three excesses over the larger path mean. Clark's
+is the max's mean less the larger constant. The paired one is E[max] − max(E[Y1], E[Y2])
+of the path forms on the Monte Carlo's draws. The Monte Carlo's is the same of the
+outputs' own delays in the runs, with its standard error: the error of the mean of
+max(Y1, Y2) − Y_k, k the output of the larger mean. From `sifta path CONFIG --cached` on
+the run cache of `make sample` (2026-12-22, seed 20261222), in ps:
+
+| corner | edge | Clark | paired | Monte Carlo | % of the mean (Clark) |
+|---|---|---|---|---|---|
+| tt | rise | 1.522 | 1.451 | 1.255 ± 0.091 | 0.87% |
+| tt | fall | 1.166 | 1.103 | 0.839 ± 0.064 | 0.63% |
+| ss | rise | 2.615 | 2.757 | 1.536 ± 0.136 | 1.04% |
+| ss | fall | 1.935 | 1.822 | 1.858 ± 0.130 | 0.73% |
+
+The excess is under the stage model's own mean gap (−0.99% to +4.33% at nominal, in
+"Figures" above) and about a tenth of the 10% mean bound.
+tests/cases/max_larger.patch makes the max return the operand with the larger constant.
+tests/test_path.py applies it to a copy and expects a gated figure to breach, on the
+close chain's printed forms and Monte Carlo figures. At tt nothing breaches: the means
+err by 3.35% (rise) and 2.83% (fall) against Clark's 2.51% and 2.21%, and the sigmas by
+0.17% and 4.64%. That test is an expected failure naming the row miss:max_excess of
+signoff/pending. At ss the case is caught by path_sigma, not by the excess: the path with
+the larger constant (Y2, by 0.33 and 0.49 ps) has its own sigma, 10.010 ps against the
+Monte Carlo's 8.334 ps on the rising edge (20.1%) and 10.410 against 11.849 ps on the
+falling edge (12.1%). No bound is set for the excess (SIFTA architecture, "Path check
+and SSTA"). tests/test_path.py holds the excess and its standard error to a sum worked
+out on four samples.
+
+### Fault slew_flipped
+
+tests/faults/slew_flipped.patch flips the sign of the slew term in sifta/ssta.py: each
+stage's delay vector gains −(∂D/∂slew) s_S and its output slew's vector −(∂S/∂slew) s_S
+in place of +. Its build is `make repath`, and it must breach path_sigma_paired. `sifta
+path` and the bench print its margin before signoff runs: the path forms rebuilt with
+each stage fed its input slew's vector negated (the same vectors as the patch, checked
+stage by stage against the patched module in tests/test_path.py), their exact max on the
+same draws, against the Monte Carlo's sigma. From the run above:
+
+| corner | chain | edge | paired σ error as built | with the term flipped |
+|---|---|---|---|---|
+| tt | distinct | rise | 2.19% | 15.37% |
+| tt | distinct | fall | 0.96% | 3.09% |
+| tt | close | rise | 1.22% | 10.30% |
+| tt | close | fall | 3.57% | 10.97% |
+| ss | distinct | rise | 0.76% | 19.19% |
+| ss | distinct | fall | 0.55% | 3.13% |
+| ss | close | rise | 0.19% | 11.65% |
+| ss | close | fall | 1.76% | 16.94% |
+
+So paired_sigma_error_pct reads 3.57% (tt) and 1.76% (ss) as built, and 15.37% and
+19.19% with the fault, against 5%. The review's rebuild at tt gave the same 15.37% on
+the distinct chain's rising edge.
 
 ### Runs and time
 
@@ -1225,8 +1333,8 @@ no `when`, so its tables hold the slowest of its side states, and the chain hold
 faster one (B low, C high). At tt OpenSTA gives that stage 244.391 ps, where `sifta path`
 measures 214.208 ps in the chain's side state at the same slew and load, and buf_4 and
 xor2_1 agree within 0.3 ps. The close chain's
-OpenSTA paths are 2-4% early, like the path check's stage sums (SIFTA method, "Figures"
-of the path check).
+OpenSTA paths are 2-4% early, like the path check's stage sums on that chain (1.8-4.3%
+at nominal, SIFTA method, "Figures" of the path check).
 
 OpenSTA carries at each pin the largest slew of the arcs that reach it, and it keeps the
 xor2_1 A->X[B] group live with B tied to 1'b0. On the tied chain at tt (rising input)
