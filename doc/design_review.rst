@@ -478,3 +478,88 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
      - The configuration's name is matched whole
      - tests/test_drift.py ``test_listed_rows_name_the_configuration_whole``
      - covered
+   * - Y1
+     - The unpaired path sigma carries the 500-sample Monte Carlo's 3% sampling error,
+       so dropping the slew term improves every tt figure and flipping it breaches 10%
+       on one chain-edge of four
+     - medium
+     - Bench ``path`` prints paired_sigma_error_pct (the forms on the Monte Carlo's own
+       draws), on the locked row path_sigma_paired (5%): 3.57% at tt and 1.76% at ss
+       as built; fault slew_flipped flips the term's sign and reads 15.37% and 19.19%
+     - tests/test_path.py ``test_paired_sigma_just_inside_and_past_its_bound``,
+       ``test_slew_flipped_fault_against_the_margins_forms``,
+       ``test_slew_flipped_margin_against_the_paired_bound``; signoff fault
+       slew_flipped
+     - covered
+   * - Y2
+     - Clark's excess over the larger path mean is 0.6-1.0% of the close chain's mean,
+       so a max that returns the larger constant's operand passes every gate at tt
+     - medium
+     - The excesses printed (Clark, paired, Monte Carlo with its standard error); the
+       case written, caught at ss by path_sigma only, listed as miss:max_excess; no
+       bound is set for the excess
+     - tests/test_path.py
+       ``test_a_max_returning_the_larger_operand_breaches_a_gated_figure`` (tt: an
+       expected failure), ``test_excess_by_hand_and_its_standard_error``
+     - open
+   * - Y3
+     - The method called the path's mean gap a uniform optimism of the stage model
+     - low
+     - scripts/path_stages.py times each stage in the chain; the method's paragraph
+       gives its table: the last stages are slower in the chain (3.2-8.9 ps), the
+       first stage faster, and the distinct fall 0.87% (tt) and 0.99% (ss) slower in
+       the model
+     - tests/test_path_stages.py; SIFTA method, "Figures" of the path check
+     - covered
+   * - Y4
+     - No test of a flagged operating point, a failed stage run, a failed chain sample,
+       a stage driven by a max or the 1 pF balancing limit
+     - low
+     - A test each, with made-up runs and verdicts
+     - tests/test_path_failures.py
+     - covered
+   * - Balance limit at 0.512 pF
+     - The balancing load's search doubled past 1 pF before it tried it, so no load
+       above 0.512 pF was tried (found by Y4's test at 0.98 pF)
+     - low
+     - The last step is held at 1 pF; the chains' loads (15-33 fF) are unchanged
+     - tests/test_path_failures.py ``test_a_balance_just_under_1_pf_is_found``,
+       ``test_a_balance_past_1_pf_fails``
+     - covered
+   * - Y8
+     - sifta/grid.py imported characterize.py inside decide_grid while characterize.py
+       imported grid.py
+     - low
+     - The table entry and EDGE_TABLES move to sifta/tables.py, below both
+     - tests/test_imports.py ``test_no_import_cycle_among_sifta_modules``
+     - covered
+   * - Y5
+     - A bench whose yosys hangs, ended by ``timeout -k 5 4``, left yosys, its shell and
+       children running: Python's default SIGTERM runs no ``except``, so the program's
+       group was never killed
+     - medium
+     - While an outside program runs, SIGTERM and SIGHUP raise in the bench, the group
+       is killed and the bench exits 2 naming the program and the signal; the old
+       handlers come back after
+     - tests/test_external.py ``test_signal_kills_group_and_bench``,
+       ``test_sigterm_ends_mapping_bench``, ``test_old_handlers_come_back``
+     - covered
+   * - Y6
+     - An OpenSTA time-out of the tristate bench said ``(log none)`` and dropped the
+       partial output
+     - low
+     - At a time-out or signal the output so far is appended to the program's log, which
+       the message names; the tristate bench's OpenSTA run and ``yosys -V`` get a log
+     - tests/test_external.py ``test_time_out_keeps_output_in_log``,
+       ``test_tristate_sta_time_out_names_log``
+     - covered
+   * - Y7
+     - The disable's second simulation took the table's first 10% crossing at one slew;
+       at tt, 15.18 ps, einvp_1's cell_rise current crosses 10% three times
+     - low
+     - The batch deck also measures the last crossing, held to the first within the
+       bound, at the table's first, middle and last slews (0.0126 at tt, 0.0190 at ss).
+       The review's slew is not among the three; a one-off run of all ten slews put its
+       two crossings 1.012 ps apart against 2 ps (ratio 0.506)
+     - tests/test_disable_second.py; bench ``tristate``; SIFTA method, "Bench tristate"
+     - covered

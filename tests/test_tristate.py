@@ -326,11 +326,16 @@ def test_disable_tables_refused(tmp_path):
 
 
 def _second(monkeypatch, delays, error=None):
-    """The second simulation's delays given ({table: s}), and the study's runs."""
+    """The second simulation's delays at the middle slew given ({table: s}), disable_lib's
+    own at its other slews, the last crossing at the first, and the study's runs."""
+    own = {"cell_rise": (10.8e-12, 37.8e-12), "cell_fall": (69.5e-12, 389.9e-12)}
+
     def second(cfg, kit, header, folder, cells, table, slew):
         if error:
             raise T.TristateError(error)
-        return {"delay": delays[table], "i0": -1e-4 if table == "cell_rise" else 5e-5,
+        d = delays[table] if slew == pytest.approx(0.1e-9) else \
+            own[table][slew > 0.1e-9]
+        return {"delay": d, "last": d, "i0": -1e-4 if table == "cell_rise" else 5e-5,
                 "step": 0.25e-12, "deck": folder / f"second_{table}.sp"}
     study = {(t, h, r): 1e-12 for t in T.DISABLE_A for h in T.STUDY_HOLDS
              for r in ("source", "supply")}
@@ -374,7 +379,8 @@ def test_disable_swapped_edges_miss(tmp_path, monkeypatch):
     # 118.453 ps)
     _second(monkeypatch, {"cell_rise": 118.453e-12, "cell_fall": 9.537e-12})
     figure, out = disable_bench(tmp_path)
-    ratios = re.findall(r"^  cell_(?:rise|fall) \(.*\): .*; ([0-9.]+)$", out, re.M)
+    ratios = re.findall(r"^  cell_(?:rise|fall) \(.*\), 100 ps, first: .*; ([0-9.]+)$", out,
+                        re.M)
     assert len(ratios) == 2 and all(float(x) > 1 for x in ratios), out
     assert "tristate: miss: disable_over_bound" in out
 

@@ -166,12 +166,15 @@ def main(argv=None, out=sys.stdout) -> int:
         for script in (MAP_SCRIPT, PROVE_SCRIPT):
             if not script.is_file():
                 raise MappingError(f"{script} is missing")
-        run = external.run([yosys_path(), "-V"], YOSYS_TIMEOUT, what="yosys -V")
+        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "mapping"
+                    / (corner + ("_lvf" if args.lvf else "")))
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "version.log").unlink(missing_ok=True)
+        run = external.run([yosys_path(), "-V"], YOSYS_TIMEOUT, what="yosys -V",
+                           log=work / "version.log")
         version = run.stdout.strip()
         if run.returncode != 0 or not version:
             raise MappingError(f"yosys -V exited {run.returncode} with no version")
-        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "mapping"
-                    / (corner + ("_lvf" if args.lvf else "")))
         shutil.rmtree(work / "tmp", ignore_errors=True)
         results = [run_design(d.resolve(), lib.resolve(), library, work.resolve()) for d in designs]
     except (MappingError, AffineError, external.ExternalError, OSError, ValueError) as exc:

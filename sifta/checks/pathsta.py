@@ -60,6 +60,7 @@ def run_sta(script: Path, lib: Path, chain: Chain, sdc: Path, edge: str,
                TOP=chain.netlist.module, SDC=str(sdc), FROM=chain.input, EDGE=edge,
                **(extra or {}))
     log = Path(sdc).with_suffix(f".{script.stem}.log")
+    log.unlink(missing_ok=True)
     what = f"sta {script} ({chain.name}, {edge})"
     r = external.run([sta, "-no_init", "-no_splash", "-exit", script], STA_TIMEOUT,
                      what=what, cwd=ROOT, env=env, log=log)
@@ -247,7 +248,7 @@ def run_written(deck: Path) -> float:
 def lacking_sigma(chain: Chain, infos: dict, edge: str, sigma: dict) -> list:
     """The stages of one edge whose timing group carries no ocv_sigma table of its output
     edge in an LVF library (sigma: sifta.liberty.sigma_groups)."""
-    from ..characterize import EDGE_TABLES
+    from ..tables import EDGE_TABLES
     from ..path import stage_arc
     sts, _, _ = stages(chain, infos, edge)
     out = []

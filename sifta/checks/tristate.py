@@ -235,8 +235,9 @@ def sta_delays(text: str, cases, vdd: float, temp: float) -> tuple[dict, dict]:
     return got, net
 
 
-def run_sta(lib: Path, slews) -> str:
-    """sta/tristate_load.tcl's output on lib; a failed run raises with its messages."""
+def run_sta(lib: Path, slews, log: Path | None = None) -> str:
+    """sta/tristate_load.tcl's output on lib, kept in log; a failed run raises with its
+    messages."""
     sta = shutil.which("sta")
     if sta is None:
         raise TristateError("sta (OpenSTA) is not on PATH")
@@ -245,11 +246,16 @@ def run_sta(lib: Path, slews) -> str:
             raise TristateError(f"{path} is missing")
     env = dict(os.environ, LIB=str(lib), VERILOG=str(VERILOG), TOP="tristate_load",
                SLEWS_NS=" ".join(f"{s * 1e9:.9g}" for s in slews))
+    if log is not None:
+        log.unlink(missing_ok=True)
     r = external.run([sta, "-no_init", "-no_splash", "-exit", STA_SCRIPT], STA_TIMEOUT,
-                     what=f"sta {STA_SCRIPT}", cwd=ROOT, env=env)
+                     what=f"sta {STA_SCRIPT}", cwd=ROOT, env=env, log=log)
+    if log is not None:
+        log.write_text(r.stdout + r.stderr)
     if r.returncode != 0 or r.stderr.strip():
         tail = "\n  ".join((r.stderr.strip() or r.stdout.strip()).splitlines()[-8:])
-        raise TristateError(f"OpenSTA on {lib} exited {r.returncode}:\n  {tail}")
+        kept = f" (log {log})" if log is not None else ""
+        raise TristateError(f"OpenSTA on {lib} exited {r.returncode}{kept}:\n  {tail}")
     return r.stdout
 
 
@@ -346,8 +352,7 @@ def load_part(cfg, kit, header, args, work: Path) -> tuple[list, dict]:
     """(report lines, {"load_over_bound": worst}) of the load half of the bench."""
     lib = Path(args.library) if args.library else ROOT / "build" / "lib" / f"{cfg.library}.lib"
     cases = load_cases()
-    text = run_sta(lib, sorted({c.slew for c in cases}))
-    (work / "tristate_load.sta.log").write_text(text)
+    text = run_sta(lib, sorted({c.slew for c in cases}), work / "tristate_load.sta.log")
     sta, net = sta_delays(text, cases, header.vdd, cfg.temperature)
     spice = spice_delays(cfg, kit, header, work, Path(args.cells), cases)
     (driver_cell, c_z), (load_cell, c_in) = net["drivers"][DRIVER], net["loads"][LOAD]
@@ -374,7 +379,7 @@ INNER = "x1_"                       # the cell's internal nets in the flat deck
 # own cannot change the run, and -D gives the settings before the deck is read
 NGSPICE_ARGS = ("-b", "-n", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck",
                 "-D", "num_threads=1")
-MEASURES = ("i0", "t_te", "t_off", "i_end")
+MEASURES = ("i0", "t_te", "t_off", "t_last", "i_end")
 LOG_BAD = ("error", "warning", "failed", "too small", "aborted", "not found", "singular",
            "cannot", "unknown")
 
@@ -401,7 +406,8 @@ meas tran i0 find i(v_zh) at={lead}
 let i_ratio = i(v_zh) / i0
 meas tran t_te when v(in_te)={te_level} fall=1
 meas tran t_off when i_ratio={level} cross=1 td={lead}
-meas tran i_end find i(v_zh) at={stop}
+meas tran t_last when i_ratio={level} fall=LAST td={lead}
+meas tran i_end find i(v_zh) at={end}
 .endc"""
 
 
@@ -453,8 +459,10 @@ def _num(x: float) -> str:
 
 def measure_lines(lead: float, te_level: float, level: float, stop: float) -> str:
     """The deck's control block: the run and ngspice's own measures of the disable."""
+    # ngspice's last time point can fall short of the stop time by rounding (5e-26 s at
+    # a 10 ps slew), and find at= past it fails: i_end is read 1 fs before the stop
     return MEASURE.format(lead=_num(lead), te_level=_num(te_level), level=_num(level),
-                          stop=_num(stop))
+                          end=_num(stop - 1e-15))
 
 
 def flat_devices(path: Path, name: str, nets: dict) -> str:
@@ -537,10 +545,21 @@ def run_batch(deck: Path, timeout: float | None = None, names: tuple = MEASURES)
     return read_measures(log.read_text(errors="replace"), f"{what} (log {log})", names)
 
 
+def disable_slews(slews) -> list:
+    """The slews of the disable compare: the table's first, the one nearest the geometric
+    middle of its range (122.5 ps) and its last."""
+    from ..characterize import cap_slew
+    out = [slews[0], cap_slew(slews), slews[-1]]
+    if len(set(out)) != 3:
+        raise TristateError(f"disable index_1 of {len(slews)} slew(s): not three to compare")
+    return out
+
+
 def second_delay(cfg, kit, header, folder: Path, cells: Path, table: str,
                  slew: float) -> dict:
-    """{delay, i0, step, deck} of one disable table's entry at a slew, simulated a second
-    way: the ngspice program in batch on a flat deck, timed by ngspice's own measures."""
+    """{delay, last, i0, step, deck} of one disable table's entry at a slew, simulated a
+    second way: the ngspice program in batch on a flat deck, timed by ngspice's own
+    measures at the first and the last 10% crossing."""
     from ..measure import Thresholds
     from ..point import DISABLE_LEVEL, LEAD, MIN_DRIVE, tran_settings
     vdd = header.vdd
@@ -551,7 +570,7 @@ def second_delay(cfg, kit, header, folder: Path, cells: Path, table: str,
     nets = {"A": "in_a", "TE": "in_te", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr",
             "VPWR": "vpwr", "Z": "z"}
     a = DISABLE_A[table]
-    deck = folder / f"second_{table}.sp"
+    deck = folder / f"second_{table}_{slew * 1e12:.4g}ps.sp"
     deck.write_text(DISABLE_DECK.format(
         cell=CELL, table=table, config=cfg.name,
         models=kit.model_include(cfg.model_section, folder.parent), vdd=_num(vdd),
@@ -572,7 +591,11 @@ def second_delay(cfg, kit, header, folder: Path, cells: Path, table: str,
     if abs(m["i_end"] / i0) > DISABLE_LEVEL:
         raise TristateError(f"{where}: i(v_zh) still {m['i_end'] / i0:.4g} of its value "
                             f"before the edge at the stop time {stop:.4g} s")
-    return {"delay": m["t_off"] - m["t_te"], "i0": i0, "step": step, "deck": deck}
+    if m["t_last"] < m["t_off"]:
+        raise TristateError(f"{where}: last 10% crossing {m['t_last']:.4g} s before the "
+                            f"first {m['t_off']:.4g} s")
+    return {"delay": m["t_off"] - m["t_te"], "last": m["t_last"] - m["t_te"], "i0": i0,
+            "step": step, "deck": deck}
 
 
 def disable_study(cfg, kit, work: Path, slew: float) -> dict:
@@ -609,32 +632,48 @@ def disable_study(cfg, kit, work: Path, slew: float) -> dict:
 
 def disable_part(cfg, kit, header, args, work: Path) -> tuple[list, dict]:
     """(report lines, {"disable_over_bound": worst}) of the disable half: the library's
-    disable tables at one slew against their second simulation, then the study."""
-    from ..characterize import cap_slew
+    disable tables at three slews against their second simulation, then the study."""
     lib = Path(args.library) if args.library else ROOT / "build" / "lib" / f"{cfg.library}.lib"
     slews, tables = disable_tables(lib, cfg.library)
-    slew = cap_slew(slews)
-    k = slews.index(slew)
+    compared = disable_slews(slews)
     folder = work / "disable"
     folder.mkdir(parents=True, exist_ok=True)
-    second = {t: second_delay(cfg, kit, header, folder, Path(args.cells), t, slew)
-              for t in DISABLE_A}
-    lines = [f"disable at {cfg.name}: {lib.name} {CELL} three_state_disable at slew "
-             f"{slew * 1e12:.4g} ps against the second simulation (ngspice -b on a flat "
-             f"deck, Z held at {0.5 * header.vdd:g} V, max step "
-             f"{second['cell_rise']['step'] * 1e12:.4g} ps, ngspice's meas)",
-             "table (state): library, second simulation (ps), i0 (uA); ratio"]
-    pairs = []
-    for t, a in DISABLE_A.items():
-        d_table, d, i0 = tables[t][k], second[t]["delay"], second[t]["i0"]
-        pairs.append((d_table, d))
-        lines.append(f"  {t} (A {'high' if a else 'low'}, Z driven {'low' if a else 'high'}): "
-                     f"{d_table * 1e12:.3f}, {d * 1e12:.3f}, {i0 * 1e6:.2f}; "
-                     f"{ratio(d, d_table):.4f}")
+    second = {(t, s): second_delay(cfg, kit, header, folder, Path(args.cells), t, s)
+              for s in compared for t in DISABLE_A}
+    steps = ", ".join(f"{second[('cell_rise', s)]['step'] * 1e12:.4g}" for s in compared)
+    lines = [f"disable at {cfg.name}: {lib.name} {CELL} three_state_disable at slews "
+             f"{', '.join(f'{s * 1e12:.4g}' for s in compared)} ps against the second "
+             f"simulation (ngspice -b on a flat deck, Z held at {0.5 * header.vdd:g} V, max "
+             f"steps {steps} ps, ngspice's meas)",
+             "table (state), slew, 10% crossing: library or first crossing, second "
+             "simulation (ps), i0 (uA); ratio at the first crossing's bound"]
+
+    # the table and the last 10% crossing, each against the first crossing on its bound.
+    # A negative delay (ss, slow TE) is compared as it comes, because both routes time the
+    # same definition; the bound max(5% |d|, 2 ps) holds a delay near zero to 2 ps.
+    pairs, misses = [], []
+    for s in compared:
+        k = slews.index(s)
+        for t, a in DISABLE_A.items():
+            r = second[(t, s)]
+            d_table, d, last, i0 = tables[t][k], r["delay"], r["last"], r["i0"]
+            pairs += [(d_table, d), (last, d)]
+            head = (f"  {t} (A {'high' if a else 'low'}, Z driven {'low' if a else 'high'}), "
+                    f"{s * 1e12:.4g} ps")
+            lines.append(f"{head}, first: {d_table * 1e12:.3f}, {d * 1e12:.3f}, "
+                         f"{i0 * 1e6:.2f}; {ratio(d, d_table):.4f}")
+            lines.append(f"{head}, last: {d * 1e12:.3f}, {last * 1e12:.3f}, "
+                         f"{i0 * 1e6:.2f}; {ratio(d, last):.4f}")
+            if ratio(d, last) > 1.0:
+                misses.append(f"  miss of the definition: {t} at {s * 1e12:.4g} ps, the "
+                              f"current crosses 10% first at {d * 1e12:.3f} ps and last at "
+                              f"{last * 1e12:.3f} ps")
+    lines += misses
 
     # study
-    study = disable_study(cfg, kit, work, slew)
-    lines.append(f"study, no bound: Z held at {', '.join(f'{h:g}' for h in STUDY_HOLDS)} VDD, "
+    study = disable_study(cfg, kit, work, compared[1])
+    holds = ", ".join(f"{h:g}" for h in STUDY_HOLDS)
+    lines.append(f"study at {compared[1] * 1e12:.4g} ps, no bound: Z held at {holds} VDD, "
                  "timed on the Z source's current and on the supply pin's (VGND for Z "
                  "driven low, VPWR for high), libngspice runs (ps)")
     for t in DISABLE_A:

@@ -515,10 +515,17 @@ runs both halves on the corner's nominal library and prints `load_over_bound` an
   TE->Z enable arcs at 0.1 ns. The same two cells run in one ngspice deck, Z pre-charged
   by `.ic` for the enable cases. The figure is the worst |d_STA − d_SPICE| /
   max(5% |d_SPICE|, 2 ps) of the eight cases.
-- disable: the library's disable tables at the slew nearest the geometric middle of
-  their range (122.5 ps), against a second simulation of the same delay on both edges
-  (cell_rise with A high, cell_fall with A low). The figure is the worst |d_table −
-  d_second| / max(5% |d_second|, 2 ps) of the two cases.
+- disable: the library's disable tables at three slews of index_1 (the first, 10 ps;
+  the one nearest the geometric middle of the range, 122.5 ps; the last, 1500 ps),
+  against a second simulation of the same delay on both edges (cell_rise with A high,
+  cell_fall with A low). The second simulation measures both the first and the last
+  10% crossing of Z's current. The figure is the worst of twelve ratios: |d_table −
+  d_first| / max(5% |d_first|, 2 ps) and |d_last − d_first| / max(5% |d_first|, 2 ps)
+  for each table and slew. The second ratio holds the definition: a current that
+  crosses 10% more than once lets the first crossing stand for the disable only when
+  the last lies within the same bound. Negative delays (cell_rise at ss, 1500 ps:
+  −44.1 ps) are compared as they come, both routes measuring the same definition; the
+  bound's 2 ps floor covers every delay under 40 ps in size.
 
 `signoff run signoff/sifta.toml` of 2026-12-21 on the libraries of `make sample` gave
 load_over_bound 0.732 at tt and 0.599 at ss (worst case A->Z rise at 0.02 ns at both:
@@ -548,15 +555,29 @@ the disable by ngspice's own `meas` (t_off on `let i_ratio = i(v_zh) / i0`):
 |---|---|---|
 | i0 | `meas tran i0 find i(v_zh) at=2e-11` | Z's current before TE's edge |
 | t_te | `meas tran t_te when v(in_te)=0.9 fall=1` | TE at input_threshold_pct_fall of VDD |
-| t_off | `meas tran t_off when i_ratio=0.1 cross=1 td=2e-11` | Z's current at 10% of i0 |
-| i_end | `meas tran i_end find i(v_zh) at=5.74123333333e-10` | Z's current at the stop time |
+| t_off | `meas tran t_off when i_ratio=0.1 cross=1 td=2e-11` | Z's current at 10% of i0, first crossing |
+| t_last | `meas tran t_last when i_ratio=0.1 fall=LAST td=2e-11` | the same, last falling crossing |
+| i_end | `meas tran i_end find i(v_zh) at=<stop − 1 fs>` | Z's current at the stop time |
 
-The delay is t_off − t_te. The bench reads the four results from the log. The bench
-cannot run (exit 2) on any of the following: a measure that failed, is missing, is
-given twice or cannot be read, an error or warning line in the log, a non-zero exit, a
-run past its time-out, a current before the edge below 1 µA or of the wrong sign for
-the state (negative where the cell pulls Z low), or a current above 10% of i0 at the
-stop time.
+The delay is t_off − t_te, and the last crossing's t_last − t_te. Since the current ends
+below 10% (i_end), the last crossing of any direction is a falling one. i_end is read
+1 fs before the stop time: at the 10 ps slew ngspice's last time point fell 5.2e-26 s
+short of the stop, and `find at=` the stop failed. The bench reads the five results
+from the log. The bench cannot run (exit 2) on any of the following: a measure that
+failed, is missing, is given twice or cannot be read, an error or warning line in the
+log, a non-zero exit, a run past its time-out, a current before the edge below 1 µA or
+of the wrong sign for the state (negative where the cell pulls Z low), a current above
+10% of i0 at the stop time, or a last crossing before the first.
+
+With `--only disable` on the libraries of `make sample` (2026-12-22, the code of this
+change, in a scratch folder) every last crossing equals its first at the three
+slews, and the table matches the first crossing within 0.0126 of the bound at tt and
+0.0190 at ss (cell_fall, 10 ps, at both: 69.523 against 69.567 ps at tt, 105.528
+against 105.628 ps at ss). The fifth-turn review's case, cell_rise at tt and 15.18 ps
+(index_1's second slew), is not among the three. In a one-off run of all ten slews at
+both corners (a scratch folder, 2026-12-22), it was the only entry whose current crosses 10% more than
+once: first at 11.996 ps, last at 13.008 ps at the second simulation's step, 1.012 ps
+apart against a 2 ps bound (ratio 0.506). Every other entry's two crossings were equal.
 
 The bench also prints a study, which no figure uses. It repeats the table's own runs
 (libngspice through `Runner`) with Z held at 0.25, 0.5 and 0.75 VDD, each timed on the
@@ -1542,6 +1563,20 @@ Every Yosys run (the map, the proof and `yosys -V`) has a time-out of 300 s. On
 reaches the time-out points to the tool or its environment rather than to the library.
 Its process group is then killed, and the bench cannot run and names the script and the
 log.
+
+Every outside program (yosys, sta, ngspice in batch) runs through sifta/external.py in
+a session of its own, so that killing its process group ends its children too (yosys
+leaves yosys-abc and its shell behind otherwise). While a program runs, SIGTERM and
+SIGHUP raise in the bench, so the group is killed before the bench exits (exit 2, the
+message naming the program and the signal); Python's default action on SIGTERM would
+run no clean-up and leave the group running, as the fifth-turn review found (Y5). The
+old handlers come back after each run; an ignored signal stays ignored, and from a
+thread other than the main one the handlers are left alone. At a time-out or a signal
+the output captured so far is appended to the program's log under a header line, after
+what the program wrote there itself, and the message names the log (Y6: OpenSTA's run of
+the tristate bench named no log before; it now writes tristate_load.sta.log, and every
+Yosys run, `yosys -V` included, has one). tests/test_external.py sends SIGTERM and
+SIGHUP to a bench mid-run and finds the child's group gone.
 
 Yosys's `abc` pass types `source TMPDIR/yosys-abc-XXXXXX/abc.script` at the prompt of
 yosys-abc, whose line editing (readline) assumes a screen of 80 columns when TERM is
