@@ -88,7 +88,8 @@ sifta/checks/sigma.py, spec row sigma_vs_monte_carlo, the fault sign_flip,
 tests/faults/sign_flip.patch, rebuilt by `make refit` from the run cache alone, and the
 fault sigma_variance, tests/faults/sigma_variance.patch, rebuilt by `make relib` from
 the store with no ngspice run, the bench `path`, sifta/checks/path.py, spec rows
-path_mean, path_sigma and path_sigma_paired, the fault max_smaller, tests/faults/max_smaller.patch,
+path_mean, path_sigma and path_sigma_paired, the faults max_smaller,
+tests/faults/max_smaller.patch, and slew_flipped, tests/faults/slew_flipped.patch, both
 rebuilt by `make repath` from the run cache alone, and the bench `drift`,
 sifta/checks/drift.py, stretch rows drift_reltol and drift_corner). Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item

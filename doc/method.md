@@ -818,6 +818,20 @@ The playback figures of inv_1, buf_4 and a22oi_1 at both corners (signoff's run,
 lib` and a review draw with another seed, all of 2026-12-20) are in the report "Playback
 of inv_1, buf_4 and a22oi_1: signoff, make lib and a review draw of 2026-12-20".
 
+A review draw of every group on `make lib`'s stores of 2026-12-21, with the fifth-turn
+review's Sobol seed 9173 (`python -m sifta.checks.affine --corner CORNER --groups all
+--no-library --seed 9173`, run 2026-12-22; 10,448 runs at tt and 10,624 at ss), a score
+and not a gate:
+
+| corner | groups above 1 | highest below 1 | worst entry |
+|---|---|---|---|
+| tt | nand2_1 B->Y 1.156, einvp_1 A->Z 1.041, a22oi_1 B1->Y 1.008 | einvp_1 TE->Z(disable) 0.991 | nand2_1 B->Y cell_fall, 1.5 ns, 0.5 fF: direct 6.574 ps against x0 + s'Δλ 4.263 ps, bound 2 ps |
+| ss | none | maj3_1 C->X 0.700 | maj3_1 C->X fall_transition, 122.5 ps, 0.5 fF: direct 54.892 ps against 52.972 ps, bound 2.745 ps |
+
+The three groups above 1 at tt each have entries flagged in sw_polycd elsewhere in their
+tables. The earlier review draws (seeds 3001 and 4711) stand in their arcs' rows of
+signoff/pending.
+
 One playback point summed term by term (the bench's "hand check" line at tt: buf_4 A->X
 cell_rise, rising input, 10 ps, 0.5 fF, point 0): x0 = 55.188886 ps; the seven terms s_i
 Δλ_i are +1.19041 (activecd), −0.07710 (nsd_pw_cj), −0.29900 (polycd), −0.04546
