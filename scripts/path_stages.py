@@ -74,7 +74,7 @@ def corner(config: str, work: Path) -> list:
     from sifta.measure import MeasureError
     from sifta.ngspice import SimulationError
     from sifta.path import arrival as path_arrival
-    from sifta.path import balance, chain_facts, chain_key, measure_stages, nominal_state, setup
+    from sifta.path import chain_facts, chain_key, measure_stages, nominal_state, plan_edges, setup
     from sifta.runner import Runner
     from sifta.session import Session
 
@@ -96,12 +96,7 @@ def corner(config: str, work: Path) -> list:
     # stage model at the balancing loads
     tables = nominal_groups(library, cfg.library)
     caps = pin_capacitances(library, cfg.library)
-    plan, loads = {}, {}
-    for name, chain in chains.items():
-        for edge in EDGES:
-            extra = balance(chain, infos, tables, caps, edge)
-            loads[(name, edge)] = {o: chain.loads[o] + extra.get(o, 0.0) for o in chain.outputs}
-            plan[(name, edge)] = (chain, extra)
+    plan, loads = plan_edges(chains, infos, tables, caps)
     forms = measure_stages(runner, plan, infos, caps)
     var = np.array([p.sigma ** 2 for p in params])
     runs, moves = {}, {}

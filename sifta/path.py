@@ -525,6 +525,18 @@ def setup(cfg, kit=None, params=None):
     return kit, params, infos, chains
 
 
+def plan_edges(chains: dict, infos: dict, tables: dict, caps: dict) -> tuple:
+    """({(chain, edge): (chain, balancing load)}, {(chain, edge): {output: load}}) of
+    every chain and edge, each balanced on the nominal tables."""
+    plan, loads = {}, {}
+    for name, chain in chains.items():
+        for edge in EDGES:
+            extra = balance(chain, infos, tables, caps, edge)
+            loads[(name, edge)] = {o: chain.loads[o] + extra.get(o, 0.0) for o in chain.outputs}
+            plan[(name, edge)] = (chain, extra)
+    return plan, loads
+
+
 def run_path(cfg, runner: Runner, chains: dict, infos: dict, library: Path,
              seed: int) -> PathResult:
     """Stage forms, arrivals and the chains' Monte Carlo of one configuration."""
@@ -538,12 +550,7 @@ def run_path(cfg, runner: Runner, chains: dict, infos: dict, library: Path,
     except LibertyError as exc:
         raise PathError(str(exc)) from None
     var = np.array([p.sigma ** 2 for p in params])
-    plan, loads = {}, {}
-    for name, chain in chains.items():
-        for edge in EDGES:
-            extra = balance(chain, infos, tables, caps, edge)
-            loads[(name, edge)] = {o: chain.loads[o] + extra.get(o, 0.0) for o in chain.outputs}
-            plan[(name, edge)] = (chain, extra)
+    plan, loads = plan_edges(chains, infos, tables, caps)
     runs0, hits0 = runner.runs, runner.hits
     forms = measure_stages(runner, plan, infos, caps)
     stage_runs = (runner.runs - runs0, runner.hits - hits0)

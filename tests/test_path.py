@@ -316,12 +316,17 @@ def test_slew_flipped_fault_against_the_margins_forms(tmp_path):
     # fed the chain's input, which has no slew vector
 
 
-def test_slew_flipped_margin_against_the_paired_bound():
+def _drawn(seed: int, n: int):
+    """The written chain's arrival and n fixed-seed draws: (chain, sfs, params, arr, z,
+    Δλ)."""
     chain, sfs, params = _written_chain()
-    var = np.array([4.0, 0.25])
-    arr = P.arrival(chain, sfs, params, var)
-    z = np.random.Generator(np.random.PCG64(11)).standard_normal((500, 2))
-    dl = z * np.array([2.0, 0.5])
+    arr = P.arrival(chain, sfs, params, np.array([4.0, 0.25]))
+    z = np.random.Generator(np.random.PCG64(seed)).standard_normal((n, 2))
+    return chain, sfs, params, arr, z, z * np.array([2.0, 0.5])
+
+
+def test_slew_flipped_margin_against_the_paired_bound():
+    chain, sfs, params, arr, z, dl = _drawn(11, 500)
     exact = np.max(np.stack([f.at(dl) for _, _, f in arr.paths]), axis=0)
     outputs = {o: f.at(dl) for o, _, f in arr.paths}
     fig = P.figure("c", "rise", arr, outputs, z, params)
@@ -349,11 +354,7 @@ def test_excess_by_hand_and_its_standard_error():
 
 
 def test_excess_figures_of_a_two_output_chain():
-    chain, sfs, params = _written_chain()
-    var = np.array([4.0, 0.25])
-    arr = P.arrival(chain, sfs, params, var)
-    z = np.random.Generator(np.random.PCG64(3)).standard_normal((400, 2))
-    dl = z * np.array([2.0, 0.5])
+    chain, sfs, params, arr, z, dl = _drawn(3, 400)
     outputs = {o: f.at(dl) + 1e-12 for o, _, f in arr.paths}
     fig = P.figure("c", "rise", arr, outputs, z, params)
     a, b = (f.c for _, _, f in arr.paths)
