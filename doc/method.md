@@ -893,15 +893,18 @@ miss in it never fails `--strict`.
 
 The worst ratio depends on the draw. On `make lib`'s stores of 2026-12-21 (commit
 740f19c, `make lib JOBS=6`, then `sifta mc CONFIG --groups all --seed 777` and the
-bench with `--seed 777` at each corner) the two draws give:
+bench with `--seed 777` at each corner) the draws give:
 
 | draw | tt | ss |
 |---|---|---|
 | committed seed 20261221 | 0.328 (buf_4 A->X cell_rise, 428.6 ps, 96.96 fF) | 0.436 (maj3_1 C->X fall_transition, 428.6 ps, 37.06 fF) |
 | review seed 777 | 0.223 (buf_4 A->X rise_transition, 428.6 ps, 96.96 fF) | 0.478 (maj3_1 C->X cell_rise, 35 ps, 2.1 fF) |
+| review seed 5150 (fifth-turn review; run 2026-12-22) | 0.496 (buf_4 A->X rise_transition, 428.6 ps, 96.96 fF: σ_LVF 11.428 ps, σ_MC 12.347 ps) | 0.640 (a22oi_1 A2->Y rise_transition, 35 ps, 1.825 fF: σ_LVF 7.158 ps, σ_MC 7.918 ps) |
 
-No group misses under either draw. The tt LVF library of that build holds buf_4 alone,
-so tt has one group to judge. At ss each draw made 32,200 runs over 21 groups, more
+No group misses under any of the three draws. Seed 5150 made 32,200 runs at ss (482.6 s
+wall on 3 workers) and found its 1,200 tt runs in that copy's run cache from an earlier
+run of the same seed. The tt LVF library of that build holds buf_4 alone, so tt has one
+group to judge. At ss each draw made 32,200 runs over 21 groups, more
 than the 30,000 runs a corner that the budget table of the SIFTA architecture allows
 `make lib`.
 
