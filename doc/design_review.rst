@@ -500,7 +500,7 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        bound is set for the excess
      - tests/test_path.py
        ``test_a_max_returning_the_larger_operand_breaches_a_gated_figure`` (tt: an
-       expected failure), ``test_excess_by_hand_and_its_standard_error``
+       expected failure), ``test_excess_written_out_and_its_standard_error``
      - open
    * - Y3
      - The method called the path's mean gap a uniform optimism of the stage model

@@ -474,8 +474,9 @@ def figure(name: str, edge: str, arr: Arrival, outputs: dict, z: np.ndarray,
     if len(outputs) == 2 and sorted(o for o, _, _ in arr.paths) == sorted(outputs):
         # one path to each of two outputs: the max is taken at the endpoints
         at = {o: f.at(dl) for o, _, f in arr.paths}
+        mc, se = excess(outputs)
         ex = {"clark": arr.mean - max(f.c for _, _, f in arr.paths),
-              "paired": excess(at)[0], "mc": excess(outputs)[0], "mc_se": excess(outputs)[1]}
+              "paired": excess(at)[0], "mc": mc, "mc_se": se}
     return Figure(name, edge, arr.mean, arr.sigma, float(np.mean(values)),
                   float(np.std(values, ddof=1)), float(np.mean(exact)),
                   float(np.std(exact, ddof=1)), info.alpha if info else None,

@@ -303,7 +303,7 @@ def test_slew_flipped_fault_against_the_margins_forms(tmp_path):
                                             sf.slopes["delay"], sf.slopes["slew"])
         assert arrival.c == pytest.approx(by[o].c, rel=1e-12)
         assert np.allclose(arrival.v, by[o].v, rtol=1e-12, atol=0)
-    # by hand, per σ (s = D/σ): u1's slew vector S1 = (1/2, 0.5/0.5); u2's delay gains
+    # written out, per σ (s = D/σ): u1's slew vector S1 = (1/2, 0.5/0.5); u2's delay gains
     # -0.4 S1 and its slew S2 = (2/2, 1/0.5) - 0.2 S1; u4's delay gains -0.6 S2
     s1 = np.array([0.5, 1.0])
     s2 = np.array([1.0, 2.0]) - 0.2 * s1
@@ -341,7 +341,7 @@ def test_slew_flipped_margin_against_the_paired_bound():
 
 
 # the max's excess over the larger path mean
-def test_excess_by_hand_and_its_standard_error():
+def test_excess_written_out_and_its_standard_error():
     y1 = np.array([10.0, 12.0, 9.0, 11.0])
     y2 = np.array([11.0, 10.0, 10.0, 10.0])   # mean 10.25 under y1's 10.5
     for outs in ({"Y1": y1, "Y2": y2}, {"Y2": y2, "Y1": y1}):
