@@ -659,8 +659,10 @@ def slew_flipped_margin(res: PathResult, chains: dict, params) -> list:
                    f"{pct:.2f}% against {f.paired_sigma_pct:.2f}% as built, bound "
                    f"{PAIRED_PCT:g}%")
     if worst is not None:
-        out.append(f"fault slew_flipped: worst {worst[1]}, {worst[0]:.2f}% against a bound of "
-                   f"{PAIRED_PCT:g}%: " + ("it breaches" if worst[0] > PAIRED_PCT else "it does NOT breach"))
+        # in a copy that carries the fault, this flips the term back to the product's sign
+        out.append(f"fault slew_flipped: this build's slew term flipped: worst {worst[1]}, "
+                   f"{worst[0]:.2f}% against a bound of {PAIRED_PCT:g}%: "
+                   + ("it breaches" if worst[0] > PAIRED_PCT else "it does not breach"))
     return out
 
 
