@@ -260,16 +260,7 @@ def trails(chain, sfs: list) -> list:
 def path_forms(chain, sfs: list, params) -> list:
     """[(output, [StageForm], Form)] of every path from the input to an output: the stage
     forms summed along it, each stage's input slew the previous stage's slew form."""
-    p = len(params)
-    result = []
-    for o, trail in trails(chain, sfs):
-        arrival, slew = Form(0.0, np.zeros(p)), Form(chain.slew, np.zeros(p))
-        for sf in trail:
-            arrival, slew = propagate(arrival, slew, sf.form("delay", params),
-                                      sf.form("slew", params), sf.slew,
-                                      sf.slopes["delay"], sf.slopes["slew"])
-        result.append((o, trail, arrival))
-    return result
+    return _summed(chain, sfs, params, lambda slew: slew)
 
 
 def slew_flipped_forms(chain, sfs: list, params) -> list:
@@ -277,12 +268,17 @@ def slew_flipped_forms(chain, sfs: list, params) -> list:
     every stage: each stage is fed its input slew's vector negated, which gives the
     stage's delay vector s_D - (dD/dslew) s_S and its output slew's vector
     s_Sout - (dS/dslew) s_S, as fault slew_flipped's forms are built."""
+    return _summed(chain, sfs, params, lambda slew: Form(slew.c, -slew.v))
+
+
+def _summed(chain, sfs: list, params, fed) -> list:
+    """The path forms, each stage fed fed(its input slew's form)."""
     p = len(params)
     result = []
     for o, trail in trails(chain, sfs):
         arrival, slew = Form(0.0, np.zeros(p)), Form(chain.slew, np.zeros(p))
         for sf in trail:
-            arrival, slew = propagate(arrival, Form(slew.c, -slew.v), sf.form("delay", params),
+            arrival, slew = propagate(arrival, fed(slew), sf.form("delay", params),
                                       sf.form("slew", params), sf.slew,
                                       sf.slopes["delay"], sf.slopes["slew"])
         result.append((o, trail, arrival))

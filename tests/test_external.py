@@ -2,7 +2,6 @@
 process group and the bench, the old handlers come back, a time-out keeps the output so
 far in the log, a missing program is named."""
 import os
-import shutil
 import signal
 import subprocess
 import sys
@@ -98,7 +97,6 @@ def test_signal_kills_group_and_bench(tmp_path, sig):
     assert f"sh sleepers: {sig.name} received" in log.read_text()
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="no yosys")
 def test_sigterm_ends_mapping_bench(tmp_path):
     pidfile, hang = tmp_path / "pid", tmp_path / "hang.tcl"
     hang.write_text(HANG_TCL)
@@ -178,7 +176,6 @@ def test_missing_program_named(tmp_path):
         external.run([absent, "-x"], 10, what="absent run")
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="no OpenSTA")
 def test_tristate_sta_time_out_names_log(tmp_path, monkeypatch):
     from sifta.checks import tristate as T
     monkeypatch.setattr(T, "STA_TIMEOUT", 1e-3)
