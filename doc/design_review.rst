@@ -563,3 +563,13 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        two crossings 1.012 ps apart against 2 ps (ratio 0.506)
      - tests/test_disable_second.py; bench ``tristate``; SIFTA method, "Bench tristate"
      - covered
+   * - Two OpenMP threads in a batch run
+     - The batch ngspice runs (the disable's second simulation, the written path deck)
+       passed ``-D num_threads=1``, which the BSIM4 code does not read; each run asked
+       libgomp for two threads, and two runs at once on two CPUs spun past the 60 s
+       time-out (CI at 9d021ad: the 10 ps cell_fall deck, a 0.35 s run)
+     - high
+     - OMP_THREAD_LIMIT=1 beside OMP_NUM_THREADS=1 in the runs' environment; the
+       ineffective ``-D num_threads=1`` goes
+     - tests/test_disable_second.py ``test_a_batch_run_has_one_thread``
+     - covered

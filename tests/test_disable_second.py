@@ -333,3 +333,42 @@ def test_three_slews():
     for few in ([1e-12], [1e-12, 4e-12]):
         with pytest.raises(T.TristateError, match="not three to compare"):
             T.disable_slews(few)
+
+
+# one OpenMP thread a batch run: `-D num_threads=1` alone let the BSIM4 code ask for two,
+# and two runs on two CPUs then spun in libgomp past the 60 s time-out (CI at 9d021ad)
+def _threads_of_children() -> list:
+    """Thread counts of this process's ngspice children now."""
+    import os
+    from pathlib import Path
+    out = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rsplit(")", 1)[1].split()
+            comm = (stat.parent / "comm").read_text().strip()
+        except (OSError, IndexError):
+            continue
+        if comm == "ngspice" and int(fields[1]) == os.getpid():
+            out.append(len(list((stat.parent / "task").iterdir())))
+    return out
+
+
+def test_a_batch_run_has_one_thread(tmp_path):
+    import threading
+    import time
+    from sifta.checks.affine import signoff_corner
+    cfg, kit, header = signoff_corner("tt")
+    folder = tmp_path / "disable"
+    folder.mkdir()
+    got, seen = {}, []
+    run = threading.Thread(target=lambda: got.update(T.second_delay(
+        cfg, kit, header, folder, ROOT / "cells", "cell_rise", 1500e-12)))
+    run.start()
+    end = time.monotonic() + 60
+    while run.is_alive() and time.monotonic() < end:
+        seen += _threads_of_children()
+        time.sleep(0.005)
+    run.join(timeout=60)
+    assert "delay" in got, "the run gave no delay"
+    assert seen, "no ngspice child seen while it ran"
+    assert max(seen) == 1, f"ngspice ran with {max(seen)} threads"

@@ -377,8 +377,11 @@ STUDY_HOLDS = (0.25, 0.5, 0.75)     # Z's hold in the study, a share of VDD
 INNER = "x1_"                       # the cell's internal nets in the flat deck
 # the libngspice session's settings (sifta.session): -n reads no .spiceinit, so a user's
 # own cannot change the run, and -D gives the settings before the deck is read
-NGSPICE_ARGS = ("-b", "-n", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck",
-                "-D", "num_threads=1")
+NGSPICE_ARGS = ("-b", "-n", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck")
+# One OpenMP thread a run. `-D num_threads=1` does not reach the BSIM4 code, which then
+# asks for 2 threads over OMP_NUM_THREADS; two such runs on two CPUs spin in libgomp for
+# minutes (CI at 9d021ad: 60 s time-out of a 0.35 s run). OMP_THREAD_LIMIT caps any request.
+BATCH_ENV = {"OMP_NUM_THREADS": "1", "OMP_THREAD_LIMIT": "1"}
 MEASURES = ("i0", "t_te", "t_off", "t_last", "i_end")
 LOG_BAD = ("error", "warning", "failed", "too small", "aborted", "not found", "singular",
            "cannot", "unknown")
@@ -537,7 +540,7 @@ def run_batch(deck: Path, timeout: float | None = None, names: tuple = MEASURES)
     what = f"ngspice -b {deck}"
     r = external.run([ngspice, *NGSPICE_ARGS, "-o", log, deck],
                      NGSPICE_TIMEOUT if timeout is None else timeout, what=what, log=log,
-                     env=dict(os.environ, OMP_NUM_THREADS="1"), cwd=deck.parent)
+                     env={**os.environ, **BATCH_ENV}, cwd=deck.parent)
     if r.returncode != 0 or r.stderr.strip() or not log.is_file():
         text = r.stderr.strip() or (log.read_text(errors="replace") if log.is_file() else "")
         tail = "\n  ".join(text.strip().splitlines()[-8:])

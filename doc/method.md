@@ -547,8 +547,16 @@ the driven level, and TE falls by the table's straight ramp (VDD for 20 ps, then
 full ramp of the Liberty slew, 204.1 ps at 122.5 ps). The max step is a quarter of the
 table run's (0.2534 ps against 1.0137 ps), and the stop time is the table run's
 (574.1 ps). The ngspice program runs the deck in batch (`ngspice -b -n -o LOG`), with
-the session's settings given by `-D` (ngbehavior=hsa, ng_nomodcheck, num_threads=1), one
-thread and a time-out of 60 s. The deck's control block runs the transient and times
+the session's settings given by `-D` (ngbehavior=hsa, ng_nomodcheck), one OpenMP thread
+(OMP_NUM_THREADS=1 and OMP_THREAD_LIMIT=1) and a time-out of 60 s. `-D num_threads=1`,
+which an earlier version passed, does not reach the BSIM4 code: it then asked libgomp
+for two threads over OMP_NUM_THREADS, and two runs at once on two CPUs spun in libgomp.
+CI's run of 9d021ad (2026-12-22) stopped on it, the 10 ps cell_fall run of a 0.35 s deck
+reaching its 60 s time-out; on the same two CPUs 10 of 12 such runs in pairs ran past a
+10 s time-out. With OMP_THREAD_LIMIT=1 the six decks ran 36 of 36 in pairs in 7 s, and
+tests/test_disable_second.py finds one thread in a batch run while it runs. The written
+deck of OpenSTA's write_path_spice goes through the same runner. The deck's control
+block runs the transient and times
 the disable by ngspice's own `meas` (t_off on `let i_ratio = i(v_zh) / i0`):
 
 | result | ngspice command (tt, cell_rise) | quantity |
