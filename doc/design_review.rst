@@ -573,3 +573,9 @@ in signoff/pending. The measurements behind each fix are in the SIFTA method.
        ineffective ``-D num_threads=1`` goes
      - tests/test_disable_second.py ``test_a_batch_run_has_one_thread``
      - covered
+   * - Zero sigma in CI's LVF samples
+     - POCV on the tt LVF sample: inv_1 between two buf_4 gets sigma 0.000 ps
+     - medium
+     - Method, README and bare-group comment: these samples are not for POCV
+     - OpenSTA run of that path, 2026-12-22
+     - noted

@@ -19,6 +19,11 @@ LVF_TABLES = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_f
               "rise_transition": "ocv_sigma_rise_transition",
               "fall_transition": "ocv_sigma_fall_transition"}
 
+# the comment on a timing group that CI's sample build writes without sigma
+BARE_GROUP = ("no LVF: this timing group is not in CI's sample (configs/ci_sample.toml), "
+              "so OpenSTA reads its sigma as zero; make lib's LVF library holds it only "
+              "where its cell passes (signoff/pending names the cells left out)")
+
 
 class LvfError(RuntimeError):
     pass
@@ -174,8 +179,7 @@ def library_lvf(results: list, groups: dict, time_s: float, cap_f: float, tol,
         for arc in data["arcs"]:
             key = arc_key(arc)
             if wanted is not None and (cell, key) not in wanted:
-                lvf[(cell, key)] = ("comment", "no LVF: this timing group is not in CI's "
-                                    "sample (configs/ci_sample.toml); make lib writes it")
+                lvf[(cell, key)] = ("comment", BARE_GROUP)
                 continue
             g = groups.get((cell, key))
             why = None

@@ -125,7 +125,9 @@ both and fails when either fails.
     scripts/          measurement scripts behind figures in the method and reports
     signoff/          sifta.toml and sifta_lvf.toml, the locked limits files of their
                       names, pending
-    liberty/          small committed Liberty samples, each naming the run that made it
+    liberty/          small committed Liberty samples, each naming the run that made it;
+                      the LVF samples carry sigma on CI's sample groups only and are
+                      not for POCV timing
     doc/method.md     the SIFTA method: measurement definitions, transient settings,
                       grid rule, tolerances, with their reasons
     doc/design_review.rst  the review table: each finding's failing case, severity,

@@ -308,8 +308,11 @@ liberty-parser and each of its cell groups, without the ocv_sigma tables, must e
 the nominal library's group of that cell (sifta/liberty.py `same_cell_groups`); a cell
 that only the LVF library holds fails. The LVF library's group is named
 sifta_CORNER_lvf. A cell that the claim fails at one corner so keeps its nominal tables
-under signoff's checks (signoff/sifta.toml), and a POCV run never sees a cell whose sigma
-would be a hidden zero (signoff/sifta_lvf.toml).
+under signoff's checks (signoff/sifta.toml), and a POCV run on `make lib`'s LVF library
+never sees a cell whose sigma would be a hidden zero. CI's LVF libraries, which
+signoff/sifta_lvf.toml judges, and their copies in liberty/ carry ocv_sigma on the
+groups of configs/ci_sample.toml only; OpenSTA takes every other group's sigma as zero,
+so these libraries are not for POCV timing.
 
 LVF tables (sifta/lvf.py): each timing group whose 100 table entries (4 tables on the
 5 × 5 base grid) are all in the store with every parameter agreed or below the floor
@@ -352,7 +355,10 @@ clone: timings of 2026-12-21".
 The signoff runs of 2026-12-20 (`signoff run signoff/sifta.toml` and
 `signoff/sifta_lvf.toml` after `make sample JOBS=7`, on the grid of the rule above),
 median error against the kit's tables (limit 25%, plain netlists); by cell from
-signoff's models/reference.CORNER.csv:
+signoff's models/reference.CORNER.csv. The 25% limit applies to the median over every
+delay and slew entry of a corner's library, as signoff's reference check takes it; a
+table's or a cell's own median is reported without a bound and can lie above 25% (the
+row a22oi_1 alone, at ss).
 
 | library | entries a corner | tt | ss |
 |---|---|---|---|
